@@ -1,0 +1,58 @@
+* ============================================================================
+* cap_bank.spice  4-bit binary switched MIM bank
+* ============================================================================
+
+.subckt cap_bank BAND0 BAND1 BAND2 BAND3 TP TN VDD VSS
+
+* ----------------------------------------------------------------------------
+* Switch-node bias drivers
+* ----------------------------------------------------------------------------
+* Each bit's switch nodes follow the inverted bit: at VSS while the switch
+* is on, and at VDD while it is off, so the off-state nodes stay reverse
+* biased over the whole tank swing.
+xip0  bias0  BAND0  VDD    VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58    $ drives bias resistors only
+xin0  bias0  BAND0  VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58   ps=1.58
+xip1  bias1  BAND1  VDD    VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
+xin1  bias1  BAND1  VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58   ps=1.58
+xip2  bias2  BAND2  VDD    VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
+xin2  bias2  BAND2  VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58   ps=1.58
+xip3  bias3  BAND3  VDD    VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
+xin3  bias3  BAND3  VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58   ps=1.58
+
+* ----------------------------------------------------------------------------
+* Bit 0, 28 fF differential
+* ----------------------------------------------------------------------------
+xc0p  TP     sp0    sky130_fd_pr__cap_mim_m3_1  w=5.7  l=5.7                $ 65 fF a half
+xc0n  sn0    TN     sky130_fd_pr__cap_mim_m3_1  w=5.7  l=5.7
+xs0   sp0    BAND0  sn0    VSS  sky130_fd_pr__nfet_01v8_lvt w=34   l=0.15 nf=6  ad=4.93   as=6.573  pd=35.74  ps=47.65   $ Q above 40 on at slow
+xr0p  sp0    bias0  VSS    sky130_fd_pr__res_high_po   w=0.35 l=80         $ 80 kOhm, light tank loss
+xr0n  sn0    bias0  VSS    sky130_fd_pr__res_high_po   w=0.35 l=80
+
+* ----------------------------------------------------------------------------
+* Bit 1, 55 fF differential
+* ----------------------------------------------------------------------------
+xc1p  TP     sp1    sky130_fd_pr__cap_mim_m3_1  w=11.4 l=5.7                $ 130 fF a half
+xc1n  sn1    TN     sky130_fd_pr__cap_mim_m3_1  w=11.4 l=5.7
+xs1   sp1    BAND1  sn1    VSS  sky130_fd_pr__nfet_01v8_lvt w=68   l=0.15 nf=12 ad=9.86   as=11.5   pd=71.48  ps=83.39   $ twice bit 0
+xr1p  sp1    bias1  VSS    sky130_fd_pr__res_high_po   w=0.35 l=80
+xr1n  sn1    bias1  VSS    sky130_fd_pr__res_high_po   w=0.35 l=80
+
+* ----------------------------------------------------------------------------
+* Bit 2, 110 fF differential
+* ----------------------------------------------------------------------------
+xc2p  TP     sp2    sky130_fd_pr__cap_mim_m3_1  w=11.4 l=11.4               $ 260 fF a half
+xc2n  sn2    TN     sky130_fd_pr__cap_mim_m3_1  w=11.4 l=11.4
+xs2   sp2    BAND2  sn2    VSS  sky130_fd_pr__nfet_01v8_lvt w=136  l=0.15 nf=24 ad=19.72  as=21.36  pd=142.96 ps=154.9   $ four times bit 0
+xr2p  sp2    bias2  VSS    sky130_fd_pr__res_high_po   w=0.35 l=80
+xr2n  sn2    bias2  VSS    sky130_fd_pr__res_high_po   w=0.35 l=80
+
+* ----------------------------------------------------------------------------
+* Bit 3, 220 fF differential
+* ----------------------------------------------------------------------------
+xc3p  TP     sp3    sky130_fd_pr__cap_mim_m3_1  w=22.8 l=11.4               $ 520 fF a half
+xc3n  sn3    TN     sky130_fd_pr__cap_mim_m3_1  w=22.8 l=11.4
+xs3   sp3    BAND3  sn3    VSS  sky130_fd_pr__nfet_01v8_lvt w=272  l=0.15 nf=48 ad=39.44  as=41.08  pd=285.92 ps=297.9   $ eight times bit 0
+xr3p  sp3    bias3  VSS    sky130_fd_pr__res_high_po   w=0.35 l=80
+xr3n  sn3    bias3  VSS    sky130_fd_pr__res_high_po   w=0.35 l=80
+
+.ends cap_bank

@@ -1,0 +1,250 @@
+#!/usr/bin/env python3
+# ============================================================================
+# loop_bench.py  closed-loop transistor benches: loop and spur
+# ============================================================================
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import measure, waveform  # noqa: E402
+
+# ----------------------------------------------------------------------------
+# Frequency plan and run lengths
+# ----------------------------------------------------------------------------
+
+F_REF      = 200e6
+RATIO      = 16
+T_REF      = 1 / F_REF
+T_VCO      = T_REF / RATIO
+F_TARGET   = RATIO * F_REF
+REF_DELAY  = 3e-9
+REF_EDGE   = 100e-12
+PROBE_STOP = 20e-9
+PROBE_FROM = 10e-9
+PRESET_STOP = 40e-9
+MAX_STEP   = 6e-12
+START_ERROR = 80e-12
+HELPER_AMPS = 0.8e-3
+
+MODES = {
+    "loop": {"stop": 1.2e-6, "sspd_en": 1, "fll_en": 1, "start_error": START_ERROR},
+    "spur": {"stop": 0.6e-6, "sspd_en": 1, "fll_en": 0, "start_error": 0.0},
+}
+
+NGSPICE_ERROR = re.compile(r"(?m)^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|"
+                           r"Unable to open|no such vector|Too (few|many) parameters")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+class Runner:
+    def __init__(self):
+        try:
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+            self.header = os.environ["SIGNOFF_HEADER"]
+            self.netlist = os.environ["SIGNOFF_NETLIST"]
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.corner = os.environ.get("SIGNOFF_CORNER", "")
+        except KeyError as missing:
+            raise BenchError(f"{missing} is not set: run this bench through signoff") from None
+
+    def deck(self, name, params, initial, control):
+        settings = {"band0": 0, "band1": 0, "band2": 0, "band3": 0, "sspd_en": 0, "fll_en": 0,
+                    "tdref": REF_DELAY, "vctrl_force": 0.9, "rforce": 1e12} | params
+        lines = [f"* todsspll {name} at {self.corner}",
+                 f".include {self.header}",
+                 f".include {self.netlist}",
+                 f".include {ROOT}/analog/pll_analog.spice",
+                 *(f".param {key}={value:.12g}" for key, value in settings.items()),
+                 f".include {ROOT}/benches/loop_top.sp",
+                 ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in initial.items()),
+                 ".control", "set num_threads=1", *control, "quit", ".endc", ".end"]
+        path = self.folder / f"{name}.sp"
+        path.write_text("\n".join(lines) + "\n")
+        log = self.folder / f"{name}.log"
+        with open(log, "w") as stream:
+            done = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, stdout=stream,
+                                  stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        text = log.read_text(errors="replace")
+        if done.returncode != 0 or (found := NGSPICE_ERROR.search(text)):
+            where = found.group(0) if done.returncode == 0 else f"exit code {done.returncode}"
+            raise BenchError(f"ngspice failed in {name} ({where}); see {log}")
+        return text
+
+    def kick(self):
+        return {"xpll.vco_p": self.vdd / 2 + 0.1, "xpll.vco_n": self.vdd / 2 - 0.1}
+
+
+def band_bits(band):
+    return {f"band{bit}": (band >> bit) & 1 for bit in range(4)}
+
+
+def tran(stop, step=MAX_STEP):
+    return f"tran {step:.3g} {stop:.6g} 0 {step:.3g}"
+
+
+# ----------------------------------------------------------------------------
+# Band probe
+# ----------------------------------------------------------------------------
+
+def probe(runner, name, points):
+    """Free-running frequency at each (band, vctrl) point, with the pumps off and VCTRL forced."""
+    control = []
+    for index, (band, vctrl) in enumerate(points):
+        for bit, level in band_bits(band).items():
+            control.append(f"alter v{bit} dc = {level * runner.vdd:.6g}")
+        control += [f"alter vforce dc = {vctrl:.6g}", tran(PROBE_STOP, 5e-12),
+                    f"wrdata {name}_{index}.txt v(xpll.vco_p)-v(xpll.vco_n)", "destroy all"]
+    runner.deck(name, {"rforce": 100}, runner.kick(), control)
+    found = []
+    for index in range(len(points)):
+        data = waveform.read_wrdata(runner.folder / f"{name}_{index}.txt", ["vdiff"])
+        rising = waveform.within(waveform.crossings(data["time"], data["vdiff"], 0.0, "rise"), PROBE_FROM, PROBE_STOP)
+        if rising.size < 10:
+            raise BenchError(f"{name}: the VCO does not oscillate at band {points[index][0]}, VCTRL {points[index][1]} V")
+        found.append(measure.frequency_from_crossings(rising))
+    return found
+
+
+def choose_band(runner):
+    middle = 0.9
+    frequencies = probe(runner, "probe_bands", [(band, middle) for band in range(16)])
+    for band, frequency in enumerate(frequencies):
+        print(f"f_band{band}_ghz = {frequency / 1e9:.5f}")
+    band = int(np.argmin([abs(frequency - F_TARGET) for frequency in frequencies]))
+    low, high = probe(runner, "probe_fine", [(band, 0.6), (band, 1.2)])
+    volts = np.array([0.6, middle, 1.2])
+    hertz = np.array([low, frequencies[band], high])
+    if not np.all(np.diff(hertz) > 0):
+        raise BenchError(f"band {band}: frequency does not rise with VCTRL ({hertz / 1e9} GHz)")
+    vctrl = float(np.interp(F_TARGET, hertz, volts, left=np.nan, right=np.nan))
+    if not np.isfinite(vctrl):
+        slope = (hertz[-1] - hertz[0]) / (volts[-1] - volts[0])
+        vctrl = float(np.clip(middle + (F_TARGET - hertz[1]) / slope, 0.3, 1.5))
+    kvco = float(np.interp(vctrl, volts[1:], np.diff(hertz) / np.diff(volts), left=np.nan, right=np.nan))
+    if not np.isfinite(kvco):
+        kvco = float((hertz[-1] - hertz[0]) / (volts[-1] - volts[0]))
+    print(f"preset_band = {band}")
+    print(f"preset_vctrl_v = {vctrl:.4f}")
+    print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
+    return band, vctrl, kvco
+
+
+# ----------------------------------------------------------------------------
+# Start phase
+# ----------------------------------------------------------------------------
+
+def nearest(edges, times):
+    """For each edge, the signed time to the nearest of times."""
+    index = np.clip(np.searchsorted(times, edges), 1, len(times) - 1)
+    before, after = times[index - 1], times[index]
+    return np.where(after - edges < edges - before, after, before) - edges
+
+
+def start_phase(runner, band, vctrl, wanted_error):
+    """Reference delay that puts the sampler's error at wanted_error, on the divider state nearest its lock."""
+    initial = runner.kick() | {"vctrl": vctrl}
+    control = [tran(PRESET_STOP),
+               "wrdata preset.txt v(xpll.vco_p)-v(xpll.vco_n) v(xpll.strb) v(xpll.refp) v(xpll.div)"]
+    runner.deck("preset", band_bits(band), initial, control)
+    data = waveform.read_wrdata(runner.folder / "preset.txt", ["vdiff", "strb", "refp", "div"])
+    half = runner.vdd / 2
+    window = (PRESET_STOP / 2, PRESET_STOP)
+    holds = waveform.within(waveform.crossings(data["time"], data["strb"], half, "fall"), *window)
+    vco = waveform.crossings(data["time"], data["vdiff"], 0.0, "rise")
+    refp = waveform.within(waveform.crossings(data["time"], data["refp"], half, "rise"), *window)
+    div = waveform.crossings(data["time"], data["div"], half, "rise")
+    if holds.size < 2 or refp.size < 2 or div.size < 3 or vco.size < 50:
+        raise BenchError("preset run: strobe, REFP, DIV or VCO edges are missing")
+    error = float(np.mean(nearest(holds, vco)))
+    helper = float(np.mean(nearest(refp, div)))
+    choices = [error - sign * wanted_error + step * T_VCO for sign in (1, -1) for step in range(-9, 10)]
+    shift = min(choices, key=lambda delay: abs(helper - delay))
+    print(f"preset_sampler_error_ps = {error * 1e12:.2f}")
+    print(f"preset_helper_error_ps = {helper * 1e12:.2f}")
+    return shift
+
+
+# ----------------------------------------------------------------------------
+# Closed loop
+# ----------------------------------------------------------------------------
+
+def closed_loop(runner, mode, band, vctrl, kvco):
+    settings = MODES[mode]
+    shift = start_phase(runner, band, vctrl, settings["start_error"])
+    tdref = REF_DELAY + shift
+    params = band_bits(band) | {"sspd_en": settings["sspd_en"], "fll_en": settings["fll_en"], "tdref": tdref}
+    vectors = ["vdiff", "vctrl", "upd", "dnd", "supply"]
+    control = [tran(settings["stop"]),
+               f"wrdata {mode}.txt v(xpll.vco_p)-v(xpll.vco_n) v(vctrl) v(xpll.upd) v(xpll.dnd) i(vdd)"]
+    runner.deck(mode, params, runner.kick() | {"vctrl": vctrl}, control)
+    data = waveform.read_wrdata(runner.folder / f"{mode}.txt", vectors)
+
+    count = int((settings["stop"] - tdref) / T_REF) - 1
+    references = tdref + REF_EDGE / 2 + T_REF * np.arange(count)
+    vco = waveform.crossings(data["time"], data["vdiff"], 0.0, "rise")
+    offsets = measure.phase_offsets(vco, references)
+    final = float(np.mean(offsets[-10:]))
+    np.savetxt(runner.folder / f"{mode}_cycles.txt",
+               np.column_stack([references, offsets, np.interp(references, data["time"], data["vctrl"])]),
+               header="reference edge (s), offset to VCO zero crossing (s), VCTRL (V); written by loop_bench.py")
+
+    start, stop = references[-41], references[-1]
+    print(f"phase_start_ps = {(np.mean(offsets[1:4]) - final) * 1e12:.2f}")
+    print(f"phase_final_ps = {final * 1e12:.2f}")
+    settled = np.flatnonzero(np.abs(offsets - final) > 2e-12)
+    print(f"settle_ns = {(references[settled[-1] + 1] - tdref if settled.size else 0.0) * 1e9:.1f}")
+    print(f"vctrl_final_v = {np.mean(np.interp(references[-40:], data['time'], data['vctrl'])):.4f}")
+    if mode == "loop":
+        print(f"freq_error_ppm = {measure.freq_error_ppm(vco, references, ratio=RATIO, cycles=40):.3f}")
+        print(f"phase_drift_ps = {measure.phase_drift_ps(vco, references, cycles=40, group=10):.3f}")
+        print(f"power_mw = {measure.mean_power_mw(data['time'], data['supply'], runner.vdd, start, stop):.3f}")
+        half = runner.vdd / 2
+        pulses = 0
+        charge = 0.0
+        for name in ("upd", "dnd"):
+            rises = waveform.within(waveform.crossings(data["time"], data[name], half, "rise"), start, stop)
+            falls = waveform.crossings(data["time"], data[name], half, "fall")
+            pulses += rises.size
+            for rise in rises:
+                after = falls[falls > rise]
+                charge += HELPER_AMPS * ((after[0] if after.size else stop) - rise)
+        print(f"helper_pulses_lock = {pulses}")
+        print(f"helper_charge_fc = {charge * 1e15:.3f}")
+    else:
+        inside = (data["time"] >= start) & (data["time"] <= stop)
+        from_crossings = measure.ref_spur_dbc_from_crossings(waveform.within(vco, start, stop), F_REF)
+        from_ripple = measure.ref_spur_dbc_from_ripple(data["time"][inside], data["vctrl"][inside], kvco, F_REF)
+        print(f"spur_crossings_dbc = {from_crossings:.2f}")
+        print(f"spur_ripple_dbc = {from_ripple:.2f}")
+        print(f"ref_spur_dbc = {max(from_crossings, from_ripple):.2f}")
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in MODES:
+        raise BenchError(f"usage: loop_bench.py {'|'.join(MODES)}")
+    runner = Runner()
+    band, vctrl, kvco = choose_band(runner)
+    closed_loop(runner, argv[1], band, vctrl, kvco)
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv)
+    except (BenchError, waveform.WaveformError, ValueError) as error:
+        print(f"loop_bench: {error}", file=sys.stderr)
+        sys.exit(1)

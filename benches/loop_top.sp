@@ -1,0 +1,66 @@
+* ============================================================================
+* loop_top.sp  closed-loop bench circuit around pll_analog
+* ============================================================================
+
+* ----------------------------------------------------------------------------
+* Supplies
+* ----------------------------------------------------------------------------
+
+vdd      vdd     0  {vdd}
+
+* ----------------------------------------------------------------------------
+* Reference, 200 MHz square through 50 ohm
+* ----------------------------------------------------------------------------
+
+vref     ref_src 0  pulse(0 {vdd} {tdref} 100p 100p 2.4n 5n)
+rref     ref_src ref_in  50
+
+* ----------------------------------------------------------------------------
+* Control inputs, held as the logic holds them after handover
+* ----------------------------------------------------------------------------
+
+vband0   b0_src  0  {band0*vdd}
+vband1   b1_src  0  {band1*vdd}
+vband2   b2_src  0  {band2*vdd}
+vband3   b3_src  0  {band3*vdd}
+rband0   b0_src  band0  1k
+rband1   b1_src  band1  1k
+rband2   b2_src  band2  1k
+rband3   b3_src  band3  1k
+
+vtrim    trim_hi 0  {vdd}
+rtrim5   trim_hi trim5  1k
+rtrim4   0       trim4  1k
+rtrim3   0       trim3  1k
+rtrim2   0       trim2  1k
+rtrim1   0       trim1  1k
+rtrim0   0       trim0  1k
+
+vsspd_en ssp_src 0  {sspd_en*vdd}
+vfll_en  fll_src 0  {fll_en*vdd}
+rsspd_en ssp_src sspd_en  1k
+rfll_en  fll_src fll_en   1k
+rpreset  0       vctrl_preset  1k
+rflagclr 0       flag_clr      1k
+rchop    0       chop          1k
+
+* ----------------------------------------------------------------------------
+* Tuning voltage force, open in the closed-loop runs
+* ----------------------------------------------------------------------------
+
+vforce   force   0  {vctrl_force}
+rforce   force   vctrl  {rforce}
+
+* ----------------------------------------------------------------------------
+* PLL and its loads
+* ----------------------------------------------------------------------------
+
+xpll ref_in band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4 trim5
++ sspd_en fll_en vctrl_preset flag_clr chop
++ clk_out clk_logic cnt_clk helper_flag duty_cmp vctrl vdd 0  pll_analog
+
+cload    clk_out     0  50f
+clogic   clk_logic   0  100f
+ccount   cnt_clk     0  20f
+cflag    helper_flag 0  5f
+cduty    duty_cmp    0  5f

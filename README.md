@@ -1,0 +1,81 @@
+# todsspll
+
+todsspll is a 3.2 GHz integer-N sub-sampling PLL on SKY130 at 1.8 V, the
+sampling clock of a 3.2 GS/s converter. It multiplies a 200 MHz reference by
+16. A current-reuse LC VCO is phase-locked by a transmission-gate sub-sampler
+whose gated transconductor pump drives a passive loop filter, so no divider is
+in the locked path. A frequency-locked helper (divide-by-16, a PFD with a dead
+zone and a 0.8 mA pump) pulls the VCO into the sampler's capture range and then
+idles. A 4-bit MIM bank sets the band and a pfet varactor tunes within it. The
+output is an AC-coupled inverter buffer with a 6-bit duty trim into the
+converter's 50 fF clock load.
+
+## 1. Block diagram
+
+The diagram below shows the analog blocks of `analog/pll_analog.spice` and the
+nets between them.
+
+```
+ REF_IN -> ref_buf -REFB-+-> ref_div2 ---------------------------> CLK_LOGIC
+                         |
+                         +-> pulser -STRB/STRBB/STRBD-> sspd <-VCO_P/VCO_N-+
+                               | PUMP                    | VS_P/VS_N        |
+                               +----------------------> gm_pump            |
+                               | REFP                    | (SSPD_EN)        |
+                               v                         v                  |
+          DIV -> pfd_dz -UPD/DND-> helper_cp ------> VCTRL -> loop_filter   |
+           ^       |                 (FLL_EN)          |                    |
+           |       +-> HELPER_FLAG                     v                    |
+        div16 <-VCOD- div_buf <-- VCO_N ----- vco_core + cap_bank + coil ---+
+           |                                  (BAND[3:0])                   |
+           +-> cnt_div4 -> CNT_CLK             VCO_P -> out_buf -> CLK_OUT --+
+                                                       (TRIM[5:0])    |
+                                bias: IB_GM, IB_CP, IB_CMP, VMID      v
+                                                 duty_det -> DUTY_CMP (CHOP)
+```
+
+## 2. Results
+
+Every figure below comes from the schematic (no block is drawn yet) and names
+the run that made it. The limits are the specification's.
+
+RESULTS-TABLE
+
+## 3. Use
+
+Two commands do all set-up on a fresh machine. The first runs the main job, the
+transistor loop at the typical corner, and prints its lock figures. The second
+passes the tests: pytest on the measurement code, then the whole sign-off.
+
+```
+make
+make test
+```
+
+One bench at one corner runs with `make vco_bands CORNER=slow` (also `dz`,
+`offset`, `spur`, and `loop` through `make loop CORNER=...`).
+
+The project needs `signoff`, the sign-off command installed on this machine,
+with ngspice 45 and the SKY130 kit under `$PDK_ROOT`. The last line of
+`signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF
+OPEN means that everything that failed is listed in `signoff/pending`, which
+CI prints. Python packages (numpy, scipy, control, cocotb, pytest, klayout,
+matplotlib) are installed by `make` into `.venv` in the clone.
+
+In the loop bench no logic acts. Its inputs are held at the values that
+pll_ctrl holds after handover: BAND at the preset band, TRIM at 32, SSPD_EN
+and FLL_EN high, VCTRL_PRESET, FLAG_CLR and CHOP low. The preset band and
+VCTRL come from a band probe of the same deck at the same corner.
+
+## 4. Files
+
+The folders hold the following.
+
+| Folder | Content |
+|---|---|
+| analog/ | one subcircuit a file, and pll_analog.spice that connects them |
+| benches/ | ngspice decks, and loop_bench.py for the closed-loop benches |
+| model/ | waveform reading and the measurement functions |
+| signoff/ | todsspll.toml, the locked limits and the pending list |
+| doc/ | design review table, design notes, plots |
+| tests/ | pytest known-answer tests, cases/, fixtures/, faults/ |
