@@ -14,10 +14,10 @@ xp2  ngate  pgate  VDD   VDD  sky130_fd_pr__pfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6
 
 * nfet pair, ratio 4
 xn1  ngate  ngate  VSS   VSS  sky130_fd_pr__nfet_01v8 w=4  l=1      ad=1.16 as=1.16 pd=8.58  ps=8.58  $ unit device
-xn2  pgate  ngate  nsrc  VSS  sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ four units of xn1
+xn2  pgate  ngate  nsrc  VSS  sky130_fd_pr__nfet_01v8 w=4  l=1 m=4  ad=1.16 as=1.16 pd=8.58  ps=8.58  $ four units of xn1
 
 * source degeneration
-xrs  nsrc   VSS    VSS        sky130_fd_pr__res_high_po w=1 l=13                                     $ sets 20 uA at tt
+xrs  nsrc   VSS    VSS        sky130_fd_pr__res_high_po w=1 l=12.6                                    $ sets 20 uA at tt
 
 * mirror gate bypass
 xcg  pgate  VDD                sky130_fd_pr__cap_mim_m3_1 w=20 l=20                                   $ 0.8 pF filters gate noise
@@ -26,8 +26,8 @@ xcg  pgate  VDD                sky130_fd_pr__cap_mim_m3_1 w=20 l=20             
 * Start-up
 * ----------------------------------------------------------------------------
 
-* The pull-up below draws about 1 uA for good. It keeps the kick device
-* on until ngate rises, so the zero-current state cannot persist.
+* The weak pull-up conducts at all times. It holds the kick device on until
+* ngate rises, so the zero-current state cannot persist.
 xs1  kick   VSS    VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=8    ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up
 xs2  kick   ngate  VSS   VSS  sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29   as=0.29   pd=2.58 ps=2.58 $ overpowers xs1 once running
 xs3  pgate  kick   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small kick into the mirror

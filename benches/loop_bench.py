@@ -20,18 +20,20 @@ from model import measure, waveform  # noqa: E402
 # Frequency plan and run lengths
 # ----------------------------------------------------------------------------
 
-F_REF      = 200e6
-RATIO      = 16
-T_REF      = 1 / F_REF
-T_VCO      = T_REF / RATIO
-F_TARGET   = RATIO * F_REF
-REF_DELAY  = 3e-9
-REF_EDGE   = 100e-12
-PROBE_STOP = 20e-9
-PROBE_FROM = 10e-9
+F_REF       = 200e6
+RATIO       = 16
+T_REF       = 1 / F_REF
+T_VCO       = T_REF / RATIO
+F_TARGET    = RATIO * F_REF
+REF_DELAY   = 3e-9
+REF_EDGE    = 100e-12
+PROBE_STOP  = 15e-9
+PROBE_FROM  = 8e-9
+PRESET_FROM = 20e-9
 PRESET_STOP = 40e-9
-MAX_STEP   = 6e-12
-START_ERROR = 80e-12
+MAX_STEP    = 6e-12
+START_ERROR = -80e-12
+FLL_DELAY   = 12e-9
 HELPER_AMPS = 0.8e-3
 
 MODES = {
@@ -64,7 +66,7 @@ class Runner:
 
     def deck(self, name, params, initial, control):
         settings = {"band0": 0, "band1": 0, "band2": 0, "band3": 0, "sspd_en": 0, "fll_en": 0,
-                    "tdref": REF_DELAY, "vctrl_force": 0.9, "rforce": 1e12} | params
+                    "tdref": REF_DELAY, "tfll": FLL_DELAY, "vctrl_force": 0.9, "rforce": 1e12} | params
         lines = [f"* todsspll {name} at {self.corner}",
                  f".include {self.header}",
                  f".include {self.netlist}",
@@ -72,7 +74,7 @@ class Runner:
                  *(f".param {key}={value:.12g}" for key, value in settings.items()),
                  f".include {ROOT}/benches/loop_top.sp",
                  ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in initial.items()),
-                 ".control", "set num_threads=1", *control, "quit", ".endc", ".end"]
+                 ".control", "set num_threads=1", "option klu", *control, "quit", ".endc", ".end"]
         path = self.folder / f"{name}.sp"
         path.write_text("\n".join(lines) + "\n")
         log = self.folder / f"{name}.log"
@@ -107,7 +109,7 @@ def probe(runner, name, points):
     for index, (band, vctrl) in enumerate(points):
         for bit, level in band_bits(band).items():
             control.append(f"alter v{bit} dc = {level * runner.vdd:.6g}")
-        control += [f"alter vforce dc = {vctrl:.6g}", tran(PROBE_STOP, 5e-12),
+        control += [f"alter vforce dc = {vctrl:.6g}", tran(PROBE_STOP),
                     f"wrdata {name}_{index}.txt v(xpll.vco_p)-v(xpll.vco_n)", "destroy all"]
     runner.deck(name, {"rforce": 100}, runner.kick(), control)
     found = []
@@ -121,32 +123,62 @@ def probe(runner, name, points):
 
 
 def choose_band(runner):
+    """Band nearest the target at mid VCTRL, from four spread probes, then VCTRL on its curve."""
     middle = 0.9
-    frequencies = probe(runner, "probe_bands", [(band, middle) for band in range(16)])
-    for band, frequency in enumerate(frequencies):
-        print(f"f_band{band}_ghz = {frequency / 1e9:.5f}")
-    band = int(np.argmin([abs(frequency - F_TARGET) for frequency in frequencies]))
-    low, high = probe(runner, "probe_fine", [(band, 0.6), (band, 1.2)])
+    codes = np.array([0, 5, 10, 15])
+    spread = np.array(probe(runner, "probe_spread", [(code, middle) for code in codes]))
+    if not np.all(np.diff(spread) < 0):
+        raise BenchError(f"frequency does not fall with the band code ({spread / 1e9} GHz)")
+    band = int(np.clip(np.rint(np.interp(F_TARGET, spread[::-1], codes[::-1])), 0, 15))
     volts = np.array([0.6, middle, 1.2])
-    hertz = np.array([low, frequencies[band], high])
+    hertz = np.array(probe(runner, "probe_band", [(band, volt) for volt in volts]))
+    for code, frequency in zip(codes, spread):
+        print(f"f_band{code}_ghz = {frequency / 1e9:.5f}")
+    for volt, frequency in zip(volts, hertz):
+        print(f"f_preset_{volt * 1000:.0f}mv_ghz = {frequency / 1e9:.5f}")
     if not np.all(np.diff(hertz) > 0):
         raise BenchError(f"band {band}: frequency does not rise with VCTRL ({hertz / 1e9} GHz)")
     vctrl = float(np.interp(F_TARGET, hertz, volts, left=np.nan, right=np.nan))
     if not np.isfinite(vctrl):
         slope = (hertz[-1] - hertz[0]) / (volts[-1] - volts[0])
         vctrl = float(np.clip(middle + (F_TARGET - hertz[1]) / slope, 0.3, 1.5))
-    kvco = float(np.interp(vctrl, volts[1:], np.diff(hertz) / np.diff(volts), left=np.nan, right=np.nan))
-    if not np.isfinite(kvco):
-        kvco = float((hertz[-1] - hertz[0]) / (volts[-1] - volts[0]))
+    slopes = np.diff(hertz) / np.diff(volts)
+    kvco = float(slopes[0] if vctrl < middle else slopes[1])
     print(f"preset_band = {band}")
-    print(f"preset_vctrl_v = {vctrl:.4f}")
     print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
     return band, vctrl, kvco
 
 
 # ----------------------------------------------------------------------------
-# Start phase
+# Preset
 # ----------------------------------------------------------------------------
+
+def free_run(runner, name, band, vctrl):
+    """The pumps off and VCTRL held by the filter from its preset: frequency and edge timing."""
+    control = [tran(PRESET_STOP),
+               f"wrdata {name}.txt v(xpll.vco_p)-v(xpll.vco_n) v(xpll.strb) v(xpll.refp) v(xpll.div)"]
+    runner.deck(name, band_bits(band), runner.kick() | {"vctrl": vctrl}, control)
+    data = waveform.read_wrdata(runner.folder / f"{name}.txt", ["vdiff", "strb", "refp", "div"])
+    half = runner.vdd / 2
+    window = (PRESET_FROM, PRESET_STOP)
+    vco = waveform.crossings(data["time"], data["vdiff"], 0.0, "rise")
+    holds = waveform.within(waveform.crossings(data["time"], data["strb"], half, "fall"), *window)
+    refp = waveform.within(waveform.crossings(data["time"], data["refp"], half, "rise"), *window)
+    div = waveform.within(waveform.crossings(data["time"], data["div"], half, "rise"), *window)
+    if holds.size < 2 or refp.size < 2 or div.size < 2 or vco.size < 50:
+        raise BenchError(f"{name}: strobe, REFP, DIV or VCO edges are missing")
+    before = vco[np.searchsorted(vco, div) - 1]
+    return {"frequency": measure.frequency_from_crossings(waveform.within(vco, *window)),
+            "sampler": circular_mean(nearest(holds, vco), T_VCO),
+            "helper": float(np.mean(nearest(refp, div))),
+            "divider": float(np.mean(div - before))}
+
+
+def circular_mean(values, period):
+    """Mean of times that wrap with period, taken about the first of them."""
+    reference = values[0]
+    return float(reference + np.mean((values - reference + period / 2) % period - period / 2))
+
 
 def nearest(edges, times):
     """For each edge, the signed time to the nearest of times."""
@@ -155,28 +187,25 @@ def nearest(edges, times):
     return np.where(after - edges < edges - before, after, before) - edges
 
 
-def start_phase(runner, band, vctrl, wanted_error):
-    """Reference delay that puts the sampler's error at wanted_error, on the divider state nearest its lock."""
-    initial = runner.kick() | {"vctrl": vctrl}
-    control = [tran(PRESET_STOP),
-               "wrdata preset.txt v(xpll.vco_p)-v(xpll.vco_n) v(xpll.strb) v(xpll.refp) v(xpll.div)"]
-    runner.deck("preset", band_bits(band), initial, control)
-    data = waveform.read_wrdata(runner.folder / "preset.txt", ["vdiff", "strb", "refp", "div"])
-    half = runner.vdd / 2
-    window = (PRESET_STOP / 2, PRESET_STOP)
-    holds = waveform.within(waveform.crossings(data["time"], data["strb"], half, "fall"), *window)
-    vco = waveform.crossings(data["time"], data["vdiff"], 0.0, "rise")
-    refp = waveform.within(waveform.crossings(data["time"], data["refp"], half, "rise"), *window)
-    div = waveform.crossings(data["time"], data["div"], half, "rise")
-    if holds.size < 2 or refp.size < 2 or div.size < 3 or vco.size < 50:
-        raise BenchError("preset run: strobe, REFP, DIV or VCO edges are missing")
-    error = float(np.mean(nearest(holds, vco)))
-    helper = float(np.mean(nearest(refp, div)))
-    choices = [error - sign * wanted_error + step * T_VCO for sign in (1, -1) for step in range(-9, 10)]
-    shift = min(choices, key=lambda delay: abs(helper - delay))
-    print(f"preset_sampler_error_ps = {error * 1e12:.2f}")
-    print(f"preset_helper_error_ps = {helper * 1e12:.2f}")
-    return shift
+def preset(runner, band, vctrl, kvco, wanted_error):
+    """VCTRL corrected by two free runs, and the reference delay that starts the sampler at wanted_error.
+
+    The divider's edge follows a VCO zero crossing by its own delay, and the PFD compares it with REFP
+    delayed by a replica of that path. Shifting the reference so that DIV - REFP equals that delay plus
+    the wanted error puts the helper at its own lock point less the wanted error, whatever state the
+    divider started in.
+    """
+    first = free_run(runner, "preset_first", band, vctrl)
+    vctrl = float(np.clip(vctrl + (F_TARGET - first["frequency"]) / kvco, 0.3, 1.5))
+    second = free_run(runner, "preset", band, vctrl)
+    vctrl = float(np.clip(vctrl + (F_TARGET - second["frequency"]) / kvco, 0.3, 1.5))
+    shift = second["helper"] - second["divider"] - wanted_error
+    print(f"preset_vctrl_v = {vctrl:.4f}")
+    print(f"preset_free_error_ppm = {(second['frequency'] / F_TARGET - 1) * 1e6:.1f}")
+    print(f"preset_divider_delay_ps = {second['divider'] * 1e12:.2f}")
+    start = (second["sampler"] - shift + T_VCO / 2) % T_VCO - T_VCO / 2
+    print(f"preset_sampler_error_ps = {start * 1e12:.2f}")
+    return vctrl, shift
 
 
 # ----------------------------------------------------------------------------
@@ -185,7 +214,7 @@ def start_phase(runner, band, vctrl, wanted_error):
 
 def closed_loop(runner, mode, band, vctrl, kvco):
     settings = MODES[mode]
-    shift = start_phase(runner, band, vctrl, settings["start_error"])
+    vctrl, shift = preset(runner, band, vctrl, kvco, settings["start_error"])
     tdref = REF_DELAY + shift
     params = band_bits(band) | {"sspd_en": settings["sspd_en"], "fll_en": settings["fll_en"], "tdref": tdref}
     vectors = ["vdiff", "vctrl", "upd", "dnd", "supply"]
@@ -206,8 +235,11 @@ def closed_loop(runner, mode, band, vctrl, kvco):
     start, stop = references[-41], references[-1]
     print(f"phase_start_ps = {(np.mean(offsets[1:4]) - final) * 1e12:.2f}")
     print(f"phase_final_ps = {final * 1e12:.2f}")
-    settled = np.flatnonzero(np.abs(offsets - final) > 2e-12)
-    print(f"settle_ns = {(references[settled[-1] + 1] - tdref if settled.size else 0.0) * 1e9:.1f}")
+    unsettled = np.flatnonzero(np.abs(offsets - final) > 2e-12)
+    if unsettled.size and unsettled[-1] + 1 >= offsets.size - 10:
+        print("settle_ns = nan")
+    else:
+        print(f"settle_ns = {(references[unsettled[-1] + 1] - tdref if unsettled.size else 0.0) * 1e9:.1f}")
     print(f"vctrl_final_v = {np.mean(np.interp(references[-40:], data['time'], data['vctrl'])):.4f}")
     if mode == "loop":
         print(f"freq_error_ppm = {measure.freq_error_ppm(vco, references, ratio=RATIO, cycles=40):.3f}")

@@ -83,9 +83,15 @@ A test that belongs to work not yet built is marked as not yet run.
        the pump sees the VCO voltage at the later instant the gates open.
        30 ps of skew becomes about 30 ps of static error.
      - blocking
-     - See the sampler's design note: the hold instant is set by the
-       transmission gates' own strobe.
-     - offset bench (row static_phase_error).
+     - The case held in a hand run at tt: with the bottom-plate switch
+       opening 30 ps ahead, the held difference represented the input
+       14.4 ps after it, against 14.0 ps with no bottom-plate switch. The
+       bottom-plate switch was dropped, the hold nodes are referred to VSS,
+       and the hold instant is the 50 % point of STRB at the sampler. Each
+       gate pair is driven through a local inverter whose delay cancels the
+       gates' early turn-off and track lag.
+     - offset bench with 20 mismatch samples (row static_phase_error),
+       which prints the turn-off and the track lag apart.
    * - S2
      - With CHOP high a comparator that swaps only its inputs reverses every
        SAR decision of the second run unless the logic inverts them, and the

@@ -1,0 +1,6 @@
+# Preamplifier tail in triode
+
+The preamplifier's tail node sat at 0.18 V, in triode, because the input
+pair's gate-source voltage is about 0.72 V at VMID.
+
+The input pair is now low-threshold, with a w = 4 um bias diode and tail.
