@@ -25,7 +25,7 @@ RATIO       = 16
 T_REF       = 1 / F_REF
 T_VCO       = T_REF / RATIO
 F_TARGET    = RATIO * F_REF
-REF_DELAY   = 3e-9
+REF_DELAY   = 12e-9
 REF_EDGE    = 100e-12
 PROBE_STOP  = 15e-9
 PROBE_FROM  = 8e-9
@@ -33,7 +33,8 @@ PRESET_FROM = 20e-9
 PRESET_STOP = 40e-9
 MAX_STEP    = 6e-12
 START_ERROR = -80e-12
-FLL_DELAY   = 12e-9
+SSPD_DELAY  = 0.4e-9
+FLL_DELAY   = 2 * T_REF
 HELPER_AMPS = 0.8e-3
 
 MODES = {
@@ -66,7 +67,7 @@ class Runner:
 
     def deck(self, name, params, initial, control):
         settings = {"band0": 0, "band1": 0, "band2": 0, "band3": 0, "sspd_en": 0, "fll_en": 0,
-                    "tdref": REF_DELAY, "tfll": FLL_DELAY, "vctrl_force": 0.9, "rforce": 1e12} | params
+                    "tdref": REF_DELAY, "tsspd": SSPD_DELAY, "tfll": REF_DELAY + FLL_DELAY, "vctrl_force": 0.9, "rforce": 1e12} | params
         lines = [f"* todsspll {name} at {self.corner}",
                  f".include {self.header}",
                  f".include {self.netlist}",
@@ -89,6 +90,37 @@ class Runner:
 
     def kick(self):
         return {"xpll.vco_p": self.vdd / 2 + 0.1, "xpll.vco_n": self.vdd / 2 - 0.1}
+
+
+def mosfet_count(runner, top="pll_analog"):
+    """MOSFETs under one instance of top, from the netlists that the deck includes."""
+    text = Path(runner.netlist).read_text(errors="replace") + (ROOT / "analog/pll_analog.spice").read_text()
+    text = re.sub(r"\n\+", " ", text)
+    parts, inside = {}, None
+    for line in text.split("\n"):
+        words = re.sub(r"\s\$.*|;.*", "", line).split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            inside = parts.setdefault(words[1].lower(), [])
+        elif words[0].lower() == ".ends":
+            inside = None
+        elif inside is not None and words[0][0] in "xX":
+            model = next((word for word in reversed(words) if "=" not in word), "").lower()
+            inside.append(model)
+
+    def count(name, depth=0):
+        if depth > 20:
+            raise BenchError(f"{name} holds itself")
+        total = 0
+        for model in parts.get(name, []):
+            if re.fullmatch(r"sky130_fd_pr__(special_)?[np]fet_\w+", model):
+                total += 1
+            elif model in parts:
+                total += count(model, depth + 1)
+        return total
+
+    return count(top)
 
 
 def band_bits(band):
@@ -154,7 +186,12 @@ def choose_band(runner):
 # ----------------------------------------------------------------------------
 
 def free_run(runner, name, band, vctrl):
-    """The pumps off and VCTRL held by the filter from its preset: frequency and edge timing."""
+    """The pumps off and VCTRL held by the filter from its preset: frequency and edge timing.
+
+    The reference starts after the VCO and the divider have started. The divider's state is then
+    fixed before the first reference edge changes the simulator's time steps, so the closed-loop run
+    finds the divider where this run found it.
+    """
     control = [tran(PRESET_STOP),
                f"wrdata {name}.txt v(xpll.vco_p)-v(xpll.vco_n) v(xpll.strb) v(xpll.refp) v(xpll.div)"]
     runner.deck(name, band_bits(band), runner.kick() | {"vctrl": vctrl}, control)
@@ -216,11 +253,15 @@ def closed_loop(runner, mode, band, vctrl, kvco):
     settings = MODES[mode]
     vctrl, shift = preset(runner, band, vctrl, kvco, settings["start_error"])
     tdref = REF_DELAY + shift
-    params = band_bits(band) | {"sspd_en": settings["sspd_en"], "fll_en": settings["fll_en"], "tdref": tdref}
+    params = band_bits(band) | {"sspd_en": settings["sspd_en"], "fll_en": settings["fll_en"], "tdref": tdref,
+                                "tfll": tdref + FLL_DELAY}
     vectors = ["vdiff", "vctrl", "upd", "dnd", "supply"]
-    control = [tran(settings["stop"]),
+    control = [tran(settings["stop"]), "rusage all",
                f"wrdata {mode}.txt v(xpll.vco_p)-v(xpll.vco_n) v(vctrl) v(xpll.upd) v(xpll.dnd) i(vdd)"]
-    runner.deck(mode, params, runner.kick() | {"vctrl": vctrl}, control)
+    log = runner.deck(mode, params, runner.kick() | {"vctrl": vctrl}, control)
+    steps = re.search(r"Accepted timepoints\s*=\s*(\d+)", log)
+    print(f"deck_mosfets = {mosfet_count(runner)}")
+    print(f"deck_steps = {steps[1] if steps else 'nan'}")
     data = waveform.read_wrdata(runner.folder / f"{mode}.txt", vectors)
 
     count = int((settings["stop"] - tdref) / T_REF) - 1
@@ -242,8 +283,12 @@ def closed_loop(runner, mode, band, vctrl, kvco):
         print(f"settle_ns = {(references[unsettled[-1] + 1] - tdref if unsettled.size else 0.0) * 1e9:.1f}")
     print(f"vctrl_final_v = {np.mean(np.interp(references[-40:], data['time'], data['vctrl'])):.4f}")
     if mode == "loop":
-        print(f"freq_error_ppm = {measure.freq_error_ppm(vco, references, ratio=RATIO, cycles=40):.3f}")
-        print(f"phase_drift_ps = {measure.phase_drift_ps(vco, references, cycles=40, group=10):.3f}")
+        error = measure.freq_error_ppm(vco, references, ratio=RATIO, cycles=40)
+        drift = measure.phase_drift_ps(vco, references, cycles=40, group=10)
+        print(f"freq_error_signed_ppm = {error:.3f}")
+        print(f"freq_error_ppm = {abs(error):.3f}")
+        print(f"phase_drift_signed_ps = {drift:.3f}")
+        print(f"phase_drift_ps = {abs(drift):.3f}")
         print(f"power_mw = {measure.mean_power_mw(data['time'], data['supply'], runner.vdd, start, stop):.3f}")
         half = runner.vdd / 2
         pulses = 0

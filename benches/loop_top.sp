@@ -19,9 +19,11 @@ rref     ref_src ref_in  50
 * Control inputs, held as the logic holds them after handover
 * ----------------------------------------------------------------------------
 
-* FLL_EN rises after the first reference cycles have cleared the PFD's
-* power-up state, as it does in the sequence, where the PFD already runs
-* during the band search.
+* Both enables start low, so the closed-loop run starts from the operating
+* point of the free-running preset run, divider state included. SSPD_EN rises
+* before the first strobe. FLL_EN rises after the first reference cycles have
+* cleared the PFD's power-up state, as it does in the sequence, where the PFD
+* already runs during the band search.
 
 vband0   b0_src  0  {band0*vdd}
 vband1   b1_src  0  {band1*vdd}
@@ -40,7 +42,7 @@ rtrim2   0       trim2  1k
 rtrim1   0       trim1  1k
 rtrim0   0       trim0  1k
 
-vsspd_en ssp_src 0  {sspd_en*vdd}
+vsspd_en ssp_src 0  pwl(0 0 {tsspd} 0 {tsspd+100p} {sspd_en*vdd})
 vfll_en  fll_src 0  pwl(0 0 {tfll} 0 {tfll+100p} {fll_en*vdd})
 rsspd_en ssp_src sspd_en  1k
 rfll_en  fll_src fll_en   1k
