@@ -34,8 +34,10 @@ PRESET_STOP = 40e-9
 MAX_STEP    = 6e-12
 START_ERROR = -80e-12
 SSPD_DELAY  = 0.4e-9
+RELEASE     = 0.2e-9
 FLL_DELAY   = 2 * T_REF
 HELPER_AMPS = 0.8e-3
+NUDGES      = (0.0, 1e-3, -1e-3, 2e-3, -2e-3)
 
 MODES = {
     "loop": {"stop": 1.2e-6, "sspd_en": 1, "fll_en": 1, "start_error": START_ERROR},
@@ -47,6 +49,10 @@ NGSPICE_ERROR = re.compile(r"(?m)^\s*(Error|ERROR|Fatal)\b|Timestep too small|si
 
 
 class BenchError(RuntimeError):
+    pass
+
+
+class OperatingPointError(BenchError):
     pass
 
 
@@ -67,7 +73,7 @@ class Runner:
 
     def deck(self, name, params, initial, control):
         settings = {"band0": 0, "band1": 0, "band2": 0, "band3": 0, "sspd_en": 0, "fll_en": 0,
-                    "tdref": REF_DELAY, "tsspd": SSPD_DELAY, "tfll": REF_DELAY + FLL_DELAY, "vctrl_force": 0.9, "rforce": 1e12} | params
+                    "tdref": REF_DELAY, "tsspd": SSPD_DELAY, "tfll": REF_DELAY + FLL_DELAY, "vctrl_force": 0.9, "trelease": RELEASE} | params
         lines = [f"* todsspll {name} at {self.corner}",
                  f".include {self.header}",
                  f".include {self.netlist}",
@@ -83,6 +89,8 @@ class Runner:
             done = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, stdout=stream,
                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
         text = log.read_text(errors="replace")
+        if "operating point could not be simulated" in text:
+            raise OperatingPointError(f"no operating point in {name}; see {log}")
         if done.returncode != 0 or (found := NGSPICE_ERROR.search(text)):
             where = found.group(0) if done.returncode == 0 else f"exit code {done.returncode}"
             raise BenchError(f"ngspice failed in {name} ({where}); see {log}")
@@ -123,6 +131,21 @@ def mosfet_count(runner, top="pll_analog"):
     return count(top)
 
 
+def nudged(run, vctrl):
+    """run(vctrl), retried a millivolt or two away where ngspice finds no operating point.
+
+    The operating point of the whole deck, with its latches and a kicked tank, converges only by source
+    stepping, and at some VCTRL presets not at all. A millivolt moves the VCO by about 0.1 MHz.
+    """
+    for step in NUDGES:
+        try:
+            return run(vctrl + step), vctrl + step
+        except OperatingPointError as error:
+            print(f"loop_bench: {error} (VCTRL {vctrl + step:.4f} V)", file=sys.stderr)
+            failure = error
+    raise failure
+
+
 def band_bits(band):
     return {f"band{bit}": (band >> bit) & 1 for bit in range(4)}
 
@@ -143,7 +166,7 @@ def probe(runner, name, points):
             control.append(f"alter v{bit} dc = {level * runner.vdd:.6g}")
         control += [f"alter vforce dc = {vctrl:.6g}", tran(PROBE_STOP),
                     f"wrdata {name}_{index}.txt v(xpll.vco_p)-v(xpll.vco_n)", "destroy all"]
-    runner.deck(name, {"rforce": 100}, runner.kick(), control)
+    runner.deck(name, {"trelease": 1.0}, runner.kick(), control)
     found = []
     for index in range(len(points)):
         data = waveform.read_wrdata(runner.folder / f"{name}_{index}.txt", ["vdiff"])
@@ -194,7 +217,7 @@ def free_run(runner, name, band, vctrl):
     """
     control = [tran(PRESET_STOP),
                f"wrdata {name}.txt v(xpll.vco_p)-v(xpll.vco_n) v(xpll.strb) v(xpll.refp) v(xpll.div)"]
-    runner.deck(name, band_bits(band), runner.kick() | {"vctrl": vctrl}, control)
+    runner.deck(name, band_bits(band) | {"vctrl_force": vctrl}, runner.kick(), control)
     data = waveform.read_wrdata(runner.folder / f"{name}.txt", ["vdiff", "strb", "refp", "div"])
     half = runner.vdd / 2
     window = (PRESET_FROM, PRESET_STOP)
@@ -232,9 +255,9 @@ def preset(runner, band, vctrl, kvco, wanted_error):
     the wanted error puts the helper at its own lock point less the wanted error, whatever state the
     divider started in.
     """
-    first = free_run(runner, "preset_first", band, vctrl)
+    first, vctrl = nudged(lambda volts: free_run(runner, "preset_first", band, volts), vctrl)
     vctrl = float(np.clip(vctrl + (F_TARGET - first["frequency"]) / kvco, 0.3, 1.5))
-    second = free_run(runner, "preset", band, vctrl)
+    second, vctrl = nudged(lambda volts: free_run(runner, "preset", band, volts), vctrl)
     vctrl = float(np.clip(vctrl + (F_TARGET - second["frequency"]) / kvco, 0.3, 1.5))
     shift = second["helper"] - second["divider"] - wanted_error
     print(f"preset_vctrl_v = {vctrl:.4f}")
@@ -258,7 +281,7 @@ def closed_loop(runner, mode, band, vctrl, kvco):
     vectors = ["vdiff", "vctrl", "upd", "dnd", "supply"]
     control = [tran(settings["stop"]), "rusage all",
                f"wrdata {mode}.txt v(xpll.vco_p)-v(xpll.vco_n) v(vctrl) v(xpll.upd) v(xpll.dnd) i(vdd)"]
-    log = runner.deck(mode, params, runner.kick() | {"vctrl": vctrl}, control)
+    log, vctrl = nudged(lambda volts: runner.deck(mode, params | {"vctrl_force": volts}, runner.kick(), control), vctrl)
     steps = re.search(r"Accepted timepoints\s*=\s*(\d+)", log)
     print(f"deck_mosfets = {mosfet_count(runner)}")
     print(f"deck_steps = {steps[1] if steps else 'nan'}")

@@ -51,11 +51,16 @@ rflagclr 0       flag_clr      1k
 rchop    0       chop          1k
 
 * ----------------------------------------------------------------------------
-* Tuning voltage force, open in the closed-loop runs
+* Tuning voltage force through the test pad, released at trelease
 * ----------------------------------------------------------------------------
 
+* The operating point is found with VCTRL forced, as in the band probe, where
+* it converges at every corner. An .ic on VCTRL instead left the whole deck
+* without an operating point at some presets.
 vforce   force   0  {vctrl_force}
-rforce   force   vctrl  {rforce}
+vrelease release 0  pwl(0 {vdd} {trelease} {vdd} {trelease+50p} 0)
+sforce   force   vctrl  release 0  force_switch
+.model force_switch sw(vt={vdd/2} vh=0.1 ron=100 roff=1e12)
 
 * ----------------------------------------------------------------------------
 * PLL and its loads

@@ -67,7 +67,21 @@ pll_ctrl holds after handover: BAND at the preset band, TRIM at 32, SSPD_EN
 and FLL_EN high, VCTRL_PRESET, FLAG_CLR and CHOP low. The preset band and
 VCTRL come from a band probe of the same deck at the same corner.
 
-## 4. Files
+## 4. Interface to the logic
+
+The analog top level takes its controls from pll_ctrl, which is not built
+yet. The signals below carry these meanings, and the logic is to be written
+to them.
+
+| Signal | Meaning |
+|---|---|
+| BAND[3:0] | a set bit switches its capacitor in, so frequency falls as the code rises |
+| TRIM[5:0] | code 32 is nominal, and duty rises with the code |
+| DUTY_CMP | high when the duty cycle of CLK_OUT is above 50 %, for either value of CHOP, because the detector swaps both its inputs and its output sense |
+| SSPD_EN, FLL_EN | enable the sampler's pump and the helper pump; FLL_EN rises only after the PFD has seen reference edges |
+| CLK_READY (pll_ctrl output) | set when the loop is locked and the duty trim is final, cleared on loss of lock or recalibration; the converter must wait for it, since LOCKED rises before the trim |
+
+## 5. Files
 
 The folders hold the following.
 
