@@ -73,7 +73,8 @@ class Runner:
 
     def deck(self, name, params, initial, control):
         settings = {"band0": 0, "band1": 0, "band2": 0, "band3": 0, "sspd_en": 0, "fll_en": 0,
-                    "tdref": REF_DELAY, "tsspd": SSPD_DELAY, "tfll": REF_DELAY + FLL_DELAY, "vctrl_force": 0.9, "trelease": RELEASE} | params
+                    "tdref": REF_DELAY, "tsspd": SSPD_DELAY, "tfll": REF_DELAY + FLL_DELAY, "vctrl_force": 0.9, "trelease": RELEASE,
+                    "rforce": 1e12, "switch_on": 100} | params
         lines = [f"* todsspll {name} at {self.corner}",
                  f".include {self.header}",
                  f".include {self.netlist}",
@@ -166,7 +167,7 @@ def probe(runner, name, points):
             control.append(f"alter v{bit} dc = {level * runner.vdd:.6g}")
         control += [f"alter vforce dc = {vctrl:.6g}", tran(PROBE_STOP),
                     f"wrdata {name}_{index}.txt v(xpll.vco_p)-v(xpll.vco_n)", "destroy all"]
-    runner.deck(name, {"trelease": 1.0}, runner.kick(), control)
+    runner.deck(name, {"rforce": 100, "switch_on": 1e12}, runner.kick(), control)
     found = []
     for index in range(len(points)):
         data = waveform.read_wrdata(runner.folder / f"{name}_{index}.txt", ["vdiff"])
@@ -337,6 +338,7 @@ def closed_loop(runner, mode, band, vctrl, kvco):
 def main(argv):
     if len(argv) != 2 or argv[1] not in MODES:
         raise BenchError(f"usage: loop_bench.py {'|'.join(MODES)}")
+    sys.stdout.reconfigure(line_buffering=True)
     runner = Runner()
     band, vctrl, kvco = choose_band(runner)
     closed_loop(runner, argv[1], band, vctrl, kvco)

@@ -57,10 +57,12 @@ rchop    0       chop          1k
 * The operating point is found with VCTRL forced, as in the band probe, where
 * it converges at every corner. An .ic on VCTRL instead left the whole deck
 * without an operating point at some presets.
+* The band probe keeps its plain 100 ohm force and leaves the switch open.
 vforce   force   0  {vctrl_force}
+rforce   force   vctrl  {rforce}
 vrelease release 0  pwl(0 {vdd} {trelease} {vdd} {trelease+50p} 0)
 sforce   force   vctrl  release 0  force_switch
-.model force_switch sw(vt={vdd/2} vh=0.1 ron=100 roff=1e12)
+.model force_switch sw(vt={vdd/2} vh=0.1 ron={switch_on} roff=1e12)
 
 * ----------------------------------------------------------------------------
 * PLL and its loads
