@@ -29,9 +29,12 @@ A test that belongs to work not yet built is marked as not yet run.
        REFP comes through a replica of the strobe path, so the helper's
        offset o stays within 40 ps and the nearest lock point lies inside
        the dead zone.
-     - dz bench at three corners (rows dead_zone and helper_idle); the loop
-       bench runs with FLL_EN high and prints the helper's pulses and charge
-       in lock. The model sweep and the cocotb handover case are not yet run.
+     - dz bench at three corners (rows dead_zone and helper_idle): the idle
+       margin is 60 ps at tt and 56 ps at fast but -9.8 ps at slow, where the
+       RC dead zone reaches 149 ps, so that row stays on the pending list. The
+       loop bench runs with FLL_EN high and counts no helper pulse in the
+       last 40 cycles at any corner. The model sweep and the cocotb handover
+       case are not yet run.
    * - R2
      - A 50 MHz count clock sampled by the 100 MHz logic clock folds every
        count above the target back below it, so the band search walks to the
@@ -66,8 +69,10 @@ A test that belongs to work not yet built is marked as not yet run.
      - major
      - A dummy sampler on each tank node tracks while the main one holds,
        15 fF of hold capacitance, and a strobe one VCO period wide.
-     - spur bench in lock at three corners (row reference_spur). The fault
-       that removes the dummy sampler is not yet planted.
+     - spur bench in lock at three corners (row reference_spur): -50.3 dBc
+       at tt and -49.9 dBc at fast, but -40.9 dBc at slow, which stays on
+       the pending list. The fault that removes the dummy sampler is not yet
+       planted.
    * - R6
      - The full duty SAR in the deck and a loop bench that repeats every
        block measurement overrun the CI time.

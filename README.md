@@ -36,10 +36,42 @@ nets between them.
 
 ## 2. Results
 
-Every figure below comes from the schematic (no block is drawn yet) and names
-the run that made it. The limits are the specification's.
+The figures below come from one `signoff run signoff/todsspll.toml`, run by
+`bash .ci/run` on a clean clone on 2026-12-22 (the sign-off run). Every block
+is simulated from its schematic, since none is drawn yet, with estimated wire
+loads. The limits are the specification's. Rows that are not met, and parts
+not built yet, are listed in `signoff/pending`.
 
-RESULTS-TABLE
+| Row | Limit | tt | slow | fast | Status |
+|---|---|---|---|---|---|
+| Lowest band frequency (vco_bands) | at most 3.12 GHz | 2.896 | 2.752 | 3.052 | met |
+| Highest band frequency (vco_bands) | at least 3.28 GHz | 3.503 | 3.342 | 3.666 | met |
+| Least overlap of adjacent bands (vco_bands) | at least 1 MHz | 48.6 | 41.2 | 54.9 | met |
+| Static phase error, 20 mismatch samples (offset) | within +-10 ps | -3.33 to +1.85 | | | met at tt |
+| Dead zone D (dz) | at most 156 ps | 83.7 | 148.6 | 57.1 | met |
+| Helper idle margin (dz) | at least 0 ps | 60.3 | -9.8 | 56.2 | missed at slow, pending |
+| Reference spur (spur) | at most -45 dBc | -50.3 | -40.9 | -49.9 | missed at slow, pending |
+| Frequency error in lock (loop) | at most 20 ppm | 0.114 | 0.253 | 0.022 | met |
+| Phase drift in lock (loop) | at most 2 ps | 0.021 | 0.040 | 0.006 | met |
+| Helper pulses in the last 40 cycles (loop) | none expected | 0 | 0 | 0 | |
+| Supply power in lock (loop) | at most 35 mW | 12.34 | 10.98 | 14.17 | met at tt, its only corner |
+| VCO phase noise, jitter, lock time, trimmed duty, model agreement, logic and flow | | | | | not built, pending |
+
+The static phase error row runs at tt only, as its samples demand. The
+spur is read from the VCO's zero-crossing times over the last 40 locked
+reference cycles, and the VCTRL ripple times the measured gain gives -90 to
+-93 dBc at every corner. The loop bench starts each corner from the band and
+VCTRL that its own probe of the deck finds, with the sampler about 80 ps from
+its lock point, and runs 1.2 us. The loop deck holds 912 MOSFETs and takes
+about 203,000 time steps, 22 minutes a corner on one core.
+
+The plots below were made by `doc/plots/make_plots.py` from the sign-off
+run's folders: the tuning curves from vco_bands at each corner, and the phase
+error and VCTRL of the loop bench at tt, one point a reference cycle.
+
+![Tuning curves](doc/plots/tuning_curves.png)
+
+![Lock transient at tt](doc/plots/lock_transient.png)
 
 ## 3. Use
 

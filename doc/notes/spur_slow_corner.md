@@ -1,10 +1,10 @@
 # Reference spur above its limit at the slow corner
 
-The spur bench reads -50.3 dBc at tt from the VCO's zero-crossing times, but
--41.2 dBc at the slow corner, against the limit of -45 dBc. The VCTRL ripple
-times the measured gain gives -83 to -95 dBc, so the spur does not come
-through the control voltage but from the tank itself, from the sampler's
-switching.
+The spur bench reads -50.3 dBc at tt and -49.9 dBc at fast from the VCO's
+zero-crossing times, but -40.9 dBc at the slow corner, against the limit of
+-45 dBc. The VCTRL ripple times the measured gain gives -90 to -93 dBc, so
+the spur does not come through the control voltage but from the tank itself,
+from the sampler's switching.
 
 At slow the strobe is 407 ps wide instead of one VCO period (312.5 ps), and
 the dummy's strobe rises 18 ps after the main sampler holds, so for part of
