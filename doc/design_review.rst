@@ -5,7 +5,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reading and hand calculation, and a
+The plan was checked before design by reading and hand calculation, and a
 second reading added three cases. The table below lists each fault with its
 failing case, its severity, the fix taken and the test or run that covers it.
 A test that belongs to work not yet built is marked as not yet run.
