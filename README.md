@@ -63,7 +63,7 @@ reference cycles, and the VCTRL ripple times the measured gain gives -90 to
 -93 dBc at every corner. The loop bench starts each corner from the band and
 VCTRL that its own probe of the deck finds, with the sampler about 80 ps from
 its lock point, and runs 1.2 us. The loop deck holds 912 MOSFETs and takes
-about 203,000 time steps, 22 minutes a corner on one core.
+about 203,000 time steps, 22 to 23 minutes a corner on one core.
 
 The plots below were made by `doc/plots/make_plots.py` from the sign-off
 run's folders: the tuning curves from vco_bands at each corner, and the phase
