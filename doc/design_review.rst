@@ -8,7 +8,10 @@ Design review
 The plan was checked before design by reading and hand calculation, and a
 second reading added three cases. The table below lists each fault with its
 failing case, its severity, the fix taken and the test or run that covers it.
-A test that belongs to work not yet built is marked as not yet run.
+A test that belongs to work not yet built is marked as not yet run. Figures
+in the table come from the sign-off run on the schematic (the run named in the
+README), except those of S1, which come from a hand run of the sampler on the
+schematic at tt.
 
 .. list-table::
    :header-rows: 1

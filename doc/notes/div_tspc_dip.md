@@ -7,3 +7,6 @@ node had discharged.
 The evaluate stack was widened to 2 um, the middle retimer's output stack
 narrowed to 0.6 um and its pull-up widened to 1.5 um. The lowest dip is now
 1.1 V at tt.
+
+The figures in this note come from hand benches of the block on the schematic,
+run while it was designed; the benches were not kept in the repository.

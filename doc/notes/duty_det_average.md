@@ -6,3 +6,6 @@ of 2.
 
 The output stage is now a 42 um pfet against a 12 um nfet, and the average
 agrees with the crossing duty within 0.12 %.
+
+The figures in this note come from hand benches of the block on the schematic,
+run while it was designed; the benches were not kept in the repository.

@@ -7,3 +7,6 @@ according to its own state.
 Matched isolating inverters now drive a NOR latch. Steps of +-0.1 % duty
 (about 2 mV at the averaged node) are decided correctly at all three corners,
 for both CHOP values and from both latch states.
+
+The figures in this note come from hand benches of the block on the schematic,
+run while it was designed; the benches were not kept in the repository.

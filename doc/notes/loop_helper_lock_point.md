@@ -19,3 +19,6 @@ reference now starts 12 ns into the run, after the VCO and divider have
 started, and SSPD_EN and FLL_EN start low in both runs, so both runs share
 their operating point and divider state. The loop runs at tt and slow then
 locked with no helper pulse in the last 40 reference cycles.
+
+The figures come from closed-loop runs of the loop bench on the schematic
+while it was being written; the last sentence refers to the sign-off run.

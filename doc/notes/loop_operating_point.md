@@ -9,3 +9,6 @@ did not help and made the step very slow.
 The loop bench retries a run whose operating point fails with VCTRL 1 or 2 mV
 away, which moves the VCO by about 0.1 MHz. Each retry is written to the
 bench's log.
+
+The figures come from the loop bench on the schematic, in the first full
+CI run on a clean clone and in hand runs of its preset deck.

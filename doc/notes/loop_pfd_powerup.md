@@ -12,3 +12,6 @@ The helper pump must be enabled only after the PFD has seen reference edges,
 which the sequence does because the PFD already runs during the band search.
 The loop bench now raises FLL_EN after two reference cycles (12 ns), with the
 PFD running from t = 0.
+
+The figures come from closed-loop runs of the loop bench on the schematic at
+tt while it was being written, before the sign-off run.

@@ -12,3 +12,5 @@ each cycle neither or both samplers load the tank, and the gate edges inject
 charge into it. Not fixed yet. The strobe width needs to track the VCO period
 over the corners, and the main and dummy transitions need to be aligned. The
 row reference_spur stays on the pending list with its measured value.
+
+The figures come from the spur bench on the schematic in the sign-off run.

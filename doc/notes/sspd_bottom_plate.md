@@ -13,3 +13,6 @@ referred to VSS, and the hold instant is defined as the 50 % point of STRB at
 the sspd pins. The gates sample about 16 ps before their own strobe midpoint
 (early turn-off plus track lag), so each gate pair is driven through one local
 inverter from the opposite strobe, whose delay cancels that offset.
+
+The figures in this note come from a hand run of the sampler on the
+schematic at tt; that bench was not kept in the repository.

@@ -7,3 +7,6 @@ static phase error.
 
 A half-width nfet on each hold node, driven in antiphase, takes back that
 charge.
+
+The figures in this note come from hand benches of the block on the schematic,
+run while it was designed; the benches were not kept in the repository.
