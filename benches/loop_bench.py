@@ -14,7 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model import measure, waveform  # noqa: E402
+from measure import measure, waveform  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Frequency plan and run lengths

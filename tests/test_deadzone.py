@@ -7,8 +7,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import deadzone
-from model.waveform import WaveformError
+from measure import deadzone
+from measure.waveform import WaveformError
 
 CASES = Path(__file__).parent / "cases"
 

@@ -8,10 +8,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model.measure import (duty_cycle, freq_error_ppm, frequency_from_crossings, mean_power_mw,
+from measure.measure import (duty_cycle, freq_error_ppm, frequency_from_crossings, mean_power_mw,
                            phase_drift_ps, phase_offsets, ref_spur_dbc_from_crossings,
                            ref_spur_dbc_from_ripple, worst)
-from model.waveform import WaveformError, read_wrdata
+from measure.waveform import WaveformError, read_wrdata
 
 CASES = Path(__file__).parent / "cases"
 

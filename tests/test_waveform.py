@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model.waveform import WaveformError, crossings, read_wrdata, within
+from measure.waveform import WaveformError, crossings, read_wrdata, within
 
 CASES = Path(__file__).parent / "cases"
 NAMES = ["v(clk)", "i(vdd)"]

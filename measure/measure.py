@@ -6,7 +6,7 @@ import math
 
 import numpy as np
 
-from model.waveform import WaveformError, crossings
+from measure.waveform import WaveformError, crossings
 
 
 # ----------------------------------------------------------------------------

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model.waveform import WaveformError, crossings, read_wrdata
+from measure.waveform import WaveformError, crossings, read_wrdata
 
 T_VCO_PS = 312.5
 WAVE_FILE = "dz_wave.txt"
