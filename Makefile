@@ -54,3 +54,17 @@ vco_bands dz offset spur: venv
 
 clean:
 	rm -rf build
+
+# ----------------------------------------------------------------------------
+# VCO bands at the crossings, outside CI
+# ----------------------------------------------------------------------------
+
+CROSSINGS := slow_cold fast_hot_low ss_passives_low ff_passives_high
+
+.PHONY: vco_crossings
+
+vco_crossings: venv
+	for corner in $(CROSSINGS); do \
+	    signoff sim benches/crossings.toml vco_bands --corner $$corner -j 1 \
+	        --out build/sim/vco_bands_$$corner || exit 1; \
+	done
