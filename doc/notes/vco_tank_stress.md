@@ -1,0 +1,19 @@
+# Tank devices past their rating with a bank bit off
+
+An off bank bit held its switch nodes at VDD through 80 kOhm while its MIM
+coupled about 0.8 of the tank swing onto them, and the varactor channel sat
+at VDD under a gate at VCTRL. In the vco_bands deck at fast, band 0 and
+VCTRL 0.3 V, the drain-to-gate voltage of the off switches reached 2.57 V and
+the varactor oxide 2.11 V, against 1.95 V for these 1.8 V devices.
+
+An off bit now holds its switch nodes at mid-rail from a res_high_po divider
+inside cap_bank, and a small nfet per bit pulls them to VSS when the bit is
+on. The varactor channel is biased at 0.91 VDD, and its bias resistors sit on
+an n-well at VDD because the channel swings above VDD at fast. vco_bands
+prints stress_v, the largest voltage across any two terminals of any device in
+vco_core and cap_bank.
+
+The first stress run of the new bench also counted the varactor channel
+against VSS through the bias resistors' body, 2.27 V at fast. Those bodies now
+go to VDD. At fast the tank swings from rail to rail, so the remaining worst
+pair is the pfet's source to drain, set by how far VCO_P dips below VSS.
