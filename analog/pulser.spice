@@ -81,14 +81,16 @@ xsb4n  STRBB         strbb3     VSS         VSS  sky130_fd_pr__nfet_01v8  w=16  
 * STRBD driver
 * ----------------------------------------------------------------------------
 
+* STRBD drives no sampler gate. The chain is kept so that track_n carries the
+* load that the REFP replica copies, and so that the STRBD pin stays driven.
 xsd1p  strbd1        track_n    VDD         VDD  sky130_fd_pr__pfet_01v8  w=4    l=0.15      ad=1.16   as=1.16   pd=8.58  ps=8.58  $ taper stage
 xsd1n  strbd1        track_n    VSS         VSS  sky130_fd_pr__nfet_01v8  w=2    l=0.15      ad=0.58   as=0.58   pd=4.58  ps=4.58  $ taper stage
 xsd2p  strbd2        strbd1     VDD         VDD  sky130_fd_pr__pfet_01v8  w=4    l=0.15      ad=1.16   as=1.16   pd=8.58  ps=8.58  $ extra inversion
 xsd2n  strbd2        strbd1     VSS         VSS  sky130_fd_pr__nfet_01v8  w=2    l=0.15      ad=0.58   as=0.58   pd=4.58  ps=4.58  $ extra inversion
 xsd3p  strbd3        strbd2     VDD         VDD  sky130_fd_pr__pfet_01v8  w=4    l=0.15      ad=1.16   as=1.16   pd=8.58  ps=8.58  $ taper stage
 xsd3n  strbd3        strbd2     VSS         VSS  sky130_fd_pr__nfet_01v8  w=2    l=0.15      ad=0.58   as=0.58   pd=4.58  ps=4.58  $ taper stage
-xsd4p  STRBD         strbd3     VDD         VDD  sky130_fd_pr__pfet_01v8  w=16   l=0.15 nf=4 ad=2.32   as=3.48   pd=17.16 ps=25.74  $ dummy nfet gates and driver
-xsd4n  STRBD         strbd3     VSS         VSS  sky130_fd_pr__nfet_01v8  w=8    l=0.15 nf=2 ad=1.16   as=2.32   pd=8.58  ps=17.16  $ dummy nfet gates and driver
+xsd4p  STRBD         strbd3     VDD         VDD  sky130_fd_pr__pfet_01v8  w=16   l=0.15 nf=4 ad=2.32   as=3.48   pd=17.16 ps=25.74  $ STRBD pin and its wire
+xsd4n  STRBD         strbd3     VSS         VSS  sky130_fd_pr__nfet_01v8  w=8    l=0.15 nf=2 ad=1.16   as=2.32   pd=8.58  ps=17.16  $ STRBD pin and its wire
 
 * ----------------------------------------------------------------------------
 * REFP replica driver
