@@ -14,3 +14,14 @@ over the corners, and the main and dummy transitions need to be aligned. The
 row reference_spur stays on the pending list with its measured value.
 
 The figures come from the spur bench on the schematic in the sign-off run.
+
+Each dummy device now takes its gate from the main gate node of the other
+device type, so the dummy starts to track on the edge that ends the main
+track at every corner. The spur bench on the schematic then read -51.7 dBc at
+tt and -43.3 dBc at slow (VCTRL ripple -88.4 and -67.1 dBc). Neither run had
+settled: the slow run's phase still moved by tens of ps in its last cycles,
+so its figure mixes the loop's acquisition with the sampler's disturbance.
+A further term is not removed by the change. Where the strobe is not one VCO
+period wide, the dummy reconnects at the zero crossing with its node still
+at the tank voltage of one strobe width earlier, and the charge it shares
+kicks the tank where it is most sensitive. The row stays on the pending list.
