@@ -54,3 +54,19 @@ vco_bands dz offset spur: venv
 
 clean:
 	rm -rf build
+
+# ----------------------------------------------------------------------------
+# Helper pump and dead zone
+# ----------------------------------------------------------------------------
+
+CROSSINGS := slow_cold fast_hot_low ss_passives_low ff_passives_high
+
+.PHONY: helper_pump dz_crossings
+
+helper_pump: venv
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+dz_crossings: venv
+	for corner in $(CROSSINGS); do \
+		signoff sim benches/crossings.toml dz --corner $$corner --out build/sim/dz_$$corner || exit 1; \
+	done
