@@ -13,50 +13,60 @@
 xrd1  REFP   VSS VSS VDD VDD rd1  sky130_fd_sc_hd__inv_1
 xrd2  rd1    VSS VSS VDD VDD rd2  sky130_fd_sc_hd__inv_1
 xrd3  rd2    VSS VSS VDD VDD rd3  sky130_fd_sc_hd__inv_1
-xrd4  rd3    VSS VSS VDD VDD rd4  sky130_fd_sc_hd__inv_1
-xrd5  rd4    VSS VSS VDD VDD rd5  sky130_fd_sc_hd__inv_1
-xrd6  rd5    VSS VSS VDD VDD refd sky130_fd_sc_hd__inv_1
+xrd4  rd3    VSS VSS VDD VDD refd sky130_fd_sc_hd__inv_1
+xrdx  rd3    VSS VSS VDD VDD rdx  sky130_fd_sc_hd__inv_1                    $ load only, trims the replica by 10 ps
 
 * ----------------------------------------------------------------------------
-* Tri-state PFD with delayed reset
+* Early and late copies of both edges
 * ----------------------------------------------------------------------------
 
-xfup  refd   VDD rstb VSS VSS VDD VDD up   upb sky130_fd_sc_hd__dfrbp_1
-xfdn  DIV    VDD rstb VSS VSS VDD VDD dn   dnb sky130_fd_sc_hd__dfrbp_1
+* Each edge goes through two matched inverter pairs, one with an RC between its inverters. The
+* early REFP meets the late DIV in one detector and the late REFP meets the early DIV in the
+* other, so the window sits on the replica delay and its half-width is the RC's extra delay
+* plus the narrowest pulse that a lead gate passes. Gate delays cancel between the pairs.
+xre1  refd   VSS VSS VDD VDD re1  sky130_fd_sc_hd__inv_2
+xre2  re1    VSS VSS VDD VDD refe sky130_fd_sc_hd__inv_1
+xrl1  refd   VSS VSS VDD VDD rl1  sky130_fd_sc_hd__inv_2
+xrrl  rl1    rl2 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5                 $ with the MIM, about 50 ps at tt
+xcrl  rl2    VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2                         $ minimum MIM
+xrl3  rl2    VSS VSS VDD VDD refl sky130_fd_sc_hd__inv_1
 
-* The reset is held back by two inverters so both flops are seen set before they clear, which
-* avoids the lock-up of a PFD with an instant reset.
-xrna  up     dn  VSS VSS VDD VDD rsn  sky130_fd_sc_hd__nand2_1
-xrs1  rsn    VSS VSS VDD VDD rs1  sky130_fd_sc_hd__inv_1
-xrs2  rs1    VSS VSS VDD VDD rstb sky130_fd_sc_hd__inv_1
+xde1  DIV    VSS VSS VDD VDD de1  sky130_fd_sc_hd__inv_2
+xde2  de1    VSS VSS VDD VDD dive sky130_fd_sc_hd__inv_1
+xdl1  DIV    VSS VSS VDD VDD dl1  sky130_fd_sc_hd__inv_2
+xrdl  dl1    dl2 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5                 $ matches the REFP resistor
+xcdl  dl2    VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2                         $ matches the REFP MIM
+xdl3  dl2    VSS VSS VDD VDD divl sky130_fd_sc_hd__inv_1
 
 * ----------------------------------------------------------------------------
-* Lead detection
+* Up detector, late REFP against early DIV
 * ----------------------------------------------------------------------------
 
-xlup  up     dnb VSS VSS VDD VDD lupn sky130_fd_sc_hd__nand2_2
-xldn  dn     upb VSS VSS VDD VDD ldnn sky130_fd_sc_hd__nand2_2
+* The resets are held back by two inverters so both flops are seen set before they clear, which
+* avoids the lock-up of a PFD with an instant reset. The copies' spread must stay well below the
+* clock-to-output and reset delay, or a late edge that lands inside the reset sets its flop again
+* after the reset and holds the detector in one state.
+xfuu  refl     VDD up_rst VSS VSS VDD VDD up_ref up_refb sky130_fd_sc_hd__dfrbp_1
+xfud  dive     VDD up_rst VSS VSS VDD VDD up_div up_divb sky130_fd_sc_hd__dfrbp_1
+xrua  up_ref   up_div VSS VSS VDD VDD up_rsn  sky130_fd_sc_hd__nand2_1
+xru1  up_rsn   VSS    VSS VDD VDD up_rs1      sky130_fd_sc_hd__inv_1
+xru2  up_rs1   VSS    VSS VDD VDD up_rst      sky130_fd_sc_hd__inv_1
+
+xlup  up_ref   up_divb VSS VSS VDD VDD lupn   sky130_fd_sc_hd__nand2_2
+xoup  lupn     VSS     VSS VDD VDD UPD        sky130_fd_sc_hd__inv_2
 
 * ----------------------------------------------------------------------------
-* Pulse shrinkers
+* Down detector, early REFP against late DIV
 * ----------------------------------------------------------------------------
 
-* A lead pulse passes only the part of it that outlasts the fall of its RC node to the inverter
-* threshold, and that delay is the dead zone. Both branches hold one inverter, so their own
-* delays cancel to first order.
-xsu1  lupn   VSS VSS VDD VDD lup  sky130_fd_sc_hd__inv_1
-xrsu  lupn   su2 VSS sky130_fd_pr__res_high_po w=0.35 l=1.5                $ trimmed for 80 ps dead zone at tt
-xcsu  su2    VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2                         $ minimum MIM, sets dead zone
-xsu3  su2    VSS VSS VDD VDD su3  sky130_fd_sc_hd__inv_1
-xsu4  lup    su3 VSS VSS VDD VDD su4  sky130_fd_sc_hd__nand2_1
-xsu5  su4    VSS VSS VDD VDD UPD  sky130_fd_sc_hd__inv_2
+xfdu  refe     VDD dn_rst VSS VSS VDD VDD dn_ref dn_refb sky130_fd_sc_hd__dfrbp_1
+xfdd  divl     VDD dn_rst VSS VSS VDD VDD dn_div dn_divb sky130_fd_sc_hd__dfrbp_1
+xrna  dn_ref   dn_div VSS VSS VDD VDD dn_rsn  sky130_fd_sc_hd__nand2_1
+xrn1  dn_rsn   VSS    VSS VDD VDD dn_rs1      sky130_fd_sc_hd__inv_1
+xrn2  dn_rs1   VSS    VSS VDD VDD dn_rst      sky130_fd_sc_hd__inv_1
 
-xsd1  ldnn   VSS VSS VDD VDD ldn  sky130_fd_sc_hd__inv_1
-xrsd  ldnn   sd2 VSS sky130_fd_pr__res_high_po w=0.35 l=1.5                $ trimmed for 80 ps dead zone at tt
-xcsd  sd2    VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2                         $ minimum MIM, sets dead zone
-xsd3  sd2    VSS VSS VDD VDD sd3  sky130_fd_sc_hd__inv_1
-xsd4  ldn    sd3 VSS VSS VDD VDD sd4  sky130_fd_sc_hd__nand2_1
-xsd5  sd4    VSS VSS VDD VDD DND  sky130_fd_sc_hd__inv_2
+xldn  dn_div   dn_refb VSS VSS VDD VDD ldnn   sky130_fd_sc_hd__nand2_2
+xodn  ldnn     VSS     VSS VDD VDD DND        sky130_fd_sc_hd__inv_2
 
 * ----------------------------------------------------------------------------
 * Pulse stretcher and sticky flag

@@ -8,12 +8,13 @@ dz: helper dead zone and lock offset from a sliding VCO phase
 * ----------------------------------------------------------------------------
 
 .param f_ref   = 200e6
-.param slide   = 10e-12
+.param slide   = 20e-12
 .param f_vco   = {16 / (1 / f_ref + slide)}
 .param l_tank  = 1e-9
 .param c_tank  = {1 / (4 * 9.8696 * f_vco * f_vco * l_tank) - 60e-15}
 .param i_tank  = 2.5e-3
-.param td_ref  = 1e-9
+.param td_ref  = 8e-9
+.csparam slide = {slide}
 
 vdd   vdd   0     {vdd}
 vmid  vmid  0     {vdd / 2}
@@ -42,6 +43,8 @@ cln   vcon  0     30f
 * Reference
 * ----------------------------------------------------------------------------
 
+* The reference starts after the VCO and the divider have settled, so both passes reach the
+* same divider state before their first reference edge.
 vref  refs  0     pulse(0 {vdd} {td_ref} 40p 40p 2.46n 5n)
 rref  refs  refb  50
 
@@ -70,26 +73,31 @@ option method=trap
 * First pass, find the divider's phase
 * ----------------------------------------------------------------------------
 
-* The divider settles on any of its 16 states, so a short run finds where DIV falls against REFP
-* and the reference is then delayed to start the sweep 300 ps before DIV.
-tran 2p 40n 0 5p
+tran 2p 20n 0 6.25p
 let vhalf = v(vdd)[0] / 2
-meas tran t_refp when v(refp)=$&vhalf rise=1 td=30n
-meas tran t_div  when v(div)=$&vhalf  rise=1 td=30n
+meas tran t_refp when v(refp)=$&vhalf      rise=1 td=13n
+meas tran t_refd when v(xpfd.refd)=$&vhalf rise=1 td=13n
+meas tran t_div  when v(div)=$&vhalf       rise=1 td=13n
 let error = t_div - t_refp
 let error = error - 5n * floor((error + 2.5n) / 5n)
-let shift = error + 300p
-let shift = shift - 5n * floor(shift / 5n)
-let td_new = 1n + shift
-echo "first pass error $&error s, reference delay $&td_new s"
+let replica = t_refd - t_refp
 
 * ----------------------------------------------------------------------------
 * Sweep
 * ----------------------------------------------------------------------------
 
+* The window lies a little after the PFD's own REFP replica delay. The reference is delayed so
+* that the first cycle analysed (the third) has DIV 250 ps ahead of that delay at the PFD's pins,
+* allowing for the slide since the first pass, and the sweep runs 28 cycles from there.
+let start = replica - 250p
+let shift = error - start + 1.5 * slide
+let shift = shift - 5n * floor(shift / 5n)
+let td_new = 8n + shift
+let t_stop = td_new + 31 * 5n
+echo "first pass error $&error s, replica $&replica s, reference delay $&td_new s"
 alterparam td_ref = $&td_new
 reset
-tran 2p 480n 0 5p
+tran 2p $&t_stop 0 6.25p
 let vdiff = v(vcop) - v(vcon)
 wrdata dz_wave.txt v(vdd) v(strb) vdiff v(refp) v(div) v(upd) v(dnd) v(flag) v(cnt)
 .endc

@@ -34,13 +34,17 @@ def wrap(value_ps, period_ps=T_VCO_PS):
 
 
 def pulse_width(time, value, level, start, stop):
-    """Time that value spends above level between start and stop."""
+    """Time that value spends above level between start and stop, from interpolated crossings."""
     inside = (time >= start) & (time <= stop)
     t, v = time[inside], value[inside]
     if t.size < 2:
         raise DeadZoneError(f"no samples between {start:.4g} s and {stop:.4g} s")
-    high = (v[:-1] + v[1:]) / 2 > level
-    return float(np.sum(np.diff(t)[high]))
+    above = v > level
+    change = np.flatnonzero(above[:-1] != above[1:])
+    edges = t[change] + (level - v[change]) * (t[change + 1] - t[change]) / (v[change + 1] - v[change])
+    bounds = np.concatenate(([t[0]], edges, [t[-1]]))
+    high = above[np.concatenate(([0], change + 1))]
+    return float(np.sum(np.diff(bounds)[high]))
 
 
 def cycle_table(wave, skip=2):
@@ -103,6 +107,15 @@ def dead_zone(slide, up, down):
     return (up_edge - down_edge) / 2, (up_edge + down_edge) / 2
 
 
+def narrowest_pulse(up, down):
+    """Narrowest UPD or DND pulse of the sweep (ps), the shortest that the PFD lets through."""
+    widths = np.concatenate((np.asarray(up, dtype=float), np.asarray(down, dtype=float)))
+    passed = widths[widths > 0]
+    if passed.size == 0:
+        raise DeadZoneError("no UPD or DND pulse in the sweep")
+    return float(passed.min())
+
+
 def lock_offset(centre_ps):
     """Helper's phase error at the sampler's lock point nearest the window centre."""
     return float(wrap(-centre_ps))
@@ -127,6 +140,7 @@ def main():
     print(f"dead_zone_ps = {half_width:.2f}")
     print(f"offset_ps = {offset:.2f}")
     print(f"idle_margin_ps = {idle_margin(half_width, offset):.2f}")
+    print(f"min_pulse_ps = {narrowest_pulse(up, down):.2f}")
 
 
 if __name__ == "__main__":

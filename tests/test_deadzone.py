@@ -82,9 +82,28 @@ def test_idle_margin_takes_the_smaller_side_in_both_orders():
     assert deadzone.idle_margin(90.0, -40.0) == pytest.approx(156.25 - 130.0)
 
 
+def test_narrowest_pulse_in_both_orders():
+    assert deadzone.narrowest_pulse([0.0, 41.0, 90.0], [0.0, 0.0, 23.0]) == pytest.approx(23.0)
+    assert deadzone.narrowest_pulse([0.0, 0.0, 23.0], [0.0, 41.0, 90.0]) == pytest.approx(23.0)
+
+
+def test_no_pulse_fails():
+    with pytest.raises(deadzone.DeadZoneError, match="no UPD or DND"):
+        deadzone.narrowest_pulse([0.0, 0.0], [0.0, 0.0])
+
+
 # ----------------------------------------------------------------------------
 # Waveforms
 # ----------------------------------------------------------------------------
+
+def test_pulse_width_between_samples():
+    # A trapezoid 47 ps wide at half height, sampled every 5 ps like the bench
+    time = np.arange(0, 400e-12, 5e-12)
+    value = np.interp(time, [0, 100e-12, 110e-12, 147e-12, 157e-12, 1], [0, 0, 1.8, 1.8, 0, 0])
+    width = deadzone.pulse_width(time, value, 0.9, 0.0, 400e-12)
+    assert width * 1e12 == pytest.approx(47.0, abs=0.5)
+    assert deadzone.pulse_width(time, value, 0.9, 120e-12, 400e-12) * 1e12 == pytest.approx(32.0, abs=0.5)
+
 
 def test_cycle_table_recovers_sweep():
     wave, phase = waveform(90.0, 40.0)
