@@ -72,8 +72,12 @@ xodn  ldnn     VSS     VSS VDD VDD DND        sky130_fd_sc_hd__inv_2
 * Pulse stretcher and sticky flag
 * ----------------------------------------------------------------------------
 
-xmsu  st     UPD VSS VSS sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58   $ discharges st in a few ps
-xmsd  st     DND VSS VSS sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58   $ discharges st in a few ps
+* The stretcher has its own inverters on the lead nodes, so it adds no load to UPD and DND and
+* sees a sharper pulse than the pump does.
+xsup  lupn   VSS VSS VDD VDD sup  sky130_fd_sc_hd__inv_1
+xsdn  ldnn   VSS VSS VDD VDD sdn  sky130_fd_sc_hd__inv_1
+xmsu  st     sup VSS VSS sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58   $ discharges st in a few ps
+xmsd  st     sdn VSS VSS sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58   $ discharges st in a few ps
 xmsp  st     VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ weak, about 1 ns recovery
 xist  st     VSS VSS VDD VDD stp  sky130_fd_sc_hd__inv_1
 xicl  FLAG_CLR VSS VSS VDD VDD clrb sky130_fd_sc_hd__inv_1
