@@ -137,6 +137,19 @@ def phase_drift_ps(vco_crossings, ref_edges, cycles=40, group=10):
     return (last - first) * 1e12
 
 
+def settled_from(offsets, tolerance, tail=10):
+    """Index of the first offset from which every later one lies within tolerance of the mean of the last tail."""
+    offsets = _samples("offsets", offsets, minimum=1)
+    tolerance = _positive("tolerance", tolerance)
+    tail = _count("tail", tail, 1)
+    if offsets.size < tail:
+        raise WaveformError(f"offsets: {offsets.size} values, need at least {tail} for the final mean")
+
+    final = offsets[-tail:].mean()
+    outside = np.flatnonzero(np.abs(offsets - final) > tolerance)
+    return int(outside[-1] + 1) if outside.size else 0
+
+
 # ----------------------------------------------------------------------------
 # Reference spur
 # ----------------------------------------------------------------------------

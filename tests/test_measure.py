@@ -10,7 +10,7 @@ import pytest
 
 from measure.measure import (duty_cycle, freq_error_ppm, frequency_from_crossings, mean_power_mw,
                            phase_drift_ps, phase_offsets, ref_spur_dbc_from_crossings,
-                           ref_spur_dbc_from_ripple, worst)
+                           ref_spur_dbc_from_ripple, settled_from, worst)
 from measure.waveform import WaveformError, read_wrdata
 
 CASES = Path(__file__).parent / "cases"
@@ -161,6 +161,23 @@ def test_phase_offsets_reject_edges_outside_the_record():
         phase_offsets(vco, [])
 
 
+@pytest.mark.parametrize("skew", [1.3e-9, -1.3e-9])
+def test_phase_offsets_between_two_slow_clocks(skew):
+    div = 2e-9 + T_REF * np.arange(10)
+    refp = div[2:8] - skew
+
+    assert phase_offsets(div, refp) == pytest.approx(np.full(6, skew), abs=1e-18)
+
+
+def test_phase_offsets_refuse_an_edge_past_a_windowed_record():
+    div = 2e-9 + T_REF * np.arange(10)
+    refp = div + 2.2e-9
+
+    with pytest.raises(WaveformError, match="1 outside the span"):
+        phase_offsets(div, refp)
+    assert phase_offsets(div, refp[:-1]) == pytest.approx(np.full(9, -2.2e-9), abs=1e-18)
+
+
 # ----------------------------------------------------------------------------
 # phase_drift_ps
 # ----------------------------------------------------------------------------
@@ -195,6 +212,41 @@ def test_phase_drift_group_and_cycles():
         phase_drift_ps(vco, ref, cycles=60)
     with pytest.raises(WaveformError, match="outside the span"):
         phase_drift_ps(vco[vco > ref[30]], ref)
+
+
+# ----------------------------------------------------------------------------
+# settled_from
+# ----------------------------------------------------------------------------
+
+def decaying(step, count=100, tau=8.0, final=3e-12):
+    return final + step * np.exp(-np.arange(count) / tau)
+
+
+@pytest.mark.parametrize("step", [50e-12, -50e-12])
+def test_settled_from_an_exponential_step(step):
+    # 50 ps exp(-n / 8) stays above 2 ps up to n = 25 and above 1 ps up to n = 31.
+    assert settled_from(decaying(step), 2e-12) == 26
+    assert settled_from(decaying(step), 1e-12) == 32
+
+
+def test_settled_from_a_late_slip_and_a_flat_record():
+    offsets = decaying(50e-12)
+    offsets[45] += 5e-12
+
+    assert settled_from(offsets, 2e-12) == 46
+    assert settled_from(np.full(20, 7e-12), 1e-12) == 0
+
+
+@pytest.mark.parametrize("offsets, tolerance, tail, message", [
+    (np.zeros(5),          1e-12, 10, "need at least 10"),
+    ([0.0, np.nan, 0.0],   1e-12, 1,  "nan or inf"),
+    (np.zeros(20),         0.0,   10, "tolerance"),
+    (np.zeros(20),         1e-12, 0,  "whole number"),
+    ("garbled",            1e-12, 10, "not a sequence"),
+])
+def test_settled_from_rejects_bad_input(offsets, tolerance, tail, message):
+    with pytest.raises(WaveformError, match=message):
+        settled_from(offsets, tolerance, tail)
 
 
 # ----------------------------------------------------------------------------
