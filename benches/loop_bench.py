@@ -32,17 +32,32 @@ PROBE_FROM  = 8e-9
 PRESET_FROM = 20e-9
 PRESET_STOP = 40e-9
 MAX_STEP    = 6e-12
-START_ERROR = -80e-12
 SSPD_DELAY  = 0.4e-9
 RELEASE     = 0.2e-9
 FLL_DELAY   = 2 * T_REF
 HELPER_AMPS = 0.8e-3
 NUDGES      = (0.0, 1e-3, -1e-3, 2e-3, -2e-3)
+SETTLE_BAND = 2e-12
+STOP_BAND   = 1e-12
+CHECK_EVERY = 5
 
+# The loop runs until its last cycles have settled, in steps of CHECK_EVERY
+# reference cycles, and never past longest. The spur run starts at the lock
+# point and has a fixed length.
 MODES = {
-    "loop": {"stop": 1.2e-6, "sspd_en": 1, "fll_en": 1, "start_error": START_ERROR},
-    "spur": {"stop": 0.6e-6, "sspd_en": 1, "fll_en": 0, "start_error": 0.0},
+    "loop": {"start_error": -45e-12, "cycles": 40, "lead": 0,  "longest": 1.0e-6},
+    "spur": {"start_error": 0.0,     "cycles": 20, "lead": 10, "longest": None},
 }
+
+VECTORS = {
+    "vdiff":  "v(xpll.vco_p)-v(xpll.vco_n)",
+    "vctrl":  "v(vctrl)",
+    "upd":    "v(xpll.upd)",
+    "dnd":    "v(xpll.dnd)",
+    "supply": "i(vdd)",
+    "strb":   "v(xpll.strb)",
+}
+SAVES = ".save v(xpll.vco_p) v(xpll.vco_n) v(vctrl) v(xpll.upd) v(xpll.dnd) i(vdd) v(xpll.strb)"
 
 NGSPICE_ERROR = re.compile(r"(?m)^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|"
                            r"Unable to open|no such vector|Too (few|many) parameters")
@@ -54,6 +69,10 @@ class BenchError(RuntimeError):
 
 class OperatingPointError(BenchError):
     pass
+
+
+def progress(text):
+    print(f"loop_bench: {text}", file=sys.stderr, flush=True)
 
 
 # ----------------------------------------------------------------------------
@@ -71,7 +90,7 @@ class Runner:
         except KeyError as missing:
             raise BenchError(f"{missing} is not set: run this bench through signoff") from None
 
-    def deck(self, name, params, initial, control):
+    def write(self, name, params, initial, saves, control):
         settings = {"band0": 0, "band1": 0, "band2": 0, "band3": 0, "sspd_en": 0, "fll_en": 0,
                     "tdref": REF_DELAY, "tsspd": SSPD_DELAY, "tfll": REF_DELAY + FLL_DELAY, "vctrl_force": 0.9, "trelease": RELEASE,
                     "rforce": 1e12, "switch_on": 100} | params
@@ -82,23 +101,73 @@ class Runner:
                  *(f".param {key}={value:.12g}" for key, value in settings.items()),
                  f".include {ROOT}/benches/loop_top.sp",
                  ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in initial.items()),
-                 ".control", "set num_threads=1", "option klu", *control, "quit", ".endc", ".end"]
+                 saves,
+                 ".control", "set num_threads=1", "option klu", *control, ".endc", ".end"]
         path = self.folder / f"{name}.sp"
         path.write_text("\n".join(lines) + "\n")
+        return path
+
+    def deck(self, name, params, initial, saves, control):
+        path = self.write(name, params, initial, saves, [*control, "quit"])
         log = self.folder / f"{name}.log"
         with open(log, "w") as stream:
             done = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, stdout=stream,
                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
         text = log.read_text(errors="replace")
-        if "operating point could not be simulated" in text:
-            raise OperatingPointError(f"no operating point in {name}; see {log}")
-        if done.returncode != 0 or (found := NGSPICE_ERROR.search(text)):
-            where = found.group(0) if done.returncode == 0 else f"exit code {done.returncode}"
-            raise BenchError(f"ngspice failed in {name} ({where}); see {log}")
+        check(name, log, text, done.returncode)
         return text
 
     def kick(self):
         return {"xpll.vco_p": self.vdd / 2 + 0.1, "xpll.vco_n": self.vdd / 2 - 0.1}
+
+
+def check(name, log, text, code=0):
+    if "operating point could not be simulated" in text:
+        raise OperatingPointError(f"no operating point in {name}; see {log}")
+    if code != 0 or (found := NGSPICE_ERROR.search(text)):
+        where = found.group(0) if code == 0 else f"exit code {code}"
+        raise BenchError(f"ngspice failed in {name} ({where}); see {log}")
+
+
+class Session:
+    """ngspice in pipe mode, so that a transient can be paused, read and resumed."""
+
+    def __init__(self, runner, name, params, initial, saves):
+        self.name = name
+        path = runner.write(name, params, initial, saves, [])
+        self.log_path = runner.folder / f"{name}.log"
+        self.log = open(self.log_path, "w")
+        self.process = subprocess.Popen(["ngspice", "-p", path.name], cwd=runner.folder, text=True, bufsize=1,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        self.count = 0
+
+    def command(self, *lines):
+        self.count += 1
+        marker = f"loop_bench_mark_{self.count}"
+        self.process.stdin.write("\n".join([*lines, f"echo {marker}"]) + "\n")
+        self.process.stdin.flush()
+        text = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == marker:
+                self.log.flush()
+                joined = "".join(text)
+                check(self.name, self.log_path, joined)
+                return joined
+            text.append(line)
+        self.log.flush()
+        check(self.name, self.log_path, "".join(text), self.process.wait())
+        raise BenchError(f"ngspice stopped in {self.name}; see {self.log_path}")
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            except BrokenPipeError:
+                pass
+            self.process.wait()
+        self.log.close()
 
 
 def mosfet_count(runner, top="pll_analog"):
@@ -142,7 +211,7 @@ def nudged(run, vctrl):
         try:
             return run(vctrl + step), vctrl + step
         except OperatingPointError as error:
-            print(f"loop_bench: {error} (VCTRL {vctrl + step:.4f} V)", file=sys.stderr)
+            progress(f"{error} (VCTRL {vctrl + step:.4f} V)")
             failure = error
     raise failure
 
@@ -152,7 +221,7 @@ def band_bits(band):
 
 
 def tran(stop, step=MAX_STEP):
-    return f"tran {step:.3g} {stop:.6g} 0 {step:.3g}"
+    return f"tran {step:.3g} {stop:.12g} 0 {step:.3g}"
 
 
 # ----------------------------------------------------------------------------
@@ -166,8 +235,8 @@ def probe(runner, name, points):
         for bit, level in band_bits(band).items():
             control.append(f"alter v{bit} dc = {level * runner.vdd:.6g}")
         control += [f"alter vforce dc = {vctrl:.6g}", tran(PROBE_STOP),
-                    f"wrdata {name}_{index}.txt v(xpll.vco_p)-v(xpll.vco_n)", "destroy all"]
-    runner.deck(name, {"rforce": 100, "switch_on": 1e12}, runner.kick(), control)
+                    f"wrdata {name}_{index}.txt {VECTORS['vdiff']}", "destroy all"]
+    runner.deck(name, {"rforce": 100, "switch_on": 1e12}, runner.kick(), ".save v(xpll.vco_p) v(xpll.vco_n)", control)
     found = []
     for index in range(len(points)):
         data = waveform.read_wrdata(runner.folder / f"{name}_{index}.txt", ["vdiff"])
@@ -179,17 +248,23 @@ def probe(runner, name, points):
 
 
 def choose_band(runner):
-    """Band nearest the target at mid VCTRL, from four spread probes, then VCTRL on its curve."""
+    """Band nearest the target at mid VCTRL, then VCTRL on that band's curve.
+
+    The bank adds a nearly equal capacitance per code, so 1/f^2 is close to linear in the code and
+    the two end codes place the band. The chosen band's own curve then confirms it.
+    """
     middle = 0.9
-    codes = np.array([0, 5, 10, 15])
-    spread = np.array(probe(runner, "probe_spread", [(code, middle) for code in codes]))
-    if not np.all(np.diff(spread) < 0):
-        raise BenchError(f"frequency does not fall with the band code ({spread / 1e9} GHz)")
-    band = int(np.clip(np.rint(np.interp(F_TARGET, spread[::-1], codes[::-1])), 0, 15))
+    codes = np.array([0, 15])
+    ends = np.array(probe(runner, "probe_spread", [(code, middle) for code in codes]))
+    if not ends[1] < ends[0]:
+        raise BenchError(f"frequency does not fall with the band code ({ends / 1e9} GHz)")
+    share = (F_TARGET ** -2 - ends[0] ** -2) / (ends[1] ** -2 - ends[0] ** -2)
+    band = int(np.clip(np.rint(codes[0] + share * (codes[1] - codes[0])), 0, 15))
+    for code, frequency in zip(codes, ends):
+        print(f"f_band{code}_ghz = {frequency / 1e9:.5f}")
+
     volts = np.array([0.6, middle, 1.2])
     hertz = np.array(probe(runner, "probe_band", [(band, volt) for volt in volts]))
-    for code, frequency in zip(codes, spread):
-        print(f"f_band{code}_ghz = {frequency / 1e9:.5f}")
     for volt, frequency in zip(volts, hertz):
         print(f"f_preset_{volt * 1000:.0f}mv_ghz = {frequency / 1e9:.5f}")
     if not np.all(np.diff(hertz) > 0):
@@ -209,30 +284,37 @@ def choose_band(runner):
 # Preset
 # ----------------------------------------------------------------------------
 
-def free_run(runner, name, band, vctrl):
-    """The pumps off and VCTRL held by the filter from its preset: frequency and edge timing.
+def free_run(runner, name, band, vctrl, shift=0.0):
+    """The pumps off and VCTRL held by the filter from its preset: frequency, and edge timing for a zero shift.
 
     The reference starts after the VCO and the divider have started. The divider's state is then
     fixed before the first reference edge changes the simulator's time steps, so the closed-loop run
     finds the divider where this run found it.
     """
     control = [tran(PRESET_STOP),
-               f"wrdata {name}.txt v(xpll.vco_p)-v(xpll.vco_n) v(xpll.strb) v(xpll.refp) v(xpll.div)"]
-    runner.deck(name, band_bits(band) | {"vctrl_force": vctrl}, runner.kick(), control)
+               f"wrdata {name}.txt {VECTORS['vdiff']} v(xpll.strb) v(xpll.refp) v(xpll.div)"]
+    saves = ".save v(xpll.vco_p) v(xpll.vco_n) v(xpll.strb) v(xpll.refp) v(xpll.div)"
+    params = band_bits(band) | {"vctrl_force": vctrl, "tdref": REF_DELAY + shift, "tfll": REF_DELAY + shift + FLL_DELAY}
+    runner.deck(name, params, runner.kick(), saves, control)
     data = waveform.read_wrdata(runner.folder / f"{name}.txt", ["vdiff", "strb", "refp", "div"])
     half = runner.vdd / 2
-    window = (PRESET_FROM, PRESET_STOP)
     vco = waveform.crossings(data["time"], data["vdiff"], 0.0, "rise")
-    holds = waveform.within(waveform.crossings(data["time"], data["strb"], half, "fall"), *window)
-    refp = waveform.within(waveform.crossings(data["time"], data["refp"], half, "rise"), *window)
-    div = waveform.within(waveform.crossings(data["time"], data["div"], half, "rise"), *window)
-    if holds.size < 2 or refp.size < 2 or div.size < 2 or vco.size < 50:
-        raise BenchError(f"{name}: strobe, REFP, DIV or VCO edges are missing")
-    before = vco[np.searchsorted(vco, div) - 1]
-    return {"frequency": measure.frequency_from_crossings(waveform.within(vco, *window)),
-            "sampler": circular_mean(nearest(holds, vco), T_VCO),
-            "helper": float(np.mean(nearest(refp, div))),
-            "divider": float(np.mean(div - before))}
+    div = waveform.crossings(data["time"], data["div"], half, "rise")
+    if vco.size < 50 or div.size < 3:
+        raise BenchError(f"{name}: VCO or DIV edges are missing")
+
+    # Edges are paired only inside the span of the edges they are paired with,
+    # where both neighbours exist.
+    holds = waveform.within(waveform.crossings(data["time"], data["strb"], half, "fall"), PRESET_FROM, vco[-1])
+    refp = waveform.within(waveform.crossings(data["time"], data["refp"], half, "rise"), max(PRESET_FROM, div[0]), div[-1])
+    inside = waveform.within(div, PRESET_FROM, PRESET_STOP)
+    if holds.size < 2 or refp.size < 2 or inside.size < 2:
+        raise BenchError(f"{name}: strobe, REFP or DIV edges are missing")
+    before = vco[np.searchsorted(vco, inside) - 1]
+    return {"frequency": measure.frequency_from_crossings(waveform.within(vco, PRESET_FROM, PRESET_STOP)),
+            "sampler": circular_mean(measure.phase_offsets(vco, holds), T_VCO) + shift,
+            "helper": float(np.mean(measure.phase_offsets(div, refp))) + shift,
+            "divider": float(np.mean(inside - before))}
 
 
 def circular_mean(values, period):
@@ -241,31 +323,39 @@ def circular_mean(values, period):
     return float(reference + np.mean((values - reference + period / 2) % period - period / 2))
 
 
-def nearest(edges, times):
-    """For each edge, the signed time to the nearest of times."""
-    index = np.clip(np.searchsorted(times, edges), 1, len(times) - 1)
-    before, after = times[index - 1], times[index]
-    return np.where(after - edges < edges - before, after, before) - edges
+def wrap(time):
+    return (time + T_VCO / 2) % T_VCO - T_VCO / 2
+
+
+def ahead(run):
+    """How much earlier the VCO's edges fall in the window once VCTRL is corrected to the target."""
+    return (PRESET_FROM + PRESET_STOP) / 2 * (F_TARGET - run["frequency"]) / F_TARGET
 
 
 def preset(runner, band, vctrl, kvco, wanted_error):
     """VCTRL corrected by two free runs, and the reference delay that starts the sampler at wanted_error.
 
     The divider's edge follows a VCO zero crossing by its own delay, and the PFD compares it with REFP
-    delayed by a replica of that path. Shifting the reference so that DIV - REFP equals that delay plus
-    the wanted error puts the helper at its own lock point less the wanted error, whatever state the
-    divider started in.
+    delayed by a replica of that path. Shifting the reference so that DIV - REFP equals that delay puts
+    the helper at its own lock point, whatever state the divider started in. The sampler's error is
+    then set from the lock point nearest to it. The sampler's load on the tank depends on where it
+    samples, so the second run places it at that lock point.
     """
     first, vctrl = nudged(lambda volts: free_run(runner, "preset_first", band, volts), vctrl)
     vctrl = float(np.clip(vctrl + (F_TARGET - first["frequency"]) / kvco, 0.3, 1.5))
-    second, vctrl = nudged(lambda volts: free_run(runner, "preset", band, volts), vctrl)
+    helper_shift = first["helper"] - first["divider"] - ahead(first)
+    locked = helper_shift + wrap(first["sampler"] - ahead(first) - helper_shift)
+    second, vctrl = nudged(lambda volts: free_run(runner, "preset", band, volts, locked), vctrl)
     vctrl = float(np.clip(vctrl + (F_TARGET - second["frequency"]) / kvco, 0.3, 1.5))
-    shift = second["helper"] - second["divider"] - wanted_error
+
+    helper_shift = second["helper"] - second["divider"] - ahead(second)
+    shift = helper_shift + wrap(second["sampler"] - ahead(second) - helper_shift - wanted_error)
     print(f"preset_vctrl_v = {vctrl:.4f}")
+    print(f"preset_first_error_ppm = {(first['frequency'] / F_TARGET - 1) * 1e6:.1f}")
     print(f"preset_free_error_ppm = {(second['frequency'] / F_TARGET - 1) * 1e6:.1f}")
     print(f"preset_divider_delay_ps = {second['divider'] * 1e12:.2f}")
-    start = (second["sampler"] - shift + T_VCO / 2) % T_VCO - T_VCO / 2
-    print(f"preset_sampler_error_ps = {start * 1e12:.2f}")
+    print(f"preset_sampler_error_ps = {wrap(second['sampler'] - locked) * 1e12:.2f}")
+    print(f"preset_helper_error_ps = {(helper_shift - shift) * 1e12:.2f}")
     return vctrl, shift
 
 
@@ -273,42 +363,95 @@ def preset(runner, band, vctrl, kvco, wanted_error):
 # Closed loop
 # ----------------------------------------------------------------------------
 
+def trajectory(data, tdref, reached):
+    """Reference edges up to the last VCO crossing, and each edge's offset to its nearest crossing."""
+    vco = waveform.crossings(data["time"], data["vdiff"], 0.0, "rise")
+    last = min(reached, vco[-1] if vco.size else 0.0)
+    count = int((last - tdref - REF_EDGE / 2) / T_REF) + 1 if last > tdref + REF_EDGE / 2 else 0
+    references = tdref + REF_EDGE / 2 + T_REF * np.arange(count)
+    if references.size < 2:
+        raise BenchError("the closed-loop run holds fewer than two reference cycles")
+    return vco, references, measure.phase_offsets(vco, references)
+
+
+def settled(offsets, cycles):
+    """Whether every offset of the last cycles lies inside STOP_BAND of the final mean."""
+    if offsets.size < cycles + 1:
+        return False
+    return measure.settled_from(offsets, STOP_BAND) <= offsets.size - (cycles + 1)
+
+
+def run_loop(runner, mode, params, cycles, lead, longest):
+    """The closed-loop transient, paused every CHECK_EVERY reference cycles to report and to test settling."""
+    session = Session(runner, mode, params, runner.kick(), SAVES)
+    stride = CHECK_EVERY * T_REF
+    tdref = params["tdref"]
+    fixed = tdref + (lead + cycles + 2) * T_REF
+    stop = longest if longest else fixed
+    write = f"wrdata {mode}.txt " + " ".join(VECTORS.values())
+    try:
+        session.command(f"stop when time > {min(stride, stop):.12g}", tran(stop))
+        for _ in range(int(stop / stride) + 2):
+            session.command(write)
+            data = waveform.read_wrdata(runner.folder / f"{mode}.txt", list(VECTORS))
+            reached = float(data["time"][-1])
+            if reached >= stop - MAX_STEP / 2:
+                break
+            if longest and reached > tdref + T_REF:
+                _, _, offsets = trajectory(data, tdref, reached)
+                progress(f"closed loop at {reached * 1e9:.0f} ns of at most {stop * 1e9:.0f} ns, "
+                         f"phase offset {offsets[-1] * 1e12:.1f} ps")
+                if settled(offsets, cycles):
+                    progress(f"settled for {cycles} cycles at {reached * 1e9:.0f} ns")
+                    break
+            else:
+                progress(f"closed loop at {reached * 1e9:.0f} ns of {stop * 1e9:.0f} ns")
+            session.command("delete all", f"stop when time > {min(reached + stride, stop):.12g}", "resume")
+        else:
+            raise BenchError(f"{mode}: the transient stopped at {reached * 1e9:.1f} ns short of {stop * 1e9:.1f} ns")
+        log = session.command("rusage all")
+    finally:
+        session.close()
+    return data, log
+
+
 def closed_loop(runner, mode, band, vctrl, kvco):
     settings = MODES[mode]
+    cycles = settings["cycles"]
+    progress("presets: two free runs")
     vctrl, shift = preset(runner, band, vctrl, kvco, settings["start_error"])
     tdref = REF_DELAY + shift
-    params = band_bits(band) | {"sspd_en": settings["sspd_en"], "fll_en": settings["fll_en"], "tdref": tdref,
-                                "tfll": tdref + FLL_DELAY}
-    vectors = ["vdiff", "vctrl", "upd", "dnd", "supply"]
-    control = [tran(settings["stop"]), "rusage all",
-               f"wrdata {mode}.txt v(xpll.vco_p)-v(xpll.vco_n) v(vctrl) v(xpll.upd) v(xpll.dnd) i(vdd)"]
-    log, vctrl = nudged(lambda volts: runner.deck(mode, params | {"vctrl_force": volts}, runner.kick(), control), vctrl)
+    params = band_bits(band) | {"sspd_en": 1, "fll_en": 1, "tdref": tdref, "tfll": tdref + FLL_DELAY}
+    progress("closed loop")
+    (data, log), vctrl = nudged(lambda volts: run_loop(runner, mode, params | {"vctrl_force": volts}, cycles,
+                                                       settings["lead"], settings["longest"]), vctrl)
     steps = re.search(r"Accepted timepoints\s*=\s*(\d+)", log)
     print(f"deck_mosfets = {mosfet_count(runner)}")
     print(f"deck_steps = {steps[1] if steps else 'nan'}")
-    data = waveform.read_wrdata(runner.folder / f"{mode}.txt", vectors)
+    print(f"deck_ns = {data['time'][-1] * 1e9:.1f}")
 
-    count = int((settings["stop"] - tdref) / T_REF) - 1
-    references = tdref + REF_EDGE / 2 + T_REF * np.arange(count)
-    vco = waveform.crossings(data["time"], data["vdiff"], 0.0, "rise")
-    offsets = measure.phase_offsets(vco, references)
+    vco, references, offsets = trajectory(data, tdref, float(data["time"][-1]))
+    if references.size < cycles + 5:
+        raise BenchError(f"{references.size} reference cycles, need {cycles + 5}")
     final = float(np.mean(offsets[-10:]))
     np.savetxt(runner.folder / f"{mode}_cycles.txt",
                np.column_stack([references, offsets, np.interp(references, data["time"], data["vctrl"])]),
                header="reference edge (s), offset to VCO zero crossing (s), VCTRL (V); written by loop_bench.py")
 
-    start, stop = references[-41], references[-1]
+    start, stop = references[-(cycles + 1)], references[-1]
     print(f"phase_start_ps = {(np.mean(offsets[1:4]) - final) * 1e12:.2f}")
     print(f"phase_final_ps = {final * 1e12:.2f}")
-    unsettled = np.flatnonzero(np.abs(offsets - final) > 2e-12)
-    if unsettled.size and unsettled[-1] + 1 >= offsets.size - 10:
+    first = measure.settled_from(offsets, SETTLE_BAND)
+    if first >= offsets.size - 10:
         print("settle_ns = nan")
     else:
-        print(f"settle_ns = {(references[unsettled[-1] + 1] - tdref if unsettled.size else 0.0) * 1e9:.1f}")
-    print(f"vctrl_final_v = {np.mean(np.interp(references[-40:], data['time'], data['vctrl'])):.4f}")
+        print(f"settle_ns = {(references[first] - tdref if first else 0.0) * 1e9:.1f}")
+    print(f"vctrl_final_v = {np.mean(np.interp(references[-cycles:], data['time'], data['vctrl'])):.4f}")
+    holds = waveform.within(waveform.crossings(data["time"], data["strb"], runner.vdd / 2, "fall"), start, vco[-1])
+    print(f"sampler_final_ps = {circular_mean(measure.phase_offsets(vco, holds), T_VCO) * 1e12:.2f}")
     if mode == "loop":
-        error = measure.freq_error_ppm(vco, references, ratio=RATIO, cycles=40)
-        drift = measure.phase_drift_ps(vco, references, cycles=40, group=10)
+        error = measure.freq_error_ppm(vco, references, ratio=RATIO, cycles=cycles)
+        drift = measure.phase_drift_ps(vco, references, cycles=cycles, group=10)
         print(f"freq_error_signed_ppm = {error:.3f}")
         print(f"freq_error_ppm = {abs(error):.3f}")
         print(f"phase_drift_signed_ps = {drift:.3f}")
@@ -340,6 +483,7 @@ def main(argv):
         raise BenchError(f"usage: loop_bench.py {'|'.join(MODES)}")
     sys.stdout.reconfigure(line_buffering=True)
     runner = Runner()
+    progress(f"band probe at {runner.corner}")
     band, vctrl, kvco = choose_band(runner)
     closed_loop(runner, argv[1], band, vctrl, kvco)
 

@@ -12,8 +12,12 @@ vdd      vdd     0  {vdd}
 * Reference, 200 MHz square through 50 ohm
 * ----------------------------------------------------------------------------
 
-vref     ref_src 0  pulse(0 {vdd} {tdref} 100p 100p 2.4n 5n)
-rref     ref_src ref_in  50
+* The reference idles at its mean level until it starts. ref_buf's input is
+* AC coupled with an 80 ns time constant, and a reference starting from 0 V
+* moved its edges by tens of ps over the first few hundred ns.
+vref     ref_src ref_idle  pulse(0 {vdd} {tdref} 100p 100p 2.4n 5n)
+vidle    ref_idle 0        pwl(0 {vdd/2} {tdref} {vdd/2} {tdref+100p} 0)
+rref     ref_src ref_in    50
 
 * ----------------------------------------------------------------------------
 * Control inputs, held as the logic holds them after handover
