@@ -17,10 +17,18 @@ PACKAGES := numpy scipy control cocotb pytest klayout matplotlib
 # Main job: the transistor loop at one corner
 # ----------------------------------------------------------------------------
 
+LOOP_RUN := build/sim/loop_$(CORNER)
+LOOP_LOG := $(LOOP_RUN)/spec/loop/$(CORNER)/command.log
+
 all: loop
 
+# signoff sim prints nothing until the bench ends, so the bench's progress
+# lines are followed in its log while the run goes on.
 loop: venv
-	signoff sim $(CONFIG) loop --corner $(CORNER)
+	@rm -f $(LOOP_LOG)
+	@signoff sim $(CONFIG) loop --corner $(CORNER) -j 1 --out $(LOOP_RUN) & run=$$!; \
+	tail -n +1 -F --pid=$$run $(LOOP_LOG) 2>/dev/null | grep --line-buffered '^loop_bench:'; \
+	wait $$run
 
 # ----------------------------------------------------------------------------
 # Set-up
