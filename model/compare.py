@@ -1,0 +1,94 @@
+# ============================================================================
+# compare.py  model against a transistor phase-step trajectory
+# ============================================================================
+
+import warnings
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import brentq
+
+from model.loop import Loop, wrap
+
+FINAL_CYCLES = 10
+
+
+class TrajectoryError(ValueError):
+    pass
+
+
+def read_cycles(path):
+    """Reference edges (s), sampler offsets (s) and VCTRL (V), one row a reference period."""
+    path = Path(path)
+    if not path.is_file():
+        raise TrajectoryError(f"no trajectory file {path}")
+    try:
+        with warnings.catch_warnings():
+            warnings.simplefilter("ignore", UserWarning)
+            table = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise TrajectoryError(f"{path}: unreadable line ({error})") from None
+    if table.shape[1] != 3 or table.shape[0] < 2 * FINAL_CYCLES:
+        raise TrajectoryError(f"{path}: {table.shape[0]} rows of {table.shape[1]} columns, "
+                              f"want {2 * FINAL_CYCLES} or more rows of 3")
+    if not np.all(np.isfinite(table)):
+        raise TrajectoryError(f"{path}: nan or inf in the data")
+    edges, offsets, vctrl = table.T
+    if not np.all(np.diff(edges) > 0):
+        raise TrajectoryError(f"{path}: reference edges do not rise")
+    return edges, offsets, vctrl
+
+
+def lock_vctrl(params, band):
+    """VCTRL at which the model's band runs at exactly the target frequency."""
+    def error(volts):
+        return float(params.bands.frequency(band, volts)) - params.f_target
+    try:
+        return brentq(error, 0.0, params.vdd)
+    except ValueError:
+        raise TrajectoryError(f"band {band} of the model does not reach {params.f_target / 1e9:.4f} GHz") from None
+
+
+def model_trajectory(params, band, vctrl_start, phase_start_s, cycles, vctrl_lock=None):
+    """Sampler error each reference period with SSPD_EN and FLL_EN high from the first.
+
+    With vctrl_lock given, the band table is moved so that the model locks at that VCTRL, which takes
+    out the fit's absolute frequency error and leaves the loop's dynamics to compare.
+    """
+    if vctrl_lock is not None:
+        moved = params.f_target - float(params.bands.frequency(band, vctrl_lock))
+        params = params.shifted(moved)
+    loop = Loop(params, band, vctrl=vctrl_start, phase_s=phase_start_s)
+    return np.array([loop.step(band, True, True, False).phase_error_s for _ in range(cycles)])
+
+
+def deviation(offsets, t_vco):
+    """Offsets less their final value, wrapped to one VCO period about it."""
+    offsets = np.asarray(offsets, dtype=float)
+    final = float(np.mean(offsets[-FINAL_CYCLES:]))
+    return np.array([wrap(value - final, t_vco) for value in offsets])
+
+
+def model_error_pct(model, measured, t_vco):
+    """Largest difference of two error trajectories, each about its final value, as a share of the step.
+
+    The step is the measured trajectory's first deviation.
+    """
+    model, measured = np.asarray(model, dtype=float), np.asarray(measured, dtype=float)
+    if model.shape != measured.shape or model.size < 2 * FINAL_CYCLES:
+        raise TrajectoryError(f"trajectories of {model.size} and {measured.size} cycles cannot be compared")
+    ours, theirs = deviation(model, t_vco), deviation(measured, t_vco)
+    step = theirs[0]
+    if abs(step) < 1e-12:
+        raise TrajectoryError(f"the measured step is {step * 1e12:.3f} ps, too small to compare against")
+    return float(np.max(np.abs(ours - theirs)) / abs(step) * 100)
+
+
+def compare(params, band, path):
+    """model_error_pct of the model against a loop bench trajectory file."""
+    _, offsets, vctrl = read_cycles(path)
+    t_vco = 1 / params.f_target
+    measured = deviation(offsets, t_vco)
+    final_vctrl = float(np.mean(vctrl[-FINAL_CYCLES:]))
+    model = model_trajectory(params, band, vctrl[0], measured[0], offsets.size, vctrl_lock=final_vctrl)
+    return model_error_pct(model, offsets, t_vco), model

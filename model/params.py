@@ -1,0 +1,181 @@
+# ============================================================================
+# params.py  loop gains and the sequencer's constants
+# ============================================================================
+
+import re
+from dataclasses import dataclass, field, replace
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+
+RTL_PACKAGE = "logic/pll_ctrl_pkg.sv"
+RTL_LINE = re.compile(r"^\s*localparam\s+int\s+([A-Z][A-Z0-9_]*)\s*=\s*(-?\d+)\s*;\s*$")
+RTL_NAMES = ("START_WAIT_CYCLES", "COUNT_WINDOW_CYCLES", "COUNT_TARGET", "COUNT_TOLERANCE",
+             "LOCK_WINDOW_CYCLES", "HANDOVER_QUIET_WINDOWS", "LOCKED_QUIET_WINDOWS",
+             "LOSS_FLAGGED_WINDOWS", "SAR_BIT_CYCLES", "WATCHDOG_CYCLES", "ACQUIRE_LIMIT_CYCLES")
+
+
+class ParameterError(ValueError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Band table
+# ----------------------------------------------------------------------------
+
+class BandTable:
+    """VCO frequency against band code and VCTRL, fitted in tank capacitance.
+
+    Every point obeys 1/f^2 = a0 + a1 band + a2 band^2 + g(VCTRL), with g piecewise linear through the
+    VCTRL values of the table and zero at the first of them. The bank adds capacitance by code and the
+    varactor by voltage, so two or three measured bands carry the others.
+    """
+
+    def __init__(self, points):
+        points = np.array(points, dtype=float)
+        if points.ndim != 2 or points.shape[1] != 3 or points.shape[0] < 3:
+            raise ParameterError("a band table needs rows of (band, vctrl, frequency), three or more")
+        if not np.all(np.isfinite(points)) or np.any(points[:, 2] <= 0):
+            raise ParameterError("band table frequencies must be finite and positive")
+        self.points = points
+        bands, volts, hertz = points.T
+        self.grid = np.unique(np.round(volts, 6))
+        order = min(2, np.unique(bands).size - 1)
+        columns = [bands ** power for power in range(order + 1)]
+        for volt in self.grid[1:]:
+            columns.append(self._hat(volts, volt))
+        matrix = np.column_stack(columns)
+        if np.linalg.matrix_rank(matrix) < matrix.shape[1]:
+            raise ParameterError("the band table does not fix every coefficient of its fit")
+        solution = np.linalg.lstsq(matrix, 1.0 / hertz ** 2, rcond=None)[0]
+        self.band_coefficients = solution[:order + 1]
+        self.varactor = np.concatenate([[0.0], solution[order + 1:]])
+        self.residual_hz = float(np.max(np.abs(self.frequency(bands, volts) - hertz)))
+
+    def _hat(self, volts, node):
+        """Linear interpolation weight of one grid node, extrapolated linearly at both ends."""
+        values = np.zeros(self.grid.size)
+        values[np.flatnonzero(self.grid == node)[0]] = 1.0
+        return self._interpolate(volts, values)
+
+    def _interpolate(self, volts, values):
+        volts = np.asarray(volts, dtype=float)
+        if self.grid.size == 1:
+            return np.full(volts.shape, values[0])
+        inside = np.interp(volts, self.grid, values)
+        low = values[0] + (volts - self.grid[0]) * (values[1] - values[0]) / (self.grid[1] - self.grid[0])
+        high = values[-1] + (volts - self.grid[-1]) * (values[-1] - values[-2]) / (self.grid[-1] - self.grid[-2])
+        return np.where(volts < self.grid[0], low, np.where(volts > self.grid[-1], high, inside))
+
+    def frequency(self, band, vctrl):
+        band = np.asarray(band, dtype=float)
+        inverse_square = sum(coefficient * band ** power for power, coefficient in enumerate(self.band_coefficients))
+        inverse_square = inverse_square + self._interpolate(vctrl, self.varactor)
+        return 1.0 / np.sqrt(inverse_square)
+
+    def kvco(self, band, vctrl, step=1e-3):
+        return (self.frequency(band, vctrl + step) - self.frequency(band, vctrl - step)) / (2 * step)
+
+    def shifted(self, offset_hz):
+        """The same table with every frequency moved by offset_hz."""
+        moved = self.points.copy()
+        moved[:, 2] += offset_hz
+        return BandTable(moved)
+
+
+# ----------------------------------------------------------------------------
+# Loop parameters
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class LoopParams:
+    f_ref: float                 # Hz
+    ratio: int                   # VCO periods per reference period (helper divider)
+    bands: BandTable
+    amplitude_v: float           # sampler's held differential amplitude A
+    pump_charge_per_volt: float  # gm times pump pulse width, C/V
+    pump_charge_max: float       # charge per cycle where the gm pair runs out of tail, C
+    icp_up: float                # helper pump currents, A
+    icp_down: float
+    dead_zone_s: float           # half-width D of the no-pulse window
+    helper_offset_s: float       # helper error o at the sampler's lock point
+    r_ohm: float
+    c1_f: float
+    c2_f: float
+    vmid: float
+    vdd: float
+    vctrl_min: float = 0.4       # guaranteed VCTRL window
+    vctrl_max: float = 1.4
+    source: str = "typed-in design values"
+    corner: str = "tt"
+    extra: dict = field(default_factory=dict)
+
+    @property
+    def f_target(self):
+        return self.ratio * self.f_ref
+
+    def shifted(self, offset_hz):
+        """A copy whose VCO runs offset_hz faster in every band, for start-error sweeps."""
+        return replace(self, bands=self.bands.shifted(offset_hz))
+
+    def kvco(self, band, vctrl=None):
+        return float(self.bands.kvco(band, self.vmid if vctrl is None else vctrl))
+
+    def nearest_band(self, f_ref=None, vctrl=None):
+        """Band whose frequency at vctrl (VMID by default) is nearest ratio times f_ref."""
+        target = self.ratio * (f_ref or self.f_ref)
+        hertz = self.bands.frequency(np.arange(16), self.vmid if vctrl is None else vctrl)
+        return int(np.argmin(np.abs(hertz - target)))
+
+
+def nominal():
+    """Typical-corner gains typed in from the design's first-cut targets.
+
+    The band table is a 2 nH tank with 26 fF a band step and a varactor of -62 fF/V, which puts band 7.5
+    at 3.2 GHz at VMID with about 34 MHz a band and 80 MHz/V.
+    """
+    inductance, centre, step, varactor = 2e-9, 1.2368e-12, 26.3e-15, -61.9e-15
+    points = []
+    for band in (0, 5, 10, 15):
+        for vctrl in (0.4, 0.9, 1.4):
+            capacitance = centre + (band - 7.5) * step + (vctrl - 0.9) * varactor
+            points.append((band, vctrl, 1 / (2 * np.pi * np.sqrt(inductance * capacitance))))
+    return LoopParams(
+        f_ref=200e6, ratio=16, bands=BandTable(points),
+        amplitude_v=0.6, pump_charge_per_volt=0.2e-3 * 0.5e-9, pump_charge_max=30e-6 * 0.5e-9,
+        icp_up=0.8e-3, icp_down=0.8e-3, dead_zone_s=80e-12, helper_offset_s=10e-12,
+        r_ohm=4e3, c1_f=40e-12, c2_f=2.5e-12, vmid=0.9, vdd=1.8)
+
+
+# ----------------------------------------------------------------------------
+# Sequencer constants from the RTL package
+# ----------------------------------------------------------------------------
+
+def rtl_constants(path=RTL_PACKAGE):
+    """Every 'localparam int NAME = VALUE;' of the package, as {NAME: VALUE}.
+
+    A line that names a localparam in any other form is an error rather than a silent skip.
+    """
+    path = Path(path)
+    if not path.is_absolute() and not path.is_file():
+        path = ROOT / path
+    if not path.is_file():
+        raise ParameterError(f"no parameter file {path}")
+    constants = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        code = line.split("//")[0]
+        if "localparam" not in code:
+            continue
+        found = RTL_LINE.match(code)
+        if not found:
+            raise ParameterError(f"{path}:{number}: unreadable localparam line {line.strip()!r}")
+        name, value = found[1], int(found[2])
+        if name in constants:
+            raise ParameterError(f"{path}:{number}: {name} given twice")
+        constants[name] = value
+    missing = [name for name in RTL_NAMES if name not in constants]
+    if missing:
+        raise ParameterError(f"{path}: no {', '.join(missing)}")
+    return constants

@@ -1,0 +1,149 @@
+# ============================================================================
+# sequencer.py  pll_ctrl's lock windows and handover around the loop
+# ============================================================================
+
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from model.loop import Loop
+
+ACQUIRE, SETTLE, LOCKED, FAILED = "acquire", "settle", "locked", "failed"
+
+SETTLE_BAND_S = 2e-12
+TAIL_CYCLES = 200
+
+
+@dataclass
+class LockRun:
+    locked_s: float              # FLL_EN to LOCKED, nan if never
+    settled_s: float             # FLL_EN to the phase staying within 2 ps of its final value
+    handover_s: float            # FLL_EN to SSPD_EN
+    final_phase_s: float
+    state: str
+    phase_errors: np.ndarray = field(repr=False)
+    helper_pulses: np.ndarray = field(repr=False)
+
+    @property
+    def lock_time_s(self):
+        return max(self.locked_s, self.settled_s)
+
+
+class Sequencer:
+    """The acquisition part of pll_ctrl at logic-clock resolution, from FLL_EN onwards.
+
+    HELPER_FLAG is sticky and cleared by FLAG_CLR, passes two synchroniser stages, and is judged one
+    logic cycle after each window ends, as in the RTL. LOCKED here is the RTL's entry into the trim
+    state, where LOCKED rises.
+    """
+
+    def __init__(self, constants):
+        self.window = constants["LOCK_WINDOW_CYCLES"]
+        self.handover_windows = constants["HANDOVER_QUIET_WINDOWS"]
+        self.locked_windows = constants["LOCKED_QUIET_WINDOWS"]
+        self.loss_windows = constants["LOSS_FLAGGED_WINDOWS"]
+        self.acquire_limit = constants["ACQUIRE_LIMIT_CYCLES"]
+
+        # State on the first logic edge with FLL_EN high
+        self.state = ACQUIRE
+        self.phase = 1
+        self.primed = False
+        self.flag_clr = False
+        self.window_done = False
+        self.window_flagged = False
+        self.flag = False
+        self.synchroniser = [False, False]
+        self.quiet = 0
+        self.flagged = 0
+        self.timer = 1
+        self.fll_en = True
+        self.sspd_en = False
+        self.locked = False
+
+    def analog(self, helper_pulse):
+        """HELPER_FLAG after one reference period."""
+        if self.flag_clr:
+            self.flag = False
+        elif helper_pulse:
+            self.flag = True
+
+    def clock(self):
+        """One rising edge of CLK_LOGIC: every register from the values before it."""
+        last = self.phase == self.window - 1
+        quiet_window = self.window_done and not self.window_flagged
+        flagged_window = self.window_done and self.window_flagged
+        handover = quiet_window and self.quiet + 1 >= self.handover_windows
+        settled = quiet_window and self.quiet + 1 >= self.locked_windows
+        loss = flagged_window and self.flagged + 1 >= self.loss_windows
+        expired = self.timer >= self.acquire_limit - 1
+
+        state = self.state
+        if state == ACQUIRE:
+            state = FAILED if expired else SETTLE if handover else ACQUIRE
+        elif state == SETTLE:
+            state = FAILED if expired else ACQUIRE if loss else LOCKED if settled else SETTLE
+        elif state == LOCKED and loss:
+            state = ACQUIRE
+
+        # Window counts
+        if state != self.state or flagged_window:
+            self.quiet = 0
+        elif quiet_window:
+            self.quiet += 1
+        if state != self.state or quiet_window:
+            self.flagged = 0
+        elif flagged_window:
+            self.flagged += 1
+        self.timer += 1
+
+        # Registered outputs follow the state before the edge
+        self.sspd_en = self.state in (SETTLE, LOCKED)
+        self.locked = self.state == LOCKED
+        self.fll_en = self.state != FAILED
+
+        # Lock windows and the flag synchroniser
+        self.window_flagged = self.synchroniser[1]
+        self.window_done = self.primed and self.phase == 1
+        self.flag_clr = last
+        self.primed = self.primed or last
+        self.phase = 0 if last else self.phase + 1
+        self.synchroniser = [self.flag, self.synchroniser[0]]
+        self.state = state
+
+
+def lock_run(params, constants, band=None, start_offset_hz=0.0, start_phase_s=0.0, f_ref=None, cycles=1500):
+    """One acquisition from VCTRL at VMID, the VCO start_offset_hz off its band, lag start_phase_s.
+
+    Returns the sequence's times, measured from FLL_EN, and the sampler's error each reference period.
+    """
+    shifted = params.shifted(start_offset_hz) if start_offset_hz else params
+    band = params.nearest_band(f_ref) if band is None else band
+    loop = Loop(shifted, band, phase_s=start_phase_s, f_ref=f_ref)
+    sequencer = Sequencer(constants)
+    t_ref = loop.t_ref
+
+    errors, pulses = [], []
+    locked_s = handover_s = np.nan
+    for index in range(cycles):
+        cycle = loop.step(band, sequencer.fll_en, sequencer.sspd_en, False)
+        errors.append(cycle.phase_error_s)
+        pulses.append(cycle.helper_pulse)
+        sequencer.analog(cycle.helper_pulse)
+        if index % 2 == 1:
+            sequencer.clock()
+            now = (index + 1) * t_ref
+            if np.isnan(handover_s) and sequencer.sspd_en:
+                handover_s = now
+            if np.isnan(locked_s) and sequencer.locked:
+                locked_s = now
+            if sequencer.state == FAILED:
+                break
+
+    errors = np.array(errors)
+    final = float(np.mean(errors[-TAIL_CYCLES // 4:]))
+    outside = np.flatnonzero(np.abs(errors - final) > SETTLE_BAND_S)
+    settled_s = (outside[-1] + 1) * t_ref if outside.size else 0.0
+    if outside.size and outside[-1] >= errors.size - TAIL_CYCLES:
+        settled_s = np.nan
+    return LockRun(locked_s=locked_s, settled_s=settled_s, handover_s=handover_s, final_phase_s=final,
+                   state=sequencer.state, phase_errors=errors, helper_pulses=np.array(pulses))
