@@ -29,7 +29,7 @@ class BandTable:
     """VCO frequency against band code and VCTRL, fitted in tank capacitance.
 
     Every point obeys 1/f^2 = a0 + a1 band + a2 band^2 + g(VCTRL), with g piecewise linear through the
-    VCTRL values of the table and zero at the first of them. The bank adds capacitance by code and the
+    VCTRL levels of the table (values within 20 mV count as one level) and zero at the first of them. The bank adds capacitance by code and the
     varactor by voltage, so two or three measured bands carry the others.
     """
 
@@ -41,7 +41,7 @@ class BandTable:
             raise ParameterError("band table frequencies must be finite and positive")
         self.points = points
         bands, volts, hertz = points.T
-        self.grid = np.unique(np.round(volts, 6))
+        self.grid = self._levels(volts)
         order = min(2, np.unique(bands).size - 1)
         columns = [bands ** power for power in range(order + 1)]
         for volt in self.grid[1:]:
@@ -53,6 +53,17 @@ class BandTable:
         self.band_coefficients = solution[:order + 1]
         self.varactor = np.concatenate([[0.0], solution[order + 1:]])
         self.residual_hz = float(np.max(np.abs(self.frequency(bands, volts) - hertz)))
+
+    @staticmethod
+    def _levels(volts, merge=0.02):
+        """VCTRL levels of the table, with values closer than merge volts taken as one."""
+        levels = []
+        for volt in np.sort(volts):
+            if levels and volt - levels[-1][-1] < merge:
+                levels[-1].append(volt)
+            else:
+                levels.append([volt])
+        return np.array([np.mean(group) for group in levels])
 
     def _hat(self, volts, node):
         """Linear interpolation weight of one grid node, extrapolated linearly at both ends."""

@@ -1,0 +1,449 @@
+#!/usr/bin/env python3
+# ============================================================================
+# model_bench.py  block gains at the corner, then the loop model
+# ============================================================================
+
+import os
+import re
+import subprocess
+import sys
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import brentq, least_squares
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from measure import deadzone, measure, waveform  # noqa: E402
+from model import linear  # noqa: E402
+from model.params import BandTable, LoopParams, ParameterError, rtl_constants  # noqa: E402
+from model.sequencer import lock_run  # noqa: E402
+
+# ----------------------------------------------------------------------------
+# Frequency plan and runs
+# ----------------------------------------------------------------------------
+
+F_REF       = 200e6
+RATIO       = 16
+T_REF       = 1 / F_REF
+T_VCO       = T_REF / RATIO
+VMID        = 0.9
+WINDOW      = (0.4, 1.4)
+MAX_STEP    = 6e-12
+REF_DELAY   = 8e-9
+
+SWEEP_BAND  = 7
+STEP_AT     = 15e-9
+DWELL       = 4e-9
+FIRST_STOP  = STEP_AT + 2 * DWELL
+SLIDE       = T_VCO / 7.5
+SWEEP_START = -300e-12
+SWEEP_REFS  = 19
+TABLE_BANDS = (0, 3, 11, 15)
+BAND_REF    = 3e-9
+BAND_STOP   = 9e-9
+SETTLED     = 5e-9
+
+HELPER_PULSES = {"up": ((4.5e-9, 8.5e-9), (8.5e-9, 12.5e-9)), "down": ((12.5e-9, 16.5e-9), (16.5e-9, 20.5e-9))}
+HELPER_EXTRA  = 1e-9
+FILTER_START  = 1e-9
+FILTER_AMPS   = 50e-6
+
+START_ERRORS_HZ = (0.0, 5e6, -5e6, 10e6, -10e6, 15e6, -15e6, 20e6, -20e6)
+VCO_PHASES      = 8
+REF_PHASES      = 16
+LOCK_CYCLES     = 1500
+
+NGSPICE_ERROR = re.compile(r"(?m)^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|"
+                           r"Unable to open|no such vector|Too (few|many) parameters|measure.*fail|fail.*measure",
+                           re.IGNORECASE)
+ECHO = re.compile(r"(?m)^model_bench (\w+) = (\S+)$")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+
+def band_bits(band):
+    return {f"band{bit}": (band >> bit) & 1 for bit in range(4)}
+
+
+def tran(stop):
+    return f"tran {MAX_STEP:.3g} {stop} 0 {MAX_STEP:.3g}"
+
+
+def alter(values):
+    return [f"alterparam {name} = {value:.12g}" for name, value in values.items()]
+
+
+SWEEP_VECTORS = ["vdiff", "strb", "pump", "vs_p", "vs_n", "upd", "dnd", "vctrl", "iforce", "vdd"]
+SWEEP_PROBES = ("v(xpll.vco_p)-v(xpll.vco_n) v(xpll.strb) v(xpll.pump) v(xpll.vs_p) v(xpll.vs_n) "
+                "v(xpll.upd) v(xpll.dnd) v(vctrl) i(vforce) v(vdd)")
+FIRST_VECTORS = ["vdiff", "vctrl", "fv", "ihelp_lo", "ihelp_mid", "ihelp_hi"]
+FIRST_PROBES = "v(xpll.vco_p)-v(xpll.vco_n) v(vctrl) v(fv) i(vhv_lo) i(vhv_mid) i(vhv_hi)"
+BAND_VECTORS = ["vdiff", "vctrl"]
+BAND_PROBES = "v(xpll.vco_p)-v(xpll.vco_n) v(vctrl)"
+
+
+def control_lines(vdd):
+    half = vdd / 2
+    lines = [tran(FIRST_STOP), f"wrdata first.txt {FIRST_PROBES}"]
+
+    # Divider phase, VCO frequency and tank level at VMID before the VCTRL steps
+    lines += [
+        "meas tran t_a when v(xpll.vco_p)=v(xpll.vco_n) rise=1 td=10n",
+        "meas tran t_b when v(xpll.vco_p)=v(xpll.vco_n) rise=13 td=10n",
+        f"meas tran t_div when v(xpll.div)={half:.6g} rise=1 td=10n",
+        f"meas tran t_refp when v(xpll.refp)={half:.6g} rise=1 td=10n",
+        "let f_vco = 12 / (t_b - t_a)",
+        "let t_sixteen = 16 / f_vco",
+        f"let ref_lag = t_refp - {REF_DELAY:.6g}",
+        "let ref_lag = ref_lag - 5n * floor(ref_lag / 5n)",
+        f"let base = t_div - ({SWEEP_START:.6g}) - ref_lag",
+        f"let count = floor(({REF_DELAY:.6g} - base) / t_sixteen) + 1",
+        "let td_sweep = base + count * t_sixteen",
+        f"let per_sweep = t_sixteen - {SLIDE:.6g}",
+        f"let stop_sweep = td_sweep + {SWEEP_REFS + 1} * per_sweep",
+        'echo "model_bench f_first = $&f_vco"',
+        'echo "model_bench t_div = $&t_div"',
+        'echo "model_bench td_sweep = $&td_sweep"',
+        'echo "model_bench per_sweep = $&per_sweep"',
+        "alterparam tdref = $&td_sweep",
+        "alterparam tper = $&per_sweep",
+        'set stop_sweep = "$&stop_sweep"',
+        "destroy all",
+    ]
+
+    # Dead-zone and sampler sweep from the same start
+    lines += [*alter({"tstep": 1e-6}), "reset",
+              f"tran {MAX_STEP:.3g} $stop_sweep 0 {MAX_STEP:.3g}", f"wrdata sweep.txt {SWEEP_PROBES}", "destroy all"]
+
+    # Remaining bands at VMID
+    for band in TABLE_BANDS:
+        lines += [*alter(band_bits(band) | {"tdref": BAND_REF, "tper": T_REF}), "reset", tran(BAND_STOP),
+                  f"wrdata band{band}.txt {BAND_PROBES}", "destroy all"]
+    return lines
+
+
+class Runner:
+    def __init__(self):
+        try:
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+            self.header = os.environ["SIGNOFF_HEADER"]
+            self.netlist = os.environ["SIGNOFF_NETLIST"]
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.corner = os.environ.get("SIGNOFF_CORNER", "")
+        except KeyError as missing:
+            raise BenchError(f"{missing} is not set: run this bench through signoff") from None
+
+    def run(self):
+        settings = band_bits(SWEEP_BAND) | {
+            "tdref": REF_DELAY, "tper": T_REF, "vmid": VMID, "tstep": STEP_AT, "tdwell": DWELL,
+            "vstep1": WINDOW[0], "vstep2": WINDOW[1], "vwin_lo": WINDOW[0], "vwin_hi": WINDOW[1],
+            "tfilt": FILTER_START, "ifilt": FILTER_AMPS}
+        kick = {"xpll.vco_p": self.vdd / 2 + 0.1, "xpll.vco_n": self.vdd / 2 - 0.1}
+        lines = [f"* todsspll model bench blocks at {self.corner}",
+                 f".include {self.header}",
+                 f".include {self.netlist}",
+                 f".include {ROOT}/analog/pll_analog.spice",
+                 *(f".param {key}={value:.12g}" for key, value in settings.items()),
+                 f".include {ROOT}/benches/model_blocks.sp",
+                 ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in kick.items()),
+                 ".control", "set num_threads=1", "option klu", *control_lines(self.vdd), "quit", ".endc", ".end"]
+        path = self.folder / "model_blocks_run.sp"
+        path.write_text("\n".join(lines) + "\n")
+        log = self.folder / "model_blocks_run.log"
+        with open(log, "w") as stream:
+            done = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, stdout=stream,
+                                  stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        text = log.read_text(errors="replace")
+        if done.returncode != 0 or (found := NGSPICE_ERROR.search(text)):
+            where = found.group(0) if done.returncode == 0 else f"exit code {done.returncode}"
+            raise BenchError(f"ngspice failed ({where}); see {log}")
+        echoed = {name: float(value) for name, value in ECHO.findall(text)}
+        for name in ("f_first", "t_div", "td_sweep", "per_sweep"):
+            if name not in echoed or not np.isfinite(echoed[name]):
+                raise BenchError(f"the deck printed no {name}; see {log}")
+        return echoed
+
+    def read(self, name, vectors):
+        return waveform.read_wrdata(self.folder / name, vectors)
+
+
+# ----------------------------------------------------------------------------
+# Band table
+# ----------------------------------------------------------------------------
+
+def frequency_in(data, start, stop, name):
+    rising = waveform.within(waveform.crossings(data["time"], data["vdiff"], 0.0, "rise"), start, stop)
+    if rising.size < 8:
+        raise BenchError(f"{name}: {rising.size} VCO crossings between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
+    inside = (data["time"] >= start) & (data["time"] <= stop)
+    return measure.frequency_from_crossings(rising), float(np.mean(data["vctrl"][inside]))
+
+
+def band_points(runner, first):
+    windows = [(10e-9, STEP_AT), (STEP_AT + 1.5e-9, STEP_AT + DWELL), (STEP_AT + DWELL + 1.5e-9, FIRST_STOP)]
+    points = []
+    for start, stop in windows:
+        hertz, volts = frequency_in(first, start, stop, f"band {SWEEP_BAND}")
+        points.append((SWEEP_BAND, volts, hertz))
+    for band in TABLE_BANDS:
+        data = runner.read(f"band{band}.txt", BAND_VECTORS)
+        hertz, volts = frequency_in(data, SETTLED, BAND_STOP, f"band {band}")
+        points.append((band, volts, hertz))
+    return points
+
+
+# ----------------------------------------------------------------------------
+# Sampler, pump and helper PFD from the sweep
+# ----------------------------------------------------------------------------
+
+def sweep_cycles(sweep, vdd):
+    """Lag (VCO cycles), held voltage during the pump pulse (V) and pump charge (C), one row a hold."""
+    time = sweep["time"]
+    half = vdd / 2
+    holds = waveform.crossings(time, sweep["strb"], half, "fall")[2:]
+    zeros = waveform.crossings(time, sweep["vdiff"], 0.0, "rise")
+    pump_up = waveform.crossings(time, sweep["pump"], half, "rise")
+    pump_down = waveform.crossings(time, sweep["pump"], half, "fall")
+    period = float(np.median(np.diff(holds))) if holds.size > 2 else np.nan
+    if holds.size < 10 or zeros.size < 100 or not np.isfinite(period):
+        raise BenchError(f"sweep: {holds.size} holds and {zeros.size} VCO crossings are too few")
+    f_vco = measure.frequency_from_crossings(zeros[zeros > holds[0]])
+
+    rows = []
+    for hold in holds:
+        if hold + period > time[-1]:
+            break
+        nearest = zeros[np.argmin(np.abs(zeros - hold))]
+        starts = pump_up[pump_up > hold]
+        if not starts.size:
+            break
+        ends = pump_down[pump_down > starts[0]]
+        if not ends.size:
+            break
+        during = (time >= starts[0]) & (time <= ends[0])
+        if np.count_nonzero(during) < 3:
+            raise BenchError(f"sweep: the pump pulse after {hold * 1e9:.2f} ns holds too few samples")
+        held = float(np.mean(sweep["vs_p"][during] - sweep["vs_n"][during]))
+        inside = (time >= hold - 0.5e-9) & (time <= hold - 0.5e-9 + period)
+        charge = float(np.trapezoid(sweep["iforce"][inside], time[inside]))
+        rows.append(((nearest - hold) * f_vco, held, charge))
+    if len(rows) < 10:
+        raise BenchError(f"sweep: {len(rows)} complete cycles, 10 needed")
+    return np.array(rows), f_vco
+
+
+def sampler_fit(lag, held):
+    """Held voltage as a sin(2 pi lag) + b cos(2 pi lag) + c."""
+    angle = 2 * np.pi * lag
+    matrix = np.column_stack([np.sin(angle), np.cos(angle), np.ones_like(angle)])
+    (a, b, c), *_ = np.linalg.lstsq(matrix, held, rcond=None)
+    spread = float(np.ptp(np.mod(lag, 1.0)))
+    if spread < 0.6:
+        raise BenchError(f"sweep: the lags cover {spread:.2f} of a VCO period, too little for the sine")
+    return float(np.hypot(a, b)), float(np.arctan2(b, a)), float(c), float(np.sign(a))
+
+
+def detector_fit(lag, charge):
+    """Pump charge per cycle against lag as q_max tanh(K sin(2 pi (lag - lag0)) / q_max) + q0.
+
+    K is gm times pulse width times the held amplitude, as the pump sees it at the top level.
+    """
+    femto = np.asarray(charge) * 1e15
+    limit = float(np.max(np.abs(femto)))
+
+    def residual(x):
+        gain, cap, centre, zero = x
+        return cap * np.tanh(gain * np.sin(2 * np.pi * (lag - centre)) / cap) + zero - femto
+
+    fitted = least_squares(residual, [limit, limit, 0.0, 0.0],
+                           bounds=([0.05 * limit, 0.3 * limit, -0.25, -limit], [100 * limit, 5 * limit, 0.25, limit]))
+    gain, cap, centre, zero = fitted.x
+    return float(gain) * 1e-15, float(cap) * 1e-15, float(centre), float(zero) * 1e-15, \
+        float(np.sqrt(np.mean(fitted.fun ** 2))) * 1e-15
+
+
+def helper_gate(sweep, vdd):
+    wave = {"time": sweep["time"], "vdd": sweep["vdd"], "strb": sweep["strb"], "vdiff": sweep["vdiff"],
+            "upd": sweep["upd"], "dnd": sweep["dnd"]}
+    slide, up, down = deadzone.cycle_table(wave)
+    half_width, centre = deadzone.dead_zone(slide, up, down)
+    return half_width * 1e-12, deadzone.lock_offset(centre) * 1e-12
+
+
+# ----------------------------------------------------------------------------
+# Helper pump and filter from the fixtures
+# ----------------------------------------------------------------------------
+
+def helper_currents(first):
+    """Up and down current at each VCTRL level, from the charge of a long less a short pulse."""
+    time = first["time"]
+    currents = {}
+    for level in ("lo", "mid", "hi"):
+        current = first[f"ihelp_{level}"]
+        for side, (short, long) in HELPER_PULSES.items():
+            charges = []
+            for start, stop in (short, long):
+                inside = (time >= start) & (time <= stop)
+                charges.append(float(np.trapezoid(current[inside], time[inside])))
+            currents[(side, level)] = (charges[1] - charges[0]) / HELPER_EXTRA
+    for level in ("lo", "mid", "hi"):
+        up, down = currents[("up", level)], currents[("down", level)]
+        if not (up > 0 > down):
+            raise BenchError(f"helper pump at {level} VCTRL: up {up * 1e3:.3f} mA, down {down * 1e3:.3f} mA, "
+                             "want up sourcing and down sinking")
+    return currents
+
+
+def filter_fit(first):
+    """R, C1 and C2 from the filter's voltage under a current step."""
+    time = first["time"]
+    after = time >= FILTER_START + 25e-12
+    elapsed = time[after] - FILTER_START - 25e-12
+    rise = first["fv"][after] - np.interp(FILTER_START, time, first["fv"])
+    if rise[-1] <= 0:
+        raise BenchError("loop filter: the voltage does not rise under the current step")
+
+    def model(x):
+        r, c1, c2 = x[0] * 1e3, x[1] * 1e-12, x[2] * 1e-12
+        total = c1 + c2
+        tau = r * c1 * c2 / total
+        return FILTER_AMPS / total * (elapsed + r * c1 ** 2 / total * (1 - np.exp(-elapsed / tau)))
+
+    fitted = least_squares(lambda x: (model(x) - rise) / rise[-1], [4.0, 40.0, 2.5],
+                           bounds=([0.1, 1.0, 0.05], [100.0, 500.0, 50.0]))
+    worst = float(np.max(np.abs(fitted.fun)))
+    if worst > 0.02:
+        raise BenchError(f"loop filter: the R-C1 || C2 response misses the step by {worst * 100:.1f} %")
+    r, c1, c2 = fitted.x
+    return r * 1e3, c1 * 1e-12, c2 * 1e-12
+
+
+# ----------------------------------------------------------------------------
+# Model
+# ----------------------------------------------------------------------------
+
+def lock_vctrl(params, band):
+    try:
+        return brentq(lambda volts: float(params.bands.frequency(band, volts)) - params.f_target, 0.0, params.vdd)
+    except ValueError:
+        raise BenchError(f"band {band} does not reach {params.f_target / 1e9:.3f} GHz between the rails") from None
+
+
+def lock_sweep(params, constants, band):
+    """Worst lock time over start errors and start phases, with the case that gave it."""
+    phases = [index * T_VCO / VCO_PHASES for index in range(-VCO_PHASES // 2, VCO_PHASES // 2)]
+    phases += [index * T_REF / REF_PHASES for index in range(-REF_PHASES // 2, REF_PHASES // 2) if index]
+    worst, case, unlocked = -1.0, None, 0
+    for error in START_ERRORS_HZ:
+        for phase in phases:
+            run = lock_run(params, constants, band=band, start_offset_hz=error, start_phase_s=phase,
+                           cycles=LOCK_CYCLES)
+            time = run.lock_time_s
+            if not np.isfinite(time):
+                unlocked += 1
+                time = LOCK_CYCLES * T_REF
+            if time > worst:
+                worst, case = time, (error, phase, run)
+    return worst, case, unlocked, len(START_ERRORS_HZ) * len(phases)
+
+
+def measured_params(runner):
+    """Loop parameters from one ngspice run of the block fixtures, with the figures behind them."""
+    echoed = runner.run()
+    vdd = runner.vdd
+    first = runner.read("first.txt", FIRST_VECTORS)
+    sweep = runner.read("sweep.txt", SWEEP_VECTORS)
+
+    # Blocks
+    bands = BandTable(band_points(runner, first))
+    cycles, f_sweep = sweep_cycles(sweep, vdd)
+    amplitude, _, _, _ = sampler_fit(cycles[:, 0], cycles[:, 1])
+    product, charge_max, zero_lag, charge_zero, charge_rms = detector_fit(cycles[:, 0], cycles[:, 2])
+    if charge_rms > 0.25 * float(np.max(np.abs(cycles[:, 2]))) or abs(zero_lag) > 0.2:
+        raise BenchError(f"the pump charge misses its fit by {charge_rms * 1e15:.2f} fC rms: "
+                         "a late VCO does not raise VCTRL")
+    dead_zone, offset = helper_gate(sweep, vdd)
+    currents = helper_currents(first)
+    r_ohm, c1, c2 = filter_fit(first)
+
+    params = LoopParams(
+        f_ref=F_REF, ratio=RATIO, bands=bands, amplitude_v=amplitude, pump_charge_per_volt=product / amplitude,
+        pump_charge_max=charge_max, icp_up=currents[("up", "mid")], icp_down=-currents[("down", "mid")],
+        dead_zone_s=dead_zone, helper_offset_s=offset, r_ohm=r_ohm, c1_f=c1, c2_f=c2, vmid=VMID, vdd=vdd,
+        source=f"model bench at {runner.corner}", corner=runner.corner)
+
+    # Helper current at the preset band's lock point
+    band = params.nearest_band()
+    vlock = lock_vctrl(params, band)
+    levels = [WINDOW[0], VMID, WINDOW[1]]
+    icp_up = float(np.interp(vlock, levels, [currents[("up", level)] for level in ("lo", "mid", "hi")]))
+    icp_down = float(np.interp(vlock, levels, [-currents[("down", level)] for level in ("lo", "mid", "hi")]))
+    params = replace(params, icp_up=icp_up, icp_down=icp_down)
+
+    figures = {"sweep_band_f_vmid_ghz": echoed["f_first"] / 1e9}
+    for band_code, volts, hertz in bands.points:
+        figures[f"f_band{int(band_code)}_{volts * 1000:.0f}mv_ghz"] = hertz / 1e9
+    figures |= {
+        "band_fit_residual_mhz": bands.residual_hz / 1e6,
+        "preset_band": band,
+        "lock_vctrl_v": vlock,
+        "kvco_mhz_per_v": params.kvco(band, vlock) / 1e6,
+        "amplitude_v": amplitude,
+        "pump_charge_fc_per_mv": product / amplitude * 1e12,
+        "detector_gain_fc_per_rad": product * 1e15,
+        "pump_charge_max_fc": charge_max * 1e15,
+        "pump_charge_zero_fc": charge_zero * 1e15,
+        "detector_zero_ps": zero_lag / f_sweep * 1e12,
+        "detector_fit_rms_fc": charge_rms * 1e15,
+    }
+    for (side, level), amps in sorted(currents.items()):
+        figures[f"icp_{side}_{level}_ma"] = abs(amps) * 1e3
+    figures |= {
+        "icp_ma": min(icp_up, icp_down) * 1e3,
+        "dead_zone_ps": dead_zone * 1e12,
+        "helper_offset_ps": offset * 1e12,
+        "r_kohm": r_ohm / 1e3,
+        "c1_pf": c1 * 1e12,
+        "c2_pf": c2 * 1e12,
+    }
+    return params, band, vlock, figures
+
+
+def main():
+    sys.stdout.reconfigure(line_buffering=True)
+    try:
+        constants = rtl_constants()
+    except ParameterError as error:
+        raise BenchError(str(error)) from None
+    params, band, vlock, figures = measured_params(Runner())
+    for name, value in figures.items():
+        print(f"{name} = {value:.5g}" if isinstance(value, float) else f"{name} = {value}")
+
+    # Model
+    crossover, margin = linear.margins(params, band, vlock)
+    print(f"crossover_mhz = {crossover / 1e6:.3f}")
+    print(f"phase_margin_deg = {margin:.2f}")
+    worst, (error, phase, run), unlocked, count = lock_sweep(params, constants, band)
+    print(f"lock_cases = {count}")
+    print(f"lock_unlocked_cases = {unlocked}")
+    print(f"lock_worst_start_error_mhz = {error / 1e6:.1f}")
+    print(f"lock_worst_start_phase_ps = {phase * 1e12:.1f}")
+    print(f"lock_worst_handover_us = {run.handover_s * 1e6:.3f}")
+    print(f"lock_time_us = {worst * 1e6:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, waveform.WaveformError, deadzone.DeadZoneError, ParameterError, ValueError) as error:
+        print(f"model_bench: {error}", file=sys.stderr)
+        sys.exit(1)
