@@ -246,9 +246,10 @@ def sampler_fit(lag, held):
     angle = 2 * np.pi * lag
     matrix = np.column_stack([np.sin(angle), np.cos(angle), np.ones_like(angle)])
     (a, b, c), *_ = np.linalg.lstsq(matrix, held, rcond=None)
-    spread = float(np.ptp(np.mod(lag, 1.0)))
-    if spread < 0.6:
-        raise BenchError(f"sweep: the lags cover {spread:.2f} of a VCO period, too little for the sine")
+    phases = np.sort(np.mod(lag, 1.0))
+    gap = float(np.max(np.diff(np.append(phases, phases[0] + 1.0))))
+    if gap > 0.4:
+        raise BenchError(f"sweep: the lags leave {gap:.2f} of a VCO period uncovered, too much for the sine")
     return float(np.hypot(a, b)), float(np.arctan2(b, a)), float(c), float(np.sign(a))
 
 
@@ -267,8 +268,11 @@ def detector_fit(lag, charge):
     fitted = least_squares(residual, [limit, limit, 0.0, 0.0],
                            bounds=([0.05 * limit, 0.3 * limit, -0.25, -limit], [100 * limit, 5 * limit, 0.25, limit]))
     gain, cap, centre, zero = fitted.x
-    return float(gain) * 1e-15, float(cap) * 1e-15, float(centre), float(zero) * 1e-15, \
-        float(np.sqrt(np.mean(fitted.fun ** 2))) * 1e-15
+    rms = float(np.sqrt(np.mean(fitted.fun ** 2)))
+    if rms > 0.25 * limit or abs(centre) > 0.2:
+        raise BenchError(f"the pump charge misses its fit by {rms:.2f} fC rms with its zero at {centre:.2f} "
+                         "of a VCO period: a late VCO does not raise VCTRL")
+    return float(gain) * 1e-15, float(cap) * 1e-15, float(centre), float(zero) * 1e-15, rms * 1e-15
 
 
 def helper_gate(sweep, vdd):
@@ -368,9 +372,6 @@ def measured_params(runner):
     cycles, f_sweep = sweep_cycles(sweep, vdd)
     amplitude, _, _, _ = sampler_fit(cycles[:, 0], cycles[:, 1])
     product, charge_max, zero_lag, charge_zero, charge_rms = detector_fit(cycles[:, 0], cycles[:, 2])
-    if charge_rms > 0.25 * float(np.max(np.abs(cycles[:, 2]))) or abs(zero_lag) > 0.2:
-        raise BenchError(f"the pump charge misses its fit by {charge_rms * 1e15:.2f} fC rms: "
-                         "a late VCO does not raise VCTRL")
     dead_zone, offset = helper_gate(sweep, vdd)
     currents = helper_currents(first)
     r_ohm, c1, c2 = filter_fit(first)

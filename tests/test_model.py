@@ -162,6 +162,16 @@ def test_band_table_recovers_a_tank():
     assert table.kvco(11, 0.9) > 0
 
 
+def test_band_table_merges_nearby_vctrl_values():
+    # measured VCTRL differs by a few millivolts from point to point
+    points = [(7, 0.899, 3.173e9), (7, 0.412, 3.140e9), (7, 1.387, 3.211e9),
+              (0, 0.901, 3.443e9), (3, 0.902, 3.319e9), (11, 0.898, 3.045e9), (15, 0.900, 2.930e9)]
+    table = BandTable(points)
+    assert table.grid.size == 3
+    assert table.residual_hz < 2e6
+    assert table.kvco(7, 0.6) == pytest.approx((3.173e9 - 3.140e9) / (0.899 - 0.412), rel=0.05)
+
+
 def test_band_table_refuses_too_few_points():
     with pytest.raises(ParameterError):
         BandTable([(0, 0.9, 3.2e9), (1, 0.9, 3.17e9)])

@@ -1,0 +1,189 @@
+# ============================================================================
+# test_model_bench.py  known answers of the model bench's measurements
+# ============================================================================
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import model_bench as bench  # noqa: E402
+
+F_VCO = 3.2e9
+
+
+# ----------------------------------------------------------------------------
+# Sampler and detector
+# ----------------------------------------------------------------------------
+
+def sweep_lags(count=19, step=1 / 7.5):
+    return (np.arange(count) * step + 0.5) % 1.0 - 0.5
+
+
+def test_detector_fit_recovers_its_curve():
+    lag = sweep_lags()
+    charge = (16 * np.tanh(27 * np.sin(2 * np.pi * (lag - 0.03)) / 16) + 0.5) * 1e-15
+    gain, cap, centre, zero, rms = bench.detector_fit(lag, charge)
+    assert gain == pytest.approx(27e-15, rel=0.02)
+    assert cap == pytest.approx(16e-15, rel=0.02)
+    assert centre == pytest.approx(0.03, abs=0.002)
+    assert rms < 0.05e-15
+
+
+def test_detector_fit_refuses_a_reversed_pump():
+    lag = sweep_lags()
+    charge = -16e-15 * np.tanh(27 * np.sin(2 * np.pi * lag) / 16)
+    with pytest.raises(bench.BenchError):
+        bench.detector_fit(lag, charge)
+
+
+def test_sampler_fit_finds_the_amplitude():
+    lag = sweep_lags()
+    amplitude, _, centre, sign = bench.sampler_fit(lag, -1.4 * np.sin(2 * np.pi * lag) + 0.05)
+    assert amplitude == pytest.approx(1.4, rel=1e-6)
+    assert centre == pytest.approx(0.05, abs=1e-6)
+    assert sign == -1
+
+
+def test_sampler_fit_needs_most_of_a_period():
+    lag = np.linspace(-0.1, 0.2, 12)
+    with pytest.raises(bench.BenchError):
+        bench.sampler_fit(lag, np.sin(2 * np.pi * lag))
+
+
+# ----------------------------------------------------------------------------
+# Helper pump and filter
+# ----------------------------------------------------------------------------
+
+def helper_waveform(up_amps, down_amps):
+    time = np.arange(0, 25e-9, 2e-12)
+    current = np.zeros_like(time)
+    pulses = [(5e-9, 0.6e-9, up_amps), (9e-9, 1.6e-9, up_amps), (13e-9, 0.6e-9, down_amps), (17e-9, 1.6e-9, down_amps)]
+    for start, width, amps in pulses:
+        current[(time >= start) & (time < start + width)] += amps
+        # switch injection, the same for either width
+        current[(time >= start) & (time < start + 20e-12)] += 0.3e-3
+    data = {"time": time}
+    for level in ("lo", "mid", "hi"):
+        data[f"ihelp_{level}"] = current
+    return data
+
+
+def test_helper_currents_from_two_widths():
+    currents = bench.helper_currents(helper_waveform(0.8e-3, -0.5e-3))
+    assert currents[("up", "mid")] == pytest.approx(0.8e-3, rel=0.01)
+    assert currents[("down", "hi")] == pytest.approx(-0.5e-3, rel=0.01)
+
+
+def test_helper_currents_refuse_swapped_pumps():
+    with pytest.raises(bench.BenchError):
+        bench.helper_currents(helper_waveform(-0.8e-3, 0.5e-3))
+
+
+def filter_waveform(r_ohm, c1, c2):
+    time = np.arange(0, 23e-9, 5e-12)
+    total = c1 + c2
+    tau = r_ohm * c1 * c2 / total
+    elapsed = np.clip(time - bench.FILTER_START - 25e-12, 0, None)
+    rise = bench.FILTER_AMPS / total * (elapsed + r_ohm * c1 ** 2 / total * (1 - np.exp(-elapsed / tau)))
+    return {"time": time, "fv": 0.9 + rise}
+
+
+@pytest.mark.parametrize("r_ohm, c1, c2", [(4e3, 40e-12, 2.5e-12), (8e3, 20e-12, 5e-12)])
+def test_filter_fit_recovers_r_c1_c2(r_ohm, c1, c2):
+    found = bench.filter_fit(filter_waveform(r_ohm, c1, c2))
+    assert found == pytest.approx((r_ohm, c1, c2), rel=0.01)
+
+
+def test_filter_fit_refuses_a_falling_node():
+    data = filter_waveform(4e3, 40e-12, 2.5e-12)
+    data["fv"] = 1.8 - data["fv"]
+    with pytest.raises(bench.BenchError):
+        bench.filter_fit(data)
+
+
+# ----------------------------------------------------------------------------
+# Band points and the worst lock
+# ----------------------------------------------------------------------------
+
+def test_frequency_in_a_window():
+    time = np.arange(0, 10e-9, 4e-12)
+    data = {"time": time, "vdiff": np.sin(2 * np.pi * F_VCO * time), "vctrl": np.full_like(time, 0.7)}
+    hertz, volts = bench.frequency_in(data, 5e-9, 9e-9, "test")
+    assert hertz == pytest.approx(F_VCO, rel=1e-4)
+    assert volts == pytest.approx(0.7)
+    with pytest.raises(bench.BenchError):
+        bench.frequency_in(data, 5e-9, 5.5e-9, "test")
+
+
+class FakeRun:
+    def __init__(self, lock_time_s):
+        self.lock_time_s = lock_time_s
+        self.handover_s = 1e-6
+
+
+@pytest.mark.parametrize("slowest", [0, -1])
+def test_lock_sweep_takes_the_slowest_case(monkeypatch, slowest):
+    errors = list(bench.START_ERRORS_HZ)
+    chosen = errors[slowest]
+
+    def fake(params, constants, band, start_offset_hz, start_phase_s, cycles):
+        return FakeRun(2.9e-6 if start_offset_hz == chosen and start_phase_s == 0.0 else 1.5e-6)
+
+    monkeypatch.setattr(bench, "lock_run", fake)
+    worst, (error, phase, _), unlocked, count = bench.lock_sweep(None, None, 6)
+    assert worst == pytest.approx(2.9e-6)
+    assert error == chosen and phase == 0.0
+    assert unlocked == 0 and count == len(errors) * 23
+
+
+def test_lock_sweep_counts_a_case_that_never_locks(monkeypatch):
+    def fake(params, constants, band, start_offset_hz, start_phase_s, cycles):
+        return FakeRun(float("nan") if start_offset_hz == 20e6 else 1.5e-6)
+
+    monkeypatch.setattr(bench, "lock_run", fake)
+    worst, _, unlocked, _ = bench.lock_sweep(None, None, 6)
+    assert unlocked == 23
+    assert worst == pytest.approx(bench.LOCK_CYCLES * bench.T_REF)
+
+
+# ----------------------------------------------------------------------------
+# Sweep cycles
+# ----------------------------------------------------------------------------
+
+def synthetic_sweep(lags, charges):
+    """Holds every 5 ns at known VCO lags, with the pump's charge and held voltage after each."""
+    time = np.arange(0, 5e-9 * (len(lags) + 3), 2e-12)
+    holds = 5e-9 * (np.arange(len(lags)) + 3)
+    phase = F_VCO * time - np.interp(time, holds, np.unwrap(np.asarray(lags) * 2 * np.pi) / (2 * np.pi))
+    strb = np.zeros_like(time)
+    pump = np.zeros_like(time)
+    held = np.zeros_like(time)
+    current = np.zeros_like(time)
+    for hold, lag, charge in zip(holds, lags, charges):
+        strb[(time > hold - 312e-12) & (time < hold)] = 1.8
+        during = (time > hold + 150e-12) & (time < hold + 650e-12)
+        pump[during] = 1.8
+        held[(time > hold) & (time < hold + 4e-9)] = -np.sin(2 * np.pi * lag)
+        current[during] = charge / 0.5e-9
+    zeros = np.zeros_like(time)
+    return {"time": time, "vdiff": np.sin(2 * np.pi * phase), "strb": strb, "pump": pump, "vs_p": held / 2,
+            "vs_n": -held / 2, "upd": zeros, "dnd": zeros, "vctrl": zeros + 0.9, "iforce": current,
+            "vdd": zeros + 1.8}
+
+
+def test_sweep_cycles_reads_lag_held_voltage_and_charge():
+    lags = (np.arange(14) * 0.13 + 0.5) % 1.0 - 0.5
+    charges = 10e-15 * np.sin(2 * np.pi * lags) + 1e-15
+    rows, f_vco = bench.sweep_cycles(synthetic_sweep(lags, charges), 1.8)
+    # the lag grows by 0.13 of a period every 5 ns
+    assert f_vco == pytest.approx(F_VCO - 0.13 / 5e-9, rel=2e-4)
+    count = rows.shape[0]
+    assert count >= 10
+    shown = lags[2:2 + count]
+    assert rows[:, 0] == pytest.approx(shown, abs=0.01)
+    assert rows[:, 1] == pytest.approx(-np.sin(2 * np.pi * shown), abs=0.02)
+    assert rows[:, 2] == pytest.approx(charges[2:2 + count], abs=0.3e-15)
