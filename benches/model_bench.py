@@ -35,11 +35,11 @@ MAX_STEP    = 6e-12
 REF_DELAY   = 8e-9
 
 SWEEP_BAND  = 7
-STEP_AT     = 15e-9
+STEP_AT     = 18e-9
 DWELL       = 4e-9
 FIRST_STOP  = STEP_AT + 2 * DWELL
-SLIDE       = T_VCO / 7.5
-SWEEP_START = -300e-12
+SLIDE       = 50e-12
+SWEEP_START = -250e-12
 SWEEP_REFS  = 19
 TABLE_BANDS = (0, 3, 11, 15)
 BAND_REF    = 3e-9
@@ -97,11 +97,11 @@ def control_lines(vdd):
 
     # Divider phase, VCO frequency and tank level at VMID before the VCTRL steps
     lines += [
-        "meas tran t_a when v(xpll.vco_p)=v(xpll.vco_n) rise=1 td=10n",
-        "meas tran t_b when v(xpll.vco_p)=v(xpll.vco_n) rise=13 td=10n",
+        "meas tran t_a when v(xpll.vco_p)=v(xpll.vco_n) rise=1 td=12n",
+        "meas tran t_b when v(xpll.vco_p)=v(xpll.vco_n) rise=17 td=12n",
         f"meas tran t_div when v(xpll.div)={half:.6g} rise=1 td=10n",
         f"meas tran t_refp when v(xpll.refp)={half:.6g} rise=1 td=10n",
-        "let f_vco = 12 / (t_b - t_a)",
+        "let f_vco = 16 / (t_b - t_a)",
         "let t_sixteen = 16 / f_vco",
         f"let ref_lag = t_refp - {REF_DELAY:.6g}",
         "let ref_lag = ref_lag - 5n * floor(ref_lag / 5n)",
@@ -182,14 +182,14 @@ class Runner:
 
 def frequency_in(data, start, stop, name):
     rising = waveform.within(waveform.crossings(data["time"], data["vdiff"], 0.0, "rise"), start, stop)
-    if rising.size < 8:
+    if rising.size < 6:
         raise BenchError(f"{name}: {rising.size} VCO crossings between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
     inside = (data["time"] >= start) & (data["time"] <= stop)
     return measure.frequency_from_crossings(rising), float(np.mean(data["vctrl"][inside]))
 
 
 def band_points(runner, first):
-    windows = [(10e-9, STEP_AT), (STEP_AT + 1.5e-9, STEP_AT + DWELL), (STEP_AT + DWELL + 1.5e-9, FIRST_STOP)]
+    windows = [(12e-9, STEP_AT), (STEP_AT + 1e-9, STEP_AT + DWELL), (STEP_AT + DWELL + 1e-9, FIRST_STOP)]
     points = []
     for start, stop in windows:
         hertz, volts = frequency_in(first, start, stop, f"band {SWEEP_BAND}")
@@ -275,12 +275,28 @@ def detector_fit(lag, charge):
     return float(gain) * 1e-15, float(cap) * 1e-15, float(centre), float(zero) * 1e-15, rms * 1e-15
 
 
+def smallest_pulse(predicted, measured):
+    """Least pulse the PFD puts out, between the widest predicted pulse that failed to appear and the
+    narrowest that did."""
+    present = measured > 0
+    if not np.any(present):
+        raise BenchError("helper PFD: no pulse on one side of the sweep")
+    missing = predicted[~present & (predicted > 0)]
+    narrowest = float(np.min(measured[present]))
+    if not missing.size:
+        return 0.0
+    return min((float(np.max(missing)) + narrowest) / 2, narrowest)
+
+
 def helper_gate(sweep, vdd):
+    """Dead zone D, lock offset o and the least UP and DN pulse, all in s, by the dz bench's definition."""
     wave = {"time": sweep["time"], "vdd": sweep["vdd"], "strb": sweep["strb"], "vdiff": sweep["vdiff"],
             "upd": sweep["upd"], "dnd": sweep["dnd"]}
     slide, up, down = deadzone.cycle_table(wave)
     half_width, centre = deadzone.dead_zone(slide, up, down)
-    return half_width * 1e-12, deadzone.lock_offset(centre) * 1e-12
+    least_up = smallest_pulse(slide - (centre + half_width), up)
+    least_down = smallest_pulse((centre - half_width) - slide, down)
+    return half_width * 1e-12, deadzone.lock_offset(centre) * 1e-12, least_up * 1e-12, least_down * 1e-12
 
 
 # ----------------------------------------------------------------------------
@@ -372,14 +388,15 @@ def measured_params(runner):
     cycles, f_sweep = sweep_cycles(sweep, vdd)
     amplitude, _, _, _ = sampler_fit(cycles[:, 0], cycles[:, 1])
     product, charge_max, zero_lag, charge_zero, charge_rms = detector_fit(cycles[:, 0], cycles[:, 2])
-    dead_zone, offset = helper_gate(sweep, vdd)
+    dead_zone, offset, least_up, least_down = helper_gate(sweep, vdd)
     currents = helper_currents(first)
     r_ohm, c1, c2 = filter_fit(first)
 
     params = LoopParams(
         f_ref=F_REF, ratio=RATIO, bands=bands, amplitude_v=amplitude, pump_charge_per_volt=product / amplitude,
         pump_charge_max=charge_max, icp_up=currents[("up", "mid")], icp_down=-currents[("down", "mid")],
-        dead_zone_s=dead_zone, helper_offset_s=offset, r_ohm=r_ohm, c1_f=c1, c2_f=c2, vmid=VMID, vdd=vdd,
+        dead_zone_s=dead_zone, helper_offset_s=offset, min_pulse_up_s=least_up, min_pulse_down_s=least_down,
+        r_ohm=r_ohm, c1_f=c1, c2_f=c2, vmid=VMID, vdd=vdd,
         source=f"model bench at {runner.corner}", corner=runner.corner)
 
     # Helper current at the preset band's lock point
@@ -412,6 +429,9 @@ def measured_params(runner):
         "icp_ma": min(icp_up, icp_down) * 1e3,
         "dead_zone_ps": dead_zone * 1e12,
         "helper_offset_ps": offset * 1e12,
+        "helper_idle_margin_ps": min(dead_zone - abs(offset), T_VCO / 2 - dead_zone - abs(offset)) * 1e12,
+        "least_up_pulse_ps": least_up * 1e12,
+        "least_down_pulse_ps": least_down * 1e12,
         "r_kohm": r_ohm / 1e3,
         "c1_pf": c1 * 1e12,
         "c2_pf": c2 * 1e12,

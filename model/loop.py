@@ -48,9 +48,13 @@ def pump_charge(params, volts):
 
 
 def helper_pulse_width(params, error_s):
-    """Signed width of the helper pump pulse left after the dead zone (positive is UP)."""
+    """Signed width of the helper pump pulse left after the dead zone (positive is UP).
+
+    A pulse narrower than the PFD's smallest output never appears, so it neither pumps nor sets the flag.
+    """
     excess = abs(error_s) - params.dead_zone_s
-    if excess <= 0:
+    smallest = params.min_pulse_up_s if error_s > 0 else params.min_pulse_down_s
+    if excess <= 0 or excess < smallest:
         return 0.0
     return math.copysign(excess, error_s)
 

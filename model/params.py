@@ -117,6 +117,8 @@ class LoopParams:
     c2_f: float
     vmid: float
     vdd: float
+    min_pulse_up_s: float = 0.0  # narrower helper pulses never leave the PFD
+    min_pulse_down_s: float = 0.0
     vctrl_min: float = 0.4       # guaranteed VCTRL window
     vctrl_max: float = 1.4
     source: str = "typed-in design values"
@@ -157,6 +159,7 @@ def nominal():
         f_ref=200e6, ratio=16, bands=BandTable(points),
         amplitude_v=0.6, pump_charge_per_volt=0.2e-3 * 0.5e-9, pump_charge_max=30e-6 * 0.5e-9,
         icp_up=0.8e-3, icp_down=0.8e-3, dead_zone_s=80e-12, helper_offset_s=10e-12,
+        min_pulse_up_s=20e-12, min_pulse_down_s=20e-12,
         r_ohm=4e3, c1_f=40e-12, c2_f=2.5e-12, vmid=0.9, vdd=1.8)
 
 

@@ -69,6 +69,16 @@ def test_dead_zone_passes_only_the_excess(params):
     assert loop.helper_pulse_width(params, -dead - 50e-12) == pytest.approx(-50e-12)
 
 
+def test_pulses_below_the_least_width_vanish(params):
+    from dataclasses import replace
+    pfd = replace(params, min_pulse_up_s=30e-12, min_pulse_down_s=10e-12)
+    dead = params.dead_zone_s
+    assert loop.helper_pulse_width(pfd, dead + 20e-12) == 0.0
+    assert loop.helper_pulse_width(pfd, dead + 40e-12) == pytest.approx(40e-12)
+    assert loop.helper_pulse_width(pfd, -dead - 20e-12) == pytest.approx(-20e-12)
+    assert loop.helper_pulse_width(pfd, -dead - 5e-12) == 0.0
+
+
 @pytest.mark.parametrize("lag_s, pulse", [(0.0, False), (60e-12, False), (-80e-12, False),
                                           (150e-12, True), (-120e-12, True)])
 def test_helper_flag_only_outside_the_dead_zone(params, vlock, lag_s, pulse):

@@ -105,6 +105,16 @@ def test_filter_fit_refuses_a_falling_node():
         bench.filter_fit(data)
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_smallest_pulse_lies_between_missing_and_present(order):
+    predicted = np.array([-40.0, 10.0, 60.0, 110.0, 160.0])[::order]
+    measured = np.array([0.0, 0.0, 0.0, 110.0, 160.0])[::order]
+    assert bench.smallest_pulse(predicted, measured) == pytest.approx(85.0)
+    assert bench.smallest_pulse(predicted, np.where(predicted > 0, predicted, 0.0)) == 0.0
+    with pytest.raises(bench.BenchError):
+        bench.smallest_pulse(predicted, np.zeros(5))
+
+
 # ----------------------------------------------------------------------------
 # Band points and the worst lock
 # ----------------------------------------------------------------------------
