@@ -131,6 +131,11 @@ def control_lines(vdd):
     return lines
 
 
+# Some bands at some corners find no operating point by gmin or source stepping (band 11 at fast). The
+# fallback transient then runs 20 ns instead of the default 10 us, which with a running VCO never ends.
+OPERATING_POINT = ["optran 1 1 1 1n 20n 0"]
+
+
 class Runner:
     def __init__(self):
         try:
@@ -155,7 +160,8 @@ class Runner:
                  *(f".param {key}={value:.12g}" for key, value in settings.items()),
                  f".include {ROOT}/benches/model_blocks.sp",
                  ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in kick.items()),
-                 ".control", "set num_threads=1", "option klu", *control_lines(self.vdd), "quit", ".endc", ".end"]
+                 ".control", "set num_threads=1", "option klu", *OPERATING_POINT, *control_lines(self.vdd),
+                 "quit", ".endc", ".end"]
         path = self.folder / "model_blocks_run.sp"
         path.write_text("\n".join(lines) + "\n")
         log = self.folder / "model_blocks_run.log"
