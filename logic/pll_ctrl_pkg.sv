@@ -1,28 +1,33 @@
 // ============================================================================
-// pll_ctrl_pkg.sv : sequencer constants for pll_ctrl
+// pll_ctrl_pkg.sv  sequencer constants of pll_ctrl
 // ============================================================================
+
+// The loop model reads these lines with a regular expression, so each stays
+// one "localparam int NAME = VALUE;" with single spaces.
 
 package pll_ctrl_pkg;
 
-  // ---------------------------------------------------------------- start-up
+  // Start-up
   localparam int START_WAIT_CYCLES = 2000;
 
-  // ------------------------------------------------------------- band search
+  // Band search
   localparam int COUNT_WINDOW_CYCLES = 1024;
   localparam int COUNT_TARGET = 512;
   localparam int COUNT_TOLERANCE = 6;
+  localparam int COUNT_BITS = 12;
 
-  // ------------------------------------------------------- lock and handover
+  // Lock detection
   localparam int LOCK_WINDOW_CYCLES = 16;
   localparam int HANDOVER_QUIET_WINDOWS = 2;
   localparam int LOCKED_QUIET_WINDOWS = 4;
   localparam int LOSS_FLAGGED_WINDOWS = 2;
 
-  // ---------------------------------------------------------------- duty SAR
+  // Duty SAR
   localparam int SAR_BIT_CYCLES = 64;
 
-  // ---------------------------------------------------------------- bounds
+  // Bounds
   localparam int WATCHDOG_CYCLES = 4096;
   localparam int ACQUIRE_LIMIT_CYCLES = 2000;
+  localparam int ACQUIRE_RETRIES = 1;
 
 endpackage

@@ -1,0 +1,168 @@
+// ============================================================================
+// pll_ctrl_search.sv  binary band search on the CNT_CLK count
+// ============================================================================
+
+module pll_ctrl_search
+  import pll_ctrl_pkg::*;
+(
+  input  logic                  clk,
+  input  logic                  rst_n,
+  input  logic                  start,
+  input  logic                  manual,
+  input  logic [3:0]            manual_band,
+
+  // Counter handshake
+  output logic                  gate,
+  input  logic                  busy,
+  input  logic [COUNT_BITS-1:0] count,
+
+  // Result
+  output logic [3:0]            band,
+  output logic [COUNT_BITS-1:0] last_count,
+  output logic                  done,
+  output logic                  miss,
+  output logic                  stuck
+);
+
+  localparam int TIMER_BITS = $clog2(WATCHDOG_CYCLES);
+
+  typedef enum logic [1:0] {
+    IDLE,
+    OPEN,
+    CLOSE
+  } phase_t;
+
+  phase_t                  phase;
+  logic [TIMER_BITS-1:0]   timer;
+  logic                    busy_seen;
+  logic [1:0]              bit_index;
+  logic [3:0]              result;
+  logic                    extra;
+  logic [3:0]              best_band;
+  logic [COUNT_BITS-1:0]   best_error;
+
+  // --------------------------------------------------------------------------
+  // Evaluation of a finished window
+  // --------------------------------------------------------------------------
+
+  logic                    fast;
+  logic [COUNT_BITS-1:0]   error;
+  logic                    better;
+  logic [3:0]              next_result;
+  logic [3:0]              chosen_band;
+  logic [COUNT_BITS-1:0]   chosen_error;
+
+  always_comb begin
+    fast         = count > COUNT_BITS'(COUNT_TARGET);
+    error        = fast ? count - COUNT_BITS'(COUNT_TARGET) : COUNT_BITS'(COUNT_TARGET) - count;
+    better       = error < best_error;
+    chosen_band  = better ? band  : best_band;
+    chosen_error = better ? error : best_error;
+
+    // A fast count keeps the trial bit, because frequency falls as the code rises
+    next_result  = fast ? band : result;
+  end
+
+  // --------------------------------------------------------------------------
+  // Window sequence
+  // --------------------------------------------------------------------------
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      phase      <= IDLE;
+      timer      <= '0;
+      busy_seen  <= 1'b0;
+      bit_index  <= 2'd3;
+      result     <= 4'd0;
+      extra      <= 1'b0;
+      best_band  <= 4'd8;
+      best_error <= '1;
+      gate       <= 1'b0;
+      band       <= 4'd8;
+      last_count <= '0;
+      done       <= 1'b0;
+      miss       <= 1'b0;
+      stuck      <= 1'b0;
+    end else begin
+      done <= 1'b0;
+
+      if (start) begin
+        miss  <= 1'b0;
+        stuck <= 1'b0;
+        gate  <= 1'b0;
+        if (manual) begin
+          band  <= manual_band;
+          phase <= IDLE;
+          done  <= 1'b1;
+        end else begin
+          bit_index  <= 2'd3;
+          result     <= 4'd0;
+          extra      <= 1'b0;
+          best_band  <= 4'd8;
+          best_error <= '1;
+          band       <= 4'd8;
+          timer      <= '0;
+          busy_seen  <= 1'b0;
+          gate       <= 1'b1;
+          phase      <= OPEN;
+        end
+      end else begin
+        case (phase)
+
+          OPEN: begin
+            timer <= timer + 1'b1;
+            if (busy)
+              busy_seen <= 1'b1;
+            if (timer == TIMER_BITS'(COUNT_WINDOW_CYCLES - 1)) begin
+              gate  <= 1'b0;
+              phase <= CLOSE;
+            end
+          end
+
+          CLOSE: begin
+            timer <= timer + 1'b1;
+            if (busy)
+              busy_seen <= 1'b1;
+
+            if (busy_seen && !busy) begin
+              last_count <= count;
+              best_band  <= chosen_band;
+              best_error <= chosen_error;
+              timer      <= '0;
+              busy_seen  <= 1'b0;
+
+              if (!extra && bit_index != 2'd0) begin
+                result    <= next_result;
+                bit_index <= bit_index - 1'b1;
+                band      <= next_result | (4'd1 << (bit_index - 1'b1));
+                gate      <= 1'b1;
+                phase     <= OPEN;
+              end else if (!extra && next_result == 4'd0) begin
+                // The search never visits band 0, so measure it last
+                extra <= 1'b1;
+                band  <= 4'd0;
+                gate  <= 1'b1;
+                phase <= OPEN;
+              end else begin
+                band  <= chosen_band;
+                miss  <= chosen_error > COUNT_BITS'(COUNT_TOLERANCE);
+                done  <= 1'b1;
+                phase <= IDLE;
+              end
+
+            end else if (timer == TIMER_BITS'(WATCHDOG_CYCLES - 1)) begin
+              band  <= best_band;
+              stuck <= 1'b1;
+              done  <= 1'b1;
+              phase <= IDLE;
+            end
+          end
+
+          default: ;
+
+        endcase
+      end
+    end
+  end
+
+endmodule
