@@ -1,0 +1,271 @@
+# ============================================================================
+# harness.py  loop model in place of the analog around pll_ctrl
+# ============================================================================
+
+import heapq
+import math
+import random
+
+import cocotb
+from cocotb.triggers import RisingEdge, Timer
+from cocotb.utils import get_sim_time
+
+from model.loop import Loop
+from model.params import nominal, rtl_constants
+
+CONSTANTS = rtl_constants("logic/pll_ctrl_pkg.sv")
+
+CNT_DIVIDE = 64
+
+# ----------------------------------------------------------------------------
+# Register map
+# ----------------------------------------------------------------------------
+
+ADDR_CONTROL = 0
+ADDR_STATUS = 1
+ADDR_STATE = 2
+ADDR_BAND = 3
+ADDR_COUNT_LOW = 4
+ADDR_COUNT_HIGH = 5
+ADDR_TRIM = 6
+
+STATUS_LOCKED = 0x01
+STATUS_CAL_FAIL = 0x02
+STATUS_CLK_READY = 0x04
+STATUS_SLIP = 0x08
+STATUS_STUCK = 0x10
+STATUS_ACQUIRE_TIMEOUT = 0x20
+STATUS_COUNT_MISS = 0x40
+STATUS_TRIM_FAIL = 0x80
+
+STATE_START = 0
+STATE_SEARCH = 1
+STATE_ACQUIRE = 2
+STATE_SETTLE = 3
+STATE_TRIM = 4
+STATE_LOCKED = 5
+STATE_FAILED = 6
+
+
+# ----------------------------------------------------------------------------
+# Duty cycle stand-ins
+# ----------------------------------------------------------------------------
+
+class LinearDuty:
+    """Buffer duty against trim code, read through a comparator with offset."""
+
+    def __init__(self, duty_at_nominal_pct, step_pct, offset_pct):
+        self.duty_at_nominal_pct = duty_at_nominal_pct
+        self.step_pct = step_pct
+        self.offset_pct = offset_pct
+
+    def duty_pct(self, trim):
+        return self.duty_at_nominal_pct + self.step_pct * (trim - 32)
+
+    def __call__(self, chop, trim):
+        # Chopping swaps the sign of the comparator's own offset
+        offset = self.offset_pct if chop == 0 else -self.offset_pct
+        return self.duty_pct(trim) - 50.0 + offset > 0.0
+
+
+class RecordedDuty:
+    """Comparator decisions looked up from those that a bench recorded."""
+
+    def __init__(self, rows):
+        self.table = {(chop, trim): decision for chop, trim, decision in rows}
+
+    def __call__(self, chop, trim):
+        return self.table.get((chop, trim), False)
+
+
+def read_decisions(path):
+    rows = []
+    final = None
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            text = line.strip()
+            if not text:
+                continue
+            if text.startswith("#"):
+                if text.startswith("# final"):
+                    fields = dict(item.split("=") for item in text[len("# final"):].split())
+                    final = {key: int(value) for key, value in fields.items()}
+                continue
+            parts = text.split()
+            if len(parts) != 3:
+                raise ValueError(f"{path}:{number}: expected 'chop trim duty_cmp', got {text!r}")
+            chop, trim, decision = (int(part) for part in parts)
+            if chop not in (0, 1) or decision not in (0, 1) or not 0 <= trim <= 63:
+                raise ValueError(f"{path}:{number}: value out of range in {text!r}")
+            rows.append((chop, trim, bool(decision)))
+    if not rows:
+        raise ValueError(f"{path}: no decisions")
+    if final is None or set(final) != {"c0", "c1", "trim"}:
+        raise ValueError(f"{path}: no final line with c0, c1 and trim")
+    return rows, final
+
+
+# ----------------------------------------------------------------------------
+# Analog stand-in
+# ----------------------------------------------------------------------------
+
+class Analog:
+    """Steps the loop model once a reference period and drives the pins."""
+
+    def __init__(self, dut, params=None, band=8, f_ref=None, seed=1,
+                 duty=None, vco_hz=None, cnt_clk_stopped=False, flag_stuck=False):
+        self.dut = dut
+        self.params = params or nominal()
+        self.f_ref = f_ref or self.params.f_ref
+        self.t_ref_ps = 1e12 / self.f_ref
+        self.random = random.Random(seed)
+        self.loop = Loop(self.params, band, f_ref=f_ref)
+        self.duty = duty or LinearDuty(50.0, 0.2, 0.0)
+        self.vco_hz = vco_hz
+        self.cnt_clk_stopped = cnt_clk_stopped
+        self.flag_stuck = flag_stuck
+
+        self.flag = 0
+        self.cnt_level = 0
+        self.cnt_phase = self.random.random()
+        self.duty_value = 0
+        self.ref_cycles = 0
+        self.logic_cycles = 0
+        self.pulses = []
+        self.trace = []
+        self.record = False
+        self.events = []
+        self.sequence = 0
+        self.task = None
+
+    # Pins at reset
+    def drive_idle(self):
+        dut = self.dut
+        dut.CLK_LOGIC.value = 0
+        dut.CNT_CLK.value = 0
+        dut.HELPER_FLAG.value = 0
+        dut.DUTY_CMP.value = 0
+        dut.ADDR.value = 0
+        dut.WDATA.value = 0
+        dut.WE.value = 0
+
+    def start(self):
+        self.drive_idle()
+        self.task = cocotb.start_soon(self.run())
+
+    def stop(self):
+        if self.task is not None:
+            self.task.cancel()
+            self.task = None
+
+    def at(self, time_ps, action):
+        heapq.heappush(self.events, (time_ps, self.sequence, action))
+        self.sequence += 1
+
+    async def run(self):
+        origin = get_sim_time("ps")
+        self.at(origin, self.reference_edge)
+        self.at(origin + self.t_ref_ps / 2, self.reference_step)
+        while True:
+            time_ps, _, action = heapq.heappop(self.events)
+            wait = round(time_ps) - get_sim_time("ps")
+            if wait > 0:
+                await Timer(wait, "ps")
+            action(time_ps)
+
+    # CLK_LOGIC is the reference divided by two
+    def reference_edge(self, time_ps):
+        level = self.ref_cycles % 2 == 0
+        self.dut.CLK_LOGIC.value = int(level)
+        if level:
+            self.logic_cycles += 1
+        self.ref_cycles += 1
+        self.at(time_ps + self.t_ref_ps, self.reference_edge)
+
+    # Mid-period: outputs are settled and no logic edge is near
+    def reference_step(self, time_ps):
+        dut = self.dut
+        band = int(dut.BAND.value)
+        fll_en = int(dut.FLL_EN.value)
+        sspd_en = int(dut.SSPD_EN.value)
+        preset = int(dut.VCTRL_PRESET.value)
+        flag_clr = int(dut.FLAG_CLR.value)
+
+        cycle = self.loop.step(band, fll_en, sspd_en, preset)
+        if self.record:
+            self.trace.append(cycle)
+
+        # Sticky flag, held clear while FLAG_CLR is high
+        if flag_clr:
+            self.flag = 0
+        elif cycle.helper_pulse or self.flag_stuck:
+            self.flag = 1
+        dut.HELPER_FLAG.value = self.flag
+
+        chop = int(dut.CHOP.value)
+        trim = int(dut.TRIM.value)
+        decision = int(bool(self.duty(chop, trim)))
+        if decision != self.duty_value:
+            self.duty_value = decision
+            dut.DUTY_CMP.value = decision
+
+        f_vco = self.vco_hz if self.vco_hz is not None else cycle.f_vco_hz
+        self.schedule_count_clock(time_ps, f_vco)
+        self.at(time_ps + self.t_ref_ps, self.reference_step)
+
+    def schedule_count_clock(self, time_ps, f_vco):
+        if self.cnt_clk_stopped:
+            return
+        halves_per_ps = f_vco / CNT_DIVIDE * 2 / 1e12
+        start = self.cnt_phase
+        end = start + halves_per_ps * self.t_ref_ps
+        edge = math.floor(start) + 1
+        while edge <= end:
+            self.at(time_ps + (edge - start) / halves_per_ps, self.toggle_count_clock)
+            edge += 1
+        self.cnt_phase = end
+
+    def toggle_count_clock(self, time_ps):
+        self.cnt_level ^= 1
+        self.dut.CNT_CLK.value = self.cnt_level
+
+    # ------------------------------------------------------------------------
+    # Bus and sequencing helpers
+    # ------------------------------------------------------------------------
+
+    async def cycles(self, count):
+        for _ in range(count):
+            await RisingEdge(self.dut.CLK_LOGIC)
+
+    async def reset(self, cycles=4):
+        self.dut.RST_N.value = 0
+        await self.cycles(cycles)
+        await Timer(1, "ns")
+        self.dut.RST_N.value = 1
+
+    async def write(self, addr, data):
+        await RisingEdge(self.dut.CLK_LOGIC)
+        await Timer(1, "ns")
+        self.dut.ADDR.value = addr
+        self.dut.WDATA.value = data
+        self.dut.WE.value = 1
+        await RisingEdge(self.dut.CLK_LOGIC)
+        await Timer(1, "ns")
+        self.dut.WE.value = 0
+
+    async def read(self, addr):
+        await RisingEdge(self.dut.CLK_LOGIC)
+        await Timer(1, "ns")
+        self.dut.ADDR.value = addr
+        await RisingEdge(self.dut.CLK_LOGIC)
+        await RisingEdge(self.dut.CLK_LOGIC)
+        await Timer(1, "ns")
+        return int(self.dut.RDATA.value)
+
+    async def wait_for(self, signal, level=1, limit_cycles=20000):
+        """Waits for a level, for at most a number of logic cycles."""
+        for count in range(limit_cycles):
+            if int(signal.value) == level:
+                return count
+            await RisingEdge(self.dut.CLK_LOGIC)
+        raise AssertionError(f"{signal._name} not {level} within {limit_cycles} logic cycles")
