@@ -29,6 +29,18 @@ RESET_CASE = "reset_no_unknown"
 
 COCOTB_CASES = [
     "nominal_start",
+    "count_at_three_frequencies",
+    "search_target_in_lower_half",
+    "search_target_in_upper_half",
+    "reference_outside_bands",
+    "handover_lock_cycles",
+    "slip_loss_and_relock",
+    "slip_inside_one_window",
+    "count_clock_stopped",
+    "duty_sar_recorded",
+    "register_access",
+    "reset_mid_sequence",
+    "helper_never_quiet",
 ]
 
 

@@ -2,6 +2,7 @@
 # harness.py  loop model in place of the analog around pll_ctrl
 # ============================================================================
 
+import copy
 import heapq
 import math
 import random
@@ -135,6 +136,10 @@ class Analog:
         self.trace = []
         self.record = False
         self.events = []
+        self.forced_pulses = 0
+        self.fll_en = 0
+        self.fll_rise = None
+        self.snapshot = None
         self.sequence = 0
         self.task = None
 
@@ -191,6 +196,12 @@ class Analog:
         preset = int(dut.VCTRL_PRESET.value)
         flag_clr = int(dut.FLAG_CLR.value)
 
+        # Loop state as FLL_EN rises, for a run of the model alone
+        if fll_en and not self.fll_en:
+            self.fll_rise = self.logic_cycles
+            self.snapshot = copy.deepcopy(self.loop)
+        self.fll_en = fll_en
+
         cycle = self.loop.step(band, fll_en, sspd_en, preset)
         if self.record:
             self.trace.append(cycle)
@@ -198,8 +209,9 @@ class Analog:
         # Sticky flag, held clear while FLAG_CLR is high
         if flag_clr:
             self.flag = 0
-        elif cycle.helper_pulse or self.flag_stuck:
+        elif cycle.helper_pulse or self.flag_stuck or self.forced_pulses:
             self.flag = 1
+        self.forced_pulses = max(self.forced_pulses - 1, 0)
         dut.HELPER_FLAG.value = self.flag
 
         chop = int(dut.CHOP.value)

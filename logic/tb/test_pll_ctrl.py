@@ -128,3 +128,403 @@ async def nominal_start(dut):
     assert int(dut.SSPD_EN.value) == 1 and int(dut.FLL_EN.value) == 1
     assert int(dut.VCTRL_PRESET.value) == 0 and int(dut.CHOP.value) == 0
     analog.stop()
+
+
+async def watch(analog, names, cycles):
+    """Samples outputs once a logic cycle."""
+    samples = {name: [] for name in names}
+    for _ in range(cycles):
+        await RisingEdge(analog.dut.CLK_LOGIC)
+        for name in names:
+            samples[name].append(int(getattr(analog.dut, name).value))
+    return samples
+
+
+async def search_counts(analog, limit_cycles):
+    """Every window count that the band search takes, with its band."""
+    search = analog.dut.u_search
+    counts = []
+    for _ in range(limit_cycles):
+        await RisingEdge(analog.dut.CLK_LOGIC)
+        if int(search.phase.value) == 2 and int(search.busy_seen.value) and not int(search.busy.value):
+            counts.append((int(search.band.value), int(search.count.value)))
+        if int(analog.dut.u_seq.state.value) not in (STATE_START, STATE_SEARCH):
+            return counts
+    raise AssertionError(f"search not over within {limit_cycles} logic cycles")
+
+
+# ----------------------------------------------------------------------------
+# 2. Band count and band search
+# ----------------------------------------------------------------------------
+
+@cocotb.test()
+async def count_at_three_frequencies(dut):
+    """Window counts at 3.10, 3.30 and 3.42 GHz from a random count clock phase."""
+    failures = []
+    for seed, f_vco, expected in ((21, 3.10e9, 496), (22, 3.30e9, 528), (23, 3.42e9, 547)):
+        analog = await bring_up(dut, vco_hz=f_vco, seed=seed)
+        counts = await search_counts(analog, START_WAIT + SEARCH_CYCLES)
+        low = await analog.read(ADDR_COUNT_LOW)
+        high = await analog.read(ADDR_COUNT_HIGH)
+        analog.stop()
+        dut._log.info("%.2f GHz: counts %s, register %d", f_vco / 1e9,
+                      [count for _, count in counts], low | high << 8)
+        if len(counts) < 4:
+            failures.append(f"{f_vco / 1e9:.2f} GHz: only {len(counts)} windows")
+        if any(abs(count - expected) > 1 for _, count in counts):
+            failures.append(f"{f_vco / 1e9:.2f} GHz: counts {counts}, expected {expected} +-1")
+        if (low | high << 8) != counts[-1][1]:
+            failures.append(f"{f_vco / 1e9:.2f} GHz: register {low | high << 8}, last count {counts[-1][1]}")
+    assert not failures, "; ".join(failures)
+
+
+async def search_with_target_in_band(dut, target_band, seed):
+    params = nominal()
+    frequencies = band_frequencies(params)
+
+    # Move the reference so that the target lies 30 % of a step above the band
+    step = frequencies[target_band - 1] - frequencies[target_band]
+    f_ref = (frequencies[target_band] + 0.3 * step) / 16
+    expected, counts = nearest_band(params, f_ref)
+    assert expected == target_band
+
+    analog = await bring_up(dut, params=params, f_ref=f_ref, seed=seed)
+    taken = await search_counts(analog, START_WAIT + SEARCH_CYCLES)
+    await analog.wait_for(dut.LOCKED, 1, ACQUIRE_LIMIT)
+    status = await analog.read(ADDR_STATUS)
+    analog.stop()
+
+    dut._log.info("f_ref %.3f MHz: windows %s, band %d (expected %d), status %s", f_ref / 1e6,
+                  taken, int(dut.BAND.value), expected, status_text(status))
+    assert int(dut.BAND.value) == expected
+    assert not status & STATUS_CAL_FAIL
+    for band, count in taken:
+        assert abs(count - counts[band]) <= 1, f"band {band}: {count} against {counts[band]:.1f}"
+
+
+@cocotb.test()
+async def search_target_in_lower_half(dut):
+    """Target in band 12, in the lower half of the frequency range."""
+    await search_with_target_in_band(dut, 12, seed=31)
+
+
+@cocotb.test()
+async def search_target_in_upper_half(dut):
+    """Target in band 3, in the upper half of the frequency range."""
+    await search_with_target_in_band(dut, 3, seed=32)
+
+
+# ----------------------------------------------------------------------------
+# 3. Reference outside every band
+# ----------------------------------------------------------------------------
+
+@cocotb.test()
+async def reference_outside_bands(dut):
+    """A 230 MHz reference asks for 3.68 GHz and must end with CAL_FAIL."""
+    params = nominal()
+    analog = await bring_up(dut, params=params, f_ref=230e6, seed=41)
+    await analog.wait_for(dut.CAL_FAIL, 1, START_WAIT + SEARCH_CYCLES)
+
+    samples = await watch(analog, ["LOCKED", "CLK_READY", "SSPD_EN", "FLL_EN", "CAL_FAIL"],
+                          2 * ACQUIRE_LIMIT)
+    status = await analog.read(ADDR_STATUS)
+    state = await analog.read(ADDR_STATE)
+    analog.stop()
+
+    dut._log.info("band %d, status %s, state %d", int(dut.BAND.value), status_text(status), state)
+    assert status & STATUS_COUNT_MISS
+    assert state == STATE_FAILED
+    assert int(dut.BAND.value) == 0
+    assert max(samples["LOCKED"]) == 0 and max(samples["CLK_READY"]) == 0
+    assert max(samples["SSPD_EN"]) == 0
+    assert min(samples["FLL_EN"]) == 1 and min(samples["CAL_FAIL"]) == 1
+
+
+# ----------------------------------------------------------------------------
+# 4. Handover and lock time
+# ----------------------------------------------------------------------------
+
+@cocotb.test()
+async def handover_lock_cycles(dut):
+    """Cycles from FLL_EN to LOCKED against the window rules run on the model alone."""
+    params = nominal()
+    nearest, _ = nearest_band(params, params.f_ref)
+    failures = []
+    for seed, band in ((51, nearest), (52, nearest + 1), (53, nearest - 1)):
+        analog = await bring_up(dut, params=params, seed=seed)
+        await manual_band(analog, band)
+        await analog.wait_for(dut.LOCKED, 1, START_WAIT + ACQUIRE_LIMIT)
+        await RisingEdge(dut.CLK_LOGIC)
+        rtl = analog.logic_cycles - analog.fll_rise
+        model = model_lock_cycles(analog.snapshot, band)
+        analog.stop()
+
+        # Window framing and the output registers differ by a few cycles, and
+        # a pulse at a window edge can move either count by one window
+        dut._log.info("band %d: %d logic cycles to LOCKED, model %d", band, rtl, model)
+        if abs(rtl - model) > LOCK_WINDOW + 4:
+            failures.append(f"band {band}: {rtl} cycles against the model's {model}")
+    assert not failures, "; ".join(failures)
+
+
+# ----------------------------------------------------------------------------
+# 5 and 6. Cycle slips in lock
+# ----------------------------------------------------------------------------
+
+async def locked_and_ready(dut, seed):
+    params = nominal()
+    band, _ = nearest_band(params, params.f_ref)
+    analog = await bring_up(dut, params=params, seed=seed)
+    await manual_band(analog, band)
+    await until_ready(analog, START_WAIT + ACQUIRE_LIMIT + SAR_CYCLES)
+
+    # Some quiet windows in lock before the slip
+    await watch(analog, [], 4 * LOCK_WINDOW)
+    return analog
+
+
+@cocotb.test()
+async def slip_loss_and_relock(dut):
+    """A slip late in a window flags two windows: loss of lock, then relock."""
+    analog = await locked_and_ready(dut, seed=61)
+    trim = int(dut.TRIM.value)
+
+    # Slip three cycles before the next window starts
+    await RisingEdge(dut.FLAG_CLR)
+    await watch(analog, [], LOCK_WINDOW - 3)
+    analog.loop.kick(1 / 3.2e9)
+
+    samples = await watch(analog, ["LOCKED", "SSPD_EN", "CLK_READY", "TRIM", "CHOP"],
+                          ACQUIRE_LIMIT)
+    status = await analog.read(ADDR_STATUS)
+    analog.stop()
+
+    locked = samples["LOCKED"]
+    lost = locked.index(0) if 0 in locked else None
+    relocked = locked.index(1, lost) if lost is not None and 1 in locked[lost:] else None
+    dut._log.info("LOCKED fell %s and rose %s cycles after the slip, status %s",
+                  lost, relocked, status_text(status))
+    assert lost is not None, "LOCKED never fell"
+    assert samples["SSPD_EN"][lost + 1] == 0, "SSPD_EN still high after loss of lock"
+    assert relocked is not None, "no relock"
+    assert samples["CLK_READY"][-1] == 1 and samples["LOCKED"][-1] == 1
+    assert status & STATUS_SLIP
+    assert set(samples["TRIM"]) == {trim} and max(samples["CHOP"]) == 0, "trim moved on relock"
+
+
+@cocotb.test()
+async def slip_inside_one_window(dut):
+    """A slip that the helper undoes inside one window sets the slip bit and drops CLK_READY."""
+    analog = await locked_and_ready(dut, seed=62)
+
+    # Slip as a window opens
+    await FallingEdge(dut.FLAG_CLR)
+    await RisingEdge(dut.CLK_LOGIC)
+    analog.loop.kick(1 / 3.2e9)
+
+    samples = await watch(analog, ["LOCKED", "SSPD_EN", "CLK_READY"], 8 * LOCK_WINDOW)
+    status = await analog.read(ADDR_STATUS)
+    analog.stop()
+
+    ready = samples["CLK_READY"]
+    dropped = ready.index(0) if 0 in ready else None
+    dut._log.info("CLK_READY low from %s for %d cycles, status %s", dropped,
+                  ready.count(0), status_text(status))
+    assert min(samples["LOCKED"]) == 1, "LOCKED fell"
+    assert min(samples["SSPD_EN"]) == 1, "SSPD_EN fell"
+    assert dropped is not None, "CLK_READY stayed high"
+    assert ready[-1] == 1, "CLK_READY did not return"
+    assert status & STATUS_SLIP
+
+
+# ----------------------------------------------------------------------------
+# 7. Stopped count clock
+# ----------------------------------------------------------------------------
+
+@cocotb.test()
+async def count_clock_stopped(dut):
+    """CNT_CLK held low from reset ends in CAL_FAIL with the watchdog bit."""
+    analog = await bring_up(dut, cnt_clk_stopped=True, seed=71)
+    waited = await analog.wait_for(dut.CAL_FAIL, 1, START_WAIT + 2 * WATCHDOG)
+    status = await analog.read(ADDR_STATUS)
+    state = await analog.read(ADDR_STATE)
+    analog.stop()
+
+    dut._log.info("CAL_FAIL after %d cycles, status %s, state %d", waited, status_text(status),
+                  state)
+    assert status & STATUS_STUCK
+    assert not status & (STATUS_LOCKED | STATUS_CLK_READY)
+    assert state == STATE_FAILED
+    assert START_WAIT + WATCHDOG <= waited <= START_WAIT + WATCHDOG + 8
+
+
+# ----------------------------------------------------------------------------
+# 8. Duty SAR against recorded decisions
+# ----------------------------------------------------------------------------
+
+@cocotb.test()
+async def duty_sar_recorded(dut):
+    """The SAR's visits and codes, CHOP low then high, against recorded decisions."""
+    rows, final = read_decisions(DECISIONS)
+    params = nominal()
+    band, _ = nearest_band(params, params.f_ref)
+    analog = await bring_up(dut, params=params, duty=RecordedDuty(rows), seed=81)
+    await manual_band(analog, band)
+    await analog.wait_for(dut.LOCKED, 1, START_WAIT + ACQUIRE_LIMIT)
+
+    sar = dut.u_sar
+    visits = []
+    for _ in range(SAR_CYCLES):
+        await RisingEdge(dut.CLK_LOGIC)
+        if int(sar.running.value) and int(sar.settled.value):
+            visits.append((int(dut.CHOP.value), int(dut.TRIM.value), bool(int(sar.duty_high.value))))
+    code_low = int(sar.code_low.value)
+    trim = int(dut.TRIM.value)
+    ready = int(dut.CLK_READY.value)
+    analog.stop()
+
+    kept_high = [code for chop, code, above in visits if chop == 1 and not above]
+    code_high = kept_high[-1] if kept_high else 0
+    dut._log.info("%d visits, c0 %d, c1 %d, trim %d, recorded %s", len(visits), code_low,
+                  code_high, trim, final)
+    assert visits == rows, f"visits {visits} against {rows}"
+    assert (code_low, code_high, trim) == (final["c0"], final["c1"], final["trim"])
+    assert ready == int(0 < trim < 63)
+
+
+# ----------------------------------------------------------------------------
+# 9. Registers
+# ----------------------------------------------------------------------------
+
+@cocotb.test()
+async def register_access(dut):
+    """Reset values, control writes, status, slip clear and restart."""
+    params = nominal()
+    band, _ = nearest_band(params, params.f_ref)
+    analog = await bring_up(dut, params=params, seed=91)
+
+    # Reset values
+    values = [await analog.read(addr) for addr in range(8)]
+    dut._log.info("after reset: %s", " ".join(f"{value:02x}" for value in values))
+    assert values == [0x80, 0x00, STATE_START, 0x08, 0x00, 0x00, 0x20, 0x00]
+
+    # Manual band, and a restart bit that reads back as zero
+    await analog.write(ADDR_CONTROL, (band << 4) | 0x03)
+    assert await analog.read(ADDR_CONTROL) == (band << 4) | 0x02
+    await analog.wait_for(dut.FLL_EN, 1, 64)
+    assert int(dut.BAND.value) == band
+
+    await until_ready(analog, ACQUIRE_LIMIT + SAR_CYCLES)
+    status = await analog.read(ADDR_STATUS)
+    assert status == STATUS_LOCKED | STATUS_CLK_READY, status_text(status)
+    assert await analog.read(ADDR_STATE) == STATE_LOCKED
+    assert await analog.read(ADDR_BAND) == band
+    assert await analog.read(ADDR_TRIM) == int(dut.TRIM.value)
+
+    # One forced flag pulse in lock sets the slip bit, cleared by writing one
+    analog.forced_pulses = 1
+    await watch(analog, [], 3 * LOCK_WINDOW)
+    status = await analog.read(ADDR_STATUS)
+    assert status & STATUS_SLIP and status & STATUS_LOCKED, status_text(status)
+    await analog.write(ADDR_STATUS, STATUS_SLIP)
+    status = await analog.read(ADDR_STATUS)
+    assert not status & STATUS_SLIP, status_text(status)
+
+    # Restart: CLK_READY falls at once, then the sequence runs again
+    await analog.write(ADDR_CONTROL, (band << 4) | 0x03)
+    samples = await watch(analog, ["CLK_READY", "LOCKED"], 4)
+    assert samples["CLK_READY"][-1] == 0 and samples["LOCKED"][-1] == 0
+    await until_ready(analog, ACQUIRE_LIMIT + SAR_CYCLES)
+
+    # Band search with counts, after leaving manual mode
+    await analog.write(ADDR_CONTROL, 0x01)
+    await analog.wait_for(dut.FLL_EN, 0, 8)
+    await analog.wait_for(dut.FLL_EN, 1, SEARCH_CYCLES)
+    low = await analog.read(ADDR_COUNT_LOW)
+    high = await analog.read(ADDR_COUNT_HIGH)
+    last = int(dut.u_search.last_count.value)
+    analog.stop()
+    dut._log.info("count registers %d, last count %d", low | high << 8, last)
+    assert low | high << 8 == last and 400 < last < 700
+
+
+# ----------------------------------------------------------------------------
+# 10. Reset in the middle of the sequence
+# ----------------------------------------------------------------------------
+
+RESET_PINS = {"BAND": 8, "TRIM": 32, "SSPD_EN": 0, "FLL_EN": 0, "VCTRL_PRESET": 1,
+              "FLAG_CLR": 1, "CHOP": 0, "LOCKED": 0, "CAL_FAIL": 0, "CLK_READY": 0, "RDATA": 0}
+
+
+def pins_at_reset(dut):
+    return {name: int(getattr(dut, name).value) for name in RESET_PINS}
+
+
+@cocotb.test()
+async def reset_mid_sequence(dut):
+    """Reset during the band search and again during the SAR; both restart cleanly."""
+    analog = await bring_up(dut, seed=101)
+    await analog.wait_for(dut.u_search.gate, 1, START_WAIT + 8)
+    await watch(analog, [], WINDOW // 2)
+
+    dut.RST_N.value = 0
+    await Timer(1, "ns")
+    during_search = pins_at_reset(dut)
+    await analog.cycles(3)
+    await Timer(1, "ns")
+    dut.RST_N.value = 1
+    await until_ready(analog, START_WAIT + SEARCH_CYCLES + ACQUIRE_LIMIT + SAR_CYCLES)
+
+    await RisingEdge(dut.CLK_LOGIC)
+    params = nominal()
+    band, _ = nearest_band(params, params.f_ref)
+    await analog.reset()
+    await manual_band(analog, band)
+    await analog.wait_for(dut.u_sar.running, 1, START_WAIT + ACQUIRE_LIMIT)
+    await watch(analog, [], 3 * SAR_BIT)
+
+    dut.RST_N.value = 0
+    await Timer(1, "ns")
+    during_sar = pins_at_reset(dut)
+    await analog.cycles(3)
+    await Timer(1, "ns")
+    dut.RST_N.value = 1
+    await manual_band(analog, band)
+    await until_ready(analog, START_WAIT + ACQUIRE_LIMIT + SAR_CYCLES)
+    analog.stop()
+
+    dut._log.info("pins in reset during the search %s, during the SAR %s", during_search,
+                  during_sar)
+    assert during_search == RESET_PINS
+    assert during_sar == RESET_PINS
+
+
+# ----------------------------------------------------------------------------
+# 11. Helper that never settles
+# ----------------------------------------------------------------------------
+
+@cocotb.test()
+async def helper_never_quiet(dut):
+    """HELPER_FLAG stuck high: one retry of the search, then CAL_FAIL with the timeout bit."""
+    analog = await bring_up(dut, flag_stuck=True, seed=111)
+    searches = 0
+    failed_after = None
+    state = STATE_START
+    for cycle in range(START_WAIT + 2 * (SEARCH_CYCLES + ACQUIRE_LIMIT)):
+        await RisingEdge(dut.CLK_LOGIC)
+        now = int(dut.u_seq.state.value)
+        if now == STATE_SEARCH and state != STATE_SEARCH:
+            searches += 1
+        state = now
+        if int(dut.CAL_FAIL.value):
+            failed_after = cycle
+            break
+    status = await analog.read(ADDR_STATUS)
+    analog.stop()
+
+    dut._log.info("%d searches, CAL_FAIL after %s cycles, status %s", searches, failed_after,
+                  status_text(status))
+    assert failed_after is not None
+    assert searches == 2
+    assert status & STATUS_ACQUIRE_TIMEOUT and not status & STATUS_LOCKED
+    assert state == STATE_FAILED
