@@ -54,3 +54,18 @@ vco_bands dz offset spur: venv
 
 clean:
 	rm -rf build
+
+# ----------------------------------------------------------------------------
+# Logic: cocotb bench against the model, and a Yosys check on sky130_fd_sc_hd
+# ----------------------------------------------------------------------------
+
+LIBERTY_TT := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+
+.PHONY: logic logic_synth
+
+logic: venv
+	signoff sim $(CONFIG) logic
+
+logic_synth:
+	mkdir -p build/logic
+	LIBERTY=$(LIBERTY_TT) yosys -q -c logic/synth.tcl

@@ -2,16 +2,15 @@
 # test_pll_ctrl.py  cocotb cases of pll_ctrl against the loop model
 # ============================================================================
 
-import copy
-
 import cocotb
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
 from harness import (ADDR_BAND, ADDR_CONTROL, ADDR_COUNT_HIGH, ADDR_COUNT_LOW, ADDR_STATE,
-                     ADDR_STATUS, ADDR_TRIM, CONSTANTS, STATE_ACQUIRE, STATE_FAILED,
+                     ADDR_STATUS, ADDR_TRIM, CONSTANTS, STATE_FAILED,
                      STATE_LOCKED, STATE_SEARCH, STATE_START, STATUS_ACQUIRE_TIMEOUT,
                      STATUS_CAL_FAIL, STATUS_CLK_READY, STATUS_COUNT_MISS, STATUS_LOCKED,
-                     STATUS_SLIP, STATUS_STUCK, Analog, LinearDuty, RecordedDuty, read_decisions)
+                     STATUS_SLIP, STATUS_STUCK, Analog, LinearDuty, RecordedDuty)
+from decisions import read_decisions
 from model.loop import Loop
 from model.params import nominal
 
