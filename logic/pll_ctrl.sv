@@ -26,6 +26,7 @@ module pll_ctrl
   output logic       CLK_READY
 );
 
+  logic                  rst_sync_n;
   logic                  flag_sync;
   logic                  duty_sync;
   logic                  busy_sync;
@@ -64,23 +65,31 @@ module pll_ctrl
   // Synchronisers
   // --------------------------------------------------------------------------
 
-  pll_ctrl_sync u_flag_sync (
+  // Reset is asserted at once and released on a CLK_LOGIC edge
+  pll_ctrl_sync u_reset_sync (
     .clk   (CLK_LOGIC),
     .rst_n (RST_N),
+    .d     (1'b1),
+    .q     (rst_sync_n)
+  );
+
+  pll_ctrl_sync u_flag_sync (
+    .clk   (CLK_LOGIC),
+    .rst_n (rst_sync_n),
     .d     (HELPER_FLAG),
     .q     (flag_sync)
   );
 
   pll_ctrl_sync u_duty_sync (
     .clk   (CLK_LOGIC),
-    .rst_n (RST_N),
+    .rst_n (rst_sync_n),
     .d     (DUTY_CMP),
     .q     (duty_sync)
   );
 
   pll_ctrl_sync u_busy_sync (
     .clk   (CLK_LOGIC),
-    .rst_n (RST_N),
+    .rst_n (rst_sync_n),
     .d     (busy),
     .q     (busy_sync)
   );
@@ -91,7 +100,7 @@ module pll_ctrl
 
   pll_ctrl_count u_count (
     .cnt_clk (CNT_CLK),
-    .rst_n   (RST_N),
+    .rst_n   (rst_sync_n),
     .gate    (gate),
     .count   (count),
     .busy    (busy)
@@ -99,7 +108,7 @@ module pll_ctrl
 
   pll_ctrl_search u_search (
     .clk         (CLK_LOGIC),
-    .rst_n       (RST_N),
+    .rst_n       (rst_sync_n),
     .start       (search_start),
     .manual      (manual),
     .manual_band (manual_band),
@@ -119,7 +128,7 @@ module pll_ctrl
 
   pll_ctrl_lock u_lock (
     .clk            (CLK_LOGIC),
-    .rst_n          (RST_N),
+    .rst_n          (rst_sync_n),
     .enable         (windows_on),
     .flag           (flag_sync),
     .flag_clr       (FLAG_CLR),
@@ -129,7 +138,7 @@ module pll_ctrl
 
   pll_ctrl_seq u_seq (
     .clk             (CLK_LOGIC),
-    .rst_n           (RST_N),
+    .rst_n           (rst_sync_n),
     .restart         (restart),
     .slip_clear      (slip_clear),
     .search_start    (search_start),
@@ -163,7 +172,7 @@ module pll_ctrl
 
   pll_ctrl_sar u_sar (
     .clk       (CLK_LOGIC),
-    .rst_n     (RST_N),
+    .rst_n     (rst_sync_n),
     .start     (sar_start),
     .abort     (sar_abort),
     .clear     (restart),
@@ -176,7 +185,7 @@ module pll_ctrl
 
   pll_ctrl_regs u_regs (
     .clk             (CLK_LOGIC),
-    .rst_n           (RST_N),
+    .rst_n           (rst_sync_n),
     .addr            (ADDR),
     .wdata           (WDATA),
     .we              (WE),

@@ -21,9 +21,9 @@ module pll_ctrl_count
     .q     (gate_sync)
   );
 
-  // RST_N is released asynchronously to CNT_CLK. This is safe because the
-  // gate stays low for the whole start-up wait, so no flop here changes state
-  // near the release.
+  // Reset is released on a CLK_LOGIC edge, asynchronously to CNT_CLK. This is
+  // safe because the gate stays low through the start-up wait, so no flop here
+  // changes state near the release.
   always_ff @(posedge cnt_clk or negedge rst_n) begin
     if (!rst_n) begin
       count <= '0;

@@ -188,7 +188,7 @@ module pll_ctrl_seq
       else if (sar_done && !sar_fail)
         trimmed <= 1'b1;
 
-      if (restart || state_next == ST_LOCKED)
+      if (restart || state_next == ST_TRIM || state_next == ST_LOCKED)
         retries <= '0;
       else if (expired && (state == ST_ACQUIRE || state == ST_SETTLE) && state_next == ST_SEARCH)
         retries <= retries + 1'b1;

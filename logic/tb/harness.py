@@ -228,6 +228,9 @@ class Analog:
         await Timer(1, "ns")
         self.dut.RST_N.value = 1
 
+        # The internal reset is released two edges later
+        await self.cycles(2)
+
     async def write(self, addr, data):
         await RisingEdge(self.dut.CLK_LOGIC)
         await Timer(1, "ns")

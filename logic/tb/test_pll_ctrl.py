@@ -488,6 +488,7 @@ async def reset_mid_sequence(dut):
     await analog.cycles(3)
     await Timer(1, "ns")
     dut.RST_N.value = 1
+    await analog.cycles(2)
     await manual_band(analog, band)
     await until_ready(analog, START_WAIT + ACQUIRE_LIMIT + SAR_CYCLES)
     analog.stop()
