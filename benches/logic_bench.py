@@ -39,6 +39,7 @@ COCOTB_CASES = [
     "count_clock_stopped",
     "duty_sar_recorded",
     "register_access",
+    "restart_during_search",
     "reset_mid_sequence",
     "helper_never_quiet",
 ]

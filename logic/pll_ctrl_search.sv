@@ -38,6 +38,8 @@ module pll_ctrl_search
   logic [1:0]              bit_index;
   logic [3:0]              result;
   logic                    extra;
+  logic                    stale;
+  logic                    pending;
   logic [3:0]              best_band;
   logic [COUNT_BITS-1:0]   best_error;
 
@@ -45,6 +47,7 @@ module pll_ctrl_search
   // Evaluation of a finished window
   // --------------------------------------------------------------------------
 
+  logic                    expired;
   logic                    fast;
   logic [COUNT_BITS-1:0]   error;
   logic                    better;
@@ -53,6 +56,7 @@ module pll_ctrl_search
   logic [COUNT_BITS-1:0]   chosen_error;
 
   always_comb begin
+    expired      = timer >= TIMER_BITS'(WATCHDOG_CYCLES - 1);
     fast         = count > COUNT_BITS'(COUNT_TARGET);
     error        = fast ? count - COUNT_BITS'(COUNT_TARGET) : COUNT_BITS'(COUNT_TARGET) - count;
     better       = error < best_error;
@@ -67,6 +71,9 @@ module pll_ctrl_search
   // Window sequence
   // --------------------------------------------------------------------------
 
+  // A start during a window lets that window run to its end and discards its
+  // count. Cutting the gate short could leave a pulse too brief for CNT_CLK to
+  // see, and the next window would then go on counting from the old one.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       phase      <= IDLE;
@@ -75,6 +82,8 @@ module pll_ctrl_search
       bit_index  <= 2'd3;
       result     <= 4'd0;
       extra      <= 1'b0;
+      stale      <= 1'b0;
+      pending    <= 1'b0;
       best_band  <= 4'd8;
       best_error <= '1;
       gate       <= 1'b0;
@@ -87,49 +96,60 @@ module pll_ctrl_search
       done <= 1'b0;
 
       if (start) begin
-        miss  <= 1'b0;
-        stuck <= 1'b0;
-        gate  <= 1'b0;
-        if (manual) begin
-          band  <= manual_band;
-          phase <= IDLE;
-          done  <= 1'b1;
-        end else begin
-          bit_index  <= 2'd3;
-          result     <= 4'd0;
-          extra      <= 1'b0;
-          best_band  <= 4'd8;
-          best_error <= '1;
-          band       <= 4'd8;
-          timer      <= '0;
-          busy_seen  <= 1'b0;
-          gate       <= 1'b1;
-          phase      <= OPEN;
+        miss       <= 1'b0;
+        stuck      <= 1'b0;
+        bit_index  <= 2'd3;
+        result     <= 4'd0;
+        extra      <= 1'b0;
+        best_band  <= 4'd8;
+        best_error <= '1;
+        band       <= manual ? manual_band : 4'd8;
+        done       <= manual;
+        pending    <= !manual && phase != IDLE;
+        stale      <= phase != IDLE;
+        if (!manual && phase == IDLE) begin
+          timer     <= '0;
+          busy_seen <= 1'b0;
+          gate      <= 1'b1;
+          phase     <= OPEN;
         end
-      end else begin
-        case (phase)
+      end
 
-          OPEN: begin
-            timer <= timer + 1'b1;
-            if (busy)
-              busy_seen <= 1'b1;
-            if (timer == TIMER_BITS'(COUNT_WINDOW_CYCLES - 1)) begin
-              gate  <= 1'b0;
-              phase <= CLOSE;
-            end
+      case (phase)
+
+        OPEN: begin
+          timer <= timer + 1'b1;
+          if (busy)
+            busy_seen <= 1'b1;
+          if (timer == TIMER_BITS'(COUNT_WINDOW_CYCLES - 1)) begin
+            gate  <= 1'b0;
+            phase <= CLOSE;
           end
+        end
 
-          CLOSE: begin
+        CLOSE: begin
+          if (!expired)
             timer <= timer + 1'b1;
-            if (busy)
-              busy_seen <= 1'b1;
+          if (busy)
+            busy_seen <= 1'b1;
 
-            if (busy_seen && !busy) begin
+          if (busy_seen && !busy && !start) begin
+            timer     <= '0;
+            busy_seen <= 1'b0;
+
+            if (stale) begin
+              stale   <= 1'b0;
+              pending <= 1'b0;
+              gate    <= pending;
+              if (pending)
+                phase <= OPEN;
+              else
+                phase <= IDLE;
+
+            end else begin
               last_count <= count;
               best_band  <= chosen_band;
               best_error <= chosen_error;
-              timer      <= '0;
-              busy_seen  <= 1'b0;
 
               if (!extra && bit_index != 2'd0) begin
                 result    <= next_result;
@@ -149,19 +169,24 @@ module pll_ctrl_search
                 done  <= 1'b1;
                 phase <= IDLE;
               end
+            end
 
-            end else if (timer == TIMER_BITS'(WATCHDOG_CYCLES - 1)) begin
+          end else if (expired && !start) begin
+            // A stale window after a manual start ends quietly
+            if (!stale || pending) begin
               band  <= best_band;
               stuck <= 1'b1;
               done  <= 1'b1;
-              phase <= IDLE;
             end
+            stale   <= 1'b0;
+            pending <= 1'b0;
+            phase   <= IDLE;
           end
+        end
 
-          default: ;
+        default: ;
 
-        endcase
-      end
+      endcase
     end
   end
 

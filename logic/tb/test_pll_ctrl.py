@@ -447,6 +447,29 @@ async def register_access(dut):
     assert low | high << 8 == last and 400 < last < 700
 
 
+@cocotb.test()
+async def restart_during_search(dut):
+    """RESTART in the middle of a count window: the new search counts from scratch."""
+    params = nominal()
+    band, counts = nearest_band(params, params.f_ref)
+    analog = await bring_up(dut, params=params, seed=95)
+    await analog.wait_for(dut.u_search.gate, 1, START_WAIT + 8)
+    await watch(analog, [], WINDOW + 100)
+    await analog.write(ADDR_CONTROL, 0x01)
+    taken = await search_counts(analog, 2 * SEARCH_CYCLES)
+    status = await analog.read(ADDR_STATUS)
+    analog.stop()
+
+    # The first count is the stale window that the restart let run out
+    dut._log.info("windows %s, band %d (expected %d), status %s", taken, int(dut.BAND.value),
+                  band, status_text(status))
+    assert len(taken) >= 5
+    for trial, count in taken[1:]:
+        assert abs(count - counts[trial]) <= 1, f"band {trial}: {count} against {counts[trial]:.1f}"
+    assert taken[1][0] == 8, "new search does not start at band 8"
+    assert int(dut.BAND.value) == band and not status & STATUS_CAL_FAIL
+
+
 # ----------------------------------------------------------------------------
 # 10. Reset in the middle of the sequence
 # ----------------------------------------------------------------------------
