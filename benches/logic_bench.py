@@ -34,6 +34,7 @@ COCOTB_CASES = [
     "search_target_in_upper_half",
     "reference_outside_bands",
     "handover_lock_cycles",
+    "handover_across_dead_zone",
     "slip_loss_and_relock",
     "slip_inside_one_window",
     "count_clock_stopped",

@@ -87,7 +87,8 @@ class Analog:
     """Steps the loop model once a reference period and drives the pins."""
 
     def __init__(self, dut, params=None, band=8, f_ref=None, seed=1,
-                 duty=None, vco_hz=None, cnt_clk_stopped=False, flag_stuck=False):
+                 duty=None, vco_hz=None, cnt_clk_stopped=False, flag_stuck=False,
+                 start_error_s=None):
         self.dut = dut
         self.params = params or nominal()
         self.f_ref = f_ref or self.params.f_ref
@@ -113,6 +114,9 @@ class Analog:
         self.fll_en = 0
         self.fll_rise = None
         self.snapshot = None
+        self.start_error_s = start_error_s
+        self.first_cycle = None
+        self.last_errors = []
         self.sequence = 0
         self.task = None
 
@@ -169,13 +173,21 @@ class Analog:
         preset = int(dut.VCTRL_PRESET.value)
         flag_clr = int(dut.FLAG_CLR.value)
 
-        # Loop state as FLL_EN rises, for a run of the model alone
+        # Loop state as FLL_EN rises, for a run of the model alone. A start
+        # error is set by delaying the VCO from where the last two cycles say
+        # the helper's error would be.
         if fll_en and not self.fll_en:
+            if self.start_error_s is not None and len(self.last_errors) == 2:
+                before, last = self.last_errors
+                self.loop.kick(self.start_error_s - (2 * last - before))
             self.fll_rise = self.logic_cycles
             self.snapshot = copy.deepcopy(self.loop)
         self.fll_en = fll_en
 
         cycle = self.loop.step(band, fll_en, sspd_en, preset)
+        if fll_en and self.first_cycle is None:
+            self.first_cycle = cycle
+        self.last_errors = (self.last_errors + [cycle.helper_error_s])[-2:]
         if self.record:
             self.trace.append(cycle)
 

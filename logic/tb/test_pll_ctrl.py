@@ -266,6 +266,41 @@ async def handover_lock_cycles(dut):
     assert not failures, "; ".join(failures)
 
 
+@cocotb.test()
+async def handover_across_dead_zone(dut):
+    """Handover from helper errors across the dead zone: LOCKED, then no helper pulse for 1 us."""
+    params = nominal()
+    band, _ = nearest_band(params, params.f_ref)
+    dead_zone = params.dead_zone_s
+    failures = []
+    for index, share in enumerate((-0.95, -0.5, 0.0, 0.5, 0.95)):
+        analog = await bring_up(dut, params=params, seed=55 + index,
+                                start_error_s=share * dead_zone)
+        await manual_band(analog, band)
+        await analog.wait_for(dut.FLL_EN, 1, START_WAIT + 8)
+        analog.record = True
+        try:
+            await analog.wait_for(dut.LOCKED, 1, ACQUIRE_LIMIT)
+        except AssertionError as error:
+            failures.append(f"start {share:+.2f} D: {error}")
+            analog.stop()
+            continue
+        analog.trace.clear()
+        samples = await watch(analog, ["LOCKED"], 100)
+        pulses = sum(cycle.helper_pulse for cycle in analog.trace)
+        first = analog.first_cycle.helper_error_s
+        final = analog.trace[-1].phase_error_s
+        analog.stop()
+
+        dut._log.info("start %+.2f D (%.1f ps): %d helper pulses in the last 1 us, sampler error "
+                      "%.1f ps", share, first * 1e12, pulses, final * 1e12)
+        if abs(first - share * dead_zone) > 2e-12:
+            failures.append(f"start {share:+.2f} D: started at {first * 1e12:.1f} ps")
+        if pulses or min(samples["LOCKED"]) == 0:
+            failures.append(f"start {share:+.2f} D: {pulses} pulses after LOCKED")
+    assert not failures, "; ".join(failures)
+
+
 # ----------------------------------------------------------------------------
 # 5 and 6. Cycle slips in lock
 # ----------------------------------------------------------------------------

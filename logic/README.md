@@ -207,11 +207,13 @@ The table below lists the cases.
 | search_target_in_upper_half | reference moved so that the target lies in band 3 |
 | reference_outside_bands | 230 MHz reference: CAL_FAIL with COUNT_MISS, band 0, helper running, never LOCKED |
 | handover_lock_cycles | cycles from FLL_EN to LOCKED against the model's own sequencer from the same loop state |
+| handover_across_dead_zone | helper errors of -0.95 to +0.95 D at FLL_EN: LOCKED, then no helper pulse for 1 µs |
 | slip_loss_and_relock | a cycle slip just before a window boundary: loss of lock, relock, trim kept |
 | slip_inside_one_window | a cycle slip as a window opens: SLIP set, CLK_READY low for a window, LOCKED held |
 | count_clock_stopped | CNT_CLK low from reset: CAL_FAIL with STUCK after START_WAIT_CYCLES + WATCHDOG_CYCLES |
 | duty_sar_recorded | SAR visits, decisions and codes against recorded decisions, CHOP low and high |
 | register_access | reset values, manual band, restart, SLIP write-one-to-clear, count registers |
+| restart_during_search | RESTART in the middle of a count window: every later count within one of the model's |
 | reset_mid_sequence | reset during the search and during the SAR: reset values at once, then CLK_READY |
 | helper_never_quiet | HELPER_FLAG stuck high: one repeated search, then CAL_FAIL with ACQUIRE_TIMEOUT |
 
