@@ -59,7 +59,10 @@ module pll_ctrl_seq
   localparam int TIMER_LIMIT = START_WAIT_CYCLES > ACQUIRE_LIMIT_CYCLES ?
                                START_WAIT_CYCLES : ACQUIRE_LIMIT_CYCLES;
   localparam int TIMER_BITS  = $clog2(TIMER_LIMIT + 1);
-  localparam int WINDOW_BITS = 4;
+  localparam int WINDOW_MAX  = HANDOVER_QUIET_WINDOWS > LOCKED_QUIET_WINDOWS ?
+                               HANDOVER_QUIET_WINDOWS : LOCKED_QUIET_WINDOWS;
+  localparam int WINDOW_BITS = $clog2((WINDOW_MAX > LOSS_FLAGGED_WINDOWS ?
+                                       WINDOW_MAX : LOSS_FLAGGED_WINDOWS) + 1);
   localparam int RETRY_BITS  = $clog2(ACQUIRE_RETRIES + 1);
 
   logic [2:0]             state_next;
