@@ -13,6 +13,7 @@ from harness import (ADDR_BAND, ADDR_CONTROL, ADDR_COUNT_HIGH, ADDR_COUNT_LOW, A
 from decisions import read_decisions
 from model.loop import Loop
 from model.params import nominal
+from model.sequencer import Sequencer
 
 START_WAIT = CONSTANTS["START_WAIT_CYCLES"]
 WINDOW = CONSTANTS["COUNT_WINDOW_CYCLES"]
@@ -56,24 +57,15 @@ def nearest_band(params, f_ref):
 
 
 def model_lock_cycles(loop, band, limit_cycles=ACQUIRE_LIMIT):
-    """Logic cycles from FLL_EN to LOCKED by the window rules run on the model."""
-    quiet = 0
-    flagged = 0
-    sspd_en = 0
-    cycles = 0
-    while cycles < limit_cycles:
-        pulse = False
-        for _ in range(2 * LOCK_WINDOW):
-            pulse |= loop.step(band, 1, sspd_en, 0).helper_pulse
-        cycles += LOCK_WINDOW
-        quiet = 0 if pulse else quiet + 1
-        flagged = flagged + 1 if pulse else 0
-        if not sspd_en and quiet >= HANDOVER_QUIET:
-            sspd_en, quiet = 1, 0
-        elif sspd_en and flagged >= LOSS_FLAGGED:
-            sspd_en, quiet = 0, 0
-        elif sspd_en and quiet >= LOCKED_QUIET:
-            return cycles
+    """Logic cycles from FLL_EN to LOCKED by the model's own sequencer."""
+    sequencer = Sequencer(CONSTANTS)
+    for index in range(2 * limit_cycles):
+        cycle = loop.step(band, sequencer.fll_en, sequencer.sspd_en, False)
+        sequencer.analog(cycle.helper_pulse)
+        if index % 2 == 1:
+            sequencer.clock()
+            if sequencer.locked:
+                return (index + 1) // 2
     raise AssertionError(f"model did not lock within {limit_cycles} logic cycles")
 
 
@@ -253,15 +245,14 @@ async def handover_lock_cycles(dut):
         analog = await bring_up(dut, params=params, seed=seed)
         await manual_band(analog, band)
         await analog.wait_for(dut.LOCKED, 1, START_WAIT + ACQUIRE_LIMIT)
-        await RisingEdge(dut.CLK_LOGIC)
         rtl = analog.logic_cycles - analog.fll_rise
         model = model_lock_cycles(analog.snapshot, band)
         analog.stop()
 
-        # Window framing and the output registers differ by a few cycles, and
-        # a pulse at a window edge can move either count by one window
+        # The bench sees each pin one logic edge late, and FLL_EN and LOCKED
+        # are stamped in different ways, so one cycle either way is allowed
         dut._log.info("band %d: %d logic cycles to LOCKED, model %d", band, rtl, model)
-        if abs(rtl - model) > LOCK_WINDOW + 4:
+        if abs(rtl - model) > 1:
             failures.append(f"band {band}: {rtl} cycles against the model's {model}")
     assert not failures, "; ".join(failures)
 
