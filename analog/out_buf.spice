@@ -8,10 +8,14 @@
 * Input stage, twin of div_buf
 * ----------------------------------------------------------------------------
 
+* The input is biased from the average of CLK_OUT rather than from its own
+* output. The loop then holds the output duty near the average that the trim
+* sets, so the trim step depends little on the input swing and stage gain,
+* which vary by a factor of two over the corners.
 xcin  VCO_P  in     sky130_fd_pr__cap_mim_m3_1 w=6 l=6                                            $ shared twin coupling cap
-xrfa  in     tap    VSS sky130_fd_pr__res_high_po w=0.35 l=10                                    $ half of the twin's 20 um feedback
-xrfb  tap    first  VSS sky130_fd_pr__res_high_po w=0.35 l=10                                    $ half of the twin's 20 um feedback
-xctap tap    VSS        sky130_fd_pr__cap_mim_m3_1 w=8 l=8                                       $ holds tap still at f_vco
+xrfa  in     tap    VSS sky130_fd_pr__res_high_po w=0.35 l=10                                    $ keeps the tap ripple off in
+xrfb  tap    CLK_OUT VSS sky130_fd_pr__res_high_po w=0.35 l=12                                   $ trim step, I_unit*R over VDD
+xctap tap    VSS        sky130_fd_pr__cap_mim_m3_1 w=8 l=8                                       $ filters CLK_OUT to its average
 xmp1  first  in     VDD VDD sky130_fd_pr__pfet_01v8 w=3   l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58  $ shared twin size
 xmn1  first  in     VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58  $ shared twin size
 
@@ -38,22 +42,25 @@ xmn5  CLK_OUT fourth VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48  as=3.4
 * Duty trim
 * ----------------------------------------------------------------------------
 
-* The trim moves the DC level of first against the second stage's trip
-* point. The DAC draws a net current from tap, which returns through xrfb,
-* so first settles above in by I*R and the duty rises with the code. A fixed
-* source of 32 units cancels the sink at code 32, so that code is untrimmed.
-* The DAC sits on the decoupled tap rather than on in because its switched
-* drain capacitance on in would change the input swing with the code and
-* break monotonicity.
+* The DAC draws a net current from tap, which returns through xrfb, so the
+* loop settles with the average of CLK_OUT above in by I*R and the duty
+* rises with the code. The fixed source is 27 units, 5 short of the sink at
+* code 32, to lift the untrimmed duty by about 1 % because the input
+* inverter trips below VDD/2. The DAC sits on the decoupled tap rather
+* than on in because its switched drain capacitance on in would change the
+* input swing with the code and break monotonicity.
 
 * unit current reference
-xrref VDD    nref   VSS sky130_fd_pr__res_high_po w=0.35 l=88                                    $ about 13 uA, 32 units
-xnref nref   nref   VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 m=32 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 32 units
+* The reference is the triode current of a long nfet with its gate at VDD.
+* It falls at slow and rises at fast as the loop's own gain does. With a
+* resistor reference the step spread by a factor of 1.5 over the corners.
+xnon  pmir   VDD    VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2     ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 14 uA at tt
+xpdio pmir   pmir   VDD VDD sky130_fd_pr__pfet_01v8 w=4    l=2     ad=1.16   as=1.16   pd=8.58 ps=8.58 $ long for matching
+xpref nref   pmir   VDD VDD sky130_fd_pr__pfet_01v8 w=4    l=2     ad=1.16   as=1.16   pd=8.58 ps=8.58 $ copy of xpdio
+xnref nref   nref   VSS VSS sky130_fd_pr__nfet_01v8 w=1    l=4 m=32 ad=0.29  as=0.29   pd=2.58 ps=2.58 $ 32 units
 
-* fixed source of 32 units
-xnsrc pmir   nref   VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 m=32 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of xnref
-xpdio pmir   pmir   VDD VDD sky130_fd_pr__pfet_01v8 w=4  l=2       ad=1.16 as=1.16 pd=8.58  ps=8.58  $ long for matching
-xpsrc tap    pmir   VDD VDD sky130_fd_pr__pfet_01v8 w=4  l=2       ad=1.16 as=1.16 pd=8.58  ps=8.58  $ copy of xpdio
+* fixed source of 27 units
+xpsrc tap    pmir   VDD VDD sky130_fd_pr__pfet_01v8 w=3.375 l=2    ad=0.979  as=0.979  pd=7.33 ps=7.33 $ 27/32 of xpdio
 
 * binary sinks
 * Each leg is a multiple of one unit device. Fingered devices of large total

@@ -2,6 +2,8 @@
 # test_sar.py  known answers for the duty trim search
 # ============================================================================
 
+from pathlib import Path
+
 import pytest
 
 from model.sar import chopped_trim, sar_code, trim_failed
@@ -94,3 +96,42 @@ def test_end_codes_fail():
     assert not trim_failed(1)
     assert not trim_failed(62)
     assert trim_failed(15, bits=4)
+
+
+# ----------------------------------------------------------------------------
+# Recorded bench decisions
+# ----------------------------------------------------------------------------
+
+def read_decisions(path):
+    rows, final = [], None
+    for line in path.read_text().splitlines():
+        if line.startswith("# final"):
+            final = {key: int(value) for key, value in (word.split("=") for word in line.split()[2:])}
+        elif line.strip() and not line.startswith("#"):
+            chop, code, above = (int(word) for word in line.split())
+            rows.append((chop, code, bool(above)))
+    return rows, final
+
+
+def test_recorded_decisions_replay_through_the_model():
+    rows, final = read_decisions(Path(__file__).parent / "cases" / "outbuf_sar_decisions.txt")
+    assert len(rows) == 12 and final is not None
+    replay = iter(rows)
+
+    def decide(chop, code):
+        recorded_chop, recorded_code, above = next(replay)
+        assert (chop, code) == (recorded_chop, recorded_code)
+        return above
+
+    trim, c0, c1, visits = chopped_trim(decide)
+    assert visits == rows
+    assert (c0, c1, trim) == (final["c0"], final["c1"], final["trim"])
+
+
+def test_garbled_or_missing_record_fails(tmp_path):
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("# header\n0 32 1\n0 forty-eight 0\n")
+    with pytest.raises(ValueError):
+        read_decisions(garbled)
+    with pytest.raises(FileNotFoundError):
+        read_decisions(tmp_path / "absent.txt")
