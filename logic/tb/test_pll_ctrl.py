@@ -30,7 +30,7 @@ ACQUIRE_LIMIT = CONSTANTS["ACQUIRE_LIMIT_CYCLES"]
 SEARCH_CYCLES = 5 * (WATCHDOG + 16)
 SAR_CYCLES = 12 * SAR_BIT + 16
 
-DECISIONS = "tests/cases/logic_sar_decisions.txt"
+DECISIONS = "tests/cases/outbuf_sar_decisions.txt"
 
 
 # ----------------------------------------------------------------------------

@@ -211,7 +211,7 @@ The table below lists the cases.
 | slip_loss_and_relock | a cycle slip just before a window boundary: loss of lock, relock, trim kept |
 | slip_inside_one_window | a cycle slip as a window opens: SLIP set, CLK_READY low for a window, LOCKED held |
 | count_clock_stopped | CNT_CLK low from reset: CAL_FAIL with STUCK after START_WAIT_CYCLES + WATCHDOG_CYCLES |
-| duty_sar_recorded | SAR visits, decisions and codes against recorded decisions, CHOP low and high |
+| duty_sar_recorded | SAR visits, decisions and codes, CHOP low and high, against those recorded from the outbuf bench at tt (`tests/cases/outbuf_sar_decisions.txt`) |
 | register_access | reset values, manual band, restart, SLIP write-one-to-clear, count registers |
 | restart_during_search | RESTART in the middle of a count window: every later count within one of the model's |
 | reset_mid_sequence | reset during the search and during the SAR: reset values at once, then CLK_READY |
