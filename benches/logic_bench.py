@@ -39,6 +39,7 @@ COCOTB_CASES = [
     "slip_inside_one_window",
     "count_clock_stopped",
     "duty_sar_recorded",
+    "duty_trim_at_range_end",
     "register_access",
     "restart_during_search",
     "reset_mid_sequence",

@@ -9,7 +9,8 @@ from harness import (ADDR_BAND, ADDR_CONTROL, ADDR_COUNT_HIGH, ADDR_COUNT_LOW, A
                      ADDR_STATUS, ADDR_TRIM, CONSTANTS, STATE_FAILED,
                      STATE_LOCKED, STATE_SEARCH, STATE_START, STATUS_ACQUIRE_TIMEOUT,
                      STATUS_CAL_FAIL, STATUS_CLK_READY, STATUS_COUNT_MISS, STATUS_LOCKED,
-                     STATUS_SLIP, STATUS_STUCK, Analog, LinearDuty, RecordedDuty)
+                     STATUS_SLIP, STATUS_STUCK, STATUS_TRIM_FAIL, Analog, LinearDuty,
+                     RecordedDuty)
 from decisions import read_decisions
 from model.loop import Loop
 from model.params import nominal
@@ -415,6 +416,26 @@ async def duty_sar_recorded(dut):
     assert visits == rows, f"visits {visits} against {rows}"
     assert (code_low, code_high, trim) == (final["c0"], final["c1"], final["trim"])
     assert ready == int(0 < trim < 63)
+
+
+@cocotb.test()
+async def duty_trim_at_range_end(dut):
+    """A duty error beyond the trim range ends at code 0 with CAL_FAIL and no CLK_READY."""
+    params = nominal()
+    band, _ = nearest_band(params, params.f_ref)
+    duty = LinearDuty(60.0, 0.19, 0.0)
+    analog = await bring_up(dut, params=params, duty=duty, seed=85)
+    await manual_band(analog, band)
+    await analog.wait_for(dut.LOCKED, 1, START_WAIT + ACQUIRE_LIMIT)
+    await analog.wait_for(dut.CAL_FAIL, 1, SAR_CYCLES)
+    samples = await watch(analog, ["LOCKED", "CLK_READY", "TRIM"], 4 * LOCK_WINDOW)
+    status = await analog.read(ADDR_STATUS)
+    analog.stop()
+
+    dut._log.info("trim %d, status %s", samples["TRIM"][-1], status_text(status))
+    assert status & STATUS_TRIM_FAIL
+    assert set(samples["TRIM"]) == {0}
+    assert min(samples["LOCKED"]) == 1 and max(samples["CLK_READY"]) == 0
 
 
 # ----------------------------------------------------------------------------

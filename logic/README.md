@@ -212,6 +212,7 @@ The table below lists the cases.
 | slip_inside_one_window | a cycle slip as a window opens: SLIP set, CLK_READY low for a window, LOCKED held |
 | count_clock_stopped | CNT_CLK low from reset: CAL_FAIL with STUCK after START_WAIT_CYCLES + WATCHDOG_CYCLES |
 | duty_sar_recorded | SAR visits, decisions and codes, CHOP low and high, against those recorded from the outbuf bench at tt (`tests/cases/outbuf_sar_decisions.txt`) |
+| duty_trim_at_range_end | duty 10 % above half at nominal trim: TRIM 0, CAL_FAIL with TRIM_FAIL, LOCKED held, CLK_READY low |
 | register_access | reset values, manual band, restart, SLIP write-one-to-clear, count registers |
 | restart_during_search | RESTART in the middle of a count window: every later count within one of the model's |
 | reset_mid_sequence | reset during the search and during the SAR: reset values at once, then CLK_READY |
