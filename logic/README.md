@@ -9,7 +9,8 @@ and loss of lock, and trims the output duty cycle with a chopped SAR. CLK_READY
 tells the converter that the clock is locked and trimmed.
 
 The logic is synthesisable SystemVerilog, one module a file. Its constants are
-in `pll_ctrl_pkg.sv`, which the loop model reads as well.
+in `pll_ctrl_pkg.sv`, which the loop model reads as well. The modules are listed
+below.
 
 | Module | Function |
 |---|---|
@@ -86,8 +87,11 @@ window and CNT_CLK both scale with it. The search is binary, MSB first, from
 band 8: a count above COUNT_TARGET keeps the trial bit, because frequency falls
 as the code rises. Band 0 is never a trial, so it is counted in a fifth window
 when the search ends there. The chosen band is the one whose count was nearest
-COUNT_TARGET among all windows. That set always holds the two bands on either
-side of the target, so the nearest band is found in four or five windows.
+COUNT_TARGET among all windows. That set always holds the bands on either side
+of the target, or the end band when the target lies outside the range, so the
+nearest band is found in four or five windows. A restart written during a window
+lets that window run to its end and discards its count, because a gate cut
+short could be missed by CNT_CLK and leave the counter uncleared.
 
 A best count more than COUNT_TOLERANCE from the target sets CAL_FAIL (COUNT_MISS)
 and leaves the loop in that band with the helper running (state FAILED).
