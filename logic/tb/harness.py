@@ -106,7 +106,6 @@ class Analog:
         self.duty_value = 0
         self.ref_cycles = 0
         self.logic_cycles = 0
-        self.pulses = []
         self.trace = []
         self.record = False
         self.events = []
