@@ -9,8 +9,6 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
-
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
@@ -27,14 +25,14 @@ MAX_STEP    = T_VCO / 50
 BITS        = 6
 UNTRIMMED   = 32
 
-DUTY_STOP   = 14e-9
-DUTY_FROM   = 8e-9
-CLOCK_RISE  = 1.5e-9
-DECIDE_READ = 3.5e-9
-DECIDE_STOP = 3.6e-9
+DUTY_STOP   = 12e-9
+DUTY_FROM   = 7e-9
+CLOCK_RISE  = 1.0e-9
+DECIDE_READ = 2.5e-9
+DECIDE_STOP = 2.6e-9
 
 # Peak differential swing of the VCO in the band nearest 3.2 GHz at a VCTRL
-# of 0.9 V, from a hand deck of the VCO with its tank loads at each corner.
+# of 0.9 V, from hand runs of the VCO schematic with its tank loads.
 SWING_V = {
     "tt":               1.25,
     "slow":             0.96,
@@ -116,21 +114,21 @@ class Session:
 # Deck
 # ----------------------------------------------------------------------------
 
-def write_deck(folder, corner, vdd):
+def write_deck(folder, corner, vdd, header, netlist):
     if corner not in SWING_V:
         raise BenchError(f"no VCO swing known for corner {corner!r}")
     params = {"vdd": vdd, "vcm": vdd / 2, "swing": SWING_V[corner], "fvco": F_VCO, "tclk": CLOCK_RISE,
               "chop": 0, "vavg": vdd / 2, "above": 0} | trim_bits(UNTRIMMED)
     lines = [f"* todsspll outbuf at {corner}",
-             f".include {os.environ['SIGNOFF_HEADER']}",
-             f".include {os.environ['SIGNOFF_NETLIST']}",
+             f".include {header}",
+             f".include {netlist}",
              *(f".param {key} = {value:.9g}" for key, value in params.items()),
              f".include {ROOT}/benches/outbuf_top.sp",
              ".option method=trap",
              ".control", "set num_threads=1", ".endc", ".end"]
     deck = folder / "outbuf.sp"
     deck.write_text("\n".join(lines) + "\n")
-    return deck, params
+    return deck
 
 
 def trim_bits(code):
@@ -163,9 +161,9 @@ class Trim:
         wave = self.session.tran(f"decide_{chop}_{code}", params, DECIDE_STOP, ["v(duty_cmp)"])
         above = duty.logic_level(wave["time"], wave["v(duty_cmp)"], self.vdd, DECIDE_READ)
 
-        # DUTY_CMP is the latch's 'above' node with CHOP high and its inverse
-        # with CHOP low, so the latch state to carry over follows the sense.
-        self.above = int(above) if chop else int(not above)
+        # DUTY_CMP follows the latch's above node with CHOP low and its below
+        # node with CHOP high.
+        self.above = int(not above) if chop else int(above)
         return above
 
 
@@ -178,11 +176,12 @@ def main():
         folder = Path(os.environ["SIGNOFF_DIR"])
         corner = os.environ["SIGNOFF_CORNER"]
         vdd = float(os.environ["SIGNOFF_VDD"])
-        os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
     except KeyError as missing:
         raise BenchError(f"{missing} is not set: run this bench through signoff") from None
 
-    deck, _ = write_deck(folder, corner, vdd)
+    deck = write_deck(folder, corner, vdd, header, netlist)
     session = Session(folder, deck)
     trim = Trim(session, vdd)
     untrimmed, _ = trim.duty(UNTRIMMED)
@@ -191,7 +190,7 @@ def main():
     session.close()
 
     with open(folder / "sar_decisions.txt", "w") as stream:
-        seed = os.environ.get('SIGNOFF_SEED') or 'none (nominal)'
+        seed = os.environ.get("SIGNOFF_SEED") or "none (nominal)"
         stream.write(f"# outbuf bench at {corner}, seed {seed}\n")
         for chop, visited, above in visits:
             stream.write(f"{chop} {visited} {int(above)}\n")
