@@ -11,11 +11,15 @@
 * The input is biased from the average of CLK_OUT rather than from its own
 * output. The loop then holds the output duty near the average that the trim
 * sets, so the trim step depends little on the input swing and stage gain,
-* which vary by a factor of two over the corners.
+* which vary by a factor of two over the corners. The loop is a five-inverter
+* ring closed through an RC filter, so it oscillates at 250 to 500 MHz while
+* VCO_P is still. With the VCO running its gain is low and it settles within
+* 15 ns. The tap cap was raised from 8 x 8 um to 16 x 16 um because the loop
+* rang without settling at ss, 1.71 V, -40 C.
 xcin  VCO_P  in     sky130_fd_pr__cap_mim_m3_1 w=6 l=6                                            $ shared twin coupling cap
 xrfa  in     tap    VSS sky130_fd_pr__res_high_po w=0.35 l=10                                    $ keeps the tap ripple off in
 xrfb  tap    CLK_OUT VSS sky130_fd_pr__res_high_po w=0.35 l=12                                   $ trim step, I_unit*R over VDD
-xctap tap    VSS        sky130_fd_pr__cap_mim_m3_1 w=8 l=8                                       $ filters CLK_OUT to its average
+xctap tap    VSS        sky130_fd_pr__cap_mim_m3_1 w=16 l=16                                     $ dominant pole of the loop
 xmp1  first  in     VDD VDD sky130_fd_pr__pfet_01v8 w=3   l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58  $ shared twin size
 xmn1  first  in     VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58  $ shared twin size
 
