@@ -12,7 +12,7 @@
 * output. The loop then holds the output duty near the average that the trim
 * sets, so the trim step depends little on the input swing and stage gain,
 * which vary by a factor of two over the corners. The loop is a five-inverter
-* ring closed through an RC filter, so it oscillates at 250 to 500 MHz while
+* ring closed through an RC filter, so it oscillates at 190 to 350 MHz while
 * VCO_P is still. With the VCO running its gain is low and it settles within
 * 15 ns. The tap cap was raised from 8 x 8 um to 16 x 16 um because the loop
 * rang without settling at ss, 1.71 V, -40 C.
