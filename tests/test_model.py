@@ -69,6 +69,16 @@ def test_dead_zone_passes_only_the_excess(params):
     assert loop.helper_pulse_width(params, -dead - 50e-12) == pytest.approx(-50e-12)
 
 
+def test_pulses_below_the_least_width_vanish(params):
+    from dataclasses import replace
+    pfd = replace(params, min_pulse_up_s=30e-12, min_pulse_down_s=10e-12)
+    dead = params.dead_zone_s
+    assert loop.helper_pulse_width(pfd, dead + 20e-12) == 0.0
+    assert loop.helper_pulse_width(pfd, dead + 40e-12) == pytest.approx(40e-12)
+    assert loop.helper_pulse_width(pfd, -dead - 20e-12) == pytest.approx(-20e-12)
+    assert loop.helper_pulse_width(pfd, -dead - 5e-12) == 0.0
+
+
 @pytest.mark.parametrize("lag_s, pulse", [(0.0, False), (60e-12, False), (-80e-12, False),
                                           (150e-12, True), (-120e-12, True)])
 def test_helper_flag_only_outside_the_dead_zone(params, vlock, lag_s, pulse):
@@ -160,6 +170,16 @@ def test_band_table_recovers_a_tank():
     assert table.frequency(11, 0.65) == pytest.approx(tank(11, 0.65), rel=1e-3)
     assert table.frequency(3, 0.9) > table.frequency(4, 0.9)
     assert table.kvco(11, 0.9) > 0
+
+
+def test_band_table_merges_nearby_vctrl_values():
+    # measured VCTRL differs by a few millivolts from point to point
+    points = [(7, 0.899, 3.173e9), (7, 0.412, 3.140e9), (7, 1.387, 3.211e9),
+              (0, 0.901, 3.443e9), (3, 0.902, 3.319e9), (11, 0.898, 3.045e9), (15, 0.900, 2.930e9)]
+    table = BandTable(points)
+    assert table.grid.size == 3
+    assert table.residual_hz < 2e6
+    assert table.kvco(7, 0.6) == pytest.approx((3.173e9 - 3.140e9) / (0.899 - 0.412), rel=0.05)
 
 
 def test_band_table_refuses_too_few_points():
