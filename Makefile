@@ -81,3 +81,18 @@ logic: venv
 logic_synth:
 	mkdir -p build/logic
 	LIBERTY=$(LIBERTY_TT) yosys -q -c logic/synth.tcl
+
+# Helper pump and dead zone
+# ----------------------------------------------------------------------------
+
+CROSSINGS := slow_cold fast_hot_low ss_passives_low ff_passives_high
+
+.PHONY: helper_pump dz_crossings
+
+helper_pump: venv
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+dz_crossings: venv
+	for corner in $(CROSSINGS); do \
+		signoff sim benches/crossings.toml dz --corner $$corner --out build/sim/dz_$$corner || exit 1; \
+	done
