@@ -82,17 +82,24 @@ logic_synth:
 	mkdir -p build/logic
 	LIBERTY=$(LIBERTY_TT) yosys -q -c logic/synth.tcl
 
-# Helper pump and dead zone
+# ----------------------------------------------------------------------------
+# Helper pump, and the crossings (outside CI)
 # ----------------------------------------------------------------------------
 
 CROSSINGS := slow_cold fast_hot_low ss_passives_low ff_passives_high
 
-.PHONY: helper_pump dz_crossings
+.PHONY: helper_pump dz_crossings vco_crossings
 
 helper_pump: venv
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 dz_crossings: venv
 	for corner in $(CROSSINGS); do \
-		signoff sim benches/crossings.toml dz --corner $$corner --out build/sim/dz_$$corner || exit 1; \
+		signoff sim benches/crossings.toml dz --corner $$corner -j 1 --out build/sim/dz_$$corner || exit 1; \
+	done
+
+vco_crossings: venv
+	for corner in $(CROSSINGS); do \
+		signoff sim benches/crossings.toml vco_bands --corner $$corner -j 1 \
+			--out build/sim/vco_bands_$$corner || exit 1; \
 	done
