@@ -99,9 +99,14 @@ class Loop:
         return wrap(self.lag_cycles, 1.0) / f_vco
 
     def helper_error_s(self):
-        """Helper error with the PFD's own lost periods taken out, as the tri-state PFD reports it."""
+        """Helper error with the PFD's own lost periods taken out, as the tri-state PFD reports it.
+
+        The lost periods come out in VCO cycles (ratio each) before the division by f_vco: after a long
+        preset the lag holds about a thousand cycles, and dividing it first would move the error by
+        nanoseconds with every percent of f_vco.
+        """
         f_vco = self.frequency(self.v2)
-        return self.lag_cycles / f_vco + self.params.helper_offset_s - self.pfd_slips * self.t_ref
+        return (self.lag_cycles - self.pfd_slips * self.params.ratio) / f_vco + self.params.helper_offset_s
 
     def kick(self, phase_s):
         """Delays the VCO by phase_s (a cycle slip is kick(T_vco))."""
@@ -118,7 +123,7 @@ class Loop:
         while abs(helper_error) >= self.t_ref:
             step = math.copysign(1, helper_error)
             self.pfd_slips += step
-            helper_error -= step * self.t_ref
+            helper_error = self.helper_error_s()
         width = helper_pulse_width(params, helper_error)
 
         # Pump charges at the hold instant
