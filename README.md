@@ -99,19 +99,47 @@ pll_ctrl holds after handover: BAND at the preset band, TRIM at 32, SSPD_EN
 and FLL_EN high, VCTRL_PRESET, FLAG_CLR and CHOP low. The preset band and
 VCTRL come from a band probe of the same deck at the same corner.
 
-## 4. Interface to the logic
+## 4. Interface
 
-The analog top level takes its controls from pll_ctrl, which is not built
-yet. The signals below carry these meanings, and the logic is to be written
-to them.
+pll_ctrl (`logic/`) drives the analog top level and takes its clocks and flags
+from it. Its ports are listed below. Every output is a flop output with an
+asynchronous reset and a defined value while RST_N is low.
 
-| Signal | Meaning |
-|---|---|
-| BAND[3:0] | a set bit switches its capacitor in, so frequency falls as the code rises |
-| TRIM[5:0] | code 32 is nominal, and duty rises with the code |
-| DUTY_CMP | high when the duty cycle of CLK_OUT is above 50 %, for either value of CHOP, because the detector swaps both its inputs and its output sense |
-| SSPD_EN, FLL_EN | enable the sampler's pump and the helper pump; FLL_EN rises only after the PFD has seen reference edges |
-| CLK_READY (pll_ctrl output) | set when the loop is locked and the duty trim is final, cleared on loss of lock or recalibration; the converter must wait for it, since LOCKED rises before the trim |
+| Port | Direction | Domain | Meaning |
+|---|---|---|---|
+| CLK_LOGIC | in | | logic clock, the reference divided by two (100 MHz) |
+| RST_N | in | async | reset, active low, released through a two-stage synchroniser |
+| CNT_CLK | in | own clock | f_vco/64, clocks the band counter |
+| HELPER_FLAG | in | async | sticky flag of helper pulses wider than the dead zone |
+| DUTY_CMP | in | async | high when the duty cycle of CLK_OUT is above 50 %, for either value of CHOP |
+| ADDR[2:0], WDATA[7:0], WE | in | CLK_LOGIC | register bus |
+| RDATA[7:0] | out | CLK_LOGIC | read data, one cycle after ADDR |
+| BAND[3:0] | out | CLK_LOGIC | bank code; a set bit switches its capacitor in, so frequency falls as the code rises |
+| TRIM[5:0] | out | CLK_LOGIC | duty trim; code 32 is nominal and duty rises with the code |
+| VCTRL_PRESET | out | CLK_LOGIC | holds VCTRL at VMID during start-up and the band search |
+| FLL_EN | out | CLK_LOGIC | enables the helper pump; it stays high in lock, where the helper idles in its dead zone |
+| SSPD_EN | out | CLK_LOGIC | enables the sampler's pump (handover) |
+| FLAG_CLR | out | CLK_LOGIC | clears HELPER_FLAG in the first cycle of each lock window |
+| CHOP | out | CLK_LOGIC | swaps the duty detector's inputs and output sense |
+| LOCKED | out | CLK_LOGIC | loop locked on the sampler |
+| CAL_FAIL | out | CLK_LOGIC | a calibration step failed, cause in STATUS |
+| CLK_READY | out | CLK_LOGIC | locked and trimmed, last lock window quiet; the converter must wait for it, since LOCKED rises before the trim |
+
+The register map is given below. Writes take effect on the rising CLK_LOGIC
+edge with WE high, and reads return one cycle after ADDR.
+
+| Address | Name | Access | Bits |
+|---|---|---|---|
+| 0 | CONTROL | read/write | [0] RESTART (write 1, reads 0), [1] MANUAL, [7:4] MANUAL_BAND |
+| 1 | STATUS | read, SLIP write 1 to clear | [0] LOCKED, [1] CAL_FAIL, [2] CLK_READY, [3] SLIP, [4] STUCK, [5] ACQUIRE_TIMEOUT, [6] COUNT_MISS, [7] TRIM_FAIL |
+| 2 | STATE | read | [2:0] sequencer state |
+| 3 | BAND | read | [3:0] band in use |
+| 4 | COUNT_LOW | read | [7:0] of the last window count |
+| 5 | COUNT_HIGH | read | [3:0] count bits [11:8] |
+| 6 | TRIM | read | [5:0] trim code in use |
+
+The sequence, the band search, lock detection, the duty SAR and the constants
+are described in `logic/README.md`.
 
 ## 5. Files
 
