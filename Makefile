@@ -96,7 +96,7 @@ logic_synth:
 
 CROSSINGS := slow_cold fast_hot_low ss_passives_low ff_passives_high
 
-.PHONY: helper_pump dz_crossings vco_crossings
+.PHONY: helper_pump dz_crossings offset_crossings vco_crossings
 
 helper_pump: venv
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
@@ -104,6 +104,12 @@ helper_pump: venv
 dz_crossings: venv
 	for corner in $(CROSSINGS); do \
 		signoff sim benches/crossings.toml dz --corner $$corner -j 1 --out build/sim/dz_$$corner || exit 1; \
+	done
+
+offset_crossings: venv
+	for corner in $(CROSSINGS); do \
+		signoff sim benches/crossings.toml offset --corner $$corner --samples 0 -j 1 \
+			--out build/sim/offset_$$corner || exit 1; \
 	done
 
 vco_crossings: venv

@@ -2,7 +2,7 @@
 * offset.sp  static phase error of pulser, sampler and gm pump
 * ============================================================================
 
-.param hold  = 10.8n
+.param hold  = 11.4n
 .param shift = 0
 .param vctl  = 0.9
 .param fvco  = 3.2g
@@ -19,11 +19,17 @@ vctrl   vctrl    0        {vctl}
 vcm     vcm      0        {vdd/2}
 
 * ----------------------------------------------------------------------------
-* Reference, 50 ohm source with 40 ps edges
+* Reference, 200 MHz square through 50 ohm into ref_buf
 * ----------------------------------------------------------------------------
 
-vref    ref_src  0        pulse(0 {vdd} 0.2n 40p 40p 2.46n 5n)
-rref    ref_src  refb     50
+* The reference starts from its mean level, so ref_buf's AC coupling starts
+* in its steady state. It then falls at once and stays low until its first
+* rising edge, because ref_buf's operating point leaves REFB high or low by
+* mismatch, and only a defined low phase gives the same strobe count in
+* every sample.
+vref    ref_src  ref_idle pulse(0 {vdd} 0.6n 100p 100p 2.4n 5n)
+vidle   ref_idle 0        pwl(0 {vdd/2} 50p 0)
+rref    ref_src  ref_in   50
 
 * ----------------------------------------------------------------------------
 * Tank source
@@ -47,14 +53,17 @@ rtank_n tank_n   vco_n    200
 * Detector
 * ----------------------------------------------------------------------------
 
+xbuf    ref_in refb vdd 0 ref_buf
+xdiv    refb clk_logic vdd 0 ref_div2
 xpulser refb strb strbb strbd pump refp vdd 0 pulser
 xsspd   vco_p vco_n strb strbb strbd vs_p vs_n vdd 0 sspd
 xgm     vs_p vs_n pump sspd_en ib_gm vctrl vdd 0 gm_pump
 crefp   refp     0        10f
+clogic  clk_logic 0       100f
 cstrbd  strbd    0        4f
 
 .option method=trap
-.tran 2p 15.2n 0 6p
+.tran 2p 15.6n 0 6p
 
 .control
 set num_threads=1
@@ -64,78 +73,129 @@ set num_threads=1
 * ----------------------------------------------------------------------------
 
 * The third reference cycle is the one measured, because the pump's mirrors
-* carry the first cycle's saturation into the second. The sampler's load
-* delays the tank's zero crossing by about 20 ps, so the first run measures
-* that lag and the search starts with the crossing on the hold instant.
-tran 2p 11.5n 0 6p
-let vdiff = v(vco_p) - v(vco_n)
-meas tran t_hold when v(strb)=vdd/2 fall=3
-let t_near = t_hold - 156p
-meas tran t_cross when vdiff=0 rise=1 from=t_near
-let start = (10.8n - t_cross)*1e12
+* carry the first cycle's saturation into the second. The first run finds
+* the hold instant. The second puts the unloaded zero crossing on it and
+* measures how far the sampler's load delays it (about 20 ps), so that the
+* search starts with the loaded crossing on the hold instant.
+tran 2p 11.9n 0 6p
+let vhalf = v(vdd)[0] / 2
+set vhalf = "$&vhalf"
+meas tran t_hold when v(strb)=$vhalf fall=1 td=10.6n
 alterparam hold = $&t_hold
+set t_hold = "$&t_hold"
+reset
+tran 2p 11.9n 0 6p
+let vdiff = v(vco_p) - v(vco_n)
+let t_near = $t_hold - 156p
+meas tran t_cross when vdiff=0 rise=1 from=$&t_near
+let start = ($t_hold - t_cross)*1e12
 set start = "$&start"
 
 * ----------------------------------------------------------------------------
 * Zero-charge search at each VCTRL point
 * ----------------------------------------------------------------------------
 
-* The net charge over the third cycle is close to linear in the VCO shift
-* within a few ps of zero, so a point is taken once the next secant step is
-* under 1 ps, and that step is applied to the measured error instead of being
-* simulated, which is good to about 0.2 ps. The first step at mid-rail
-* assumes 0.5 fC/ps, the slope found at tt, and is always followed by a
-* secant step. Each end of the window starts from the mid-rail shift and
-* slope. Values live in shell variables, since
-* each run opens a new plot.
+* The net charge over the third cycle is linear in the VCO shift only within
+* a few ps of zero, and saturates at about 15 fC beyond. Each step is a
+* secant step, limited to 6 ps, and once both signs of charge have been seen
+* a step that leaves their bracket is replaced by its midpoint. A point is
+* taken once the next step is under 1 ps, and that step is applied to the
+* measured error instead of being simulated. The first point needs one
+* measured slope, and each end of the window starts from the mid-rail shift
+* and slope. Values live in shell variables, since each run opens a new plot.
 set converged = 1
-set measured = 0
-set slope = 0.5e-15
+set measured  = 0
+set slope     = 1.6e-15
 foreach point 0.9 0.4 1.4
   alterparam vctl = $point
   set s_b = $start
   alterparam shift = $s_b
   reset
   run
-  meas tran q integ i(vctrl) from=10.2n to=15.2n
-  let step = -q/$slope
+  meas tran q integ i(vctrl) from=10.6n to=15.6n
+  set q_b = "$&q"
+  set have_neg  = 0
+  set have_pos  = 0
+  set s_neg     = 0
+  set s_pos     = 0
+  set runs      = 1
+  set searching = 1
+  let searching = 1
 
-  set tries = 0
-  let tries = 0
-  if $measured = 1
-    if abs(step) < 1
-      let tries = 99
+  while searching > 0
+
+    * bracket
+    if $q_b < 0
+      set have_neg = 1
+      set s_neg = $s_b
+    else
+      set have_pos = 1
+      set s_pos = $s_b
     end
-  end
-  while tries < 6
-    let s_next = $s_b + step
-    set s_a = $s_b
-    set q_a = "$&q"
-    set s_b = "$&s_next"
-    alterparam shift = $s_b
-    reset
-    run
-    meas tran q integ i(vctrl) from=10.2n to=15.2n
-    let k = (q - $q_a)/($s_b - $s_a)
-    let step = -q/k
-    set slope = "$&k"
-    set measured = 1
-    let tries = $tries + 1
-    set tries = "$&tries"
-    if abs(step) < 1
-      let tries = 99
+
+    * step
+    let step = -($q_b)/$slope
+    if step > 6
+      let step = 6
     end
+    if step < -6
+      let step = -6
+    end
+    if $have_neg = 1
+      if $have_pos = 1
+        let s_new = ($s_b) + step
+        let s_low = min($s_neg, $s_pos)
+        let s_high = max($s_neg, $s_pos)
+        if s_new <= s_low
+          let step = (s_low + s_high)/2 - ($s_b)
+        end
+        if s_new >= s_high
+          let step = (s_low + s_high)/2 - ($s_b)
+        end
+      end
+    end
+
+    * next run
+    set searching = 0
+    if abs(step) >= 1
+      set searching = 1
+    end
+    if $measured = 0
+      set searching = 1
+    end
+    if $runs >= 8
+      set searching = 0
+    end
+    if $searching = 1
+      let s_next = ($s_b) + step
+      set s_a = $s_b
+      set q_a = $q_b
+      set s_b = "$&s_next"
+      alterparam shift = $s_b
+      reset
+      run
+      meas tran q integ i(vctrl) from=10.6n to=15.6n
+      set q_b = "$&q"
+      let k = (($q_b) - ($q_a))/(($s_b) - ($s_a))
+      if k > 0.2e-15
+        set slope = "$&k"
+        set measured = 1
+      end
+      let runs = $runs + 1
+      set runs = "$&runs"
+    end
+    let searching = $searching
   end
 
   let vdiff = v(vco_p) - v(vco_n)
   let vheld = v(vs_p) - v(vs_n)
-  meas tran t_strb when v(strb)=vdd/2 fall=3
+  meas tran t_strb when v(strb)=$vhalf fall=1 td=10.6n
   let t_near  = t_strb - 150p
   let t_from  = t_strb - 200p
   let t_after = t_strb + 40p
-  meas tran t_zero when vdiff=0 rise=1 from=t_near
-  meas tran v_held find vheld at=t_after
-  meas tran t_sample when vdiff=v_held rise=1 from=t_from
+  meas tran t_zero when vdiff=0 rise=1 from=$&t_near
+  meas tran v_held find vheld at=$&t_after
+  meas tran t_sample when vdiff=$&v_held rise=1 from=$&t_from
   let phase_error_ps = (t_zero - t_strb)*1e12 + step
   let sample_ps      = (t_sample - t_strb)*1e12
   let pump_offset_ps = phase_error_ps - sample_ps
@@ -158,13 +218,13 @@ foreach point 0.9 0.4 1.4
   end
 
   if $point = 0.9
-    meas tran t_ref when v(refb)=vdd/2 rise=3
-    meas tran t_vco_fall when vdiff=0 fall=1 from=t_from
-    meas tran t_vs_fall when vheld=0 fall=1 from=t_from
+    meas tran t_ref when v(ref_in)=$vhalf rise=1 td=10.4n
+    meas tran t_vco_fall when vdiff=0 fall=1 from=$&t_from
+    meas tran t_vs_fall when vheld=0 fall=1 from=$&t_from
     let track_lag_ps  = (t_vs_fall - t_vco_fall)*1e12
     let turnoff_ps    = sample_ps + track_lag_ps
     let hold_delay_ps = (t_strb - t_ref)*1e12
-    let s_mid         = $s_b + step
+    let s_mid         = ($s_b) + step
     echo "turnoff_ps = $&turnoff_ps"
     echo "track_lag_ps = $&track_lag_ps"
     echo "hold_delay_ps = $&hold_delay_ps"
