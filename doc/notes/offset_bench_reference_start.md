@@ -38,4 +38,5 @@ have been seen, a step that leaves their bracket is replaced by its midpoint.
 The first slope is taken as 1.6 fC/ps, and the first point still needs one
 measured slope. With these changes the nominal sample at slow takes two runs
 at mid-rail and gives -4.2 ps (offset bench on the schematic). Every sample
-at tt, slow and fast now converges in four or five runs.
+at tt, slow and fast now converges in four or five charge runs over the
+three VCTRL points, after the two short start runs.
