@@ -11,11 +11,10 @@
 * The input is biased from the average of CLK_OUT rather than from its own
 * output. The loop then holds the output duty near the average that the trim
 * sets, so the trim step depends little on the input swing and stage gain,
-* which vary by a factor of two over the corners. The loop is a five-inverter
-* ring closed through an RC filter, so it oscillates at 190 to 350 MHz while
-* VCO_P is still. With the VCO running its gain is low and it settles within
-* 15 ns. The tap cap was raised from 8 x 8 um to 16 x 16 um because the loop
-* rang without settling at ss, 1.71 V, -40 C.
+* which vary by a factor of two over the corners. With the VCO running its
+* gain is low and it settles within 15 ns. The tap cap was raised from
+* 8 x 8 um to 16 x 16 um because the loop rang without settling at ss,
+* 1.71 V, -40 C.
 xcin  VCO_P  in     sky130_fd_pr__cap_mim_m3_1 w=6 l=6                                            $ shared twin coupling cap
 xrfa  in     tap    VSS sky130_fd_pr__res_high_po w=0.35 l=10                                    $ keeps the tap ripple off in
 xrfb  tap    CLK_OUT VSS sky130_fd_pr__res_high_po w=0.35 l=12                                   $ trim step, I_unit*R over VDD
@@ -83,5 +82,37 @@ xns2  tap    TRIM2  leg2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=
 xns3  tap    TRIM3  leg3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drop small against the leg Vds
 xns4  tap    TRIM4  leg4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drop small against the leg Vds
 xns5  tap    TRIM5  leg5 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drop small against the leg Vds
+
+* ----------------------------------------------------------------------------
+* Swing detector
+* ----------------------------------------------------------------------------
+
+* With VCO_P still, the bias loop is a five-inverter ring closed through the
+* RC filter and runs at 140 to 350 MHz. While the VCO does not swing, the
+* detector pulls tap to VDD, which holds CLK_OUT low and leaves the running
+* loop untouched. The peak follower is bled by 8 units against 1 unit for its
+* copy at the mean, so a still input reads 60 to 100 mV below the copy and a
+* running one 130 to 360 mV above it.
+xrm   VCO_P  mean   VSS sky130_fd_pr__res_high_po w=0.35 l=100                                     $ 100 kOhm, light load on the tank
+xcm   mean   VSS        sky130_fd_pr__cap_mim_m3_1 w=6 l=6                                         $ 7 ns, ripple under 5 mV
+xnfp  VDD    VCO_P  peak VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fast enough to follow 3.2 GHz peaks
+xnfr  VDD    mean   rest VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of xnfp
+xcpk  peak   VSS        sky130_fd_pr__cap_mim_m3_1 w=2 l=2                                         $ small, so that a stop is seen in 5 ns
+xnbp  peak   nref   VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 m=8  ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 8 units
+xnbr  rest   nref   VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 m=1  ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 unit
+
+xptl  ctail  pmir   VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2   ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter of xpdio
+xpcp  dp     peak   ctail VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pfet pair for the low common mode
+xpcr  dr     rest   ctail VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pfet pair for the low common mode
+xncp  dp     dp     VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1   ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror load
+xncr  dr     dp     VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1   ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror load
+
+xpi1  idle   dr     VDD VDD sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ squaring
+xni1  idle   dr     VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ squaring
+xpi2  alive  idle   VDD VDD sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ squaring
+xni2  alive  idle   VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ squaring
+
+* loop park
+xpen  tap    alive  VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ outweighs xrfb and the DAC
 
 .ends out_buf

@@ -31,6 +31,14 @@ CLOCK_RISE  = 1.0e-9
 DECIDE_READ = 2.5e-9
 DECIDE_STOP = 2.6e-9
 
+# The VCO stops after a whole number of periods. CLK_OUT must be still from
+# 10 ns later, once the tank has rung down and the swing detector has parked
+# the bias loop.
+IDLE_STOP   = 32 * T_VCO
+IDLE_FROM   = 20e-9
+IDLE_RUN    = 30e-9
+NEVER       = 1.0
+
 # Peak differential swing of the VCO in the band nearest 3.2 GHz at a VCTRL
 # of 0.9 V, from hand runs of the VCO schematic with its tank loads.
 SWING_V = {
@@ -118,7 +126,7 @@ def write_deck(folder, corner, vdd, header, netlist):
     if corner not in SWING_V:
         raise BenchError(f"no VCO swing known for corner {corner!r}")
     params = {"vdd": vdd, "vcm": vdd / 2, "swing": SWING_V[corner], "fvco": F_VCO, "tclk": CLOCK_RISE,
-              "chop": 0, "vavg": vdd / 2, "above": 0} | trim_bits(UNTRIMMED)
+              "chop": 0, "vavg": vdd / 2, "above": 0, "tstop": NEVER} | trim_bits(UNTRIMMED)
     lines = [f"* todsspll outbuf at {corner}",
              f".include {header}",
              f".include {netlist}",
@@ -166,6 +174,12 @@ class Trim:
         self.above = int(not above) if chop else int(above)
         return above
 
+    def idle_edges(self, code):
+        wave = self.session.tran("idle", trim_bits(code) | {"tstop": IDLE_STOP}, IDLE_RUN, ["v(clk_out)"])
+        kept = wave["time"] >= IDLE_FROM
+        time, clock = wave["time"][kept], wave["v(clk_out)"][kept]
+        return waveform.crossings(time, clock, self.vdd / 2, "both").size
+
 
 # ----------------------------------------------------------------------------
 # Sample
@@ -187,6 +201,7 @@ def main():
     untrimmed, _ = trim.duty(UNTRIMMED)
     code, c0, c1, visits = chopped_trim(trim.decide, BITS)
     trimmed, _ = trim.duty(code)
+    idle = trim.idle_edges(code)
     session.close()
 
     with open(folder / "sar_decisions.txt", "w") as stream:
@@ -202,6 +217,7 @@ def main():
     print(f"trim_c0 = {c0}")
     print(f"trim_c1 = {c1}")
     print(f"trim_at_end = {int(trim_failed(code, BITS))}")
+    print(f"idle_edges = {idle}")
 
 
 if __name__ == "__main__":

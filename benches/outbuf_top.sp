@@ -25,6 +25,11 @@ rcp     ib_cp    ib_rx    1k
 * with Q = 10, driven in antiphase for the VCO swing of the corner.
 itank_p vcm      vco_p    sin(0  {swing/400} {fvco})
 itank_n vcm      vco_n    sin(0 {-swing/400} {fvco})
+
+* From tstop on, a whole number of VCO periods, these cancel the drive and
+* the tank rings down as when the VCO stops.
+istop_p vcm      vco_p    sin(0 {-swing/400} {fvco} {tstop})
+istop_n vcm      vco_n    sin(0  {swing/400} {fvco} {tstop})
 ltank_p vco_p    vcm      1n
 ltank_n vco_n    vcm      1n
 ctank_p vco_p    0        2.47p
@@ -95,6 +100,9 @@ cw_vmid vmid     0        15f
 * ----------------------------------------------------------------------------
 
 * The averaging nodes start at the mean of CLK_OUT found by the duty run, and
-* the set-reset latch in its previous decision.
+* the set-reset latch in its previous decision. The buffer's swing detector
+* starts above its copy at the mean, as after a long run of the VCO, so that
+* the short runs do not begin with the loop parked.
 .ic v(xdet.ripple)={vavg} v(xdet.average)={vavg}
 +   v(xdet.above)={vdd*above} v(xdet.below)={vdd*(1-above)}
++   v(xbuf.peak)={vdd/2}
