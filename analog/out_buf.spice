@@ -91,12 +91,16 @@ xns5  tap    TRIM5  leg5 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=
 * RC filter and runs at 140 to 350 MHz. While the VCO does not swing, the
 * detector pulls tap to VDD, which holds CLK_OUT low and leaves the running
 * loop untouched. The peak follower is bled by 8 units against 1 unit for its
-* copy at the mean, so a still input reads 60 to 100 mV below the copy and a
-* running one 130 to 360 mV above it.
-xrm   VCO_P  mean   VSS sky130_fd_pr__res_high_po w=0.35 l=100                                     $ 100 kOhm, light load on the tank
-xcm   mean   VSS        sky130_fd_pr__cap_mim_m3_1 w=6 l=6                                         $ 7 ns, ripple under 5 mV
-xnfp  VDD    VCO_P  peak VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fast enough to follow 3.2 GHz peaks
-xnfr  VDD    mean   rest VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of xnfp
+* unswung copy, so a still input reads 60 to 100 mV below the copy and a
+* running one 110 to 320 mV above it. Its gate is AC-coupled so that the
+* tank's common mode, one pfet Vsg below VDD in the VCO core, does not eat
+* the headroom of the bleed sinks.
+xcdp  VCO_P  gp         sky130_fd_pr__cap_mim_m3_1 w=6 l=6                                         $ about 14 times the follower gate
+xrdp  gp     dbias  VSS sky130_fd_pr__res_high_po w=0.35 l=100                                     $ 100 kOhm, far above the coupling reactance
+xrdt  VDD    dbias  VSS sky130_fd_pr__res_high_po w=0.35 l=100                                     $ divider to VDD/2
+xrdb  dbias  VSS    VSS sky130_fd_pr__res_high_po w=0.35 l=100                                     $ divider to VDD/2
+xnfp  VDD    gp     peak VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fast enough to follow 3.2 GHz peaks
+xnfr  VDD    dbias  rest VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of xnfp
 xcpk  peak   VSS        sky130_fd_pr__cap_mim_m3_1 w=2 l=2                                         $ small, so that a stop is seen in 5 ns
 xnbp  peak   nref   VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 m=8  ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 8 units
 xnbr  rest   nref   VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 m=1  ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 unit
