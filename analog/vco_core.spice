@@ -14,7 +14,7 @@
 xmp   VCO_P  VCO_N  VDD    VDD  sky130_fd_pr__pfet_01v8     w=360  l=0.15 nf=72 ad=52.2   as=53.65  pd=380.88 ps=391.46  $ Vsg near 1 V at 2 mA, ss and cold
 xmn   VCO_N  gate_n tail   VSS  sky130_fd_pr__nfet_01v8_lvt w=80   l=0.15 nf=16 ad=11.6   as=13.05  pd=84.64  ps=95.22   $ sixteen times the replica
 xcg   VCO_P  gate_n sky130_fd_pr__cap_mim_m3_1  w=24   l=24                $ about 10 times the nfet gate
-xrg   gate_n bias_n VSS    sky130_fd_pr__res_high_po   w=0.35 l=20         $ 20 kOhm, far above the coupling reactance
+xrg   gate_n bias_n VSS    sky130_fd_pr__res_high_po   w=0.35 l=5          $ 5 kOhm, gate bias settles in about 10 ns
 
 * Leave the tail resistor unbypassed: it carries the full dynamic current
 * and holds the core in current-limited operation, so both half-periods
@@ -26,7 +26,7 @@ xrs   tail   VSS    VSS    sky130_fd_pr__res_high_po   w=12   l=2          $ abo
 * ----------------------------------------------------------------------------
 xmb   bias_n bias_n tail_b VSS  sky130_fd_pr__nfet_01v8_lvt w=5    l=0.15       ad=1.45   as=1.45   pd=10.58  ps=10.58   $ one finger of xmn
 xrtb  tail_b VSS    VSS    sky130_fd_pr__res_high_po   w=6    l=16         $ 16 times the tail resistor
-xrb   VDD    bias_n VSS    sky130_fd_pr__res_high_po   w=1    l=7          $ sets the replica current
+xrb   VDD    bias_n VSS    sky130_fd_pr__res_high_po   w=1    l=6          $ sets the replica current, 0.8 V swing at slow
 
 * ----------------------------------------------------------------------------
 * Fixed tank capacitance
@@ -49,8 +49,8 @@ xmvn  var_n  VCTRL  var_n  VDD  sky130_fd_pr__pfet_01v8     w=72   l=0.5  nf=12 
 
 * These resistors sit on an n-well tied to VDD, because the channel nodes
 * swing above VDD at fast and would stress the field oxide to substrate.
-xrvp  var_p  bias_v VDD    sky130_fd_pr__res_high_po   w=0.35 l=20         $ 20 kOhm, far above the varactor reactance
-xrvn  var_n  bias_v VDD    sky130_fd_pr__res_high_po   w=0.35 l=20
+xrvp  var_p  bias_v VDD    sky130_fd_pr__res_high_po   w=0.35 l=5          $ 5 kOhm, well above the varactor reactance
+xrvn  var_n  bias_v VDD    sky130_fd_pr__res_high_po   w=0.35 l=5
 xrv1  VDD    bias_v VDD    sky130_fd_pr__res_high_po   w=0.35 l=10         $ divider to 0.91 VDD
 xrv2  bias_v VSS    VDD    sky130_fd_pr__res_high_po   w=0.35 l=100
 

@@ -114,6 +114,7 @@ let swing_min    = 10
 let swing_run    = 0
 let stress       = 0
 let stress_run   = 0
+let stress_pair  = 1
 let failures     = 0
 let decaying     = 0
 let band_kvco    = 0
@@ -128,9 +129,10 @@ let j = 0
 * Sweep of bands and VCTRL window ends
 * ----------------------------------------------------------------------------
 
-* Each run is read in two windows. A band whose late swing falls below its
-* early swing is dying from the kick and counts as a failure, whatever its
-* frequency reads.
+* Each run is read in two windows after 32 ns, when the AC-coupled bias of
+* the nfet gate and the varactors has settled to within about 1 % of swing.
+* A band whose late swing falls under 0.98 of its early swing is dying from
+* the kick and counts as a failure, whatever its frequency reads.
 while k < 16
   alterparam code = $&k
   let e = 0
@@ -138,24 +140,24 @@ while k < 16
     let vc = vctrl_end[e]
     alterparam vctl = $&vc
     reset
-    tran 6p 20n 0 6p
+    tran 6p 40n 0 6p
     let vd = v(vco_p) - v(vco_n)
 
     let t_start = -1
     let t_stop  = -1
     let early   = -1
     let late    = -1
-    meas tran t_start when vd=0 rise=1  td=10n
-    meas tran t_stop  when vd=0 rise=21 td=10n
-    meas tran early   pp vd from=10n to=14n
-    meas tran late    pp vd from=16n to=20n
+    meas tran t_start when vd=0 rise=1  td=30n
+    meas tran t_stop  when vd=0 rise=21 td=30n
+    meas tran early   pp vd from=32n to=36n
+    meas tran late    pp vd from=36n to=40n
     let run = 2*k + e
     if t_start > 0 & t_stop > t_start
       let f_end[run] = 20 / (t_stop - t_start) / 1e9
     else
       let failures = failures + 1
     end
-    if late < 0.95 * early
+    if late < 0.98 * early
       let decaying = decaying + 1
     end
     if late / 2 < swing_min
@@ -167,10 +169,11 @@ while k < 16
     while n <= pairs
       let d = abs(v($pair_a[$&n]) - v($pair_b[$&n]))
       let peak = -1
-      meas tran peak max d from=10n to=20n
+      meas tran peak max d from=10n to=40n
       if peak > stress
-        let stress     = peak
-        let stress_run = run
+        let stress      = peak
+        let stress_run  = run
+        let stress_pair = n
       end
       let n = n + 1
     end
@@ -200,12 +203,12 @@ while j < 3
   let vc = 0.65 + j * step_vctrl
   alterparam vctl = $&vc
   reset
-  tran 6p 20n 0 6p
+  tran 6p 40n 0 6p
   let vd = v(vco_p) - v(vco_n)
   let t_start = -1
   let t_stop  = -1
-  meas tran t_start when vd=0 rise=1  td=10n
-  meas tran t_stop  when vd=0 rise=21 td=10n
+  meas tran t_start when vd=0 rise=1  td=30n
+  meas tran t_stop  when vd=0 rise=21 td=30n
   if t_start > 0 & t_stop > t_start
     let f_inner[j] = 20 / (t_stop - t_start) / 1e9
   else
@@ -213,8 +216,8 @@ while j < 3
   end
   if j eq 1
     let supply = -v(vddc) * i(vddc)
-    meas tran idd   avg i(vddc) from=10n to=20n
-    meas tran power avg supply  from=10n to=20n
+    meas tran idd   avg i(vddc) from=30n to=40n
+    meas tran power avg supply  from=30n to=40n
     let idd_core   = idd
     let power_core = power
   end
@@ -335,6 +338,7 @@ echo "swing_vctrl = $&swing_vctrl"
 echo "stress_v = $&stress_v"
 echo "stress_band = $&stress_band"
 echo "stress_vctrl = $&stress_vctrl"
+echo "stress across $pair_a[$&stress_pair] and $pair_b[$&stress_pair]"
 echo "idd_ma = $&idd_ma"
 echo "power_mw = $&power_mw"
 .endc

@@ -13,3 +13,7 @@ VCTRL window.
 
 The same reading showed that a void run set f_low_ghz to zero, which meets its
 row (at most 3.12 GHz). A void run now sets it to 99 GHz.
+
+The windows have since moved to 32 to 40 ns and the threshold to 0.98,
+because the swing was still settling at 20 ns (see the note on the VCO bias
+settling).

@@ -15,5 +15,6 @@ vco_core and cap_bank.
 
 The first stress run of the new bench also counted the varactor channel
 against VSS through the bias resistors' body, 2.27 V at fast. Those bodies now
-go to VDD. At fast the tank swings from rail to rail, so the remaining worst
-pair is the pfet's source to drain, set by how far VCO_P dips below VSS.
+go to VDD. The worst pair left is the nfet's drain VCO_N to VSS, set by how far
+VCO_N rises above VDD. On the schematic vco_bands gives 1.82 V at tt, 1.73 V
+at slow and 1.76 V at slow with -40 C, all at VCTRL 1.4 V in the top bands.
