@@ -114,7 +114,7 @@ let swing_min    = 10
 let swing_run    = 0
 let stress       = 0
 let stress_run   = 0
-let stress_pair  = 1
+let worst        = 1
 let failures     = 0
 let decaying     = 0
 let band_kvco    = 0
@@ -173,7 +173,7 @@ while k < 16
       if peak > stress
         let stress      = peak
         let stress_run  = run
-        let stress_pair = n
+        let worst       = n
       end
       let n = n + 1
     end
@@ -338,7 +338,9 @@ echo "swing_vctrl = $&swing_vctrl"
 echo "stress_v = $&stress_v"
 echo "stress_band = $&stress_band"
 echo "stress_vctrl = $&stress_vctrl"
-echo "stress across $pair_a[$&stress_pair] and $pair_b[$&stress_pair]"
+* Inside a list index ngspice cuts $&name at an underscore, so the index of
+* the worst pair has a plain name.
+echo "stress across $pair_a[$&worst] and $pair_b[$&worst]"
 echo "idd_ma = $&idd_ma"
 echo "power_mw = $&power_mw"
 .endc

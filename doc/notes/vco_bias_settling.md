@@ -18,7 +18,7 @@ gave 2.85 mA and 0.82 V, and 5.5 squares gave 2.99 mA and 0.85 V, against
 2.73 mA and 0.80 V with 7 squares. With 6 squares vco_bands on the schematic
 reads a least swing of 0.829 V at slow and 0.873 V at slow with -40 C. At
 fast the largest device voltage went from 1.910 to 1.913 V only, because it
-is set by how far VCO_N rises above VDD rather than by the swing.
+is set by VDD and the ripple that the tank couples onto the band inputs.
 
 vco_bands now runs each point for 40 ns and reads the swing in two windows
 from 32 to 40 ns and the frequency from 30 ns on. A run whose late swing is

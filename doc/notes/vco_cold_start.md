@@ -11,3 +11,8 @@ replica (one finger of the nfet over 16 times the tail resistor) that is fed
 from VDD through a res_high_po. Only the LVT threshold is left in the stack,
 and the tail resistor still carries the full current, so the core stays in
 current-limited operation.
+
+With the later 5 kOhm bias resistors and the replica at 6 squares, vco_bands
+on the schematic at ss, 1.71 V and -40 °C holds every band at both VCTRL
+window ends, with a least steady swing of 0.873 V peak differential (band 15,
+VCTRL 0.4 V) and 2.53 mA in band 3 at VCTRL 0.9 V.

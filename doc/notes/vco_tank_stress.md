@@ -15,6 +15,14 @@ vco_core and cap_bank.
 
 The first stress run of the new bench also counted the varactor channel
 against VSS through the bias resistors' body, 2.27 V at fast. Those bodies now
-go to VDD. The worst pair left is the nfet's drain VCO_N to VSS, set by how far
-VCO_N rises above VDD. On the schematic vco_bands gives 1.82 V at tt, 1.73 V
-at slow and 1.76 V at slow with -40 C, all at VCTRL 1.4 V in the top bands.
+go to VDD. The worst pair left is the gate of an on bit to VSS: the switch
+couples the tank onto its gate, which the bench holds at VDD through 1 kOhm,
+and the gate rises about 0.02 V over VDD. On the schematic vco_bands gives
+1.82 V at tt, 1.73 V at slow and 1.91 V at fast, at VCTRL 1.4 V in bands 0 to
+2. At slow with -40 C the worst pair is the nfet gate node to VSS, 1.76 V.
+
+Below the VCTRL window the varactor oxide is stressed again. At fast with
+VCTRL at 0 V the varactor channel reaches 2.24 V over its gate in band 0 and
+2.20 V in band 15, because the channel sits at 0.91 VDD and carries about
+two thirds of the tank swing. Inside the window, from 0.4 to 1.4 V, it stays
+under the rating. This is not mended.
