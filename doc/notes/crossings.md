@@ -1,0 +1,81 @@
+# Crossings
+
+The sign-off corners pair slow transistors with high resistance and
+capacitance at 125 °C, and fast transistors with low passives at -40 °C. The
+crossings below take each block's shortest bench once where those pairings
+break: slow and cold, fast and hot at low supply, and the passives against
+the transistors. They are defined in `benches/crossings.toml`, which includes
+the sign-off's benches and has no rows, so each figure was judged by hand
+against the specification's limit. Every figure comes from the schematic.
+
+| Crossing | Process | VDD | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| slow_cold | ss | 1.71 V | -40 °C | high |
+| fast_hot_low | ff | 1.71 V | 125 °C | low |
+| ss_passives_low | ss | 1.71 V | 125 °C | low |
+| ff_passives_high | ff | 1.89 V | -40 °C | high |
+
+## 1. VCO bands
+
+Each run is `signoff sim benches/crossings.toml vco_bands --corner X -j 1
+--out DIR` (the Makefile's `vco_crossings` runs all four). The band figures
+are taken over the VCTRL window of 0.4 to 1.4 V.
+
+| Figure | Limit | slow_cold | fast_hot_low | ss_passives_low | ff_passives_high |
+|---|---|---|---|---|---|
+| Lowest band frequency | at most 3.12 GHz | 2.796 | 3.009 | 3.025 | 2.768 |
+| Highest band frequency | at least 3.28 GHz | 3.388 | 3.562 | 3.569 | 3.375 |
+| Least band overlap (MHz) | at least 1 | 29.09 | 59.58 | 60.04 | 48.64 |
+| Least steady swing (V) | at least 0.8 | 0.873 | 1.137 | 1.126 | 1.183 |
+| Worst device voltage (V) | at most 1.95 | 1.763 | 1.731 | 1.736 | 1.912 |
+| K_vco near 3.2 GHz (MHz/V) | | 82.0 (band 3) | 93.3 (band 9) | 90.8 (band 10) | 99.4 (band 3) |
+| Core supply power (mW) | | 4.33 | 6.28 | 5.68 | 6.26 |
+| CPU minutes | | 5.2 | 5.5 | 5.6 | 6.2 |
+
+At slow and cold the core now starts and holds 0.87 V of swing. K_vco
+flattens at the top of the window there: band 3 falls to 18.8 MHz/V between
+1.15 and 1.4 V.
+
+## 2. Helper dead zone
+
+Each run is `signoff sim benches/crossings.toml dz --corner X -j 1 --out DIR`
+(the Makefile's `dz_crossings`).
+
+| Figure | Limit | slow_cold | fast_hot_low | ss_passives_low | ff_passives_high |
+|---|---|---|---|---|---|
+| Dead zone D (ps) | at most 156 | 116.31 | 73.27 | 96.23 | 78.96 |
+| Helper offset o (ps) | | -15.43 | -8.44 | +9.02 | -11.58 |
+| Idle margin (ps) | at least 0 | 24.51 | 64.83 | 51.00 | 65.71 |
+| CPU minutes | | 2.74 | 2.54 | 2.45 | 2.69 |
+
+## 3. Static phase error
+
+Each run is `signoff sim benches/crossings.toml offset --corner X --samples 0
+-j 1 --out DIR` (the Makefile's `offset_crossings`), the nominal sample only.
+The phase error is given at VCTRL 0.4, 0.9 and 1.4 V.
+
+| Figure | Limit | slow_cold | fast_hot_low | ss_passives_low | ff_passives_high |
+|---|---|---|---|---|---|
+| Phase error (ps) | within ±10 | -3.63 / -2.72 / -2.50 | -2.69 / -2.00 / -1.29 | -5.06 / -4.19 / -3.69 | +2.18 / +3.14 / +3.78 |
+| REF_IN to hold instant (ps) | | 949.4 | 730.4 | 974.4 | 581.0 |
+| CPU minutes | | 0.46 | 0.43 | 0.44 | 0.40 |
+
+The mismatch samples were not run at the crossings.
+
+## 4. Output buffer
+
+Each run is `signoff sim benches/crossings.toml outbuf --corner X --samples 0
+-j 1 --out DIR`, the nominal sample only.
+
+| Figure | Limit | slow_cold | fast_hot_low | ss_passives_low | ff_passives_high |
+|---|---|---|---|---|---|
+| Duty before trim (%) | 48 to 52 (stretch) | 45.038 | 51.486 | 50.369 | 49.337 |
+| Duty after trim (%) | 49 to 51 | 50.085 | 49.753 | 49.951 | 49.911 |
+| Trim code | | 52 | 21 | 29 | 34 |
+| CLK_OUT edges with the VCO still | 0 | 0 | 0 | 0 | 0 |
+| CPU seconds | | 35 | 32 | 34 | 43 |
+
+The bench drives the buffer with a sine of fixed swing, and at slow_cold it
+still uses the slow corner's 0.96 V. The core swings about 0.87 V at its
+weakest band there, so the untrimmed figure of 45.0 % may not be what the
+real VCO gives. The stretch row on the untrimmed duty is missed at slow_cold.
