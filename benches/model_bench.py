@@ -3,6 +3,7 @@
 # model_bench.py  block gains at the corner, then the loop model
 # ============================================================================
 
+import math
 import os
 import re
 import subprocess
@@ -51,7 +52,10 @@ HELPER_EXTRA  = 1e-9
 FILTER_START  = 1e-9
 FILTER_AMPS   = 50e-6
 
-START_ERRORS_HZ = (0.0, 5e6, -5e6, 10e6, -10e6, 15e6, -15e6, 20e6, -20e6)
+ERROR_STEP_HZ   = 5e6
+ERROR_LEAST_HZ  = 20e6
+COUNT_DIVIDE    = 4
+LOGIC_DIVIDE    = 2
 VCO_PHASES      = 8
 REF_PHASES      = 16
 LOCK_CYCLES     = 1500
@@ -93,7 +97,10 @@ BAND_PROBES = "v(xpll.vco_p)-v(xpll.vco_n) v(vctrl)"
 
 def control_lines(vdd):
     half = vdd / 2
-    lines = [tran(FIRST_STOP), f"wrdata first.txt {FIRST_PROBES}"]
+
+    # The first transient after the operating point starts the divider in another state than every
+    # transient after a reset, so the first one also follows a reset.
+    lines = ["reset", tran(FIRST_STOP), f"wrdata first.txt {FIRST_PROBES}"]
 
     # Divider phase, VCO frequency and tank level at VMID before the VCTRL steps
     lines += [
@@ -239,7 +246,12 @@ def sweep_cycles(sweep, vdd):
         if np.count_nonzero(during) < 3:
             raise BenchError(f"sweep: the pump pulse after {hold * 1e9:.2f} ns holds too few samples")
         held = float(np.mean(sweep["vs_p"][during] - sweep["vs_n"][during]))
-        inside = (time >= hold - 0.5e-9) & (time <= hold - 0.5e-9 + period)
+
+        # The varactor draws a VCO-rate current of about 0.15 mA from VCTRL, worth up to 8 fC over a
+        # part cycle, so the charge is taken between VCO crossings a whole number of periods apart.
+        first = zeros[np.argmin(np.abs(zeros - (hold - 0.5e-9)))]
+        last = zeros[np.argmin(np.abs(zeros - (first + period)))]
+        inside = (time >= first) & (time <= last)
         charge = float(np.trapezoid(sweep["iforce"][inside], time[inside]))
         rows.append(((nearest - hold) * f_vco, held, charge))
     if len(rows) < 10:
@@ -364,14 +376,36 @@ def lock_vctrl(params, band):
         raise BenchError(f"band {band} does not reach {params.f_target / 1e9:.3f} GHz between the rails") from None
 
 
-def lock_sweep(params, constants, band):
-    """Worst lock time over start errors and start phases, with the case that gave it."""
+def start_errors(params, constants, band):
+    """VCO errors at VMID that the band search can leave, in ERROR_STEP_HZ steps either side of zero.
+
+    The search picks the band whose count is nearest the target, so the error reaches half the wider
+    band step beside the preset band plus one count, and never less than ERROR_LEAST_HZ.
+    """
+    count_hz = RATIO * COUNT_DIVIDE * F_REF / (LOGIC_DIVIDE * constants["COUNT_WINDOW_CYCLES"])
+    here = float(params.bands.frequency(band, params.vmid))
+    steps = [abs(here - float(params.bands.frequency(other, params.vmid))) for other in (band - 1, band + 1)
+             if 0 <= other <= 15]
+    reach = max(ERROR_LEAST_HZ, ERROR_STEP_HZ * math.ceil((max(steps) / 2 + count_hz) / ERROR_STEP_HZ - 1e-9))
+    errors = [0.0]
+    for index in range(1, int(round(reach / ERROR_STEP_HZ)) + 1):
+        errors += [index * ERROR_STEP_HZ, -index * ERROR_STEP_HZ]
+    return errors, max(steps), count_hz
+
+
+def lock_sweep(params, constants, band, errors):
+    """Worst lock time over start errors and start phases, with the case that gave it.
+
+    Each start error is the VCO's distance from the target at VMID in the preset band, so the band
+    table is moved by the error less the band's own distance.
+    """
     phases = [index * T_VCO / VCO_PHASES for index in range(-VCO_PHASES // 2, VCO_PHASES // 2)]
     phases += [index * T_REF / REF_PHASES for index in range(-REF_PHASES // 2, REF_PHASES // 2) if index]
+    own = float(params.bands.frequency(band, params.vmid)) - params.f_target
     worst, case, unlocked = -1.0, None, 0
-    for error in START_ERRORS_HZ:
+    for error in errors:
         for phase in phases:
-            run = lock_run(params, constants, band=band, start_offset_hz=error, start_phase_s=phase,
+            run = lock_run(params, constants, band=band, start_offset_hz=error - own, start_phase_s=phase,
                            cycles=LOCK_CYCLES)
             time = run.lock_time_s
             if not np.isfinite(time):
@@ -379,7 +413,7 @@ def lock_sweep(params, constants, band):
                 time = LOCK_CYCLES * T_REF
             if time > worst:
                 worst, case = time, (error, phase, run)
-    return worst, case, unlocked, len(START_ERRORS_HZ) * len(phases)
+    return worst, case, unlocked, len(errors) * len(phases)
 
 
 def measured_params(runner):
@@ -459,7 +493,11 @@ def main():
     crossover, margin = linear.margins(params, band, vlock)
     print(f"crossover_mhz = {crossover / 1e6:.3f}")
     print(f"phase_margin_deg = {margin:.2f}")
-    worst, (error, phase, run), unlocked, count = lock_sweep(params, constants, band)
+    errors, band_step, count_hz = start_errors(params, constants, band)
+    print(f"band_step_mhz = {band_step / 1e6:.2f}")
+    print(f"count_step_mhz = {count_hz / 1e6:.3f}")
+    print(f"lock_start_error_reach_mhz = {max(errors) / 1e6:.1f}")
+    worst, (error, phase, run), unlocked, count = lock_sweep(params, constants, band, errors)
     print(f"lock_cases = {count}")
     print(f"lock_unlocked_cases = {unlocked}")
     print(f"lock_worst_start_error_mhz = {error / 1e6:.1f}")

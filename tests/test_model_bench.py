@@ -11,6 +11,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import model_bench as bench  # noqa: E402
+from model.params import nominal  # noqa: E402
 
 F_VCO = 3.2e9
 
@@ -135,29 +136,53 @@ class FakeRun:
         self.handover_s = 1e-6
 
 
+ERRORS = [0.0, 5e6, -5e6, 10e6, -10e6, 15e6, -15e6, 20e6, -20e6]
+
+
 @pytest.mark.parametrize("slowest", [0, -1])
 def test_lock_sweep_takes_the_slowest_case(monkeypatch, slowest):
-    errors = list(bench.START_ERRORS_HZ)
-    chosen = errors[slowest]
+    params = nominal()
+    own = float(params.bands.frequency(6, params.vmid)) - params.f_target
+    chosen = ERRORS[slowest]
 
     def fake(params, constants, band, start_offset_hz, start_phase_s, cycles):
-        return FakeRun(2.9e-6 if start_offset_hz == chosen and start_phase_s == 0.0 else 1.5e-6)
+        error = start_offset_hz + own
+        return FakeRun(2.9e-6 if abs(error - chosen) < 1 and start_phase_s == 0.0 else 1.5e-6)
 
     monkeypatch.setattr(bench, "lock_run", fake)
-    worst, (error, phase, _), unlocked, count = bench.lock_sweep(None, None, 6)
+    worst, (error, phase, _), unlocked, count = bench.lock_sweep(params, None, 6, ERRORS)
     assert worst == pytest.approx(2.9e-6)
     assert error == chosen and phase == 0.0
-    assert unlocked == 0 and count == len(errors) * 23
+    assert unlocked == 0 and count == len(ERRORS) * 23
 
 
 def test_lock_sweep_counts_a_case_that_never_locks(monkeypatch):
+    params = nominal()
+    own = float(params.bands.frequency(6, params.vmid)) - params.f_target
+
     def fake(params, constants, band, start_offset_hz, start_phase_s, cycles):
-        return FakeRun(float("nan") if start_offset_hz == 20e6 else 1.5e-6)
+        return FakeRun(float("nan") if abs(start_offset_hz + own - 20e6) < 1 else 1.5e-6)
 
     monkeypatch.setattr(bench, "lock_run", fake)
-    worst, _, unlocked, _ = bench.lock_sweep(None, None, 6)
+    worst, _, unlocked, _ = bench.lock_sweep(params, None, 6, ERRORS)
     assert unlocked == 23
     assert worst == pytest.approx(bench.LOCK_CYCLES * bench.T_REF)
+
+
+def test_start_errors_reach_half_a_band_and_one_count():
+    params = nominal()
+    errors, step, count_hz = bench.start_errors(params, {"COUNT_WINDOW_CYCLES": 1024}, 8)
+    # about 34 MHz a band and 6.25 MHz a count reach 22.9 MHz, so 25 MHz in 5 MHz steps
+    assert count_hz == pytest.approx(6.25e6)
+    assert 30e6 < step < 38e6
+    assert max(errors) == pytest.approx(25e6) and min(errors) == pytest.approx(-25e6)
+    assert len(errors) == 11 and errors[0] == 0.0
+
+
+def test_start_errors_never_fall_below_the_least_reach():
+    params = nominal()
+    errors, _, _ = bench.start_errors(params, {"COUNT_WINDOW_CYCLES": 8192}, 8)
+    assert max(errors) >= bench.ERROR_LEAST_HZ
 
 
 # ----------------------------------------------------------------------------

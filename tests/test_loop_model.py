@@ -1,0 +1,109 @@
+# ============================================================================
+# test_loop_model.py  known answers of the model comparison for the loop bench
+# ============================================================================
+
+import sys
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import loop_model  # noqa: E402
+import model_bench  # noqa: E402
+from model import compare  # noqa: E402
+from model.loop import Loop  # noqa: E402
+from model.params import nominal  # noqa: E402
+
+BAND = 8
+STEP = -45e-12
+DELAY = 23e-12
+CYCLES = 200
+
+
+@pytest.fixture(scope="module")
+def params():
+    return nominal()
+
+
+def write_trajectory(path, params, cycles=CYCLES, bump=None):
+    """The loop bench's three columns from the model itself, offsets moved by a fixed delay."""
+    vlock = compare.lock_vctrl(params, BAND)
+    loop = Loop(params, BAND, vctrl=vlock, phase_s=STEP)
+    rows = []
+    for index in range(cycles):
+        cycle = loop.step(BAND, True, True, False)
+        rows.append((20e-9 + index / params.f_ref, cycle.phase_error_s + DELAY, cycle.vctrl_v))
+    table = np.array(rows)
+    if bump:
+        index, seconds = bump
+        table[index, 1] += seconds
+    np.savetxt(path, table, header="reference edge (s), offset (s), VCTRL (V)")
+    return path
+
+
+# ----------------------------------------------------------------------------
+# Known answers
+# ----------------------------------------------------------------------------
+
+def test_model_agrees_with_its_own_step(tmp_path, params):
+    path = write_trajectory(tmp_path / "trajectory.txt", params)
+    figures = loop_model.model_error(path, BAND, params=params)
+    assert figures["model_error_pct"] < 0.1
+    assert figures["model_step_ps"] == pytest.approx(STEP * 1e12, abs=0.05)
+    assert figures["model_cycles"] == CYCLES
+
+
+def test_bump_of_nine_picoseconds_is_a_fifth_of_the_step(tmp_path, params):
+    path = write_trajectory(tmp_path / "trajectory.txt", params, bump=(6, 9e-12))
+    figures = loop_model.model_error(path, BAND, params=params)
+    assert figures["model_error_pct"] == pytest.approx(20.0, abs=0.2)
+    assert figures["model_worst_cycle"] == 6
+
+
+def test_weaker_pump_in_the_loop_shows(tmp_path, params):
+    weaker = replace(params, pump_charge_per_volt=params.pump_charge_per_volt / 3)
+    path = write_trajectory(tmp_path / "trajectory.txt", weaker)
+    assert loop_model.model_error(path, BAND, params=params)["model_error_pct"] > 20
+
+
+def test_gains_come_from_the_model_bench_when_not_given(tmp_path, params, monkeypatch):
+    calls = []
+
+    def measured(runner):
+        calls.append(runner)
+        return params, BAND, 0.9, {}
+
+    monkeypatch.setattr(model_bench, "Runner", lambda: "runner")
+    monkeypatch.setattr(model_bench, "measured_params", measured)
+    path = write_trajectory(tmp_path / "trajectory.txt", params)
+    assert loop_model.model_error(path, BAND)["model_error_pct"] < 0.1
+    assert calls == ["runner"]
+
+
+# ----------------------------------------------------------------------------
+# Failures
+# ----------------------------------------------------------------------------
+
+def test_missing_trajectory_fails(tmp_path, params):
+    with pytest.raises(loop_model.LoopModelError):
+        loop_model.model_error(tmp_path / "trajectory.txt", BAND, params=params)
+
+
+def test_short_trajectory_fails(tmp_path, params):
+    path = write_trajectory(tmp_path / "trajectory.txt", params, cycles=12)
+    with pytest.raises(loop_model.LoopModelError):
+        loop_model.model_error(path, BAND, params=params)
+
+
+def test_failed_measurement_fails(tmp_path, params, monkeypatch):
+    def broken(runner):
+        raise model_bench.BenchError("ngspice failed")
+
+    monkeypatch.setattr(model_bench, "Runner", lambda: None)
+    monkeypatch.setattr(model_bench, "measured_params", broken)
+    path = write_trajectory(tmp_path / "trajectory.txt", params)
+    with pytest.raises(loop_model.LoopModelError, match="ngspice failed"):
+        loop_model.model_error(path, BAND)
