@@ -41,7 +41,7 @@ DWELL       = 4e-9
 FIRST_STOP  = STEP_AT + 2 * DWELL
 SLIDE       = 50e-12
 SWEEP_START = -250e-12
-SWEEP_REFS  = 19
+SWEEP_REFS  = 21
 TABLE_BANDS = (0, 3, 11, 15)
 BAND_REF    = 3e-9
 BAND_STOP   = 9e-9
@@ -49,6 +49,7 @@ SETTLED     = 5e-9
 
 HELPER_PULSES = {"up": ((4.5e-9, 8.5e-9), (8.5e-9, 12.5e-9)), "down": ((12.5e-9, 16.5e-9), (16.5e-9, 20.5e-9))}
 HELPER_EXTRA  = 1e-9
+HELPER_SHORT  = 0.64e-9
 FILTER_START  = 1e-9
 FILTER_AMPS   = 50e-6
 
@@ -341,6 +342,22 @@ def helper_currents(first):
     return currents
 
 
+def helper_lost_widths(first, currents):
+    """Width each pump loses at each VCTRL level, the short pulse's width less its charge over the current.
+
+    The short pulses are HELPER_SHORT wide at half swing.
+    """
+    time = first["time"]
+    lost = {}
+    for level in ("lo", "mid", "hi"):
+        current = first[f"ihelp_{level}"]
+        for side, (short, _) in HELPER_PULSES.items():
+            inside = (time >= short[0]) & (time <= short[1])
+            charge = float(np.trapezoid(current[inside], time[inside]))
+            lost[(side, level)] = HELPER_SHORT - charge / currents[(side, level)]
+    return lost
+
+
 def filter_fit(first):
     """R, C1 and C2 from the filter's voltage under a current step."""
     time = first["time"]
@@ -430,6 +447,7 @@ def measured_params(runner):
     product, charge_max, zero_lag, charge_zero, charge_rms = detector_fit(cycles[:, 0], cycles[:, 2])
     dead_zone, offset, least_up, least_down = helper_gate(sweep, vdd)
     currents = helper_currents(first)
+    lost = helper_lost_widths(first, currents)
     r_ohm, c1, c2 = filter_fit(first)
 
     params = LoopParams(
@@ -445,7 +463,9 @@ def measured_params(runner):
     levels = [WINDOW[0], VMID, WINDOW[1]]
     icp_up = float(np.interp(vlock, levels, [currents[("up", level)] for level in ("lo", "mid", "hi")]))
     icp_down = float(np.interp(vlock, levels, [-currents[("down", level)] for level in ("lo", "mid", "hi")]))
-    params = replace(params, icp_up=icp_up, icp_down=icp_down)
+    lost_up = float(np.interp(vlock, levels, [lost[("up", level)] for level in ("lo", "mid", "hi")]))
+    lost_down = float(np.interp(vlock, levels, [lost[("down", level)] for level in ("lo", "mid", "hi")]))
+    params = replace(params, icp_up=icp_up, icp_down=icp_down, lost_up_s=lost_up, lost_down_s=lost_down)
 
     figures = {"sweep_band_f_vmid_ghz": echoed["f_first"] / 1e9}
     for band_code, volts, hertz in bands.points:
@@ -465,8 +485,12 @@ def measured_params(runner):
     }
     for (side, level), amps in sorted(currents.items()):
         figures[f"icp_{side}_{level}_ma"] = abs(amps) * 1e3
+    for (side, level), seconds in sorted(lost.items()):
+        figures[f"lost_{side}_{level}_ps"] = seconds * 1e12
     figures |= {
         "icp_ma": min(icp_up, icp_down) * 1e3,
+        "lost_up_ps": lost_up * 1e12,
+        "lost_down_ps": lost_down * 1e12,
         "dead_zone_ps": dead_zone * 1e12,
         "helper_offset_ps": offset * 1e12,
         "helper_idle_margin_ps": min(dead_zone - abs(offset), T_VCO / 2 - dead_zone - abs(offset)) * 1e12,

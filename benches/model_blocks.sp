@@ -13,9 +13,12 @@ vdd      vdd     0  {vdd}
 * ----------------------------------------------------------------------------
 
 * The reference period and delay are set per run, so that the sweep of the
-* dead zone starts where the divider's edge is known.
-vref     ref_src 0  pulse(0 {vdd} {tdref} 100p 100p {tper/2 - 100p} {tper})
-rref     ref_src ref_in  50
+* dead zone starts where the divider's edge is known. The reference idles at
+* its mean level until it starts, because ref_buf's input is AC coupled
+* (80 ns) and a start from 0 V moved the strobe by about 10 ps a cycle.
+vref     ref_src ref_idle  pulse(0 {vdd} {tdref} 100p 100p {tper/2 - 100p} {tper})
+vidle    ref_idle 0        pwl(0 {vdd/2} {tdref} {vdd/2} {tdref+100p} 0)
+rref     ref_src ref_in    50
 
 vband0   b0_src  0  {band0*vdd}
 vband1   b1_src  0  {band1*vdd}

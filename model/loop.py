@@ -60,7 +60,15 @@ def helper_pulse_width(params, error_s):
 
 
 def helper_charge(params, width_s):
-    return width_s * (params.icp_up if width_s > 0 else params.icp_down)
+    """Charge of one helper pulse: the pump's current over the width it keeps after turning on.
+
+    A negative lost width is a pump that delivers more than its current times the width.
+    """
+    if width_s > 0:
+        return params.icp_up * max(width_s - params.lost_up_s, 0.0)
+    if width_s < 0:
+        return -params.icp_down * max(-width_s - params.lost_down_s, 0.0)
+    return 0.0
 
 
 # ----------------------------------------------------------------------------

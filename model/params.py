@@ -119,6 +119,8 @@ class LoopParams:
     vdd: float
     min_pulse_up_s: float = 0.0  # narrower helper pulses never leave the PFD
     min_pulse_down_s: float = 0.0
+    lost_up_s: float = 0.0       # pulse width the helper pump loses while its switch turns on
+    lost_down_s: float = 0.0
     vctrl_min: float = 0.4       # guaranteed VCTRL window
     vctrl_max: float = 1.4
     source: str = "typed-in design values"

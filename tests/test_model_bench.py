@@ -79,6 +79,14 @@ def test_helper_currents_from_two_widths():
     assert currents[("down", "hi")] == pytest.approx(-0.5e-3, rel=0.01)
 
 
+def test_lost_widths_from_the_short_pulse():
+    # 0.6 ns of current and 6 fC of injection against 0.64 ns at half swing, on a 2 ps grid
+    data = helper_waveform(0.8e-3, -0.5e-3)
+    lost = bench.helper_lost_widths(data, bench.helper_currents(data))
+    assert lost[("up", "mid")] == pytest.approx(32.5e-12, abs=5e-12)
+    assert lost[("down", "lo")] == pytest.approx(52e-12, abs=5e-12)
+
+
 def test_helper_currents_refuse_swapped_pumps():
     with pytest.raises(bench.BenchError):
         bench.helper_currents(helper_waveform(-0.8e-3, 0.5e-3))
