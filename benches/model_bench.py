@@ -450,10 +450,14 @@ def measured_params(runner):
     lost = helper_lost_widths(first, currents)
     r_ohm, c1, c2 = filter_fit(first)
 
+    # The model's lag runs from the pump's charge zero, which lies zero_lag after the sampler's
+    # zero, so the helper's error there is the dz bench's offset plus that lag.
+    pump_offset = float(deadzone.wrap((offset + zero_lag / f_sweep) * 1e12)) * 1e-12
+
     params = LoopParams(
         f_ref=F_REF, ratio=RATIO, bands=bands, amplitude_v=amplitude, pump_charge_per_volt=product / amplitude,
         pump_charge_max=charge_max, icp_up=currents[("up", "mid")], icp_down=-currents[("down", "mid")],
-        dead_zone_s=dead_zone, helper_offset_s=offset, min_pulse_up_s=least_up, min_pulse_down_s=least_down,
+        dead_zone_s=dead_zone, helper_offset_s=pump_offset, min_pulse_up_s=least_up, min_pulse_down_s=least_down,
         r_ohm=r_ohm, c1_f=c1, c2_f=c2, vmid=VMID, vdd=vdd,
         source=f"model bench at {runner.corner}", corner=runner.corner)
 
@@ -493,7 +497,8 @@ def measured_params(runner):
         "lost_down_ps": lost_down * 1e12,
         "dead_zone_ps": dead_zone * 1e12,
         "helper_offset_ps": offset * 1e12,
-        "helper_idle_margin_ps": min(dead_zone - abs(offset), T_VCO / 2 - dead_zone - abs(offset)) * 1e12,
+        "helper_offset_pump_ps": pump_offset * 1e12,
+        "helper_idle_margin_ps": min(dead_zone - abs(pump_offset), T_VCO / 2 - dead_zone - abs(pump_offset)) * 1e12,
         "least_up_pulse_ps": least_up * 1e12,
         "least_down_pulse_ps": least_down * 1e12,
         "r_kohm": r_ohm / 1e3,
