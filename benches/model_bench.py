@@ -87,9 +87,9 @@ def alter(values):
     return [f"alterparam {name} = {value:.12g}" for name, value in values.items()]
 
 
-SWEEP_VECTORS = ["vdiff", "strb", "pump", "vs_p", "vs_n", "upd", "dnd", "vctrl", "iforce", "vdd"]
+SWEEP_VECTORS = ["vdiff", "strb", "pump", "vs_p", "vs_n", "upd", "dnd", "vctrl", "vzero", "iforce", "vdd"]
 SWEEP_PROBES = ("v(xpll.vco_p)-v(xpll.vco_n) v(xpll.strb) v(xpll.pump) v(xpll.vs_p) v(xpll.vs_n) "
-                "v(xpll.upd) v(xpll.dnd) v(vctrl) i(vforce) v(vdd)")
+                "v(xpll.upd) v(xpll.dnd) v(vctrl) v(xpll.xloop_filter.zero) i(vforce) v(vdd)")
 FIRST_VECTORS = ["vdiff", "vctrl", "fv", "ihelp_lo", "ihelp_mid", "ihelp_hi"]
 FIRST_PROBES = "v(xpll.vco_p)-v(xpll.vco_n) v(vctrl) v(fv) i(vhv_lo) i(vhv_mid) i(vhv_hi)"
 BAND_VECTORS = ["vdiff", "vctrl"]
@@ -160,7 +160,7 @@ class Runner:
             "tdref": REF_DELAY, "tper": T_REF, "vmid": VMID, "tstep": STEP_AT, "tdwell": DWELL,
             "vstep1": WINDOW[0], "vstep2": WINDOW[1], "vwin_lo": WINDOW[0], "vwin_hi": WINDOW[1],
             "tfilt": FILTER_START, "ifilt": FILTER_AMPS}
-        kick = {"xpll.vco_p": self.vdd / 2 + 0.1, "xpll.vco_n": self.vdd / 2 - 0.1}
+        kick = {"xpll.vco_p": self.vdd / 2 + 0.1, "xpll.vco_n": self.vdd / 2 - 0.1, "xpll.xloop_filter.zero": VMID}
         lines = [f"* todsspll model bench blocks at {self.corner}",
                  f".include {self.header}",
                  f".include {self.netlist}",
@@ -219,8 +219,13 @@ def band_points(runner, first):
 # Sampler, pump and helper PFD from the sweep
 # ----------------------------------------------------------------------------
 
-def sweep_cycles(sweep, vdd):
-    """Lag (VCO cycles), held voltage during the pump pulse (V) and pump charge (C), one row a hold."""
+def sweep_cycles(sweep, vdd, c1_f, c2_f):
+    """Lag (VCO cycles), held voltage during the pump pulse (V) and pump charge (C), one row a hold.
+
+    The pump's charge is what the VCTRL source takes plus what the filter's capacitors gain. Where
+    the operating point came from a short transient (optran), C1 is still charging through R and
+    carries hundreds of fC a period.
+    """
     time = sweep["time"]
     half = vdd / 2
     holds = waveform.crossings(time, sweep["strb"], half, "fall")[2:]
@@ -254,6 +259,8 @@ def sweep_cycles(sweep, vdd):
         last = zeros[np.argmin(np.abs(zeros - (first + period)))]
         inside = (time >= first) & (time <= last)
         charge = float(np.trapezoid(sweep["iforce"][inside], time[inside]))
+        for capacitance, name in ((c1_f, "vzero"), (c2_f, "vctrl")):
+            charge += capacitance * float(np.interp(last, time, sweep[name]) - np.interp(first, time, sweep[name]))
         rows.append(((nearest - hold) * f_vco, held, charge))
     if len(rows) < 10:
         raise BenchError(f"sweep: {len(rows)} complete cycles, 10 needed")
@@ -442,13 +449,13 @@ def measured_params(runner):
 
     # Blocks
     bands = BandTable(band_points(runner, first))
-    cycles, f_sweep = sweep_cycles(sweep, vdd)
+    r_ohm, c1, c2 = filter_fit(first)
+    cycles, f_sweep = sweep_cycles(sweep, vdd, c1, c2)
     amplitude, _, _, _ = sampler_fit(cycles[:, 0], cycles[:, 1])
     product, charge_max, zero_lag, charge_zero, charge_rms = detector_fit(cycles[:, 0], cycles[:, 2])
     dead_zone, offset, least_up, least_down = helper_gate(sweep, vdd)
     currents = helper_currents(first)
     lost = helper_lost_widths(first, currents)
-    r_ohm, c1, c2 = filter_fit(first)
 
     # The model's lag runs from the pump's charge zero, which lies zero_lag after the sampler's
     # zero, so the helper's error there is the dz bench's offset plus that lag.

@@ -214,14 +214,26 @@ def synthetic_sweep(lags, charges):
         current[during] = charge / 0.5e-9
     zeros = np.zeros_like(time)
     return {"time": time, "vdiff": np.sin(2 * np.pi * phase), "strb": strb, "pump": pump, "vs_p": held / 2,
-            "vs_n": -held / 2, "upd": zeros, "dnd": zeros, "vctrl": zeros + 0.9, "iforce": current,
+            "vs_n": -held / 2, "upd": zeros, "dnd": zeros, "vctrl": zeros + 0.9, "vzero": zeros + 0.9, "iforce": current,
             "vdd": zeros + 1.8}
+
+
+def test_sweep_cycles_add_the_charge_that_c1_takes():
+    lags = (np.arange(14) * 0.13 + 0.5) % 1.0 - 0.5
+    charges = 10e-15 * np.sin(2 * np.pi * lags)
+    sweep = synthetic_sweep(lags, charges)
+    # C1 charging at 0.1 mA from the source, which sees the same current less
+    sweep["vzero"] = 0.8 + 0.1e-3 / 40e-12 * sweep["time"]
+    sweep["iforce"] = sweep["iforce"] - 0.1e-3
+    rows, _ = bench.sweep_cycles(sweep, 1.8, 40e-12, 2.5e-12)
+    count = rows.shape[0]
+    assert rows[:, 2] == pytest.approx(charges[2:2 + count], abs=0.4e-15)
 
 
 def test_sweep_cycles_reads_lag_held_voltage_and_charge():
     lags = (np.arange(14) * 0.13 + 0.5) % 1.0 - 0.5
     charges = 10e-15 * np.sin(2 * np.pi * lags) + 1e-15
-    rows, f_vco = bench.sweep_cycles(synthetic_sweep(lags, charges), 1.8)
+    rows, f_vco = bench.sweep_cycles(synthetic_sweep(lags, charges), 1.8, 40e-12, 2.5e-12)
     # the lag grows by 0.13 of a period every 5 ns
     assert f_vco == pytest.approx(F_VCO - 0.13 / 5e-9, rel=2e-4)
     count = rows.shape[0]
