@@ -259,9 +259,9 @@ def sweep_cycles(sweep, vdd, c1_f, c2_f):
         last = zeros[np.argmin(np.abs(zeros - (first + period)))]
         inside = (time >= first) & (time <= last)
         charge = float(np.trapezoid(sweep["iforce"][inside], time[inside]))
-        for capacitance, name in ((c1_f, "vzero"), (c2_f, "vctrl")):
-            charge += capacitance * float(np.interp(last, time, sweep[name]) - np.interp(first, time, sweep[name]))
-        rows.append(((nearest - hold) * f_vco, held, charge))
+        filter_charge = c1_f * float(np.interp(last, time, sweep["vzero"]) - np.interp(first, time, sweep["vzero"]))
+        charge += filter_charge + c2_f * float(np.interp(last, time, sweep["vctrl"]) - np.interp(first, time, sweep["vctrl"]))
+        rows.append(((nearest - hold) * f_vco, held, charge, filter_charge))
     if len(rows) < 10:
         raise BenchError(f"sweep: {len(rows)} complete cycles, 10 needed")
     return np.array(rows), f_vco
@@ -279,21 +279,25 @@ def sampler_fit(lag, held):
     return float(np.hypot(a, b)), float(np.arctan2(b, a)), float(c), float(np.sign(a))
 
 
-def detector_fit(lag, charge):
+def detector_fit(lag, charge, filter_charge=None):
     """Pump charge per cycle against lag as q_max tanh(K sin(2 pi (lag - lag0)) / q_max) + q0.
 
-    K is gm times pulse width times the held amplitude, as the pump sees it at the top level.
+    K is gm times pulse width times the held amplitude, as the pump sees it at the top level. A share
+    of up to a fifth of the charge that C1 took each period is fitted as well, because C1's fitted
+    value carries an error of about a percent and C1 can take hundreds of fC while it settles.
     """
     femto = np.asarray(charge) * 1e15
+    settling = np.zeros_like(femto) if filter_charge is None else np.asarray(filter_charge) * 1e15
     limit = float(np.max(np.abs(femto)))
 
     def residual(x):
-        gain, cap, centre, zero = x
-        return cap * np.tanh(gain * np.sin(2 * np.pi * (lag - centre)) / cap) + zero - femto
+        gain, cap, centre, zero, share = x
+        return cap * np.tanh(gain * np.sin(2 * np.pi * (lag - centre)) / cap) + zero + share * settling - femto
 
-    fitted = least_squares(residual, [limit, limit, 0.0, 0.0],
-                           bounds=([0.05 * limit, 0.3 * limit, -0.25, -limit], [100 * limit, 5 * limit, 0.25, limit]))
-    gain, cap, centre, zero = fitted.x
+    fitted = least_squares(residual, [limit, limit, 0.0, 0.0, 0.0],
+                           bounds=([0.05 * limit, 0.3 * limit, -0.25, -limit, -0.2],
+                                   [100 * limit, 5 * limit, 0.25, limit, 0.2]))
+    gain, cap, centre, zero, _ = fitted.x
     rms = float(np.sqrt(np.mean(fitted.fun ** 2)))
     if rms > 0.25 * limit or abs(centre) > 0.2:
         raise BenchError(f"the pump charge misses its fit by {rms:.2f} fC rms with its zero at {centre:.2f} "
@@ -452,7 +456,7 @@ def measured_params(runner):
     r_ohm, c1, c2 = filter_fit(first)
     cycles, f_sweep = sweep_cycles(sweep, vdd, c1, c2)
     amplitude, _, _, _ = sampler_fit(cycles[:, 0], cycles[:, 1])
-    product, charge_max, zero_lag, charge_zero, charge_rms = detector_fit(cycles[:, 0], cycles[:, 2])
+    product, charge_max, zero_lag, charge_zero, charge_rms = detector_fit(cycles[:, 0], cycles[:, 2], cycles[:, 3])
     dead_zone, offset, least_up, least_down = helper_gate(sweep, vdd)
     currents = helper_currents(first)
     lost = helper_lost_widths(first, currents)
