@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq
 
-from model.loop import Loop, wrap
+from model.loop import Loop
 
 FINAL_CYCLES = 10
 
@@ -63,10 +63,14 @@ def model_trajectory(params, band, vctrl_start, phase_start_s, cycles, vctrl_loc
 
 
 def deviation(offsets, t_vco):
-    """Offsets less their final value, wrapped to one VCO period about it."""
+    """Offsets less their final value, unwrapped over the run.
+
+    Each offset is read to the nearest VCO crossing, so a run that moves by more than half a period
+    jumps by a period; unwrapping keeps such a run continuous, and its step larger than half a period.
+    """
     offsets = np.asarray(offsets, dtype=float)
-    final = float(np.mean(offsets[-FINAL_CYCLES:]))
-    return np.array([wrap(value - final, t_vco) for value in offsets])
+    continuous = np.unwrap(offsets * 2 * np.pi / t_vco) * t_vco / (2 * np.pi)
+    return continuous - float(np.mean(continuous[-FINAL_CYCLES:]))
 
 
 def model_error_pct(model, measured, t_vco):
