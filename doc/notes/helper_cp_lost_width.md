@@ -22,13 +22,15 @@ agrees: up pulses of 40 to 100 ps deliver nothing, 150 ps gives 23 fC and
 100 ps deliver 0.8 to 0.9 mA times their width. All figures come from the
 schematic.
 
-The PFD's flag passes up pulses from 37 ps at tt, so between the dead zone's
-edge and about 160 ps beyond it the flag is set every cycle while the pump
-gives no charge. With these widths the loop model at tt finds 9 of its 253
-acquisitions stalled there for good, with FLL_EN high and SSPD_EN low, and
-a slip that delays the VCO by one period is never undone, because the
-sampler holds the slipped point against the weakened up pulses. Without
-the lost width the same gains lock every case in 2.7 us.
+The PFD's flag passes narrow up pulses, so between the dead zone's edge and
+about 160 ps beyond it the flag is set every cycle while the pump gives no
+charge. In the loop model with the gains of run model_tt2 and the helper
+offset taken at the sampler's zero, the lost width alone leaves 11 of 253
+acquisitions stalled there for good, with FLL_EN high and SSPD_EN low; at
+slow it raises the stalled cases from 137 to 284 of 299 (run model_slow2).
+After a slip that delays the VCO by one period, the model at tt pulses the
+helper for 124 reference periods in a row before it recovers, against 20
+without the lost width, so the logic sees a loss of lock.
 
 The fix belongs in helper_cp: the dump switches should drain to a node that
 follows VCTRL (a unity-gain buffer of VCTRL, or VMID as a first step), so
