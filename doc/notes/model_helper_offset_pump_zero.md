@@ -13,7 +13,8 @@ half a VCO period (156 ps), so the helper can hand over with the VCO in the
 next lock point's reach. The sampler then pulls towards that point, the
 helper's down pulses pull back, and neither wins. The loop model at tt
 stalls so in 117 of its 253 acquisitions (lock_time_us 7.5, the length of
-the run), and in none when the offset is taken at the sampler's zero.
+the run). With the offset taken at the sampler's zero and the helper pump's
+lost width left out, every case locks, the slowest in 2.8 us.
 
 The transistor loop agrees. The loop bench at tt (run loop_tt, schematic)
 started 45 ps from the lock point that its free runs found, moved 170 ps,
