@@ -99,6 +99,15 @@ def test_helper_pulls_a_late_vco_up_and_an_early_one_down(params, vlock):
     assert late.v2 > vlock > early.v2
 
 
+def test_helper_pump_loses_its_turn_on_width(params):
+    from dataclasses import replace
+    slow = replace(params, lost_up_s=100e-12, lost_down_s=-10e-12)
+    assert loop.helper_charge(slow, 80e-12) == 0.0
+    assert loop.helper_charge(slow, 150e-12) == pytest.approx(params.icp_up * 50e-12)
+    assert loop.helper_charge(slow, -40e-12) == pytest.approx(-params.icp_down * 50e-12)
+    assert loop.helper_charge(slow, 0.0) == 0.0
+
+
 def test_helper_pump_waits_for_fll_en(params, vlock):
     model = Loop(params, BAND, vctrl=vlock, phase_s=500e-12)
     cycle = model.step(BAND, False, False, False)
