@@ -19,13 +19,15 @@ on C2 (VCTRL), and F the band table.
 |---|---|
 | Sampler and gm pump | Q_s = q_max tanh(K sin(2πθ) / q_max), with K = gm τ A, when SSPD_EN is high |
 | Helper PFD | h = θ / f_vco + o, less one reference period for each period the PFD has lost |
-| Helper pump | Q_h = I_up (h - D) for h > D, -I_dn (-h - D) for h < -D, zero inside, when FLL_EN is high |
+| Helper pump | w = |h| - D when that is at least the PFD's least pulse, else zero; Q_h = I_up (w - L_up) or -I_dn (w - L_dn), never of the wrong sign, when FLL_EN is high |
 | Filter | V2 += (Q_s + Q_h) / C2, clipped to the rails, then V1 and V2 relax with τ_f = R C1 C2 / (C1 + C2) |
 | VCO | θ += N - ∫ F(band, V2(t)) dt over the period |
 | Preset | V1 = V2 = VMID while VCTRL_PRESET is high |
 
-HELPER_FLAG is set by any period in which |h| > D, whether or not FLL_EN is
-high, because the PFD runs in either case. The band table is fitted in tank
+HELPER_FLAG is set by any period with a helper pulse (w > 0), whether or not
+FLL_EN is high, because the PFD runs in either case. L_up and L_dn are the
+widths that the helper pump loses while its switch turns on. The lag θ is
+counted from the pump's zero charge point, so o is the helper's error there. The band table is fitted in tank
 capacitance, 1/f² = a0 + a1 band + a2 band² + g(VCTRL), with g piecewise
 linear in VCTRL and shared by every band.
 
@@ -68,22 +70,33 @@ small fixtures beside it. The runs and what each gives are listed below.
 | Run | Circuit | Gives |
 |---|---|---|
 | First | top level, band 7, VCTRL at 0.9, 0.4 and 1.4 V; helper_cp with its own bias at the same three VCTRL levels under UPD and DND pulses of 0.6 and 1.6 ns; loop_filter under a 50 µA step | band 7's curve, the divider's phase, I_up and I_dn, R, C1 and C2 |
-| Sweep | top level, band 7 at VMID, SSPD_EN high, the reference period set so that the sampler's phase slides by 50 ps a period from 250 ps before DIV | A, the pump charge against phase (K, q_max), D and o |
+| Sweep | top level, band 7 at VMID, SSPD_EN high, the reference period set so that the sampler's phase slides by 50 ps a period from 250 ps before DIV | A, the pump charge against phase (K, q_max and its zero), D, o and the least pulses |
 | Bands | top level, bands 0, 3, 11 and 15 at VMID | the rest of the band table |
 
-The helper's dead zone D and lock offset o are found from the sweep by the
-dz bench's own definition (`measure.deadzone`), at the top level with its real
-loads. The pump's charge per period is the charge into the VCTRL force over
-each reference period. It is fitted against the sampler's phase directly,
-because the pump's gain at the top level depends on the held common mode and
-a fixture with DC inputs does not give the same curve. The helper currents
-are interpolated at the preset band's lock VCTRL.
+Every transient follows a reset, because the first transient after the
+operating point starts the divider in another state. The reference idles at
+its mean level until it starts, so ref_buf's AC coupling does not move the
+strobe during the sweep.
+
+The helper's dead zone D and the dz bench's offset are found from the sweep
+by the dz bench's own definition (`measure.deadzone`), at the top level with
+its real loads; the model's o adds the lag of the pump's zero. The pump's
+charge per period is the charge into the VCTRL force plus what C1 and C2
+gain, taken between VCO crossings a whole number of periods apart so that
+the varactor's current at the VCO frequency cancels. It is fitted against
+the sampler's phase directly, because the pump's gain at the top level
+depends on the held common mode and a fixture with DC inputs does not give
+the same curve. The helper currents and lost widths are interpolated at the
+preset band's lock VCTRL; a lost width is the short pulse's width less its
+charge over the current.
 
 Lock time is the worst case of a sweep from the preset band (the band nearest
-3.2 GHz at VMID) with VCTRL at VMID. The VCO starts 0, ±5, ±10, ±15 or
-±20 MHz off its band's frequency, and at lags of eight points across one VCO
-period and fifteen across one reference period, because the divider's state at
-FLL_EN is arbitrary. Each case runs 1500 reference periods (7.5 µs), and a
+3.2 GHz at VMID) with VCTRL at VMID. The VCO starts off the target at VMID by
+0, ±5, ±10 MHz and so on, out to half the wider band step beside the preset
+band plus one count of the band search (6.25 MHz), and never less than
+±20 MHz. It starts at lags of eight points across one VCO period and fifteen
+across one reference period, because the divider's state at FLL_EN is
+arbitrary. Each case runs 1500 reference periods (7.5 µs), and a
 case that never locks counts as 7.5 µs. Lock time runs from FLL_EN to the
 later of LOCKED and the sampler's error staying within 2 ps of its final value.
 
@@ -93,7 +106,27 @@ The figures below come from `signoff sim signoff/todsspll.toml model --corner
 CORNER -j 1`, one run a corner. The gains are measured on the schematic and
 the lock time is the model's.
 
-RESULTS_TABLE
+| Figure | tt (model_tt2) | slow (model_slow3) | fast |
+|---|---|---|---|
+| preset band, lock VCTRL | 6, 1.03 V | 1, 0.75 V | not measured |
+| K_vco | 79 MHz/V | 91 MHz/V | |
+| held amplitude A | 1.59 V | 1.24 V | |
+| detector gain, charge limit | 36 fC/rad, 12.7 fC | 46 fC/rad, 17.6 fC | |
+| pump zero after the sampler's zero | 34 ps | 18 ps | |
+| helper current, lost width up / down | 0.77 mA, 161 / 15 ps | 0.78 mA, 175 / 45 ps | |
+| D, o (dz definition), o at the pump's zero | 85, 20, 54 ps | 103, 26, 44 ps | |
+| least pulse up / down | 0 / 35 ps | 46 / 74 ps | |
+| R, C1, C2 | 4.0 kΩ, 39.4 pF, 2.48 pF | 4.8 kΩ, 44.0 pF, 2.78 pF | |
+| crossover, phase margin | 2.3 MHz, 59° | 3.7 MHz, 62° | |
+| start errors, cases | ±25 MHz, 253 | ±30 MHz, 299 | |
+| cases not locked in 7.5 µs | 117 | 284 | |
+| lock_time_us | 7.5 (missed) | 7.5 (missed) | |
+
+At fast the operating point is found only by a 20 ns transient, and the
+circuit is still settling during the sweep: the pump charge misses its fit
+by 3.9 fC rms and the bench stops (run model_fast2). The stalled cases and
+their causes are described in the notes on the helper's offset at the
+pump's zero, its quiet zone at slow and the helper pump's lost width.
 
 ## 5. Limits of the model
 
@@ -102,6 +135,9 @@ RESULTS_TABLE
 - The band table is fitted from five bands. The VCO frequency still drifts by
   a few MHz during the first 100 ns of a run at the slow corner, so the table
   can be off by that much.
-- The helper's pulse is |h| - D wide, as the dz bench measures it. Pulses
-  below the PFD's smallest output are not modelled.
+- The helper's pulse is |h| - D wide, as the dz bench measures it. The flag
+  is taken to fire with the same least pulse as UPD and DND, while the
+  stretcher also catches narrower runts.
+- The pump's zero is read from a sweep that moves the VCO by 50 ps a period,
+  so part of it may be memory in the pump rather than a static offset.
 - The model has no noise, so it gives no jitter figure.
