@@ -53,6 +53,7 @@ the loop bench.
 | `Loop.kick(phase_s)` | a phase step (a cycle slip is `kick(T_vco)`) |
 | `sequencer.lock_run(params, constants, ...)` | one acquisition with the sequencer's windows |
 | `compare.compare(params, band, path)` | model_error_pct against a loop bench trajectory file |
+| `benches/loop_model.model_error(path, band)` | the loop bench's comparison: the gains measured by the model bench's fixtures in the same run, then model_error_pct and the figures behind it |
 
 A `Cycle` holds `time_s`, `f_vco_hz` (mean over the period), `phase_error_s`
 (VCO zero crossing after the hold instant, wrapped to ±T_vco/2),
