@@ -160,7 +160,7 @@ class Runner:
             "tdref": REF_DELAY, "tper": T_REF, "vmid": VMID, "tstep": STEP_AT, "tdwell": DWELL,
             "vstep1": WINDOW[0], "vstep2": WINDOW[1], "vwin_lo": WINDOW[0], "vwin_hi": WINDOW[1],
             "tfilt": FILTER_START, "ifilt": FILTER_AMPS}
-        kick = {"xpll.vco_p": self.vdd / 2 + 0.1, "xpll.vco_n": self.vdd / 2 - 0.1, "xpll.xloop_filter.zero": VMID}
+        kick = {"xpll.vco_p": self.vdd / 2 + 0.1, "xpll.vco_n": self.vdd / 2 - 0.1}
         lines = [f"* todsspll model bench blocks at {self.corner}",
                  f".include {self.header}",
                  f".include {self.netlist}",

@@ -8,7 +8,14 @@ operating point, and ngspice falls back to a 20 ns transient (optran). C1,
 which settles through R in 160 ns, was left below VCTRL, and the source that
 holds VCTRL charged it during the whole sweep.
 
-C1's node now starts at VMID by an initial condition, and the bench adds the
-charge that C1 and C2 gain in each period, from their voltages and the
-fitted capacitances, to the charge that the VCTRL source takes. Any current
-that only charges the filter then cancels.
+The bench now adds the charge that C1 and C2 gain in each period, from
+their voltages and the fitted capacitances, to the charge that the VCTRL
+source takes, and fits a share of up to a fifth of C1's charge with the
+detector to absorb the error of the fitted C1. An initial condition on C1's
+node was tried and had no effect, because the transient operating point does
+not hold it (C1 started at 0.32 V in run model_fast2).
+
+The repeat at fast (run model_fast2) still missed the fit by 3.9 fC rms
+after these corrections. The same lag gave +13 fC early in the sweep and
+-3 fC late in it, so more of the circuit than C1 is still settling there,
+and the fast corner gives no lock time yet.
