@@ -19,3 +19,8 @@ The repeat at fast (run model_fast2) still missed the fit by 3.9 fC rms
 after these corrections. The same lag gave +13 fC early in the sweep and
 -3 fC late in it, so more of the circuit than C1 is still settling there,
 and the fast corner gives no lock time yet.
+
+A transient operating point of 200 ns instead of 20 ns was tried at fast
+(run model_fast3) and stopped, because each of the bench's six transients
+needs its own operating point and the first took about 7 minutes. A DC
+operating point at fast, or a sweep started later, is still needed.
