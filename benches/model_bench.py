@@ -3,6 +3,7 @@
 # model_bench.py  block gains at the corner, then the loop model
 # ============================================================================
 
+import math
 import os
 import re
 import subprocess
@@ -40,7 +41,7 @@ DWELL       = 4e-9
 FIRST_STOP  = STEP_AT + 2 * DWELL
 SLIDE       = 50e-12
 SWEEP_START = -250e-12
-SWEEP_REFS  = 19
+SWEEP_REFS  = 21
 TABLE_BANDS = (0, 3, 11, 15)
 BAND_REF    = 3e-9
 BAND_STOP   = 9e-9
@@ -48,10 +49,14 @@ SETTLED     = 5e-9
 
 HELPER_PULSES = {"up": ((4.5e-9, 8.5e-9), (8.5e-9, 12.5e-9)), "down": ((12.5e-9, 16.5e-9), (16.5e-9, 20.5e-9))}
 HELPER_EXTRA  = 1e-9
+HELPER_SHORT  = 0.64e-9
 FILTER_START  = 1e-9
 FILTER_AMPS   = 50e-6
 
-START_ERRORS_HZ = (0.0, 5e6, -5e6, 10e6, -10e6, 15e6, -15e6, 20e6, -20e6)
+ERROR_STEP_HZ   = 5e6
+ERROR_LEAST_HZ  = 20e6
+COUNT_DIVIDE    = 4
+LOGIC_DIVIDE    = 2
 VCO_PHASES      = 8
 REF_PHASES      = 16
 LOCK_CYCLES     = 1500
@@ -82,9 +87,9 @@ def alter(values):
     return [f"alterparam {name} = {value:.12g}" for name, value in values.items()]
 
 
-SWEEP_VECTORS = ["vdiff", "strb", "pump", "vs_p", "vs_n", "upd", "dnd", "vctrl", "iforce", "vdd"]
+SWEEP_VECTORS = ["vdiff", "strb", "pump", "vs_p", "vs_n", "upd", "dnd", "vctrl", "vzero", "iforce", "vdd"]
 SWEEP_PROBES = ("v(xpll.vco_p)-v(xpll.vco_n) v(xpll.strb) v(xpll.pump) v(xpll.vs_p) v(xpll.vs_n) "
-                "v(xpll.upd) v(xpll.dnd) v(vctrl) i(vforce) v(vdd)")
+                "v(xpll.upd) v(xpll.dnd) v(vctrl) v(xpll.xloop_filter.zero) i(vforce) v(vdd)")
 FIRST_VECTORS = ["vdiff", "vctrl", "fv", "ihelp_lo", "ihelp_mid", "ihelp_hi"]
 FIRST_PROBES = "v(xpll.vco_p)-v(xpll.vco_n) v(vctrl) v(fv) i(vhv_lo) i(vhv_mid) i(vhv_hi)"
 BAND_VECTORS = ["vdiff", "vctrl"]
@@ -93,7 +98,10 @@ BAND_PROBES = "v(xpll.vco_p)-v(xpll.vco_n) v(vctrl)"
 
 def control_lines(vdd):
     half = vdd / 2
-    lines = [tran(FIRST_STOP), f"wrdata first.txt {FIRST_PROBES}"]
+
+    # The first transient after the operating point starts the divider in another state than every
+    # transient after a reset, so the first one also follows a reset.
+    lines = ["reset", tran(FIRST_STOP), f"wrdata first.txt {FIRST_PROBES}"]
 
     # Divider phase, VCO frequency and tank level at VMID before the VCTRL steps
     lines += [
@@ -211,8 +219,13 @@ def band_points(runner, first):
 # Sampler, pump and helper PFD from the sweep
 # ----------------------------------------------------------------------------
 
-def sweep_cycles(sweep, vdd):
-    """Lag (VCO cycles), held voltage during the pump pulse (V) and pump charge (C), one row a hold."""
+def sweep_cycles(sweep, vdd, c1_f, c2_f):
+    """Lag (VCO cycles), held voltage during the pump pulse (V) and pump charge (C), one row a hold.
+
+    The pump's charge is what the VCTRL source takes plus what the filter's capacitors gain. Where
+    the operating point came from a short transient (optran), C1 is still charging through R and
+    carries hundreds of fC a period.
+    """
     time = sweep["time"]
     half = vdd / 2
     holds = waveform.crossings(time, sweep["strb"], half, "fall")[2:]
@@ -239,9 +252,16 @@ def sweep_cycles(sweep, vdd):
         if np.count_nonzero(during) < 3:
             raise BenchError(f"sweep: the pump pulse after {hold * 1e9:.2f} ns holds too few samples")
         held = float(np.mean(sweep["vs_p"][during] - sweep["vs_n"][during]))
-        inside = (time >= hold - 0.5e-9) & (time <= hold - 0.5e-9 + period)
+
+        # The varactor draws a VCO-rate current of about 0.15 mA from VCTRL, worth up to 8 fC over a
+        # part cycle, so the charge is taken between VCO crossings a whole number of periods apart.
+        first = zeros[np.argmin(np.abs(zeros - (hold - 0.5e-9)))]
+        last = zeros[np.argmin(np.abs(zeros - (first + period)))]
+        inside = (time >= first) & (time <= last)
         charge = float(np.trapezoid(sweep["iforce"][inside], time[inside]))
-        rows.append(((nearest - hold) * f_vco, held, charge))
+        filter_charge = c1_f * float(np.interp(last, time, sweep["vzero"]) - np.interp(first, time, sweep["vzero"]))
+        charge += filter_charge + c2_f * float(np.interp(last, time, sweep["vctrl"]) - np.interp(first, time, sweep["vctrl"]))
+        rows.append(((nearest - hold) * f_vco, held, charge, filter_charge))
     if len(rows) < 10:
         raise BenchError(f"sweep: {len(rows)} complete cycles, 10 needed")
     return np.array(rows), f_vco
@@ -259,21 +279,25 @@ def sampler_fit(lag, held):
     return float(np.hypot(a, b)), float(np.arctan2(b, a)), float(c), float(np.sign(a))
 
 
-def detector_fit(lag, charge):
+def detector_fit(lag, charge, filter_charge=None):
     """Pump charge per cycle against lag as q_max tanh(K sin(2 pi (lag - lag0)) / q_max) + q0.
 
-    K is gm times pulse width times the held amplitude, as the pump sees it at the top level.
+    K is gm times pulse width times the held amplitude, as the pump sees it at the top level. A share
+    of up to a fifth of the charge that C1 took each period is fitted as well, because C1's fitted
+    value carries an error of about a percent and C1 can take hundreds of fC while it settles.
     """
     femto = np.asarray(charge) * 1e15
+    settling = np.zeros_like(femto) if filter_charge is None else np.asarray(filter_charge) * 1e15
     limit = float(np.max(np.abs(femto)))
 
     def residual(x):
-        gain, cap, centre, zero = x
-        return cap * np.tanh(gain * np.sin(2 * np.pi * (lag - centre)) / cap) + zero - femto
+        gain, cap, centre, zero, share = x
+        return cap * np.tanh(gain * np.sin(2 * np.pi * (lag - centre)) / cap) + zero + share * settling - femto
 
-    fitted = least_squares(residual, [limit, limit, 0.0, 0.0],
-                           bounds=([0.05 * limit, 0.3 * limit, -0.25, -limit], [100 * limit, 5 * limit, 0.25, limit]))
-    gain, cap, centre, zero = fitted.x
+    fitted = least_squares(residual, [limit, limit, 0.0, 0.0, 0.0],
+                           bounds=([0.05 * limit, 0.3 * limit, -0.25, -limit, -0.2],
+                                   [100 * limit, 5 * limit, 0.25, limit, 0.2]))
+    gain, cap, centre, zero, _ = fitted.x
     rms = float(np.sqrt(np.mean(fitted.fun ** 2)))
     if rms > 0.25 * limit or abs(centre) > 0.2:
         raise BenchError(f"the pump charge misses its fit by {rms:.2f} fC rms with its zero at {centre:.2f} "
@@ -329,6 +353,22 @@ def helper_currents(first):
     return currents
 
 
+def helper_lost_widths(first, currents):
+    """Width each pump loses at each VCTRL level, the short pulse's width less its charge over the current.
+
+    The short pulses are HELPER_SHORT wide at half swing.
+    """
+    time = first["time"]
+    lost = {}
+    for level in ("lo", "mid", "hi"):
+        current = first[f"ihelp_{level}"]
+        for side, (short, _) in HELPER_PULSES.items():
+            inside = (time >= short[0]) & (time <= short[1])
+            charge = float(np.trapezoid(current[inside], time[inside]))
+            lost[(side, level)] = HELPER_SHORT - charge / currents[(side, level)]
+    return lost
+
+
 def filter_fit(first):
     """R, C1 and C2 from the filter's voltage under a current step."""
     time = first["time"]
@@ -364,14 +404,36 @@ def lock_vctrl(params, band):
         raise BenchError(f"band {band} does not reach {params.f_target / 1e9:.3f} GHz between the rails") from None
 
 
-def lock_sweep(params, constants, band):
-    """Worst lock time over start errors and start phases, with the case that gave it."""
+def start_errors(params, constants, band):
+    """VCO errors at VMID that the band search can leave, in ERROR_STEP_HZ steps either side of zero.
+
+    The search picks the band whose count is nearest the target, so the error reaches half the wider
+    band step beside the preset band plus one count, and never less than ERROR_LEAST_HZ.
+    """
+    count_hz = RATIO * COUNT_DIVIDE * F_REF / (LOGIC_DIVIDE * constants["COUNT_WINDOW_CYCLES"])
+    here = float(params.bands.frequency(band, params.vmid))
+    steps = [abs(here - float(params.bands.frequency(other, params.vmid))) for other in (band - 1, band + 1)
+             if 0 <= other <= 15]
+    reach = max(ERROR_LEAST_HZ, ERROR_STEP_HZ * math.ceil((max(steps) / 2 + count_hz) / ERROR_STEP_HZ - 1e-9))
+    errors = [0.0]
+    for index in range(1, int(round(reach / ERROR_STEP_HZ)) + 1):
+        errors += [index * ERROR_STEP_HZ, -index * ERROR_STEP_HZ]
+    return errors, max(steps), count_hz
+
+
+def lock_sweep(params, constants, band, errors):
+    """Worst lock time over start errors and start phases, with the case that gave it.
+
+    Each start error is the VCO's distance from the target at VMID in the preset band, so the band
+    table is moved by the error less the band's own distance.
+    """
     phases = [index * T_VCO / VCO_PHASES for index in range(-VCO_PHASES // 2, VCO_PHASES // 2)]
     phases += [index * T_REF / REF_PHASES for index in range(-REF_PHASES // 2, REF_PHASES // 2) if index]
+    own = float(params.bands.frequency(band, params.vmid)) - params.f_target
     worst, case, unlocked = -1.0, None, 0
-    for error in START_ERRORS_HZ:
+    for error in errors:
         for phase in phases:
-            run = lock_run(params, constants, band=band, start_offset_hz=error, start_phase_s=phase,
+            run = lock_run(params, constants, band=band, start_offset_hz=error - own, start_phase_s=phase,
                            cycles=LOCK_CYCLES)
             time = run.lock_time_s
             if not np.isfinite(time):
@@ -379,7 +441,7 @@ def lock_sweep(params, constants, band):
                 time = LOCK_CYCLES * T_REF
             if time > worst:
                 worst, case = time, (error, phase, run)
-    return worst, case, unlocked, len(START_ERRORS_HZ) * len(phases)
+    return worst, case, unlocked, len(errors) * len(phases)
 
 
 def measured_params(runner):
@@ -391,17 +453,22 @@ def measured_params(runner):
 
     # Blocks
     bands = BandTable(band_points(runner, first))
-    cycles, f_sweep = sweep_cycles(sweep, vdd)
+    r_ohm, c1, c2 = filter_fit(first)
+    cycles, f_sweep = sweep_cycles(sweep, vdd, c1, c2)
     amplitude, _, _, _ = sampler_fit(cycles[:, 0], cycles[:, 1])
-    product, charge_max, zero_lag, charge_zero, charge_rms = detector_fit(cycles[:, 0], cycles[:, 2])
+    product, charge_max, zero_lag, charge_zero, charge_rms = detector_fit(cycles[:, 0], cycles[:, 2], cycles[:, 3])
     dead_zone, offset, least_up, least_down = helper_gate(sweep, vdd)
     currents = helper_currents(first)
-    r_ohm, c1, c2 = filter_fit(first)
+    lost = helper_lost_widths(first, currents)
+
+    # The model's lag runs from the pump's charge zero, which lies zero_lag after the sampler's
+    # zero, so the helper's error there is the dz bench's offset plus that lag.
+    pump_offset = float(deadzone.wrap((offset + zero_lag / f_sweep) * 1e12)) * 1e-12
 
     params = LoopParams(
         f_ref=F_REF, ratio=RATIO, bands=bands, amplitude_v=amplitude, pump_charge_per_volt=product / amplitude,
         pump_charge_max=charge_max, icp_up=currents[("up", "mid")], icp_down=-currents[("down", "mid")],
-        dead_zone_s=dead_zone, helper_offset_s=offset, min_pulse_up_s=least_up, min_pulse_down_s=least_down,
+        dead_zone_s=dead_zone, helper_offset_s=pump_offset, min_pulse_up_s=least_up, min_pulse_down_s=least_down,
         r_ohm=r_ohm, c1_f=c1, c2_f=c2, vmid=VMID, vdd=vdd,
         source=f"model bench at {runner.corner}", corner=runner.corner)
 
@@ -411,7 +478,9 @@ def measured_params(runner):
     levels = [WINDOW[0], VMID, WINDOW[1]]
     icp_up = float(np.interp(vlock, levels, [currents[("up", level)] for level in ("lo", "mid", "hi")]))
     icp_down = float(np.interp(vlock, levels, [-currents[("down", level)] for level in ("lo", "mid", "hi")]))
-    params = replace(params, icp_up=icp_up, icp_down=icp_down)
+    lost_up = float(np.interp(vlock, levels, [lost[("up", level)] for level in ("lo", "mid", "hi")]))
+    lost_down = float(np.interp(vlock, levels, [lost[("down", level)] for level in ("lo", "mid", "hi")]))
+    params = replace(params, icp_up=icp_up, icp_down=icp_down, lost_up_s=lost_up, lost_down_s=lost_down)
 
     figures = {"sweep_band_f_vmid_ghz": echoed["f_first"] / 1e9}
     for band_code, volts, hertz in bands.points:
@@ -431,11 +500,16 @@ def measured_params(runner):
     }
     for (side, level), amps in sorted(currents.items()):
         figures[f"icp_{side}_{level}_ma"] = abs(amps) * 1e3
+    for (side, level), seconds in sorted(lost.items()):
+        figures[f"lost_{side}_{level}_ps"] = seconds * 1e12
     figures |= {
         "icp_ma": min(icp_up, icp_down) * 1e3,
+        "lost_up_ps": lost_up * 1e12,
+        "lost_down_ps": lost_down * 1e12,
         "dead_zone_ps": dead_zone * 1e12,
         "helper_offset_ps": offset * 1e12,
-        "helper_idle_margin_ps": min(dead_zone - abs(offset), T_VCO / 2 - dead_zone - abs(offset)) * 1e12,
+        "helper_offset_pump_ps": pump_offset * 1e12,
+        "helper_idle_margin_ps": min(dead_zone - abs(pump_offset), T_VCO / 2 - dead_zone - abs(pump_offset)) * 1e12,
         "least_up_pulse_ps": least_up * 1e12,
         "least_down_pulse_ps": least_down * 1e12,
         "r_kohm": r_ohm / 1e3,
@@ -459,7 +533,11 @@ def main():
     crossover, margin = linear.margins(params, band, vlock)
     print(f"crossover_mhz = {crossover / 1e6:.3f}")
     print(f"phase_margin_deg = {margin:.2f}")
-    worst, (error, phase, run), unlocked, count = lock_sweep(params, constants, band)
+    errors, band_step, count_hz = start_errors(params, constants, band)
+    print(f"band_step_mhz = {band_step / 1e6:.2f}")
+    print(f"count_step_mhz = {count_hz / 1e6:.3f}")
+    print(f"lock_start_error_reach_mhz = {max(errors) / 1e6:.1f}")
+    worst, (error, phase, run), unlocked, count = lock_sweep(params, constants, band, errors)
     print(f"lock_cases = {count}")
     print(f"lock_unlocked_cases = {unlocked}")
     print(f"lock_worst_start_error_mhz = {error / 1e6:.1f}")

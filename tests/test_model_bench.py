@@ -11,6 +11,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import model_bench as bench  # noqa: E402
+from model.params import nominal  # noqa: E402
 
 F_VCO = 3.2e9
 
@@ -78,6 +79,14 @@ def test_helper_currents_from_two_widths():
     assert currents[("down", "hi")] == pytest.approx(-0.5e-3, rel=0.01)
 
 
+def test_lost_widths_from_the_short_pulse():
+    # 0.6 ns of current and 6 fC of injection against 0.64 ns at half swing, on a 2 ps grid
+    data = helper_waveform(0.8e-3, -0.5e-3)
+    lost = bench.helper_lost_widths(data, bench.helper_currents(data))
+    assert lost[("up", "mid")] == pytest.approx(32.5e-12, abs=5e-12)
+    assert lost[("down", "lo")] == pytest.approx(52e-12, abs=5e-12)
+
+
 def test_helper_currents_refuse_swapped_pumps():
     with pytest.raises(bench.BenchError):
         bench.helper_currents(helper_waveform(-0.8e-3, 0.5e-3))
@@ -135,29 +144,53 @@ class FakeRun:
         self.handover_s = 1e-6
 
 
+ERRORS = [0.0, 5e6, -5e6, 10e6, -10e6, 15e6, -15e6, 20e6, -20e6]
+
+
 @pytest.mark.parametrize("slowest", [0, -1])
 def test_lock_sweep_takes_the_slowest_case(monkeypatch, slowest):
-    errors = list(bench.START_ERRORS_HZ)
-    chosen = errors[slowest]
+    params = nominal()
+    own = float(params.bands.frequency(6, params.vmid)) - params.f_target
+    chosen = ERRORS[slowest]
 
     def fake(params, constants, band, start_offset_hz, start_phase_s, cycles):
-        return FakeRun(2.9e-6 if start_offset_hz == chosen and start_phase_s == 0.0 else 1.5e-6)
+        error = start_offset_hz + own
+        return FakeRun(2.9e-6 if abs(error - chosen) < 1 and start_phase_s == 0.0 else 1.5e-6)
 
     monkeypatch.setattr(bench, "lock_run", fake)
-    worst, (error, phase, _), unlocked, count = bench.lock_sweep(None, None, 6)
+    worst, (error, phase, _), unlocked, count = bench.lock_sweep(params, None, 6, ERRORS)
     assert worst == pytest.approx(2.9e-6)
     assert error == chosen and phase == 0.0
-    assert unlocked == 0 and count == len(errors) * 23
+    assert unlocked == 0 and count == len(ERRORS) * 23
 
 
 def test_lock_sweep_counts_a_case_that_never_locks(monkeypatch):
+    params = nominal()
+    own = float(params.bands.frequency(6, params.vmid)) - params.f_target
+
     def fake(params, constants, band, start_offset_hz, start_phase_s, cycles):
-        return FakeRun(float("nan") if start_offset_hz == 20e6 else 1.5e-6)
+        return FakeRun(float("nan") if abs(start_offset_hz + own - 20e6) < 1 else 1.5e-6)
 
     monkeypatch.setattr(bench, "lock_run", fake)
-    worst, _, unlocked, _ = bench.lock_sweep(None, None, 6)
+    worst, _, unlocked, _ = bench.lock_sweep(params, None, 6, ERRORS)
     assert unlocked == 23
     assert worst == pytest.approx(bench.LOCK_CYCLES * bench.T_REF)
+
+
+def test_start_errors_reach_half_a_band_and_one_count():
+    params = nominal()
+    errors, step, count_hz = bench.start_errors(params, {"COUNT_WINDOW_CYCLES": 1024}, 8)
+    # about 34 MHz a band and 6.25 MHz a count reach 22.9 MHz, so 25 MHz in 5 MHz steps
+    assert count_hz == pytest.approx(6.25e6)
+    assert 30e6 < step < 38e6
+    assert max(errors) == pytest.approx(25e6) and min(errors) == pytest.approx(-25e6)
+    assert len(errors) == 11 and errors[0] == 0.0
+
+
+def test_start_errors_never_fall_below_the_least_reach():
+    params = nominal()
+    errors, _, _ = bench.start_errors(params, {"COUNT_WINDOW_CYCLES": 8192}, 8)
+    assert max(errors) >= bench.ERROR_LEAST_HZ
 
 
 # ----------------------------------------------------------------------------
@@ -181,14 +214,26 @@ def synthetic_sweep(lags, charges):
         current[during] = charge / 0.5e-9
     zeros = np.zeros_like(time)
     return {"time": time, "vdiff": np.sin(2 * np.pi * phase), "strb": strb, "pump": pump, "vs_p": held / 2,
-            "vs_n": -held / 2, "upd": zeros, "dnd": zeros, "vctrl": zeros + 0.9, "iforce": current,
+            "vs_n": -held / 2, "upd": zeros, "dnd": zeros, "vctrl": zeros + 0.9, "vzero": zeros + 0.9, "iforce": current,
             "vdd": zeros + 1.8}
+
+
+def test_sweep_cycles_add_the_charge_that_c1_takes():
+    lags = (np.arange(14) * 0.13 + 0.5) % 1.0 - 0.5
+    charges = 10e-15 * np.sin(2 * np.pi * lags)
+    sweep = synthetic_sweep(lags, charges)
+    # C1 charging at 0.1 mA from the source, which sees the same current less
+    sweep["vzero"] = 0.8 + 0.1e-3 / 40e-12 * sweep["time"]
+    sweep["iforce"] = sweep["iforce"] - 0.1e-3
+    rows, _ = bench.sweep_cycles(sweep, 1.8, 40e-12, 2.5e-12)
+    count = rows.shape[0]
+    assert rows[:, 2] == pytest.approx(charges[2:2 + count], abs=0.4e-15)
 
 
 def test_sweep_cycles_reads_lag_held_voltage_and_charge():
     lags = (np.arange(14) * 0.13 + 0.5) % 1.0 - 0.5
     charges = 10e-15 * np.sin(2 * np.pi * lags) + 1e-15
-    rows, f_vco = bench.sweep_cycles(synthetic_sweep(lags, charges), 1.8)
+    rows, f_vco = bench.sweep_cycles(synthetic_sweep(lags, charges), 1.8, 40e-12, 2.5e-12)
     # the lag grows by 0.13 of a period every 5 ns
     assert f_vco == pytest.approx(F_VCO - 0.13 / 5e-9, rel=2e-4)
     count = rows.shape[0]
