@@ -29,8 +29,12 @@ REF_DELAY   = 12e-9
 REF_EDGE    = 100e-12
 PROBE_STOP  = 15e-9
 PROBE_FROM  = 8e-9
-PRESET_FROM = 20e-9
-PRESET_STOP = 40e-9
+PRESET_SPAN = 20e-9
+ENABLE_AT   = 60e-9
+SETTLE_STOP = 200e-9
+RELEASE_SPAN = 4e-9
+RELEASE_TRIES = 2
+KICK        = 0.02
 MAX_STEP    = 6e-12
 SSPD_DELAY  = 0.4e-9
 RELEASE     = 0.2e-9
@@ -41,12 +45,21 @@ SETTLE_BAND = 2e-12
 STOP_BAND   = 1e-12
 CHECK_EVERY = 5
 
-# The loop runs until its last cycles have settled, in steps of CHECK_EVERY
-# reference cycles, and never past longest. The spur run starts at the lock
-# point and has a fixed length.
+# Both runs go on until their last cycles have settled, in steps of
+# CHECK_EVERY reference cycles, and never past longest. The spur run starts
+# at the lock point.
 MODES = {
-    "loop": {"start_error": -45e-12, "cycles": 40, "lead": 0,  "longest": 1.0e-6},
-    "spur": {"start_error": 0.0,     "cycles": 20, "lead": 10, "longest": None},
+    "loop": {"start_error": -45e-12, "cycles": 40, "longest": 1.0e-6},
+    "spur": {"start_error": 0.0,     "cycles": 20, "longest": 0.4e-6},
+}
+
+# VCO nodes behind AC couplings, which settle over about 200 ns once the
+# tank swings: the nfet gate, the varactor channels and their bias divider.
+SLOW_NODES = {
+    "gate":      "xpll.xvco_core.gate_n",
+    "channel_p": "xpll.xvco_core.var_p",
+    "channel_n": "xpll.xvco_core.var_n",
+    "divider":   "xpll.xvco_core.bias_v",
 }
 
 VECTORS = {
@@ -56,8 +69,11 @@ VECTORS = {
     "dnd":    "v(xpll.dnd)",
     "supply": "i(vdd)",
     "strb":   "v(xpll.strb)",
+    "div":    "v(xpll.div)",
+    "refp":   "v(xpll.refp)",
 }
-SAVES = ".save v(xpll.vco_p) v(xpll.vco_n) v(vctrl) v(xpll.upd) v(xpll.dnd) i(vdd) v(xpll.strb)"
+SAVES = ".save v(xpll.vco_p) v(xpll.vco_n) v(vctrl) v(xpll.upd) v(xpll.dnd) i(vdd) v(xpll.strb) v(xpll.div) v(xpll.refp)"
+DIVIDER_TRIES = 3
 
 NGSPICE_ERROR = re.compile(r"(?m)^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|"
                            r"Unable to open|no such vector|Too (few|many) parameters")
@@ -69,6 +85,12 @@ class BenchError(RuntimeError):
 
 class OperatingPointError(BenchError):
     pass
+
+
+class DividerStateError(BenchError):
+    def __init__(self, periods):
+        super().__init__(f"the divider started {periods} VCO periods away from the preset's state")
+        self.periods = periods
 
 
 def progress(text):
@@ -111,14 +133,37 @@ class Runner:
         path = self.write(name, params, initial, saves, [*control, "quit"])
         log = self.folder / f"{name}.log"
         with open(log, "w") as stream:
-            done = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, stdout=stream,
-                                  stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+            process = subprocess.Popen(["ngspice", "-b", path.name], cwd=self.folder, text=True,
+                                       stdout=subprocess.PIPE, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+            for line in process.stdout:
+                stream.write(line)
+                stop_transient_op(process, name, log, line)
+            code = process.wait()
         text = log.read_text(errors="replace")
-        check(name, log, text, done.returncode)
+        check(name, log, text, code)
         return text
 
     def kick(self):
-        return {"xpll.vco_p": self.vdd / 2 + 0.1, "xpll.vco_n": self.vdd / 2 - 0.1}
+        """A start with the tank nodes KICK either side of mid-rail.
+
+        The start forces a current through the coil, and with 0.1 V each side the whole deck had no
+        operating point at fast at many VCTRL values. The tank swings fully 3 ns after a 20 mV kick.
+        """
+        return {"xpll.vco_p": self.vdd / 2 + KICK, "xpll.vco_n": self.vdd / 2 - KICK}
+
+
+def stop_transient_op(process, name, log, line):
+    """Ends a run that has fallen back on ngspice's transient operating point.
+
+    When source stepping fails, ngspice runs a 10 us transient of the whole deck in its place, which
+    went on for over 16 minutes at fast. Setting its step to zero with the optran command turns it
+    off, but also made source stepping fail where it had converged. The run is ended instead, and
+    nudged() retries a few millivolts away.
+    """
+    if "Transient op started" in line:
+        process.kill()
+        process.wait()
+        raise OperatingPointError(f"no operating point in {name}, only ngspice's transient one; see {log}")
 
 
 def check(name, log, text, code=0):
@@ -149,6 +194,7 @@ class Session:
         text = []
         for line in self.process.stdout:
             self.log.write(line)
+            stop_transient_op(self.process, self.name, self.log_path, line)
             if line.strip() == marker:
                 self.log.flush()
                 joined = "".join(text)
@@ -229,14 +275,23 @@ def tran(stop, step=MAX_STEP):
 # ----------------------------------------------------------------------------
 
 def probe(runner, name, points):
-    """Free-running frequency at each (band, vctrl) point, with the pumps off and VCTRL forced."""
-    control = []
-    for index, (band, vctrl) in enumerate(points):
-        for bit, level in band_bits(band).items():
-            control.append(f"alter v{bit} dc = {level * runner.vdd:.6g}")
-        control += [f"alter vforce dc = {vctrl:.6g}", tran(PROBE_STOP),
-                    f"wrdata {name}_{index}.txt {VECTORS['vdiff']}", "destroy all"]
-    runner.deck(name, {"rforce": 100, "switch_on": 1e12}, runner.kick(), ".save v(xpll.vco_p) v(xpll.vco_n)", control)
+    """Free-running frequency at each (band, vctrl) point, with the pumps off and VCTRL forced.
+
+    Where a point has no operating point, every point is moved by the same nudge, and the VCTRL
+    values used are returned with the frequencies.
+    """
+    def run(step):
+        control = []
+        for index, (band, vctrl) in enumerate(points):
+            for bit, level in band_bits(band).items():
+                control.append(f"alter v{bit} dc = {level * runner.vdd:.6g}")
+            control += [f"alter vforce dc = {vctrl + step:.6g}", tran(PROBE_STOP),
+                        f"wrdata {name}_{index}.txt {VECTORS['vdiff']}", "destroy all"]
+        runner.deck(name, {"rforce": 100, "switch_on": 1e12}, runner.kick(), ".save v(xpll.vco_p) v(xpll.vco_n)",
+                    control)
+        return step
+
+    _, step = nudged(run, 0.0)
     found = []
     for index in range(len(points)):
         data = waveform.read_wrdata(runner.folder / f"{name}_{index}.txt", ["vdiff"])
@@ -244,18 +299,20 @@ def probe(runner, name, points):
         if rising.size < 10:
             raise BenchError(f"{name}: the VCO does not oscillate at band {points[index][0]}, VCTRL {points[index][1]} V")
         found.append(measure.frequency_from_crossings(rising))
-    return found
+    return np.array(found), np.array([vctrl + step for _, vctrl in points])
 
 
 def choose_band(runner):
     """Band nearest the target at mid VCTRL, then VCTRL on that band's curve.
 
     The bank adds a nearly equal capacitance per code, so 1/f^2 is close to linear in the code and
-    the two end codes place the band. The chosen band's own curve then confirms it.
+    the two end codes place the band. The chosen band's own curve then confirms it. The probe reads
+    the VCO 8 to 15 ns after it starts, some 0.1 % below its settled frequency, which the presets
+    correct.
     """
     middle = 0.9
     codes = np.array([0, 15])
-    ends = np.array(probe(runner, "probe_spread", [(code, middle) for code in codes]))
+    ends, _ = probe(runner, "probe_spread", [(code, middle) for code in codes])
     if not ends[1] < ends[0]:
         raise BenchError(f"frequency does not fall with the band code ({ends / 1e9} GHz)")
     share = (F_TARGET ** -2 - ends[0] ** -2) / (ends[1] ** -2 - ends[0] ** -2)
@@ -263,8 +320,7 @@ def choose_band(runner):
     for code, frequency in zip(codes, ends):
         print(f"f_band{code}_ghz = {frequency / 1e9:.5f}")
 
-    volts = np.array([0.6, middle, 1.2])
-    hertz = np.array(probe(runner, "probe_band", [(band, volt) for volt in volts]))
+    hertz, volts = probe(runner, "probe_band", [(band, volt) for volt in (0.6, middle, 1.2)])
     for volt, frequency in zip(volts, hertz):
         print(f"f_preset_{volt * 1000:.0f}mv_ghz = {frequency / 1e9:.5f}")
     if not np.all(np.diff(hertz) > 0):
@@ -272,9 +328,9 @@ def choose_band(runner):
     vctrl = float(np.interp(F_TARGET, hertz, volts, left=np.nan, right=np.nan))
     if not np.isfinite(vctrl):
         slope = (hertz[-1] - hertz[0]) / (volts[-1] - volts[0])
-        vctrl = float(np.clip(middle + (F_TARGET - hertz[1]) / slope, 0.3, 1.5))
+        vctrl = float(np.clip(volts[1] + (F_TARGET - hertz[1]) / slope, 0.3, 1.5))
     slopes = np.diff(hertz) / np.diff(volts)
-    kvco = float(slopes[0] if vctrl < middle else slopes[1])
+    kvco = float(slopes[0] if vctrl < volts[1] else slopes[1])
     print(f"preset_band = {band}")
     print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
     return band, vctrl, kvco
@@ -284,37 +340,83 @@ def choose_band(runner):
 # Preset
 # ----------------------------------------------------------------------------
 
-def free_run(runner, name, band, vctrl, shift=0.0):
+def release_levels(runner, name, band, vctrl, initial):
+    """Means of the VCO's slow nodes just after a start from initial, over RELEASE_SPAN."""
+    vectors = {key: f"v({node})" for key, node in SLOW_NODES.items()}
+    control = [tran(RELEASE_SPAN), f"wrdata {name}.txt " + " ".join(vectors.values())]
+    runner.deck(name, band_bits(band) | {"vctrl_force": vctrl}, initial, ".save " + " ".join(vectors.values()), control)
+    data = waveform.read_wrdata(runner.folder / f"{name}.txt", list(vectors))
+    return {key: measure.window_mean(data["time"], data[key], RELEASE_SPAN / 4, RELEASE_SPAN) for key in SLOW_NODES}
+
+
+def settled_start(runner, band, vctrl, run):
+    """Initial conditions that continue a free run's settled state, with the tank kicked.
+
+    The VCO's AC-coupled nodes settle over about 200 ns once the tank swings, and the frequency
+    moved by 0.25 % while they did. Runs that started from the operating point measured a frequency
+    that was still moving by 40 ppm a nanosecond, and the closed loop chased it for hundreds of ns.
+    Later runs start with these nodes at the means of the long run's last PRESET_SPAN. The kick
+    and the first cycles move them by tens of mV when the start is released, so each start value
+    is corrected by what a short run shows, twice.
+    """
+    data, (start, stop) = run["data"], run["window"]
+    initial = {}
+    for key, sign in (("vco_p", 1), ("vco_n", -1)):
+        initial[f"xpll.{key}"] = measure.window_mean(data["time"], data[key], start, stop) + sign * KICK
+    settled = {key: measure.window_mean(data["time"], data[key], start, stop) for key in SLOW_NODES}
+    initial |= {node: settled[key] for key, node in SLOW_NODES.items()}
+    for attempt in range(RELEASE_TRIES):
+        found, vctrl = nudged(lambda volts: release_levels(runner, f"preset_release_{attempt}", band, volts, initial),
+                              vctrl)
+        error = {key: found[key] - settled[key] for key in SLOW_NODES}
+        progress("start of the slow nodes off by " + ", ".join(f"{key} {value * 1e3:.1f} mV" for key, value in error.items()))
+        for key, node in SLOW_NODES.items():
+            initial[node] -= error[key]
+    for key in SLOW_NODES:
+        print(f"settled_{key}_v = {settled[key]:.4f}")
+    print(f"release_error_mv = {max(abs(value) for value in error.values()) * 1e3:.2f}")
+    return initial
+
+
+def free_run(runner, name, band, vctrl, initial, shift=0.0, stop=ENABLE_AT):
     """The pumps off and VCTRL held by the filter from its preset: frequency, and edge timing for a zero shift.
 
-    The reference starts after the VCO and the divider have started. The divider's state is then
-    fixed before the first reference edge changes the simulator's time steps, so the closed-loop run
-    finds the divider where this run found it.
+    The figures come from the last PRESET_SPAN of the run. The reference starts after the VCO and
+    the divider have started. The divider's state is then fixed before the first reference edge
+    changes the simulator's time steps, so the closed-loop run finds the divider where this run
+    found it.
     """
-    control = [tran(PRESET_STOP),
-               f"wrdata {name}.txt {VECTORS['vdiff']} v(xpll.strb) v(xpll.refp) v(xpll.div)"]
-    saves = ".save v(xpll.vco_p) v(xpll.vco_n) v(xpll.strb) v(xpll.refp) v(xpll.div)"
+    vectors = {"vco_p": "v(xpll.vco_p)", "vco_n": "v(xpll.vco_n)", "strb": "v(xpll.strb)", "refp": "v(xpll.refp)",
+               "div": "v(xpll.div)"} | {key: f"v({node})" for key, node in SLOW_NODES.items()}
+    control = [tran(stop), f"wrdata {name}.txt " + " ".join(vectors.values())]
     params = band_bits(band) | {"vctrl_force": vctrl, "tdref": REF_DELAY + shift, "tfll": REF_DELAY + shift + FLL_DELAY}
-    runner.deck(name, params, runner.kick(), saves, control)
-    data = waveform.read_wrdata(runner.folder / f"{name}.txt", ["vdiff", "strb", "refp", "div"])
+    runner.deck(name, params, initial, ".save " + " ".join(vectors.values()), control)
+    data = waveform.read_wrdata(runner.folder / f"{name}.txt", list(vectors))
     half = runner.vdd / 2
-    vco = waveform.crossings(data["time"], data["vdiff"], 0.0, "rise")
+    start, middle = stop - PRESET_SPAN, stop - PRESET_SPAN / 2
+    vco = waveform.crossings(data["time"], data["vco_p"] - data["vco_n"], 0.0, "rise")
     div = waveform.crossings(data["time"], data["div"], half, "rise")
     if vco.size < 50 or div.size < 3:
         raise BenchError(f"{name}: VCO or DIV edges are missing")
 
     # Edges are paired only inside the span of the edges they are paired with,
     # where both neighbours exist.
-    holds = waveform.within(waveform.crossings(data["time"], data["strb"], half, "fall"), PRESET_FROM, vco[-1])
-    refp = waveform.within(waveform.crossings(data["time"], data["refp"], half, "rise"), max(PRESET_FROM, div[0]), div[-1])
-    inside = waveform.within(div, PRESET_FROM, PRESET_STOP)
+    holds = waveform.within(waveform.crossings(data["time"], data["strb"], half, "fall"), start, vco[-1])
+    refp = waveform.within(waveform.crossings(data["time"], data["refp"], half, "rise"), max(start, div[0]), div[-1])
+    inside = waveform.within(div, start, stop)
     if holds.size < 2 or refp.size < 2 or inside.size < 2:
         raise BenchError(f"{name}: strobe, REFP or DIV edges are missing")
     before = vco[np.searchsorted(vco, inside) - 1]
-    return {"frequency": measure.frequency_from_crossings(waveform.within(vco, PRESET_FROM, PRESET_STOP)),
+    halves = [measure.frequency_from_crossings(waveform.within(vco, one, two))
+              for one, two in ((start, middle), (middle, stop))]
+    frequency = measure.frequency_from_crossings(waveform.within(vco, start, stop))
+    return {"frequency": frequency,
+            "drift": (halves[1] - halves[0]) / F_TARGET,
+            "ahead": middle * (F_TARGET - frequency) / F_TARGET,
             "sampler": circular_mean(measure.phase_offsets(vco, holds), T_VCO) + shift,
             "helper": float(np.mean(measure.phase_offsets(div, refp))) + shift,
-            "divider": float(np.mean(inside - before))}
+            "divider": float(np.mean(inside - before)),
+            "data": data, "window": (start, stop)}
 
 
 def circular_mean(values, period):
@@ -327,48 +429,54 @@ def wrap(time):
     return (time + T_VCO / 2) % T_VCO - T_VCO / 2
 
 
-def ahead(run):
-    """How much earlier the VCO's edges fall in the window once VCTRL is corrected to the target."""
-    return (PRESET_FROM + PRESET_STOP) / 2 * (F_TARGET - run["frequency"]) / F_TARGET
-
-
 def preset(runner, band, vctrl, kvco, wanted_error):
     """VCTRL corrected by two free runs, and the reference delay that starts the sampler at wanted_error.
 
-    The divider's edge follows a VCO zero crossing by its own delay, and the PFD compares it with REFP
-    delayed by a replica of that path. Shifting the reference so that DIV - REFP equals that delay puts
-    the helper at its own lock point, whatever state the divider started in. The sampler's error is
-    then set from the lock point nearest to it. The sampler's load on the tank depends on where it
-    samples, so the second run places it at that lock point.
+    The first run is long enough for the VCO's slow nodes to settle, and the second run and the
+    closed loop start from its settled state. The second run ends where the closed loop enables
+    its pumps. The divider's edge follows a VCO zero crossing by its own delay, and the PFD
+    compares it with REFP delayed by a replica of that path. Shifting the reference so that
+    DIV - REFP equals that delay puts the helper at its own lock point, whatever state the divider
+    started in. The sampler's error is then set from the lock point nearest to it. The sampler's
+    load on the tank depends on where it samples, so the second run places it at that lock point.
     """
-    first, vctrl = nudged(lambda volts: free_run(runner, "preset_first", band, volts), vctrl)
-    vctrl = float(np.clip(vctrl + (F_TARGET - first["frequency"]) / kvco, 0.3, 1.5))
-    helper_shift = first["helper"] - first["divider"] - ahead(first)
-    locked = helper_shift + wrap(first["sampler"] - ahead(first) - helper_shift)
-    second, vctrl = nudged(lambda volts: free_run(runner, "preset", band, volts, locked), vctrl)
-    vctrl = float(np.clip(vctrl + (F_TARGET - second["frequency"]) / kvco, 0.3, 1.5))
+    first, first_vctrl = nudged(lambda volts: free_run(runner, "preset_first", band, volts, runner.kick(),
+                                                       stop=SETTLE_STOP), vctrl)
+    initial = settled_start(runner, band, first_vctrl, first)
+    vctrl = float(np.clip(first_vctrl + (F_TARGET - first["frequency"]) / kvco, 0.3, 1.5))
+    helper_shift = first["helper"] - first["divider"] - first["ahead"]
+    locked = helper_shift + wrap(first["sampler"] - first["ahead"] - helper_shift)
+    second, corrected = nudged(lambda volts: free_run(runner, "preset", band, volts, initial, locked), vctrl)
+    # The probe's gain comes from a VCO that has not settled, so the two
+    # settled runs give the gain for the last step where they are far apart.
+    if abs(corrected - first_vctrl) > 5e-3:
+        secant = (second["frequency"] - first["frequency"]) / (corrected - first_vctrl)
+        kvco = secant if 0.5 < secant / kvco < 1.5 else kvco
+    vctrl = float(np.clip(corrected + (F_TARGET - second["frequency"]) / kvco, 0.3, 1.5))
 
-    helper_shift = second["helper"] - second["divider"] - ahead(second)
-    shift = helper_shift + wrap(second["sampler"] - ahead(second) - helper_shift - wanted_error)
+    helper_shift = second["helper"] - second["divider"] - second["ahead"]
+    shift = helper_shift + wrap(second["sampler"] - second["ahead"] - helper_shift - wanted_error)
     print(f"preset_vctrl_v = {vctrl:.4f}")
     print(f"preset_first_error_ppm = {(first['frequency'] / F_TARGET - 1) * 1e6:.1f}")
     print(f"preset_free_error_ppm = {(second['frequency'] / F_TARGET - 1) * 1e6:.1f}")
+    print(f"preset_drift_ppm = {second['drift'] * 1e6:.1f}")
+    print(f"preset_kvco_mhz_per_v = {kvco / 1e6:.2f}")
     print(f"preset_divider_delay_ps = {second['divider'] * 1e12:.2f}")
     print(f"preset_sampler_error_ps = {wrap(second['sampler'] - locked) * 1e12:.2f}")
     print(f"preset_helper_error_ps = {(helper_shift - shift) * 1e12:.2f}")
-    return vctrl, shift
+    return vctrl, shift, initial, second["divider"]
 
 
 # ----------------------------------------------------------------------------
 # Closed loop
 # ----------------------------------------------------------------------------
 
-def trajectory(data, tdref, reached):
-    """Reference edges up to the last VCO crossing, and each edge's offset to its nearest crossing."""
+def trajectory(data, first_edge, reached):
+    """Reference edges from first_edge up to the last VCO crossing, and each edge's offset to its nearest crossing."""
     vco = waveform.crossings(data["time"], data["vdiff"], 0.0, "rise")
     last = min(reached, vco[-1] if vco.size else 0.0)
-    count = int((last - tdref - REF_EDGE / 2) / T_REF) + 1 if last > tdref + REF_EDGE / 2 else 0
-    references = tdref + REF_EDGE / 2 + T_REF * np.arange(count)
+    count = int((last - first_edge) / T_REF) + 1 if last > first_edge else 0
+    references = first_edge + T_REF * np.arange(count)
     if references.size < 2:
         raise BenchError("the closed-loop run holds fewer than two reference cycles")
     return vco, references, measure.phase_offsets(vco, references)
@@ -381,72 +489,117 @@ def settled(offsets, cycles):
     return measure.settled_from(offsets, STOP_BAND) <= offsets.size - (cycles + 1)
 
 
-def run_loop(runner, mode, params, cycles, lead, longest):
-    """The closed-loop transient, paused every CHECK_EVERY reference cycles to report and to test settling."""
-    session = Session(runner, mode, params, runner.kick(), SAVES)
+def divider_periods(runner, data, divider, start, stop):
+    """Whole VCO periods by which DIV is off the helper's lock point, from the REFP and DIV edges in [start, stop]."""
+    half = runner.vdd / 2
+    div = waveform.crossings(data["time"], data["div"], half, "rise")
+    if div.size < 3:
+        raise BenchError("DIV edges are missing before the pumps are enabled")
+    refp = waveform.within(waveform.crossings(data["time"], data["refp"], half, "rise"), max(start, div[0]),
+                           min(stop, div[-1]))
+    if refp.size < 2:
+        raise BenchError("REFP edges are missing before the pumps are enabled")
+    return int(np.rint((np.mean(measure.phase_offsets(div, refp)) - divider) / T_VCO))
+
+
+def run_loop(runner, mode, params, initial, first_edge, divider, cycles, longest):
+    """The closed-loop transient, paused every CHECK_EVERY reference cycles to report and to test settling.
+
+    The run first stops before the pumps are enabled, to check that the divider started in the
+    state that the preset found.
+    """
+    session = Session(runner, mode, params, initial, SAVES)
     stride = CHECK_EVERY * T_REF
-    tdref = params["tdref"]
-    fixed = tdref + (lead + cycles + 2) * T_REF
-    stop = longest if longest else fixed
     write = f"wrdata {mode}.txt " + " ".join(VECTORS.values())
     try:
-        session.command(f"stop when time > {min(stride, stop):.12g}", tran(stop))
-        for _ in range(int(stop / stride) + 2):
+        session.command(f"stop when time > {first_edge - T_REF:.12g}", tran(longest))
+        session.command(write)
+        data = waveform.read_wrdata(runner.folder / f"{mode}.txt", list(VECTORS))
+        periods = divider_periods(runner, data, divider, params["tdref"] + 2 * T_REF, first_edge - T_REF)
+        if periods:
+            raise DividerStateError(periods)
+        session.command("delete all", f"stop when time > {first_edge + stride:.12g}", "resume")
+        for _ in range(int(longest / stride) + 2):
             session.command(write)
             data = waveform.read_wrdata(runner.folder / f"{mode}.txt", list(VECTORS))
             reached = float(data["time"][-1])
-            if reached >= stop - MAX_STEP / 2:
+            if reached >= longest - MAX_STEP / 2:
+                progress(f"{mode}: not settled for {cycles} cycles by {longest * 1e9:.0f} ns")
                 break
-            if longest and reached > tdref + T_REF:
-                _, _, offsets = trajectory(data, tdref, reached)
-                progress(f"closed loop at {reached * 1e9:.0f} ns of at most {stop * 1e9:.0f} ns, "
+            if reached > first_edge + T_REF:
+                _, _, offsets = trajectory(data, first_edge, reached)
+                progress(f"{mode}: simulated {reached * 1e9:.0f} ns of at most {longest * 1e9:.0f} ns, "
                          f"phase offset {offsets[-1] * 1e12:.1f} ps")
                 if settled(offsets, cycles):
-                    progress(f"settled for {cycles} cycles at {reached * 1e9:.0f} ns")
+                    progress(f"{mode}: settled for {cycles} cycles at {reached * 1e9:.0f} ns")
                     break
             else:
-                progress(f"closed loop at {reached * 1e9:.0f} ns of {stop * 1e9:.0f} ns")
-            session.command("delete all", f"stop when time > {min(reached + stride, stop):.12g}", "resume")
+                progress(f"{mode}: simulated {reached * 1e9:.0f} ns of at most {longest * 1e9:.0f} ns")
+            session.command("delete all", f"stop when time > {min(reached + stride, longest):.12g}", "resume")
         else:
-            raise BenchError(f"{mode}: the transient stopped at {reached * 1e9:.1f} ns short of {stop * 1e9:.1f} ns")
+            raise BenchError(f"{mode}: the transient stopped at {reached * 1e9:.1f} ns short of {longest * 1e9:.1f} ns")
         log = session.command("rusage all")
     finally:
         session.close()
     return data, log
 
 
+def write_trajectory(path, references, offsets, vctrl):
+    np.savetxt(path, np.column_stack([references, offsets, vctrl]), fmt="%.6e",
+               header="reference edge (s), sampler offset to the VCO zero crossing (s), VCTRL (V)")
+
+
 def closed_loop(runner, mode, band, vctrl, kvco):
+    """The closed loop from the preset, and its figures. Returns what a comparison with the model needs."""
     settings = MODES[mode]
     cycles = settings["cycles"]
-    progress("presets: two free runs")
-    vctrl, shift = preset(runner, band, vctrl, kvco, settings["start_error"])
-    tdref = REF_DELAY + shift
-    params = band_bits(band) | {"sspd_en": 1, "fll_en": 1, "tdref": tdref, "tfll": tdref + FLL_DELAY}
-    progress("closed loop")
-    (data, log), vctrl = nudged(lambda volts: run_loop(runner, mode, params | {"vctrl_force": volts}, cycles,
-                                                       settings["lead"], settings["longest"]), vctrl)
+    progress(f"presets at {runner.corner}: settling run and two free runs")
+    vctrl, shift, initial, divider = preset(runner, band, vctrl, kvco, settings["start_error"])
+    # Both enables rise half a reference period before the first edge
+    # after ENABLE_AT, between two pump pulses, as the free runs end. Where
+    # the divider starts in another state than in the preset, the reference
+    # moves by whole VCO periods, which leaves the sampler's error as it was.
+    progress(f"closed loop at {runner.corner}")
+    for attempt in range(DIVIDER_TRIES):
+        tdref = REF_DELAY + shift
+        first_edge = tdref + REF_EDGE / 2 + T_REF * np.ceil((ENABLE_AT - tdref - REF_EDGE / 2) / T_REF)
+        params = band_bits(band) | {"sspd_en": 1, "fll_en": 1, "tdref": tdref,
+                                    "tsspd": first_edge - T_REF / 2, "tfll": first_edge - T_REF / 2}
+        try:
+            (data, log), vctrl = nudged(lambda volts: run_loop(runner, mode, params | {"vctrl_force": volts}, initial,
+                                                               first_edge, divider, cycles, settings["longest"]), vctrl)
+            break
+        except DividerStateError as error:
+            progress(f"{mode}: {error}; the reference moves by as many")
+            shift += error.periods * T_VCO
+    else:
+        raise BenchError(f"{mode}: the divider did not start in the preset's state in {DIVIDER_TRIES} runs")
     steps = re.search(r"Accepted timepoints\s*=\s*(\d+)", log)
+    if not steps:
+        raise BenchError(f"{mode}: ngspice reported no accepted time points")
     print(f"deck_mosfets = {mosfet_count(runner)}")
-    print(f"deck_steps = {steps[1] if steps else 'nan'}")
+    print(f"deck_steps = {steps[1]}")
     print(f"deck_ns = {data['time'][-1] * 1e9:.1f}")
 
-    vco, references, offsets = trajectory(data, tdref, float(data["time"][-1]))
+    vco, references, offsets = trajectory(data, first_edge, float(data["time"][-1]))
     if references.size < cycles + 5:
         raise BenchError(f"{references.size} reference cycles, need {cycles + 5}")
+    vctrl_edges = np.interp(references, data["time"], data["vctrl"])
+    path = runner.folder / "trajectory.txt"
+    write_trajectory(path, references, offsets, vctrl_edges)
     final = float(np.mean(offsets[-10:]))
-    np.savetxt(runner.folder / f"{mode}_cycles.txt",
-               np.column_stack([references, offsets, np.interp(references, data["time"], data["vctrl"])]),
-               header="reference edge (s), offset to VCO zero crossing (s), VCTRL (V); written by loop_bench.py")
 
     start, stop = references[-(cycles + 1)], references[-1]
-    print(f"phase_start_ps = {(np.mean(offsets[1:4]) - final) * 1e12:.2f}")
+    print(f"start_band = {band}")
+    print(f"start_vctrl_v = {vctrl:.4f}")
+    print(f"start_phase_ps = {(offsets[0] - final) * 1e12:.2f}")
     print(f"phase_final_ps = {final * 1e12:.2f}")
     first = measure.settled_from(offsets, SETTLE_BAND)
     if first >= offsets.size - 10:
-        print("settle_ns = nan")
+        progress(f"{mode}: the phase never stays within {SETTLE_BAND * 1e12:.0f} ps of its final value")
     else:
-        print(f"settle_ns = {(references[first] - tdref if first else 0.0) * 1e9:.1f}")
-    print(f"vctrl_final_v = {np.mean(np.interp(references[-cycles:], data['time'], data['vctrl'])):.4f}")
+        print(f"settle_ns = {(references[first] - first_edge) * 1e9:.1f}")
+    print(f"vctrl_final_v = {np.mean(vctrl_edges[-cycles:]):.4f}")
     holds = waveform.within(waveform.crossings(data["time"], data["strb"], runner.vdd / 2, "fall"), start, vco[-1])
     print(f"sampler_final_ps = {circular_mean(measure.phase_offsets(vco, holds), T_VCO) * 1e12:.2f}")
     if mode == "loop":
@@ -476,6 +629,7 @@ def closed_loop(runner, mode, band, vctrl, kvco):
         print(f"spur_crossings_dbc = {from_crossings:.2f}")
         print(f"spur_ripple_dbc = {from_ripple:.2f}")
         print(f"ref_spur_dbc = {max(from_crossings, from_ripple):.2f}")
+    return {"band": band, "vctrl": vctrl, "kvco": kvco, "trajectory": path}
 
 
 def main(argv):

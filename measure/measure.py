@@ -150,6 +150,19 @@ def settled_from(offsets, tolerance, tail=10):
     return int(outside[-1] + 1) if outside.size else 0
 
 
+def settled_level(levels):
+    """Final value of an exponential settling, from three of its means equally spaced in time.
+
+    This is Aitken's extrapolation. Where the means do not shrink geometrically towards a limit
+    (a ratio outside 0 to 0.9), the last mean stands.
+    """
+    first, second, third = _samples("levels", levels, minimum=3)[-3:]
+    early, late = second - first, third - second
+    if early == 0 or not 0 < late / early < 0.9:
+        return float(third)
+    return float(third - late ** 2 / (late - early))
+
+
 # ----------------------------------------------------------------------------
 # Reference spur
 # ----------------------------------------------------------------------------
@@ -256,6 +269,22 @@ def mean_power_mw(time, current, vdd, start, stop):
     # ngspice reports a source's branch current as negative while it delivers power.
     mean_current = _trapezoid(t, i) / (stop - start)
     return vdd * -mean_current * 1e3
+
+
+def window_mean(time, value, start, stop):
+    """Time-weighted mean of a waveform over [start, stop]."""
+    time = _times("time", time, strict=False)
+    value = _samples("value", value, minimum=2)
+    if value.shape != time.shape:
+        raise WaveformError(f"value: {value.size} samples for {time.size} times")
+    start, stop = float(start), float(stop)
+    if not (time[0] <= start < stop <= time[-1]):
+        raise WaveformError(f"window [{start}, {stop}] is not inside the data [{time[0]}, {time[-1]}]")
+
+    kept = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[kept], [stop]))
+    v = np.concatenate(([np.interp(start, time, value)], value[kept], [np.interp(stop, time, value)]))
+    return float(_trapezoid(t, v) / (stop - start))
 
 
 # ----------------------------------------------------------------------------

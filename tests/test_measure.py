@@ -10,7 +10,7 @@ import pytest
 
 from measure.measure import (duty_cycle, freq_error_ppm, frequency_from_crossings, mean_power_mw,
                            phase_drift_ps, phase_offsets, ref_spur_dbc_from_crossings,
-                           ref_spur_dbc_from_ripple, settled_from, worst)
+                           ref_spur_dbc_from_ripple, settled_from, settled_level, window_mean, worst)
 from measure.waveform import WaveformError, read_wrdata
 
 CASES = Path(__file__).parent / "cases"
@@ -247,6 +247,58 @@ def test_settled_from_a_late_slip_and_a_flat_record():
 def test_settled_from_rejects_bad_input(offsets, tolerance, tail, message):
     with pytest.raises(WaveformError, match=message):
         settled_from(offsets, tolerance, tail)
+
+
+# ----------------------------------------------------------------------------
+# settled_level
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("final, step", [(1.624, 0.06), (1.0896, -0.024)])
+def test_settled_level_of_an_exponential(final, step):
+    # Means of final + step exp(-t / 40 ns) over 10 ns windows ending at 30, 45 and 60 ns.
+    tau = 40e-9
+    ends = np.array([30e-9, 45e-9, 60e-9])
+    means = final + step * tau / 10e-9 * (np.exp(-(ends - 10e-9) / tau) - np.exp(-ends / tau))
+    assert settled_level(means) == pytest.approx(final, abs=1e-9)
+
+
+@pytest.mark.parametrize("levels", [[1.0, 1.0, 1.2], [1.0, 1.1, 1.0], [1.0, 1.1, 1.2], [1.0, 1.1, 1.195]])
+def test_settled_level_keeps_the_last_mean_without_a_geometric_approach(levels):
+    assert settled_level(levels) == levels[-1]
+
+
+def test_settled_level_rejects_bad_input():
+    with pytest.raises(WaveformError, match="need at least 3"):
+        settled_level([1.0, 1.1])
+    with pytest.raises(WaveformError, match="nan or inf"):
+        settled_level([1.0, np.nan, 1.1])
+
+
+# ----------------------------------------------------------------------------
+# window_mean
+# ----------------------------------------------------------------------------
+
+def test_window_mean_of_a_ramp_and_a_sine():
+    time = np.linspace(0.0, 10e-9, 1001)
+    assert window_mean(time, 2.0 + 1e8 * time, 2e-9, 6e-9) == pytest.approx(2.4, abs=1e-12)
+    sine = 0.9 + 0.5 * np.sin(2 * np.pi * 1e9 * time)
+    assert window_mean(time, sine, 1e-9, 9e-9) == pytest.approx(0.9, abs=1e-5)
+
+
+def test_window_mean_between_samples_of_uneven_steps():
+    time = np.array([0.0, 1.0, 1.5, 4.0])
+    value = np.array([0.0, 1.0, 1.5, 4.0])
+    assert window_mean(time, value, 0.5, 3.5) == pytest.approx(2.0)
+
+
+def test_window_mean_rejects_bad_windows():
+    time = np.linspace(0.0, 1.0, 11)
+    with pytest.raises(WaveformError, match="not inside"):
+        window_mean(time, time, 0.5, 1.5)
+    with pytest.raises(WaveformError, match="not inside"):
+        window_mean(time, time, 0.6, 0.4)
+    with pytest.raises(WaveformError, match="samples for"):
+        window_mean(time, time[:-1], 0.1, 0.4)
 
 
 # ----------------------------------------------------------------------------
