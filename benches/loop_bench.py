@@ -20,30 +20,30 @@ from measure import measure, waveform  # noqa: E402
 # Frequency plan and run lengths
 # ----------------------------------------------------------------------------
 
-F_REF       = 200e6
-RATIO       = 16
-T_REF       = 1 / F_REF
-T_VCO       = T_REF / RATIO
-F_TARGET    = RATIO * F_REF
-REF_DELAY   = 12e-9
-REF_EDGE    = 100e-12
-PROBE_STOP  = 15e-9
-PROBE_FROM  = 8e-9
-PRESET_SPAN = 20e-9
-ENABLE_AT   = 60e-9
-SETTLE_STOP = 200e-9
-RELEASE_SPAN = 4e-9
+F_REF         = 200e6
+RATIO         = 16
+T_REF         = 1 / F_REF
+T_VCO         = T_REF / RATIO
+F_TARGET      = RATIO * F_REF
+REF_DELAY     = 12e-9
+REF_EDGE      = 100e-12
+PROBE_STOP    = 15e-9
+PROBE_FROM    = 8e-9
+PRESET_SPAN   = 20e-9
+ENABLE_AT     = 60e-9
+SETTLE_STOP   = 200e-9
+RELEASE_SPAN  = 4e-9
 RELEASE_TRIES = 2
-KICK        = 0.02
-MAX_STEP    = 6e-12
-SSPD_DELAY  = 0.4e-9
-RELEASE     = 0.2e-9
-FLL_DELAY   = 2 * T_REF
-HELPER_AMPS = 0.8e-3
-NUDGES      = (0.0, 1e-3, -1e-3, 2e-3, -2e-3)
-SETTLE_BAND = 2e-12
-STOP_BAND   = 1e-12
-CHECK_EVERY = 5
+KICK          = 0.02
+MAX_STEP      = 6e-12
+SSPD_DELAY    = 0.4e-9
+RELEASE       = 0.2e-9
+FLL_DELAY     = 2 * T_REF
+HELPER_AMPS   = 0.8e-3
+NUDGES        = (0.0, 1e-3, -1e-3, 2e-3, -2e-3)
+SETTLE_BAND   = 2e-12
+STOP_BAND     = 1e-12
+CHECK_EVERY   = 5
 
 # Both runs go on until their last cycles have settled, in steps of
 # CHECK_EVERY reference cycles, and never past longest. The spur run starts
@@ -623,6 +623,8 @@ def closed_loop(runner, mode, band, vctrl, kvco):
         print(f"helper_pulses_lock = {pulses}")
         print(f"helper_charge_fc = {charge * 1e15:.3f}")
     else:
+        if not settled(offsets, cycles):
+            raise BenchError(f"spur: the phase did not settle within {STOP_BAND * 1e12:.0f} ps for {cycles} cycles")
         inside = (data["time"] >= start) & (data["time"] <= stop)
         from_crossings = measure.ref_spur_dbc_from_crossings(waveform.within(vco, start, stop), F_REF)
         from_ripple = measure.ref_spur_dbc_from_ripple(data["time"][inside], data["vctrl"][inside], kvco, F_REF)

@@ -22,3 +22,13 @@ locked with no helper pulse in the last 40 reference cycles.
 
 The figures come from closed-loop runs of the loop bench on the schematic
 while it was being written; the last sentence refers to the sign-off run.
+
+The shared divider state did not hold at fast once the start kick was made
+smaller (see the note on the transient operating point). The closed-loop run
+at fast found DIV four VCO periods away from where the preset run had left
+it, the helper pumped down on every cycle with 3.7 ns pulses, and VCTRL fell
+to 0.05 V within 20 ns. The closed-loop run now stops before its pumps are
+enabled and compares DIV with REFP. Where the divider is off by whole VCO
+periods, the run starts again with the reference moved by as many, which
+leaves the sampler's error unchanged. The loop run at fast then needed one
+such restart and enabled the helper inside its dead zone.

@@ -29,3 +29,14 @@ which came out 17 % below the probe's at slow, where the VCO had not settled.
 
 The figures come from loop bench runs and hand decks of its free run on the
 schematic, made while the bench was being mended.
+
+With these changes the loop runs at tt, slow and fast locked with the helper
+idle over the last 40 cycles, from steps of -44.6, -41.9 and -44.0 ps that
+settled within 2 ps in 235, 400 and 195 ns. Each run still took 23 to 27 CPU
+minutes, against the 12 to 15 that the bench should cost. About 6 minutes go
+to the band probe and the 200 ns first free run, and the closed loop runs 490
+to 675 ns at 1.6 s a nanosecond. At slow the loop started 12 mV of VCTRL
+(about 330 ppm) from where it locked, because the second free run samples
+the tank at another phase than the locked loop, and the sampler's load pulls
+the VCO by that much there. A third free run placed at the lock point would
+take that error out and shorten the settling; it has not been tried.

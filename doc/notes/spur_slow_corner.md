@@ -25,3 +25,13 @@ A further term is not removed by the change. Where the strobe is not one VCO
 period wide, the dummy reconnects at the zero crossing with its node still
 at the tank voltage of one strobe width earlier, and the charge it shares
 kicks the tank where it is most sensitive. The row stays on the pending list.
+
+The spur bench now runs as the loop bench does, from its settled presets,
+with SSPD_EN and FLL_EN high as pll_ctrl holds them in lock and the helper
+idle, and reads the last 20 reference cycles once they have stayed within
+1 ps. A run that does not settle is an error. On the schematic with the
+shared dummy gates it read -48.4 dBc at slow, -51.4 dBc at tt and -46.6 dBc
+at fast from the VCO's crossings (VCTRL ripple -82.9, -82.2 and -107.8 dBc),
+so the row is met at every corner and the remaining term above was not
+needed. With the dummy sampler removed (the fault patch), the same bench
+read -36.5 dBc at slow.
