@@ -31,7 +31,7 @@ The figures come from loop bench runs and hand decks of its free run on the
 schematic, made while the bench was being mended.
 
 With these changes the loop runs at tt, slow and fast locked with the helper
-idle over the last 40 cycles, from steps of -44.6, -41.9 and -44.0 ps that
+idle over the last 40 cycles, from steps of -44.5, -41.9 and -44.0 ps that
 settled within 2 ps in 235, 400 and 195 ns. Each run still took 23 to 27 CPU
 minutes, against the 12 to 15 that the bench should cost. About 6 minutes go
 to the band probe and the 200 ns first free run, and the closed loop runs 490
