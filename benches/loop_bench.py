@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from measure import measure, waveform  # noqa: E402
+from loop_model import LoopModelError, model_error  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Frequency plan and run lengths
@@ -641,7 +642,21 @@ def main(argv):
     runner = Runner()
     progress(f"band probe at {runner.corner}")
     band, vctrl, kvco = choose_band(runner)
-    closed_loop(runner, argv[1], band, vctrl, kvco)
+    result = closed_loop(runner, argv[1], band, vctrl, kvco)
+    if argv[1] != "loop":
+        return
+
+    # Model on the same phase step
+    # A failed comparison leaves model_error_pct unprinted, so its row fails
+    # while the transistor figures above still stand.
+    progress(f"model comparison at {runner.corner}")
+    try:
+        figures = model_error(result["trajectory"], result["band"])
+    except (LoopModelError, ValueError, RuntimeError, OSError) as error:
+        progress(f"model comparison failed: {error}")
+        return
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":
