@@ -6,12 +6,14 @@ Design review
 =============
 
 The plan was checked before design by reading and hand calculation, and a
-second reading added three cases. The table below lists each fault with its
+second reading added three cases (R and S). Runs of the first loop gave the
+repairs P0 to P6, a reading of the landed netlists gave V1 to V4 (V1 is P6),
+and the model bench found H1. The table below lists each fault with its
 failing case, its severity, the fix taken and the test or run that covers it.
 A test that belongs to work not yet built is marked as not yet run. Figures
-in the table come from the sign-off run on the schematic (the run named in the
-README), except those of S1, which come from a hand run of the sampler on the
-schematic at tt.
+come from the schematic, in single-bench `signoff sim` runs at each corner
+made while the fixes were built (the design notes name each run), except
+those of S1, which come from a hand run of the sampler at tt.
 
 .. list-table::
    :header-rows: 1
@@ -32,12 +34,11 @@ schematic at tt.
        REFP comes through a replica of the strobe path, so the helper's
        offset o stays within 40 ps and the nearest lock point lies inside
        the dead zone.
-     - dz bench at three corners (rows dead_zone and helper_idle): the idle
-       margin is 60 ps at tt and 56 ps at fast but -9.8 ps at slow, where the
-       RC dead zone reaches 149 ps, so that row stays on the pending list. The
-       loop bench runs with FLL_EN high and counts no helper pulse in the
-       last 40 cycles at any corner. The model sweep and the cocotb handover
-       case are not yet run.
+     - dz bench at three corners (rows dead_zone and helper_idle, see P4),
+       the project row helper_quiet_in_lock on the loop bench (no helper
+       pulse in the last 40 cycles at tt, slow and fast), and the cocotb
+       case handover_across_dead_zone on the model, passed. The model bench
+       shows that the window is centred on the wrong point (H1).
    * - R2
      - A 50 MHz count clock sampled by the 100 MHz logic clock folds every
        count above the target back below it, so the band search walks to the
@@ -45,17 +46,23 @@ schematic at tt.
      - blocking
      - The band counter runs on CNT_CLK itself, with the window gate and a
        done flag crossing through two-stage synchronisers.
-     - cocotb cases at 3.10, 3.30 and 3.42 GHz and the flow's timing of
-       CNT_CLK. Not yet run: the logic is not written.
+     - cocotb case count_at_three_frequencies in the logic bench: every
+       window count at 3.10, 3.30 and 3.42 GHz within one of 496, 528 and
+       547 from a random CNT_CLK phase, passed. The flow's timing of
+       CNT_CLK is not yet run: the flow is not set up.
    * - R3
      - Handover and lock windows of 64 logic cycles, with a slow helper,
        put LOCKED well past 3 us.
      - blocking
      - Windows of 16 logic cycles, handover after two quiet windows, LOCKED
        after four more, and a 0.8 mA helper pump.
-     - Model bench sweep of start errors and phases (lock_time row), and a
-       cocotb count from FLL_EN to LOCKED. Not yet run: the model and logic
-       are not written. The helper pump is built at 0.8 mA.
+     - Model bench sweep of start errors across the band and start phases
+       across one VCO period (row lock_time), and the cocotb case
+       handover_lock_cycles, which passed. The model bench misses the row:
+       7.5 us, the length of its run, at tt and slow, with 117 of 253 and
+       284 of 299 starts not locked, and no value at fast. The cause is in
+       the helper path, not in the windows (see H1). lock_time stays on the
+       pending list.
    * - R4
      - Track lag and an early turn-off of the transmission gate, both of
        the same sign, use up the 10 ps static phase error budget.
@@ -72,10 +79,9 @@ schematic at tt.
      - major
      - A dummy sampler on each tank node tracks while the main one holds,
        15 fF of hold capacitance, and a strobe one VCO period wide.
-     - spur bench in lock at three corners (row reference_spur): -50.3 dBc
-       at tt and -49.9 dBc at fast, but -40.9 dBc at slow, which stays on
-       the pending list. The fault that removes the dummy sampler is not yet
-       planted.
+     - spur bench in lock at three corners (row reference_spur, see P5)
+       and the fault no_dummy_sampler, which moves the spur above its
+       limit.
    * - R6
      - The full duty SAR in the deck and a loop bench that repeats every
        block measurement overrun the CI time.
@@ -83,8 +89,9 @@ schematic at tt.
      - One short transient a trim code with SAR decisions taken in Python,
        one ngspice call for the block measurements of the loop, and the
        two-run scheme for any corner whose deck exceeds 25 minutes.
-     - Bench wall times are recorded from the CI run. The outbuf bench is
-       not yet built.
+     - The outbuf bench takes 40 to 46 CPU seconds a sample. The loop bench
+       measures the model's gains in one ngspice call. Its settling run
+       still costs 23 to 27 CPU minutes a corner (P0).
    * - S1
      - With a floating common bottom plate, the transmission gates keep
        driving the hold capacitors after the bottom-plate switch opens, so
@@ -108,8 +115,9 @@ schematic at tt.
      - DUTY_CMP high means duty above 50 % for either CHOP value: the
        detector swaps both its inputs and its output sense. TRIM rises with
        duty.
-     - duty_det is built that way. The check of the RTL's decisions against
-       recorded bench decisions is not yet run: the logic is not written.
+     - cocotb case duty_sar_recorded: the SAR's visits, decisions and codes
+       with CHOP low and high against those recorded from the outbuf bench
+       at tt (tests/cases/outbuf_sar_decisions.txt), passed.
    * - S3
      - LOCKED rises before the duty calibration, so the converter starts
        sampling while the trim is still moving the duty cycle by several
@@ -118,5 +126,108 @@ schematic at tt.
      - A CLK_READY output, set when the loop is locked and the trim is
        final, cleared on loss of lock or recalibration. The converter waits
        for it.
-     - Not yet built: CLK_READY is a port of pll_ctrl, which is not written
-       (listed in signoff/pending).
+     - cocotb cases nominal_start (CLK_READY after the trim),
+       slip_loss_and_relock, duty_trim_at_range_end (CLK_READY held low on
+       TRIM_FAIL) and reset_mid_sequence, all passed.
+   * - P0
+     - CI failed on a slower machine of this kind: the 1.2 us loop deck ran
+       52 minutes at slow and hit the 60-minute time-out at tt and fast.
+     - blocking
+     - The loop bench runs in ngspice's pipe mode until the phase has
+       settled and the 40 measured cycles are in, saves only the vectors it
+       reads, and starts from presets found by free runs of the settled VCO,
+       about 45 ps from the lock point.
+     - loop bench at three corners: 23 to 27 CPU minutes a corner on this
+       machine against a target of about 15, so the CI cost stays on the
+       pending list (ci_cost).
+   * - P3
+     - At ss, 1.71 V and -40 °C the VCO rang down from its kick, and
+       vco_bands read the frequency of the decaying ring as a band.
+     - blocking
+     - The core's nfet gate is AC-coupled and biased from a replica, the
+       varactor channel sits at 0.91 VDD, and the bias resistors were cut to
+       5 kOhm so that the core settles within the deck. vco_bands fails a
+       band whose late swing is under 0.98 of its early swing and prints
+       the least steady swing.
+     - vco_bands at tt, slow, fast and slow at -40 °C (rows band_low,
+       band_high, band_overlap and the project rows vco_swing and
+       band_*_cold): least swing 1.175, 0.829, 1.462 and 0.873 V, all met,
+       and the four crossings (doc/notes/crossings.md).
+   * - P4
+     - helper_idle missed at slow (-9.8 ps): the RC dead zone reached
+       149 ps there.
+     - blocking
+     - The dead zone comes from early and late copies of the PFD's edges,
+       which track the gate delays over the corners, and the helper pump's
+       switches were widened.
+     - dz bench (rows dead_zone and helper_idle): idle margin 73.4, 43.4
+       and 41.6 ps at tt, slow and fast, and 24.5 ps at slow_cold, the
+       least of the crossings. The margin leaves out the PFD's least pulse;
+       see H1.
+   * - P5
+     - reference_spur read -40.9 dBc at slow: the dummy sampler's strobe
+       lagged the main hold by 18 ps.
+     - major
+     - Each dummy device takes its gate from the main gate node of the
+       other device type, so the dummy starts to track on the edge that
+       ends the main track. The spur bench runs with FLL_EN and SSPD_EN high,
+       as pll_ctrl leaves them in lock, and refuses an unsettled run.
+     - spur bench (row reference_spur): -51.4, -48.4 and -46.6 dBc at tt,
+       slow and fast. The fault no_dummy_sampler gives -36.5 dBc at slow.
+   * - P6 (V1)
+     - Off-state tank devices past their rating: 2.57 V drain to gate on an
+       off bank switch and 2.11 V on the varactor oxide at fast.
+     - major
+     - Off bank bits are held at mid-rail from a divider inside cap_bank,
+       on bits are pulled to VSS, and the varactor channel is biased at
+       0.91 VDD. vco_bands prints the worst voltage across any two terminals
+       of any device in the core and the bank.
+     - vco_bands (project rows vco_stress and vco_stress_cold): 1.825,
+       1.735, 1.913 and 1.763 V at tt, slow, fast and slow at -40 °C, within
+       1.95 V over the VCTRL window. Below the window the varactor oxide
+       still reaches 2.24 V at fast with VCTRL at 0 V. No row covers VCTRL
+       outside 0.4 to 1.4 V, and this is not mended.
+   * - V2
+     - The static phase error was measured only at VCTRL = VDD/2, while the
+       gm pump's pair and dump follower leave saturation near the ends of
+       the range.
+     - major
+     - The design guarantees VCTRL from 0.4 to 1.4 V, the gm pump has
+       headroom over it, and the offset bench measures at 0.4, 0.9 and
+       1.4 V.
+     - offset bench, 20 mismatch samples at three corners (row
+       static_phase_error): -4.23 to +0.60 ps at tt, -7.37 to -1.77 ps at
+       slow and +0.51 to +5.92 ps at fast. Band overlap at the window's
+       ends from vco_bands: 53.9, 49.1 and 57.2 MHz at tt, slow and fast.
+   * - V3
+     - A slip that the helper undoes inside one 16-cycle window never gives
+       two flagged windows, so LOCKED and CLK_READY stayed high.
+     - major
+     - Once locked, any flagged window sets the sticky SLIP bit and holds
+       CLK_READY low until a quiet window. The two-window rule decides only
+       the return to acquisition.
+     - cocotb case slip_inside_one_window fails: on the loop model the
+       helper keeps pulsing after the slip, the logic reads two flagged
+       windows, and LOCKED falls. The case stays in as a listed miss
+       (logic_failures on the pending list).
+   * - V4
+     - With CNT_CLK stopped the band search waited for ever with CAL_FAIL
+       low.
+     - major
+     - A watchdog in the CLK_LOGIC domain bounds each count window and each
+       acquisition state, and sets CAL_FAIL with the STUCK or
+       ACQUIRE_TIMEOUT bit.
+     - cocotb cases count_clock_stopped and helper_never_quiet, passed.
+   * - H1
+     - The helper is centred on the sampler's zero, while the loop locks at
+       the gm pump's zero, 34 ps later at tt, and helper_cp loses the first
+       110 to 340 ps of each up pulse. At slow the helper's quiet zone
+       (2D and both least pulses) is 326 ps, wider than a VCO period, so
+       the helper can hand over in reach of the next lock point.
+     - blocking
+     - Not mended yet. The dump switches of helper_cp are to drain to a
+       node that follows VCTRL, and the PFD's window is to be centred on
+       the pump's zero with D + |o| + the least pulse under 156 ps.
+     - model bench (row lock_time, on the pending list), and the project
+       row helper_quiet_in_lock on the loop bench.
+
