@@ -85,19 +85,27 @@ make test
 ```
 
 One bench at one corner runs with `make vco_bands CORNER=slow` (also `dz`,
-`offset`, `spur`, and `loop` through `make loop CORNER=...`).
+`offset`, `spur`, `outbuf`, `model`, `helper_pump`, and `loop` through
+`make loop CORNER=...`, which prints each stage and the simulated time as it
+goes). `make logic` runs the cocotb bench of pll_ctrl, `make logic_synth` its
+Yosys synthesis, and `make vco_crossings`, `make dz_crossings` and
+`make offset_crossings` the crossings of `benches/crossings.toml`, which CI
+does not run.
 
 The project needs `signoff`, the sign-off command installed on this machine,
 with ngspice 45 and the SKY130 kit under `$PDK_ROOT`. The last line of
 `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed is listed in `signoff/pending`, which
 CI prints. Python packages (numpy, scipy, control, cocotb, pytest, klayout,
-matplotlib) are installed by `make` into `.venv` in the clone.
+matplotlib) are installed by `make` into `.venv` in the clone. The logic
+bench needs Icarus Verilog (`iverilog`, `vvp`), which CI installs when it is
+missing.
 
-In the loop bench no logic acts. Its inputs are held at the values that
-pll_ctrl holds after handover: BAND at the preset band, TRIM at 32, SSPD_EN
-and FLL_EN high, VCTRL_PRESET, FLAG_CLR and CHOP low. The preset band and
-VCTRL come from a band probe of the same deck at the same corner.
+In the loop and spur benches no logic acts. Their inputs are held at the
+values that pll_ctrl holds in lock: BAND at the preset band, TRIM at 32,
+SSPD_EN and FLL_EN high, VCTRL_PRESET, FLAG_CLR and CHOP low. The preset band
+and VCTRL come from a band probe and free runs of the same deck at the same
+corner.
 
 ## 4. Interface
 
@@ -148,8 +156,10 @@ The folders hold the following.
 | Folder | Content |
 |---|---|
 | analog/ | one subcircuit a file, and pll_analog.spice that connects them |
-| benches/ | ngspice decks, and loop_bench.py for the closed-loop benches |
-| model/ | waveform reading and the measurement functions |
+| logic/ | pll_ctrl in SystemVerilog, one module a file, its cocotb bench and synthesis script |
+| model/ | the sampled z-domain loop model, its sequencer and the duty SAR function |
+| measure/ | waveform reading and the measurement functions of the benches |
+| benches/ | ngspice decks and the command benches (loop, spur, model, outbuf, logic) |
 | signoff/ | todsspll.toml, the locked limits and the pending list |
-| doc/ | design review table, design notes, plots |
+| doc/ | design review table, model description, design notes, plots |
 | tests/ | pytest known-answer tests, cases/, fixtures/, faults/ |
