@@ -8,10 +8,19 @@
 * Enable and switch drive
 * ----------------------------------------------------------------------------
 
-xnup  UPD    FLL_EN VSS VSS VDD VDD upn    sky130_fd_sc_hd__nand2_4
-xiup  upn    VSS    VSS VDD VDD upp        sky130_fd_sc_hd__inv_4
-xndn  DND    FLL_EN VSS VSS VDD VDD dnn    sky130_fd_sc_hd__nand2_4
-xidn  dnn    VSS    VSS VDD VDD dnp        sky130_fd_sc_hd__inv_4
+* Eight-drive stages behind the nand2_4 inputs drive the switch gates. Driven
+* straight from nand2_4 the up switch's gate took 150 ps to fall, and the
+* switch, whose source sits near 1.15 V with its body at VDD, conducts only in
+* the last 0.3 V of that fall. Eight-drive inputs on UPD and DND widened the
+* PFD's dead zone by 33 ps at tt.
+xnup  UPD    FLL_EN VSS VSS VDD VDD upa    sky130_fd_sc_hd__nand2_4
+xiua  upa    VSS    VSS VDD VDD upb        sky130_fd_sc_hd__inv_4
+xiub  upb    VSS    VSS VDD VDD upn        sky130_fd_sc_hd__inv_8
+xiup  upn    VSS    VSS VDD VDD upp        sky130_fd_sc_hd__inv_8
+xndn  DND    FLL_EN VSS VSS VDD VDD dna    sky130_fd_sc_hd__nand2_4
+xida  dna    VSS    VSS VDD VDD dnb        sky130_fd_sc_hd__inv_4
+xidb  dnb    VSS    VSS VDD VDD dnn        sky130_fd_sc_hd__inv_8
+xidn  dnn    VSS    VSS VDD VDD dnp        sky130_fd_sc_hd__inv_8
 xien  FLL_EN VSS    VSS VDD VDD enb        sky130_fd_sc_hd__inv_1
 
 * ----------------------------------------------------------------------------
@@ -34,12 +43,29 @@ xmps  ps     pg     VDD   VDD sky130_fd_pr__pfet_01v8 w=672 l=0.5  nf=168 ad=97.
 xmns  ns     IB_CP  VSS   VSS sky130_fd_pr__nfet_01v8 w=160 l=0.5  nf=80  ad=23.2  as=23.78 pd=183.2  ps=187.78  $ x40 of the diode, 0.8 mA
 
 * ----------------------------------------------------------------------------
+* Dump node follower
+* ----------------------------------------------------------------------------
+
+* The idle source drains into a copy of VCTRL, so that its node already sits
+* at its on level when a pulse starts. A dump to a rail cost the up pump the
+* first 110 to 340 ps of each pulse. The follower clips about 0.15 V inside
+* each end of the VCTRL window, where the idle node level floats between its
+* two halves.
+xmpb  a      pg     VDD   VDD sky130_fd_pr__pfet_01v8     w=32  l=0.5  nf=8   ad=4.64  as=5.8   pd=34.32  ps=42.9    $ copy of the diode, 40 uA
+xmnb  b      IB_CP  VSS   VSS sky130_fd_pr__nfet_01v8     w=8   l=0.5  nf=4   ad=1.16  as=1.74  pd=9.16   ps=13.74   $ x2, 40 uA
+xmpi  VSS    VCTRL  a     VDD sky130_fd_pr__pfet_01v8_lvt w=20  l=0.35 nf=4   ad=2.9   as=3.77  pd=22.32  ps=29.03   $ lifts a by one low threshold
+xmni  VDD    VCTRL  b     VSS sky130_fd_pr__nfet_01v8_lvt w=8   l=0.15 nf=2   ad=1.16  as=2.32  pd=8.58   ps=17.16   $ drops b by one low threshold
+xmno  VDD    a      dump  VSS sky130_fd_pr__nfet_01v8_lvt w=48  l=0.15 nf=12  ad=6.96  as=8.12  pd=50.32  ps=59.16   $ x6 of xmni, feeds the idle down source
+xmpo  VSS    b      dump  VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=24  ad=17.4  as=18.27 pd=125.8  ps=132.06  $ x6 of xmpi, takes the idle up source
+xcd   dump   VSS          sky130_fd_pr__cap_mim_m3_1 w=20 l=20                                                 $ holds dump through the first 100 ps of a pulse
+
+* ----------------------------------------------------------------------------
 * Steering switches
 * ----------------------------------------------------------------------------
 
 xmpu  VCTRL  upn    ps    VDD sky130_fd_pr__pfet_01v8 w=60  l=0.15 nf=12  ad=8.7   as=10.15 pd=63.48  ps=74.06   $ about 60 mV drop at slow, 0.8 mA
-xmpx  VSS    upp    ps    VDD sky130_fd_pr__pfet_01v8 w=60  l=0.15 nf=12  ad=8.7   as=10.15 pd=63.48  ps=74.06   $ matches up switch
+xmpx  dump   upp    ps    VDD sky130_fd_pr__pfet_01v8 w=60  l=0.15 nf=12  ad=8.7   as=10.15 pd=63.48  ps=74.06   $ matches up switch
 xmnu  VCTRL  dnp    ns    VSS sky130_fd_pr__nfet_01v8 w=24  l=0.15 nf=6   ad=3.48  as=4.64  pd=25.74  ps=34.32   $ about 40 mV drop at slow, 0.8 mA
-xmnx  VDD    dnn    ns    VSS sky130_fd_pr__nfet_01v8 w=24  l=0.15 nf=6   ad=3.48  as=4.64  pd=25.74  ps=34.32   $ matches down switch
+xmnx  dump   dnn    ns    VSS sky130_fd_pr__nfet_01v8 w=24  l=0.15 nf=6   ad=3.48  as=4.64  pd=25.74  ps=34.32   $ matches down switch
 
 .ends helper_cp
