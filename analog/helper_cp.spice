@@ -46,11 +46,10 @@ xmns  ns     IB_CP  VSS   VSS sky130_fd_pr__nfet_01v8 w=160 l=0.5  nf=80  ad=23.
 * Dump node follower
 * ----------------------------------------------------------------------------
 
-* The idle source drains into a copy of VCTRL, so that its node already sits
-* at its on level when a pulse starts. A dump to a rail cost the up pump the
-* first 110 to 340 ps of each pulse. The follower clips about 0.15 V inside
-* each end of the VCTRL window, where the idle node level floats between its
-* two halves.
+* The idle source drains into a copy of VCTRL, so that its node starts a pulse
+* near its on level. VMID is not used, because its divider cannot take 0.8 mA
+* and the duty detector compares against it. The copy sits 0.1 V below VCTRL
+* at mid-window and stops near 0.5 V and 1.1 V at the window's ends.
 xmpb  a      pg     VDD   VDD sky130_fd_pr__pfet_01v8     w=32  l=0.5  nf=8   ad=4.64  as=5.8   pd=34.32  ps=42.9    $ copy of the diode, 40 uA
 xmnb  b      IB_CP  VSS   VSS sky130_fd_pr__nfet_01v8     w=8   l=0.5  nf=4   ad=1.16  as=1.74  pd=9.16   ps=13.74   $ x2, 40 uA
 xmpi  VSS    VCTRL  a     VDD sky130_fd_pr__pfet_01v8_lvt w=20  l=0.35 nf=4   ad=2.9   as=3.77  pd=22.32  ps=29.03   $ lifts a by one low threshold
