@@ -39,12 +39,16 @@ Lost widths at VCTRL 0.4, 0.9 and 1.4 V and loop results from the model bench.
 
 | Corner | Run     | Change   | Up lost, ps   | Down lost, ps   | Unlocked starts | lock_time_us |
 |--------|---------|----------|---------------|-----------------|-----------------|--------------|
-| tt     | m0_tt   | none     | see below     | see below       | see below       | see below    |
+| tt     | m0_tt   | none     | 110 / 132 / 241 | 135 / 19 / 5  | 119 of 253      | 7.5          |
 | tt     | m1_tt   | first    | 79 / 99 / 175 | -32 / -30 / -9  | 104 of 253      | 7.5          |
 | tt     | m2_tt   | second   | 37 / 60 / 140 | -50 / -39 / -15 | 86 of 253       | 7.5          |
 | slow   | m0_slow | none     | 160 / 182 / 338 | 95 / 24 / 16  | 285 of 299      | 7.5          |
 | slow   | m1_slow | first    | 136 / 159 / 298 | 9 / 0 / 9     | 283 of 299      | 7.5          |
 | slow   | m2_slow | second   | 67 / 94 / 204 | -37 / -31 / -11 | 286 of 299      | 7.5          |
+
+Runs m0_tt and m0_slow are the unchanged design with the same bench. In all
+six runs the bench's own dead zone, helper offset and idle margin stayed within
+0.3 ps of the unchanged design (idle margin 11.5 ps at tt, -17.5 ps at slow).
 
 A negative lost width means the pulse gives more charge than its width times
 the current, from the switch's gate charge and the source node's discharge.
