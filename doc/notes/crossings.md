@@ -79,3 +79,35 @@ The bench drives the buffer with a sine of fixed swing, and at slow_cold it
 still uses the slow corner's 0.96 V. The core swings about 0.87 V at its
 weakest band there, so the untrimmed figure of 45.0 % may not be what the
 real VCO gives. The stretch row on the untrimmed duty is missed at slow_cold.
+
+## 5. Loop blocks through the model bench
+
+The blocks without a bench of their own (ref_buf, pulser, the dividers,
+gm_pump, helper_cp, loop_filter and bias) are measured together by the model
+bench. Each run is `signoff sim benches/crossings.toml model --corner X -j 1
+--out DIR`, made before the helper pump's dump follower was added, so its
+helper figures belong to the earlier helper_cp. Every crossing took 5 to 8
+CPU minutes.
+
+| Figure | slow_cold | fast_hot_low | ss_passives_low | ff_passives_high |
+|---|---|---|---|---|
+| Preset band | 4 | 9 | 9 | 3 |
+| Lock VCTRL (V) | 1.333 | 0.955 | 0.767 | 1.001 |
+| K_vco at lock (MHz/V) | 36.1 | 85.4 | 79.2 | 87.2 |
+| Sampled amplitude (V) | 1.138 | 1.363 | 1.441 | 1.610 |
+| Pump charge (fC/mV) | 0.0132 | 0.0273 | 0.0305 | 0.236 |
+| Pump charge limit (fC) | 12.0 | 20.3 | 29.8 | 6.7 |
+| Dead zone D (ps) | 104.8 | 73.3 | 98.5 | 70.9 |
+| Helper offset at the pump's zero (ps) | 54.1 | 47.3 | 54.8 | 45.2 |
+| Least up / down pulse (ps) | 64 / 38 | 43 / 57 | 34 / 83 | 45 / 62 |
+| Filter R (kOhm), C1 and C2 (pF) | 4.40, 44.0, 2.78 | 3.63, 34.9, 2.19 | 3.59, 34.9, 2.19 | 4.45, 44.0, 2.78 |
+| Crossover (MHz), phase margin (°) | 0.69, 37.3 | 2.43, 56.2 | 2.60, 57.1 | 17.3, 35.7 |
+| Starts not locked in 7.5 us | 170 of 299 | 126 of 253 | 179 of 253 | 78 of 299 |
+
+Every block worked at every crossing, and the helper's offset at the pump's
+zero misses the lock time there as it does at the sign-off corners (design
+review case H1). At slow_cold the loop locks near the top of the VCTRL
+window, where K_vco has flattened to 36 MHz/V, and the crossover falls to
+0.69 MHz. The pump fit at ff_passives_high (a tenfold gain with a 6.7 fC
+limit, and a 17 MHz crossover) is out of line with the other corners and was
+not looked into, so its loop figures there are not to be trusted.
