@@ -129,6 +129,14 @@ by 3.9 fC rms and the bench stops (run model_fast2). The stalled cases and
 their causes are described in the notes on the helper's offset at the
 pump's zero, its quiet zone at slow and the helper pump's lost width.
 
+The table above was measured before helper_cp's dump switches were moved onto
+a copy of VCTRL and its switch drivers strengthened. With that change the
+model bench gives a lost width of 37 / 60 / 140 ps up at VCTRL 0.4 / 0.9 /
+1.4 V at tt (run m2_tt) and 67 / 94 / 204 ps at slow (run m2_slow), and the
+down pump loses none. The cases not locked fall to 86 of 253 at tt and stay
+at 286 of 299 at slow, so lock_time is still 7.5 µs at both. The sign-off
+run's figures are given in the README.
+
 ## 5. Limits of the model
 
 - The sampler and pump characteristic is measured at VCTRL = VMID in band 7,
