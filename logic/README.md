@@ -225,23 +225,20 @@ The table below lists the cases.
 ### 6.1 Results
 
 The table below gives the result of `signoff sim signoff/todsspll.toml logic -j 1`
-on Icarus 13 and cocotb 2.1, with the first committed version of the loop model
-at its nominal values. It took 81 s of wall time. Every figure of the cases
-comes from the model, not from the schematic.
+on Icarus 13 and cocotb 2.1, with the loop model at its nominal values, after
+the model's helper error was corrected (design note "Helper lost after a long
+preset in the loop model"). It takes about one minute of wall time. Every
+figure of the cases comes from the model, not from the schematic.
 
 | Case | Result | Cause of the failure |
 |---|---|---|
-| nominal_start | fail | the model's helper is lost after a long preset (design note "Helper lost after a long preset in the loop model") |
-| search_target_in_lower_half | fail | as above |
-| search_target_in_upper_half | fail | as above |
-| reset_mid_sequence | fail | as above |
-| slip_inside_one_window | fail | the loop rings after the slip and flags two windows in a row (design note "One cycle slip ends in a loss of lock on the model") |
-| the other 12 cases | pass | |
+| slip_inside_one_window | fail | the loop keeps the helper pulsing after the slip and flags two windows in a row (design note "One cycle slip ends in a loss of lock on the model") |
+| the other 16 cases | pass | |
 
-With the one-line fix of the model given in the first of those notes, applied to a local
-copy only, 16 of the 17 cases pass and slip_inside_one_window still fails. The
-search-direction fault (`tests/faults/logic_search_direction.patch`) raises the
-failures from 5 to 6 with the committed model and from 1 to 4 with the fixed one.
+The logic bench prints failures = 1 and cases = 17, so the row logic_failures
+stays on the pending list. With the search-direction fault
+(`tests/faults/logic_search_direction.patch`) applied to a copy, the same
+bench gives failures = 4.
 
 ### 6.2 Synthesis
 
