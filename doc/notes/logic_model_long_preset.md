@@ -19,3 +19,6 @@ Taking the PFD's lost periods out in VCO cycles before the division, as
 four cases then pass, and the model alone locks in bands 7, 8 and 9 after 12,000
 reference periods of preset. The fix belongs in model/loop.py and is not made
 here.
+
+The fix is now made in model/loop.py, and the four cases pass on the logic
+bench (run of `signoff sim signoff/todsspll.toml logic -j 1` after the fix).
