@@ -138,8 +138,9 @@ those of S1, which come from a hand run of the sampler at tt.
        reads, and starts from presets found by free runs of the settled VCO,
        about 45 ps from the lock point.
      - loop bench at three corners: 23 to 27 CPU minutes a corner on this
-       machine against a target of about 15, so the CI cost stays on the
-       pending list (ci_cost).
+       machine for the transistor loop alone, against a target of about
+       15, so the CI cost stays on the pending list (ci_cost). At fast the
+       sign-off run found no DC operating point for the third preset run.
    * - P3
      - At ss, 1.71 V and -40 °C the VCO rang down from its kick, and
        vco_bands read the frequency of the decaying ring as a band.
@@ -172,8 +173,11 @@ those of S1, which come from a hand run of the sampler at tt.
        other device type, so the dummy starts to track on the edge that
        ends the main track. The spur bench runs with FLL_EN and SSPD_EN high,
        as pll_ctrl leaves them in lock, and refuses an unsettled run.
-     - spur bench (row reference_spur): -51.4, -48.4 and -46.6 dBc at tt,
-       slow and fast. The fault no_dummy_sampler gives -36.5 dBc at slow.
+     - spur bench (row reference_spur): -51.7 and -48.3 dBc at tt and slow
+       in the sign-off run. At fast its preset run found no DC operating
+       point there, so the row stays on the pending list (an earlier run
+       before the last VCO change gave -46.6 dBc). The fault no_dummy_sampler
+       gives -36.5 dBc at slow.
    * - P6 (V1)
      - Off-state tank devices past their rating: 2.57 V drain to gate on an
        off bank switch and 2.11 V on the varactor oxide at fast.

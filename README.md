@@ -39,39 +39,43 @@ nets between them.
 The figures below come from one `signoff run signoff/todsspll.toml`, run by
 `bash .ci/run` on a clean clone on 2026-12-22 (the sign-off run). Every block
 is simulated from its schematic, since none is drawn yet, with estimated wire
-loads. The limits are the specification's. Rows that are not met, and parts
-not built yet, are listed in `signoff/pending`.
+loads. Lock time and model agreement come from the loop model with gains
+measured on the schematic in the same run. The limits are the
+specification's, except the rows marked as the project's own. Rows that are
+not met, and parts not built yet, are listed in `signoff/pending`.
 
-| Row | Limit | tt | slow | fast | Status |
+| Row (bench) | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| Lowest band frequency (vco_bands) | at most 3.12 GHz | 2.896 | 2.752 | 3.052 | met |
-| Highest band frequency (vco_bands) | at least 3.28 GHz | 3.503 | 3.342 | 3.666 | met |
-| Least overlap of adjacent bands (vco_bands) | at least 1 MHz | 48.6 | 41.2 | 54.9 | met |
-| Static phase error, 20 mismatch samples (offset) | within +-10 ps | -3.33 to +1.85 | | | met at tt |
-| Dead zone D (dz) | at most 156 ps | 83.7 | 148.6 | 57.1 | met |
-| Helper idle margin (dz) | at least 0 ps | 60.3 | -9.8 | 56.2 | missed at slow, pending |
-| Reference spur (spur) | at most -45 dBc | -50.3 | -40.9 | -49.9 | missed at slow, pending |
-| Frequency error in lock (loop) | at most 20 ppm | 0.114 | 0.253 | 0.022 | met |
-| Phase drift in lock (loop) | at most 2 ps | 0.021 | 0.040 | 0.006 | met |
-| Helper pulses in the last 40 cycles (loop) | none expected | 0 | 0 | 0 | |
-| Supply power in lock (loop) | at most 35 mW | 12.34 | 10.98 | 14.17 | met at tt, its only corner |
-| VCO phase noise, jitter, lock time, trimmed duty, model agreement, logic and flow | | | | | not built, pending |
+| Lowest band frequency (vco_bands) | at most 3.12 GHz | 2.895 | 2.749 | 3.049 | met |
+| Highest band frequency (vco_bands) | at least 3.28 GHz | 3.473 | 3.318 | 3.631 | met |
+| Least overlap of adjacent bands (vco_bands) | at least 1 MHz | 53.8 | 49.1 | 57.2 | met |
+| Least steady swing (vco_bands, own row) | at least 0.8 V | 1.174 | 0.828 | 1.461 | met |
+| Worst device voltage (vco_bands, own row) | at most 1.95 V | 1.824 | 1.734 | 1.912 | met |
+| Static phase error, 20 samples at VCTRL 0.4, 0.9, 1.4 V (offset) | within ±10 ps | -4.23 to +0.60 | -7.37 to -1.77 | +0.51 to +5.92 | met |
+| Dead zone D (dz) | at most 156 ps | 76.2 | 117.9 | 55.5 | met |
+| Helper idle margin (dz) | at least 0 ps | 73.7 | 37.9 | 41.7 | met |
+| Reference spur (spur) | at most -45 dBc | -51.7 | -48.3 | no value | pending at fast |
+| Duty after trim, 20 samples (outbuf) | 49 to 51 % | 49.89 to 50.16 | 49.81 to 50.29 | 50.03 to 50.23 | met |
+| Duty before trim, 20 samples (outbuf, stretch) | 48 to 52 % | 48.32 to 49.93 | 49.92 to 51.52 | 48.24 to 49.77 | met |
+| CLK_OUT edges with the VCO still (outbuf, own row) | 0 | 0 | 0 | 0 | met |
+| Frequency error in lock (loop) | at most 20 ppm | 4.43 | 2.52 | no value | pending at fast |
+| Phase drift in lock (loop) | at most 2 ps | 0.63 | 0.39 | no value | pending at fast |
+| Helper pulses in the last 40 cycles (loop, own row) | 0 | 0 | 0 | no value | pending at fast |
+| Supply power in lock (loop) | at most 35 mW | 13.08 | | | met at tt, its only corner |
+| Model against transistors on the phase step (loop) | at most 20 % | 131.6 | 63.4 | no value | pending |
+| Lock time (model) | at most 3 us | 7.5 (87 of 253 starts not locked) | 7.5 (286 of 299) | no value | pending |
+| Failed cases (logic) | 0 | 1 of 17 | | | pending |
+| VCO phase noise, jitter, flow | | | | | not built, pending |
 
-The static phase error row runs at tt only, as its samples demand. The
-spur is read from the VCO's zero-crossing times over the last 40 locked
-reference cycles, and the VCTRL ripple times the measured gain gives -90 to
--93 dBc at every corner. The loop bench starts each corner from the band and
-VCTRL that its own probe of the deck finds, with the sampler about 80 ps from
-its lock point, and runs 1.2 us. The loop deck holds 912 MOSFETs and takes
-about 203,000 time steps, 22 to 23 minutes a corner on one core.
-
-The plots below were made by `doc/plots/make_plots.py` from the sign-off
-run's folders: the tuning curves from vco_bands at each corner, and the phase
-error and VCTRL of the loop bench at tt, one point a reference cycle.
-
-![Tuning curves](doc/plots/tuning_curves.png)
-
-![Lock transient at tt](doc/plots/lock_transient.png)
+At fast the loop and spur benches find no DC operating point for their third
+preset run, only ngspice's transient one, which they refuse, and the model
+bench's pump-charge fit fails after the same fallback. The lock time misses
+because the helper PFD's window is centred on the sampler's zero and not on
+the gm pump's, the point where the loop locks (design review case H1).
+The loop deck holds about 1030 MOSFETs and settled within 205 ns at tt and
+270 ns at slow; with its presets and the model comparison the loop bench
+took 25 to 35 minutes a corner on one core of this machine. The crossings
+are recorded in `doc/notes/crossings.md`.
 
 ## 3. Use
 
