@@ -253,22 +253,10 @@ def duty_cycle(time, value, level):
 
 def mean_power_mw(time, current, vdd, start, stop):
     """Supply power in mW over [start, stop] from a source's branch current as ngspice reports it."""
-    time = _times("time", time, strict=False)
-    current = _samples("current", current, minimum=2)
-    if current.shape != time.shape:
-        raise WaveformError(f"current: {current.size} samples for {time.size} times")
     vdd = _positive("vdd", vdd)
-    start, stop = float(start), float(stop)
-    if not (time[0] <= start < stop <= time[-1]):
-        raise WaveformError(f"power window [{start}, {stop}] is not inside the data [{time[0]}, {time[-1]}]")
-
-    kept = (time > start) & (time < stop)
-    t = np.concatenate(([start], time[kept], [stop]))
-    i = np.concatenate(([np.interp(start, time, current)], current[kept], [np.interp(stop, time, current)]))
 
     # ngspice reports a source's branch current as negative while it delivers power.
-    mean_current = _trapezoid(t, i) / (stop - start)
-    return vdd * -mean_current * 1e3
+    return vdd * -window_mean(time, current, start, stop) * 1e3
 
 
 def window_mean(time, value, start, stop):
