@@ -63,7 +63,7 @@ clogic  clk_logic 0       100f
 cstrbd  strbd    0        4f
 
 .option method=trap
-.tran 2p 15.6n 0 6p
+.tran 2p 13.1n 0 6p
 
 .control
 set num_threads=1
@@ -73,23 +73,32 @@ set num_threads=1
 * ----------------------------------------------------------------------------
 
 * The third reference cycle is the one measured, because the pump's mirrors
-* carry the first cycle's saturation into the second. The first run finds
-* the hold instant. The second puts the unloaded zero crossing on it and
-* measures how far the sampler's load delays it (about 20 ps), so that the
-* search starts with the loaded crossing on the hold instant.
-tran 2p 11.9n 0 6p
+* carry the first cycle's saturation into the second. Its pump pulse is over
+* within 2 ns of the cycle's start, so the charge is taken over the first
+* half of the cycle and the runs stop there. The second half carried under
+* 0.25 fC in hand runs at tt, slow and fast, against about 1.7 fC for each
+* ps of VCO shift.
+*
+* One short run through the second cycle gives the hold instant, one cycle
+* before the third, and the delay of the loaded tank's zero crossing behind
+* the unloaded one (about 20 ps), so that the search starts with the loaded
+* crossing on the hold instant. The strobes repeat within 0.2 ps from the
+* first cycle on, and the delay varies by under 1 ps with the crossing's
+* place in the cycle (hand runs at tt and slow).
+tran 2p 6.9n 0 6p
 let vhalf = v(vdd)[0] / 2
 set vhalf = "$&vhalf"
-meas tran t_hold when v(strb)=$vhalf fall=1 td=10.6n
-alterparam hold = $&t_hold
-set t_hold = "$&t_hold"
-reset
-tran 2p 11.9n 0 6p
+meas tran t_hold when v(strb)=$vhalf fall=1 td=5.6n
+let t_hold = t_hold + 5n
+
+* unloaded crossing at the default hold, one cycle earlier
+let t_unloaded = 6.4n
+let t_near = t_unloaded - 156p
 let vdiff = v(vco_p) - v(vco_n)
-let t_near = $t_hold - 156p
 meas tran t_cross when vdiff=0 rise=1 from=$&t_near
-let start = ($t_hold - t_cross)*1e12
+let start = (t_unloaded - t_cross)*1e12
 set start = "$&start"
+alterparam hold = $&t_hold
 
 * ----------------------------------------------------------------------------
 * Zero-charge search at each VCTRL point
@@ -112,7 +121,7 @@ foreach point 0.9 0.4 1.4
   alterparam shift = $s_b
   reset
   run
-  meas tran q integ i(vctrl) from=10.6n to=15.6n
+  meas tran q integ i(vctrl) from=10.6n to=13.1n
   set q_b = "$&q"
   set have_neg  = 0
   set have_pos  = 0
@@ -174,7 +183,7 @@ foreach point 0.9 0.4 1.4
       alterparam shift = $s_b
       reset
       run
-      meas tran q integ i(vctrl) from=10.6n to=15.6n
+      meas tran q integ i(vctrl) from=10.6n to=13.1n
       set q_b = "$&q"
       let k = (($q_b) - ($q_a))/(($s_b) - ($s_a))
       if k > 0.2e-15
