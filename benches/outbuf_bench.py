@@ -9,8 +9,6 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
-
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
@@ -27,31 +25,18 @@ MAX_STEP    = T_VCO / 50
 BITS        = 6
 UNTRIMMED   = 32
 
-# The first duty run starts from a guessed state and settles the bias loop
-# (time constant about 2 ns) from scratch. Each later run starts from the
-# steady state predicted for its code from the codes already run, so it only
-# settles the prediction's error. The second code has one code to go on and
-# the tap's slope per code at tt on the nominal sample, so it runs longer.
-FIRST_RUN   = 18e-9
-SECOND_RUN  = 10e-9
-LATER_RUN   = 4e-9
-DUTY_READ   = 5e-9
-LATER_READ  = 2e-9
-TAP_SLOPE   = -2.1e-3
-
-# The comparator's latch and preamplifier start reset and settled from the
-# operating point, so a short low phase of CLK_LOGIC suffices.
-CLOCK_RISE  = 0.5e-9
-DECIDE_READ = 2.0e-9
-DECIDE_STOP = 2.1e-9
+DUTY_STOP   = 18e-9
+DUTY_FROM   = 13e-9
+CLOCK_RISE  = 1.0e-9
+DECIDE_READ = 2.5e-9
+DECIDE_STOP = 2.6e-9
 
 # The VCO stops after a whole number of periods. CLK_OUT must be still from
-# 10 to 20 ns later, once the tank has rung down and the swing detector has
-# parked the bias loop. The run starts in the steady state of the trimmed
-# code, so a few periods of drive suffice before the stop.
-IDLE_STOP   = 4 * T_VCO
-IDLE_FROM   = IDLE_STOP + 10e-9
-IDLE_RUN    = IDLE_STOP + 20e-9
+# 10 ns later, once the tank has rung down and the swing detector has parked
+# the bias loop.
+IDLE_STOP   = 32 * T_VCO
+IDLE_FROM   = 20e-9
+IDLE_RUN    = 30e-9
 NEVER       = 1.0
 
 # Peak differential swing of the VCO in the band nearest 3.2 GHz at a VCTRL
@@ -69,6 +54,9 @@ SWING_V = {
 }
 
 MARKER = "outbuf_bench_step_done"
+
+# Operating point guess of each run, from the first point of the run before
+START = {"vtap": "v(xbuf.tap)", "vin": "v(xbuf.in)"}
 NGSPICE_ERROR = re.compile(r"(?m)^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|"
                            r"Unable to open|no such vector|Too (few|many) parameters|could not find")
 
@@ -90,6 +78,7 @@ class Session:
         self.process = subprocess.Popen(["ngspice", "-p", deck.name], cwd=folder, stdin=subprocess.PIPE,
                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
         self.params = {}
+        self.start = {}
         self.send([])
 
     def send(self, commands):
@@ -114,14 +103,17 @@ class Session:
         return text
 
     def tran(self, name, params, stop, vectors):
+        params = self.start | params
         changes = [f"alterparam {key} = {value:.9g}" for key, value in params.items()
                    if self.params.get(key) != value]
         self.params |= params
         path = self.folder / f"{name}.txt"
         path.unlink(missing_ok=True)
         self.send([*changes, "reset", f"tran {MAX_STEP:.4g} {stop:.6g} 0 {MAX_STEP:.4g}",
-                   f"wrdata {path.name} " + " ".join(vectors), "destroy all"])
-        return waveform.read_wrdata(path, list(vectors))
+                   f"wrdata {path.name} " + " ".join([*vectors, *START.values()]), "destroy all"])
+        wave = waveform.read_wrdata(path, [*vectors, *START.values()])
+        self.start = {key: float(wave[vector][0]) for key, vector in START.items()}
+        return wave
 
     def close(self):
         self.process.stdin.write("quit\n")
@@ -141,8 +133,8 @@ def write_deck(folder, corner, vdd, header, netlist):
     if corner not in SWING_V:
         raise BenchError(f"no VCO swing known for corner {corner!r}")
     params = ({"vdd": vdd, "vcm": vdd / 2, "swing": SWING_V[corner], "fvco": F_VCO, "tclk": CLOCK_RISE,
-               "chop": 0, "vavg": vdd / 2, "above": 0, "tstop": NEVER}
-              | trim_bits(UNTRIMMED) | start_guess(vdd))
+              "chop": 0, "vavg": vdd / 2, "above": 0, "tstop": NEVER, "vtap": vdd / 2, "vin": vdd / 2}
+              | trim_bits(UNTRIMMED))
     lines = [f"* todsspll outbuf at {corner}",
              f".include {header}",
              f".include {netlist}",
@@ -160,61 +152,6 @@ def trim_bits(code):
 
 
 # ----------------------------------------------------------------------------
-# Steady state of the buffer
-# ----------------------------------------------------------------------------
-
-# deck parameter and vector of each state variable
-STATE = {
-    "state_tap":    "v(xbuf.tap)",
-    "state_in":     "v(xbuf.in)",
-    "state_first":  "v(xbuf.first)",
-    "state_second": "v(xbuf.second)",
-    "state_third":  "v(xbuf.third)",
-    "state_fourth": "v(xbuf.fourth)",
-    "state_out":    "v(clk_out)",
-    "state_peak":   "v(xbuf.peak)",
-    "state_follow": "v(xbuf.gp)",
-    "coil_p":       "i(ltank_p)",
-    "coil_n":       "i(ltank_n)",
-}
-RUN_VECTORS = ["v(vco_p)", *STATE.values()]
-
-
-def start_guess(vdd):
-    """Mid-rail nodes and a still tank, for the first run only."""
-    return {name: (0.0 if name.startswith("coil") else vdd / 2) for name in STATE} | {"phase": 0.0}
-
-
-def steady_state(wave, phase, vdd, start):
-    """State at the last rise of VCO_P through VCM after start, with the drive phase there."""
-    rises = waveform.crossings(wave["time"], wave["v(vco_p)"], vdd / 2, "rise")
-    rises = rises[rises >= start]
-    if rises.size == 0:
-        raise BenchError("VCO_P did not rise through VCM in the read window")
-    at = rises[-1]
-    state = {name: float(np.interp(at, wave["time"], wave[vector])) for name, vector in STATE.items()}
-
-    # Kept within 180 degrees of zero so that the states of two codes interpolate.
-    turns = phase / 360 + at * F_VCO
-    state["phase"] = 360 * (turns - round(turns))
-    return state
-
-
-def predicted_state(states, code):
-    """Linear in the code through the two nearest codes run, or the one code and the nominal tap slope."""
-    nearest = sorted(states, key=lambda known: (abs(known - code), known))
-    if len(nearest) == 1:
-        state = dict(states[nearest[0]])
-        shift = TAP_SLOPE * (code - nearest[0])
-        state["state_tap"] += shift
-        state["state_in"] += shift
-        return state
-    a, b = nearest[:2]
-    weight = (code - a) / (b - a)
-    return {name: states[a][name] + weight * (states[b][name] - states[a][name]) for name in states[a]}
-
-
-# ----------------------------------------------------------------------------
 # Duty at a code and comparator decision
 # ----------------------------------------------------------------------------
 
@@ -223,28 +160,20 @@ class Trim:
         self.session = session
         self.vdd = vdd
         self.duties = {}
-        self.states = {}
         self.above = 0
 
     def duty(self, code):
         if code not in self.duties:
-            if not self.states:
-                start, stop, read = start_guess(self.vdd), FIRST_RUN, DUTY_READ
-            elif len(self.states) == 1:
-                start, stop, read = predicted_state(self.states, code), SECOND_RUN, DUTY_READ
-            else:
-                start, stop, read = predicted_state(self.states, code), LATER_RUN, LATER_READ
-            wave = self.session.tran(f"duty_{code}", trim_bits(code) | start, stop, RUN_VECTORS)
-            kept = wave["time"] >= stop - read
+            wave = self.session.tran(f"duty_{code}", trim_bits(code), DUTY_STOP, ["v(clk_out)"])
+            kept = wave["time"] >= DUTY_FROM
             time, clock = wave["time"][kept], wave["v(clk_out)"][kept]
             self.duties[code] = (measure.duty_cycle(time, clock, self.vdd / 2),
                                  duty.cycle_mean(time, clock, self.vdd / 2))
-            self.states[code] = steady_state(wave, start["phase"], self.vdd, stop - read)
         return self.duties[code]
 
     def decide(self, chop, code):
         _, mean = self.duty(code)
-        params = trim_bits(code) | self.states[code] | {"chop": chop, "vavg": mean, "above": self.above}
+        params = trim_bits(code) | {"chop": chop, "vavg": mean, "above": self.above}
         wave = self.session.tran(f"decide_{chop}_{code}", params, DECIDE_STOP, ["v(duty_cmp)"])
         above = duty.logic_level(wave["time"], wave["v(duty_cmp)"], self.vdd, DECIDE_READ)
 
@@ -254,9 +183,7 @@ class Trim:
         return above
 
     def idle_edges(self, code):
-        self.duty(code)
-        params = trim_bits(code) | self.states[code] | {"tstop": IDLE_STOP}
-        wave = self.session.tran("idle", params, IDLE_RUN, ["v(clk_out)"])
+        wave = self.session.tran("idle", trim_bits(code) | {"tstop": IDLE_STOP}, IDLE_RUN, ["v(clk_out)"])
         kept = wave["time"] >= IDLE_FROM
         time, clock = wave["time"][kept], wave["v(clk_out)"][kept]
         return waveform.crossings(time, clock, self.vdd / 2, "both").size

@@ -22,25 +22,14 @@ rcp     ib_cp    ib_rx    1k
 * ----------------------------------------------------------------------------
 
 * Each tank node is a Norton model of its half of the tank, resonant at fvco
-* with Q = 10, driven in antiphase for the VCO swing of the corner. The drive
-* starts at the given phase, so that VCO_P, held at VCM by the operating
-* point, crosses it rising at time zero as in the loaded steady state.
-itank_p vcm      vco_p    sin(0  {swing/400} {fvco} 0 0 {phase})
-itank_n vcm      vco_n    sin(0 {-swing/400} {fvco} 0 0 {phase})
+* with Q = 10, driven in antiphase for the VCO swing of the corner.
+itank_p vcm      vco_p    sin(0  {swing/400} {fvco})
+itank_n vcm      vco_n    sin(0 {-swing/400} {fvco})
 
-* From the drive's last rising zero crossing before tstop, a whole number
-* of VCO periods, these cancel the drive and the tank rings down as when the
-* VCO stops. They carry no phase of their own, because a sine source holds
-* the sine of its phase as a DC value until its delay.
-istop_p vcm      vco_p    sin(0 {-swing/400} {fvco} {tstop-phase/(360*fvco)})
-istop_n vcm      vco_n    sin(0  {swing/400} {fvco} {tstop-phase/(360*fvco)})
-
-* With the drive's value at time zero, these set the coil currents of the
-* steady state in the operating point. They vanish in the first femtosecond,
-* so that the tank starts swinging.
-.param drive0 = {swing/400*sin(phase*3.14159265358979/180)}
-ipre_p  vcm      vco_p    pwl(0 {coil_p-drive0} 1f 0)
-ipre_n  vcm      vco_n    pwl(0 {coil_n+drive0} 1f 0)
+* From tstop on, a whole number of VCO periods, these cancel the drive and
+* the tank rings down as when the VCO stops.
+istop_p vcm      vco_p    sin(0 {-swing/400} {fvco} {tstop})
+istop_n vcm      vco_n    sin(0  {swing/400} {fvco} {tstop})
 ltank_p vco_p    vcm      1n
 ltank_n vco_n    vcm      1n
 ctank_p vco_p    0        2.47p
@@ -111,13 +100,14 @@ cw_vmid vmid     0        15f
 * ----------------------------------------------------------------------------
 
 * The averaging nodes start at the mean of CLK_OUT found by the duty run, and
-* the set-reset latch in its previous decision. The buffer starts in the
-* steady state that the bench predicts for its code, with its bias loop and
-* swing detector as after a long run of the VCO.
-.ic v(xdet.ripple)={vavg}         v(xdet.average)={vavg}
-+   v(xdet.above)={vdd*above}       v(xdet.below)={vdd*(1-above)}
-+   v(xbuf.tap)={state_tap}         v(xbuf.in)={state_in}
-+   v(xbuf.peak)={state_peak}       v(xbuf.gp)={state_follow}
-+   v(xbuf.first)={state_first}     v(xbuf.second)={state_second}
-+   v(xbuf.third)={state_third}     v(xbuf.fourth)={state_fourth}
-+   v(clk_out)={state_out}
+* the set-reset latch in its previous decision. The buffer's swing detector
+* starts above its copy at the mean, as after a long run of the VCO, so that
+* the short runs do not begin with the loop parked.
+.ic v(xdet.ripple)={vavg} v(xdet.average)={vavg}
++   v(xdet.above)={vdd*above} v(xdet.below)={vdd*(1-above)}
++   v(xbuf.peak)={vdd/2}
+
+* The operating point of the unparked loop needed half a second of gmin
+* stepping in every run. Newton converges at once from the tap and input
+* voltages of the previous run's operating point, and finds the same point.
+.nodeset v(xbuf.tap)={vtap} v(xbuf.in)={vin}

@@ -3,44 +3,39 @@
 ## Cause
 
 The outbuf bench took 13 to 15 CPU minutes a corner for its 20 mismatch
-samples, about 40 s a sample. Each sample ran about 22 transients. Every
-duty run started from the operating point and lasted 18 ns, because the
-buffer's bias loop settles with a time constant of about 2 ns from a tap
-voltage 10 to 45 mV off. Every run also spent about 0.5 s on its operating
-point, since forcing only the swing detector's peak node left ngspice to
-find the unparked loop by gmin stepping.
+samples, about 40 s a sample. A sample runs about 22 transients in one
+ngspice session: a duty run of 18 ns at each code the SAR visits, a decision
+run of 2.6 ns for each of the 12 decisions, and the idle run of 30 ns. Each
+run's operating point cost about 0.5 s, because the swing detector's peak
+node is forced high so that the bias loop is not parked, and ngspice then
+failed plain Newton on the unparked loop and found the point by gmin
+stepping. That was a third of the sample's time.
 
 ## Fix
 
-The buffer now starts each run in the steady state predicted for its code.
-After each duty run the bench stores the tap, input, chain, detector and
-coil states at the last rise of VCO_P through VCM, together with the drive's
-phase there. The next code starts from a linear interpolation of the two
-nearest codes run, with the tank drive at that phase and the coil currents
-set through the operating point. The tap voltage is linear in the code to
-within 0.05 mV (hand runs, nominal sample at tt), so these runs last 4 ns and
-read the duty over their last 2 ns. The first code still runs 18 ns from a
-mid-rail guess, and the second runs 10 ns from the first code and a slope of
--2.1 mV a code. With every node of the loop forced, the operating point
-converges without gmin stepping. Decisions and the idle run start from the
-stored state of their code, so the comparator's clock rises at 0.5 ns and
-the drive stops after 4 periods. The idle window is still 10 to 20 ns after
-the stop.
+A .nodeset now guesses the tap and input of the bias loop from the
+operating point of the run before, and Newton converges at once. Only the
+first run of a sample still steps gmin. The operating point is the same,
+so every figure is unchanged: the nominal sample at tt gives 49.1053 %
+untrimmed, code 36 and 49.8932 % trimmed, before and after, and a sample
+now takes 23 s instead of 33 s (hand runs of the bench on this machine).
 
-## Results
+## Attempt: start each run in the steady state
 
-Figures over the 20 samples at tt on the schematic (runs ob_tt1 and ob_tt2
-against the lead's CI run):
+Starting every run in a predicted steady state of the buffer (tap, input,
+chain, detector and coil currents at a rise of VCO_P, with the drive phase
+to match) cut the duty runs after the first two codes to 4 ns and the bench
+to 5.6 CPU minutes at tt. It was dropped, for three reasons.
 
-| Figure                 | Before          | After           |
-|------------------------|-----------------|-----------------|
-| duty_untrimmed_pct     | 48.322 - 49.931 | 48.327 - 49.937 |
-| duty_pct               | 49.893 - 50.157 | 49.922 - 50.158 |
-| idle_edges             | 0               | 0               |
-| CPU minutes            | 13 to 15        | 5.6             |
-
-The untrimmed duty reads 0.004 to 0.007 % higher in every sample. Restarted
-runs read 0.01 to 0.03 % above a long run of the same code, and this decays
-over more than 10 ns. Its source was not found: the held sampler nodes were
-tried as further state and changed nothing. The trimmed code therefore fell
-by one step in samples 2, 7 and 14, where a decision lay within that margin.
+- A run restarted from its own end state read 0.01 to 0.03 % above the long
+  run and took more than 10 ns to return. The held sampler nodes were tried
+  as further state and did not remove this.
+- At slow the tap voltage is not linear in the code. In sample 12 code 31
+  settles at 50.29 % and code 32 at 49.94 %, so states interpolated across
+  the major carry started up to 2 mV off, and 4 ns runs read the trimmed
+  duty 0.07 % low.
+- Decisions started with a settled buffer differ from the bench's, whose
+  decision runs start the buffer from its operating point. With only the tap
+  forced to its settled mean, the nominal sample at tt moved from code 36 to
+  37, because the comparator's averaging node follows the first nanosecond
+  of CLK_OUT after the operating point.
