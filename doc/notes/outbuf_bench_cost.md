@@ -34,8 +34,8 @@ to 5.6 CPU minutes at tt. It was dropped, for three reasons.
   settles at 50.29 % and code 32 at 49.94 %, so states interpolated across
   the major carry started up to 2 mV off, and 4 ns runs read the trimmed
   duty 0.07 % low.
-- Decisions started with a settled buffer differ from the bench's, whose
-  decision runs start the buffer from its operating point. With only the tap
-  forced to its settled mean, the nominal sample at tt moved from code 36 to
-  37, because the comparator's averaging node follows the first nanosecond
-  of CLK_OUT after the operating point.
+- The decisions depend on how the buffer starts. The bench's decision runs
+  start it from its operating point, and the comparator's averaging node
+  follows the first nanosecond of CLK_OUT after it. With the tap forced to
+  its settled mean and the clock rising at 0.5 ns instead of 1 ns, the
+  nominal sample at tt moved from code 36 to 37.
