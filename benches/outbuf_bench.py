@@ -57,6 +57,7 @@ MARKER = "outbuf_bench_step_done"
 
 # Operating point guess of each run, from the first point of the run before
 START = {"vtap": "v(xbuf.tap)", "vin": "v(xbuf.in)"}
+
 NGSPICE_ERROR = re.compile(r"(?m)^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|"
                            r"Unable to open|no such vector|Too (few|many) parameters|could not find")
 
@@ -133,7 +134,7 @@ def write_deck(folder, corner, vdd, header, netlist):
     if corner not in SWING_V:
         raise BenchError(f"no VCO swing known for corner {corner!r}")
     params = ({"vdd": vdd, "vcm": vdd / 2, "swing": SWING_V[corner], "fvco": F_VCO, "tclk": CLOCK_RISE,
-              "chop": 0, "vavg": vdd / 2, "above": 0, "tstop": NEVER, "vtap": vdd / 2, "vin": vdd / 2}
+               "chop": 0, "vavg": vdd / 2, "above": 0, "tstop": NEVER, "vtap": vdd / 2, "vin": vdd / 2}
               | trim_bits(UNTRIMMED))
     lines = [f"* todsspll outbuf at {corner}",
              f".include {header}",
