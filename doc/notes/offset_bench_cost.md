@@ -23,14 +23,23 @@ at tt, slow and fast, against about 1.7 fC for each ps of VCO shift.
 
 ## Results
 
-Figures over the 20 samples at tt on the schematic (run off_tt1 against the
-lead's CI run):
+Figures over the 20 samples on the schematic (runs off_tt1, off_slow1 and
+off_fast1 against the lead's CI run), before and after:
 
-| Figure                      | Before         | After          |
-|-----------------------------|----------------|----------------|
-| phase_error_ps, least       | -4.233         | -4.241         |
-| phase_error_ps, greatest    | 0.598          | 0.589          |
-| largest change in a sample  |                | 0.015 ps       |
-| hold_delay_ps               | 745.0 to 765.0 | 745.0 to 765.0 |
-| charge runs in each sample  | 4              | 4              |
-| CPU minutes                 | 6 to 9         | 4.6            |
+| Figure                          | tt               | slow             | fast           |
+|---------------------------------|------------------|------------------|----------------|
+| phase_error_ps, least, before   | -4.233           | -7.370           | 0.511          |
+| phase_error_ps, least, after    | -4.241           | -7.243           | 0.529          |
+| phase_error_ps, greatest, before| 0.598            | -1.765           | 5.924          |
+| phase_error_ps, greatest, after | 0.589            | -1.751           | 5.910          |
+| largest change in one point     | 0.015 ps         | 0.13 ps          | 0.21 ps        |
+| hold_delay_ps                   | unchanged        | within 0.01 ps   | within 0.01 ps |
+| charge runs in a sample         | 4, as before     | 4 or 5           | 4 or 5         |
+| CPU minutes, after              | 4.6              | 5.7              | 6.8            |
+
+The changes at slow and fast come mostly from the search path. The search
+stops once its next secant step is under 1 ps and applies that step, so a
+start a fraction of a ps away ends on another secant and reads up to 0.2 ps
+apart. The charge left out with the second half of the cycle is about
+0.02 fC at fast. The CPU minutes were taken while the machine ran about
+seven other simulations, which slows each one.
