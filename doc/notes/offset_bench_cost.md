@@ -26,16 +26,16 @@ at tt, slow and fast, against about 1.7 fC for each ps of VCO shift.
 Figures over the 20 samples on the schematic (runs off_tt1, off_slow1 and
 off_fast1 against the lead's CI run), before and after:
 
-| Figure                          | tt               | slow             | fast           |
-|---------------------------------|------------------|------------------|----------------|
-| phase_error_ps, least, before   | -4.233           | -7.370           | 0.511          |
-| phase_error_ps, least, after    | -4.241           | -7.243           | 0.529          |
-| phase_error_ps, greatest, before| 0.598            | -1.765           | 5.924          |
-| phase_error_ps, greatest, after | 0.589            | -1.751           | 5.910          |
-| largest change in one point     | 0.015 ps         | 0.13 ps          | 0.21 ps        |
-| hold_delay_ps                   | unchanged        | within 0.01 ps   | within 0.01 ps |
-| charge runs in a sample         | 4, as before     | 4 or 5           | 4 or 5         |
-| CPU minutes, after              | 4.6              | 5.7              | 6.8            |
+| Figure                           | tt           | slow           | fast           |
+|----------------------------------|--------------|----------------|----------------|
+| phase_error_ps, least, before    | -4.233       | -7.370         | 0.511          |
+| phase_error_ps, least, after     | -4.241       | -7.243         | 0.529          |
+| phase_error_ps, greatest, before | 0.598        | -1.765         | 5.924          |
+| phase_error_ps, greatest, after  | 0.589        | -1.751         | 5.910          |
+| largest change in one point      | 0.015 ps     | 0.13 ps        | 0.21 ps        |
+| hold_delay_ps                    | unchanged    | within 0.01 ps | within 0.01 ps |
+| charge runs in a sample          | 4, as before | 4 or 5         | 4 or 5         |
+| CPU minutes, after               | 4.6          | 5.7            | 6.8            |
 
 The changes at slow and fast come mostly from the search path. The search
 stops once its next secant step is under 1 ps and applies that step, so a
