@@ -14,11 +14,21 @@ stepping. That was a third of the sample's time.
 ## Fix
 
 A .nodeset now guesses the tap and input of the bias loop from the
-operating point of the run before, and Newton converges at once. Only the
-first run of a sample still steps gmin. The operating point is the same,
-so every figure is unchanged: the nominal sample at tt gives 49.1053 %
-untrimmed, code 36 and 49.8932 % trimmed, before and after, and a sample
-now takes 23 s instead of 33 s (hand runs of the bench on this machine).
+operating point of the run before, and Newton converges at once at tt and
+slow. Only the first run of a sample still steps gmin there. The operating
+point is the same, so every figure is unchanged. At fast, ff and -40 C, the
+operating point steps gmin even without any forced node, and the guess does
+not avoid it, so the bench costs there what it did.
+
+| Corner | Samples identical to the CI run | CPU minutes, before | CPU minutes, after |
+|--------|---------------------------------|---------------------|--------------------|
+| tt     | 20 of 20                        | 13 to 15            | 9.8                |
+| slow   | 20 of 20                        | 13 to 15            | 10.5               |
+| fast   | 20 of 20                        | 13 to 15            | 14.6               |
+
+The runs after the change are ob_tt3, ob_slow3 and ob_fast3, on the
+schematic, made while the machine ran about seven other simulations. On a
+quieter machine the nominal sample at tt took 23 s against 33 s before.
 
 ## Attempt: start each run in the steady state
 
