@@ -27,8 +27,8 @@ not avoid it, so the bench costs there what it did.
 | fast   | 20 of 20                        | 13 to 15            | 14.6               |
 
 The runs after the change are ob_tt3, ob_slow3 and ob_fast3, on the
-schematic, made while the machine ran about seven other simulations. On a
-quieter machine the nominal sample at tt took 23 s against 33 s before.
+schematic, made while the machine ran about seven other simulations. In
+hand runs the nominal sample at tt took 23 s against 33 s before.
 
 ## Attempt: start each run in the steady state
 
