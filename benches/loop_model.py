@@ -30,7 +30,7 @@ def model_error(trajectory_path, band, params=None):
     """
     try:
         if params is None:
-            params, _, _, _ = model_bench.measured_params(model_bench.Runner())
+            params, _, _, _ = model_bench.measured_params(model_bench.Runner(band))
         edges, offsets, vctrl = compare.read_cycles(trajectory_path)
         error, model = compare.compare(params, band, trajectory_path)
         vlock = float(np.mean(vctrl[-compare.FINAL_CYCLES:]))

@@ -37,11 +37,12 @@ REF_DELAY   = 8e-9
 
 SWEEP_BAND  = 7
 STEP_AT     = 18e-9
-DWELL       = 4e-9
-FIRST_STOP  = STEP_AT + 2 * DWELL
+DWELL       = 3.5e-9
+LEVELS      = (0.4, 0.65, 1.15, 1.4)
+FIRST_STOP  = STEP_AT + len(LEVELS) * DWELL
 SLIDE       = 50e-12
 SWEEP_START = -250e-12
-SWEEP_REFS  = 21
+SWEEP_REFS  = 18
 TABLE_BANDS = (0, 3, 11, 15)
 BAND_REF    = 3e-9
 BAND_STOP   = 9e-9
@@ -52,6 +53,12 @@ HELPER_EXTRA  = 1e-9
 HELPER_SHORT  = 0.64e-9
 FILTER_START  = 1e-9
 FILTER_AMPS   = 50e-6
+
+PUMP_HELD     = (-0.3, -0.12, -0.06, -0.02, 0.02, 0.06, 0.12, 0.3)
+PUMP_REF      = 3e-9
+PUMP_STOP     = PUMP_REF + (2 * len(PUMP_HELD) + 1) * T_REF
+PUMP_SETTLE   = 2e-9
+PUMP_READ     = (0.2e-9, 2.9e-9)
 
 ERROR_STEP_HZ   = 5e6
 ERROR_LEAST_HZ  = 20e6
@@ -94,9 +101,11 @@ FIRST_VECTORS = ["vdiff", "vctrl", "fv", "ihelp_lo", "ihelp_mid", "ihelp_hi"]
 FIRST_PROBES = "v(xpll.vco_p)-v(xpll.vco_n) v(vctrl) v(fv) i(vhv_lo) i(vhv_mid) i(vhv_hi)"
 BAND_VECTORS = ["vdiff", "vctrl"]
 BAND_PROBES = "v(xpll.vco_p)-v(xpll.vco_n) v(vctrl)"
+PUMP_VECTORS = ["pump", "vs_p", "vs_n", "iout"]
+PUMP_PROBES = "v(pump) v(vs_p) v(vs_n) i(vout)"
 
 
-def control_lines(vdd):
+def control_lines(vdd, bands=TABLE_BANDS):
     half = vdd / 2
 
     # The first transient after the operating point starts the divider in another state than every
@@ -133,7 +142,7 @@ def control_lines(vdd):
               f"tran {MAX_STEP:.3g} $stop_sweep 0 {MAX_STEP:.3g}", f"wrdata sweep.txt {SWEEP_PROBES}", "destroy all"]
 
     # Remaining bands at VMID
-    for band in TABLE_BANDS:
+    for band in bands:
         lines += [*alter(band_bits(band) | {"tdref": BAND_REF, "tper": T_REF}), "reset", tran(BAND_STOP),
                   f"wrdata band{band}.txt {BAND_PROBES}", "destroy all"]
     return lines
@@ -145,7 +154,11 @@ OPERATING_POINT = ["optran 1 1 1 1n 20n 0"]
 
 
 class Runner:
-    def __init__(self):
+    """ngspice runs of the block fixtures. A band given here is the only one measured, at every VCTRL
+    level, which is all that a comparison in that band needs."""
+
+    def __init__(self, band=None):
+        self.band = band
         try:
             self.folder = Path(os.environ["SIGNOFF_DIR"])
             self.header = os.environ["SIGNOFF_HEADER"]
@@ -156,10 +169,10 @@ class Runner:
             raise BenchError(f"{missing} is not set: run this bench through signoff") from None
 
     def run(self):
-        settings = band_bits(SWEEP_BAND) | {
+        levels = {f"vstep{index + 1}": volts for index, volts in enumerate(LEVELS)}
+        settings = band_bits(SWEEP_BAND if self.band is None else self.band) | levels | {
             "tdref": REF_DELAY, "tper": T_REF, "vmid": VMID, "tstep": STEP_AT, "tdwell": DWELL,
-            "vstep1": WINDOW[0], "vstep2": WINDOW[1], "vwin_lo": WINDOW[0], "vwin_hi": WINDOW[1],
-            "tfilt": FILTER_START, "ifilt": FILTER_AMPS}
+            "vwin_lo": WINDOW[0], "vwin_hi": WINDOW[1], "tfilt": FILTER_START, "ifilt": FILTER_AMPS}
         kick = {"xpll.vco_p": self.vdd / 2 + 0.1, "xpll.vco_n": self.vdd / 2 - 0.1}
         lines = [f"* todsspll model bench blocks at {self.corner}",
                  f".include {self.header}",
@@ -168,11 +181,42 @@ class Runner:
                  *(f".param {key}={value:.12g}" for key, value in settings.items()),
                  f".include {ROOT}/benches/model_blocks.sp",
                  ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in kick.items()),
-                 ".control", "set num_threads=1", "option klu", *OPERATING_POINT, *control_lines(self.vdd),
+                 ".control", "set num_threads=1", "option klu", *OPERATING_POINT,
+                 *control_lines(self.vdd, TABLE_BANDS if self.band is None else ()),
                  "quit", ".endc", ".end"]
-        path = self.folder / "model_blocks_run.sp"
+        text = self.ngspice("model_blocks_run", lines)
+        echoed = {name: float(value) for name, value in ECHO.findall(text)}
+        for name in ("f_first", "t_div", "td_sweep", "per_sweep"):
+            if name not in echoed or not np.isfinite(echoed[name]):
+                raise BenchError(f"the deck printed no {name}; see {log}")
+        return echoed
+
+    def run_pump(self, common):
+        """Sampler and pump alone, with the tank held at common +- each PUMP_HELD level in turn."""
+        sources = []
+        for side, sign in (("p", 1), ("n", -1)):
+            levels = [common + sign * volts / 2 for volts in PUMP_HELD]
+            points = [(0.0, levels[0])]
+            for index in range(1, len(levels)):
+                start = pump_period(index) - PUMP_SETTLE
+                points += [(start, levels[index - 1]), (start + 50e-12, levels[index])]
+            sources.append(f"vin_{side} in_{side} 0 pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")")
+        settings = {"tdref": PUMP_REF, "vout": VMID}
+        lines = [f"* todsspll model bench pump at {self.corner}",
+                 f".include {self.header}",
+                 f".include {self.netlist}",
+                 *(f".param {key}={value:.12g}" for key, value in settings.items()),
+                 f".include {ROOT}/benches/model_pump.sp",
+                 *sources,
+                 ".control", "set num_threads=1", "option klu", tran(PUMP_STOP),
+                 f"wrdata pump.txt {PUMP_PROBES}", "quit", ".endc", ".end"]
+        self.ngspice("model_pump_run", lines)
+        return self.read("pump.txt", PUMP_VECTORS)
+
+    def ngspice(self, name, lines):
+        path = self.folder / f"{name}.sp"
         path.write_text("\n".join(lines) + "\n")
-        log = self.folder / "model_blocks_run.log"
+        log = self.folder / f"{name}.log"
         with open(log, "w") as stream:
             done = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, stdout=stream,
                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
@@ -180,14 +224,15 @@ class Runner:
         if done.returncode != 0 or (found := NGSPICE_ERROR.search(text)):
             where = found.group(0) if done.returncode == 0 else f"exit code {done.returncode}"
             raise BenchError(f"ngspice failed ({where}); see {log}")
-        echoed = {name: float(value) for name, value in ECHO.findall(text)}
-        for name in ("f_first", "t_div", "td_sweep", "per_sweep"):
-            if name not in echoed or not np.isfinite(echoed[name]):
-                raise BenchError(f"the deck printed no {name}; see {log}")
-        return echoed
+        return text
 
     def read(self, name, vectors):
         return waveform.read_wrdata(self.folder / name, vectors)
+
+
+def pump_period(index):
+    """Reference edge that opens the first of the two periods of PUMP_HELD[index]."""
+    return PUMP_REF + (2 * index + 1) * T_REF
 
 
 # ----------------------------------------------------------------------------
@@ -202,13 +247,14 @@ def frequency_in(data, start, stop, name):
     return measure.frequency_from_crossings(rising), float(np.mean(data["vctrl"][inside]))
 
 
-def band_points(runner, first):
-    windows = [(12e-9, STEP_AT), (STEP_AT + 1e-9, STEP_AT + DWELL), (STEP_AT + DWELL + 1e-9, FIRST_STOP)]
+def band_points(runner, first, band=SWEEP_BAND, others=TABLE_BANDS):
+    windows = [(12e-9, STEP_AT)]
+    windows += [(STEP_AT + index * DWELL + 1e-9, STEP_AT + (index + 1) * DWELL) for index in range(len(LEVELS))]
     points = []
     for start, stop in windows:
-        hertz, volts = frequency_in(first, start, stop, f"band {SWEEP_BAND}")
-        points.append((SWEEP_BAND, volts, hertz))
-    for band in TABLE_BANDS:
+        hertz, volts = frequency_in(first, start, stop, f"band {band}")
+        points.append((band, volts, hertz))
+    for band in others:
         data = runner.read(f"band{band}.txt", BAND_VECTORS)
         hertz, volts = frequency_in(data, SETTLED, BAND_STOP, f"band {band}")
         points.append((band, volts, hertz))
@@ -220,7 +266,8 @@ def band_points(runner, first):
 # ----------------------------------------------------------------------------
 
 def sweep_cycles(sweep, vdd, c1_f, c2_f):
-    """Lag (VCO cycles), held voltage during the pump pulse (V) and pump charge (C), one row a hold.
+    """Lag (VCO cycles), held voltage during the pump pulse (V), pump charge (C), the part of it that C1
+    took (C) and the held common mode (V), one row a hold.
 
     The pump's charge is what the VCTRL source takes plus what the filter's capacitors gain. Where
     the operating point came from a short transient (optran), C1 is still charging through R and
@@ -252,6 +299,7 @@ def sweep_cycles(sweep, vdd, c1_f, c2_f):
         if np.count_nonzero(during) < 3:
             raise BenchError(f"sweep: the pump pulse after {hold * 1e9:.2f} ns holds too few samples")
         held = float(np.mean(sweep["vs_p"][during] - sweep["vs_n"][during]))
+        common = float(np.mean(sweep["vs_p"][during] + sweep["vs_n"][during]) / 2)
 
         # The varactor draws a VCO-rate current of about 0.15 mA from VCTRL, worth up to 8 fC over a
         # part cycle, so the charge is taken between VCO crossings a whole number of periods apart.
@@ -261,7 +309,7 @@ def sweep_cycles(sweep, vdd, c1_f, c2_f):
         charge = float(np.trapezoid(sweep["iforce"][inside], time[inside]))
         filter_charge = c1_f * float(np.interp(last, time, sweep["vzero"]) - np.interp(first, time, sweep["vzero"]))
         charge += filter_charge + c2_f * float(np.interp(last, time, sweep["vctrl"]) - np.interp(first, time, sweep["vctrl"]))
-        rows.append(((nearest - hold) * f_vco, held, charge, filter_charge))
+        rows.append(((nearest - hold) * f_vco, held, charge, filter_charge, common))
     if len(rows) < 10:
         raise BenchError(f"sweep: {len(rows)} complete cycles, 10 needed")
     return np.array(rows), f_vco
@@ -279,30 +327,63 @@ def sampler_fit(lag, held):
     return float(np.hypot(a, b)), float(np.arctan2(b, a)), float(c), float(np.sign(a))
 
 
-def detector_fit(lag, charge, filter_charge=None):
-    """Pump charge per cycle against lag as q_max tanh(K sin(2 pi (lag - lag0)) / q_max) + q0.
+def pump_cycles(data, vdd):
+    """Held voltage during the pump pulse (V) and charge into VCTRL (C) in the second period of every
+    PUMP_HELD step."""
+    time = data["time"]
+    rises = waveform.crossings(time, data["pump"], vdd / 2, "rise")
+    falls = waveform.crossings(time, data["pump"], vdd / 2, "fall")
+    rows = []
+    for index, volts in enumerate(PUMP_HELD):
+        edge = pump_period(index) + T_REF
+        start, stop = edge + PUMP_READ[0], edge + PUMP_READ[1]
+        pulse = waveform.within(rises, start, stop)
+        ends = falls[falls > pulse[0]] if pulse.size == 1 else np.array([])
+        if not ends.size or ends[0] > stop:
+            raise BenchError(f"pump fixture: no single pump pulse between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
+        during = (time >= pulse[0]) & (time <= ends[0])
+        inside = (time >= start) & (time <= stop)
+        if np.count_nonzero(during) < 3:
+            raise BenchError(f"pump fixture: the pulse at {pulse[0] * 1e9:.2f} ns holds too few samples")
+        held = float(np.mean(data["vs_p"][during] - data["vs_n"][during]))
+        rows.append((held, float(np.trapezoid(data["iout"][inside], time[inside]))))
+    return np.array(rows)
 
-    K is gm times pulse width times the held amplitude, as the pump sees it at the top level. A share
-    of up to a fifth of the charge that C1 took each period is fitted as well, because C1's fitted
-    value carries an error of about a percent and C1 can take hundreds of fC while it settles.
+
+def pump_fit(held, charge):
+    """Charge per pulse against held voltage as q_max tanh(g (held - v0) / q_max), g signed.
+
+    g is the pump's gm times its pulse width and q_max the tail current times that width.
     """
-    femto = np.asarray(charge) * 1e15
-    settling = np.zeros_like(femto) if filter_charge is None else np.asarray(filter_charge) * 1e15
+    held = np.asarray(held, dtype=float)
+    femto = np.asarray(charge, dtype=float) * 1e15
     limit = float(np.max(np.abs(femto)))
+    if limit <= 0:
+        raise BenchError("pump fixture: no charge at any held voltage")
+    slope = float(np.polyfit(held[np.abs(held) < 0.1], femto[np.abs(held) < 0.1], 1)[0])
 
     def residual(x):
-        gain, cap, centre, zero, share = x
-        return cap * np.tanh(gain * np.sin(2 * np.pi * (lag - centre)) / cap) + zero + share * settling - femto
+        gain, cap, zero = x
+        return cap * np.tanh(gain * (held - zero) / cap) - femto
 
-    fitted = least_squares(residual, [limit, limit, 0.0, 0.0, 0.0],
-                           bounds=([0.05 * limit, 0.3 * limit, -0.25, -limit, -0.2],
-                                   [100 * limit, 5 * limit, 0.25, limit, 0.2]))
-    gain, cap, centre, zero, _ = fitted.x
+    fitted = least_squares(residual, [slope, limit, 0.0],
+                           bounds=([-1e5, 0.3 * limit, -0.2], [1e5, 5 * limit, 0.2]))
+    gain, cap, zero = fitted.x
     rms = float(np.sqrt(np.mean(fitted.fun ** 2)))
-    if rms > 0.25 * limit or abs(centre) > 0.2:
-        raise BenchError(f"the pump charge misses its fit by {rms:.2f} fC rms with its zero at {centre:.2f} "
-                         "of a VCO period: a late VCO does not raise VCTRL")
-    return float(gain) * 1e-15, float(cap) * 1e-15, float(centre), float(zero) * 1e-15, rms * 1e-15
+    if rms > 0.1 * limit:
+        raise BenchError(f"pump fixture: the charge misses its tanh fit by {rms:.2f} fC rms")
+    return float(gain) * 1e-15, float(cap) * 1e-15, float(zero), rms * 1e-15
+
+
+def detector_zero(amplitude, phase, offset, zero_v, gain):
+    """Lag (VCO cycles) at which the held voltage A sin(2 pi lag + phase) + offset meets the pump's
+    zero, on the slope where a late VCO raises VCTRL."""
+    ratio = (zero_v - offset) / amplitude
+    if abs(ratio) >= 1:
+        raise BenchError(f"the held voltage never reaches the pump's zero at {zero_v * 1e3:.0f} mV")
+    angle = math.asin(ratio) if gain > 0 else math.pi - math.asin(ratio)
+    lag = (angle - phase) / (2 * math.pi)
+    return lag - math.floor(lag + 0.5)
 
 
 def smallest_pulse(predicted, measured):
@@ -452,28 +533,39 @@ def measured_params(runner):
     sweep = runner.read("sweep.txt", SWEEP_VECTORS)
 
     # Blocks
-    bands = BandTable(band_points(runner, first))
+    if runner.band is None:
+        bands = BandTable(band_points(runner, first))
+    else:
+        bands = BandTable(band_points(runner, first, band=runner.band, others=()))
     r_ohm, c1, c2 = filter_fit(first)
     cycles, f_sweep = sweep_cycles(sweep, vdd, c1, c2)
-    amplitude, _, _, _ = sampler_fit(cycles[:, 0], cycles[:, 1])
-    product, charge_max, zero_lag, charge_zero, charge_rms = detector_fit(cycles[:, 0], cycles[:, 2], cycles[:, 3])
+    amplitude, phase, held_offset, _ = sampler_fit(cycles[:, 0], cycles[:, 1])
     dead_zone, offset, least_up, least_down = helper_gate(sweep, vdd)
     currents = helper_currents(first)
     lost = helper_lost_widths(first, currents)
+
+    # The sweep slides the VCO by 50 ps a period, and the pump's mirrors still carry the previous
+    # period's held voltage, which made the pump read four times too weak and its zero 34 ps late at
+    # tt. The pump is measured on a still tank instead, at the sweep's common mode near the zero.
+    near_zero = np.abs(cycles[:, 1]) < amplitude / 2
+    common = float(np.median(cycles[near_zero, 4] if np.any(near_zero) else cycles[:, 4]))
+    held, charge = pump_cycles(runner.run_pump(common), vdd).T
+    gain, charge_max, zero_v, pump_rms = pump_fit(held, charge)
+    zero_lag = detector_zero(amplitude, phase, held_offset, zero_v, gain)
 
     # The model's lag runs from the pump's charge zero, which lies zero_lag after the sampler's
     # zero, so the helper's error there is the dz bench's offset plus that lag.
     pump_offset = float(deadzone.wrap((offset + zero_lag / f_sweep) * 1e12)) * 1e-12
 
     params = LoopParams(
-        f_ref=F_REF, ratio=RATIO, bands=bands, amplitude_v=amplitude, pump_charge_per_volt=product / amplitude,
+        f_ref=F_REF, ratio=RATIO, bands=bands, amplitude_v=amplitude, pump_charge_per_volt=abs(gain),
         pump_charge_max=charge_max, icp_up=currents[("up", "mid")], icp_down=-currents[("down", "mid")],
         dead_zone_s=dead_zone, helper_offset_s=pump_offset, min_pulse_up_s=least_up, min_pulse_down_s=least_down,
         r_ohm=r_ohm, c1_f=c1, c2_f=c2, vmid=VMID, vdd=vdd,
         source=f"model bench at {runner.corner}", corner=runner.corner)
 
     # Helper current at the preset band's lock point
-    band = params.nearest_band()
+    band = params.nearest_band() if runner.band is None else runner.band
     vlock = lock_vctrl(params, band)
     levels = [WINDOW[0], VMID, WINDOW[1]]
     icp_up = float(np.interp(vlock, levels, [currents[("up", level)] for level in ("lo", "mid", "hi")]))
@@ -491,12 +583,14 @@ def measured_params(runner):
         "lock_vctrl_v": vlock,
         "kvco_mhz_per_v": params.kvco(band, vlock) / 1e6,
         "amplitude_v": amplitude,
-        "pump_charge_fc_per_mv": product / amplitude * 1e12,
-        "detector_gain_fc_per_rad": product * 1e15,
+        "held_common_v": common,
+        "pump_charge_fc_per_mv": abs(gain) * 1e12,
+        "detector_gain_fc_per_rad": abs(gain) * amplitude * 1e15,
         "pump_charge_max_fc": charge_max * 1e15,
-        "pump_charge_zero_fc": charge_zero * 1e15,
+        "pump_zero_mv": zero_v * 1e3,
+        "pump_fit_rms_fc": pump_rms * 1e15,
         "detector_zero_ps": zero_lag / f_sweep * 1e12,
-        "detector_fit_rms_fc": charge_rms * 1e15,
+        "sweep_charge_max_fc": float(np.max(np.abs(cycles[:, 2]))) * 1e15,
     }
     for (side, level), amps in sorted(currents.items()):
         figures[f"icp_{side}_{level}_ma"] = abs(amps) * 1e3

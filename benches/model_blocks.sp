@@ -46,7 +46,9 @@ rchop    0       chop          1k
 
 * VCTRL steps through the test pad after the divider's phase has been read
 vforce   force   0  pwl(0 {vmid} {tstep} {vmid} {tstep+0.2n} {vstep1} {tstep+tdwell} {vstep1}
-+                       {tstep+tdwell+0.2n} {vstep2} {tstep+3*tdwell} {vstep2})
++                       {tstep+tdwell+0.2n} {vstep2} {tstep+2*tdwell} {vstep2}
++                       {tstep+2*tdwell+0.2n} {vstep3} {tstep+3*tdwell} {vstep3}
++                       {tstep+3*tdwell+0.2n} {vstep4} {tstep+5*tdwell} {vstep4})
 rforce   force   vctrl  100
 
 xpll ref_in band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4 trim5

@@ -49,16 +49,17 @@ def lock_vctrl(params, band):
         raise TrajectoryError(f"band {band} of the model does not reach {params.f_target / 1e9:.4f} GHz") from None
 
 
-def model_trajectory(params, band, vctrl_start, phase_start_s, cycles, vctrl_lock=None):
+def model_trajectory(params, band, phase_start_s, cycles, vctrl_lock):
     """Sampler error each reference period with SSPD_EN and FLL_EN high from the first.
 
-    With vctrl_lock given, the band table is moved so that the model locks at that VCTRL, which takes
-    out the fit's absolute frequency error and leaves the loop's dynamics to compare.
+    The band table is moved so that the model locks at vctrl_lock, which takes out the fit's absolute
+    frequency error and leaves the loop's dynamics to compare. The loop bench presets VCTRL so that
+    the free VCO runs on the target with the filter at rest, so the model starts with both
+    capacitors at the lock level and only its phase off.
     """
-    if vctrl_lock is not None:
-        moved = params.f_target - float(params.bands.frequency(band, vctrl_lock))
-        params = params.shifted(moved)
-    loop = Loop(params, band, vctrl=vctrl_start, phase_s=phase_start_s)
+    moved = params.f_target - float(params.bands.frequency(band, vctrl_lock))
+    params = params.shifted(moved)
+    loop = Loop(params, band, vctrl=vctrl_lock, phase_s=phase_start_s)
     return np.array([loop.step(band, True, True, False).phase_error_s for _ in range(cycles)])
 
 
@@ -94,5 +95,5 @@ def compare(params, band, path):
     t_vco = 1 / params.f_target
     measured = deviation(offsets, t_vco)
     final_vctrl = float(np.mean(vctrl[-FINAL_CYCLES:]))
-    model = model_trajectory(params, band, vctrl[0], measured[0], offsets.size, vctrl_lock=final_vctrl)
+    model = model_trajectory(params, band, measured[0], offsets.size, final_vctrl)
     return model_error_pct(model, offsets, t_vco), model

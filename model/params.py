@@ -7,6 +7,7 @@ from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import CubicSpline
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -28,9 +29,11 @@ class ParameterError(ValueError):
 class BandTable:
     """VCO frequency against band code and VCTRL, fitted in tank capacitance.
 
-    Every point obeys 1/f^2 = a0 + a1 band + a2 band^2 + g(VCTRL), with g piecewise linear through the
-    VCTRL levels of the table (values within 20 mV count as one level) and zero at the first of them. The bank adds capacitance by code and the
-    varactor by voltage, so two or three measured bands carry the others.
+    Every point obeys 1/f^2 = a0 + a1 band + a2 band^2 + g(VCTRL), with g a natural cubic spline
+    through the VCTRL levels of the table (values within 20 mV count as one level), zero at the first
+    of them and straight beyond the last. The bank adds capacitance by code and the varactor by
+    voltage, so two or three measured bands carry the others. The loop's gain is the slope of g at
+    the lock point, which chords between levels 0.5 V apart read 20 % low.
     """
 
     def __init__(self, points):
@@ -66,7 +69,7 @@ class BandTable:
         return np.array([np.mean(group) for group in levels])
 
     def _hat(self, volts, node):
-        """Linear interpolation weight of one grid node, extrapolated linearly at both ends."""
+        """Spline weight of one grid node."""
         values = np.zeros(self.grid.size)
         values[np.flatnonzero(self.grid == node)[0]] = 1.0
         return self._interpolate(volts, values)
@@ -75,9 +78,13 @@ class BandTable:
         volts = np.asarray(volts, dtype=float)
         if self.grid.size == 1:
             return np.full(volts.shape, values[0])
-        inside = np.interp(volts, self.grid, values)
-        low = values[0] + (volts - self.grid[0]) * (values[1] - values[0]) / (self.grid[1] - self.grid[0])
-        high = values[-1] + (volts - self.grid[-1]) * (values[-1] - values[-2]) / (self.grid[-1] - self.grid[-2])
+        if self.grid.size == 2:
+            slope = (values[1] - values[0]) / (self.grid[1] - self.grid[0])
+            return values[0] + (volts - self.grid[0]) * slope
+        spline = CubicSpline(self.grid, values, bc_type="natural")
+        low = values[0] + (volts - self.grid[0]) * spline(self.grid[0], 1)
+        high = values[-1] + (volts - self.grid[-1]) * spline(self.grid[-1], 1)
+        inside = spline(np.clip(volts, self.grid[0], self.grid[-1]))
         return np.where(volts < self.grid[0], low, np.where(volts > self.grid[-1], high, inside))
 
     def frequency(self, band, vctrl):

@@ -76,11 +76,11 @@ def test_gains_come_from_the_model_bench_when_not_given(tmp_path, params, monkey
         calls.append(runner)
         return params, BAND, 0.9, {}
 
-    monkeypatch.setattr(model_bench, "Runner", lambda: "runner")
+    monkeypatch.setattr(model_bench, "Runner", lambda band: f"runner in band {band}")
     monkeypatch.setattr(model_bench, "measured_params", measured)
     path = write_trajectory(tmp_path / "trajectory.txt", params)
     assert loop_model.model_error(path, BAND)["model_error_pct"] < 0.1
-    assert calls == ["runner"]
+    assert calls == [f"runner in band {BAND}"]
 
 
 # ----------------------------------------------------------------------------
@@ -102,7 +102,7 @@ def test_failed_measurement_fails(tmp_path, params, monkeypatch):
     def broken(runner):
         raise model_bench.BenchError("ngspice failed")
 
-    monkeypatch.setattr(model_bench, "Runner", lambda: None)
+    monkeypatch.setattr(model_bench, "Runner", lambda band: None)
     monkeypatch.setattr(model_bench, "measured_params", broken)
     path = write_trajectory(tmp_path / "trajectory.txt", params)
     with pytest.raises(loop_model.LoopModelError, match="ngspice failed"):

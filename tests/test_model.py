@@ -191,6 +191,23 @@ def test_band_table_merges_nearby_vctrl_values():
     assert table.kvco(7, 0.6) == pytest.approx((3.173e9 - 3.140e9) / (0.899 - 0.412), rel=0.05)
 
 
+def test_band_table_reads_the_slope_between_its_levels():
+    # varactor steepest at 0.75 V, as the core's is
+    inductance = 2e-9
+
+    def tank(volts):
+        return 1 / (2 * np.pi * np.sqrt(inductance * (1.24e-12 - 30e-15 * np.tanh((volts - 0.75) / 0.35))))
+
+    levels = (0.4, 0.65, 0.9, 1.15, 1.4)
+    table = BandTable([(7, volts, tank(volts)) for volts in levels])
+    exact = (tank(0.931) - tank(0.929)) / 2e-3
+    chord = (tank(1.15) - tank(0.9)) / 0.25
+    assert table.kvco(7, 0.93) == pytest.approx(exact, rel=0.03)
+    assert abs(chord / exact - 1) > 0.1
+    beyond = table.frequency(7, 1.6) - table.frequency(7, 1.4)
+    assert beyond == pytest.approx(0.2 * table.kvco(7, 1.4), rel=0.01)
+
+
 def test_band_table_refuses_too_few_points():
     with pytest.raises(ParameterError):
         BandTable([(0, 0.9, 3.2e9), (1, 0.9, 3.17e9)])

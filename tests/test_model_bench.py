@@ -2,6 +2,7 @@
 # test_model_bench.py  known answers of the model bench's measurements
 # ============================================================================
 
+import math
 import sys
 from pathlib import Path
 
@@ -24,21 +25,68 @@ def sweep_lags(count=19, step=1 / 7.5):
     return (np.arange(count) * step + 0.5) % 1.0 - 0.5
 
 
-def test_detector_fit_recovers_its_curve():
-    lag = sweep_lags()
-    charge = (16 * np.tanh(27 * np.sin(2 * np.pi * (lag - 0.03)) / 16) + 0.5) * 1e-15
-    gain, cap, centre, zero, rms = bench.detector_fit(lag, charge)
-    assert gain == pytest.approx(27e-15, rel=0.02)
-    assert cap == pytest.approx(16e-15, rel=0.02)
-    assert centre == pytest.approx(0.03, abs=0.002)
+def pump_points(gain, cap, zero):
+    held = np.array(bench.PUMP_HELD)
+    return held, cap * np.tanh(gain * (held - zero) / cap) * 1e-15
+
+
+@pytest.mark.parametrize("gain", [-90.0, 90.0])
+def test_pump_fit_recovers_its_curve(gain):
+    held, charge = pump_points(gain, 13.0, 0.01)
+    found, cap, zero, rms = bench.pump_fit(held, charge)
+    assert found == pytest.approx(gain * 1e-15, rel=0.02)
+    assert cap == pytest.approx(13e-15, rel=0.02)
+    assert zero == pytest.approx(0.01, abs=0.002)
     assert rms < 0.05e-15
 
 
-def test_detector_fit_refuses_a_reversed_pump():
-    lag = sweep_lags()
-    charge = -16e-15 * np.tanh(27 * np.sin(2 * np.pi * lag) / 16)
+def test_pump_fit_refuses_a_dead_pump():
+    held, _ = pump_points(90.0, 13.0, 0.0)
     with pytest.raises(bench.BenchError):
-        bench.detector_fit(lag, charge)
+        bench.pump_fit(held, np.zeros_like(held))
+
+
+@pytest.mark.parametrize("gain, expected", [(-1.0, 0.02), (1.0, 0.48)])
+def test_detector_zero_on_the_raising_slope(gain, expected):
+    # held = -1.5 sin(2 pi lag) + 0.05, pump zero at 0.05 - 1.5 sin(2 pi 0.02)
+    amplitude, phase = 1.5, math.pi
+    zero_v = 0.05 - 1.5 * math.sin(2 * math.pi * 0.02)
+    assert bench.detector_zero(amplitude, phase, 0.05, zero_v, gain) == pytest.approx(expected, abs=1e-9)
+
+
+def test_detector_zero_out_of_reach_fails():
+    with pytest.raises(bench.BenchError):
+        bench.detector_zero(0.5, 0.0, 0.0, 0.6, 1.0)
+
+
+def pump_wave(charges, held_levels):
+    """Pump pulses 0.9 ns after each fixture edge, with the held voltage and a square current."""
+    time = np.arange(0, bench.PUMP_STOP, 5e-12)
+    pump = np.zeros_like(time)
+    held = np.zeros_like(time)
+    current = np.zeros_like(time)
+    for index, (charge, volts) in enumerate(zip(charges, held_levels)):
+        for edge in (bench.pump_period(index), bench.pump_period(index) + bench.T_REF):
+            during = (time >= edge + 0.9e-9) & (time < edge + 1.4e-9)
+            pump[during] = 1.8
+            current[during] = charge / 0.5e-9
+            held[(time >= edge + 0.7e-9) & (time < edge + 4e-9)] = volts
+    return {"time": time, "pump": pump, "vs_p": 1.2 + held / 2, "vs_n": 1.2 - held / 2, "iout": current}
+
+
+def test_pump_cycles_read_the_second_period():
+    held = np.array(bench.PUMP_HELD)
+    charges = -13e-15 * np.tanh(held / 0.15)
+    rows = bench.pump_cycles(pump_wave(charges, held), 1.8)
+    assert rows[:, 0] == pytest.approx(held, abs=1e-3)
+    assert rows[:, 1] == pytest.approx(charges, rel=0.02)
+
+
+def test_pump_cycles_without_pulses_fail():
+    data = pump_wave(np.zeros(len(bench.PUMP_HELD)), np.array(bench.PUMP_HELD))
+    data["pump"] = np.zeros_like(data["pump"])
+    with pytest.raises(bench.BenchError):
+        bench.pump_cycles(data, 1.8)
 
 
 def test_sampler_fit_finds_the_amplitude():

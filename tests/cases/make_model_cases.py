@@ -54,7 +54,7 @@ def main():
     # The nominal model's own response, moved by a fixed delay as the loop bench's offsets are
     params = nominal()
     vctrl = lock_vctrl(params, BAND)
-    errors = model_trajectory(params, BAND, vctrl, START_S, CYCLES)
+    errors = model_trajectory(params, BAND, START_S, CYCLES, vctrl)
     volts = np.full(CYCLES, vctrl)
     header = "reference edge (s), offset to VCO zero crossing (s), VCTRL (V); nominal model, band 8"
     write_cycles("model_cycles.txt", errors + DELAY_S, volts, header)
