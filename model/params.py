@@ -55,6 +55,7 @@ class BandTable:
         solution = np.linalg.lstsq(matrix, 1.0 / hertz ** 2, rcond=None)[0]
         self.band_coefficients = solution[:order + 1]
         self.varactor = np.concatenate([[0.0], solution[order + 1:]])
+        self._curve = self._spline(self.varactor)
         self.residual_hz = float(np.max(np.abs(self.frequency(bands, volts) - hertz)))
 
     @staticmethod
@@ -74,23 +75,38 @@ class BandTable:
         values[np.flatnonzero(self.grid == node)[0]] = 1.0
         return self._interpolate(volts, values)
 
+    def _spline(self, values):
+        """Cubic pieces (c3, c2, c1, c0) in volts from each level, with a straight piece either side."""
+        grid = self.grid
+        if grid.size == 1:
+            pieces = np.array([[0.0, 0.0, 0.0, values[0]]])
+        elif grid.size == 2:
+            slope = (values[1] - values[0]) / (grid[1] - grid[0])
+            pieces = np.array([[0.0, 0.0, slope, values[0]]])
+        else:
+            spline = CubicSpline(grid, values, bc_type="natural")
+            pieces = spline.c.T
+        first = [0.0, 0.0, pieces[0, 2], values[0]]
+        last = [0.0, 0.0, float(np.polyval(np.polyder(pieces[-1]), grid[-1] - grid[max(grid.size - 2, 0)]))
+                if grid.size > 1 else 0.0, values[-1]]
+        starts = np.concatenate([[-np.inf], grid[:max(grid.size - 1, 1)], [grid[-1]]])
+        origins = np.concatenate([[grid[0]], grid[:max(grid.size - 1, 1)], [grid[-1]]])
+        return starts, origins, np.vstack([first, pieces, last])
+
+    def _evaluate(self, curve, volts):
+        starts, origins, pieces = curve
+        index = np.searchsorted(starts, volts, side="right") - 1
+        x = volts - origins[index]
+        c3, c2, c1, c0 = pieces[index].T
+        return ((c3 * x + c2) * x + c1) * x + c0
+
     def _interpolate(self, volts, values):
-        volts = np.asarray(volts, dtype=float)
-        if self.grid.size == 1:
-            return np.full(volts.shape, values[0])
-        if self.grid.size == 2:
-            slope = (values[1] - values[0]) / (self.grid[1] - self.grid[0])
-            return values[0] + (volts - self.grid[0]) * slope
-        spline = CubicSpline(self.grid, values, bc_type="natural")
-        low = values[0] + (volts - self.grid[0]) * spline(self.grid[0], 1)
-        high = values[-1] + (volts - self.grid[-1]) * spline(self.grid[-1], 1)
-        inside = spline(np.clip(volts, self.grid[0], self.grid[-1]))
-        return np.where(volts < self.grid[0], low, np.where(volts > self.grid[-1], high, inside))
+        return self._evaluate(self._spline(values), np.asarray(volts, dtype=float))
 
     def frequency(self, band, vctrl):
         band = np.asarray(band, dtype=float)
         inverse_square = sum(coefficient * band ** power for power, coefficient in enumerate(self.band_coefficients))
-        inverse_square = inverse_square + self._interpolate(vctrl, self.varactor)
+        inverse_square = inverse_square + self._evaluate(self._curve, np.asarray(vctrl, dtype=float))
         return 1.0 / np.sqrt(inverse_square)
 
     def kvco(self, band, vctrl, step=1e-3):
