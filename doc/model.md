@@ -28,8 +28,9 @@ HELPER_FLAG is set by any period with a helper pulse (w > 0), whether or not
 FLL_EN is high, because the PFD runs in either case. L_up and L_dn are the
 widths that the helper pump loses while its switch turns on. The lag θ is
 counted from the pump's zero charge point, so o is the helper's error there. The band table is fitted in tank
-capacitance, 1/f² = a0 + a1 band + a2 band² + g(VCTRL), with g piecewise
-linear in VCTRL and shared by every band.
+capacitance, 1/f² = a0 + a1 band + a2 band² + g(VCTRL), with g a natural
+cubic spline through the measured VCTRL levels, straight beyond them and
+shared by every band.
 
 The sequencer (`model/sequencer.py`) follows pll_ctrl from FLL_EN onwards at
 the logic clock: the sticky flag with FLAG_CLR, the two-stage synchroniser,
@@ -53,7 +54,7 @@ the loop bench.
 | `Loop.kick(phase_s)` | a phase step (a cycle slip is `kick(T_vco)`) |
 | `sequencer.lock_run(params, constants, ...)` | one acquisition with the sequencer's windows |
 | `compare.compare(params, band, path)` | model_error_pct against a loop bench trajectory file |
-| `benches/loop_model.model_error(path, band)` | the loop bench's comparison: the gains measured by the model bench's fixtures in the same run, then model_error_pct and the figures behind it |
+| `benches/loop_model.model_error(path, band)` | the loop bench's comparison: the gains measured by the model bench's fixtures in the loop's band in the same run, then model_error_pct and the figures behind it |
 
 A `Cycle` holds `time_s`, `f_vco_hz` (mean over the period), `phase_error_s`
 (VCO zero crossing after the hold instant, wrapped to ±T_vco/2),
@@ -62,17 +63,19 @@ pump charges.
 
 ## 3. Model bench
 
-`benches/model_bench.py` measures every gain at the corner in one ngspice
-call, through the corner's header and netlist, and then runs the model. The
-deck (`benches/model_blocks.sp`) holds the pll_analog top level with VCTRL
-forced through its test pad and both pumps' enables as listed below, and two
-small fixtures beside it. The runs and what each gives are listed below.
+`benches/model_bench.py` measures every gain at the corner in two ngspice
+calls, through the corner's header and netlist, and then runs the model. The
+first deck (`benches/model_blocks.sp`) holds the pll_analog top level with
+VCTRL forced through its test pad and both pumps' enables as listed below,
+and two small fixtures beside it. The second (`benches/model_pump.sp`) holds
+the sampling path alone. The runs and what each gives are listed below.
 
 | Run | Circuit | Gives |
 |---|---|---|
-| First | top level, band 7, VCTRL at 0.9, 0.4 and 1.4 V; helper_cp with its own bias at the same three VCTRL levels under UPD and DND pulses of 0.6 and 1.6 ns; loop_filter under a 50 µA step | band 7's curve, the divider's phase, I_up and I_dn, R, C1 and C2 |
-| Sweep | top level, band 7 at VMID, SSPD_EN high, the reference period set so that the sampler's phase slides by 50 ps a period from 250 ps before DIV | A, the pump charge against phase (K, q_max and its zero), D, o and the least pulses |
+| First | top level, band 7, VCTRL at 0.9, 0.4, 0.65, 1.15 and 1.4 V; helper_cp with its own bias at 0.4, 0.9 and 1.4 V under UPD and DND pulses of 0.6 and 1.6 ns; loop_filter under a 50 µA step | band 7's curve, the divider's phase, I_up and I_dn, R, C1 and C2 |
+| Sweep | top level, band 7 at VMID, SSPD_EN high, the reference period set so that the sampler's phase slides by 50 ps a period from 250 ps before DIV | A and the sampler's zero, the held common mode, D, o and the least pulses |
 | Bands | top level, bands 0, 3, 11 and 15 at VMID | the rest of the band table |
+| Pump | ref_buf, pulser, sspd, gm_pump, bias and pfd_dz, the tank held still at the held common mode ±0.02 to ±0.3 V, each level for two reference periods | gm τ, q_max and the pump's zero |
 
 Every transient follows a reset, because the first transient after the
 operating point starts the divider in another state. The reference idles at
@@ -84,12 +87,24 @@ by the dz bench's own definition (`measure.deadzone`), at the top level with
 its real loads; the model's o adds the lag of the pump's zero. The pump's
 charge per period is the charge into the VCTRL force plus what C1 and C2
 gain, taken between VCO crossings a whole number of periods apart so that
-the varactor's current at the VCO frequency cancels. It is fitted against
-the sampler's phase directly, because the pump's gain at the top level
-depends on the held common mode and a fixture with DC inputs does not give
-the same curve. The helper currents and lost widths are interpolated at the
+the varactor's current at the VCO frequency cancels. That charge is printed
+but not fitted, because in the sweep each pump pulse still carries the
+previous period's held voltage: the pump's mirrors settle over about a
+nanosecond and the pulse starts 0.15 ns after the hold. The pump run holds
+each level for two periods and reads the second, at the common mode that the
+sweep's held nodes show near the sampler's zero, and its charge is fitted as
+q_max tanh(gm τ (v - v0) / q_max). The detector's zero lag is where the
+sampler's fitted sine meets v0 on the slope along which a late VCO raises
+VCTRL. The helper currents and lost widths are interpolated at the
 preset band's lock VCTRL; a lost width is the short pulse's width less its
 charge over the current.
+
+The loop bench's comparison runs the first run, the sweep and the pump run
+in the transistor loop's own band, with no other band, so its band table is
+that band's curve. The model starts with V1 and V2 at the VCTRL where it
+runs on the target, because the loop bench presets VCTRL so that the free
+VCO does, and one VCTRL sample of the trajectory carries the varactor's
+ripple at the VCO frequency (25 mV peak to peak at tt).
 
 Lock time is the worst case of a sweep from the preset band (the band nearest
 3.2 GHz at VMID) with VCTRL at VMID. The VCO starts off the target at VMID by
@@ -137,16 +152,41 @@ down pump loses none. The cases not locked fall to 86 of 253 at tt and stay
 at 286 of 299 at slow, so lock_time is still 7.5 µs at both. The sign-off
 run's figures are given in the README.
 
+With the pump measured on a still tank and the added VCTRL levels (run
+model1_tt, schematic, with the dump follower), tt gives the figures below.
+The crossover is well above the 4 MHz of the plan, because the sweep's
+memory had hidden two thirds of the detector's gain.
+
+| Figure | tt (model1_tt) |
+|---|---|
+| preset band, lock VCTRL, K_vco | 6, 1.00 V, 97 MHz/V |
+| held amplitude A, held common mode | 1.58 V, 1.31 V |
+| detector gain, charge limit | 99 fC/rad, 16.2 fC |
+| pump zero after the sampler's zero | 2.4 ps |
+| D, o (dz definition), o at the pump's zero | 74, 28, 30 ps |
+| lost width up / down at the lock VCTRL | 76 / -35 ps |
+| least pulse up / down | 67 / 43 ps |
+| crossover, phase margin | 6.8 MHz, 60° |
+| cases not locked in 7.5 µs | 1 of 253 |
+| lock_time_us | 7.5 (missed) |
+
+The one case that never locks starts on the target frequency 117 ps late.
+The helper's error is then 147 ps, which leaves an UP pulse of 74 ps after
+the dead zone. That is wider than the least pulse (67 ps), so the flag is set
+in every window, but narrower than the 76 ps that the helper pump loses, so
+no charge moves and the sequencer never hands over.
+
 ## 5. Limits of the model
 
-- The sampler and pump characteristic is measured at VCTRL = VMID in band 7,
-  while the loop locks at the preset band's own VCTRL.
+- In the model bench the sampler is measured in band 7 and the pump at
+  VCTRL = VMID, while the loop locks at the preset band's own VCTRL.
 - The band table is fitted from five bands. The VCO frequency still drifts by
   a few MHz during the first 100 ns of a run at the slow corner, so the table
   can be off by that much.
 - The helper's pulse is |h| - D wide, as the dz bench measures it. The flag
   is taken to fire with the same least pulse as UPD and DND, while the
   stretcher also catches narrower runts.
-- The pump's zero is read from a sweep that moves the VCO by 50 ps a period,
-  so part of it may be memory in the pump rather than a static offset.
+- The pump is memoryless in the model. In the transistor loop its mirrors
+  lag the held voltage by about a nanosecond, which matters only while the
+  phase moves by tens of ps a period.
 - The model has no noise, so it gives no jitter figure.

@@ -9,11 +9,56 @@ with the gains measured in the same run (K_vco 79 MHz/V, 12.8 fC pump limit,
 R 4.0 kOhm, C1 39.4 pF, C2 2.48 pF, crossover 2.3 MHz, 59°), gave
 model_error_pct = 132 %, against the specification's 20 %.
 
-The model starts from the first row of the trajectory with V1 and V2 both at
-the first VCTRL sample, 0.939 V. The transistor's VCTRL at that edge already
-holds the first gm pump step, and C1 is not at the same voltage, so the two
-runs start about 1 MHz apart in frequency, which moves the phase by about
-1.7 ps a reference period. The model's helper also sits at 62 ps from the
-pump's zero with a 74 ps dead zone (design review case H1), while the
-transistor loop's helper stayed quiet. Which of these gives the difference
-was not found. The row model_agreement stays on the pending list.
+## Cause
+
+Three faults added up, none of them in the comparison's measure.
+
+The model started with V1 and V2 at the first VCTRL sample of the
+trajectory. VCTRL carries a 25 mV peak-to-peak ripple at the VCO frequency
+from the varactor, and the trajectory samples it once at each reference
+edge, so the sample moves with the sampler's phase. The first sample read
+0.939 V and the last ones 0.925 V, while the mean over whole VCO periods was
+0.932 V before the pumps were enabled and 0.934 V in lock. The transistor
+VCO ran within 0.4 ppm of the target before the enable, as its preset
+intends, but the model started 1.1 MHz fast, which cancelled the pump's
+pull for the whole run.
+
+The sweep that gave the pump's gain slides the VCO by 50 ps a reference
+period. The gm pump's mirrors settle over about a nanosecond, and the pump
+pulse starts 0.15 ns after the hold, so each pulse still carries the
+previous period's held voltage. The fit read 36 fC/rad with its zero 34 ps
+late. The transistor loop's own charge per period, rebuilt from VCTRL with
+the measured R, C1 and C2, rose by about 2.6 fC per ps near lock (130
+fC/rad), and the loop locked 0.6 ps from the sampler's zero. On a still tank
+the same sampler and pump give 99 fC/rad with the zero 2.4 ps from the
+sampler's (run model1_tt).
+
+The band table was piecewise linear through VCTRL levels 0.5 V apart. The
+varactor is steepest below VMID, so the chord above 0.9 V gave 79 MHz/V at
+the lock point, while the transistor loop's frequency against its mean
+VCTRL gave 103 to 111 MHz/V.
+
+The model's helper did not pulse once the model started on the target
+frequency, so the helper's window was not a cause in this run.
+
+## Fix
+
+- The comparison starts the model with both capacitors at the lock level,
+  the state that the loop bench's preset sets up, and only its phase off.
+- The pump is measured on a still tank (fixture `benches/model_pump.sp`):
+  the sampler and pump with their pulser hold eight differential levels
+  about the sweep's held common mode, each for two reference periods, and
+  only the second is read. The detector's zero lag follows from the sampler's
+  sine and the pump's zero.
+- The first run of the model bench adds VCTRL levels at 0.65 and 1.15 V,
+  and the band table's varactor term is a natural cubic spline.
+- The comparison measures its blocks in the transistor loop's own band and
+  skips the other bands.
+
+## Attempts
+
+| Attempt | Run | Circuits | model_error_pct |
+|---|---|---|---|
+| Model starts at the lock level, gains of the sign-off run | lead's loop_tt trajectory, offline | before the dump follower | 51.7 % at tt |
+| Static pump, spline varactor, VCTRL levels near lock | model1_tt gains on loop_tt's trajectory, offline | gains on the current circuits, trajectory before the dump follower | 7.2 % at tt |
+| All of the above in the loop bench | loop1_tt, loop1_slow | current circuits | not yet recorded |

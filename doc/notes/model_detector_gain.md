@@ -23,3 +23,17 @@ than a static offset; the offset bench, which searches the zero charge
 point at rest, is the figure for the static phase error. The model takes
 its lock point at the charge's zero (see the note on the helper's offset at
 the pump's zero).
+
+## Cause found
+
+The low gain and the late zero were the sweep's memory. The pump pulse starts
+0.15 ns after the hold and the gm pump's mirrors settle over about a
+nanosecond, so in a sweep that moves the VCO by 50 ps a period each pulse
+still carries the previous period's held voltage. The model bench now
+measures the pump on a still tank (`benches/model_pump.sp`), with the sampler,
+pulser and pump of the design at the sweep's held common mode (1.31 V at
+tt), and reads only the second period of each level. At tt (run model1_tt,
+schematic) this gives 0.063 fC/mV, a 16 fC limit and the pump's zero 2.4 ps
+from the sampler's, so 99 fC/rad with the 1.58 V amplitude. The transistor
+loop's own charge per period near lock agrees within about a quarter (see
+the note on the phase step).

@@ -25,3 +25,12 @@ The fix belongs in pfd_dz and the dz bench: the window should be centred on
 the pump's zero, which the dz bench's source does not show, and
 D + |o| + least pulse < 156 ps should hold there at every corner. It is not
 changed here.
+
+## Pump zero from a still tank
+
+The 34 ps came from the sweep's memory, not from a static offset (see the
+note on the detector gain). Measured on a still tank, the pump's zero lies
+2.4 ps from the sampler's at tt (run model1_tt), and the transistor loop
+locks 0.6 ps from the sampler's zero. The helper's error at the lock point
+is then 30 ps with D = 74 ps, an idle margin of 43 ps, and the model bench
+takes that.
