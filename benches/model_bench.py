@@ -188,7 +188,7 @@ class Runner:
         echoed = {name: float(value) for name, value in ECHO.findall(text)}
         for name in ("f_first", "t_div", "td_sweep", "per_sweep"):
             if name not in echoed or not np.isfinite(echoed[name]):
-                raise BenchError(f"the deck printed no {name}; see {log}")
+                raise BenchError(f"the deck printed no {name}; see {self.folder / 'model_blocks_run.log'}")
         return echoed
 
     def run_pump(self, common):
