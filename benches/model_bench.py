@@ -54,7 +54,7 @@ HELPER_SHORT  = 0.64e-9
 FILTER_START  = 1e-9
 FILTER_AMPS   = 50e-6
 
-PUMP_HELD     = (-0.3, -0.12, -0.06, -0.02, 0.02, 0.06, 0.12, 0.3)
+PUMP_HELD     = (-1.0, -0.4, -0.15, -0.06, -0.02, 0.02, 0.06, 0.15, 0.4, 1.0)
 PUMP_REF      = 3e-9
 PUMP_STOP     = PUMP_REF + (2 * len(PUMP_HELD) + 1) * T_REF
 PUMP_SETTLE   = 2e-9

@@ -75,7 +75,7 @@ the sampling path alone. The runs and what each gives are listed below.
 | First | top level, band 7, VCTRL at 0.9, 0.4, 0.65, 1.15 and 1.4 V; helper_cp with its own bias at 0.4, 0.9 and 1.4 V under UPD and DND pulses of 0.6 and 1.6 ns; loop_filter under a 50 µA step | band 7's curve, the divider's phase, I_up and I_dn, R, C1 and C2 |
 | Sweep | top level, band 7 at VMID, SSPD_EN high, the reference period set so that the sampler's phase slides by 50 ps a period from 250 ps before DIV | A and the sampler's zero, the held common mode, D, o and the least pulses |
 | Bands | top level, bands 0, 3, 11 and 15 at VMID | the rest of the band table |
-| Pump | ref_buf, pulser, sspd, gm_pump, bias and pfd_dz, the tank held still at the held common mode ±0.02 to ±0.3 V, each level for two reference periods | gm τ, q_max and the pump's zero |
+| Pump | ref_buf, pulser, sspd, gm_pump, bias and pfd_dz, the tank held still at the held common mode ±0.02 to ±1.0 V, each level for two reference periods | gm τ, q_max and the pump's zero |
 
 Every transient follows a reset, because the first transient after the
 operating point starts the divider in another state. The reference idles at
