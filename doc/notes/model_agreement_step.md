@@ -57,8 +57,31 @@ frequency, so the helper's window was not a cause in this run.
 
 ## Attempts
 
-| Attempt | Run | Circuits | model_error_pct |
-|---|---|---|---|
-| Model starts at the lock level, gains of the sign-off run | lead's loop_tt trajectory, offline | before the dump follower | 51.7 % at tt |
-| Static pump, spline varactor, VCTRL levels near lock | model1_tt gains on loop_tt's trajectory, offline | gains on the current circuits, trajectory before the dump follower | 7.2 % at tt |
-| All of the above in the loop bench | loop1_tt, loop1_slow | current circuits | not yet recorded |
+The attempts are listed below. The first two reuse the trajectory of the
+sign-off run and the third runs the loop bench on the current circuits.
+
+| Attempt | Run | model_error_pct |
+|---|---|---|
+| Model starts at the lock level, gains of the sign-off run | trajectory of the sign-off run at tt, offline | 51.7 % at tt |
+| Static pump, spline varactor, VCTRL levels near lock | gains of model1_tt on the same trajectory, offline | 7.2 % at tt |
+| All of the above in the loop bench | loop1_tt (signoff sim, row met) | 9.0 % at tt |
+| The same, comparison rerun alone with the final fixtures | cmp2_tt, cmp3_slow on the trajectories of loop1_tt and loop1_slow | 7.4 % at tt, 42.4 % at slow |
+
+In loop1_slow the comparison itself failed, because the sweep had been cut
+to 18 reference periods and the slow corner's dead zone (D = 125 ps) left one
+UP pulse to fit. The sweep is back at 21 periods. The pump run's levels were
+widened to ±1 V in the same step, because at slow the pump is still nearly
+linear at ±0.3 V and its limit was not fixed by the fit (69 fC).
+
+## Slow corner
+
+At slow the row is still missed. The transistor VCO ran 0.57 MHz (180 ppm)
+fast over the last reference periods before the pumps were enabled, so the
+loop bench's preset does not put it on the target there, as it does at tt
+(0.4 ppm). Started 0.57 MHz fast, the model gives 24.4 % on the same
+trajectory (offline). The rest comes from the transistor VCO's frequency
+moving by about 0.08 MHz a period after the enable while the mean VCTRL
+moves by only 0.5 mV, more than K_vco explains. The sampler loads the tank
+by an amount that depends on where it samples (at tt the enable alone moved
+the VCO by 145 ppm), and the model has no such path. The start frequency is
+not in the trajectory file, so the comparison cannot take it yet.
