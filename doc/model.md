@@ -176,6 +176,20 @@ the dead zone. That is wider than the least pulse (67 ps), so the flag is set
 in every window, but narrower than the 76 ps that the helper pump loses, so
 no charge moves and the sequencer never hands over.
 
+The loop bench's comparison on the transistor loop's phase step gives the
+figures below (schematic, with the dump follower). The tt figure of loop1_tt
+is the loop bench's own; the other two are the comparison rerun alone on the
+trajectories of loop1_tt and loop1_slow with the final fixtures.
+
+| Corner | Run | Step | K_vco | Detector gain, limit | Crossover | model_error_pct |
+|---|---|---|---|---|---|---|
+| tt | loop1_tt | -42.6 ps | 88 MHz/V | 117 fC/rad, 15.7 fC | 7.2 MHz | 9.0 % |
+| tt | cmp2_tt | -42.6 ps | 87 MHz/V | 125 fC/rad, 16.7 fC | 7.6 MHz | 7.4 % |
+| slow | cmp3_slow | -51.0 ps | 110 MHz/V | 68 fC/rad, 21.3 fC | 6.1 MHz | 42.4 % (missed) |
+
+At slow the transistor VCO starts 0.57 MHz off the target, which the model
+does not know (see the note on the phase step).
+
 ## 5. Limits of the model
 
 - In the model bench the sampler is measured in band 7 and the pump at
