@@ -177,13 +177,15 @@ in every window, but narrower than the 76 ps that the helper pump loses, so
 no charge moves and the sequencer never hands over.
 
 The loop bench's comparison on the transistor loop's phase step gives the
-figures below (schematic, with the dump follower). The tt figure of loop1_tt
-is the loop bench's own; the other two are the comparison rerun alone on the
-trajectories of loop1_tt and loop1_slow with the final fixtures.
+figures below (schematic, with the dump follower). The figures of loop1_tt
+and loop2_tt are the loop bench's own, loop2_tt with the final fixtures. The
+other two are the comparison rerun alone on the trajectories of loop1_tt and
+loop1_slow, with the pump's levels out to ±0.3 V at tt and ±1 V at slow.
 
 | Corner | Run | Step | K_vco | Detector gain, limit | Crossover | model_error_pct |
 |---|---|---|---|---|---|---|
 | tt | loop1_tt | -42.6 ps | 88 MHz/V | 117 fC/rad, 15.7 fC | 7.2 MHz | 9.0 % |
+| tt | loop2_tt | -42.6 ps | 88 MHz/V | 127 fC/rad, 15.4 fC | 7.8 MHz | 9.3 % |
 | tt | cmp2_tt | -42.6 ps | 87 MHz/V | 125 fC/rad, 16.7 fC | 7.6 MHz | 7.4 % |
 | slow | cmp3_slow | -51.0 ps | 110 MHz/V | 68 fC/rad, 21.3 fC | 6.1 MHz | 42.4 % (missed) |
 

@@ -65,7 +65,8 @@ sign-off run and the third runs the loop bench on the current circuits.
 | Model starts at the lock level, gains of the sign-off run | trajectory of the sign-off run at tt, offline | 51.7 % at tt |
 | Static pump, spline varactor, VCTRL levels near lock | gains of model1_tt on the same trajectory, offline | 7.2 % at tt |
 | All of the above in the loop bench | loop1_tt (signoff sim, row met) | 9.0 % at tt |
-| The same, comparison rerun alone with the final fixtures | cmp2_tt, cmp3_slow on the trajectories of loop1_tt and loop1_slow | 7.4 % at tt, 42.4 % at slow |
+| The same, comparison rerun alone | cmp2_tt, cmp3_slow on the trajectories of loop1_tt and loop1_slow | 7.4 % at tt, 42.4 % at slow |
+| The loop bench with the final fixtures | loop2_tt (signoff sim, row met) | 9.3 % at tt |
 
 In loop1_slow the comparison itself failed, because the sweep had been cut
 to 18 reference periods and the slow corner's dead zone (D = 125 ps) left one
