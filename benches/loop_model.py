@@ -21,18 +21,19 @@ class LoopModelError(ValueError):
     pass
 
 
-def model_error(trajectory_path, band, params=None):
+def model_error(trajectory_path, band, params=None, start_offset_hz=0.0):
     """model_error_pct of the loop model against a transistor trajectory, with the figures it used.
 
     The block gains are measured at this corner by the model bench's own fixtures unless params is
-    given. The model starts from the trajectory's first row, and both trajectories are taken about
-    their final values.
+    given. The model starts at the trajectory's first phase with its filter at rest, start_offset_hz
+    from the target (the free VCO's error before the pumps are enabled), and both trajectories are
+    taken about their final values.
     """
     try:
         if params is None:
             params, _, _, _ = model_bench.measured_params(model_bench.Runner(band))
         edges, offsets, vctrl = compare.read_cycles(trajectory_path)
-        error, model = compare.compare(params, band, trajectory_path)
+        error, model = compare.compare(params, band, trajectory_path, start_offset_hz)
         vlock = float(np.mean(vctrl[-compare.FINAL_CYCLES:]))
         crossover, margin = linear.margins(params, band, vlock)
     except (model_bench.BenchError, waveform.WaveformError, deadzone.DeadZoneError, ParameterError,

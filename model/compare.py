@@ -39,27 +39,30 @@ def read_cycles(path):
     return edges, offsets, vctrl
 
 
-def lock_vctrl(params, band):
-    """VCTRL at which the model's band runs at exactly the target frequency."""
+def lock_vctrl(params, band, offset_hz=0.0):
+    """VCTRL at which the model's band runs offset_hz from the target frequency."""
+    wanted = params.f_target + offset_hz
+
     def error(volts):
-        return float(params.bands.frequency(band, volts)) - params.f_target
+        return float(params.bands.frequency(band, volts)) - wanted
     try:
         return brentq(error, 0.0, params.vdd)
     except ValueError:
-        raise TrajectoryError(f"band {band} of the model does not reach {params.f_target / 1e9:.4f} GHz") from None
+        raise TrajectoryError(f"band {band} of the model does not reach {wanted / 1e9:.4f} GHz") from None
 
 
-def model_trajectory(params, band, phase_start_s, cycles, vctrl_lock):
+def model_trajectory(params, band, phase_start_s, cycles, vctrl_lock, start_offset_hz=0.0):
     """Sampler error each reference period with SSPD_EN and FLL_EN high from the first.
 
     The band table is moved so that the model locks at vctrl_lock, which takes out the fit's absolute
     frequency error and leaves the loop's dynamics to compare. The loop bench presets VCTRL so that
     the free VCO runs on the target with the filter at rest, so the model starts with both
-    capacitors at the lock level and only its phase off.
+    capacitors at rest, start_offset_hz (the free VCO's measured error) from the target.
     """
     moved = params.f_target - float(params.bands.frequency(band, vctrl_lock))
     params = params.shifted(moved)
-    loop = Loop(params, band, vctrl=vctrl_lock, phase_s=phase_start_s)
+    start = lock_vctrl(params, band, start_offset_hz) if start_offset_hz else vctrl_lock
+    loop = Loop(params, band, vctrl=start, phase_s=phase_start_s)
     return np.array([loop.step(band, True, True, False).phase_error_s for _ in range(cycles)])
 
 
@@ -89,11 +92,11 @@ def model_error_pct(model, measured, t_vco):
     return float(np.max(np.abs(ours - theirs)) / abs(step) * 100)
 
 
-def compare(params, band, path):
+def compare(params, band, path, start_offset_hz=0.0):
     """model_error_pct of the model against a loop bench trajectory file."""
     _, offsets, vctrl = read_cycles(path)
     t_vco = 1 / params.f_target
     measured = deviation(offsets, t_vco)
     final_vctrl = float(np.mean(vctrl[-FINAL_CYCLES:]))
-    model = model_trajectory(params, band, measured[0], offsets.size, final_vctrl)
+    model = model_trajectory(params, band, measured[0], offsets.size, final_vctrl, start_offset_hz)
     return model_error_pct(model, offsets, t_vco), model

@@ -28,10 +28,10 @@ def params():
     return nominal()
 
 
-def write_trajectory(path, params, cycles=CYCLES, bump=None):
+def write_trajectory(path, params, cycles=CYCLES, bump=None, start_offset_hz=0.0):
     """The loop bench's three columns from the model itself, offsets moved by a fixed delay."""
     vlock = compare.lock_vctrl(params, BAND)
-    loop = Loop(params, BAND, vctrl=vlock, phase_s=STEP)
+    loop = Loop(params, BAND, vctrl=compare.lock_vctrl(params, BAND, start_offset_hz), phase_s=STEP)
     rows = []
     for index in range(cycles):
         cycle = loop.step(BAND, True, True, False)
@@ -66,6 +66,12 @@ def test_bump_of_nine_picoseconds_is_a_fifth_of_the_step(tmp_path, params):
 def test_weaker_pump_in_the_loop_shows(tmp_path, params):
     weaker = replace(params, pump_charge_per_volt=params.pump_charge_per_volt / 3)
     path = write_trajectory(tmp_path / "trajectory.txt", weaker)
+    assert loop_model.model_error(path, BAND, params=params)["model_error_pct"] > 20
+
+
+def test_start_off_the_target_is_taken_when_given(tmp_path, params):
+    path = write_trajectory(tmp_path / "trajectory.txt", params, start_offset_hz=0.6e6)
+    assert loop_model.model_error(path, BAND, params=params, start_offset_hz=0.6e6)["model_error_pct"] < 0.5
     assert loop_model.model_error(path, BAND, params=params)["model_error_pct"] > 20
 
 

@@ -54,7 +54,7 @@ the loop bench.
 | `Loop.kick(phase_s)` | a phase step (a cycle slip is `kick(T_vco)`) |
 | `sequencer.lock_run(params, constants, ...)` | one acquisition with the sequencer's windows |
 | `compare.compare(params, band, path)` | model_error_pct against a loop bench trajectory file |
-| `benches/loop_model.model_error(path, band)` | the loop bench's comparison: the gains measured by the model bench's fixtures in the loop's band in the same run, then model_error_pct and the figures behind it |
+| `benches/loop_model.model_error(path, band, start_offset_hz)` | the loop bench's comparison: the gains measured by the model bench's fixtures in the loop's band in the same run, then model_error_pct and the figures behind it; the model starts start_offset_hz (0 by default) from the target |
 
 A `Cycle` holds `time_s`, `f_vco_hz` (mean over the period), `phase_error_s`
 (VCO zero crossing after the hold instant, wrapped to ±T_vco/2),
@@ -189,8 +189,9 @@ loop1_slow, with the pump's levels out to ±0.3 V at tt and ±1 V at slow.
 | tt | cmp2_tt | -42.6 ps | 87 MHz/V | 125 fC/rad, 16.7 fC | 7.6 MHz | 7.4 % |
 | slow | cmp3_slow | -51.0 ps | 110 MHz/V | 68 fC/rad, 21.3 fC | 6.1 MHz | 42.4 % (missed) |
 
-At slow the transistor VCO starts 0.57 MHz off the target, which the model
-does not know (see the note on the phase step).
+At slow the transistor VCO starts 0.57 MHz off the target. The comparison
+takes such an error as start_offset_hz, but the loop bench does not measure
+and pass it yet (see the note on the phase step).
 
 ## 5. Limits of the model
 

@@ -84,5 +84,6 @@ trajectory (offline). The rest comes from the transistor VCO's frequency
 moving by about 0.08 MHz a period after the enable while the mean VCTRL
 moves by only 0.5 mV, more than K_vco explains. The sampler loads the tank
 by an amount that depends on where it samples (at tt the enable alone moved
-the VCO by 145 ppm), and the model has no such path. The start frequency is
-not in the trajectory file, so the comparison cannot take it yet.
+the VCO by 145 ppm), and the model has no such path. `model_error` takes the free VCO's error
+before the enable as start_offset_hz, but the loop bench does not measure
+and pass it yet, so the slow figure above starts the model on the target.
