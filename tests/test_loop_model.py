@@ -28,10 +28,10 @@ def params():
     return nominal()
 
 
-def write_trajectory(path, params, cycles=CYCLES, bump=None):
+def write_trajectory(path, params, cycles=CYCLES, bump=None, start_offset_hz=0.0):
     """The loop bench's three columns from the model itself, offsets moved by a fixed delay."""
     vlock = compare.lock_vctrl(params, BAND)
-    loop = Loop(params, BAND, vctrl=vlock, phase_s=STEP)
+    loop = Loop(params, BAND, vctrl=compare.lock_vctrl(params, BAND, start_offset_hz), phase_s=STEP)
     rows = []
     for index in range(cycles):
         cycle = loop.step(BAND, True, True, False)
@@ -69,6 +69,12 @@ def test_weaker_pump_in_the_loop_shows(tmp_path, params):
     assert loop_model.model_error(path, BAND, params=params)["model_error_pct"] > 20
 
 
+def test_start_off_the_target_is_taken_when_given(tmp_path, params):
+    path = write_trajectory(tmp_path / "trajectory.txt", params, start_offset_hz=0.6e6)
+    assert loop_model.model_error(path, BAND, params=params, start_offset_hz=0.6e6)["model_error_pct"] < 0.5
+    assert loop_model.model_error(path, BAND, params=params)["model_error_pct"] > 20
+
+
 def test_gains_come_from_the_model_bench_when_not_given(tmp_path, params, monkeypatch):
     calls = []
 
@@ -76,11 +82,11 @@ def test_gains_come_from_the_model_bench_when_not_given(tmp_path, params, monkey
         calls.append(runner)
         return params, BAND, 0.9, {}
 
-    monkeypatch.setattr(model_bench, "Runner", lambda: "runner")
+    monkeypatch.setattr(model_bench, "Runner", lambda band: f"runner in band {band}")
     monkeypatch.setattr(model_bench, "measured_params", measured)
     path = write_trajectory(tmp_path / "trajectory.txt", params)
     assert loop_model.model_error(path, BAND)["model_error_pct"] < 0.1
-    assert calls == ["runner"]
+    assert calls == [f"runner in band {BAND}"]
 
 
 # ----------------------------------------------------------------------------
@@ -102,7 +108,7 @@ def test_failed_measurement_fails(tmp_path, params, monkeypatch):
     def broken(runner):
         raise model_bench.BenchError("ngspice failed")
 
-    monkeypatch.setattr(model_bench, "Runner", lambda: None)
+    monkeypatch.setattr(model_bench, "Runner", lambda band: None)
     monkeypatch.setattr(model_bench, "measured_params", broken)
     path = write_trajectory(tmp_path / "trajectory.txt", params)
     with pytest.raises(loop_model.LoopModelError, match="ngspice failed"):
