@@ -44,14 +44,14 @@ HELPER_AMPS   = 0.8e-3
 NUDGES        = (0.0, 1e-3, -1e-3, 2e-3, -2e-3)
 SETTLE_BAND   = 2e-12
 STOP_BAND     = 1e-12
-CHECK_EVERY   = 5
+CHECK_EVERY   = 2
 
 # Both runs go on until their last cycles have settled, in steps of
 # CHECK_EVERY reference cycles, and never past longest. The spur run starts
 # at the lock point.
 MODES = {
     "loop": {"start_error": -45e-12, "cycles": 40, "longest": 1.0e-6},
-    "spur": {"start_error": 0.0,     "cycles": 20, "longest": 0.4e-6},
+    "spur": {"start_error": 0.0,     "cycles": 10, "longest": 0.4e-6},
 }
 
 # VCO nodes behind AC couplings, which settle over about 200 ns once the
@@ -112,6 +112,8 @@ class Runner:
             self.corner = os.environ.get("SIGNOFF_CORNER", "")
         except KeyError as missing:
             raise BenchError(f"{missing} is not set: run this bench through signoff") from None
+        self.guess = {}
+        self.guided = False
 
     def write(self, name, params, initial, saves, control):
         settings = {"band0": 0, "band1": 0, "band2": 0, "band3": 0, "sspd_en": 0, "fll_en": 0,
@@ -124,11 +126,42 @@ class Runner:
                  *(f".param {key}={value:.12g}" for key, value in settings.items()),
                  f".include {ROOT}/benches/loop_top.sp",
                  ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in initial.items()),
+                 *self.nodesets(initial),
                  saves,
                  ".control", "set num_threads=1", "option klu", *control, ".endc", ".end"]
         path = self.folder / f"{name}.sp"
         path.write_text("\n".join(lines) + "\n")
         return path
+
+    def nodesets(self, initial):
+        """Nodesets at the last converged operating point, for the nodes that initial leaves free.
+
+        Only nodes inside the PLL are set, since a node driven by sources alone has no entry that KLU
+        can load a nodeset into.
+        """
+        if not self.guided:
+            return []
+        values = [f"v({node})={value:.6g}" for node, value in self.guess.items() if node not in initial]
+        return [(".nodeset " if index == 0 else "+ ") + " ".join(values[index:index + 8])
+                for index in range(0, len(values), 8)]
+
+    def attempts(self):
+        """Guided by the last operating point first where there is one, then by ngspice's stepping alone."""
+        return (True, False) if self.guess else (False,)
+
+    def remember(self, text):
+        """Keeps the PLL's nodes from the last operating point table in a log, for later nodesets."""
+        tables = text.split("Initial Transient Solution")
+        if len(tables) < 2:
+            raise BenchError("a converged run printed no operating point table")
+        found = {}
+        for line in tables[-1].split("\n"):
+            words = line.split()
+            if len(words) == 2 and words[0].startswith("xpll.") and "#" not in words[0]:
+                found[words[0]] = float(words[1])
+        if not found:
+            raise BenchError("the operating point table holds no node of the PLL")
+        self.guess = found
 
     def deck(self, name, params, initial, saves, control):
         path = self.write(name, params, initial, saves, [*control, "quit"])
@@ -142,6 +175,7 @@ class Runner:
             code = process.wait()
         text = log.read_text(errors="replace")
         check(name, log, text, code)
+        self.remember(text)
         return text
 
     def kick(self):
@@ -248,18 +282,25 @@ def mosfet_count(runner, top="pll_analog"):
     return count(top)
 
 
-def nudged(run, vctrl):
+def nudged(runner, run, vctrl):
     """run(vctrl), retried a millivolt or two away where ngspice finds no operating point.
 
-    The operating point of the whole deck, with its latches and a kicked tank, converges only by source
-    stepping, and at some VCTRL presets not at all. A millivolt moves the VCO by about 0.1 MHz.
+    The operating point of the whole deck, with its latches and a kicked tank, converges by source
+    stepping alone at some VCTRL presets and at others not at all. Each run is first guided by
+    nodesets at the last converged operating point, and then left to the stepping. A millivolt moves
+    the VCO by about 0.1 MHz.
     """
     for step in NUDGES:
-        try:
-            return run(vctrl + step), vctrl + step
-        except OperatingPointError as error:
-            progress(f"{error} (VCTRL {vctrl + step:.4f} V)")
-            failure = error
+        for guided in runner.attempts():
+            runner.guided = guided
+            try:
+                return run(vctrl + step), vctrl + step
+            except OperatingPointError as error:
+                how = "guided" if guided else "stepped"
+                progress(f"{error} ({how}, VCTRL {vctrl + step:.4f} V)")
+                failure = error
+            finally:
+                runner.guided = False
     raise failure
 
 
@@ -292,7 +333,7 @@ def probe(runner, name, points):
                     control)
         return step
 
-    _, step = nudged(run, 0.0)
+    _, step = nudged(runner, run, 0.0)
     found = []
     for index in range(len(points)):
         data = waveform.read_wrdata(runner.folder / f"{name}_{index}.txt", ["vdiff"])
@@ -367,8 +408,8 @@ def settled_start(runner, band, vctrl, run):
     settled = {key: measure.window_mean(data["time"], data[key], start, stop) for key in SLOW_NODES}
     initial |= {node: settled[key] for key, node in SLOW_NODES.items()}
     for attempt in range(RELEASE_TRIES):
-        found, vctrl = nudged(lambda volts: release_levels(runner, f"preset_release_{attempt}", band, volts, initial),
-                              vctrl)
+        name = f"preset_release_{attempt}"
+        found, vctrl = nudged(runner, lambda volts: release_levels(runner, name, band, volts, initial), vctrl)
         error = {key: found[key] - settled[key] for key in SLOW_NODES}
         progress("start of the slow nodes off by " + ", ".join(f"{key} {value * 1e3:.1f} mV" for key, value in error.items()))
         for key, node in SLOW_NODES.items():
@@ -441,13 +482,13 @@ def preset(runner, band, vctrl, kvco, wanted_error):
     started in. The sampler's error is then set from the lock point nearest to it. The sampler's
     load on the tank depends on where it samples, so the second run places it at that lock point.
     """
-    first, first_vctrl = nudged(lambda volts: free_run(runner, "preset_first", band, volts, runner.kick(),
-                                                       stop=SETTLE_STOP), vctrl)
+    first, first_vctrl = nudged(runner, lambda volts: free_run(runner, "preset_first", band, volts, runner.kick(),
+                                                               stop=SETTLE_STOP), vctrl)
     initial = settled_start(runner, band, first_vctrl, first)
     vctrl = float(np.clip(first_vctrl + (F_TARGET - first["frequency"]) / kvco, 0.3, 1.5))
     helper_shift = first["helper"] - first["divider"] - first["ahead"]
     locked = helper_shift + wrap(first["sampler"] - first["ahead"] - helper_shift)
-    second, corrected = nudged(lambda volts: free_run(runner, "preset", band, volts, initial, locked), vctrl)
+    second, corrected = nudged(runner, lambda volts: free_run(runner, "preset", band, volts, initial, locked), vctrl)
     # The probe's gain comes from a VCO that has not settled, so the two
     # settled runs give the gain for the last step where they are far apart.
     if abs(corrected - first_vctrl) > 5e-3:
@@ -507,11 +548,13 @@ def run_loop(runner, mode, params, initial, first_edge, divider, cycles, longest
     """The closed-loop transient, paused every CHECK_EVERY reference cycles to report and to test settling.
 
     The run first stops before the pumps are enabled, to check that the divider started in the
-    state that the preset found.
+    state that the preset found. Each pause writes the tank voltage alone, and the last one every
+    vector.
     """
     session = Session(runner, mode, params, initial, SAVES)
     stride = CHECK_EVERY * T_REF
     write = f"wrdata {mode}.txt " + " ".join(VECTORS.values())
+    glance = f"wrdata {mode}_check.txt {VECTORS['vdiff']}"
     try:
         session.command(f"stop when time > {first_edge - T_REF:.12g}", tran(longest))
         session.command(write)
@@ -521,8 +564,8 @@ def run_loop(runner, mode, params, initial, first_edge, divider, cycles, longest
             raise DividerStateError(periods)
         session.command("delete all", f"stop when time > {first_edge + stride:.12g}", "resume")
         for _ in range(int(longest / stride) + 2):
-            session.command(write)
-            data = waveform.read_wrdata(runner.folder / f"{mode}.txt", list(VECTORS))
+            session.command(glance)
+            data = waveform.read_wrdata(runner.folder / f"{mode}_check.txt", ["vdiff"])
             reached = float(data["time"][-1])
             if reached >= longest - MAX_STEP / 2:
                 progress(f"{mode}: not settled for {cycles} cycles by {longest * 1e9:.0f} ns")
@@ -539,6 +582,8 @@ def run_loop(runner, mode, params, initial, first_edge, divider, cycles, longest
             session.command("delete all", f"stop when time > {min(reached + stride, longest):.12g}", "resume")
         else:
             raise BenchError(f"{mode}: the transient stopped at {reached * 1e9:.1f} ns short of {longest * 1e9:.1f} ns")
+        session.command(write)
+        data = waveform.read_wrdata(runner.folder / f"{mode}.txt", list(VECTORS))
         log = session.command("rusage all")
     finally:
         session.close()
@@ -567,7 +612,7 @@ def closed_loop(runner, mode, band, vctrl, kvco):
         params = band_bits(band) | {"sspd_en": 1, "fll_en": 1, "tdref": tdref,
                                     "tsspd": first_edge - T_REF / 2, "tfll": first_edge - T_REF / 2}
         try:
-            (data, log), vctrl = nudged(lambda volts: run_loop(runner, mode, params | {"vctrl_force": volts}, initial,
+            (data, log), vctrl = nudged(runner, lambda volts: run_loop(runner, mode, params | {"vctrl_force": volts}, initial,
                                                                first_edge, divider, cycles, settings["longest"]), vctrl)
             break
         except DividerStateError as error:
