@@ -524,9 +524,16 @@ def trajectory(data, first_edge, reached):
     return vco, references, measure.phase_offsets(vco, references)
 
 
+def least_cycles(cycles):
+    return cycles + 5
+
+
 def settled(offsets, cycles):
-    """Whether every offset of the last cycles lies inside STOP_BAND of the final mean."""
-    if offsets.size < cycles + 1:
+    """Whether every offset of the last cycles lies inside STOP_BAND of the final mean.
+
+    A run that settles at once still goes on until it holds the cycles that its figures need.
+    """
+    if offsets.size < least_cycles(cycles):
         return False
     return measure.settled_from(offsets, STOP_BAND) <= offsets.size - (cycles + 1)
 
@@ -628,8 +635,8 @@ def closed_loop(runner, mode, band, vctrl, kvco):
     print(f"deck_ns = {data['time'][-1] * 1e9:.1f}")
 
     vco, references, offsets = trajectory(data, first_edge, float(data["time"][-1]))
-    if references.size < cycles + 5:
-        raise BenchError(f"{references.size} reference cycles, need {cycles + 5}")
+    if references.size < least_cycles(cycles):
+        raise BenchError(f"{references.size} reference cycles, need {least_cycles(cycles)}")
     vctrl_edges = np.interp(references, data["time"], data["vctrl"])
     path = runner.folder / "trajectory.txt"
     write_trajectory(path, references, offsets, vctrl_edges)
