@@ -51,6 +51,12 @@ nodes' means was checked on earlier 200 ns runs. Stopped at 120 to 140 ns,
 it missed the means of the 200 ns runs by up to 10 mV and the frequency by up
 to 160 ppm, so it was not taken.
 
+Enabling the spur run's pumps at 40 ns instead of 60 ns would save 40 ns in
+the free run at the lock point and in the closed loop. In trial runs at tt and
+slow the free run then measured a drift of -69 and -39 ppm over its window,
+against -24 and -14 ppm at 60 ns, and the tt run had not settled 70 ns after
+the enable. It was not taken.
+
 The spur found in the loop bench's own last 10 cycles equals the spur
 bench's figure to within 0.05 dB at fast and slow, as both read the same
 locked state.
