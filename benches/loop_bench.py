@@ -44,6 +44,7 @@ HELPER_AMPS   = 0.8e-3
 NUDGES        = (0.0, 1e-3, -1e-3, 2e-3, -2e-3)
 SETTLE_BAND   = 2e-12
 STOP_BAND     = 1e-12
+FREE_SPAN     = 25e-9
 CHECK_EVERY   = 2
 
 # Both runs go on until their last cycles have settled, in steps of
@@ -635,6 +636,14 @@ def closed_loop(runner, mode, band, vctrl, kvco):
     print(f"deck_ns = {data['time'][-1] * 1e9:.1f}")
 
     vco, references, offsets = trajectory(data, first_edge, float(data["time"][-1]))
+
+    # Free VCO before the enables
+    # The model starts from this frequency error, as the transistor loop does.
+    free = waveform.within(vco, first_edge - FREE_SPAN - T_REF / 2, first_edge - T_REF / 2)
+    if free.size < 2:
+        raise BenchError(f"{mode}: no VCO periods before the pumps are enabled")
+    free_error_hz = (free.size - 1) / (free[-1] - free[0]) - F_TARGET
+    print(f"start_free_error_ppm = {free_error_hz / F_TARGET * 1e6:.1f}")
     if references.size < least_cycles(cycles):
         raise BenchError(f"{references.size} reference cycles, need {least_cycles(cycles)}")
     vctrl_edges = np.interp(references, data["time"], data["vctrl"])
@@ -684,7 +693,7 @@ def closed_loop(runner, mode, band, vctrl, kvco):
         print(f"spur_crossings_dbc = {from_crossings:.2f}")
         print(f"spur_ripple_dbc = {from_ripple:.2f}")
         print(f"ref_spur_dbc = {max(from_crossings, from_ripple):.2f}")
-    return {"band": band, "vctrl": vctrl, "kvco": kvco, "trajectory": path}
+    return {"band": band, "vctrl": vctrl, "kvco": kvco, "trajectory": path, "free_error_hz": free_error_hz}
 
 
 def main(argv):
@@ -703,7 +712,7 @@ def main(argv):
     # while the transistor figures above still stand.
     progress(f"model comparison at {runner.corner}")
     try:
-        figures = model_error(result["trajectory"], result["band"])
+        figures = model_error(result["trajectory"], result["band"], start_offset_hz=result["free_error_hz"])
     except (LoopModelError, ValueError, RuntimeError, OSError) as error:
         progress(f"model comparison failed: {error}")
         return
