@@ -9,9 +9,12 @@
 * ----------------------------------------------------------------------------
 
 * REFP is delayed by gates that track the VCO-to-DIV path (buffer, retimer, output inverter), so
-* the helper's lock offset stays near zero at every corner instead of following that delay.
+* the helper's lock offset follows that delay over the corners. The load on rd2 moves the window
+* about 18 ps later at tt. Driven by the VCO core, the helper's offset reads about 30 ps later
+* than with the driven tank of the dz bench, so the window sits between the two.
 xrd1  REFP   VSS VSS VDD VDD rd1  sky130_fd_sc_hd__inv_1
 xrd2  rd1    VSS VSS VDD VDD rd2  sky130_fd_sc_hd__inv_1
+xrdz  rd2    VSS VSS VDD VDD rdz  sky130_fd_sc_hd__inv_1                    $ load only, about 18 ps at tt
 xrd3  rd2    VSS VSS VDD VDD rd3  sky130_fd_sc_hd__inv_1
 xrd4  rd3    VSS VSS VDD VDD refd sky130_fd_sc_hd__inv_1
 xrdx  rd3    VSS VSS VDD VDD rdx  sky130_fd_sc_hd__inv_1                    $ load only, trims the replica by 10 ps
@@ -24,18 +27,18 @@ xrdx  rd3    VSS VSS VDD VDD rdx  sky130_fd_sc_hd__inv_1                    $ lo
 * early REFP meets the late DIV in one detector and the late REFP meets the early DIV in the
 * other, so the window sits on the replica delay and its half-width is the RC's extra delay
 * plus the narrowest pulse that a lead gate passes. Gate delays cancel between the pairs.
+* The RC is a long resistor into the next inverter's input alone. The minimum MIM on that node
+* gave a half-width of 118 ps at slow, and with the inv_2 driving it the delay followed the gates.
 xre1  refd   VSS VSS VDD VDD re1  sky130_fd_sc_hd__inv_2
 xre2  re1    VSS VSS VDD VDD refe sky130_fd_sc_hd__inv_1
 xrl1  refd   VSS VSS VDD VDD rl1  sky130_fd_sc_hd__inv_2
-xrrl  rl1    rl2 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5                 $ with the MIM, about 50 ps at tt
-xcrl  rl2    VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2                         $ minimum MIM
+xrrl  rl1    rl2 VSS sky130_fd_pr__res_high_po w=0.35 l=8                   $ about 8 kOhm into one inverter input, D of 43 ps at fast
 xrl3  rl2    VSS VSS VDD VDD refl sky130_fd_sc_hd__inv_1
 
 xde1  DIV    VSS VSS VDD VDD de1  sky130_fd_sc_hd__inv_2
 xde2  de1    VSS VSS VDD VDD dive sky130_fd_sc_hd__inv_1
 xdl1  DIV    VSS VSS VDD VDD dl1  sky130_fd_sc_hd__inv_2
-xrdl  dl1    dl2 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5                 $ matches the REFP resistor
-xcdl  dl2    VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2                         $ matches the REFP MIM
+xrdl  dl1    dl2 VSS sky130_fd_pr__res_high_po w=0.35 l=8                   $ matches the REFP resistor
 xdl3  dl2    VSS VSS VDD VDD divl sky130_fd_sc_hd__inv_1
 
 * ----------------------------------------------------------------------------
