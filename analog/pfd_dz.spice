@@ -10,7 +10,7 @@
 
 * REFP is delayed by gates that track the VCO-to-DIV path (buffer, retimer, output inverter), so
 * the helper's lock offset follows that delay over the corners. The load on rd2 moves the window
-* about 18 ps later at tt. Driven by the VCO core, the helper's offset reads about 30 ps later
+* about 18 ps later at tt. Driven by the VCO core, the helper's offset reads 12 to 34 ps later
 * than with the driven tank of the dz bench, so the window sits between the two.
 xrd1  REFP   VSS VSS VDD VDD rd1  sky130_fd_sc_hd__inv_1
 xrd2  rd1    VSS VSS VDD VDD rd2  sky130_fd_sc_hd__inv_1

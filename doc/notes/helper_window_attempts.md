@@ -37,8 +37,11 @@ gave these losses for pulses of 140 ps and longer.
 | 0.84 um      | -3 to 8 ps / not run       | 24 to 53 ps / 117 to 140 ps |
 | 1.26 um      | 34 to 48 ps / not run      | not run                      |
 
-The 0.7 um pfet was kept. The stretch moves steeply with the pfet's strength,
-and its spread over mismatch was not run.
+The 0.7 um pfet was kept. At fast the same decks gave up losses of 36 to
+46 ps at 0.9 V and 70 to 73 ps at 1.4 V without the stretch, and -17 to
+-24 ps and 10 to 13 ps with it, so the stretch is about 60 ps at fast, 79 ps
+at tt and 95 ps at slow. It moves steeply with the pfet's strength, and its
+spread over mismatch was not run.
 
 In pfd_dz, one inverter input of load on the REFP replica moves the window
 about 18 ps later at tt, towards the lock point that the whole loop gives (see
@@ -145,6 +148,5 @@ sweep, the model's helper error would be near 0 at tt, 13 ps at slow and
 inside half a period at each corner. The model was not run so.
 
 The up stretch at tt and 0.9 V is 23 to 158 ps for pfet widths of 1.26 to
-0.42 um, a steep dependence, and its spread over mismatch was not run. The
-stretch at fast was not measured alone, and the model bench's lost widths
-there are -44 to 41 ps. At 1.4 V and slow the up pump still loses 112 ps.
+0.42 um, a steep dependence, and its spread over mismatch was not run. At
+1.4 V and slow the up pump still loses 112 ps.
