@@ -143,9 +143,11 @@ helper_idle at fast is 13 ps.
 
 The model's lock point still carries the pump's memory of the sweep, 23 to
 44 ps. Taken at rest, with about 5 ps added for the helper's own lag in the
-sweep, the model's helper error would be near 0 at tt, 13 ps at slow and
--13 ps at fast, and by the figures above its quiet zone would still lie
-inside half a period at each corner. The model was not run so.
+sweep, the model's helper error would be 0.7 ps at tt, 13.7 ps at slow and
+-12.6 ps at fast. A scratch rerun of the model's lock sweep on the gains of
+runs m4_tt, m4_slow and m4_fast with those offsets, outside the bench,
+locked every start in 2.27, 2.75 and 2.85 us, against 2.75, 2.75 and 2.86 us
+with the bench's offsets.
 
 The up stretch at tt and 0.9 V is 23 to 158 ps for pfet widths of 1.26 to
 0.42 um, a steep dependence, and its spread over mismatch was not run. At
