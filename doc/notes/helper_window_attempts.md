@@ -133,6 +133,12 @@ The dz bench and the helper pump bench with this design:
 | slow   | hp_slow | 0.831 / 0.824 / 0.775     | 0.766 / 0.807 / 0.810       | 56.8          |
 | fast   | hp_fast | 0.791 / 0.783 / 0.752     | 0.739 / 0.789 / 0.799       | 2.8           |
 
+The transistor loop of the loop bench with this design (runs loop_tt and
+loop_slow) settled within 205 ns at tt and 270 ns at slow, with frequency
+errors of 4.48 and 2.51 ppm, phase drifts of 0.64 and 0.39 ps, and no helper
+pulse in the 40 locked cycles. Its presets started the helper 40 ps and
+32 ps from its own lock point. The loop bench was not run at fast.
+
 ## What is left
 
 The helper's window now sits between the two benches' views of the lock
