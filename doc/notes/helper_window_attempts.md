@@ -136,8 +136,8 @@ The dz bench and the helper pump bench with this design:
 The transistor loop of the loop bench with this design (runs loop_tt and
 loop_slow) settled within 205 ns at tt and 270 ns at slow, with frequency
 errors of 4.48 and 2.51 ppm, phase drifts of 0.64 and 0.39 ps, and no helper
-pulse in the 40 locked cycles. Its presets started the helper 40 ps and
-32 ps from its own lock point. The loop bench was not run at fast.
+pulse in the 40 locked cycles. The presets gave helper errors of -40 and
+-32 ps at the start. The loop bench was not run at fast.
 
 ## What is left
 
