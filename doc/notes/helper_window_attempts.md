@@ -137,7 +137,8 @@ The transistor loop of the loop bench with this design (runs loop_tt and
 loop_slow) settled within 205 ns at tt and 270 ns at slow, with frequency
 errors of 4.48 and 2.51 ppm, phase drifts of 0.64 and 0.39 ps, and no helper
 pulse in the 40 locked cycles. The presets gave helper errors of -40 and
--32 ps at the start. The loop bench was not run at fast.
+-32 ps at the start. Its model agreement missed as before, at 132 % at tt and
+63 % at slow. The loop bench was not run at fast.
 
 ## What is left
 
