@@ -8,7 +8,8 @@ Design review
 The plan was checked before design by reading and hand calculation, and a
 second reading added three cases (R and S). Runs of the first loop gave the
 repairs P0 to P6, a reading of the landed netlists gave V1 to V4 (V1 is P6),
-and the model bench found H1. The table below lists each fault with its
+the model bench found H1, and the work on the model and the loop benches
+found H2, L1, B1, O1 and C1. The table below lists each fault with its
 failing case, its severity, the fix taken and the test or run that covers it.
 A test that belongs to work not yet built is marked as not yet run. Figures
 come from the schematic, in single-bench `signoff sim` runs at each corner
@@ -223,15 +224,62 @@ those of S1, which come from a hand run of the sampler at tt.
        ACQUIRE_TIMEOUT bit.
      - cocotb cases count_clock_stopped and helper_never_quiet, passed.
    * - H1
-     - The helper is centred on the sampler's zero, while the loop locks at
-       the gm pump's zero, 34 ps later at tt, and helper_cp loses the first
-       110 to 340 ps of each up pulse. At slow the helper's quiet zone
-       (2D and both least pulses) is 326 ps, wider than a VCO period, so
-       the helper can hand over in reach of the next lock point.
+     - The helper is centred on the sampler's zero with helper_cp losing
+       the first 110 to 340 ps of each up pulse, and at slow the helper's
+       quiet zone (2D and both least pulses) is 326 ps, wider than a VCO
+       period, so the helper can hand over in reach of the next lock point.
      - blocking
-     - Not mended yet. The dump switches of helper_cp are to drain to a
-       node that follows VCTRL, and the PFD's window is to be centred on
-       the pump's zero with D + |o| + the least pulse under 156 ps.
-     - model bench (row lock_time, on the pending list), and the project
-       row helper_quiet_in_lock on the loop bench.
-
+     - Three recorded attempts (see the note on the helper window's
+       attempts). helper_cp's dump switches drain to a follower of VCTRL,
+       every up pulse is held on for 60 to 95 ps after UPD falls, the PFD's
+       replica window moved about 18 ps later, and its late copies are
+       delayed by a resistor into one inverter input, which brought D at
+       slow from 118 to 72 ps.
+     - model bench (row lock_time): 2.75, 2.75 and 2.86 us at tt, slow and
+       fast with every start locked (runs m4 of the helper, before the
+       model's pump fixture changed); dz bench D 46.5, 72.4 and 42.6 ps
+       with idle margins 27.4, 46.7 and 13.0 ps. The sign-off run gives the
+       figures with both changes.
+   * - H2
+     - The model bench read the detector's gain and zero from a sweep in
+       which the VCO slides 50 ps a period. The gm pump's charge carries
+       most of the previous period's, so the zero read 34 ps late at tt
+       and the gain a third of the loop's, and at fast the fit failed.
+     - major
+     - The pump is measured on a still tank at ten held levels, with the
+       design's sampler, pulser and pump (benches/model_pump.sp). The model
+       starts with its filter at the lock level and the free VCO's
+       measured frequency error, and its band table uses a spline.
+     - loop bench (row model_agreement): 9.3 % at tt (run loop2_tt of the
+       model helper); 42.4 % at slow from a rerun of the comparison, still
+       missed and on the pending list.
+   * - L1
+     - The loop and spur benches found no DC operating point at fast: the
+       cap bank's switch nodes behind their coupling capacitors defeat
+       gmin and source stepping under the sign-off's start-up options.
+     - major
+     - Each run is first guided by nodesets at the last converged
+       operating point; the transient operating point is still refused.
+     - loop and spur benches at fast: 2.68 ppm, 0.47 ps, no helper pulse
+       and -46.9 dBc (runs loop_fast1 and spur_fast1 of the loop helper).
+   * - B1
+     - With the detector gain measured on a still tank the loop's
+       crossover is 7.9 MHz at tt, against the specification's 4 MHz.
+     - major
+     - Not mended yet. The gm pump's gain or the filter is to be scaled
+       for 4 MHz, which moves lock time, spur and jitter.
+     - model bench's printed crossover; listed as loop_bandwidth on the
+       pending list.
+   * - O1
+     - The duty trim is not monotonic at its major carry: at slow, sample
+       12, code 31 settles at 50.29 % and code 32 at 49.94 %.
+     - minor
+     - Not mended. The SAR still ends within 49 to 51 % in every sample.
+     - outbuf bench (row duty_trimmed) at three corners, 20 samples.
+   * - C1
+     - The cap bank's off-bit switch nodes sit at 0.20 to 0.39 V, not at
+       mid-rail, because each on bit loads the shared 100 kOhm divider
+       with 40 kOhm to VSS.
+     - minor
+     - Not mended. The stress rows cover the devices' voltages.
+     - vco_bands (rows vco_stress and vco_stress_cold), met.

@@ -36,3 +36,7 @@ The fix belongs in helper_cp: the dump switches should drain to a node that
 follows VCTRL (a unity-gain buffer of VCTRL, or VMID as a first step), so
 that a source node keeps its level whichever switch carries the current.
 It is not made here.
+
+A later change holds each up pulse on for a fixed time after UPD falls,
+which pays for the lost width at mid-window (see the note on the helper
+window's attempts).

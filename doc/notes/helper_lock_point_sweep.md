@@ -36,3 +36,7 @@ difference. Its cause was not found.
 The model bench is not changed here. With its lock point at the pump's
 moving zero, the model sees the helper's error 23 to 36 ps later than the
 loop at rest does.
+
+The model bench was changed afterwards to measure the gm pump on a still
+tank (see the note on the detector gain), which puts the pump's zero 2.4 ps
+from the sampler's at tt and removes this offset from the model.
