@@ -48,6 +48,10 @@ Each run is `signoff sim benches/crossings.toml dz --corner X -j 1 --out DIR`
 | Idle margin (ps) | at least 0 | 24.51 | 64.83 | 51.00 | 65.71 |
 | CPU minutes | | 2.74 | 2.54 | 2.45 | 2.69 |
 
+These runs were made before the PFD's late copies became a resistor into one
+inverter input and its replica window moved about 18 ps later (design review
+case H1). The crossings were not run again with that pfd_dz.
+
 ## 3. Static phase error
 
 Each run is `signoff sim benches/crossings.toml offset --corner X --samples 0
@@ -111,3 +115,8 @@ window, where K_vco has flattened to 36 MHz/V, and the crossover falls to
 0.69 MHz. The pump fit at ff_passives_high (a tenfold gain with a 6.7 fC
 limit, and a 17 MHz crossover) is out of line with the other corners and was
 not looked into, so its loop figures there are not to be trusted.
+
+These runs also predate the model bench's pump fixture on a still tank
+(design review case H2), which replaced the sweep's fit of the pump charge
+and its zero, and the helper pump's up-pulse stretch. The crossings were not
+run again with either.
