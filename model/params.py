@@ -188,6 +188,51 @@ def nominal():
         r_ohm=4e3, c1_f=40e-12, c2_f=2.5e-12, vmid=0.9, vdd=1.8)
 
 
+def typical():
+    """Typical-corner gains of the design, typed in from the model bench's printed figures at tt.
+
+    Every value comes from the continuous-integration run of main at tt. The helper pump's currents
+    are taken at the preset band's lock VCTRL of 1.0015 V, between the bench's VMID and upper-window
+    levels, as the bench itself does.
+    """
+    # Band table
+    points = [
+        (7,  0.414, 3.1146e9),
+        (7,  0.655, 3.1382e9),
+        (7,  0.900, 3.1593e9),
+        (7,  1.142, 3.1795e9),
+        (7,  1.386, 3.1954e9),
+        (0,  0.900, 3.4251e9),
+        (3,  0.900, 3.2909e9),
+        (11, 0.900, 3.0417e9),
+        (15, 0.900, 2.9366e9),
+    ]
+    return LoopParams(
+        f_ref=200e6, ratio=16, bands=BandTable(points),
+
+        # Sampler and gm pump
+        amplitude_v          = 1.5808,
+        pump_charge_per_volt = 0.074567e-12,
+        pump_charge_max      = 15.449e-15,
+
+        # Helper PFD and pump
+        icp_up               = 0.78006e-3,
+        icp_down             = 0.82311e-3,
+        dead_zone_s          = 59.983e-12,
+        helper_offset_s      = -1.985e-12,
+        min_pulse_up_s       = 0.0,
+        min_pulse_down_s     = 47.682e-12,
+        lost_up_s            = -2.9369e-12,
+        lost_down_s          = -35.591e-12,
+
+        # Filter
+        r_ohm                = 3.9992e3,
+        c1_f                 = 39.372e-12,
+        c2_f                 = 2.476e-12,
+
+        vmid=0.9, vdd=1.8, source="model bench at tt, CI run of main", corner="tt")
+
+
 # ----------------------------------------------------------------------------
 # Sequencer constants from the RTL package
 # ----------------------------------------------------------------------------

@@ -1,0 +1,79 @@
+# ============================================================================
+# test_typical.py  the design's typical gains in the loop model
+# ============================================================================
+
+import numpy as np
+import pytest
+from scipy.optimize import brentq
+
+from model.loop import Loop
+from model.params import nominal, rtl_constants, typical
+from model.sequencer import lock_run
+
+PRESET_BAND = 6
+
+
+@pytest.fixture(scope="module")
+def params():
+    return typical()
+
+
+def settled_loop(params, band, periods=3000):
+    loop = Loop(params, band)
+    for _ in range(periods):
+        loop.step(band, True, True, False)
+    return loop
+
+
+# ----------------------------------------------------------------------------
+# Parameter set
+# ----------------------------------------------------------------------------
+
+def test_typical_is_its_own_set(params):
+    assert params.corner == "tt"
+    assert params.amplitude_v != nominal().amplitude_v
+
+
+def test_preset_band_is_the_bench_s(params):
+    assert params.nearest_band() == PRESET_BAND
+
+
+def test_band_table_fits_its_points(params):
+    assert params.bands.residual_hz < 10e6
+
+
+def test_lock_point_and_gain_are_the_bench_s(params):
+    # The bench printed 1.0015 V and 97.398 MHz/V from its unrounded band table
+    vctrl = brentq(lambda volts: float(params.bands.frequency(PRESET_BAND, volts)) - params.f_target,
+                   0.0, params.vdd)
+    assert vctrl == pytest.approx(1.0015, abs=5e-3)
+    assert params.kvco(PRESET_BAND, vctrl) == pytest.approx(97.398e6, rel=0.02)
+
+
+def test_model_alone_locks(params):
+    run = lock_run(params, rtl_constants(), band=PRESET_BAND, cycles=1500)
+    assert run.state == "locked"
+    assert run.lock_time_s < 3e-6
+
+
+def test_helper_idle_at_lock(params):
+    loop = settled_loop(params, PRESET_BAND)
+    cycles = [loop.step(PRESET_BAND, True, True, False) for _ in range(64)]
+    assert not any(cycle.helper_pulse for cycle in cycles)
+    assert abs(cycles[-1].phase_error_s) < 1e-12
+
+
+# ----------------------------------------------------------------------------
+# One-period slip
+# ----------------------------------------------------------------------------
+
+def test_slip_burst_outweighs_the_sampler_pump(params):
+    # The helper's first burst leaves on the filter far more charge than the sampler's
+    # tail-limited pump takes off in a lock window, which is what rings after a slip.
+    loop = settled_loop(params, PRESET_BAND)
+    loop.kick(1 / params.f_target)
+    cycles = [loop.step(PRESET_BAND, True, True, False) for _ in range(32)]
+    pulses = np.array([cycle.helper_pulse for cycle in cycles])
+    burst = sum(cycle.helper_charge_c for cycle in cycles if cycle.helper_charge_c > 0)
+    assert pulses[0] and not pulses[-8:].any()
+    assert burst > 32 * params.pump_charge_max * 2
