@@ -12,7 +12,7 @@ from cocotb.triggers import RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
 from model.loop import Loop
-from model.params import nominal, rtl_constants
+from model.params import rtl_constants, typical
 
 CONSTANTS = rtl_constants("logic/pll_ctrl_pkg.sv")
 
@@ -90,7 +90,7 @@ class Analog:
                  duty=None, vco_hz=None, cnt_clk_stopped=False, flag_stuck=False,
                  start_error_s=None):
         self.dut = dut
-        self.params = params or nominal()
+        self.params = params or typical()
         self.f_ref = f_ref or self.params.f_ref
         self.t_ref_ps = 1e12 / self.f_ref
         self.random = random.Random(seed)

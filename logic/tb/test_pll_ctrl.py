@@ -13,7 +13,7 @@ from harness import (ADDR_BAND, ADDR_CONTROL, ADDR_COUNT_HIGH, ADDR_COUNT_LOW, A
                      RecordedDuty)
 from decisions import read_decisions
 from model.loop import Loop
-from model.params import nominal
+from model.params import typical
 from model.sequencer import Sequencer
 
 START_WAIT = CONSTANTS["START_WAIT_CYCLES"]
@@ -97,8 +97,8 @@ def status_text(status):
 
 @cocotb.test()
 async def nominal_start(dut):
-    """Reset to CLK_READY with the nominal model and an untrimmed duty error."""
-    params = nominal()
+    """Reset to CLK_READY with the typical model and an untrimmed duty error."""
+    params = typical()
     duty = LinearDuty(51.1, 0.19, 0.4)
     analog = await bring_up(dut, params=params, duty=duty, seed=11)
 
@@ -169,7 +169,7 @@ async def count_at_three_frequencies(dut):
 
 
 async def search_with_target_in_band(dut, target_band, seed):
-    params = nominal()
+    params = typical()
     frequencies = band_frequencies(params)
 
     # Move the reference so that the target lies 30 % of a step above the band
@@ -211,7 +211,7 @@ async def search_target_in_upper_half(dut):
 @cocotb.test()
 async def reference_outside_bands(dut):
     """A 230 MHz reference asks for 3.68 GHz and must end with CAL_FAIL."""
-    params = nominal()
+    params = typical()
     analog = await bring_up(dut, params=params, f_ref=230e6, seed=41)
     await analog.wait_for(dut.CAL_FAIL, 1, START_WAIT + SEARCH_CYCLES)
 
@@ -237,7 +237,7 @@ async def reference_outside_bands(dut):
 @cocotb.test()
 async def handover_lock_cycles(dut):
     """Cycles from FLL_EN to LOCKED against the window rules run on the model alone."""
-    params = nominal()
+    params = typical()
     nearest, _ = nearest_band(params, params.f_ref)
     failures = []
     for seed, band in ((51, nearest), (52, nearest + 1), (53, nearest - 1)):
@@ -259,7 +259,7 @@ async def handover_lock_cycles(dut):
 @cocotb.test()
 async def handover_across_dead_zone(dut):
     """Handover from helper errors across the dead zone: LOCKED, then no helper pulse for 1 us."""
-    params = nominal()
+    params = typical()
     band, _ = nearest_band(params, params.f_ref)
     dead_zone = params.dead_zone_s
     failures = []
@@ -296,7 +296,7 @@ async def handover_across_dead_zone(dut):
 # ----------------------------------------------------------------------------
 
 async def locked_and_ready(dut, seed):
-    params = nominal()
+    params = typical()
     band, _ = nearest_band(params, params.f_ref)
     analog = await bring_up(dut, params=params, seed=seed)
     await manual_band(analog, band)
@@ -390,7 +390,7 @@ async def count_clock_stopped(dut):
 async def duty_sar_recorded(dut):
     """The SAR's visits and codes, CHOP low then high, against recorded decisions."""
     rows, final = read_decisions(DECISIONS)
-    params = nominal()
+    params = typical()
     band, _ = nearest_band(params, params.f_ref)
     analog = await bring_up(dut, params=params, duty=RecordedDuty(rows), seed=81)
     await manual_band(analog, band)
@@ -419,7 +419,7 @@ async def duty_sar_recorded(dut):
 @cocotb.test()
 async def duty_trim_at_range_end(dut):
     """A duty error beyond the trim range ends at code 0 with CAL_FAIL and no CLK_READY."""
-    params = nominal()
+    params = typical()
     band, _ = nearest_band(params, params.f_ref)
     duty = LinearDuty(60.0, 0.19, 0.0)
     analog = await bring_up(dut, params=params, duty=duty, seed=85)
@@ -443,7 +443,7 @@ async def duty_trim_at_range_end(dut):
 @cocotb.test()
 async def register_access(dut):
     """Reset values, control writes, status, slip clear and restart."""
-    params = nominal()
+    params = typical()
     band, _ = nearest_band(params, params.f_ref)
     analog = await bring_up(dut, params=params, seed=91)
 
@@ -495,7 +495,7 @@ async def register_access(dut):
 @cocotb.test()
 async def restart_during_search(dut):
     """RESTART in the middle of a count window: the new search counts from scratch."""
-    params = nominal()
+    params = typical()
     band, counts = nearest_band(params, params.f_ref)
     analog = await bring_up(dut, params=params, seed=95)
     await analog.wait_for(dut.u_search.gate, 1, START_WAIT + 8)
@@ -543,7 +543,7 @@ async def reset_mid_sequence(dut):
     await until_ready(analog, START_WAIT + SEARCH_CYCLES + ACQUIRE_LIMIT + SAR_CYCLES)
 
     await RisingEdge(dut.CLK_LOGIC)
-    params = nominal()
+    params = typical()
     band, _ = nearest_band(params, params.f_ref)
     await analog.reset()
     await manual_band(analog, band)
