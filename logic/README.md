@@ -224,21 +224,21 @@ The table below lists the cases.
 
 ### 6.1 Results
 
-The table below gives the result of `signoff sim signoff/todsspll.toml logic -j 1`
-on Icarus 13 and cocotb 2.1, with the loop model at its nominal values, after
-the model's helper error was corrected (design note "Helper lost after a long
-preset in the loop model"). It takes about one minute of wall time. Every
-figure of the cases comes from the model, not from the schematic.
+The harness runs the loop model with `params.typical()`, the design's gains as
+printed by the model bench at tt. The table below gives the result of
+`signoff sim signoff/todsspll.toml logic` on Icarus 13 and cocotb 2.1 with that
+set. It takes about one minute of wall time. Every figure of the cases comes
+from the model, not from the schematic.
 
 | Case | Result | Cause of the failure |
 |---|---|---|
-| slip_inside_one_window | fail | the loop keeps the helper pulsing after the slip and flags two windows in a row (design note "One cycle slip ends in a loss of lock on the model") |
+| slip_inside_one_window | fail | the helper's burst after the slip leaves more charge than the sampler's tail-limited pump takes off in time, and two more windows are flagged (design note "A one-period slip outlasts the sampler pump's slew") |
 | the other 16 cases | pass | |
 
 The logic bench prints failures = 1 and cases = 17, so the row logic_failures
 stays on the pending list. With the search-direction fault
 (`tests/faults/logic_search_direction.patch`) applied to a copy, the same
-bench gives failures = 4.
+bench gives failures = 8.
 
 ### 6.2 Synthesis
 
