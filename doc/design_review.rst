@@ -211,9 +211,13 @@ those of S1, which come from a hand run of the sampler at tt.
      - Once locked, any flagged window sets the sticky SLIP bit and holds
        CLK_READY low until a quiet window. The two-window rule decides only
        the return to acquisition.
-     - cocotb case slip_inside_one_window fails: on the loop model the
-       helper keeps pulsing after the slip, the logic reads two flagged
-       windows, and LOCKED falls. The case stays in as a listed miss
+     - cocotb case slip_inside_one_window fails, now on the design's tt
+       gains: the helper's burst after the slip leaves about 1.8 pC on the
+       filter, which the sampler's pump, limited to 15.4 fC a period, takes
+       over 100 periods to remove. The VCO overshoots, the helper fires
+       down in the next two windows and LOCKED falls. In the model alone a
+       gm pump limit twice as high held lock (see the note on the slip and
+       the sampler's slew). The case stays in as a listed miss
        (logic_failures on the pending list).
    * - V4
      - With CNT_CLK stopped the band search waited for ever with CAL_FAIL

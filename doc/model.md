@@ -48,6 +48,7 @@ the loop bench.
 | Name | Use |
 |---|---|
 | `params.nominal()` | typical-corner parameters typed in from the design's first-cut targets |
+| `params.typical()` | the design's gains at tt, typed in from the model bench's printed figures of a sign-off run; the logic bench's loop |
 | `params.rtl_constants(path)` | every `localparam int` of the package; a garbled line or a missing name is an error |
 | `loop.Loop(params, band, vctrl, phase_s, f_ref)` | the loop, started at a VCTRL (VMID by default) and a lag in seconds |
 | `Loop.step(band, fll_en, sspd_en, vctrl_preset)` | one reference period, returning a `Cycle` |
