@@ -14,3 +14,6 @@ and the VCO runs ahead until the helper fires the other way. The figures come
 from the model alone at its nominal values in band 8, with the fix of the note
 on the long preset applied locally. The case stays in as a listed miss until the
 loop recovers from a slip without a second helper burst.
+
+The same failure on the design's tt gains, with its cause in the sampler pump's
+charge limit, is in the note on the slip and the sampler's slew.
