@@ -9,7 +9,7 @@ The plan was checked before design by reading and hand calculation, and a
 second reading added three cases (R and S). Runs of the first loop gave the
 repairs P0 to P6, a reading of the landed netlists gave V1 to V4 (V1 is P6),
 the model bench found H1, and the work on the model and the loop benches
-found H2, L1, B1, O1 and C1. The table below lists each fault with its
+found H2, L1, B1, O1, C1 and F1. The table below lists each fault with its
 failing case, its severity, the fix taken and the test or run that covers it.
 A test that belongs to work not yet built is marked as not yet run. Figures
 come from the schematic, in single-bench `signoff sim` runs at each corner
@@ -287,3 +287,10 @@ those of S1, which come from a hand run of the sampler at tt.
      - minor
      - Not mended. The stress rows cover the devices' voltages.
      - vco_bands (rows vco_stress and vco_stress_cold), met.
+   * - F1
+     - In the sign-off run one offset sample (fast, sample 4) found its
+       operating point only by ngspice's transient fallback, so a node may
+       have started unsettled.
+     - minor
+     - Not mended. The sample's figures lie inside the others' spread.
+     - offset bench (row static_phase_error), 20 samples at three corners.

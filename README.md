@@ -37,7 +37,7 @@ nets between them.
 ## 2. Results
 
 The figures below come from one `signoff run signoff/todsspll.toml`, run by
-`bash .ci/run` on a clean clone on 2026-12-22 (the sign-off run). Every block
+`bash .ci/run` on a clean clone on 2026-12-23 (the sign-off run). Every block
 is simulated from its schematic, since none is drawn yet, with estimated wire
 loads. Lock time and model agreement come from the loop model with gains
 measured on the schematic in the same run. The limits are the
@@ -51,31 +51,35 @@ not met, and parts not built yet, are listed in `signoff/pending`.
 | Least overlap of adjacent bands (vco_bands) | at least 1 MHz | 53.8 | 49.1 | 57.2 | met |
 | Least steady swing (vco_bands, own row) | at least 0.8 V | 1.174 | 0.828 | 1.461 | met |
 | Worst device voltage (vco_bands, own row) | at most 1.95 V | 1.824 | 1.734 | 1.912 | met |
-| Static phase error, 20 samples at VCTRL 0.4, 0.9, 1.4 V (offset) | within ±10 ps | -4.23 to +0.60 | -7.37 to -1.77 | +0.51 to +5.92 | met |
-| Dead zone D (dz) | at most 156 ps | 76.2 | 117.9 | 55.5 | met |
-| Helper idle margin (dz) | at least 0 ps | 73.7 | 37.9 | 41.7 | met |
-| Reference spur (spur) | at most -45 dBc | -51.7 | -48.3 | no value | pending at fast |
+| Static phase error, 20 samples at VCTRL 0.4, 0.9, 1.4 V (offset) | within ±10 ps | -4.24 to +0.59 | -7.24 to -1.75 | +0.53 to +5.91 | met |
+| Delay from REF_IN to the hold instant, 20 samples (offset) | | 745 to 765 ps | 961 to 993 ps | 572 to 585 ps | printed |
+| Dead zone D (dz) | at most 156 ps | 46.5 | 72.4 | 42.6 | met |
+| Helper idle margin (dz) | at least 0 ps | 27.5 | 46.7 | 13.0 | met |
+| Reference spur (spur) | at most -45 dBc | -51.6 | -48.2 | -46.9 | met |
 | Duty after trim, 20 samples (outbuf) | 49 to 51 % | 49.89 to 50.16 | 49.81 to 50.29 | 50.03 to 50.23 | met |
 | Duty before trim, 20 samples (outbuf, stretch) | 48 to 52 % | 48.32 to 49.93 | 49.92 to 51.52 | 48.24 to 49.77 | met |
 | CLK_OUT edges with the VCO still (outbuf, own row) | 0 | 0 | 0 | 0 | met |
-| Frequency error in lock (loop) | at most 20 ppm | 4.43 | 2.52 | no value | pending at fast |
-| Phase drift in lock (loop) | at most 2 ps | 0.63 | 0.39 | no value | pending at fast |
-| Helper pulses in the last 40 cycles (loop, own row) | 0 | 0 | 0 | no value | pending at fast |
-| Supply power in lock (loop) | at most 35 mW | 13.08 | | | met at tt, its only corner |
-| Model against transistors on the phase step (loop) | at most 20 % | 131.6 | 63.4 | no value | pending |
-| Lock time (model) | at most 3 us | 7.5 (87 of 253 starts not locked) | 7.5 (286 of 299) | no value | pending |
-| Failed cases (logic) | 0 | 1 of 17 | | | pending |
+| Frequency error in lock (loop) | at most 20 ppm | 4.42 | 3.40 | 2.65 | met |
+| Phase drift in lock (loop) | at most 2 ps | 0.63 | 0.56 | 0.44 | met |
+| Helper pulses in the last 40 cycles (loop, own row) | 0 | 0 | 0 | 0 | met |
+| Supply power in lock (loop) | at most 35 mW | 13.07 | | | met at tt, its only corner |
+| Model against transistors on the phase step (loop) | at most 20 % | 11.4 | 24.1 | 11.8 | pending at slow |
+| Lock time, every start locked (model) | at most 3 us | 2.59 | 2.75 | 2.68 | met |
+| Failed cases of 17 (logic) | 0 | 1 | | | pending |
 | VCO phase noise, jitter, flow | | | | | not built, pending |
 
-At fast the loop and spur benches find no DC operating point for their third
-preset run, only ngspice's transient one, which they refuse, and the model
-bench's pump-charge fit fails after the same fallback. The lock time misses
-because the helper PFD's window is centred on the sampler's zero and not on
-the gm pump's, the point where the loop locks (design review case H1).
-The loop deck holds about 1030 MOSFETs and settled within 205 ns at tt and
-270 ns at slow; with its presets and the model comparison the loop bench
-took 25 to 35 minutes a corner on one core of this machine. The crossings
-are recorded in `doc/notes/crossings.md`.
+The model misses the transistor loop at slow because the slow VCO's
+frequency moves after the pumps are enabled by more than its gain explains:
+the sampler's load pulls the tank, and the model has no such path. The
+logic's failed case is a slip that the helper undoes with more charge than
+the sampler's pump can take off the filter within a window (design review
+case V3). With the detector's gain measured on a still tank the loop's
+crossover is 7.9, 4.3 and 7.0 MHz at tt, slow and fast, against the
+specification's 4 MHz (case B1, pending). The loop deck holds about 1100
+MOSFETs and settled within 200 ns at tt, 275 ns at slow and 185 ns at fast;
+the loop bench with its presets and the model comparison took about 30 CPU
+minutes a corner on this machine. The crossings are recorded in
+`doc/notes/crossings.md`.
 
 ## 3. Use
 
