@@ -87,3 +87,9 @@ by an amount that depends on where it samples (at tt the enable alone moved
 the VCO by 145 ppm), and the model has no such path. `model_error` takes the free VCO's error
 before the enable as start_offset_hz, but the loop bench does not measure
 and pass it yet, so the slow figure above starts the model on the target.
+
+The loop bench now measures the free VCO's error over the 25 ns before the
+enables and starts the model from it. In the sign-off run of 2026-12-23
+(schematic) the row gave 11.4 % at tt, 24.1 % at slow and 11.8 % at fast,
+with the free VCO 18.7, 158.4 and -21.7 ppm from the target. Slow stays
+on the pending list with 24.1 %.
