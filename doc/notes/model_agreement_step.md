@@ -85,8 +85,8 @@ moving by about 0.08 MHz a period after the enable while the mean VCTRL
 moves by only 0.5 mV, more than K_vco explains. The sampler loads the tank
 by an amount that depends on where it samples (at tt the enable alone moved
 the VCO by 145 ppm), and the model has no such path. `model_error` takes the free VCO's error
-before the enable as start_offset_hz, but the loop bench does not measure
-and pass it yet, so the slow figure above starts the model on the target.
+before the enable as start_offset_hz. The slow figure above was taken before
+the loop bench measured and passed it, so it starts the model on the target.
 
 The loop bench now measures the free VCO's error over the 25 ns before the
 enables and starts the model from it. In the sign-off run of 2026-12-23
