@@ -238,7 +238,11 @@ those of S1, which come from a hand run of the sampler at tt.
        every up pulse is held on for 60 to 95 ps after UPD falls, the PFD's
        replica window moved about 18 ps later, and its late copies are
        delayed by a resistor into one inverter input, which brought D at
-       slow from 118 to 72 ps.
+       slow from 118 to 72 ps. The 18 ps move was aimed in part at the
+       pump's zero of the model bench's old sweep, which case H2 later
+       showed to be an artefact, and the dz and model benches still read
+       the helper's offset 12 to 34 ps apart for a cause not found; the
+       window sits between the two.
      - model bench (row lock_time): 2.75, 2.75 and 2.86 us at tt, slow and
        fast with every start locked (runs m4 of the helper, before the
        model's pump fixture changed); dz bench D 46.5, 72.4 and 42.6 ps

@@ -191,9 +191,9 @@ def nominal():
 def typical():
     """Typical-corner gains of the design, typed in from the model bench's printed figures at tt.
 
-    Every value comes from the continuous-integration run of main at tt. The helper pump's currents
-    are taken at the preset band's lock VCTRL of 1.0015 V, between the bench's VMID and upper-window
-    levels, as the bench itself does.
+    Every value comes from the sign-off run of 2026-12-23 (commit 93aa7bf, schematic) at tt. The
+    helper pump's currents are taken at the preset band's lock VCTRL of 1.0015 V, between the bench's
+    VMID and upper-window levels, as the bench itself does.
     """
     # Band table
     points = [
@@ -230,7 +230,7 @@ def typical():
         c1_f                 = 39.372e-12,
         c2_f                 = 2.476e-12,
 
-        vmid=0.9, vdd=1.8, source="model bench at tt, CI run of main", corner="tt")
+        vmid=0.9, vdd=1.8, source="model bench at tt, sign-off run of 2026-12-23", corner="tt")
 
 
 # ----------------------------------------------------------------------------
