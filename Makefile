@@ -11,7 +11,7 @@ export TMPDIR := /tmp
 
 PACKAGES := numpy scipy control cocotb pytest klayout matplotlib
 
-.PHONY: all venv loop test pytest signoff vco_bands dz offset spur outbuf model sar_decisions clean
+.PHONY: all venv loop test pytest signoff vco_bands dz offset sampler_load outbuf model sar_decisions clean
 
 # ----------------------------------------------------------------------------
 # Main job: the transistor loop at one corner
@@ -57,7 +57,7 @@ signoff: venv
 # Benches, one corner each (CORNER=tt|slow|fast)
 # ----------------------------------------------------------------------------
 
-vco_bands dz offset spur outbuf model: venv
+vco_bands dz offset sampler_load outbuf model: venv
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # ----------------------------------------------------------------------------

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ============================================================================
-# loop_bench.py  closed-loop transistor benches: loop and spur
+# loop_bench.py  closed-loop transistor bench and its presets
 # ============================================================================
 
 import os
@@ -47,13 +47,13 @@ STOP_BAND     = 1e-12
 FREE_SPAN     = 25e-9
 CHECK_EVERY   = 2
 
-# Both runs go on until their last cycles have settled, in steps of
-# CHECK_EVERY reference cycles, and never past longest. The spur run starts
-# at the lock point.
-MODES = {
-    "loop": {"start_error": -45e-12, "cycles": 40, "longest": 1.0e-6},
-    "spur": {"start_error": 0.0,     "cycles": 10, "longest": 0.4e-6},
-}
+# The closed loop goes on until its last LOCK_CYCLES have settled, in steps
+# of CHECK_EVERY reference cycles, and never past LONGEST. The spur is read
+# from the last SPUR_CYCLES of them.
+START_ERROR   = -45e-12
+LOCK_CYCLES   = 40
+SPUR_CYCLES   = 10
+LONGEST       = 1.0e-6
 
 # VCO nodes behind AC couplings, which settle over about 200 ns once the
 # tank swings: the nfet gate, the varactor channels and their bias divider.
@@ -96,7 +96,7 @@ class DividerStateError(BenchError):
 
 
 def progress(text):
-    print(f"loop_bench: {text}", file=sys.stderr, flush=True)
+    print(f"{Path(sys.argv[0]).stem}: {text}", file=sys.stderr, flush=True)
 
 
 # ----------------------------------------------------------------------------
@@ -104,7 +104,9 @@ def progress(text):
 # ----------------------------------------------------------------------------
 
 class Runner:
-    def __init__(self):
+    """Writes and runs the decks of one bench: the circuit files, the parameters, then the top deck."""
+
+    def __init__(self, top=ROOT / "benches/loop_top.sp", circuit=(ROOT / "analog/pll_analog.spice",), settings=None):
         try:
             self.folder = Path(os.environ["SIGNOFF_DIR"])
             self.header = os.environ["SIGNOFF_HEADER"]
@@ -113,19 +115,22 @@ class Runner:
             self.corner = os.environ.get("SIGNOFF_CORNER", "")
         except KeyError as missing:
             raise BenchError(f"{missing} is not set: run this bench through signoff") from None
+        self.top = Path(top)
+        self.circuit = [Path(path) for path in circuit]
+        self.settings = settings or {}
         self.guess = {}
         self.guided = False
 
     def write(self, name, params, initial, saves, control):
         settings = {"band0": 0, "band1": 0, "band2": 0, "band3": 0, "sspd_en": 0, "fll_en": 0,
                     "tdref": REF_DELAY, "tsspd": SSPD_DELAY, "tfll": REF_DELAY + FLL_DELAY, "vctrl_force": 0.9, "trelease": RELEASE,
-                    "rforce": 1e12, "switch_on": 100} | params
+                    "rforce": 1e12, "switch_on": 100} | self.settings | params
         lines = [f"* todsspll {name} at {self.corner}",
                  f".include {self.header}",
                  f".include {self.netlist}",
-                 f".include {ROOT}/analog/pll_analog.spice",
+                 *(f".include {path}" for path in self.circuit),
                  *(f".param {key}={value:.12g}" for key, value in settings.items()),
-                 f".include {ROOT}/benches/loop_top.sp",
+                 f".include {self.top}",
                  ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in initial.items()),
                  *self.nodesets(initial),
                  saves,
@@ -254,7 +259,8 @@ class Session:
 
 def mosfet_count(runner, top="pll_analog"):
     """MOSFETs under one instance of top, from the netlists that the deck includes."""
-    text = Path(runner.netlist).read_text(errors="replace") + (ROOT / "analog/pll_analog.spice").read_text()
+    files = [Path(runner.netlist), *runner.circuit, runner.top]
+    text = "\n".join(path.read_text(errors="replace") for path in files)
     text = re.sub(r"\n\+", " ", text)
     parts, inside = {}, None
     for line in text.split("\n"):
@@ -482,6 +488,7 @@ def preset(runner, band, vctrl, kvco, wanted_error):
     DIV - REFP equals that delay puts the helper at its own lock point, whatever state the divider
     started in. The sampler's error is then set from the lock point nearest to it. The sampler's
     load on the tank depends on where it samples, so the second run places it at that lock point.
+    Returns VCTRL, that delay, the settled start, the divider's delay and the gain of the last step.
     """
     first, first_vctrl = nudged(runner, lambda volts: free_run(runner, "preset_first", band, volts, runner.kick(),
                                                                stop=SETTLE_STOP), vctrl)
@@ -507,7 +514,7 @@ def preset(runner, band, vctrl, kvco, wanted_error):
     print(f"preset_divider_delay_ps = {second['divider'] * 1e12:.2f}")
     print(f"preset_sampler_error_ps = {wrap(second['sampler'] - locked) * 1e12:.2f}")
     print(f"preset_helper_error_ps = {(helper_shift - shift) * 1e12:.2f}")
-    return vctrl, shift, initial, second["divider"]
+    return vctrl, shift, initial, second["divider"], kvco
 
 
 # ----------------------------------------------------------------------------
@@ -552,46 +559,46 @@ def divider_periods(runner, data, divider, start, stop):
     return int(np.rint((np.mean(measure.phase_offsets(div, refp)) - divider) / T_VCO))
 
 
-def run_loop(runner, mode, params, initial, first_edge, divider, cycles, longest):
+def run_loop(runner, name, params, initial, first_edge, divider, cycles, longest):
     """The closed-loop transient, paused every CHECK_EVERY reference cycles to report and to test settling.
 
     The run first stops before the pumps are enabled, to check that the divider started in the
     state that the preset found. Each pause writes the tank voltage alone, and the last one every
     vector.
     """
-    session = Session(runner, mode, params, initial, SAVES)
+    session = Session(runner, name, params, initial, SAVES)
     stride = CHECK_EVERY * T_REF
-    write = f"wrdata {mode}.txt " + " ".join(VECTORS.values())
-    glance = f"wrdata {mode}_check.txt {VECTORS['vdiff']}"
+    write = f"wrdata {name}.txt " + " ".join(VECTORS.values())
+    glance = f"wrdata {name}_check.txt {VECTORS['vdiff']}"
     try:
         session.command(f"stop when time > {first_edge - T_REF:.12g}", tran(longest))
         session.command(write)
-        data = waveform.read_wrdata(runner.folder / f"{mode}.txt", list(VECTORS))
+        data = waveform.read_wrdata(runner.folder / f"{name}.txt", list(VECTORS))
         periods = divider_periods(runner, data, divider, params["tdref"] + 2 * T_REF, first_edge - T_REF)
         if periods:
             raise DividerStateError(periods)
         session.command("delete all", f"stop when time > {first_edge + stride:.12g}", "resume")
         for _ in range(int(longest / stride) + 2):
             session.command(glance)
-            data = waveform.read_wrdata(runner.folder / f"{mode}_check.txt", ["vdiff"])
+            data = waveform.read_wrdata(runner.folder / f"{name}_check.txt", ["vdiff"])
             reached = float(data["time"][-1])
             if reached >= longest - MAX_STEP / 2:
-                progress(f"{mode}: not settled for {cycles} cycles by {longest * 1e9:.0f} ns")
+                progress(f"{name}: not settled for {cycles} cycles by {longest * 1e9:.0f} ns")
                 break
             if reached > first_edge + T_REF:
                 _, _, offsets = trajectory(data, first_edge, reached)
-                progress(f"{mode}: simulated {reached * 1e9:.0f} ns of at most {longest * 1e9:.0f} ns, "
+                progress(f"{name}: simulated {reached * 1e9:.0f} ns of at most {longest * 1e9:.0f} ns, "
                          f"phase offset {offsets[-1] * 1e12:.1f} ps")
                 if settled(offsets, cycles):
-                    progress(f"{mode}: settled for {cycles} cycles at {reached * 1e9:.0f} ns")
+                    progress(f"{name}: settled for {cycles} cycles at {reached * 1e9:.0f} ns")
                     break
             else:
-                progress(f"{mode}: simulated {reached * 1e9:.0f} ns of at most {longest * 1e9:.0f} ns")
+                progress(f"{name}: simulated {reached * 1e9:.0f} ns of at most {longest * 1e9:.0f} ns")
             session.command("delete all", f"stop when time > {min(reached + stride, longest):.12g}", "resume")
         else:
-            raise BenchError(f"{mode}: the transient stopped at {reached * 1e9:.1f} ns short of {longest * 1e9:.1f} ns")
+            raise BenchError(f"{name}: the transient stopped at {reached * 1e9:.1f} ns short of {longest * 1e9:.1f} ns")
         session.command(write)
-        data = waveform.read_wrdata(runner.folder / f"{mode}.txt", list(VECTORS))
+        data = waveform.read_wrdata(runner.folder / f"{name}.txt", list(VECTORS))
         log = session.command("rusage all")
     finally:
         session.close()
@@ -603,12 +610,32 @@ def write_trajectory(path, references, offsets, vctrl):
                header="reference edge (s), sampler offset to the VCO zero crossing (s), VCTRL (V)")
 
 
-def closed_loop(runner, mode, band, vctrl, kvco):
+def edge_after(tdref, time):
+    """Mid-point of the first REF_IN rising edge after time, for a reference delayed by tdref."""
+    return tdref + REF_EDGE / 2 + T_REF * np.ceil((time - tdref - REF_EDGE / 2) / T_REF)
+
+
+def spur_figures(data, vco, references, offsets, kvco):
+    """The spur of the last SPUR_CYCLES, printed only where they were held within STOP_BAND of the lock point."""
+    held = measure.excursion(np.unwrap(offsets, period=T_VCO), SPUR_CYCLES)
+    print(f"spur_excursion_ps = {held * 1e12:.3f}")
+    if held > STOP_BAND:
+        progress(f"no spur figure: the last {SPUR_CYCLES} cycles moved {held * 1e12:.2f} ps from their mean, "
+                 f"more than {STOP_BAND * 1e12:.0f} ps")
+        return
+    start, stop = references[-(SPUR_CYCLES + 1)], references[-1]
+
+    # One time step before the window is kept, so that the ripple is read
+    # over whole reference periods ending at the last sample.
+    inside = (data["time"] >= start - 2 * MAX_STEP) & (data["time"] <= stop)
+    print(f"ref_spur_dbc = {measure.ref_spur_dbc_last_cycles(vco, references, SPUR_CYCLES):.2f}")
+    print(f"spur_ripple_dbc = {measure.ref_spur_dbc_from_ripple(data['time'][inside], data['vctrl'][inside], kvco, F_REF):.2f}")
+
+
+def closed_loop(runner, band, vctrl, kvco):
     """The closed loop from the preset, and its figures. Returns what a comparison with the model needs."""
-    settings = MODES[mode]
-    cycles = settings["cycles"]
     progress(f"presets at {runner.corner}: settling run and two free runs")
-    vctrl, shift, initial, divider = preset(runner, band, vctrl, kvco, settings["start_error"])
+    vctrl, shift, initial, divider, kvco = preset(runner, band, vctrl, kvco, START_ERROR)
     # Both enables rise half a reference period before the first edge
     # after ENABLE_AT, between two pump pulses, as the free runs end. Where
     # the divider starts in another state than in the preset, the reference
@@ -616,21 +643,22 @@ def closed_loop(runner, mode, band, vctrl, kvco):
     progress(f"closed loop at {runner.corner}")
     for attempt in range(DIVIDER_TRIES):
         tdref = REF_DELAY + shift
-        first_edge = tdref + REF_EDGE / 2 + T_REF * np.ceil((ENABLE_AT - tdref - REF_EDGE / 2) / T_REF)
+        first_edge = edge_after(tdref, ENABLE_AT)
         params = band_bits(band) | {"sspd_en": 1, "fll_en": 1, "tdref": tdref,
                                     "tsspd": first_edge - T_REF / 2, "tfll": first_edge - T_REF / 2}
         try:
-            (data, log), vctrl = nudged(runner, lambda volts: run_loop(runner, mode, params | {"vctrl_force": volts}, initial,
-                                                               first_edge, divider, cycles, settings["longest"]), vctrl)
+            (data, log), vctrl = nudged(runner, lambda volts: run_loop(runner, "loop", params | {"vctrl_force": volts},
+                                                                       initial, first_edge, divider, LOCK_CYCLES,
+                                                                       LONGEST), vctrl)
             break
         except DividerStateError as error:
-            progress(f"{mode}: {error}; the reference moves by as many")
+            progress(f"loop: {error}; the reference moves by as many")
             shift += error.periods * T_VCO
     else:
-        raise BenchError(f"{mode}: the divider did not start in the preset's state in {DIVIDER_TRIES} runs")
+        raise BenchError(f"loop: the divider did not start in the preset's state in {DIVIDER_TRIES} runs")
     steps = re.search(r"Accepted timepoints\s*=\s*(\d+)", log)
     if not steps:
-        raise BenchError(f"{mode}: ngspice reported no accepted time points")
+        raise BenchError("loop: ngspice reported no accepted time points")
     print(f"deck_mosfets = {mosfet_count(runner)}")
     print(f"deck_steps = {steps[1]}")
     print(f"deck_ns = {data['time'][-1] * 1e9:.1f}")
@@ -641,71 +669,60 @@ def closed_loop(runner, mode, band, vctrl, kvco):
     # The model starts from this frequency error, as the transistor loop does.
     free = waveform.within(vco, first_edge - FREE_SPAN - T_REF / 2, first_edge - T_REF / 2)
     if free.size < 2:
-        raise BenchError(f"{mode}: no VCO periods before the pumps are enabled")
+        raise BenchError("loop: no VCO periods before the pumps are enabled")
     free_error_hz = (free.size - 1) / (free[-1] - free[0]) - F_TARGET
     print(f"start_free_error_ppm = {free_error_hz / F_TARGET * 1e6:.1f}")
-    if references.size < least_cycles(cycles):
-        raise BenchError(f"{references.size} reference cycles, need {least_cycles(cycles)}")
+    if references.size < least_cycles(LOCK_CYCLES):
+        raise BenchError(f"{references.size} reference cycles, need {least_cycles(LOCK_CYCLES)}")
     vctrl_edges = np.interp(references, data["time"], data["vctrl"])
     path = runner.folder / "trajectory.txt"
     write_trajectory(path, references, offsets, vctrl_edges)
     final = float(np.mean(offsets[-10:]))
 
-    start, stop = references[-(cycles + 1)], references[-1]
+    start, stop = references[-(LOCK_CYCLES + 1)], references[-1]
     print(f"start_band = {band}")
     print(f"start_vctrl_v = {vctrl:.4f}")
     print(f"start_phase_ps = {(offsets[0] - final) * 1e12:.2f}")
     print(f"phase_final_ps = {final * 1e12:.2f}")
     first = measure.settled_from(offsets, SETTLE_BAND)
     if first >= offsets.size - 10:
-        progress(f"{mode}: the phase never stays within {SETTLE_BAND * 1e12:.0f} ps of its final value")
+        progress(f"loop: the phase never stays within {SETTLE_BAND * 1e12:.0f} ps of its final value")
     else:
         print(f"settle_ns = {(references[first] - first_edge) * 1e9:.1f}")
-    print(f"vctrl_final_v = {np.mean(vctrl_edges[-cycles:]):.4f}")
+    print(f"vctrl_final_v = {np.mean(vctrl_edges[-LOCK_CYCLES:]):.4f}")
     holds = waveform.within(waveform.crossings(data["time"], data["strb"], runner.vdd / 2, "fall"), start, vco[-1])
     print(f"sampler_final_ps = {circular_mean(measure.phase_offsets(vco, holds), T_VCO) * 1e12:.2f}")
-    if mode == "loop":
-        error = measure.freq_error_ppm(vco, references, ratio=RATIO, cycles=cycles)
-        drift = measure.phase_drift_ps(vco, references, cycles=cycles, group=10)
-        print(f"freq_error_signed_ppm = {error:.3f}")
-        print(f"freq_error_ppm = {abs(error):.3f}")
-        print(f"phase_drift_signed_ps = {drift:.3f}")
-        print(f"phase_drift_ps = {abs(drift):.3f}")
-        print(f"power_mw = {measure.mean_power_mw(data['time'], data['supply'], runner.vdd, start, stop):.3f}")
-        half = runner.vdd / 2
-        pulses = 0
-        charge = 0.0
-        for name in ("upd", "dnd"):
-            rises = waveform.within(waveform.crossings(data["time"], data[name], half, "rise"), start, stop)
-            falls = waveform.crossings(data["time"], data[name], half, "fall")
-            pulses += rises.size
-            for rise in rises:
-                after = falls[falls > rise]
-                charge += HELPER_AMPS * ((after[0] if after.size else stop) - rise)
-        print(f"helper_pulses_lock = {pulses}")
-        print(f"helper_charge_fc = {charge * 1e15:.3f}")
-    else:
-        if not settled(offsets, cycles):
-            raise BenchError(f"spur: the phase did not settle within {STOP_BAND * 1e12:.0f} ps for {cycles} cycles")
-        inside = (data["time"] >= start) & (data["time"] <= stop)
-        from_crossings = measure.ref_spur_dbc_from_crossings(waveform.within(vco, start, stop), F_REF)
-        from_ripple = measure.ref_spur_dbc_from_ripple(data["time"][inside], data["vctrl"][inside], kvco, F_REF)
-        print(f"spur_crossings_dbc = {from_crossings:.2f}")
-        print(f"spur_ripple_dbc = {from_ripple:.2f}")
-        print(f"ref_spur_dbc = {max(from_crossings, from_ripple):.2f}")
+    error = measure.freq_error_ppm(vco, references, ratio=RATIO, cycles=LOCK_CYCLES)
+    drift = measure.phase_drift_ps(vco, references, cycles=LOCK_CYCLES, group=10)
+    print(f"freq_error_signed_ppm = {error:.3f}")
+    print(f"freq_error_ppm = {abs(error):.3f}")
+    print(f"phase_drift_signed_ps = {drift:.3f}")
+    print(f"phase_drift_ps = {abs(drift):.3f}")
+    print(f"power_mw = {measure.mean_power_mw(data['time'], data['supply'], runner.vdd, start, stop):.3f}")
+    half = runner.vdd / 2
+    pulses = 0
+    charge = 0.0
+    for name in ("upd", "dnd"):
+        rises = waveform.within(waveform.crossings(data["time"], data[name], half, "rise"), start, stop)
+        falls = waveform.crossings(data["time"], data[name], half, "fall")
+        pulses += rises.size
+        for rise in rises:
+            after = falls[falls > rise]
+            charge += HELPER_AMPS * ((after[0] if after.size else stop) - rise)
+    print(f"helper_pulses_lock = {pulses}")
+    print(f"helper_charge_fc = {charge * 1e15:.3f}")
+    spur_figures(data, vco, references, offsets, kvco)
     return {"band": band, "vctrl": vctrl, "kvco": kvco, "trajectory": path, "free_error_hz": free_error_hz}
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in MODES:
-        raise BenchError(f"usage: loop_bench.py {'|'.join(MODES)}")
+    if len(argv) != 1:
+        raise BenchError("usage: loop_bench.py, run through signoff")
     sys.stdout.reconfigure(line_buffering=True)
     runner = Runner()
     progress(f"band probe at {runner.corner}")
     band, vctrl, kvco = choose_band(runner)
-    result = closed_loop(runner, argv[1], band, vctrl, kvco)
-    if argv[1] != "loop":
-        return
+    result = closed_loop(runner, band, vctrl, kvco)
 
     # Model on the same phase step
     # A failed comparison leaves model_error_pct unprinted, so its row fails

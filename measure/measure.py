@@ -198,6 +198,32 @@ def ref_spur_dbc_from_crossings(vco_crossings, f_ref):
     return _sideband_dbc(phi_peak)
 
 
+def ref_spur_dbc_last_cycles(vco_crossings, ref_edges, cycles=10):
+    """Reference spur in dBc from the VCO crossings over the last cycles of the reference edges.
+
+    The crossings taken reach one past each end of the window, so that the spur is read over
+    exactly that many whole reference periods.
+    """
+    window = _last_cycles(ref_edges, cycles)
+    t = _times("VCO crossings", vco_crossings)
+    if t[0] > window[0] or t[-1] < window[-1]:
+        raise WaveformError("VCO crossings: the record does not cover the last reference cycles")
+    first = np.searchsorted(t, window[0], side="right") - 1
+    last = np.searchsorted(t, window[-1], side="left")
+    return ref_spur_dbc_from_crossings(t[first:last + 1], frequency_from_crossings(window))
+
+
+def excursion(offsets, cycles=10):
+    """Largest distance of the offsets at the last cycles + 1 edges from their mean, in their unit."""
+    offsets = _samples("offsets", offsets, minimum=2)
+    cycles = _count("cycles", cycles, 1)
+    if offsets.size < cycles + 1:
+        raise WaveformError(f"offsets: {offsets.size} values, need {cycles + 1} for {cycles} cycles")
+
+    held = offsets[-(cycles + 1):]
+    return float(np.max(np.abs(held - held.mean())))
+
+
 def ref_spur_dbc_from_ripple(vctrl_time, vctrl, kvco_hz_per_v, f_ref):
     """Single-sideband reference spur in dBc from the VCTRL ripple times the VCO gain."""
     time = _times("VCTRL time", vctrl_time, minimum=3, strict=False)

@@ -8,9 +8,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure.measure import (duty_cycle, freq_error_ppm, frequency_from_crossings, mean_power_mw,
-                           phase_drift_ps, phase_offsets, ref_spur_dbc_from_crossings,
-                           ref_spur_dbc_from_ripple, settled_from, settled_level, window_mean, worst)
+from measure.measure import (duty_cycle, excursion, freq_error_ppm, frequency_from_crossings, mean_power_mw,
+                           phase_drift_ps, phase_offsets, ref_spur_dbc_from_crossings, ref_spur_dbc_from_ripple,
+                           ref_spur_dbc_last_cycles, settled_from, settled_level, window_mean, worst)
 from measure.waveform import WaveformError, read_wrdata
 
 CASES = Path(__file__).parent / "cases"
@@ -335,6 +335,90 @@ def test_spur_from_crossings_rejects_bad_records():
         ref_spur_dbc_from_crossings(vco, 0.0)
     with pytest.raises(WaveformError, match="not increasing"):
         ref_spur_dbc_from_crossings(vco[::-1], F_REF)
+
+
+# ----------------------------------------------------------------------------
+# ref_spur_dbc_last_cycles
+# ----------------------------------------------------------------------------
+
+def vco_modulated_after(change, before, after, cycles=18):
+    """VCO crossings with an f_ref phase modulation of peak before up to change and after from there."""
+    def phase(t):
+        return np.where(t < change, before, after) * np.sin(2 * np.pi * F_REF * t + 0.7)
+    return vco_from_phase(phase, int(cycles * F_VCO / F_REF), start=0.37e-9)
+
+
+@pytest.mark.parametrize("dbc", [-45.0, -51.0, -70.0])
+def test_spur_last_cycles_reads_only_the_window(dbc):
+    # Ten cycles end at the last edge. The cycles before them carry a spur
+    # 20 dB higher, which any crossing taken from before the window would show.
+    edges = reference_edges(16, start=7.13e-9)
+    beta = 2 * 10 ** (dbc / 20)
+    vco = vco_modulated_after(edges[-11], 10 * beta, beta)
+
+    assert ref_spur_dbc_last_cycles(vco, edges, 10) == pytest.approx(dbc, abs=0.05)
+    assert ref_spur_dbc_last_cycles(vco, edges[:-1], 10) > dbc + 3
+
+
+def test_spur_last_cycles_of_twice_the_modulation():
+    edges = reference_edges(16, start=7.13e-9)
+    beta = 2 * 10 ** (-60 / 20)
+
+    single = ref_spur_dbc_last_cycles(vco_modulated_after(0.0, beta, beta), edges, 10)
+    double = ref_spur_dbc_last_cycles(vco_modulated_after(0.0, 2 * beta, 2 * beta), edges, 10)
+    assert double - single == pytest.approx(20 * math.log10(2), abs=0.02)
+
+
+def test_spur_last_cycles_rejects_bad_records():
+    edges = reference_edges(16, start=7.13e-9)
+    vco = vco_modulated_after(0.0, 2e-3, 2e-3)
+    with pytest.raises(WaveformError, match="does not cover"):
+        ref_spur_dbc_last_cycles(vco[vco < edges[-1] - 0.1e-9], edges, 10)
+    with pytest.raises(WaveformError, match="does not cover"):
+        ref_spur_dbc_last_cycles(vco[vco > edges[-11] + 0.1e-9], edges, 10)
+    with pytest.raises(WaveformError, match="need 11"):
+        ref_spur_dbc_last_cycles(vco, edges[:8], 10)
+    with pytest.raises(WaveformError, match="nan or inf"):
+        ref_spur_dbc_last_cycles(np.where(vco > 40e-9, np.nan, vco), edges, 10)
+    with pytest.raises(WaveformError, match="not increasing"):
+        ref_spur_dbc_last_cycles(vco, edges[::-1], 10)
+
+
+# ----------------------------------------------------------------------------
+# excursion
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("first, last", [(0.6e-12, -0.4e-12), (-0.4e-12, 0.6e-12)])
+def test_excursion_from_the_mean_in_either_order(first, last):
+    # 11 offsets about a 5 ps lock point: the mean moves by 0.2 ps / 11.
+    offsets = np.full(11, 5e-12)
+    offsets[0], offsets[-1] = first, last
+    offsets[[0, -1]] += 5e-12
+    expected = 0.6e-12 - 0.2e-12 / 11
+
+    assert excursion(offsets, 10) == pytest.approx(expected, rel=1e-9)
+    assert excursion(2 * offsets - 5e-12, 10) == pytest.approx(2 * expected, rel=1e-9)
+    assert excursion(-offsets, 10) == pytest.approx(expected, rel=1e-9)
+
+
+def test_excursion_reads_only_the_last_cycles():
+    offsets = np.concatenate(([40e-12, -30e-12], np.full(11, 2e-12)))
+    offsets[-1] += 0.33e-12
+
+    assert excursion(offsets, 10) == pytest.approx(0.33e-12 * 10 / 11, rel=1e-9)
+    assert excursion(offsets, 11) > 25e-12
+
+
+@pytest.mark.parametrize("offsets, cycles, message", [
+    (np.zeros(10), 10, "need 11"),
+    (np.array([0.0, np.nan] + [0.0] * 10), 10, "nan or inf"),
+    (np.zeros(12), 0, "whole number"),
+    (np.zeros(12), 2.5, "whole number"),
+    ("garbled", 10, "not a sequence"),
+])
+def test_excursion_rejects_bad_input(offsets, cycles, message):
+    with pytest.raises(WaveformError, match=message):
+        excursion(offsets, cycles)
 
 
 # ----------------------------------------------------------------------------

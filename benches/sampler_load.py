@@ -1,0 +1,143 @@
+#!/usr/bin/env python3
+# ============================================================================
+# sampler_load.py  reference spur of the sampler's tank load
+# ============================================================================
+
+import re
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import loop_bench as bench  # noqa: E402
+from measure import measure, waveform  # noqa: E402
+
+# ----------------------------------------------------------------------------
+# Circuit and run lengths
+# ----------------------------------------------------------------------------
+
+TOP          = ROOT / "benches/sampler_load_top.sp"
+FORCE        = {"rforce": 100, "switch_on": 1e12}
+CYCLES       = 10
+CHECK_CYCLES = 3
+HOLD_BAND    = 5e-12
+VECTORS      = {"vdiff": bench.VECTORS["vdiff"], "strb": bench.VECTORS["strb"]}
+SAVES        = ".save v(xpll.vco_p) v(xpll.vco_n) v(xpll.strb)"
+
+
+# ----------------------------------------------------------------------------
+# Measured run
+# ----------------------------------------------------------------------------
+
+def pulse_with_delay(session, delay):
+    """The reference pulse's parameters as ngspice holds them, with a new delay."""
+    text = session.command("print @vref[pulse]")
+    found = re.search(r"@vref\[pulse\]\s*=\s*\(([^)]*)\)", text)
+    values = [float(word) for word in found[1].split()] if found else []
+    if len(values) != 7:
+        raise bench.BenchError(f"sampler_load: the reference pulse reads {values}; see {session.log_path}")
+    values[2] = delay
+    return "[ " + " ".join(f"{value:.12g}" for value in values) + " ]"
+
+
+def measured_run(runner, band, vctrl, kvco, shift, initial):
+    """The open-loop run from the settled start, with the reference placed by the preset and corrected once.
+
+    The preset's last free run samples the tank at another phase, and the sampler's pull on the
+    VCO depends on that phase, so VCTRL and the hold can be off by about 100 ppm and a few ps
+    once the hold sits at the zero crossing. The run pauses in a low half of REF_IN after the preset's
+    own length, corrects VCTRL from the frequency of the cycles before, and moves the later
+    reference edges by the last hold's distance from its zero crossing. Moving them there leaves
+    the reference waveform continuous. The measured cycles start one reference period later.
+    """
+    tdref = bench.REF_DELAY + shift
+    pause = bench.edge_after(tdref, bench.ENABLE_AT) - bench.T_REF / 4
+    longest = pause + (CYCLES + 3) * bench.T_REF
+    params = bench.band_bits(band) | {"vctrl_force": vctrl, "tdref": tdref}
+    write = "wrdata sampler_load.txt " + " ".join(VECTORS.values())
+    session = bench.Session(runner, "sampler_load", params, initial, SAVES)
+    try:
+        session.command(f"stop when time > {pause:.12g}", bench.tran(longest))
+        session.command(write)
+        data = waveform.read_wrdata(runner.folder / "sampler_load.txt", list(VECTORS))
+        vco = waveform.crossings(data["time"], data["vdiff"], 0.0, "rise")
+        holds = waveform.crossings(data["time"], data["strb"], runner.vdd / 2, "fall")
+        before = bench.edge_after(tdref, pause - bench.T_REF) - bench.T_REF * np.arange(CHECK_CYCLES, -1, -1)
+        error = measure.freq_error_ppm(vco, before, ratio=bench.RATIO, cycles=CHECK_CYCLES) * 1e-6
+        late = float(measure.phase_offsets(vco, holds[-1:])[0])
+        vctrl -= error * bench.F_TARGET / kvco
+        tdref += late
+        print(f"check_error_ppm = {error * 1e6:.1f}")
+        print(f"check_hold_ps = {late * 1e12:.2f}")
+
+        first_edge = bench.edge_after(tdref, pause + bench.T_REF)
+        stop = first_edge + CYCLES * bench.T_REF + 2 * bench.T_VCO
+        session.command(f"alter vforce dc = {vctrl:.6g}", f"alter @vref[pulse] = {pulse_with_delay(session, tdref)}",
+                        "delete all", f"stop when time > {stop:.12g}", "resume")
+        session.command(write)
+        data = waveform.read_wrdata(runner.folder / "sampler_load.txt", list(VECTORS))
+        log = session.command("rusage all")
+    finally:
+        session.close()
+    if data["time"][-1] < stop:
+        raise bench.BenchError(f"sampler_load: the transient stopped at {data['time'][-1] * 1e9:.1f} ns")
+    steps = re.search(r"Accepted timepoints\s*=\s*(\d+)", log)
+    if not steps:
+        raise bench.BenchError("sampler_load: ngspice reported no accepted time points")
+    print(f"deck_steps = {steps[1]}")
+    return data, first_edge, vctrl
+
+
+def figures(runner, data, first_edge):
+    """Hold placement, frequency and spur over the CYCLES after first_edge."""
+    references = first_edge + bench.T_REF * np.arange(CYCLES + 1)
+    vco = waveform.crossings(data["time"], data["vdiff"], 0.0, "rise")
+    holds = waveform.within(waveform.crossings(data["time"], data["strb"], runner.vdd / 2, "fall"),
+                            references[0], references[-1])
+    if holds.size < CYCLES:
+        raise bench.BenchError(f"sampler_load: {holds.size} strobe holds in {CYCLES} reference cycles")
+    offsets = np.unwrap(measure.phase_offsets(vco, holds), period=bench.T_VCO)
+    print(f"hold_error_ps = {bench.circular_mean(offsets, bench.T_VCO) * 1e12:.2f}")
+    print(f"hold_slide_ps = {(offsets[-1] - offsets[0]) * 1e12:.2f}")
+    print(f"free_error_ppm = {measure.freq_error_ppm(vco, references, ratio=bench.RATIO, cycles=CYCLES):.1f}")
+
+    # A hold that slides away from the zero crossing loads the tank at
+    # another phase than in lock, so such a run gives no spur figure.
+    worst = float(np.max(np.abs(offsets)))
+    if worst > HOLD_BAND:
+        bench.progress(f"no spur figure: a hold lies {worst * 1e12:.1f} ps from the VCO's zero crossing, "
+                       f"more than {HOLD_BAND * 1e12:.0f} ps")
+        return
+    print(f"spur_dbc = {measure.ref_spur_dbc_last_cycles(vco, references, CYCLES):.2f}")
+
+
+def main(argv):
+    if len(argv) != 1:
+        raise bench.BenchError("usage: sampler_load.py, run through signoff")
+    sys.stdout.reconfigure(line_buffering=True)
+    runner = bench.Runner(top=TOP, circuit=(), settings=FORCE)
+    bench.progress(f"band probe at {runner.corner}")
+    band, vctrl, kvco = bench.choose_band(runner)
+    bench.progress(f"presets at {runner.corner}: settling run and two free runs")
+    vctrl, shift, initial, _, kvco = bench.preset(runner, band, vctrl, kvco, 0.0)
+    bench.progress(f"measured run at {runner.corner}")
+    data, first_edge, vctrl = bench.nudged(runner, lambda volts: measured_run(runner, band, volts, kvco, shift, initial),
+                                           vctrl)[0]
+    print(f"deck_mosfets = {bench.mosfet_count(runner, 'pll_open_loop')}")
+    print(f"vctrl_v = {vctrl:.4f}")
+    figures(runner, data, first_edge)
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    bench.progress(f"ngspice CPU time {(used.ru_utime + used.ru_stime) / 60:.1f} min")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv)
+    except (bench.BenchError, waveform.WaveformError, ValueError) as error:
+        print(f"sampler_load: {error}", file=sys.stderr)
+        sys.exit(1)

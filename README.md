@@ -93,7 +93,7 @@ make test
 ```
 
 One bench at one corner runs with `make vco_bands CORNER=slow` (also `dz`,
-`offset`, `spur`, `outbuf`, `model`, `helper_pump`, and `loop` through
+`offset`, `sampler_load`, `outbuf`, `model`, `helper_pump`, and `loop` through
 `make loop CORNER=...`, which prints each stage and the simulated time as it
 goes). `make logic` runs the cocotb bench of pll_ctrl, `make logic_synth` its
 Yosys synthesis, and `make vco_crossings`, `make dz_crossings` and
@@ -109,11 +109,15 @@ matplotlib) are installed by `make` into `.venv` in the clone. The logic
 bench needs Icarus Verilog (`iverilog`, `vvp`), which CI installs when it is
 missing.
 
-In the loop and spur benches no logic acts. Their inputs are held at the
-values that pll_ctrl holds in lock: BAND at the preset band, TRIM at 32,
-SSPD_EN and FLL_EN high, VCTRL_PRESET, FLAG_CLR and CHOP low. The preset band
-and VCTRL come from a band probe and free runs of the same deck at the same
-corner.
+In the loop bench no logic acts. Its inputs are held at the values that
+pll_ctrl holds in lock: BAND at the preset band, TRIM at 32, SSPD_EN and
+FLL_EN high, VCTRL_PRESET, FLAG_CLR and CHOP low. The preset band and VCTRL
+come from a band probe and free runs of the same deck at the same corner. The
+loop bench reads the reference spur from its last 10 reference cycles, and
+only where they stayed within 1 ps of the lock point. The sampler_load bench
+runs the reference path, the sampler and the VCO with the tank's loads open
+loop, with VCTRL forced and SSPD_EN low, from the same kind of presets, so
+that its spur comes from the sampler's load on the tank alone.
 
 ## 4. Interface
 
