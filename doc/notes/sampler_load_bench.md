@@ -56,7 +56,8 @@ must lie within 5 ps of its zero crossing, or the bench prints no figure.
 ## Results
 
 The table gives the sampler_load bench on the schematic with the correction
-at each corner, and with the fault no_dummy_sampler applied to a copy at fast
+at each corner and at the slow and cold crossing of the crossings
+configuration, and with the fault no_dummy_sampler applied to a copy at fast
 and slow. One run was made for each line. The hold error is the mean
 distance of the holds from their zero crossings over the ten cycles, and the
 slide its change from the first hold to the last.
@@ -66,12 +67,14 @@ slide its change from the first hold to the last.
 | tt          |    6 |    0.9206 |            1.19 |            2.08 |                 -34.2 |     -51.39 |        13.8 |
 | slow        |    2 |    1.0682 |            0.45 |            1.06 |                 -29.1 |     -48.30 |        13.3 |
 | fast        |   11 |    0.8451 |           -0.48 |           -0.36 |                  30.9 |     -47.65 |        15.6 |
+| slow_cold   |    4 |    1.1259 |           -1.39 |           -2.27 |                  77.6 |     -49.86 |        11.1 |
 | fast, fault |   13 |    0.8747 |            2.66 |            3.84 |                 -53.0 |     -42.38 |        12.8 |
 | slow, fault |    3 |    0.9603 |            0.57 |            1.12 |                 -28.1 |     -36.58 |        11.9 |
 
 Without its dummies the sampler loads the tank only while it tracks, the VCO
 runs faster, and the probe picks a higher band. The row sampler_load_spur
-fails at both corners by 2.6 and 8.4 dB.
+fails at both corners by 2.6 and 8.4 dB. At slow and cold the sampler's load
+gives -49.86 dBc. The closed loop was not run at that crossing.
 
 The loop bench at tt read -51.69 dBc from the crossings and -86.83 dBc from
 the ripple, with its last 10 cycles within 0.12 ps of their mean
