@@ -11,7 +11,7 @@ export TMPDIR := /tmp
 
 PACKAGES := numpy scipy control cocotb pytest klayout matplotlib
 
-.PHONY: all venv loop test pytest signoff vco_bands dz offset spur outbuf model sar_decisions clean
+.PHONY: all venv loop test pytest signoff vco_bands dz offset spur outbuf model pump_bias sar_decisions clean
 
 # ----------------------------------------------------------------------------
 # Main job: the transistor loop at one corner
@@ -57,7 +57,7 @@ signoff: venv
 # Benches, one corner each (CORNER=tt|slow|fast)
 # ----------------------------------------------------------------------------
 
-vco_bands dz offset spur outbuf model: venv
+vco_bands dz offset spur outbuf model pump_bias: venv
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # ----------------------------------------------------------------------------
@@ -96,7 +96,7 @@ logic_synth:
 
 CROSSINGS := slow_cold fast_hot_low ss_passives_low ff_passives_high
 
-.PHONY: helper_pump dz_crossings offset_crossings vco_crossings
+.PHONY: helper_pump dz_crossings offset_crossings vco_crossings pump_bias_crossings
 
 helper_pump: venv
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
@@ -116,4 +116,10 @@ vco_crossings: venv
 	for corner in $(CROSSINGS); do \
 		signoff sim benches/crossings.toml vco_bands --corner $$corner -j 1 \
 			--out build/sim/vco_bands_$$corner || exit 1; \
+	done
+
+pump_bias_crossings: venv
+	for corner in $(CROSSINGS); do \
+		signoff sim benches/crossings.toml pump_bias --corner $$corner -j 1 \
+			--out build/sim/pump_bias_$$corner || exit 1; \
 	done

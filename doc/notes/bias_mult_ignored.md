@@ -7,3 +7,7 @@ ratio was really 1:1.
 
 Ratioed devices are now written with m=, and the bias gives 20.0 uA on each
 output at tt (20.2 uA slow, 20.4 uA fast) in a hand bench on the schematic.
+
+The beta multiplier has since been replaced by a PTAT and CTAT reference,
+because its current spread from 13.4 to 33.0 uA at the crossings. The note
+"Bias reference tolerant of the resistor corners" describes it.
