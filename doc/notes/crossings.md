@@ -147,7 +147,9 @@ the configuration).
 | Beta multiplier, same (µA) | | 13.43, 13.43 | 30.76, 30.76 | 32.90, 32.90 | 13.39, 13.39 |
 
 Every output now lies within 15 to 26 µA at the crossings, and the bias
-starts on both ramps at each one. The helper current stays within 0.6 to
+starts on both ramps at each one. The spread that remains is set by the
+n-diffusion PTAT resistor, which moves by ±10 % between the resistor corners
+(note "Bias reference tolerant of the resistor corners"). The helper current stays within 0.6 to
 1.0 mA except at ss_passives_low, where the up current at VCTRL 0.4 V reads
 1.016 mA. That crossing carries no row. The project rows on the helper
 current hold tt, slow, fast and slow at -40 °C, which is slow_cold. Each run
