@@ -83,6 +83,14 @@ Over ten mismatch samples at tt the outputs spread with a sigma of 0.49 to
 0.56 µA, against 1.08 to 1.18 µA for the beta multiplier (runs final/tt_mc10
 and base_tt_mc10). No row holds the mismatch.
 
+Two benches that use the bias were run once with it. The model bench at slow
+gives a lock time of 2.75 µs, a crossover of 4.26 MHz and 61° of phase
+margin (run check_model_slow), as in the last sign-off run, and the outbuf
+bench at tt with the nominal sample gives 49.89 % after trim and 49.11 %
+before (run check_outbuf_tt). The model bench at tt did not finish within
+its 18 minutes on the loaded machine (run check_model_tt), and the loop,
+spur and offset benches were not run.
+
 ## 3. Failures on the way
 
 The beta multiplier gave 20.1 to 20.5 µA at the sign-off corners but 13.4 µA
