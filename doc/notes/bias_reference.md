@@ -85,7 +85,8 @@ and base_tt_mc10). No row holds the mismatch.
 
 Two benches that use the bias were run once with it. The model bench at slow
 gives a lock time of 2.75 µs, a crossover of 4.26 MHz and 61° of phase
-margin (run check_model_slow), as in the last sign-off run, and the outbuf
+margin (run check_model_slow, with the time-out tripled), where the last
+sign-off run gave 2.75 µs and 4.3 MHz, and the outbuf
 bench at tt with the nominal sample gives 49.89 % after trim and 49.11 %
 before (run check_outbuf_tt). The model bench at tt did not finish within
 its 18 minutes on the loaded machine (run check_model_tt), and the loop,
