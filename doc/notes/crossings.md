@@ -126,32 +126,37 @@ run again with either.
 Each run is `signoff sim benches/crossings.toml pump_bias --corner X -j 1
 --out DIR` (the Makefile's `pump_bias_crossings` runs all four). The bias
 block drives a gm_pump at full-scale input, a helper_cp at VCTRL 0.4, 0.9
-and 1.4 V and a duty_det, and each new figure is given beside that of the
-beta multiplier that it replaced. The new figures come from runs
-final/<crossing>, the old from runs base_<crossing>, and the old start-up
-figures from runs old_bench/<crossing> (the same bench on a scratch copy of
-the configuration).
+and 1.4 V and a duty_det. The beta multiplier's figures come from runs
+bias2/final/<crossing>. Beside them stand those of the bandgap-style
+reference that it replaced (runs bias/final/<crossing>) and of the first
+beta multiplier (runs bias/base_<crossing>, start-up figures from runs
+bias/old_bench/<crossing>, the same bench on a scratch copy of the
+configuration).
 
 | Figure | Goal | slow_cold | fast_hot_low | ss_passives_low | ff_passives_high |
 |---|---|---|---|---|---|
-| IB_GM, IB_CP, IB_CMP (µA) | 15 to 26 | 17.00, 16.97, 16.97 | 24.03, 24.00, 23.98 | 24.71, 24.67, 24.65 | 16.54, 16.52, 16.52 |
-| Beta multiplier, same outputs (µA) | | 13.45, 13.43, 13.43 | 30.88, 30.81, 30.76 | 33.03, 32.95, 32.90 | 13.41, 13.40, 13.39 |
-| Helper current, least and greatest (mA) | 0.6 to 1.0 | 0.616, 0.686 | 0.895, 0.997 | 0.939, 1.016 | 0.610, 0.661 |
-| Beta multiplier, helper current (mA) | | 0.490, 0.545 | 1.142, 1.266 | 1.218, 1.338 | 0.494, 0.538 |
-| gm pump limit, up and down (µA) | | 21.2, 22.2 | 33.9, 34.7 | 33.8, 34.6 | 22.3, 22.7 |
-| Beta multiplier, gm pump limit (µA) | | 16.9, 17.7 | 42.8, 43.8 | 43.9, 45.3 | 18.1, 18.6 |
+| IB_GM, IB_CP, IB_CMP (µA) | 15 to 26 | 17.02, 16.99, 16.99 | 24.20, 24.16, 24.15 | 24.55, 24.51, 24.49 | 16.84, 16.82, 16.81 |
+| Bandgap-style reference, same outputs (µA) | | 17.00, 16.97, 16.97 | 24.03, 24.00, 23.98 | 24.71, 24.67, 24.65 | 16.54, 16.52, 16.52 |
+| First beta multiplier, same outputs (µA) | | 13.45, 13.43, 13.43 | 30.88, 30.81, 30.76 | 33.03, 32.95, 32.90 | 13.41, 13.40, 13.39 |
+| Helper current, least and greatest (mA) | 0.6 to 1.0 | 0.617, 0.686 | 0.901, 1.003 | 0.933, 1.009 | 0.621, 0.673 |
+| Bandgap-style reference, helper current (mA) | | 0.616, 0.686 | 0.895, 0.997 | 0.939, 1.016 | 0.610, 0.661 |
+| First beta multiplier, helper current (mA) | | 0.490, 0.545 | 1.142, 1.266 | 1.218, 1.338 | 0.494, 0.538 |
+| gm pump limit, up and down (µA) | | 21.2, 22.3 | 34.1, 34.9 | 33.6, 34.4 | 22.7, 23.1 |
+| First beta multiplier, gm pump limit (µA) | | 16.9, 17.7 | 42.8, 43.8 | 43.9, 45.3 | 18.1, 18.6 |
 | VMID (V) | | 0.855 | 0.855 | 0.855 | 0.945 |
-| Bias power (mW) | | 0.186 | 0.246 | 0.252 | 0.209 |
-| Beta multiplier, bias power (mW) | | 0.184 | 0.347 | 0.365 | 0.211 |
-| Least output after the 1 µs and 100 µs ramps (µA) | | 16.97, 16.97 | 23.98, 23.98 | 24.65, 24.65 | 16.52, 16.52 |
-| Beta multiplier, same (µA) | | 13.43, 13.43 | 30.76, 30.76 | 32.90, 32.90 | 13.39, 13.39 |
+| Bias power (mW) | | 0.192 | 0.253 | 0.255 | 0.218 |
+| First beta multiplier, bias power (mW) | | 0.184 | 0.347 | 0.365 | 0.211 |
+| Least output after the 1 µs and 100 µs ramps (µA) | | 16.99, 16.99 | 24.15, 24.15 | 24.49, 24.49 | 16.81, 16.81 |
+| First beta multiplier, same (µA) | | 13.43, 13.43 | 30.76, 30.76 | 32.90, 32.90 | 13.39, 13.39 |
 
-Every output now lies within 15 to 26 µA at the crossings, and the bias
-starts on both ramps at each one. The spread that remains is set by the
-n-diffusion PTAT resistor, which moves by ±10 % between the resistor corners
-(note "Bias reference tolerant of the resistor corners"). The helper current stays within 0.6 to
-1.0 mA except at ss_passives_low, where the up current at VCTRL 0.4 V reads
-1.016 mA. That crossing carries no row. The project rows on the helper
-current hold tt, slow, fast and slow at -40 °C, which is slow_cold. Each run
-took about 8 CPU seconds.
-
+Every output lies within 15 to 26 µA at the crossings, and the bias starts
+on both ramps at each one, also with both pumps disabled as in reset (runs
+bias2/final/pbreset_*). The highest IB_GM is 1.46 times the lowest, against
+1.49 for the bandgap-style reference and 2.46 for the first beta multiplier.
+The spread that remains is set by the n-diffusion R1, which moves by a ratio
+of 1.20 between the resistor corners (note "Bias reference tolerant of the
+resistor corners"). The helper current stays within 0.6 to 1.0 mA except for
+the up current at VCTRL 0.4 V at fast_hot_low and ss_passives_low, which
+reads 1.003 and 1.009 mA. Those crossings carry no row. The project rows on
+the helper current hold tt, slow, fast and slow at -40 °C, which is
+slow_cold. Each run took about 8 CPU seconds.
