@@ -1,17 +1,26 @@
 * ============================================================================
-* vco_bands.sp  band coverage, swing and device stress of the VCO
+* vco_bands.sp  band coverage, tuning, swing and device stress of the VCO
 * ============================================================================
 
-.param vctl = 0.9
-.param code = 8
+.param code  = 8
+.param stair = 1
+.param fixed = 0
 
 * ----------------------------------------------------------------------------
 * Supplies, control and band bits
 * ----------------------------------------------------------------------------
+
+* VCTRL walks down from VDD to 0 V in one run a band. The last step is a
+* 6 ns ramp, because a step to the rail would leave the varactor channels
+* behind the limited channel bias for a few ns.
 vdd    vdd    0      {vdd}
 vddc   vddc   0      {vdd}
 vvss   vss    0      0
-vctrl  vctrl  0      {vctl}
+vstair stair  0      pwl(0 {stair*vdd} 30n {stair*vdd} 30.5n {stair*1.4} 46n {stair*1.4}
++                        46.5n {stair*1.15} 62n {stair*1.15} 62.5n {stair*0.9} 78n {stair*0.9}
++                        78.5n {stair*0.65} 94n {stair*0.65} 94.5n {stair*0.4} 110n {stair*0.4}
++                        116n 0)
+vfixed vctrl  stair  {fixed}
 
 vb0    b0     0      {vdd*(code-2*floor(code/2))}
 vb1    b1     0      {vdd*(floor(code/2)-2*floor(code/4))}
@@ -69,12 +78,12 @@ set num_threads=1
 * Device terminal pairs of the core and bank
 * ----------------------------------------------------------------------------
 
-* Every pair of terminals of every device in vco_core and cap_bank. VCO_P,
-* the varactor channels and VCTRL meet no device that also reaches VSS.
+* Every pair of terminals of every device in vco_core and cap_bank. VCO_P
+* and the varactor channels meet no device that also reaches VSS.
 set pair_a = ( vco_n vddc xvco.gate_n xvco.tail xvco.bias_n xvco.tail_b xvco.bias_v )
 set pair_b = ( vss   vss  vss         vss       vss         vss         vss         )
-set pair_a = ( $pair_a xvco.xbank.vmid )
-set pair_b = ( $pair_b vss             )
+set pair_a = ( $pair_a xvco.xbank.vmid xvco.vref vctrl )
+set pair_b = ( $pair_b vss             vss       vss   )
 set pair_a = ( $pair_a vco_p vddc  vddc  vco_n       vco_n     xvco.gate_n vco_p       )
 set pair_b = ( $pair_b vco_n vco_p vco_n xvco.gate_n xvco.tail xvco.tail   xvco.gate_n )
 set pair_a = ( $pair_a xvco.gate_n xvco.bias_n vddc        )
@@ -83,6 +92,14 @@ set pair_a = ( $pair_a vco_p      vco_n      xvco.var_p xvco.var_n vddc       vd
 set pair_b = ( $pair_b xvco.var_p xvco.var_n vctrl      vctrl      xvco.var_p xvco.var_n vctrl )
 set pair_a = ( $pair_a xvco.var_p  xvco.var_n  vddc        vddc            )
 set pair_b = ( $pair_b xvco.bias_v xvco.bias_v xvco.bias_v xvco.xbank.vmid )
+set pair_a = ( $pair_a vddc      xvco.vref   vctrl       )
+set pair_b = ( $pair_b xvco.vref xvco.bias_v xvco.bias_v )
+set pair_a = ( $pair_a vco_p          vco_n          xvco.var_low_p xvco.var_low_n )
+set pair_b = ( $pair_b xvco.var_low_p xvco.var_low_n vctrl          vctrl          )
+set pair_a = ( $pair_a vddc           vddc           xvco.var_low_p  xvco.var_low_n  )
+set pair_b = ( $pair_b xvco.var_low_p xvco.var_low_n xvco.bias_low   xvco.bias_low   )
+set pair_a = ( $pair_a vddc          xvco.bias_low xvco.vref_low xvco.vref     vddc          xvco.vref_low )
+set pair_b = ( $pair_b xvco.bias_low vss           vss           xvco.vref_low xvco.vref_low xvco.bias_low )
 foreach bit 0 1 2 3
   set sp = xvco.xbank.sp$bit
   set sn = xvco.xbank.sn$bit
@@ -99,97 +116,153 @@ foreach node $pair_a
 end
 
 * ----------------------------------------------------------------------------
+* VCTRL steps and their reading windows
+* ----------------------------------------------------------------------------
+
+* Step s holds level[s] from step_from[s] to step_to[s], and the frequency
+* and swing are read over its last part, from read_from[s]. The first step
+* also lets the AC-coupled bias nodes settle from the start.
+compose level     values 1.8   1.4   1.15  0.9   0.65  0.4    0
+compose step_from values 10e-9 30e-9 46e-9 62e-9 78e-9 94e-9  110e-9
+compose step_to   values 30e-9 46e-9 62e-9 78e-9 94e-9 110e-9 136e-9
+compose read_from values 22e-9 40e-9 56e-9 72e-9 88e-9 104e-9 128e-9
+let steps      = 7
+let t_stop     = 136n
+let t_start    = 10n
+let t_bank     = 22n
+
+* ----------------------------------------------------------------------------
 * Results kept across runs
 * ----------------------------------------------------------------------------
 
 * Vectors made before the first transient live in the constant plot, the
 * only one that every later run can still see.
-let vctrl_end    = vector(2)
-let vctrl_end[0] = 0.4
-let vctrl_end[1] = 1.4
-let f_end        = 0 * vector(32)
-let f_inner      = 0 * vector(3)
-let step_vctrl   = 0.25
+let freq         = 0 * vector(112)
 let swing_min    = 10
 let swing_run    = 0
+let swing_step   = 0
 let stress       = 0
 let stress_run   = 0
+let stress_step  = 0
 let worst        = 1
+let bank_min     = 10
+let bank_run     = 0
 let failures     = 0
 let decaying     = 0
 let band_kvco    = 0
 let idd_core     = 0
 let power_core   = 0
+let drift        = 0
+let f_drift      = 0
 let k = 0
-let e = 0
+let s = 0
 let n = 0
-let j = 0
+let b = 0
 
 * ----------------------------------------------------------------------------
-* Sweep of bands and VCTRL window ends
+* Sweep of bands down the VCTRL steps
 * ----------------------------------------------------------------------------
 
-* Each run is read in two windows after 32 ns, when the AC-coupled bias of
-* the nfet gate and the varactors has settled to within about 1 % of swing.
-* A band whose late swing falls under 0.98 of its early swing is dying from
-* the kick and counts as a failure, whatever its frequency reads.
+* A band whose swing at the last step falls by more than 2 % between the two
+* halves of its reading window is dying, and counts as a failure whatever its
+* frequency reads.
 while k < 16
   alterparam code = $&k
-  let e = 0
-  while e < 2
-    let vc = vctrl_end[e]
-    alterparam vctl = $&vc
-    reset
-    tran 6p 40n 0 6p
-    let vd = v(vco_p) - v(vco_n)
+  reset
+  tran 6p $&t_stop 0 6p
+  let vd = v(vco_p) - v(vco_n)
+  let level[0] = v(vddc)[0]
 
-    let t_start = -1
-    let t_stop  = -1
-    let early   = -1
-    let late    = -1
-    meas tran t_start when vd=0 rise=1  td=30n
-    meas tran t_stop  when vd=0 rise=21 td=30n
-    meas tran early   pp vd from=32n to=36n
-    meas tran late    pp vd from=36n to=40n
-    let run = 2*k + e
-    if t_start > 0 & t_stop > t_start
-      let f_end[run] = 20 / (t_stop - t_start) / 1e9
+  let s = 0
+  while s < steps
+    let from = read_from[s]
+    let to   = step_to[s]
+    let t_a  = -1
+    let t_b  = -1
+    let wide = -1
+    meas tran t_a  when vd=0 rise=1  td=$&from
+    meas tran t_b  when vd=0 rise=15 td=$&from
+    meas tran wide pp vd from=$&from to=$&to
+    if t_a > 0 & t_b > t_a & t_b < to
+      let freq[7*k+s] = 14 / (t_b - t_a) / 1e9
     else
       let failures = failures + 1
     end
-    if late < 0.98 * early
-      let decaying = decaying + 1
+    if wide / 2 < swing_min
+      let swing_min  = wide / 2
+      let swing_run  = k
+      let swing_step = s
     end
-    if late / 2 < swing_min
-      let swing_min = late / 2
-      let swing_run = run
-    end
-
-    let n = 1
-    while n <= pairs
-      let d = abs(v($pair_a[$&n]) - v($pair_b[$&n]))
-      let peak = -1
-      meas tran peak max d from=10n to=40n
-      if peak > stress
-        let stress      = peak
-        let stress_run  = run
-        let worst       = n
-      end
-      let n = n + 1
-    end
-
-    let e = e + 1
+    let s = s + 1
   end
+
+  let last  = read_from[6]
+  let half  = (read_from[6] + step_to[6]) / 2
+  let early = -1
+  let late  = -1
+  meas tran early pp vd from=$&last to=$&half
+  meas tran late  pp vd from=$&half to=$&t_stop
+  if late < 0.98 * early
+    let decaying = decaying + 1
+  end
+
+  let n = 1
+  while n <= pairs
+    let d = abs(v($pair_a[$&n]) - v($pair_b[$&n]))
+    let peak = -1
+    meas tran peak max d from=$&t_start to=$&t_stop
+    if peak > stress
+      let stress     = peak
+      let stress_run = k
+      let worst      = n
+      let s = 0
+      while s < steps
+        let from = step_from[s]
+        let to   = step_to[s]
+        let part = -1
+        meas tran part max d from=$&from to=$&to
+        if part >= peak - 1e-6
+          let stress_step = s
+        end
+        let s = s + 1
+      end
+    end
+    let n = n + 1
+  end
+
+  * Switch nodes of the bits that are off in this band
+  let b = 0
+  let weight = 1
+  while b < 4
+    if floor(k / weight) - 2 * floor(k / (2 * weight)) eq 0
+      let low_p = 10
+      let low_n = 10
+      meas tran low_p min v(xvco.xbank.sp$&b) from=$&t_bank to=$&t_stop
+      meas tran low_n min v(xvco.xbank.sn$&b) from=$&t_bank to=$&t_stop
+      if low_p < bank_min
+        let bank_min = low_p
+        let bank_run = k
+      end
+      if low_n < bank_min
+        let bank_min = low_n
+        let bank_run = k
+      end
+    end
+    let weight = 2 * weight
+    let b = b + 1
+  end
+
+  destroy all
   let k = k + 1
 end
 
 * ----------------------------------------------------------------------------
-* Band nearest 3.2 GHz across the window
+* Band nearest 3.2 GHz over the window
 * ----------------------------------------------------------------------------
 let best = 1e3
 let k = 0
 while k < 16
-  let centre = abs((f_end[2*k] + f_end[2*k+1]) / 2 - 3.2)
+  let centre = abs((freq[7*k+1] + freq[7*k+5]) / 2 - 3.2)
   if centre < best
     let best = centre
     let band_kvco = k
@@ -197,75 +270,89 @@ while k < 16
   let k = k + 1
 end
 
-alterparam code = $&band_kvco
-let j = 0
-while j < 3
-  let vc = 0.65 + j * step_vctrl
-  alterparam vctl = $&vc
-  reset
-  tran 6p 40n 0 6p
-  let vd = v(vco_p) - v(vco_n)
-  let t_start = -1
-  let t_stop  = -1
-  meas tran t_start when vd=0 rise=1  td=30n
-  meas tran t_stop  when vd=0 rise=21 td=30n
-  if t_start > 0 & t_stop > t_start
-    let f_inner[j] = 20 / (t_stop - t_start) / 1e9
-  else
-    let failures = failures + 1
-  end
-  if j eq 1
-    let supply = -v(vddc) * i(vddc)
-    meas tran idd   avg i(vddc) from=30n to=40n
-    meas tran power avg supply  from=30n to=40n
-    let idd_core   = idd
-    let power_core = power
-  end
-  let j = j + 1
+* ----------------------------------------------------------------------------
+* Drift and supply on the lock band at VCTRL 0.9 V
+* ----------------------------------------------------------------------------
+
+* The mean frequency is taken over 140 periods from 100 ns and from 150 ns,
+* which stay inside each 50 ns window down to 2.8 GHz.
+alterparam code  = $&band_kvco
+alterparam stair = 0
+alterparam fixed = 0.9
+reset
+tran 6p 200n 0 6p
+let vd = v(vco_p) - v(vco_n)
+let t_1 = -1
+let t_2 = -1
+let t_3 = -1
+let t_4 = -1
+meas tran t_1 when vd=0 rise=1   td=100n
+meas tran t_2 when vd=0 rise=141 td=100n
+meas tran t_3 when vd=0 rise=1   td=150n
+meas tran t_4 when vd=0 rise=141 td=150n
+if t_1 > 0 & t_2 > t_1 & t_3 > 0 & t_4 > t_3
+  let f_first  = 140 / (t_2 - t_1)
+  let f_second = 140 / (t_4 - t_3)
+  let drift    = abs(f_second - f_first) / f_first * 1e6 / 50
+  let f_drift  = f_second / 1e9
+else
+  let failures = failures + 1
+  let drift    = 1e3
 end
+let supply = -v(vddc) * i(vddc)
+meas tran idd   avg i(vddc) from=190n to=200n
+meas tran power avg supply  from=190n to=200n
+let idd_core   = idd
+let power_core = power
 
 * ----------------------------------------------------------------------------
 * Figures
 * ----------------------------------------------------------------------------
-let window = vctrl_end[1] - vctrl_end[0]
 let k = 0
 while k < 16
-  let f_lo_k = f_end[2*k]
-  let f_hi_k = f_end[2*k+1]
-  let kvco_k = (f_hi_k - f_lo_k) * 1e3 / window
-  echo "f_lo_b$&k = $&f_lo_k"
-  echo "f_hi_b$&k = $&f_hi_k"
+  let f_0 = freq[7*k]
+  let f_1 = freq[7*k+1]
+  let f_2 = freq[7*k+2]
+  let f_3 = freq[7*k+3]
+  let f_4 = freq[7*k+4]
+  let f_5 = freq[7*k+5]
+  let f_6 = freq[7*k+6]
+  let kvco_k = (f_1 - f_5) * 1e3
+  echo "f_b{$&k}_vdd_ghz = $&f_0"
+  echo "f_b{$&k}_1400mv_ghz = $&f_1"
+  echo "f_b{$&k}_1150mv_ghz = $&f_2"
+  echo "f_b{$&k}_900mv_ghz = $&f_3"
+  echo "f_b{$&k}_650mv_ghz = $&f_4"
+  echo "f_b{$&k}_400mv_ghz = $&f_5"
+  echo "f_b{$&k}_0mv_ghz = $&f_6"
   echo "kvco_b$&k = $&kvco_k"
   let k = k + 1
 end
 
-* Frequency must fall with the band code and rise with VCTRL.
+* Frequency must fall with the band code and rise with VCTRL over the window.
 let order_errors = 0
 let k = 0
 while k < 16
-  if f_end[2*k+1] <= f_end[2*k]
+  if freq[7*k+1] <= freq[7*k+5]
     let order_errors = order_errors + 1
   end
   if k < 15
-    if f_end[2*k+2] >= f_end[2*k] | f_end[2*k+3] >= f_end[2*k+1]
+    if freq[7*k+8] >= freq[7*k+1] | freq[7*k+12] >= freq[7*k+5]
       let order_errors = order_errors + 1
     end
   end
   let k = k + 1
 end
-let curve = vector(5)
-let curve[0] = f_end[2*band_kvco]
-let curve[1] = f_inner[0]
-let curve[2] = f_inner[1]
-let curve[3] = f_inner[2]
-let curve[4] = f_end[2*band_kvco+1]
+
+* Lock band slopes over the window in 0.25 V segments
 let kvco_min = 1e6
 let kvco_max = 0
-let j = 0
-while j < 4
-  let slope = (curve[j+1] - curve[j]) / step_vctrl * 1e3
+let rising   = 1
+let s = 1
+while s < 5
+  let slope = (freq[7*band_kvco+s] - freq[7*band_kvco+s+1]) / 0.25 * 1e3
   if slope <= 0
-    let order_errors = order_errors + 1
+    let rising = 0
   end
   if slope < kvco_min
     let kvco_min = slope
@@ -273,43 +360,54 @@ while j < 4
   if slope > kvco_max
     let kvco_max = slope
   end
-  let j = j + 1
+  let s = s + 1
+end
+let kvco_ratio = 99
+if rising > 0
+  let kvco_ratio = kvco_max / kvco_min
 end
 
-let f_low_ghz  = vecmin(f_end)
-let f_high_ghz = vecmax(f_end)
+let f_window = 0 * vector(32)
+let k = 0
+while k < 16
+  let f_window[2*k]   = freq[7*k+5]
+  let f_window[2*k+1] = freq[7*k+1]
+  let k = k + 1
+end
+let f_low_ghz  = vecmin(f_window)
+let f_high_ghz = vecmax(f_window)
 let overlap    = 1e9
 let step_max   = 0
 let k = 0
 while k < 15
-  let upper = f_end[2*k+3]
-  let lower = f_end[2*k]
-  if f_end[2*k+1] < upper
-    let upper = f_end[2*k+1]
+  let upper = f_window[2*k+3]
+  let lower = f_window[2*k]
+  if f_window[2*k+1] < upper
+    let upper = f_window[2*k+1]
   end
-  if f_end[2*k+2] > lower
-    let lower = f_end[2*k+2]
+  if f_window[2*k+2] > lower
+    let lower = f_window[2*k+2]
   end
   let pair_overlap = (upper - lower) * 1e3
   if pair_overlap < overlap
     let overlap = pair_overlap
   end
-  let band_step = (f_end[2*k] - f_end[2*k+2]) * 1e3
+  let band_step = (f_window[2*k] - f_window[2*k+2]) * 1e3
   if band_step > step_max
     let step_max = band_step
   end
   let k = k + 1
 end
-let overlap_mhz  = overlap
-let min_swing_v  = swing_min
-let stress_v     = stress
-let stress_band  = floor(stress_run / 2)
-let stress_vctrl = vctrl_end[stress_run - 2 * stress_band]
-let swing_band   = floor(swing_run / 2)
-let swing_vctrl  = vctrl_end[swing_run - 2 * swing_band]
-let kvco_mhz_v   = (curve[4] - curve[0]) * 1e3 / window
-let idd_ma       = -idd_core * 1e3
-let power_mw     = power_core * 1e3
+let overlap_mhz    = overlap
+let min_swing_v    = swing_min
+let stress_v       = stress
+let stress_vctrl   = level[stress_step]
+let swing_vctrl    = level[swing_step]
+let kvco_mhz_v     = (freq[7*band_kvco+1] - freq[7*band_kvco+5]) * 1e3
+let idd_ma         = -idd_core * 1e3
+let power_mw       = power_core * 1e3
+let bank_node_min_v = bank_min
+let drift_ppm_ns   = drift
 
 * A failed measure leaves a zero in its slot, and a dying band reads a
 * frequency from its ring-down, so either voids the band figures. Each void
@@ -319,6 +417,8 @@ if failures > 0 | decaying > 0 | order_errors > 0
   let f_low_ghz   = 99
   let f_high_ghz  = 0
   let overlap_mhz = -1e3
+  let kvco_ratio  = 99
+  let drift_ppm_ns = 1e3
 end
 if decaying > 0
   let min_swing_v = 0
@@ -332,15 +432,20 @@ echo "band_kvco = $&band_kvco"
 echo "kvco_mhz_v = $&kvco_mhz_v"
 echo "kvco_min_mhz_v = $&kvco_min"
 echo "kvco_max_mhz_v = $&kvco_max"
+echo "kvco_ratio = $&kvco_ratio"
 echo "min_swing_v = $&min_swing_v"
-echo "swing_band = $&swing_band"
+echo "swing_band = $&swing_run"
 echo "swing_vctrl = $&swing_vctrl"
 echo "stress_v = $&stress_v"
-echo "stress_band = $&stress_band"
+echo "stress_band = $&stress_run"
 echo "stress_vctrl = $&stress_vctrl"
 * Inside a list index ngspice cuts $&name at an underscore, so the index of
 * the worst pair has a plain name.
 echo "stress across $pair_a[$&worst] and $pair_b[$&worst]"
+echo "bank_node_min_v = $&bank_node_min_v"
+echo "bank_node_band = $&bank_run"
+echo "drift_ppm_ns = $&drift_ppm_ns"
+echo "f_drift_ghz = $&f_drift"
 echo "idd_ma = $&idd_ma"
 echo "power_mw = $&power_mw"
 .endc

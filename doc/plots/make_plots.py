@@ -27,18 +27,25 @@ def figures(log):
 # Tuning curves
 # ----------------------------------------------------------------------------
 
+SUPPLY = {"tt": 1.80, "slow": 1.71, "fast": 1.89}
+POINTS = (("0mv", 0.0), ("400mv", 0.4), ("650mv", 0.65), ("900mv", 0.9), ("1150mv", 1.15),
+          ("1400mv", 1.4), ("vdd", None))
+
+
 def tuning(logs, out):
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
     for corner, log in logs.items():
         values = figures(log)
+        vctrl = [SUPPLY[corner] if level is None else level for _, level in POINTS]
         for band in range(16):
-            low, high = values[f"f_lo_b{band}"], values[f"f_hi_b{band}"]
-            axes.plot([0.3, 1.5], [low, high], color={"tt": "C0", "slow": "C3", "fast": "C2"}[corner],
-                      linewidth=1, label=corner if band == 0 else None)
-    axes.axhspan(3.12, 3.28, color="0.85", zorder=0, label="3.12 to 3.28 GHz")
+            frequency = [values[f"f_b{band}_{name}_ghz"] for name, _ in POINTS]
+            axes.plot(vctrl, frequency, color={"tt": "C0", "slow": "C3", "fast": "C2"}[corner],
+                      linewidth=1, marker=".", markersize=3, label=corner if band == 0 else None)
+    axes.axvspan(0.4, 1.4, color="0.93", zorder=0, label="VCTRL window")
+    axes.axhspan(3.12, 3.28, color="0.75", alpha=0.5, zorder=0, label="3.12 to 3.28 GHz")
     axes.set_xlabel("VCTRL (V)")
     axes.set_ylabel("frequency (GHz)")
-    axes.set_title("VCO bands at the VCTRL window's ends (schematic, vco_bands bench)", fontsize=9)
+    axes.set_title("VCO bands over VCTRL from 0 to VDD (schematic, vco_bands bench)", fontsize=9)
     axes.legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(out)

@@ -17,3 +17,10 @@ row (at most 3.12 GHz). A void run now sets it to 99 GHz.
 The windows have since moved to 32 to 40 ns and the threshold to 0.98,
 because the swing was still settling at 20 ns (see the note on the VCO bias
 settling).
+
+The bench now runs each band once, with VCTRL walked down from VDD to 0 V in
+seven steps (VDD, 1.4, 1.15, 0.9, 0.65, 0.4 and 0 V). The first step holds for
+30 ns so that the AC-coupled bias nodes settle, each later step for 16 ns
+with the frequency and swing read over its last 6 ns, and the last step is a
+6 ns ramp to 0 V held for 20 ns. The decay test compares the two halves of
+the last reading window, 128 to 132 ns and 132 to 136 ns, at the same 0.98.

@@ -25,4 +25,5 @@ Below the VCTRL window the varactor oxide is stressed again. At fast with
 VCTRL at 0 V the varactor channel reaches 2.24 V over its gate in band 0 and
 2.20 V in band 15, because the channel sits at 0.91 VDD and carries about
 two thirds of the tank swing. Inside the window, from 0.4 to 1.4 V, it stays
-under the rating. This is not mended.
+under the rating. The note on the varactor at the VCTRL rails gives the
+repair, a channel bias held within about 1.4 V of VCTRL near the lower rail.
