@@ -96,7 +96,7 @@ logic_synth:
 
 CROSSINGS := slow_cold fast_hot_low ss_passives_low ff_passives_high
 
-.PHONY: helper_pump dz_crossings offset_crossings vco_crossings pump_bias_crossings
+.PHONY: helper_pump dz_crossings offset_crossings vco_crossings pump_bias_crossings loop_slow_cold
 
 helper_pump: venv
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
@@ -123,3 +123,7 @@ pump_bias_crossings: venv
 		signoff sim benches/crossings.toml pump_bias --corner $$corner -j 1 \
 			--out build/sim/pump_bias_$$corner || exit 1; \
 	done
+
+# The transistor loop at ss, 1.71 V, -40 C, where K_vco spreads the most
+loop_slow_cold: venv
+	signoff sim benches/crossings.toml loop --corner slow_cold -j 1 --out build/sim/loop_slow_cold

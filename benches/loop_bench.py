@@ -55,14 +55,18 @@ LOCK_CYCLES   = 40
 SPUR_CYCLES   = 10
 LONGEST       = 1.0e-6
 
-# VCO nodes behind AC couplings, which settle over about 200 ns once the
-# tank swings: the nfet gate, the varactor channels and their bias divider.
+# VCO nodes behind AC couplings, which settle over tens to hundreds of ns
+# once the tank swings: the nfet gate, the two varactor segments' channels,
+# the upper segment's bias, and the bank's switch nodes, which the off bits
+# hold through their bias resistors.
 SLOW_NODES = {
     "gate":      "xpll.xvco_core.gate_n",
     "channel_p": "xpll.xvco_core.var_p",
     "channel_n": "xpll.xvco_core.var_n",
+    "low_p":     "xpll.xvco_core.var_low_p",
+    "low_n":     "xpll.xvco_core.var_low_n",
     "divider":   "xpll.xvco_core.bias_v",
-}
+} | {f"bank_{side}{bit}": f"xpll.xvco_core.xbank.{side}{bit}" for bit in range(4) for side in ("sp", "sn")}
 
 VECTORS = {
     "vdiff":  "v(xpll.vco_p)-v(xpll.vco_n)",

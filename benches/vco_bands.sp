@@ -10,16 +10,16 @@
 * Supplies, control and band bits
 * ----------------------------------------------------------------------------
 
-* VCTRL walks down from VDD to 0 V in one run a band. The last step is a
-* 6 ns ramp, because a step to the rail would leave the varactor channels
-* behind the limited channel bias for a few ns.
+* VCTRL walks down from VDD to 0 V in one run a band, 9 ns a step. The last
+* step is a 6 ns ramp, because a step to the rail would leave the varactor
+* channels behind the limited channel bias for a few ns.
 vdd    vdd    0      {vdd}
 vddc   vddc   0      {vdd}
 vvss   vss    0      0
-vstair stair  0      pwl(0 {stair*vdd} 30n {stair*vdd} 30.5n {stair*1.4} 46n {stair*1.4}
-+                        46.5n {stair*1.15} 62n {stair*1.15} 62.5n {stair*0.9} 78n {stair*0.9}
-+                        78.5n {stair*0.65} 94n {stair*0.65} 94.5n {stair*0.4} 110n {stair*0.4}
-+                        116n 0)
+vstair stair  0      pwl(0 {stair*vdd} 24n {stair*vdd} 24.5n {stair*1.4} 33n {stair*1.4}
++                        33.5n {stair*1.15} 42n {stair*1.15} 42.5n {stair*0.9} 51n {stair*0.9}
++                        51.5n {stair*0.65} 60n {stair*0.65} 60.5n {stair*0.4} 69n {stair*0.4}
++                        75n 0)
 vfixed vctrl  stair  {fixed}
 
 vb0    b0     0      {vdd*(code-2*floor(code/2))}
@@ -120,14 +120,18 @@ end
 * ----------------------------------------------------------------------------
 
 * Step s holds level[s] from step_from[s] to step_to[s], and the frequency
-* and swing are read over its last part, from read_from[s]. The first step
-* also lets the AC-coupled bias nodes settle from the start.
-compose level     values 1.8   1.4   1.15  0.9   0.65  0.4    0
-compose step_from values 10e-9 30e-9 46e-9 62e-9 78e-9 94e-9  110e-9
-compose step_to   values 30e-9 46e-9 62e-9 78e-9 94e-9 110e-9 136e-9
-compose read_from values 22e-9 40e-9 56e-9 72e-9 88e-9 104e-9 128e-9
+* and swing are read over its last 4.5 ns, from read_from[s], which hold ten
+* periods down to 2.75 GHz. After a 0.25 V step the frequency moves within
+* 2 ns and then creeps on by 1 to 5 MHz over the next 14 ns, against 17 to
+* 26 MHz a step (a scratch run of band 8 at tt), so these readings lie a
+* little short of the settled curve. The first step also lets the
+* AC-coupled bias nodes settle from the start.
+compose level     values 1.8   1.4     1.15    0.9     0.65    0.4     0
+compose step_from values 10e-9 24e-9   33e-9   42e-9   51e-9   60e-9   69e-9
+compose step_to   values 24e-9 33e-9   42e-9   51e-9   60e-9   69e-9   87e-9
+compose read_from values 19.5e-9 28.5e-9 37.5e-9 46.5e-9 55.5e-9 64.5e-9 79e-9
 let steps      = 7
-let t_stop     = 136n
+let t_stop     = 87n
 let t_start    = 10n
 let t_bank     = 22n
 
@@ -181,10 +185,10 @@ while k < 16
     let t_b  = -1
     let wide = -1
     meas tran t_a  when vd=0 rise=1  td=$&from
-    meas tran t_b  when vd=0 rise=15 td=$&from
+    meas tran t_b  when vd=0 rise=11 td=$&from
     meas tran wide pp vd from=$&from to=$&to
     if t_a > 0 & t_b > t_a & t_b < to
-      let freq[7*k+s] = 14 / (t_b - t_a) / 1e9
+      let freq[7*k+s] = 10 / (t_b - t_a) / 1e9
     else
       let failures = failures + 1
     end
