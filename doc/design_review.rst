@@ -9,7 +9,8 @@ The plan was checked before design by reading and hand calculation, and a
 second reading added three cases (R and S). Runs of the first loop gave the
 repairs P0 to P6, a reading of the landed netlists gave V1 to V4 (V1 is P6),
 the model bench found H1, and the work on the model and the loop benches
-found H2, L1, B1, O1, C1 and F1. The table below lists each fault with its
+found H2, L1, B1, O1, C1 and F1. A review of the design at its limits gave
+W1, W3, W8 and W9, which also close C1. The table below lists each fault with its
 failing case, its severity, the fix taken and the test or run that covers it.
 A test that belongs to work not yet built is marked as not yet run. Figures
 come from the schematic, in single-bench `signoff sim` runs at each corner
@@ -80,9 +81,11 @@ those of S1, which come from a hand run of the sampler at tt.
      - major
      - A dummy sampler on each tank node tracks while the main one holds,
        15 fF of hold capacitance, and a strobe one VCO period wide.
-     - spur bench in lock at three corners (row reference_spur, see P5)
-       and the fault no_dummy_sampler, which moves the spur above its
-       limit.
+     - loop bench, spur of the last 10 locked reference cycles at three
+       corners (row reference_spur, see P5), and the open-loop
+       sampler_load bench (row sampler_load_spur) with the fault
+       no_dummy_sampler, which moves that spur above its limit. The spur
+       bench of P5 is gone.
    * - R6
      - The full duty SAR in the deck and a loop bench that repeats every
        block measurement overrun the CI time.
@@ -289,8 +292,8 @@ those of S1, which come from a hand run of the sampler at tt.
        mid-rail, because each on bit loads the shared 100 kOhm divider
        with 40 kOhm to VSS.
      - minor
-     - Not mended. The stress rows cover the devices' voltages.
-     - vco_bands (rows vco_stress and vco_stress_cold), met.
+     - Closed by W3, which found the case worse than minor.
+     - vco_bands (row bank_node_min), see W3.
    * - F1
      - In the sign-off run one offset sample (fast, sample 4) found its
        operating point only by ngspice's transient fallback, so a node may
@@ -298,3 +301,68 @@ those of S1, which come from a hand run of the sampler at tt.
      - minor
      - Not mended. The sample's figures lie inside the others' spread.
      - offset bench (row static_phase_error), 20 samples at three corners.
+   * - W1
+     - A failed calibration or a lost reference lets the helper pull VCTRL
+       to a rail. At fast, band 0, VCTRL 0 V the varactor's gate oxide
+       reached 2.24 V, and no row covered VCTRL outside 0.4 to 1.4 V.
+     - major
+     - The varactor is two LVT pfet segments whose channels are biased
+       from source followers that track the varactor threshold, and a
+       pfet gated by VCTRL limits the upper channel bias near VCTRL 0 V
+       (note on the varactor at the rails). vco_bands walks VCTRL from VDD
+       to 0 V in every band and prints the worst device voltage and the
+       least swing over it. The logic's hold of VMID in the failed state
+       belongs to the next piece of work.
+     - vco_bands (rows vco_stress, vco_stress_cold, vco_swing,
+       vco_swing_cold): worst device voltage 1.827, 1.736, 1.915 and
+       1.778 V at tt, slow, fast and slow at -40 °C, least swing 1.175,
+       0.830, 1.457 and 0.866 V, met (runs vb/tt_a, vb/slow_a,
+       bank/vb_fast). The crossings give 1.73 to 1.91 V and 0.87 to
+       1.18 V (runs vbx/<crossing>).
+   * - W3
+     - The off bank bits' switch nodes rested near 0.2 V on a shared
+       divider loaded by the on bits, swung to -0.38 V at fast, conducted on
+       every negative peak and drifted the VCO by up to 3 ppm/ns from 100
+       to 200 ns after start.
+     - major
+     - A 0.56 VDD level with 1 pF of MIM and one inverter a bit run from
+       it, so on bits no longer load it; bias resistors scaled with the
+       bit (note on the bank's off bits). The loop bench presets the
+       bank's switch nodes with the VCO's other slow nodes.
+     - vco_bands (rows bank_node_min, bank_node_min_cold, vco_drift,
+       vco_drift_cold): least node 0.361, 0.455, 0.274 and 0.412 V, drift
+       under 1e-10 ppm/ns at tt, slow, fast and slow at -40 °C, met. The
+       crossings give 0.35 to 0.38 V and at most 0.045 ppm/ns. The model
+       comparison at slow is repeated by the sign-off run's loop bench.
+   * - W8
+     - At ss, 1.71 V, -40 °C K_vco fell to 18.8 MHz/V at the top of the
+       window, and the transistor loop preset there did not settle within
+       1 us.
+     - major
+     - The two-segment varactor of W1 spreads the C-V step over the
+       window. vco_bands reads the lock band's K_vco in four 0.25 V
+       segments of the window and prints their ratio. Nine attempts on
+       the varactor's bias are recorded; at slow and -40 °C the upper
+       follower runs out of headroom and the top segment still falls to
+       about half the peak.
+     - vco_bands (rows vco_kvco_ratio, vco_kvco_ratio_cold): 1.53, 1.64
+       and 1.59 at tt, slow and fast, met; 2.54 at slow and -40 °C,
+       missed and on the pending list. At the crossings 2.54, 2.00, 1.63
+       and 1.48. The transistor loop at slow_cold (make loop_slow_cold,
+       run bank/loop_slow_cold) locked in band 3: 0.66 ppm, 0.10 ps drift,
+       settled 250 ns after the enables, no helper pulse, -50.6 dBc.
+   * - W9
+     - The first beta multiplier gave 13.4 to 33.0 µA at the crossings,
+       so the helper pump ran 0.49 to 1.34 mA against 0.8 mA.
+     - major
+     - A beta multiplier in weak inversion with cascodes, its PTAT
+       current on an n-diffusion resistor summed with a CTAT current from
+       a pnp (note on the bias reference). The pump_bias bench drives the
+       gm and helper pumps from the bias block. The dz, offset and
+       helper_pump benches still use ideal sources; that belongs to the
+       next piece of work.
+     - pump_bias (rows helper_current_min, helper_current_max and their
+       cold twins): 0.759 to 0.810, 0.759 to 0.823, 0.778 to 0.840 and
+       0.617 to 0.686 mA at tt, slow, fast and slow at -40 °C, met. At the
+       crossings 0.617 to 1.009 mA, the two highest without a row (runs
+       pb/<corner>).

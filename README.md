@@ -93,12 +93,12 @@ make test
 ```
 
 One bench at one corner runs with `make vco_bands CORNER=slow` (also `dz`,
-`offset`, `sampler_load`, `outbuf`, `model`, `helper_pump`, and `loop` through
+`offset`, `sampler_load`, `outbuf`, `model`, `helper_pump`, `pump_bias`, and `loop` through
 `make loop CORNER=...`, which prints each stage and the simulated time as it
 goes). `make logic` runs the cocotb bench of pll_ctrl, `make logic_synth` its
-Yosys synthesis, and `make vco_crossings`, `make dz_crossings` and
-`make offset_crossings` the crossings of `benches/crossings.toml`, which CI
-does not run.
+Yosys synthesis, and `make vco_crossings`, `make dz_crossings`,
+`make offset_crossings`, `make pump_bias_crossings` and `make loop_slow_cold`
+the crossings of `benches/crossings.toml`, which CI does not run.
 
 The project needs `signoff`, the sign-off command installed on this machine,
 with ngspice 45 and the SKY130 kit under `$PDK_ROOT`. The last line of
@@ -171,7 +171,7 @@ The folders hold the following.
 | logic/ | pll_ctrl in SystemVerilog, one module a file, its cocotb bench and synthesis script |
 | model/ | the sampled z-domain loop model, its sequencer and the duty SAR function |
 | measure/ | waveform reading and the measurement functions of the benches |
-| benches/ | ngspice decks and the command benches (loop, spur, model, outbuf, logic) |
+| benches/ | ngspice decks and the command benches (loop, sampler_load, model, outbuf, logic) |
 | signoff/ | todsspll.toml, the locked limits and the pending list |
 | doc/ | design review table, model description, design notes, plots |
 | tests/ | pytest known-answer tests, cases/, fixtures/, faults/ |

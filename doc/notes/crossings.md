@@ -18,23 +18,31 @@ against the specification's limit. Every figure comes from the schematic.
 ## 1. VCO bands
 
 Each run is `signoff sim benches/crossings.toml vco_bands --corner X -j 1
---out DIR` (the Makefile's `vco_crossings` runs all four). The band figures
-are taken over the VCTRL window of 0.4 to 1.4 V.
+--out DIR` (the Makefile's `vco_crossings` runs all four), made with the
+two-segment varactor, the bank whose off bits sit on their own level, and
+the 9 ns VCTRL steps (runs vbx/<crossing> of that work). The band figures
+are taken over the VCTRL window of 0.4 to 1.4 V; the stress and the swing
+over VCTRL from 0 to VDD.
 
 | Figure | Limit | slow_cold | fast_hot_low | ss_passives_low | ff_passives_high |
 |---|---|---|---|---|---|
-| Lowest band frequency | at most 3.12 GHz | 2.796 | 3.009 | 3.025 | 2.768 |
-| Highest band frequency | at least 3.28 GHz | 3.388 | 3.562 | 3.569 | 3.375 |
-| Least band overlap (MHz) | at least 1 | 29.09 | 59.58 | 60.04 | 48.64 |
-| Least steady swing (V) | at least 0.8 | 0.873 | 1.137 | 1.126 | 1.183 |
-| Worst device voltage (V) | at most 1.95 | 1.763 | 1.731 | 1.736 | 1.912 |
-| K_vco near 3.2 GHz (MHz/V) | | 82.0 (band 3) | 93.3 (band 9) | 90.8 (band 10) | 99.4 (band 3) |
-| Core supply power (mW) | | 4.33 | 6.28 | 5.68 | 6.26 |
-| CPU minutes | | 5.2 | 5.5 | 5.6 | 6.2 |
+| Lowest band frequency | at most 3.12 GHz | 2.779 | 3.019 | 3.034 | 2.772 |
+| Highest band frequency | at least 3.28 GHz | 3.389 | 3.568 | 3.576 | 3.375 |
+| Least band overlap (MHz) | at least 1 | 45.9 | 49.7 | 50.4 | 42.6 |
+| Least swing, VCTRL 0 to VDD (V) | at least 0.8 | 0.866 | 1.140 | 1.130 | 1.177 |
+| Worst device voltage, VCTRL 0 to VDD (V) | at most 1.95 | 1.778 | 1.734 | 1.736 | 1.914 |
+| Lock band | | 3 | 10 | 10 | 3 |
+| K_vco least and greatest over the window (MHz/V) | | 51.8, 131.3 | 52.2, 104.1 | 62.2, 101.2 | 79.0, 117.0 |
+| K_vco ratio | at most 2 | 2.54 | 2.00 | 1.63 | 1.48 |
+| Least off-bit switch node (V) | at least 0.1 | 0.412 | 0.352 | 0.382 | 0.357 |
+| Drift, 100-150 to 150-200 ns (ppm/ns) | at most 0.1 | 1.2e-11 | 0.045 | 8.9e-12 | 6.0e-12 |
+| Core supply power (mW) | | 4.53 | 6.62 | 5.95 | 6.50 |
+| CPU minutes | | 6.0 | 6.0 | 5.7 | 6.5 |
 
-At slow and cold the core now starts and holds 0.87 V of swing. K_vco
-flattens at the top of the window there: band 3 falls to 18.8 MHz/V between
-1.15 and 1.4 V.
+At slow and cold K_vco still misses 2:1: the top 0.25 V of the window falls
+to about half the peak (the note on the varactor at the rails). At
+fast_hot_low the ratio is 1.997, at the limit. The first varactor's band 3
+fell to 18.8 MHz/V there; it now keeps 51.8 MHz/V.
 
 ## 2. Helper dead zone
 
@@ -160,3 +168,41 @@ the up current at VCTRL 0.4 V at fast_hot_low and ss_passives_low, which
 reads 1.003 and 1.009 mA. Those crossings carry no row. The project rows on
 the helper current hold tt, slow, fast and slow at -40 °C, which is
 slow_cold. Each run took about 8 CPU seconds.
+
+## 7. The transistor loop at slow and cold
+
+One run of `make loop_slow_cold`, that is `signoff sim benches/crossings.toml
+loop --corner slow_cold -j 1`, on the schematic with the two-segment
+varactor, the bank on its own off-bit level and the new bias (run
+bank/loop_slow_cold of that work, 31.6 CPU minutes on a machine with 8
+cores, 5 of them busy).
+
+| Figure | Limit | slow_cold |
+|---|---|---|
+| Preset band, VCTRL | | 3, 0.790 V |
+| K_vco of the preset's last step | | 145.4 MHz/V |
+| Free frequency error before the enables | | 314.8 ppm |
+| Settled within 2 ps after the enables | | 250 ns |
+| Final VCTRL | | 0.778 V |
+| Frequency error in lock | at most 20 ppm | 0.66 ppm |
+| Phase drift in lock | at most 2 ps | 0.10 ps |
+| Helper pulses in the last 40 cycles | 0 | 0 |
+| Reference spur, last 10 cycles | at most -45 dBc | -50.61 dBc |
+| Spur from the VCTRL ripple | | -91.66 dBc |
+| Supply power in lock | at most 35 mW | 10.40 mW |
+
+The first loop at this crossing, with the first varactor, did not settle
+within 1 µs (review case W8). This one settled at 250 ns although its
+preset left the VCO 315 ppm off: its two free runs read -90 and -313 ppm
+and the start +315 ppm, so the preset did not converge at this crossing.
+Why was not looked into.
+
+The model comparison that follows the transistor run failed at the model
+bench's helper pump fixture: at mid VCTRL the up pulses gave no charge
+(up 0.000 mA, down -0.028 mA). That fixture gives each of its three
+helper_cp copies its own bias block, and its operating point comes from a
+20 ns pseudo-transient; whether a bias copy stayed in its zero-current
+state there was not looked into. The pump_bias bench, which ramps the
+supply, starts the same bias at this crossing (section 6), and so does the
+transistor loop above. The comparison with the model at this crossing is
+therefore not made.

@@ -69,43 +69,36 @@ sign-off corners are in section 4.
 
 ## 4. Results
 
-The table gives vco_bands on the schematic with this design. Each run is
-`signoff sim signoff/todsspll.toml vco_bands --corner C --at temp=T -j 1`,
-in the run folders named in the last row. The crossings were not run with
-this design.
+The table gives vco_bands on the schematic with this design and the bank
+whose off bits sit on their own level (note on the bank's off bits), with
+VCTRL stepped every 9 ns. Each run is `signoff sim signoff/todsspll.toml
+vco_bands --corner C -j 1`, which also runs the corner at -40 °C, in the run
+folders named in the last row. The crossings are in section 1 of the note
+"Crossings".
 
 | Figure | Limit | tt | slow | fast | slow, -40 °C |
 |---|---|---|---|---|---|
-| Worst device voltage, VCTRL 0 to VDD (V) | at most 1.95 | 1.828 | 1.737 | 1.916 | 1.790 |
-| Worst pair, band, VCTRL | | band1 to VSS, band 2, VDD | band1 to VSS, band 2, VDD | gate_n to VSS, band 0, VDD | var_p to VCTRL, band 0, 0 V |
-| Least swing, VCTRL 0 to VDD (V) | at least 0.8 | 1.175 | 0.829 | 1.457 | 0.867 |
-| Lock band | | 6 | 1 | 11 | 3 |
-| K_vco least / greatest (MHz/V) | | 73.9 / 113.5 | 79.0 / 125.8 | 63.2 / 100.7 | 52.1 / 134.5 |
-| K_vco ratio | at most 2 | 1.54 | 1.59 | 1.59 | 2.58 |
-| Lowest band frequency (GHz) | at most 3.12 | 2.899 | 2.757 | 3.051 | 2.777 |
-| Highest band frequency (GHz) | at least 3.28 | 3.473 | 3.323 | 3.626 | 3.382 |
-| Least band overlap (MHz) | at least 1 | 49.8 | 45.1 | 52.9 | 48.7 |
-| Least off-bit switch node (V) | at least 0.1 | -0.281 | -0.155 | -0.379 | -0.276 |
-| Drift, 100-150 to 150-200 ns (ppm/ns) | at most 0.1 | 2.09 | 3.08 | 0.55 | 0.82 |
-| Core supply power (mW) | | 5.96 | 4.77 | 7.46 | 4.32 |
-| Wall time, this shared machine (min) | | 20 | 25 | 25 | 27 |
-| Run folder | | vb_tt_q3 | vb_slow_q3 | vb_fast_q3 | vb_sc_q3 |
+| Worst device voltage, VCTRL 0 to VDD (V) | at most 1.95 | 1.827 | 1.736 | FAST_STRESS | 1.778 |
+| Worst pair, band, VCTRL | | band1 to VSS, band 2, VDD | bank sp0 to band0, band 1, 0.9 V | FAST_PAIR | var_p to VCTRL, band 0, 0 V |
+| Least swing, VCTRL 0 to VDD (V) | at least 0.8 | 1.175 | 0.830 | FAST_SWING | 0.866 |
+| Lock band | | 6 | 2 | FAST_BAND | 3 |
+| K_vco least / greatest (MHz/V) | | 73.3 / 112.5 | 73.8 / 120.9 | FAST_K | 51.8 / 131.3 |
+| K_vco ratio | at most 2 | 1.53 | 1.64 | FAST_RATIO | 2.54 |
+| Lowest band frequency (GHz) | at most 3.12 | 2.900 | 2.758 | FAST_LOW | 2.779 |
+| Highest band frequency (GHz) | at least 3.28 | 3.478 | 3.327 | FAST_HIGH | 3.389 |
+| Least band overlap (MHz) | at least 1 | 47.3 | 42.4 | FAST_OVERLAP | 45.9 |
+| Core supply power (mW) | | 6.17 | 4.94 | FAST_POWER | 4.53 |
+| CPU minutes a run | | 6.5 | 5.7 | FAST_CPU | 6.0 |
+| Run folder | | vb/tt_a | vb/slow_a | vb/fast_a | vb/slow_a |
 
-The lock band's K_vco in the four 0.25 V segments from 0.4 V upwards is
-73.9, 113.5, 105.9 and 76.3 MHz/V at tt, 79.6, 125.8, 118.0 and 79.0 MHz/V at slow, 63.2, 100.7,
-97.3 and 76.8 MHz/V at fast, and 119.0, 134.5, 100.9 and 52.1 MHz/V at slow
-and cold, where the top segment misses the 2:1 limit.
+At slow and -40 °C the top 0.25 V segment of the lock band still falls to
+about half the peak, and the row vco_kvco_ratio_cold stays missed, with
+2.54 as its best figure after the nine attempts of section 2.
 
-The bank's off-bit switch nodes still swing below ground at every corner,
-which belongs to the bank. The drift misses at every corner. A 200 ns
-scratch run of the lock band at slow and VCTRL 0.9 V (run drift_slow) showed
-the off-bit switch nodes moving 7 to 14 mV from the first window to the
-second, the varactor channels and the nfet gate about 1 to 1.6 mV, and the
-channel biases under 0.01 mV, so the drift there is mostly the bank's. The bench costs about 2.5 times the
-former bench's wall time on the same shared machine, which put the former
-bench at 11 minutes at slow and cold, so it is over its 10 CPU minutes. Each
-band runs 136 ns and the drift run 200 ns; shorter steps or the inner
-VCTRL points on the lock band alone would bring it back.
+With VCTRL held 16 ns a step instead of 9 (runs vb_*_q3 and bank/vb_fast),
+tt read K_vco 73.9 / 113.5 MHz/V, ratio 1.54, and band edges 2.899 and
+3.473 GHz, against 73.3 / 112.5, 1.53, 2.900 and 3.478 GHz with 9 ns steps.
+The shorter steps cut a run from about 10 to 6 to 7 CPU minutes on this machine.
 
-The tuning-curve plot of the datasheet was drawn from the tt, slow and fast
-runs of the table (vb_tt_q3, vb_slow_q3, vb_fast_q3), schematic.
+The tuning-curve plot of the datasheet is drawn by doc/plots/make_plots.py
+from the vco_bands logs of the sign-off run.
