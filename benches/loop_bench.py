@@ -34,7 +34,7 @@ PRESET_SPAN   = 20e-9
 ENABLE_AT     = 60e-9
 SETTLE_STOP   = 200e-9
 RELEASE_SPAN  = 4e-9
-RELEASE_TRIES = 2
+RELEASE_TRIES = 4
 KICK          = 0.02
 MAX_STEP      = 6e-12
 SSPD_DELAY    = 0.4e-9
@@ -410,7 +410,8 @@ def settled_start(runner, band, vctrl, run):
     that was still moving by 40 ppm a nanosecond, and the closed loop chased it for hundreds of ns.
     Later runs start with these nodes at the means of the long run's last PRESET_SPAN. The kick
     and the first cycles move them by tens of mV when the start is released, so each start value
-    is corrected by what a short run shows, twice.
+    is corrected by what a short run shows, four times (twice left 10 to 22 mV on the varactor
+    channels of the two-segment varactor).
     """
     data, (start, stop) = run["data"], run["window"]
     initial = {}

@@ -36,8 +36,14 @@ MAX_STEP    = 6e-12
 REF_DELAY   = 8e-9
 
 SWEEP_BAND  = 7
-STEP_AT     = 18e-9
-DWELL       = 3.5e-9
+# The band table's VCTRL levels are held 9 ns each and read over their last 4.5 ns, and VMID over the
+# 6 ns before the first step. After a step the two-segment varactor moves the frequency within 2 ns
+# and then creeps for about 10 ns more (the note on the varactor at the rails): read 1 ns after steps
+# 3.5 ns apart, the lock band's slope came out 65.5 MHz/V at fast against about 97 from vco_bands.
+STEP_AT     = 24e-9
+DWELL       = 9e-9
+READ_FROM   = 4.5e-9
+VMID_SPAN   = 6e-9
 LEVELS      = (0.4, 0.65, 1.15, 1.4)
 FIRST_STOP  = STEP_AT + len(LEVELS) * DWELL
 SLIDE       = 50e-12
@@ -139,7 +145,8 @@ def control_lines(vdd, bands=TABLE_BANDS):
 
     # Dead-zone and sampler sweep from the same start
     lines += [*alter({"tstep": 1e-6}), "reset",
-              f"tran {MAX_STEP:.3g} $stop_sweep 0 {MAX_STEP:.3g}", f"wrdata sweep.txt {SWEEP_PROBES}", "destroy all"]
+              f"tran {MAX_STEP:.3g} $stop_sweep 0 {MAX_STEP:.3g}", f"wrdata sweep.txt {SWEEP_PROBES}",
+              f'echo "{SWEEP_DONE}"', "destroy all"]
 
     # Remaining bands at VMID
     for band in bands:
@@ -150,7 +157,25 @@ def control_lines(vdd, bands=TABLE_BANDS):
 
 # Some bands at some corners find no operating point by gmin or source stepping (band 11 at fast). The
 # fallback transient then runs 20 ns instead of the default 10 us, which with a running VCO never ends.
+# The bias takes about 2 us to start from zero, so after that fallback it is still starting, and the
+# pumps measured from it read wrong: at fast, band 7, the helper fixture read no up current. A bank
+# whose on bits' switch nodes were left to the solver made the stepping fail there; with them set
+# near their levels true gmin stepping converged (scratch op runs at fast, band 7). A first run that
+# still falls back is refused. The band table's runs measure the VCO alone and may still fall back.
 OPERATING_POINT = ["optran 1 1 1 1n 20n 0"]
+FALLBACK = "Transient op started"
+SWEEP_DONE = "model_bench sweep done"
+BANK_LEVEL = 0.56
+
+
+def bank_nodesets(band, vdd):
+    """Nodesets of the bank's switch and bias nodes: VSS for an on bit, the off-bit level otherwise."""
+    level = BANK_LEVEL * vdd
+    values = {"xpll.xvco_core.xbank.vmid": level}
+    for bit, on in enumerate(band_bits(band).values()):
+        for node in ("sp", "sn", "bias"):
+            values[f"xpll.xvco_core.xbank.{node}{bit}"] = 0.0 if on else level
+    return ".nodeset " + " ".join(f"v({node})={value:.4g}" for node, value in values.items())
 
 
 class Runner:
@@ -180,11 +205,18 @@ class Runner:
                  f".include {ROOT}/analog/pll_analog.spice",
                  *(f".param {key}={value:.12g}" for key, value in settings.items()),
                  f".include {ROOT}/benches/model_blocks.sp",
+                 bank_nodesets(SWEEP_BAND if self.band is None else self.band, self.vdd),
                  ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in kick.items()),
                  ".control", "set num_threads=1", "option klu", *OPERATING_POINT,
                  *control_lines(self.vdd, TABLE_BANDS if self.band is None else ()),
                  "quit", ".endc", ".end"]
         text = self.ngspice("model_blocks_run", lines)
+        # Only the runs in the fixture's own band, before the band table, use the pumps.
+        if SWEEP_DONE not in text:
+            raise BenchError(f"the sweep did not end; see {self.folder / 'model_blocks_run.log'}")
+        if FALLBACK in text.split(SWEEP_DONE)[0]:
+            raise BenchError("the operating point came only from the 20 ns transient fallback, where the bias "
+                             f"is still starting; see {self.folder / 'model_blocks_run.log'}")
         echoed = {name: float(value) for name, value in ECHO.findall(text)}
         for name in ("f_first", "t_div", "td_sweep", "per_sweep"):
             if name not in echoed or not np.isfinite(echoed[name]):
@@ -248,8 +280,8 @@ def frequency_in(data, start, stop, name):
 
 
 def band_points(runner, first, band=SWEEP_BAND, others=TABLE_BANDS):
-    windows = [(12e-9, STEP_AT)]
-    windows += [(STEP_AT + index * DWELL + 1e-9, STEP_AT + (index + 1) * DWELL) for index in range(len(LEVELS))]
+    windows = [(STEP_AT - VMID_SPAN, STEP_AT)]
+    windows += [(STEP_AT + index * DWELL + READ_FROM, STEP_AT + (index + 1) * DWELL) for index in range(len(LEVELS))]
     points = []
     for start, stop in windows:
         hertz, volts = frequency_in(first, start, stop, f"band {band}")

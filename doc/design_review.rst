@@ -10,7 +10,7 @@ second reading added three cases (R and S). Runs of the first loop gave the
 repairs P0 to P6, a reading of the landed netlists gave V1 to V4 (V1 is P6),
 the model bench found H1, and the work on the model and the loop benches
 found H2, L1, B1, O1, C1 and F1. A review of the design at its limits gave
-W1, W3, W8 and W9, which also close C1. The table below lists each fault with its
+W1, W3, W8 and W9, which also close C1, and its first sign-off run M1. The table below lists each fault with its
 failing case, its severity, the fix taken and the test or run that covers it.
 A test that belongs to work not yet built is marked as not yet run. Figures
 come from the schematic, in single-bench `signoff sim` runs at each corner
@@ -181,7 +181,8 @@ those of S1, which come from a hand run of the sampler at tt.
        in the sign-off run. At fast its preset run found no DC operating
        point there, so the row stays on the pending list (an earlier run
        before the last VCO change gave -46.6 dBc). The fault no_dummy_sampler
-       gives -36.5 dBc at slow.
+       gives -36.5 dBc at slow. The spur bench has since been replaced by the
+       loop bench's own spur and the sampler_load bench (see R5).
    * - P6 (V1)
      - Off-state tank devices past their rating: 2.57 V drain to gate on an
        off bank switch and 2.11 V on the varactor oxide at fast.
@@ -333,7 +334,7 @@ those of S1, which come from a hand run of the sampler at tt.
        vco_drift_cold): least node 0.361, 0.455, 0.274 and 0.412 V, drift
        under 1e-10 ppm/ns at tt, slow, fast and slow at -40 °C, met. The
        crossings give 0.35 to 0.38 V and at most 0.045 ppm/ns. The model
-       comparison at slow is repeated by the sign-off run's loop bench.
+       comparison at slow still misses (26.1 %, see M1).
    * - W8
      - At ss, 1.71 V, -40 °C K_vco fell to 18.8 MHz/V at the top of the
        window, and the transistor loop preset there did not settle within
@@ -366,3 +367,18 @@ those of S1, which come from a hand run of the sampler at tt.
        0.617 to 0.686 mA at tt, slow, fast and slow at -40 °C, met. At the
        crossings 0.617 to 1.009 mA, the two highest without a row (runs
        pb/<corner>).
+   * - M1
+     - On the mended VCO and bias the model bench's fixture deck fell back
+       on the 20 ns transient operating point at fast, where the new bias
+       is still starting, and stopped on a helper fixture with no up
+       current; its band table, read 1 ns after each VCTRL step, put the
+       lock band's K_vco at 65.5 MHz/V against about 97.
+     - major
+     - Nodesets on the bank's switch and bias nodes from the band, a run
+       that falls back before its sweep ends is refused, and the band
+       table holds each level 9 ns and reads its last 4.5 ns. The loop
+       presets release the slow nodes four times instead of two (note on
+       the model bench on the mended VCO).
+     - model bench at fast (row lock_time) 2.59 us (run mb/fast); loop
+       bench model_agreement 11.1, 26.1 and 23.2 % at tt, slow and fast,
+       missed at slow and fast and on the pending list.
