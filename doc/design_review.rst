@@ -318,7 +318,8 @@ those of S1, which come from a hand run of the sampler at tt.
        vco_swing_cold): worst device voltage 1.827, 1.736, 1.915 and
        1.778 V at tt, slow, fast and slow at -40 °C, least swing 1.175,
        0.830, 1.457 and 0.866 V, met (runs vb/tt_a, vb/slow_a,
-       bank/vb_fast). The crossings give 1.73 to 1.91 V and 0.87 to
+       bank/vb_fast, and the second CI run of this work). The crossings
+       give 1.73 to 1.91 V and 0.87 to
        1.18 V (runs vbx/<crossing>).
    * - W3
      - The off bank bits' switch nodes rested near 0.2 V on a shared
@@ -347,7 +348,7 @@ those of S1, which come from a hand run of the sampler at tt.
        follower runs out of headroom and the top segment still falls to
        about half the peak.
      - vco_bands (rows vco_kvco_ratio, vco_kvco_ratio_cold): 1.53, 1.64
-       and 1.59 at tt, slow and fast, met; 2.54 at slow and -40 °C,
+       and 1.47 at tt, slow and fast, met; 2.54 at slow and -40 °C,
        missed and on the pending list. At the crossings 2.54, 2.00, 1.63
        and 1.48. The transistor loop at slow_cold (make loop_slow_cold,
        run bank/loop_slow_cold) locked in band 3: 0.66 ppm, 0.10 ps drift,
@@ -379,6 +380,8 @@ those of S1, which come from a hand run of the sampler at tt.
        table holds each level 9 ns and reads its last 4.5 ns. The loop
        presets release the slow nodes four times instead of two (note on
        the model bench on the mended VCO).
-     - model bench at fast (row lock_time) 2.59 us (run mb/fast); loop
-       bench model_agreement 11.1, 26.1 and 23.2 % at tt, slow and fast,
-       missed at slow and fast and on the pending list.
+     - model bench at fast (row lock_time) 2.59 us (run mb/fast); in the
+       second CI run of this work lock_time 2.43, 3.07 and 2.59 us and
+       model_agreement 9.1, 26.1 and 23.2 % at tt, slow and fast, both
+       missed at slow (and model_agreement at fast) and on the pending
+       list.

@@ -37,49 +37,62 @@ nets between them.
 ## 2. Results
 
 The figures below come from one `signoff run signoff/todsspll.toml`, run by
-`bash .ci/run` on a clean clone on 2026-12-23 (the sign-off run). Every block
-is simulated from its schematic, since none is drawn yet, with estimated wire
-loads. Lock time and model agreement come from the loop model with gains
-measured on the schematic in the same run. The limits are the
-specification's, except the rows marked as the project's own. Rows that are
-not met, and parts not built yet, are listed in `signoff/pending`.
+`bash .ci/run` on a clean clone on 2026-12-23 (the second CI run of the work
+on the VCO and the bias at their limits). Every block is simulated from its
+schematic, since none is drawn yet, with estimated wire loads. Lock time and
+model agreement come from the loop model with gains measured on the
+schematic in the same run. The limits are the specification's, except the
+rows marked as the project's own. Rows that are not met, and parts not built
+yet, are listed in `signoff/pending`.
 
 | Row (bench) | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| Lowest band frequency (vco_bands) | at most 3.12 GHz | 2.895 | 2.749 | 3.049 | met |
-| Highest band frequency (vco_bands) | at least 3.28 GHz | 3.473 | 3.318 | 3.631 | met |
-| Least overlap of adjacent bands (vco_bands) | at least 1 MHz | 53.8 | 49.1 | 57.2 | met |
-| Least steady swing (vco_bands, own row) | at least 0.8 V | 1.174 | 0.828 | 1.461 | met |
-| Worst device voltage (vco_bands, own row) | at most 1.95 V | 1.824 | 1.734 | 1.912 | met |
+| Lowest band frequency (vco_bands) | at most 3.12 GHz | 2.900 | 2.758 | 3.052 | met |
+| Highest band frequency (vco_bands) | at least 3.28 GHz | 3.478 | 3.327 | 3.631 | met |
+| Least overlap of adjacent bands (vco_bands) | at least 1 MHz | 47.3 | 42.4 | 51.0 | met |
+| Least swing, VCTRL 0 to VDD (vco_bands, own row) | at least 0.8 V | 1.175 | 0.830 | 1.458 | met; 0.866 at slow, -40 °C |
+| Worst device voltage, VCTRL 0 to VDD (vco_bands, own row) | at most 1.95 V | 1.827 | 1.736 | 1.915 | met; 1.778 at slow, -40 °C |
+| K_vco greatest over least in the window (vco_bands, own row) | at most 2 | 1.53 | 1.64 | 1.47 | met; 2.54 at slow, -40 °C, pending |
+| Least off-bit switch node (vco_bands, own row) | at least 0.1 V | 0.361 | 0.455 | 0.277 | met; 0.412 at slow, -40 °C |
+| VCO drift, 100-150 to 150-200 ns (vco_bands, own row) | at most 0.1 ppm/ns | 0 | 1.2e-11 | 0.046 | met; 1.2e-11 at slow, -40 °C |
+| Helper pump current from the bias (pump_bias, own rows) | 0.6 to 1.0 mA | 0.759 to 0.810 | 0.759 to 0.823 | 0.778 to 0.840 | met; 0.617 to 0.686 at slow, -40 °C |
 | Static phase error, 20 samples at VCTRL 0.4, 0.9, 1.4 V (offset) | within ±10 ps | -4.24 to +0.59 | -7.24 to -1.75 | +0.53 to +5.91 | met |
-| Delay from REF_IN to the hold instant, 20 samples (offset) | | 745 to 765 ps | 961 to 993 ps | 572 to 585 ps | printed |
 | Dead zone D (dz) | at most 156 ps | 46.5 | 72.4 | 42.6 | met |
 | Helper idle margin (dz) | at least 0 ps | 27.5 | 46.7 | 13.0 | met |
-| Reference spur (spur) | at most -45 dBc | -51.6 | -48.2 | -46.9 | met |
-| Duty after trim, 20 samples (outbuf) | 49 to 51 % | 49.89 to 50.16 | 49.81 to 50.29 | 50.03 to 50.23 | met |
-| Duty before trim, 20 samples (outbuf, stretch) | 48 to 52 % | 48.32 to 49.93 | 49.92 to 51.52 | 48.24 to 49.77 | met |
+| Reference spur, last 10 locked cycles (loop) | at most -45 dBc | -51.9 | -48.5 | -46.9 | met |
+| Spur of the sampler's tank load, open loop (sampler_load, own row) | at most -45 dBc | -51.7 | -48.5 | -47.2 | met |
+| Duty after trim, 20 samples (outbuf) | 49 to 51 % | 49.87 to 50.17 | 49.73 to 50.28 | 49.94 to 50.25 | met |
+| Duty before trim, 20 samples (outbuf, stretch) | 48 to 52 % | 48.14 to 50.06 | 49.60 to 51.64 | 48.14 to 49.93 | met |
 | CLK_OUT edges with the VCO still (outbuf, own row) | 0 | 0 | 0 | 0 | met |
-| Frequency error in lock (loop) | at most 20 ppm | 4.42 | 3.40 | 2.65 | met |
-| Phase drift in lock (loop) | at most 2 ps | 0.63 | 0.56 | 0.44 | met |
+| Frequency error in lock (loop) | at most 20 ppm | 3.42 | 1.53 | 4.61 | met |
+| Phase drift in lock (loop) | at most 2 ps | 0.52 | 0.09 | 0.73 | met |
 | Helper pulses in the last 40 cycles (loop, own row) | 0 | 0 | 0 | 0 | met |
-| Supply power in lock (loop) | at most 35 mW | 13.07 | | | met at tt, its only corner |
-| Model against transistors on the phase step (loop) | at most 20 % | 11.4 | 24.1 | 11.8 | pending at slow |
-| Lock time, every start locked (model) | at most 3 us | 2.59 | 2.75 | 2.68 | met |
+| Supply power in lock (loop) | at most 35 mW | 13.31 | | | met at tt, its only corner |
+| Model against transistors on the phase step (loop) | at most 20 % | 9.1 | 26.1 | 23.2 | pending at slow and fast |
+| Lock time, every start locked (model) | at most 3 us | 2.43 | 3.07 | 2.59 | pending at slow |
 | Failed cases of 17 (logic) | 0 | 1 | | | pending |
 | VCO phase noise, jitter, flow | | | | | not built, pending |
 
-The model misses the transistor loop at slow because the slow VCO's
-frequency moves after the pumps are enabled by more than its gain explains:
-the sampler's load pulls the tank, and the model has no such path. The
-logic's failed case is a slip that the helper undoes with more charge than
-the sampler's pump can take off the filter within a window (design review
-case V3). With the detector's gain measured on a still tank the loop's
-crossover is 7.9, 4.3 and 7.0 MHz at tt, slow and fast, against the
-specification's 4 MHz (case B1, pending). The loop deck holds about 1100
-MOSFETs and settled within 200 ns at tt, 275 ns at slow and 185 ns at fast;
-the loop bench with its presets and the model comparison took about 30 CPU
-minutes a corner on this machine. The crossings are recorded in
-`doc/notes/crossings.md`.
+The VCO has a two-segment LVT varactor whose oxide stays within its rating
+for VCTRL from 0 to VDD, a bank whose off bits sit on their own 0.56 VDD
+level, and the bias is a weak-inversion beta multiplier summed with a CTAT
+current (design review cases W1, W3, W8, W9). At slow and -40 °C the lock
+band's K_vco still falls to half its peak at the top of the window; the
+transistor loop there locked all the same (0.66 ppm, 0.10 ps, settled in
+250 ns, -50.6 dBc; `make loop_slow_cold`, crossings note). The model misses
+the transistor loop at slow and fast: at fast it starts from a free VCO
+error read in the 25 ns before the enables that does not show in the
+transistor trajectory, and it has no path for the sampler's load on the
+tank (note on the model bench on the mended VCO). Lock time at slow rose
+to 3.07 us with the band table read 9 ns a level. The logic's failed case
+is a slip that the helper undoes with more charge than the sampler's pump
+can take off the filter within a window (case V3). The model's crossover is
+8.8, 6.1 and 8.9 MHz at tt, slow and fast, against the specification's
+4 MHz (case B1, pending). The loop deck holds 1148 MOSFETs and settled
+within 165 ns at tt, 275 ns at slow and 145 ns at fast; the loop bench with
+its presets and the model comparison took 25 to 27 minutes a corner, and
+the whole CI 266 CPU minutes and 50 minutes on this machine's 8 cores. The
+crossings are recorded in `doc/notes/crossings.md`.
 
 ## 3. Use
 

@@ -68,3 +68,10 @@ schematic) gave:
 Before this work the model missed at slow by 24.1 % and met at fast with
 11.8 % (earlier sign-off run). The row stays on the pending list at slow and
 fast with these figures; tt met at 11.1 % in the CI run.
+
+In the second CI run of this work (clean clone, schematic) the model bench
+gave lock_time 2.43, 3.07 and 2.59 us at tt, slow and fast, so the row now
+misses at slow. Its worst case at slow starts on frequency half a reference
+period out of phase and hands over at 2.43 us. The earlier sign-off run gave
+2.75 us there with the band table read 1 ns after each step; no attempt on
+it was made in this work, and the row is on the pending list.

@@ -78,18 +78,18 @@ folders named in the last row. The crossings are in section 1 of the note
 
 | Figure | Limit | tt | slow | fast | slow, -40 °C |
 |---|---|---|---|---|---|
-| Worst device voltage, VCTRL 0 to VDD (V) | at most 1.95 | 1.827 | 1.736 | FAST_STRESS | 1.778 |
-| Worst pair, band, VCTRL | | band1 to VSS, band 2, VDD | bank sp0 to band0, band 1, 0.9 V | FAST_PAIR | var_p to VCTRL, band 0, 0 V |
-| Least swing, VCTRL 0 to VDD (V) | at least 0.8 | 1.175 | 0.830 | FAST_SWING | 0.866 |
-| Lock band | | 6 | 2 | FAST_BAND | 3 |
-| K_vco least / greatest (MHz/V) | | 73.3 / 112.5 | 73.8 / 120.9 | FAST_K | 51.8 / 131.3 |
-| K_vco ratio | at most 2 | 1.53 | 1.64 | FAST_RATIO | 2.54 |
-| Lowest band frequency (GHz) | at most 3.12 | 2.900 | 2.758 | FAST_LOW | 2.779 |
-| Highest band frequency (GHz) | at least 3.28 | 3.478 | 3.327 | FAST_HIGH | 3.389 |
-| Least band overlap (MHz) | at least 1 | 47.3 | 42.4 | FAST_OVERLAP | 45.9 |
-| Core supply power (mW) | | 6.17 | 4.94 | FAST_POWER | 4.53 |
-| CPU minutes a run | | 6.5 | 5.7 | FAST_CPU | 6.0 |
-| Run folder | | vb/tt_a | vb/slow_a | vb/fast_a | vb/slow_a |
+| Worst device voltage, VCTRL 0 to VDD (V) | at most 1.95 | 1.827 | 1.736 | 1.915 | 1.778 |
+| Worst pair, band, VCTRL | | band1 to VSS, band 2, VDD | bank sp0 to band0, band 1, 0.9 V | gate_n to VSS, band 0, VDD | var_p to VCTRL, band 0, 0 V |
+| Least swing, VCTRL 0 to VDD (V) | at least 0.8 | 1.175 | 0.830 | 1.458 | 0.866 |
+| Lock band | | 6 | 2 | 11 | 3 |
+| K_vco least / greatest (MHz/V) | | 73.3 / 112.5 | 73.8 / 120.9 | 67.6 / 99.4 | 51.8 / 131.3 |
+| K_vco ratio | at most 2 | 1.53 | 1.64 | 1.47 | 2.54 |
+| Lowest band frequency (GHz) | at most 3.12 | 2.900 | 2.758 | 3.052 | 2.779 |
+| Highest band frequency (GHz) | at least 3.28 | 3.478 | 3.327 | 3.631 | 3.389 |
+| Least band overlap (MHz) | at least 1 | 47.3 | 42.4 | 51.0 | 45.9 |
+| Core supply power (mW) | | 6.17 | 4.94 | 7.76 | 4.53 |
+| CPU minutes a run | | 6.5 | 5.7 | 6.5 | 6.0 |
+| Run folder | | vb/tt_a | vb/slow_a | vco_bands/fast of the second CI run | vb/slow_a |
 
 At slow and -40 °C the top 0.25 V segment of the lock band still falls to
 about half the peak, and the row vco_kvco_ratio_cold stays missed, with
@@ -100,5 +100,6 @@ tt read K_vco 73.9 / 113.5 MHz/V, ratio 1.54, and band edges 2.899 and
 3.473 GHz, against 73.3 / 112.5, 1.53, 2.900 and 3.478 GHz with 9 ns steps.
 The shorter steps cut a run from about 10 to 6 to 7 CPU minutes on this machine.
 
-The tuning-curve plot of the datasheet is drawn by doc/plots/make_plots.py
-from the vco_bands logs of the sign-off run.
+The tuning-curve plot of the datasheet was drawn by doc/plots/make_plots.py
+from the vco_bands logs at tt, slow and fast of the second CI run of this
+work (schematic).
