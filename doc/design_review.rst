@@ -10,7 +10,8 @@ second reading added three cases (R and S). Runs of the first loop gave the
 repairs P0 to P6, a reading of the landed netlists gave V1 to V4 (V1 is P6),
 the model bench found H1, and the work on the model and the loop benches
 found H2, L1, B1, O1, C1 and F1. A review of the design at its limits gave
-W1, W3, W8 and W9, which also close C1, and its first sign-off run M1. The table below lists each fault with its
+W1, W3, W8 and W9, which also close C1, and the first sign-off run of those
+fixes gave M1. The table below lists each fault with its
 failing case, its severity, the fix taken and the test or run that covers it.
 A test that belongs to work not yet built is marked as not yet run. Figures
 come from the schematic, in single-bench `signoff sim` runs at each corner
