@@ -34,36 +34,9 @@ rb3    b3     band3  1k
 * ----------------------------------------------------------------------------
 * Core, coil and tank loads
 * ----------------------------------------------------------------------------
-xvco   vctrl  band0  band1  band2  band3  vco_p  vco_n  vddc  vss  vco_core
-xcoil  vco_p  vco_n  0      coil
-cwp    vco_p  0      6f
-cwn    vco_n  0      6f
 
-* ----------------------------------------------------------------------------
-* Tank loads: sampler with its dummies, divider and output buffers
-* ----------------------------------------------------------------------------
-
-* The strobes are held with the main sampler holding and the dummies
-* tracking, the load that the tank sees for all but one VCO period of each
-* reference cycle.
-vstrb   strb    0     0
-vstrbb  strbb   0     {vdd}
-vstrbd  strbd   0     {vdd}
-xsspd   vco_p  vco_n  strb  strbb  strbd  vs_p  vs_n  vdd  0  sspd
-xdivbuf vco_n  vcod   vdd   0      div_buf
-xdiv16  vcod   div    vdd   0      div16
-vtrim   trim_hi 0     {vdd}
-rtrim5  trim_hi trim5 1k
-rtrim4  0      trim4  1k
-rtrim3  0      trim3  1k
-rtrim2  0      trim2  1k
-rtrim1  0      trim1  1k
-rtrim0  0      trim0  1k
-xoutbuf vco_p  trim0  trim1  trim2  trim3  trim4  trim5  clk_out  vdd  0  out_buf
-cload   clk_out 0     55f
-cvs_p   vs_p   0      1f
-cvs_n   vs_n   0      1f
-cdiv    div    0      5f
+.include vco_loaded.sp
+xvl    vctrl  band0  band1  band2  band3  vco_p  vco_n  vdd  vddc  vss  vco_loaded
 
 * Kick the tank with a small imbalance, because a noiseless transient would
 * stay at the balanced operating point.
@@ -80,33 +53,33 @@ set num_threads=1
 
 * Every pair of terminals of every device in vco_core and cap_bank. VCO_P
 * and the varactor channels meet no device that also reaches VSS.
-set pair_a = ( vco_n vddc xvco.gate_n xvco.tail xvco.bias_n xvco.tail_b xvco.bias_v )
-set pair_b = ( vss   vss  vss         vss       vss         vss         vss         )
-set pair_a = ( $pair_a xvco.xbank.vmid xvco.vref vctrl )
-set pair_b = ( $pair_b vss             vss       vss   )
-set pair_a = ( $pair_a vco_p vddc  vddc  vco_n       vco_n     xvco.gate_n vco_p       )
-set pair_b = ( $pair_b vco_n vco_p vco_n xvco.gate_n xvco.tail xvco.tail   xvco.gate_n )
-set pair_a = ( $pair_a xvco.gate_n xvco.bias_n vddc        )
-set pair_b = ( $pair_b xvco.bias_n xvco.tail_b xvco.bias_n )
-set pair_a = ( $pair_a vco_p      vco_n      xvco.var_p xvco.var_n vddc       vddc       vddc  )
-set pair_b = ( $pair_b xvco.var_p xvco.var_n vctrl      vctrl      xvco.var_p xvco.var_n vctrl )
-set pair_a = ( $pair_a xvco.var_p  xvco.var_n  vddc        vddc            )
-set pair_b = ( $pair_b xvco.bias_v xvco.bias_v xvco.bias_v xvco.xbank.vmid )
-set pair_a = ( $pair_a vddc      xvco.vref   vctrl       )
-set pair_b = ( $pair_b xvco.vref xvco.bias_v xvco.bias_v )
-set pair_a = ( $pair_a vco_p          vco_n          xvco.var_low_p xvco.var_low_n )
-set pair_b = ( $pair_b xvco.var_low_p xvco.var_low_n vctrl          vctrl          )
-set pair_a = ( $pair_a vddc           vddc           xvco.var_low_p  xvco.var_low_n  )
-set pair_b = ( $pair_b xvco.var_low_p xvco.var_low_n xvco.bias_low   xvco.bias_low   )
-set pair_a = ( $pair_a vddc          xvco.bias_low xvco.vref_low xvco.vref     vddc          xvco.vref_low )
-set pair_b = ( $pair_b xvco.bias_low vss           vss           xvco.vref_low xvco.vref_low xvco.bias_low )
+set pair_a = ( vco_n vddc xvl.xvco.gate_n xvl.xvco.tail xvl.xvco.bias_n xvl.xvco.tail_b xvl.xvco.bias_v )
+set pair_b = ( vss   vss  vss             vss           vss             vss             vss             )
+set pair_a = ( $pair_a xvl.xvco.xbank.vmid xvl.xvco.vref vctrl )
+set pair_b = ( $pair_b vss                 vss           vss   )
+set pair_a = ( $pair_a vco_p vddc  vddc  vco_n           vco_n         xvl.xvco.gate_n vco_p           )
+set pair_b = ( $pair_b vco_n vco_p vco_n xvl.xvco.gate_n xvl.xvco.tail xvl.xvco.tail   xvl.xvco.gate_n )
+set pair_a = ( $pair_a xvl.xvco.gate_n xvl.xvco.bias_n vddc            )
+set pair_b = ( $pair_b xvl.xvco.bias_n xvl.xvco.tail_b xvl.xvco.bias_n )
+set pair_a = ( $pair_a vco_p          vco_n          xvl.xvco.var_p xvl.xvco.var_n vddc           vddc           vddc  )
+set pair_b = ( $pair_b xvl.xvco.var_p xvl.xvco.var_n vctrl          vctrl          xvl.xvco.var_p xvl.xvco.var_n vctrl )
+set pair_a = ( $pair_a xvl.xvco.var_p  xvl.xvco.var_n  vddc            vddc                )
+set pair_b = ( $pair_b xvl.xvco.bias_v xvl.xvco.bias_v xvl.xvco.bias_v xvl.xvco.xbank.vmid )
+set pair_a = ( $pair_a vddc          xvl.xvco.vref   vctrl           )
+set pair_b = ( $pair_b xvl.xvco.vref xvl.xvco.bias_v xvl.xvco.bias_v )
+set pair_a = ( $pair_a vco_p              vco_n              xvl.xvco.var_low_p xvl.xvco.var_low_n )
+set pair_b = ( $pair_b xvl.xvco.var_low_p xvl.xvco.var_low_n vctrl              vctrl              )
+set pair_a = ( $pair_a vddc               vddc               xvl.xvco.var_low_p xvl.xvco.var_low_n )
+set pair_b = ( $pair_b xvl.xvco.var_low_p xvl.xvco.var_low_n xvl.xvco.bias_low  xvl.xvco.bias_low  )
+set pair_a = ( $pair_a vddc              xvl.xvco.bias_low xvl.xvco.vref_low xvl.xvco.vref     vddc              xvl.xvco.vref_low )
+set pair_b = ( $pair_b xvl.xvco.bias_low vss               vss               xvl.xvco.vref_low xvl.xvco.vref_low xvl.xvco.bias_low )
 foreach bit 0 1 2 3
-  set sp = xvco.xbank.sp$bit
-  set sn = xvco.xbank.sn$bit
-  set bias = xvco.xbank.bias$bit
+  set sp = xvl.xvco.xbank.sp$bit
+  set sn = xvl.xvco.xbank.sn$bit
+  set bias = xvl.xvco.xbank.bias$bit
   set gate = band$bit
   set pair_a = ( $pair_a $sp  $sn  $bias $gate $bias           $bias $sp    $sn    $sp  )
-  set pair_b = ( $pair_b vss  vss  vss   vss   xvco.xbank.vmid $gate $gate  $gate  $sn  )
+  set pair_b = ( $pair_b vss  vss  vss   vss   xvl.xvco.xbank.vmid $gate $gate  $gate  $sn  )
   set pair_a = ( $pair_a vco_p vco_n $sp   $sn   )
   set pair_b = ( $pair_b $sp   $sn   $bias $bias )
 end
@@ -241,8 +214,8 @@ while k < 16
     if floor(k / weight) - 2 * floor(k / (2 * weight)) eq 0
       let low_p = 10
       let low_n = 10
-      meas tran low_p min v(xvco.xbank.sp$&b) from=$&t_bank to=$&t_stop
-      meas tran low_n min v(xvco.xbank.sn$&b) from=$&t_bank to=$&t_stop
+      meas tran low_p min v(xvl.xvco.xbank.sp$&b) from=$&t_bank to=$&t_stop
+      meas tran low_n min v(xvl.xvco.xbank.sn$&b) from=$&t_bank to=$&t_stop
       if low_p < bank_min
         let bank_min = low_p
         let bank_run = k
