@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [
     "logic/pll_ctrl_pkg.sv",
     "logic/pll_ctrl_sync.sv",
+    "logic/pll_ctrl_refmon.sv",
     "logic/pll_ctrl_count.sv",
     "logic/pll_ctrl_search.sv",
     "logic/pll_ctrl_lock.sv",
@@ -44,6 +45,13 @@ COCOTB_CASES = [
     "restart_during_search",
     "reset_mid_sequence",
     "helper_never_quiet",
+    "count_clock_resumed_after_restart",
+    "lock_at_exact_ratio",
+    "search_at_count_clock_ends",
+    "reference_stopped_in_lock",
+    "reference_returns",
+    "reference_gap_in_count_window",
+    "reference_lost_count_clock_dead",
 ]
 
 

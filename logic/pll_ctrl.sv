@@ -27,6 +27,11 @@ module pll_ctrl
 );
 
   logic                  rst_sync_n;
+  logic                  core_rst_n;
+  logic                  hold;
+  logic                  warm;
+  logic                  ref_lost;
+  logic                  ref_lost_clear;
   logic                  flag_sync;
   logic                  duty_sync;
   logic                  busy_sync;
@@ -73,25 +78,49 @@ module pll_ctrl
     .q     (rst_sync_n)
   );
 
+  // The sequencer's reset also follows the reference monitor's hold, which
+  // must act with CLK_LOGIC stopped. Its release waits for CLK_LOGIC.
+  pll_ctrl_sync u_core_sync (
+    .clk   (CLK_LOGIC),
+    .rst_n (RST_N && !hold),
+    .d     (1'b1),
+    .q     (core_rst_n)
+  );
+
   pll_ctrl_sync u_flag_sync (
     .clk   (CLK_LOGIC),
-    .rst_n (rst_sync_n),
+    .rst_n (core_rst_n),
     .d     (HELPER_FLAG),
     .q     (flag_sync)
   );
 
   pll_ctrl_sync u_duty_sync (
     .clk   (CLK_LOGIC),
-    .rst_n (rst_sync_n),
+    .rst_n (core_rst_n),
     .d     (DUTY_CMP),
     .q     (duty_sync)
   );
 
   pll_ctrl_sync u_busy_sync (
     .clk   (CLK_LOGIC),
-    .rst_n (rst_sync_n),
+    .rst_n (core_rst_n),
     .d     (busy),
     .q     (busy_sync)
+  );
+
+  // --------------------------------------------------------------------------
+  // Reference monitor
+  // --------------------------------------------------------------------------
+
+  pll_ctrl_refmon u_refmon (
+    .clk        (CLK_LOGIC),
+    .rst_n      (rst_sync_n),
+    .cnt_clk    (CNT_CLK),
+    .started    (state != 3'd0),
+    .lost_clear (ref_lost_clear),
+    .hold       (hold),
+    .warm       (warm),
+    .ref_lost   (ref_lost)
   );
 
   // --------------------------------------------------------------------------
@@ -100,7 +129,7 @@ module pll_ctrl
 
   pll_ctrl_count u_count (
     .cnt_clk (CNT_CLK),
-    .rst_n   (rst_sync_n),
+    .rst_n   (core_rst_n),
     .gate    (gate),
     .count   (count),
     .busy    (busy)
@@ -108,7 +137,7 @@ module pll_ctrl
 
   pll_ctrl_search u_search (
     .clk         (CLK_LOGIC),
-    .rst_n       (rst_sync_n),
+    .rst_n       (core_rst_n),
     .start       (search_start),
     .manual      (manual),
     .manual_band (manual_band),
@@ -128,7 +157,7 @@ module pll_ctrl
 
   pll_ctrl_lock u_lock (
     .clk            (CLK_LOGIC),
-    .rst_n          (rst_sync_n),
+    .rst_n          (core_rst_n),
     .enable         (windows_on),
     .flag           (flag_sync),
     .flag_clr       (FLAG_CLR),
@@ -138,9 +167,10 @@ module pll_ctrl
 
   pll_ctrl_seq u_seq (
     .clk             (CLK_LOGIC),
-    .rst_n           (rst_sync_n),
+    .rst_n           (core_rst_n),
     .restart         (restart),
     .slip_clear      (slip_clear),
+    .skip_wait       (warm),
     .search_start    (search_start),
     .search_done     (search_done),
     .search_miss     (search_miss),
@@ -172,7 +202,7 @@ module pll_ctrl
 
   pll_ctrl_sar u_sar (
     .clk       (CLK_LOGIC),
-    .rst_n     (rst_sync_n),
+    .rst_n     (core_rst_n),
     .start     (sar_start),
     .abort     (sar_abort),
     .clear     (restart),
@@ -194,6 +224,7 @@ module pll_ctrl
     .manual          (manual),
     .manual_band     (manual_band),
     .slip_clear      (slip_clear),
+    .ref_lost_clear  (ref_lost_clear),
     .locked          (LOCKED),
     .cal_fail        (CAL_FAIL),
     .clk_ready       (CLK_READY),
@@ -202,6 +233,7 @@ module pll_ctrl
     .acquire_timeout (acquire_timeout),
     .count_miss      (count_miss),
     .trim_fail       (trim_fail),
+    .ref_lost        (ref_lost),
     .state           (state),
     .band            (BAND),
     .last_count      (last_count),

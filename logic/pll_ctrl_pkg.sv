@@ -30,4 +30,8 @@ package pll_ctrl_pkg;
   localparam int ACQUIRE_LIMIT_CYCLES = 2000;
   localparam int ACQUIRE_RETRIES = 1;
 
+  // Reference monitor
+  localparam int REF_STOP_SAMPLES = 3;
+  localparam int REF_HOLD_LIMIT_CYCLES = 64;
+
 endpackage

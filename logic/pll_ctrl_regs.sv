@@ -17,6 +17,7 @@ module pll_ctrl_regs
   output logic                  manual,
   output logic [3:0]            manual_band,
   output logic                  slip_clear,
+  output logic                  ref_lost_clear,
 
   // Status
   input  logic                  locked,
@@ -27,6 +28,7 @@ module pll_ctrl_regs
   input  logic                  acquire_timeout,
   input  logic                  count_miss,
   input  logic                  trim_fail,
+  input  logic                  ref_lost,
   input  logic [2:0]            state,
   input  logic [3:0]            band,
   input  logic [COUNT_BITS-1:0] last_count,
@@ -44,6 +46,7 @@ module pll_ctrl_regs
   localparam logic [2:0] ADDR_COUNT_LOW  = 3'd4;
   localparam logic [2:0] ADDR_COUNT_HIGH = 3'd5;
   localparam logic [2:0] ADDR_TRIM       = 3'd6;
+  localparam logic [2:0] ADDR_MONITOR    = 3'd7;
 
   logic [15:0] count_wide;
 
@@ -55,13 +58,15 @@ module pll_ctrl_regs
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      restart     <= 1'b0;
-      manual      <= 1'b0;
-      manual_band <= 4'd8;
-      slip_clear  <= 1'b0;
+      restart        <= 1'b0;
+      manual         <= 1'b0;
+      manual_band    <= 4'd8;
+      slip_clear     <= 1'b0;
+      ref_lost_clear <= 1'b0;
     end else begin
-      restart    <= we && addr == ADDR_CONTROL && wdata[0];
-      slip_clear <= we && addr == ADDR_STATUS  && wdata[3];
+      restart        <= we && addr == ADDR_CONTROL && wdata[0];
+      slip_clear     <= we && addr == ADDR_STATUS  && wdata[3];
+      ref_lost_clear <= we && addr == ADDR_MONITOR && wdata[0];
       if (we && addr == ADDR_CONTROL) begin
         manual      <= wdata[1];
         manual_band <= wdata[7:4];
@@ -86,6 +91,7 @@ module pll_ctrl_regs
         ADDR_COUNT_LOW:  rdata <= count_wide[7:0];
         ADDR_COUNT_HIGH: rdata <= count_wide[15:8];
         ADDR_TRIM:       rdata <= {2'd0, trim};
+        ADDR_MONITOR:    rdata <= {7'd0, ref_lost};
         default:         rdata <= 8'd0;
       endcase
     end

@@ -29,7 +29,8 @@ module pll_ctrl_search
   typedef enum logic [1:0] {
     IDLE,
     OPEN,
-    CLOSE
+    CLOSE,
+    DRAIN
   } phase_t;
 
   phase_t                  phase;
@@ -48,6 +49,7 @@ module pll_ctrl_search
   // --------------------------------------------------------------------------
 
   logic                    expired;
+  logic                    in_window;
   logic                    fast;
   logic [COUNT_BITS-1:0]   error;
   logic                    better;
@@ -57,6 +59,7 @@ module pll_ctrl_search
 
   always_comb begin
     expired      = timer >= TIMER_BITS'(WATCHDOG_CYCLES - 1);
+    in_window    = phase == OPEN || phase == CLOSE;
     fast         = count > COUNT_BITS'(COUNT_TARGET);
     error        = fast ? count - COUNT_BITS'(COUNT_TARGET) : COUNT_BITS'(COUNT_TARGET) - count;
     better       = error < best_error;
@@ -105,17 +108,39 @@ module pll_ctrl_search
         best_error <= '1;
         band       <= manual ? manual_band : 4'd8;
         done       <= manual;
-        pending    <= !manual && phase != IDLE;
-        stale      <= phase != IDLE;
-        if (!manual && phase == IDLE) begin
-          timer     <= '0;
-          busy_seen <= 1'b0;
-          gate      <= 1'b1;
-          phase     <= OPEN;
+        pending    <= !manual && in_window;
+        stale      <= in_window;
+        if (!in_window) begin
+          timer <= '0;
+          if (manual)
+            phase <= IDLE;
+          else
+            phase <= DRAIN;
         end
       end
 
       case (phase)
+
+        // A window opens only once the counter reports idle. A count clock
+        // that stopped with the gate open leaves the counter busy, and its
+        // count would otherwise go on into the new window when it resumes.
+        DRAIN: begin
+          if (!start) begin
+            if (!busy) begin
+              timer     <= '0;
+              busy_seen <= 1'b0;
+              gate      <= 1'b1;
+              phase     <= OPEN;
+            end else if (expired) begin
+              band  <= best_band;
+              stuck <= 1'b1;
+              done  <= 1'b1;
+              phase <= IDLE;
+            end else begin
+              timer <= timer + 1'b1;
+            end
+          end
+        end
 
         OPEN: begin
           timer <= timer + 1'b1;

@@ -9,6 +9,7 @@ module pll_ctrl_seq
   input  logic       rst_n,
   input  logic       restart,
   input  logic       slip_clear,
+  input  logic       skip_wait,
 
   // Band search
   output logic       search_start,
@@ -103,8 +104,10 @@ module pll_ctrl_seq
     state_next = state;
 
     case (state)
+      // The wait is skipped after a lost reference, because the VCO has been
+      // running all along
       ST_START:
-        if (32'(timer) >= START_WAIT_CYCLES - 1)
+        if (32'(timer) >= START_WAIT_CYCLES - 1 || skip_wait)
           state_next = ST_SEARCH;
 
       ST_SEARCH:
@@ -246,8 +249,8 @@ module pll_ctrl_seq
       cal_fail     <= 1'b0;
       clk_ready    <= 1'b0;
     end else begin
-      vctrl_preset <= state == ST_START || state == ST_SEARCH;
-      fll_en       <= !(state == ST_START || state == ST_SEARCH);
+      vctrl_preset <= state == ST_START || state == ST_SEARCH || state == ST_FAILED;
+      fll_en       <= state == ST_ACQUIRE || state == ST_SETTLE || in_lock;
       sspd_en      <= state == ST_SETTLE || in_lock;
       locked       <= in_lock;
       cal_fail     <= stuck || acquire_timeout || count_miss || trim_fail;

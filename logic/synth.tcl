@@ -6,7 +6,7 @@ yosys -import
 
 set liberty $::env(LIBERTY)
 set sources {
-    pll_ctrl_pkg.sv pll_ctrl_sync.sv pll_ctrl_count.sv pll_ctrl_search.sv
+    pll_ctrl_pkg.sv pll_ctrl_sync.sv pll_ctrl_refmon.sv pll_ctrl_count.sv pll_ctrl_search.sv
     pll_ctrl_lock.sv pll_ctrl_sar.sv pll_ctrl_regs.sv pll_ctrl_seq.sv pll_ctrl.sv
 }
 

@@ -34,7 +34,8 @@ class Sequencer:
 
     HELPER_FLAG is sticky and cleared by FLAG_CLR, passes two synchroniser stages, and is judged one
     logic cycle after each window ends, as in the RTL. LOCKED here is the RTL's entry into the trim
-    state, where LOCKED rises.
+    state, where LOCKED rises. The failed state holds VCTRL at VMID with the helper off, as the RTL
+    does.
     """
 
     def __init__(self, constants):
@@ -57,6 +58,7 @@ class Sequencer:
         self.flagged = 0
         self.timer = 1
         self.fll_en = True
+        self.preset = False
         self.sspd_en = False
         self.locked = False
 
@@ -100,6 +102,7 @@ class Sequencer:
         self.sspd_en = self.state in (SETTLE, LOCKED)
         self.locked = self.state == LOCKED
         self.fll_en = self.state != FAILED
+        self.preset = self.state == FAILED
 
         # Lock windows and the flag synchroniser
         self.window_flagged = self.synchroniser[1]
@@ -125,7 +128,7 @@ def lock_run(params, constants, band=None, start_offset_hz=0.0, start_phase_s=0.
     errors, pulses = [], []
     locked_s = handover_s = np.nan
     for index in range(cycles):
-        cycle = loop.step(band, sequencer.fll_en, sequencer.sspd_en, False)
+        cycle = loop.step(band, sequencer.fll_en, sequencer.sspd_en, sequencer.preset)
         errors.append(cycle.phase_error_s)
         pulses.append(cycle.helper_pulse)
         sequencer.analog(cycle.helper_pulse)

@@ -3,6 +3,7 @@
 # ============================================================================
 
 import importlib.util
+import re
 import sys
 from pathlib import Path
 
@@ -111,3 +112,18 @@ def test_decisions_garbled_fail(name):
 def test_decisions_missing_file_fails():
     with pytest.raises(OSError):
         read_decisions(CASES / "no_such_decisions.txt")
+
+
+# ----------------------------------------------------------------------------
+# Bench lists
+# ----------------------------------------------------------------------------
+
+def test_every_cocotb_case_is_listed():
+    text = (ROOT / "logic" / "tb" / "test_pll_ctrl.py").read_text()
+    cases = re.findall(r"@cocotb\.test\(\)\nasync def (\w+)", text)
+    assert sorted(cases) == sorted(logic_bench.COCOTB_CASES)
+
+
+def test_every_module_is_compiled():
+    modules = {path.relative_to(ROOT).as_posix() for path in (ROOT / "logic").glob("*.sv")}
+    assert modules == set(logic_bench.SOURCES)

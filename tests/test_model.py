@@ -12,7 +12,7 @@ import pytest
 from model import compare, linear, loop
 from model.loop import Loop
 from model.params import BandTable, ParameterError, nominal, rtl_constants
-from model.sequencer import lock_run
+from model.sequencer import FAILED, Sequencer, lock_run
 
 CASES = Path(__file__).resolve().parent / "cases"
 BAND = 8
@@ -259,6 +259,19 @@ def test_reference_outside_every_band_never_locks(params):
     constants = rtl_constants(CASES / "model_pkg.sv")
     run = lock_run(params, constants, f_ref=230e6, cycles=4500)
     assert run.state == "failed" and math.isnan(run.locked_s)
+
+
+def test_failed_state_presets_vctrl_with_the_helper_off(params):
+    constants = rtl_constants(CASES / "model_pkg.sv")
+    sequencer = Sequencer(constants)
+    loop_model = Loop(params, BAND, vctrl=0.2)
+    for _ in range(2 * constants["ACQUIRE_LIMIT_CYCLES"] + 4):
+        cycle = loop_model.step(BAND, sequencer.fll_en, sequencer.sspd_en, sequencer.preset)
+        sequencer.analog(True)
+        sequencer.clock()
+    assert sequencer.state == FAILED
+    assert sequencer.preset and not sequencer.fll_en and not sequencer.sspd_en
+    assert cycle.helper_charge_c == 0.0 and loop_model.v2 == pytest.approx(params.vmid)
 
 
 # ----------------------------------------------------------------------------

@@ -2,6 +2,7 @@
 # harness.py  loop model in place of the analog around pll_ctrl
 # ============================================================================
 
+import collections
 import copy
 import heapq
 import math
@@ -29,6 +30,7 @@ ADDR_BAND = 3
 ADDR_COUNT_LOW = 4
 ADDR_COUNT_HIGH = 5
 ADDR_TRIM = 6
+ADDR_MONITOR = 7
 
 STATUS_LOCKED = 0x01
 STATUS_CAL_FAIL = 0x02
@@ -38,6 +40,8 @@ STATUS_STUCK = 0x10
 STATUS_ACQUIRE_TIMEOUT = 0x20
 STATUS_COUNT_MISS = 0x40
 STATUS_TRIM_FAIL = 0x80
+
+MONITOR_REF_LOST = 0x01
 
 STATE_START = 0
 STATE_SEARCH = 1
@@ -119,6 +123,16 @@ class Analog:
         self.sequence = 0
         self.task = None
 
+        # Reference and count clock controls for the monitor's cases
+        self.reference_stopped = False
+        self.last_logic_rise_ps = None
+        self.cnt_offset_ps = None
+        self.cnt_jitter_ps = 0
+        self.cnt_rises_ps = collections.deque(maxlen=256)
+        self.origin_ps = None
+        self.monitor_lost = 0
+        self.monitor_trips = 0
+
     # Pins at reset
     def drive_idle(self):
         dut = self.dut
@@ -145,6 +159,7 @@ class Analog:
 
     async def run(self):
         origin = get_sim_time("ps")
+        self.origin_ps = origin
         self.at(origin, self.reference_edge)
         self.at(origin + self.t_ref_ps / 2, self.reference_step)
         while True:
@@ -154,12 +169,15 @@ class Analog:
                 await Timer(wait, "ps")
             action(time_ps)
 
-    # CLK_LOGIC is the reference divided by two
+    # CLK_LOGIC is the reference divided by two. A stopped reference freezes
+    # it at its level, and it resumes on the next edge of the same sense.
     def reference_edge(self, time_ps):
         level = self.ref_cycles % 2 == 0
-        self.dut.CLK_LOGIC.value = int(level)
-        if level:
-            self.logic_cycles += 1
+        if not self.reference_stopped:
+            self.dut.CLK_LOGIC.value = int(level)
+            if level:
+                self.logic_cycles += 1
+                self.last_logic_rise_ps = time_ps
         self.ref_cycles += 1
         self.at(time_ps + self.t_ref_ps, self.reference_edge)
 
@@ -172,6 +190,12 @@ class Analog:
         preset = int(dut.VCTRL_PRESET.value)
         flag_clr = int(dut.FLAG_CLR.value)
 
+        # The monitor's verdict holds for a CNT_CLK period, longer than a step
+        lost = int(dut.u_refmon.lost.value)
+        if lost and not self.monitor_lost:
+            self.monitor_trips += 1
+        self.monitor_lost = lost
+
         # Loop state as FLL_EN rises, for a run of the model alone. A start
         # error is set by delaying the VCO from where the last two cycles say
         # the helper's error would be.
@@ -182,6 +206,15 @@ class Analog:
             self.fll_rise = self.logic_cycles
             self.snapshot = copy.deepcopy(self.loop)
         self.fll_en = fll_en
+
+        # With no reference the PFD sees DIV alone and holds DND high, and
+        # the sampler's pump gets no PUMP pulse
+        if self.reference_stopped:
+            if fll_en:
+                params = self.params
+                self.loop.v2 = max(self.loop.v2 - params.icp_down * self.t_ref_ps * 1e-12
+                                   / params.c2_f, 0.0)
+            fll_en = sspd_en = 0
 
         cycle = self.loop.step(band, fll_en, sspd_en, preset)
         if fll_en and self.first_cycle is None:
@@ -212,6 +245,9 @@ class Analog:
     def schedule_count_clock(self, time_ps, f_vco):
         if self.cnt_clk_stopped:
             return
+        if self.cnt_offset_ps is not None:
+            self.schedule_locked_count_clock(time_ps)
+            return
         halves_per_ps = f_vco / CNT_DIVIDE * 2 / 1e12
         start = self.cnt_phase
         end = start + halves_per_ps * self.t_ref_ps
@@ -224,6 +260,26 @@ class Analog:
     def toggle_count_clock(self, time_ps):
         self.cnt_level ^= 1
         self.dut.CNT_CLK.value = self.cnt_level
+        if self.cnt_level:
+            self.cnt_rises_ps.append(time_ps)
+
+    def schedule_locked_count_clock(self, time_ps):
+        """CNT_CLK at exactly half of CLK_LOGIC, rising cnt_offset_ps after a CLK_LOGIC rise."""
+        half = 2 * self.t_ref_ps
+        start = self.origin_ps + self.cnt_offset_ps
+        edge = math.ceil((time_ps - start) / half)
+        while start + edge * half < time_ps + self.t_ref_ps:
+            jitter = self.random.uniform(-self.cnt_jitter_ps, self.cnt_jitter_ps)
+            level = int(edge % 2 == 0)
+            self.at(start + edge * half + jitter,
+                    lambda when, level=level: self.set_count_clock(when, level))
+            edge += 1
+
+    def set_count_clock(self, time_ps, level):
+        if level and not self.cnt_level:
+            self.cnt_rises_ps.append(time_ps)
+        self.cnt_level = level
+        self.dut.CNT_CLK.value = level
 
     # ------------------------------------------------------------------------
     # Bus and sequencing helpers

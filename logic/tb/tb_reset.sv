@@ -55,11 +55,16 @@ module tb_reset;
   assign outputs = {rdata, band, trim, sspd_en, fll_en, vctrl_preset, flag_clr,
                     chop, locked, cal_fail, clk_ready};
 
+  // The monitor's hold resets the sequencer, so it is checked with the outputs
+  logic [3:0] monitor;
+
+  assign monitor = {dut.hold, dut.warm, dut.ref_lost, dut.core_rst_n};
+
   task automatic check(input string when);
-    if ($isunknown(outputs)) begin
+    if ($isunknown(outputs) || $isunknown(monitor)) begin
       unknowns++;
       if (unknowns <= 10)
-        $display("unknown output %b %s at %0t", outputs, when, $time);
+        $display("unknown output %b monitor %b %s at %0t", outputs, monitor, when, $time);
     end
   endtask
 

@@ -3,14 +3,15 @@
 # ============================================================================
 
 import cocotb
-from cocotb.triggers import FallingEdge, RisingEdge, Timer
+from cocotb.triggers import FallingEdge, First, RisingEdge, Timer
+from cocotb.utils import get_sim_time
 
-from harness import (ADDR_BAND, ADDR_CONTROL, ADDR_COUNT_HIGH, ADDR_COUNT_LOW, ADDR_STATE,
-                     ADDR_STATUS, ADDR_TRIM, CONSTANTS, STATE_FAILED,
-                     STATE_LOCKED, STATE_SEARCH, STATE_START, STATUS_ACQUIRE_TIMEOUT,
-                     STATUS_CAL_FAIL, STATUS_CLK_READY, STATUS_COUNT_MISS, STATUS_LOCKED,
-                     STATUS_SLIP, STATUS_STUCK, STATUS_TRIM_FAIL, Analog, LinearDuty,
-                     RecordedDuty)
+from harness import (ADDR_BAND, ADDR_CONTROL, ADDR_COUNT_HIGH, ADDR_COUNT_LOW, ADDR_MONITOR,
+                     ADDR_STATE, ADDR_STATUS, ADDR_TRIM, CNT_DIVIDE, CONSTANTS,
+                     MONITOR_REF_LOST, STATE_FAILED, STATE_LOCKED, STATE_SEARCH, STATE_START,
+                     STATUS_ACQUIRE_TIMEOUT, STATUS_CAL_FAIL, STATUS_CLK_READY,
+                     STATUS_COUNT_MISS, STATUS_LOCKED, STATUS_SLIP, STATUS_STUCK,
+                     STATUS_TRIM_FAIL, Analog, LinearDuty, RecordedDuty)
 from decisions import read_decisions
 from model.loop import Loop
 from model.params import typical
@@ -23,11 +24,21 @@ LOCK_WINDOW = CONSTANTS["LOCK_WINDOW_CYCLES"]
 SAR_BIT = CONSTANTS["SAR_BIT_CYCLES"]
 WATCHDOG = CONSTANTS["WATCHDOG_CYCLES"]
 ACQUIRE_LIMIT = CONSTANTS["ACQUIRE_LIMIT_CYCLES"]
+STOP_SAMPLES = CONSTANTS["REF_STOP_SAMPLES"]
+HOLD_LIMIT = CONSTANTS["REF_HOLD_LIMIT_CYCLES"]
 
 SEARCH_CYCLES = 5 * (WATCHDOG + 16)
 SAR_CYCLES = 12 * SAR_BIT + 16
 
 DECISIONS = "tests/cases/outbuf_sar_decisions.txt"
+
+# Worst latency of the reference monitor from the last CLK_LOGIC edge: the
+# first CNT_CLK edge, two synchroniser stages, the comparison, and
+# REF_STOP_SAMPLES - 1 equal samples, at the slowest count clock (43 MHz)
+MONITOR_EDGES = STOP_SAMPLES + 2
+MONITOR_LATENCY_NS = MONITOR_EDGES * 1e9 / 43e6
+
+SAFE_PINS = {"VCTRL_PRESET": 1, "FLL_EN": 0, "SSPD_EN": 0, "LOCKED": 0, "CLK_READY": 0}
 
 
 # ----------------------------------------------------------------------------
@@ -83,6 +94,10 @@ async def manual_band(analog, band):
 
 async def until_ready(analog, limit_cycles):
     await analog.wait_for(analog.dut.CLK_READY, 1, limit_cycles)
+
+
+def safe_pins(dut):
+    return {name: int(getattr(dut, name).value) for name in SAFE_PINS}
 
 
 def status_text(status):
@@ -210,13 +225,13 @@ async def search_target_in_upper_half(dut):
 
 @cocotb.test()
 async def reference_outside_bands(dut):
-    """A 230 MHz reference asks for 3.68 GHz and must end with CAL_FAIL."""
+    """A 230 MHz reference asks for 3.68 GHz: CAL_FAIL, VCTRL preset and the helper off."""
     params = typical()
     analog = await bring_up(dut, params=params, f_ref=230e6, seed=41)
     await analog.wait_for(dut.CAL_FAIL, 1, START_WAIT + SEARCH_CYCLES)
 
-    samples = await watch(analog, ["LOCKED", "CLK_READY", "SSPD_EN", "FLL_EN", "CAL_FAIL"],
-                          2 * ACQUIRE_LIMIT)
+    samples = await watch(analog, ["LOCKED", "CLK_READY", "SSPD_EN", "FLL_EN", "VCTRL_PRESET",
+                                   "CAL_FAIL"], 2 * ACQUIRE_LIMIT)
     status = await analog.read(ADDR_STATUS)
     state = await analog.read(ADDR_STATE)
     analog.stop()
@@ -226,8 +241,8 @@ async def reference_outside_bands(dut):
     assert state == STATE_FAILED
     assert int(dut.BAND.value) == 0
     assert max(samples["LOCKED"]) == 0 and max(samples["CLK_READY"]) == 0
-    assert max(samples["SSPD_EN"]) == 0
-    assert min(samples["FLL_EN"]) == 1 and min(samples["CAL_FAIL"]) == 1
+    assert max(samples["SSPD_EN"]) == 0 and min(samples["CAL_FAIL"]) == 1
+    assert max(samples["FLL_EN"]) == 0 and min(samples["VCTRL_PRESET"]) == 1
 
 
 # ----------------------------------------------------------------------------
@@ -295,10 +310,10 @@ async def handover_across_dead_zone(dut):
 # 5 and 6. Cycle slips in lock
 # ----------------------------------------------------------------------------
 
-async def locked_and_ready(dut, seed):
+async def locked_and_ready(dut, seed, **options):
     params = typical()
     band, _ = nearest_band(params, params.f_ref)
-    analog = await bring_up(dut, params=params, seed=seed)
+    analog = await bring_up(dut, params=params, seed=seed, **options)
     await manual_band(analog, band)
     await until_ready(analog, START_WAIT + ACQUIRE_LIMIT + SAR_CYCLES)
 
@@ -370,6 +385,7 @@ async def count_clock_stopped(dut):
     """CNT_CLK held low from reset ends in CAL_FAIL with the watchdog bit."""
     analog = await bring_up(dut, cnt_clk_stopped=True, seed=71)
     waited = await analog.wait_for(dut.CAL_FAIL, 1, START_WAIT + 2 * WATCHDOG)
+    pins = safe_pins(dut)
     status = await analog.read(ADDR_STATUS)
     state = await analog.read(ADDR_STATE)
     analog.stop()
@@ -379,6 +395,7 @@ async def count_clock_stopped(dut):
     assert status & STATUS_STUCK
     assert not status & (STATUS_LOCKED | STATUS_CLK_READY)
     assert state == STATE_FAILED
+    assert pins == SAFE_PINS, f"pins in the failed state {pins}"
     assert START_WAIT + WATCHDOG <= waited <= START_WAIT + WATCHDOG + 8
 
 
@@ -426,14 +443,17 @@ async def duty_trim_at_range_end(dut):
     await manual_band(analog, band)
     await analog.wait_for(dut.LOCKED, 1, START_WAIT + ACQUIRE_LIMIT)
     await analog.wait_for(dut.CAL_FAIL, 1, SAR_CYCLES)
-    samples = await watch(analog, ["LOCKED", "CLK_READY", "TRIM"], 4 * LOCK_WINDOW)
+    samples = await watch(analog, ["LOCKED", "CLK_READY", "TRIM", "FLL_EN", "VCTRL_PRESET"],
+                          4 * LOCK_WINDOW)
     status = await analog.read(ADDR_STATUS)
     analog.stop()
 
+    # A trim failure leaves the loop locked
     dut._log.info("trim %d, status %s", samples["TRIM"][-1], status_text(status))
     assert status & STATUS_TRIM_FAIL
     assert set(samples["TRIM"]) == {0}
     assert min(samples["LOCKED"]) == 1 and max(samples["CLK_READY"]) == 0
+    assert min(samples["FLL_EN"]) == 1 and max(samples["VCTRL_PRESET"]) == 0
 
 
 # ----------------------------------------------------------------------------
@@ -587,6 +607,7 @@ async def helper_never_quiet(dut):
         if int(dut.CAL_FAIL.value):
             failed_after = cycle
             break
+    pins = safe_pins(dut)
     status = await analog.read(ADDR_STATUS)
     analog.stop()
 
@@ -596,3 +617,238 @@ async def helper_never_quiet(dut):
     assert searches == 2
     assert status & STATUS_ACQUIRE_TIMEOUT and not status & STATUS_LOCKED
     assert state == STATE_FAILED
+    assert pins == SAFE_PINS, f"pins in the failed state {pins}"
+
+
+# ----------------------------------------------------------------------------
+# 12. Count window after a stopped count clock
+# ----------------------------------------------------------------------------
+
+@cocotb.test()
+async def count_clock_resumed_after_restart(dut):
+    """CNT_CLK stops with a window open, then RESTART: the resumed search counts from scratch."""
+    params = typical()
+    band, counts = nearest_band(params, params.f_ref)
+    analog = await bring_up(dut, params=params, seed=161)
+    await analog.wait_for(dut.u_search.gate, 1, START_WAIT + 8)
+    await analog.wait_for(dut.u_search.busy_seen, 1, 16)
+    await watch(analog, [], WINDOW // 2)
+
+    analog.cnt_clk_stopped = True
+    await analog.wait_for(dut.CAL_FAIL, 1, 2 * WATCHDOG)
+    pins = safe_pins(dut)
+    status = await analog.read(ADDR_STATUS)
+    assert status & STATUS_STUCK, status_text(status)
+    assert pins == SAFE_PINS, f"pins in the failed state {pins}"
+
+    # The restart comes while the counter still holds its open window
+    await analog.write(ADDR_CONTROL, 0x01)
+    await watch(analog, [], 100)
+    analog.cnt_clk_stopped = False
+    taken = await search_counts(analog, 2 * SEARCH_CYCLES)
+    status = await analog.read(ADDR_STATUS)
+    analog.stop()
+
+    dut._log.info("windows %s, band %d (expected %d), status %s", taken, int(dut.BAND.value),
+                  band, status_text(status))
+    assert len(taken) >= 4
+    assert taken[0][0] == 8, "new search does not start at band 8"
+    for trial, count in taken:
+        assert abs(count - counts[trial]) <= 1, f"band {trial}: {count} against {counts[trial]:.1f}"
+    assert int(dut.BAND.value) == band and not status & STATUS_CAL_FAIL
+
+
+# ----------------------------------------------------------------------------
+# 13. Reference monitor in normal running
+# ----------------------------------------------------------------------------
+
+# CNT_CLK rise after a CLK_LOGIC rise (ps) and its jitter (ps). CLK_LOGIC
+# rises every 10 ns, so 0 and 10000 put a count clock edge on a logic edge.
+EXACT_PHASES = [(0, 0), (1, 0), (2500, 0), (5000, 0), (7500, 0), (9999, 0), (10000, 0),
+                (10001, 0), (12500, 0), (15000, 0), (17500, 0), (19999, 0), (0, 3), (10000, 3),
+                (5000, 3)]
+
+
+@cocotb.test()
+async def lock_at_exact_ratio(dut):
+    """CNT_CLK at exactly half of CLK_LOGIC at several phases: the monitor never trips in lock."""
+    params = typical()
+    band, _ = nearest_band(params, params.f_ref)
+    analog = await bring_up(dut, params=params, seed=121)
+    analog.cnt_offset_ps = 0
+    await manual_band(analog, band)
+    await until_ready(analog, START_WAIT + ACQUIRE_LIMIT + SAR_CYCLES)
+
+    failures = []
+    for offset, jitter in EXACT_PHASES:
+        analog.cnt_offset_ps = offset
+        analog.cnt_jitter_ps = jitter
+        trips = analog.monitor_trips
+        samples = await watch(analog, ["LOCKED", "CLK_READY"], 256)
+        if analog.monitor_trips != trips or min(samples["CLK_READY"]) == 0:
+            failures.append(f"offset {offset} ps, jitter {jitter} ps: "
+                            f"{analog.monitor_trips - trips} trips, CLK_READY "
+                            f"low {samples['CLK_READY'].count(0)} cycles")
+    monitor = await analog.read(ADDR_MONITOR)
+    status = await analog.read(ADDR_STATUS)
+    analog.stop()
+
+    dut._log.info("%d phases, monitor register %02x, status %s", len(EXACT_PHASES), monitor,
+                  status_text(status))
+    assert not failures, "; ".join(failures)
+    assert monitor == 0 and status & STATUS_LOCKED
+
+
+@cocotb.test()
+async def search_at_count_clock_ends(dut):
+    """Band search with the count clock at 43 and 57 MHz: counts right, the monitor never trips."""
+    failures = []
+    for seed, f_cnt in ((131, 43e6), (132, 57e6)):
+        params = typical()
+        analog = await bring_up(dut, params=params, vco_hz=f_cnt * CNT_DIVIDE, seed=seed)
+        expected = f_cnt * WINDOW * 2 / params.f_ref
+        taken = await search_counts(analog, START_WAIT + SEARCH_CYCLES)
+        await analog.wait_for(dut.CAL_FAIL, 1, 8)
+        await watch(analog, [], ACQUIRE_LIMIT)
+        pins = safe_pins(dut)
+        status = await analog.read(ADDR_STATUS)
+        monitor = await analog.read(ADDR_MONITOR)
+        analog.stop()
+
+        dut._log.info("%.0f MHz: counts %s (expected %.1f), %d trips, status %s", f_cnt / 1e6,
+                      [count for _, count in taken], expected, analog.monitor_trips,
+                      status_text(status))
+        name = f"{f_cnt / 1e6:.0f} MHz"
+        if len(taken) < 4 or any(abs(count - expected) > 1 for _, count in taken):
+            failures.append(f"{name}: counts {taken}, expected {expected:.1f}")
+        if analog.monitor_trips or monitor:
+            failures.append(f"{name}: monitor tripped {analog.monitor_trips} times")
+        if not status & STATUS_COUNT_MISS or pins != SAFE_PINS:
+            failures.append(f"{name}: status {status_text(status)}, pins {pins}")
+    assert not failures, "; ".join(failures)
+
+
+# ----------------------------------------------------------------------------
+# 14. Lost reference
+# ----------------------------------------------------------------------------
+
+async def stop_reference(analog, timeout_ns=2000):
+    """Stops the reference after a CLK_LOGIC rise; returns the hold's latency in ps."""
+    dut = analog.dut
+    await RisingEdge(dut.CLK_LOGIC)
+    analog.reference_stopped = True
+    last = analog.last_logic_rise_ps
+    await First(FallingEdge(dut.CLK_READY), Timer(timeout_ns, "ns"))
+    latency = get_sim_time("ps") - last
+    rises = [time for time in analog.cnt_rises_ps if time > last]
+    bound = rises[MONITOR_EDGES - 1] - last if len(rises) >= MONITOR_EDGES else None
+    return latency, bound
+
+
+@cocotb.test()
+async def reference_stopped_in_lock(dut):
+    """CLK_LOGIC stops in lock: the loop is held safe within the stated latency, and stays so."""
+    analog = await locked_and_ready(dut, seed=141)
+    latency, bound = await stop_reference(analog)
+    await Timer(1, "ns")
+    pins = safe_pins(dut)
+    state = int(dut.u_seq.state.value)
+    await Timer(2, "us")
+    later = safe_pins(dut)
+    cal_fail = int(dut.CAL_FAIL.value)
+    analog.stop()
+
+    dut._log.info("hold %.1f ns after the last CLK_LOGIC rise (%d CNT_CLK rises: %s ns), pins %s",
+                  latency / 1e3, MONITOR_EDGES, bound and f"{bound / 1e3:.1f}", pins)
+    assert bound is not None and latency <= bound
+    assert latency <= MONITOR_LATENCY_NS * 1e3
+    assert pins == SAFE_PINS and later == SAFE_PINS and state == STATE_START
+    assert cal_fail == 0
+
+
+@cocotb.test()
+async def reference_returns(dut):
+    """The reference stops in lock and returns: REF_LOST set, a new band search, lock again."""
+    params = typical()
+    band, _ = nearest_band(params, params.f_ref)
+    analog = await bring_up(dut, params=params, seed=151)
+    await until_ready(analog, START_WAIT + SEARCH_CYCLES + ACQUIRE_LIMIT + SAR_CYCLES)
+    await watch(analog, [], 4 * LOCK_WINDOW + 1)
+
+    latency, bound = await stop_reference(analog)
+    await Timer(1, "us")
+    analog.reference_stopped = False
+    await analog.wait_for(dut.u_seq.state, STATE_SEARCH, 16)
+    monitor = await analog.read(ADDR_MONITOR)
+    await until_ready(analog, SEARCH_CYCLES + ACQUIRE_LIMIT + SAR_CYCLES)
+    status = await analog.read(ADDR_STATUS)
+    kept = await analog.read(ADDR_MONITOR)
+    await analog.write(ADDR_MONITOR, MONITOR_REF_LOST)
+    cleared = await analog.read(ADDR_MONITOR)
+    analog.stop()
+
+    dut._log.info("hold %.1f ns after the last rise (bound %s ns), monitor %02x, then %02x and "
+                  "%02x after the clear, band %d (expected %d), status %s", latency / 1e3,
+                  bound and f"{bound / 1e3:.1f}", monitor, kept, cleared, int(dut.BAND.value),
+                  band, status_text(status))
+    assert bound is not None and latency <= bound
+    assert monitor == MONITOR_REF_LOST and kept == MONITOR_REF_LOST and cleared == 0
+    assert int(dut.BAND.value) == band
+    assert status & (STATUS_LOCKED | STATUS_CLK_READY | STATUS_CAL_FAIL) == \
+        STATUS_LOCKED | STATUS_CLK_READY
+
+
+@cocotb.test()
+async def reference_gap_in_count_window(dut):
+    """The reference stops and returns inside one count window: the search restarts cleanly."""
+    params = typical()
+    band, counts = nearest_band(params, params.f_ref)
+    analog = await bring_up(dut, params=params, seed=171)
+    await analog.wait_for(dut.u_search.gate, 1, START_WAIT + 8)
+    await watch(analog, [], WINDOW // 3)
+
+    # The gap is a third of a window, so the counter would run on with the gate open
+    analog.reference_stopped = True
+    await Timer(WINDOW // 3 * 10, "ns")
+    pins = safe_pins(dut)
+    gate = int(dut.u_search.gate.value)
+    analog.reference_stopped = False
+    taken = await search_counts(analog, START_WAIT + SEARCH_CYCLES)
+    await analog.wait_for(dut.LOCKED, 1, ACQUIRE_LIMIT)
+    status = await analog.read(ADDR_STATUS)
+    monitor = await analog.read(ADDR_MONITOR)
+    analog.stop()
+
+    dut._log.info("pins in the gap %s, windows %s, band %d (expected %d), monitor %02x, "
+                  "status %s", pins, taken, int(dut.BAND.value), band, monitor,
+                  status_text(status))
+    assert pins == SAFE_PINS and gate == 0
+    assert taken and taken[0][0] == 8, "new search does not start at band 8"
+    for trial, count in taken:
+        assert abs(count - counts[trial]) <= 1, f"band {trial}: {count} against {counts[trial]:.1f}"
+    assert int(dut.BAND.value) == band and not status & STATUS_CAL_FAIL
+    assert monitor == MONITOR_REF_LOST
+
+
+@cocotb.test()
+async def reference_lost_count_clock_dead(dut):
+    """CNT_CLK dies during the hold: once the reference returns, the hold ends in CAL_FAIL with STUCK."""
+    analog = await locked_and_ready(dut, seed=181)
+
+    # Manual mode off, so that the sequence after the hold runs the search
+    await analog.write(ADDR_CONTROL, 0x00)
+    await stop_reference(analog)
+    analog.cnt_clk_stopped = True
+    await Timer(1, "us")
+    analog.reference_stopped = False
+    await analog.wait_for(dut.u_seq.state, STATE_SEARCH, HOLD_LIMIT + 16)
+    waited = await analog.wait_for(dut.CAL_FAIL, 1, 2 * WATCHDOG)
+    pins = safe_pins(dut)
+    status = await analog.read(ADDR_STATUS)
+    monitor = await analog.read(ADDR_MONITOR)
+    analog.stop()
+
+    dut._log.info("CAL_FAIL %d cycles after the search, status %s, monitor %02x", waited,
+                  status_text(status), monitor)
+    assert status & STATUS_STUCK and monitor == MONITOR_REF_LOST
+    assert pins == SAFE_PINS

@@ -6,7 +6,8 @@ clock: it waits for the bias and the VCO to start, searches the 16 bands for
 the one nearest the target by counting CNT_CLK, hands the loop from the
 frequency-locked helper to the sub-sampler, watches HELPER_FLAG for lock, slips
 and loss of lock, and trims the output duty cycle with a chopped SAR. CLK_READY
-tells the converter that the clock is locked and trimmed.
+tells the converter that the clock is locked and trimmed. A reference monitor
+clocked by CNT_CLK holds the sequencer in reset when the reference stops.
 
 The logic is synthesisable SystemVerilog, one module a file. Its constants are
 in `pll_ctrl_pkg.sv`, which the loop model reads as well. The modules are listed
@@ -18,6 +19,7 @@ below.
 | pll_ctrl_seq | start-up, acquisition, handover and lock sequencer, status flags |
 | pll_ctrl_search | binary band search and the count window handshake |
 | pll_ctrl_count | band counter, clocked by CNT_CLK |
+| pll_ctrl_refmon | reference monitor, clocked by CNT_CLK, and its hold of the sequencer |
 | pll_ctrl_lock | lock-detection windows, FLAG_CLR and the window verdicts |
 | pll_ctrl_sar | duty SAR, CHOP low then high |
 | pll_ctrl_regs | register block |
@@ -31,7 +33,7 @@ The table below lists the ports of pll_ctrl.
 |---|---|---|---|
 | CLK_LOGIC | in | | logic clock, f_ref/2 |
 | RST_N | in | async | reset, active low, asserted at once and released through a two-stage synchroniser |
-| CNT_CLK | in | own clock | f_vco/64, clocks the band counter |
+| CNT_CLK | in | own clock | f_vco/64, clocks the band counter and the reference monitor |
 | HELPER_FLAG | in | async | sticky helper activity flag, two-stage synchroniser |
 | DUTY_CMP | in | async | high when the duty cycle of CLK_OUT is above 50 %, two-stage synchroniser |
 | ADDR[2:0], WDATA[7:0], WE | in | CLK_LOGIC | register bus |
@@ -48,7 +50,8 @@ The table below lists the ports of pll_ctrl.
 | CLK_READY | out | CLK_LOGIC | locked, trimmed, and the last window quiet |
 
 Every output is a flop output with an asynchronous reset, and every output has
-a defined value while RST_N is low.
+a defined value while RST_N is low. The reference monitor's hold resets every
+output but RDATA without a CLK_LOGIC edge (section 2.5).
 
 ## 2. Operation
 
@@ -63,10 +66,12 @@ logic cycle later.
 | 3 | SETTLE | 0 | 1 | 1 | 0 | LOCKED_QUIET_WINDOWS quiet windows in a row |
 | 4 | TRIM | 0 | 1 | 1 | 1 | the duty SAR is done |
 | 5 | LOCKED | 0 | 1 | 1 | 1 | loss of lock or restart |
-| 6 | FAILED | 0 | 1 | 0 | 0 | restart or reset |
+| 6 | FAILED | 1 | 0 | 0 | 0 | restart or reset |
 
 After reset the sequencer holds VCTRL at VMID for START_WAIT_CYCLES and then
-runs the band search. When the search succeeds the preset is released and
+runs the band search. The wait is skipped when the reset came from the
+reference monitor's hold after the search had begun, because the VCO has been
+running all along. When the search succeeds the preset is released and
 FLL_EN is set. In SETTLE and after, LOSS_FLAGGED_WINDOWS flagged windows in a
 row are a loss of lock: SSPD_EN and LOCKED fall and the sequence returns to
 ACQUIRE in the same band. Once a SAR run has succeeded, a relock goes from
@@ -93,8 +98,13 @@ nearest band is found in four or five windows. A restart written during a window
 lets that window run to its end and discards its count, because a gate cut
 short could be missed by CNT_CLK and leave the counter uncleared.
 
+A search opens its first window only once the synchronised busy flag is low,
+under the watchdog. A CNT_CLK that stopped with the gate open leaves the
+counter busy, and when it resumes its count would otherwise run on into the new
+window.
+
 A best count more than COUNT_TOLERANCE from the target sets CAL_FAIL (COUNT_MISS)
-and leaves the loop in that band with the helper running (state FAILED).
+and leaves that band with VCTRL held at VMID and the helper off (state FAILED).
 
 ### 2.2 Lock detection
 
@@ -110,6 +120,25 @@ holds CLK_READY low until a quiet window. A slip that the helper undoes inside
 one window therefore drops CLK_READY for at least one window without a loss of
 lock.
 
+SLIP marks any helper pulse in lock, so it trips on a phase excursion past the
+dead zone, and the two sides differ. A helper pulse leaves the PFD only when it
+is at least the least pulse of its direction. With D the dead zone, o the
+helper's error at the sampler's lock point, and p_up and p_down the least up
+and down pulses, a step of the VCO's phase (positive when the VCO is late) sets
+SLIP at
+
+| Side | Trip point |
+|---|---|
+| VCO late (UP) | +(D - o + p_up) |
+| VCO early (DN) | -(D + o + p_down) |
+
+The model bench prints the four figures at each corner as dead_zone_ps,
+helper_offset_pump_ps, least_up_pulse_ps and least_down_pulse_ps, and their
+values are in the results of the project README. With the typed tt set that
+the logic bench runs (D 60.0 ps, o -2.0 ps, p_up 0, p_down 47.7 ps) the trip
+points are +62.0 and -105.7 ps. Matching the least pulses needs a change of the
+helper PFD.
+
 ### 2.3 Duty calibration
 
 The SAR trims the output buffer once the loop is locked. It runs six bits MSB
@@ -123,21 +152,87 @@ low. CHOP returns low after the SAR.
 ### 2.4 Bounds and failures
 
 Every wait in the sequence is bounded by a count of logic cycles. A count
-window that has not returned its busy flag WATCHDOG_CYCLES after the gate rose
-ends the search with CAL_FAIL (STUCK), so a stopped VCO or divider cannot hold
-the sequencer for ever. ACQUIRE and SETTLE together are bounded by
+window that has not returned its busy flag WATCHDOG_CYCLES after the gate rose,
+or a counter that stays busy for as long before a window, ends the search with
+CAL_FAIL (STUCK), so a stopped VCO or divider cannot hold the sequencer for
+ever. ACQUIRE and SETTLE together are bounded by
 ACQUIRE_LIMIT_CYCLES from the entry into ACQUIRE. The first expiry repeats the
 band search (ACQUIRE_RETRIES), and the next one ends with CAL_FAIL
 (ACQUIRE_TIMEOUT). The retry count is cleared when LOCKED rises.
 
+The failed state holds VCTRL at VMID with FLL_EN and SSPD_EN low. A helper left
+running there would pull VCTRL into a rail at 0.8 mA, where the varactor is
+stressed. A trim failure is not a loop failure: the loop stays locked and only
+CLK_READY is withheld, because the clock is still usable for a converter that
+tolerates the duty error, and dropping the loop would gain nothing.
+
 The table below lists the causes of CAL_FAIL.
 
-| Status bit | Cause | State afterwards |
+| Status bit | Cause | State afterwards | VCTRL_PRESET, FLL_EN |
+|---|---|---|---|
+| STUCK | count window not returned, or counter busy, within WATCHDOG_CYCLES | FAILED | 1, 0 |
+| COUNT_MISS | best count outside COUNT_TARGET ± COUNT_TOLERANCE | FAILED | 1, 0 |
+| ACQUIRE_TIMEOUT | acquisition bound expired after the retries | FAILED | 1, 0 |
+| TRIM_FAIL | SAR result 0 or 63 | LOCKED, CLK_READY low | 0, 1 |
+
+### 2.5 Reference monitor
+
+CLK_LOGIC is the reference divided by two, so a lost reference freezes the
+sequencer with its outputs as they were. Left so in lock, LOCKED and CLK_READY
+stay high, and the PFD, seeing DIV edges and no REFP, holds DND high and pulls
+VCTRL down. The monitor runs on CNT_CLK, which keeps running from the VCO.
+
+A two-bit Gray count on CLK_LOGIC gives two toggles of CLK_LOGIC/4 in
+quadrature. Both bits pass a two-stage synchroniser into CNT_CLK, and the
+monitor compares each sample with the one before. REF_STOP_SAMPLES equal samples
+in a row are a stopped reference. The monitor then raises its hold, which
+asynchronously resets the sequencer, the search, the lock windows, the SAR and
+the band counter. Their reset is released through a two-stage CLK_LOGIC
+synchroniser once the monitor sees the count move again, so the sequence
+restarts from the band search when the reference returns.
+
+A single toggle would not do. In lock CNT_CLK is exactly half of CLK_LOGIC at a
+fixed phase, so the edges of a CLK_LOGIC/4 toggle can fall on the sampling
+edge, and a few picoseconds of jitter then make runs of equal samples. The
+other Gray bit changes a quarter of its period away and so changes at every
+sample. From 43 to 57 MHz the sampled count advances by 1.75 to 2.33 of its
+four steps each CNT_CLK period, so two samples in a row are never equal, at any
+phase and with jitter, and the monitor never trips in normal running. The
+same holds for a CNT_CLK from about 35 to 95 MHz, which leaves margin on both
+sides.
+
+The hold is raised on the fifth CNT_CLK edge after the last CLK_LOGIC edge at
+the latest (one edge to catch the change, two synchroniser stages, and two
+equal comparisons) and on the fourth at the earliest. The table below gives
+the latency from the last rising edge of CLK_LOGIC to the hold, in reference
+periods of 5 ns.
+
+| CNT_CLK | Least | Greatest |
 |---|---|---|
-| STUCK | count window not returned within WATCHDOG_CYCLES | FAILED |
-| COUNT_MISS | best count outside COUNT_TARGET ± COUNT_TOLERANCE | FAILED |
-| ACQUIRE_TIMEOUT | acquisition bound expired after the retries | FAILED |
-| TRIM_FAIL | SAR result 0 or 63 | LOCKED, CLK_READY low |
+| 57 MHz | 14.0 (70 ns) | 17.5 (88 ns) |
+| 50 MHz, in lock | 16.0 (80 ns) | 20.0 (100 ns) |
+| 43 MHz | 18.6 (93 ns) | 23.3 (116 ns) |
+
+The worst case over 43 to 57 MHz and in lock is therefore 23.3 reference
+periods, to which the delay of the reset tree adds. In lock the VCO's
+frequency falls as DND pulls VCTRL down, and the 43 MHz row covers it while
+CNT_CLK stays above 43 MHz. The hold drives LOCKED, CLK_READY, FLL_EN, SSPD_EN and
+CAL_FAIL low and VCTRL_PRESET high at once, and BAND, TRIM and the other
+outputs to their reset values.
+
+The monitor sets REF_LOST, a sticky bit in the MONITOR register. REF_LOST and
+the register block are reset by RST_N alone, so they survive the hold, while
+the sequencer's own status bits are cleared by it as by a reset. REF_LOST is
+cleared by writing one to it or by RST_N.
+
+While RST_N is low the monitor is held in reset, and its reset is released
+through a two-stage CNT_CLK synchroniser. It arms on the first change that it
+sees, so it cannot trip on the count's start and a reset never sets REF_LOST.
+With CNT_CLK stopped (a dead VCO or divider) the monitor is frozen and cannot
+hold the sequencer. The search watchdog then ends the sequence with STUCK. If
+CNT_CLK stops during a hold, the hold would outlast the reference's return, so
+a hold seen for REF_HOLD_LIMIT_CYCLES of a running CLK_LOGIC is dropped, and
+the search watchdog again ends the sequence with STUCK.
 
 ## 3. Registers
 
@@ -154,13 +249,15 @@ edge after RST_N rises. The table below gives the map.
 | 4 | COUNT_LOW | read | [7:0] of the last window count |
 | 5 | COUNT_HIGH | read | [3:0] count bits [11:8] |
 | 6 | TRIM | read | [5:0] trim code in use |
-| 7 | | read | zero |
+| 7 | MONITOR | read, write 1 to clear | [0] REF_LOST, the reference monitor has held the sequencer |
 
 The reset values are CONTROL 0x80, TRIM 0x20, BAND 0x08 and zero elsewhere.
 RESTART clears the cause bits, LOCKED, CLK_READY and the trim, and starts the
 band search at once, without the start-up wait. With MANUAL set the search is
-skipped and MANUAL_BAND is used. SLIP stays set until it is written with one or
-the logic is reset.
+skipped and MANUAL_BAND is used. SLIP and REF_LOST stay set until they are
+written with one or the logic is reset. RESTART leaves REF_LOST as it is. The
+monitor's hold clears STATUS, STATE, BAND, the count registers and TRIM as a
+reset does, but leaves CONTROL and MONITOR.
 
 ## 4. Constants
 
@@ -183,15 +280,25 @@ table below lists them.
 | WATCHDOG_CYCLES | 4096 | bound on a count window |
 | ACQUIRE_LIMIT_CYCLES | 2000 | bound on ACQUIRE and SETTLE |
 | ACQUIRE_RETRIES | 1 | band searches repeated after an expired acquisition |
+| REF_STOP_SAMPLES | 3 | equal samples of the Gray count that are a stopped reference |
+| REF_HOLD_LIMIT_CYCLES | 64 | running CLK_LOGIC cycles after which a hold is taken as a stopped CNT_CLK |
 
 ## 5. Timing constraints
 
 CNT_CLK is a clock of its own, asynchronous to CLK_LOGIC, with a period of
-16 ns (the top band at the fast corner is about 3.6 GHz). The paths from the
-counter's count bits to CLK_LOGIC flops are static when read and need no
-timing. The internal reset is released on a CLK_LOGIC edge, asynchronously to
-CNT_CLK. This is safe because the window gate stays low through the start-up
-wait, so no counter flop changes near the release.
+16 ns (the top band at the fast corner is about 3.6 GHz). It clocks the band
+counter and the reference monitor. The timing exceptions are listed below.
+
+| Path | Exception |
+|---|---|
+| into the first stage of every synchroniser (HELPER_FLAG, DUTY_CMP, busy, gate, the Gray count, the monitor's verdict, both reset synchronisers) | false path |
+| the two Gray bits into CNT_CLK | maximum delay of one CLK_LOGIC period, so the samples step through the count |
+| the monitor's verdict to the asynchronous reset of the sequencer's flops and the core reset synchroniser | false path; the release is synchronised to CLK_LOGIC |
+| the counter's count bits to CLK_LOGIC flops | false path, static when read |
+
+The sequencer's reset is released on a CLK_LOGIC edge, asynchronously to
+CNT_CLK. This is safe for the band counter because the window gate is low
+whenever that reset is released, so no counter flop changes near the release.
 
 ## 6. Verification
 
@@ -209,39 +316,53 @@ The table below lists the cases.
 | count_at_three_frequencies | every window count at 3.10, 3.30 and 3.42 GHz within one of 496, 528 and 547, from a random CNT_CLK phase |
 | search_target_in_lower_half | reference moved so that the target lies in band 12 |
 | search_target_in_upper_half | reference moved so that the target lies in band 3 |
-| reference_outside_bands | 230 MHz reference: CAL_FAIL with COUNT_MISS, band 0, helper running, never LOCKED |
+| reference_outside_bands | 230 MHz reference: CAL_FAIL with COUNT_MISS, band 0, VCTRL_PRESET high and FLL_EN low, never LOCKED |
 | handover_lock_cycles | cycles from FLL_EN to LOCKED against the model's own sequencer from the same loop state |
 | handover_across_dead_zone | helper errors of -0.95 to +0.95 D at FLL_EN: LOCKED, then no helper pulse for 1 µs |
 | slip_loss_and_relock | a cycle slip just before a window boundary: loss of lock, relock, trim kept |
 | slip_inside_one_window | a cycle slip as a window opens: SLIP set, CLK_READY low for a window, LOCKED held |
-| count_clock_stopped | CNT_CLK low from reset: CAL_FAIL with STUCK after START_WAIT_CYCLES + WATCHDOG_CYCLES |
+| count_clock_stopped | CNT_CLK low from reset: CAL_FAIL with STUCK after START_WAIT_CYCLES + WATCHDOG_CYCLES, failed-state pins |
 | duty_sar_recorded | SAR visits, decisions and codes, CHOP low and high, against those recorded from the outbuf bench at tt (`tests/cases/outbuf_sar_decisions.txt`) |
-| duty_trim_at_range_end | duty 10 % above half at nominal trim: TRIM 0, CAL_FAIL with TRIM_FAIL, LOCKED held, CLK_READY low |
+| duty_trim_at_range_end | duty 10 % above half at nominal trim: TRIM 0, CAL_FAIL with TRIM_FAIL, LOCKED and FLL_EN held, CLK_READY low |
 | register_access | reset values, manual band, restart, SLIP write-one-to-clear, count registers |
 | restart_during_search | RESTART in the middle of a count window: every later count within one of the model's |
 | reset_mid_sequence | reset during the search and during the SAR: reset values at once, then CLK_READY |
-| helper_never_quiet | HELPER_FLAG stuck high: one repeated search, then CAL_FAIL with ACQUIRE_TIMEOUT |
+| helper_never_quiet | HELPER_FLAG stuck high: one repeated search, then CAL_FAIL with ACQUIRE_TIMEOUT, failed-state pins |
+| count_clock_resumed_after_restart | CNT_CLK stops with a window open (STUCK, failed-state pins), RESTART, CNT_CLK resumes: every count within one of the model's, nearest band |
+| lock_at_exact_ratio | CNT_CLK at exactly half of CLK_LOGIC at twelve phases, and with 3 ps of jitter at three: no trip of the monitor, CLK_READY held |
+| search_at_count_clock_ends | band search with CNT_CLK at 43 and 57 MHz: counts within one of 440.3 and 583.7, no trip, COUNT_MISS with failed-state pins |
+| reference_stopped_in_lock | reference stopped in lock: hold by the fifth CNT_CLK rise and within 116 ns of the last CLK_LOGIC rise, failed-state pins for 2 µs, CAL_FAIL low |
+| reference_returns | reference stopped in lock for 1 µs: REF_LOST set, SEARCH within 16 logic cycles of the return, nearest band, CLK_READY, REF_LOST cleared by a write |
+| reference_gap_in_count_window | reference stopped for a third of a count window inside it: failed-state pins and gate low in the gap, new search from band 8 with every count within one of the model's, nearest band, REF_LOST set |
+| reference_lost_count_clock_dead | CNT_CLK stops during the hold: after the return the hold is dropped, CAL_FAIL with STUCK, REF_LOST set |
+
+The failed-state pins are VCTRL_PRESET high and FLL_EN, SSPD_EN, LOCKED and
+CLK_READY low. With the reference stopped, the harness steps the loop model with
+the sampler's pump off and the helper's down current on for every period while
+FLL_EN is high.
 
 ### 6.1 Results
 
 The harness runs the loop model with `params.typical()`, the design's gains as
 printed by the model bench at tt. The table below gives the result of
 `signoff sim signoff/todsspll.toml logic` on Icarus 13 and cocotb 2.1 with that
-set. It takes about one minute of wall time. Every figure of the cases comes
+set. It takes about 1.5 minutes of wall time. Every figure of the cases comes
 from the model, not from the schematic.
 
 | Case | Result | Cause of the failure |
 |---|---|---|
 | slip_inside_one_window | fail | the helper's burst after the slip leaves more charge than the sampler's tail-limited pump takes off in time, and two more windows are flagged (design note "A one-period slip outlasts the sampler pump's slew") |
-| the other 16 cases | pass | |
+| the other 23 cases | pass | |
 
-The logic bench prints failures = 1 and cases = 17, so the row logic_failures
-stays on the pending list. With the search-direction fault
-(`tests/faults/logic_search_direction.patch`) applied to a copy, the same
-bench gives failures = 8.
+The logic bench prints failures = 1 and cases = 24 (run logic/final of this
+work), so the row logic_failures stays on the pending list. In that run the
+hold came 89.5 ns after the last CLK_LOGIC rise in reference_stopped_in_lock and
+87.5 ns in reference_returns, each on the fifth CNT_CLK rise. With the
+search-direction fault (`tests/faults/logic_search_direction.patch`) applied to
+a copy, the same bench gives failures = 12 (run logic/fault_copy).
 
 ### 6.2 Synthesis
 
 `make logic_synth` synthesises pll_ctrl with Yosys on sky130_fd_sc_hd at the
 typical Liberty corner and writes the cell statistics to `build/logic/`. It gives
-877 cells, 177 of them flip-flops, and 8384 µm² of cell area.
+980 cells, 207 of them flip-flops, no latch, and 9553 µm² of cell area.
