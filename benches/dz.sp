@@ -1,105 +1,292 @@
-dz: helper dead zone and lock offset from a sliding VCO phase
+dz: helper dead zone and lock offset, VCO core against a sliding reference
 * ============================================================================
-* dz.sp  helper dead zone and lock offset
+* dz.sp  helper dead zone and lock offset on the VCO core
 * ============================================================================
 
 * ----------------------------------------------------------------------------
 * Supplies and bias
 * ----------------------------------------------------------------------------
 
-.param f_ref   = 200e6
-.param slide   = 20e-12
-.param f_vco   = {16 / (1 / f_ref + slide)}
-.param l_tank  = 1e-9
-.param c_tank  = {1 / (4 * 9.8696 * f_vco * f_vco * l_tank) - 60e-15}
-.param i_tank  = 2.5e-3
-.param td_ref  = 8e-9
-.csparam slide = {slide}
+vdd      vdd      0  {vdd}
 
-vdd   vdd   0     {vdd}
-vmid  vmid  0     {vdd / 2}
-iref  vdd   ibcp  20u
-ven   fll   0     {vdd}
-vclr  clr   0     pulse(0 {vdd} 0 50p 50p 10n 1)
+xbias    ib_gm    ib_cp    ib_cmp   vmid     vdd  0  bias
+xcmp_rx  ib_cmp   ib_cmp   0        0        sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+cvmid    vmid     0  20f
 
 * ----------------------------------------------------------------------------
-* VCO-like source
+* Controls, held as pll_ctrl holds them in lock
 * ----------------------------------------------------------------------------
 
-* Each tank node is a Q 10 parallel tank at f_vco driven by a sine current, 0.5 V peak a side. The
-* source runs 16 f_ref slightly slow, so the VCO phase slides by one slide step each reference cycle.
-ip    vmid  vcop  sin(0 {i_tank} {f_vco} 0 0 0)
-in    vmid  vcon  sin(0 {i_tank} {f_vco} 0 0 180)
-rtp   vcop  vmid  200
-ltp   vcop  vmid  {l_tank}
-ctp   vcop  vmid  {c_tank}
-rtn   vcon  vmid  200
-ltn   vcon  vmid  {l_tank}
-ctn   vcon  vmid  {c_tank}
-clp   vcop  0     60f
-cln   vcon  0     30f
+* The band bits and VCTRL are changed by the control block once the probe has
+* read the start band. The VCTRL source stands in for the loop filter, so the
+* pumps run into a held node.
+vband0   b0_src   0  {vdd}
+vband1   b1_src   0  {vdd}
+vband2   b2_src   0  {vdd}
+vband3   b3_src   0  0
+rband0   b0_src   band0  1k
+rband1   b1_src   band1  1k
+rband2   b2_src   band2  1k
+rband3   b3_src   band3  1k
+vforce   vctrl    0  0.9
+
+vtrim    trim_hi  0  {vdd}
+rtrim5   trim_hi  trim5  1k
+rtrim4   0        trim4  1k
+rtrim3   0        trim3  1k
+rtrim2   0        trim2  1k
+rtrim1   0        trim1  1k
+rtrim0   0        trim0  1k
+
+rsspd_en vdd      sspd_en  1k
+rfll_en  vdd      fll_en   1k
+vclr     clr      0  pulse(0 {vdd} 0 50p 50p 10n 1)
 
 * ----------------------------------------------------------------------------
-* Reference
+* Reference at REFB
 * ----------------------------------------------------------------------------
 
-* The reference starts after the VCO and the divider have settled, so both passes reach the
-* same divider state before their first reference edge.
-vref  refs  0     pulse(0 {vdd} {td_ref} 40p 40p 2.46n 5n)
-rref  refs  refb  50
+* The reference runs at 200 MHz while the VCO settles, so that the pulser
+* and the sampler load the tank as in lock. The control block then moves the
+* later edges onto the sweep. Its delay keeps every edge of the first part
+* at least 2 ns from the stop that reads the VCO.
+vref     ref_src  0  pulse(0 {vdd} 1n 40p 40p 2.46n 5n)
+rref     ref_src  refb  50
 
 * ----------------------------------------------------------------------------
-* Blocks
+* Oscillator, sampler and helper
 * ----------------------------------------------------------------------------
 
-xpul  refb  strb  strbb strbd pump refp vdd 0 pulser
-xbuf  vcon  vcod  vdd   0     div_buf
-xdiv  vcod  div   vdd   0     div16
-xpfd  refp  div   clr   upd   dnd  flag vdd 0 pfd_dz
-xcp   upd   dnd   fll   ibcp  vctrl vdd 0 helper_cp
-xcnt  div   cnt   vdd   0     cnt_div4
-ccnt  cnt   0     20f
+xvco     vctrl band0 band1 band2 band3 vco_p vco_n vdd 0   vco_core
+xcoil    vco_p vco_n 0                                     coil
+xpulser  refb strb strbb strbd pump refp vdd 0             pulser
+xsspd    vco_p vco_n strb strbb strbd vs_p vs_n vdd 0      sspd
+xgm_pump vs_p vs_n pump sspd_en ib_gm vctrl vdd 0          gm_pump
+xdiv_buf vco_n vcod vdd 0                                  div_buf
+xdiv16   vcod div vdd 0                                    div16
+xcnt     div cnt vdd 0                                     cnt_div4
+xpfd     refp div clr upd dnd flag vdd 0                   pfd_dz
+xhelper  upd dnd fll_en ib_cp vctrl vdd 0                  helper_cp
+xout_buf vco_p trim0 trim1 trim2 trim3 trim4 trim5 clk_out vdd 0  out_buf
 
-* Loop filter as the pump's load, centred on VDD/2
-rlf   vctrl lf1   4k
-clf1  lf1   vmid  40p
-clf2  vctrl vmid  2.5p
+* ----------------------------------------------------------------------------
+* Loads
+* ----------------------------------------------------------------------------
+
+* Wire loads as in pll_analog. CLK_OUT carries the converter's 50 fF, and the
+* duty detector's RC input stands as 5 fF more.
+cw_vco_p vco_p    0  6f
+cw_vco_n vco_n    0  6f
+cw_refb  refb     0  8f
+cw_strb  strb     0  4f
+cw_strbb strbb    0  4f
+cw_strbd strbd    0  4f
+cw_pump  pump     0  3f
+cw_refp  refp     0  6f
+cw_vs_p  vs_p     0  1f
+cw_vs_n  vs_n     0  1f
+cw_vcod  vcod     0  3f
+cw_div   div      0  5f
+cw_cnt   cnt      0  20f
+cw_upd   upd      0  2f
+cw_dnd   dnd      0  2f
+cw_flag  flag     0  20f
+cw_ib_gm ib_gm    0  10f
+cw_ib_cp ib_cp    0  10f
+cw_ibcmp ib_cmp   0  10f
+cload    clk_out  0  55f
+
+* ----------------------------------------------------------------------------
+* Start
+* ----------------------------------------------------------------------------
+
+* A 20 mV kick starts the tank. The bank's nodes are set for the start band
+* (bits 0 to 2 on), without which the operating point failed at fast.
+.ic v(vco_p)={vdd/2+0.02} v(vco_n)={vdd/2-0.02}
+.nodeset v(xvco.xbank.sp0)=0 v(xvco.xbank.sn0)=0 v(xvco.xbank.bias0)=0
++ v(xvco.xbank.sp1)=0 v(xvco.xbank.sn1)=0 v(xvco.xbank.bias1)=0
++ v(xvco.xbank.sp2)=0 v(xvco.xbank.sn2)=0 v(xvco.xbank.bias2)=0
++ v(xvco.xbank.sp3)={0.56*vdd} v(xvco.xbank.sn3)={0.56*vdd} v(xvco.xbank.bias3)={0.56*vdd}
++ v(xvco.xbank.vmid)={0.56*vdd}
+
+.save v(vdd) v(vco_p) v(vco_n) v(strb) v(refb) v(refp) v(xpfd.refd) v(vcod) v(div) v(upd) v(dnd)
 
 .control
 set num_threads=1
-option method=trap
+option klu
 
 * ----------------------------------------------------------------------------
-* First pass, find the divider's phase
+* Plan
 * ----------------------------------------------------------------------------
 
-tran 2p 20n 0 6.25p
+* The band is chosen as the band search would: 1/f^2 rises by about
+* band_share of its value per code, so one probe band places the others.
+* VCTRL then moves to the lock point along a typical gain. The reference's
+* rising edges fall at 1 ns plus whole periods, so t_check lies in a low half.
+let f_target   = 3.2e9
+let band_start = 7
+let band_share = 0.0203
+let kvco       = 95e6
+let vmid       = 0.9
+let slide      = 50p
+let sweep_from = 320p
+let longest    = 24
+let after_up   = 4.6
+let settling   = 1.002
+let t_probe    = 12n
+let t_check    = 20.5n
+
+* ----------------------------------------------------------------------------
+* Probe of the start band at VMID
+* ----------------------------------------------------------------------------
+
+stop when time > $&t_probe
+tran 2p 250n 0 6.25p
 let vhalf = v(vdd)[0] / 2
-meas tran t_refp when v(refp)=$&vhalf      rise=1 td=13n
-meas tran t_refd when v(xpfd.refd)=$&vhalf rise=1 td=13n
-meas tran t_div  when v(div)=$&vhalf       rise=1 td=13n
-let error = t_div - t_refp
-let error = error - 5n * floor((error + 2.5n) / 5n)
+let high = 2 * vhalf
+meas tran p_a when v(vco_p)=v(vco_n) rise=1 td=6n
+meas tran p_b when v(vco_p)=v(vco_n) rise=17 td=6n
+let f_probe = 16 / (p_b - p_a)
+let band = band_start + floor((f_probe ^ 2 / f_target ^ 2 - 1) / band_share + 0.5)
+if band < 0
+  let band = 0
+end
+if band > 15
+  let band = 15
+end
+let f_band = f_probe / sqrt(1 + band_share * (band - band_start))
+let vctrl = vmid + (f_target - f_band) / kvco
+if vctrl < 0.4
+  let vctrl = 0.4
+end
+if vctrl > 1.4
+  let vctrl = 1.4
+end
+let level0 = high * (band - 2 * floor(band / 2))
+let level1 = high * (floor(band / 2) - 2 * floor(band / 4))
+let level2 = high * (floor(band / 4) - 2 * floor(band / 8))
+let level3 = high * floor(band / 8)
+alter vband0 dc = $&level0
+alter vband1 dc = $&level1
+alter vband2 dc = $&level2
+alter vband3 dc = $&level3
+alter vforce dc = $&vctrl
+
+* ----------------------------------------------------------------------------
+* Band check on the settling VCO
+* ----------------------------------------------------------------------------
+
+* The probe reads the VCO in its first 11 ns, and 8 ns after a band change it
+* still runs 0.12 to 0.39 % below its frequency in the sweep (tt to slow),
+* which at slow placed the lock one band low. The band is checked again from
+* the frequency in the chosen band, raised by settling and taken back to VMID.
+delete all
+stop when time > $&t_check
+resume
+meas tran c_a when v(vco_p)=v(vco_n) rise=1 td=13.5n
+meas tran c_b when v(vco_p)=v(vco_n) rise=21 td=13.5n
+let f_check = settling * 20 / (c_b - c_a) - kvco * (vctrl - vmid)
+let moved = floor((f_check ^ 2 / f_target ^ 2 - 1) / band_share + 0.5)
+let t_read = t_check
+if moved ne 0
+  let band = band + moved
+  if band < 0
+    let band = 0
+  end
+  if band > 15
+    let band = 15
+  end
+  let vctrl = vmid + (f_target - f_check / sqrt(1 + band_share * moved)) / kvco
+  if vctrl < 0.4
+    let vctrl = 0.4
+  end
+  if vctrl > 1.4
+    let vctrl = 1.4
+  end
+  let level0 = high * (band - 2 * floor(band / 2))
+  let level1 = high * (floor(band / 2) - 2 * floor(band / 4))
+  let level2 = high * (floor(band / 4) - 2 * floor(band / 8))
+  let level3 = high * floor(band / 8)
+  alter vband0 dc = $&level0
+  alter vband1 dc = $&level1
+  alter vband2 dc = $&level2
+  alter vband3 dc = $&level3
+  alter vforce dc = $&vctrl
+  let t_read = t_check + 15n
+  delete all
+  stop when time > $&t_read
+  resume
+end
+
+* ----------------------------------------------------------------------------
+* VCO, divider and reference path before the sweep
+* ----------------------------------------------------------------------------
+
+let t_from = t_read - 7n
+let t_edge = t_read - 5.5n
+meas tran s_a when v(vco_p)=v(vco_n) rise=1 td=$&t_from
+meas tran s_b when v(vco_p)=v(vco_n) rise=21 td=$&t_from
+meas tran t_div when v(div)=$&vhalf rise=1 td=$&t_edge
+meas tran t_refb when v(refb)=$&vhalf rise=1 td=$&t_edge
+meas tran t_refp when v(refp)=$&vhalf rise=1 td=$&t_edge
+meas tran t_refd when v(xpfd.refd)=$&vhalf rise=1 td=$&t_edge
+let f_vco = 20 / (s_b - s_a)
+let t_div16 = 16 / f_vco
+let path = t_refp - t_refb
 let replica = t_refd - t_refp
 
 * ----------------------------------------------------------------------------
 * Sweep
 * ----------------------------------------------------------------------------
 
-* The window lies a little after the PFD's own REFP replica delay. The reference is delayed so
-* that the first cycle analysed (the third) has DIV 250 ps ahead of that delay at the PFD's pins,
-* allowing for the slide since the first pass, and the sweep runs 28 cycles from there.
-let start = replica - 250p
-let shift = error - start + 1.5 * slide
-let shift = shift - 5n * floor(shift / 5n)
-let td_new = 8n + shift
-let t_stop = td_new + 31 * 5n
-echo "first pass error $&error s, replica $&replica s, reference delay $&td_new s"
-alterparam td_ref = $&td_new
-reset
-tran 2p $&t_stop 0 6.25p
-let vdiff = v(vcop) - v(vcon)
-wrdata dz_wave.txt v(vdd) v(strb) vdiff v(refp) v(div) v(upd) v(dnd) v(flag) v(cnt)
+* The reference now runs slide short of sixteen VCO periods, so DIV drifts
+* later against REFP by slide a cycle. The first cycle of the sweep has DIV
+* sweep_from ahead of the PFD's replica delay, far enough for three DND
+* pulses to fit at the widest dead zone.
+let period = t_div16 - slide
+let first = t_div - path - replica + sweep_from
+let count = floor((t_read + 0.5n - first) / t_div16) + 1
+let first = first + count * t_div16
+let width = period / 2 - 40p
+alter @vref[pulse] = [ 0 $&high $&first 40p 40p $&width $&period ]
+
+* The VCO is still settling from the band change, and its frequency rose by
+* up to 0.3 % over the sweep at slow. The period is set again in the second
+* cycle's low half from the VCO's frequency over the first cycles.
+let t_fix = first + 1.75 * period
+let t_from = first + 0.1 * period
+delete all
+stop when time > $&t_fix
+resume
+meas tran w_a when v(vco_p)=v(vco_n) rise=1 td=$&t_from
+meas tran w_b when v(vco_p)=v(vco_n) rise=23 td=$&t_from
+let f_vco = 22 / (w_b - w_a)
+let next = first + 2 * period
+let period = 16 / f_vco - slide
+let width = period / 2 - 40p
+let t_last = next + longest * period
+alter @vref[pulse] = [ 0 $&high $&next 40p 40p $&width $&period ]
+
+* The sweep ends once the first UPD pulse is followed by four more cycles,
+* which gives the UPD fit its three pulses whatever the dead zone.
+delete all
+stop when v(upd) > $&vhalf
+stop when time > $&t_last
+resume
+let t_up = time[length(time) - 1]
+let t_stop = t_up + after_up * period
+if t_stop < t_last
+  delete all
+  stop when time > $&t_stop
+  resume
+end
+
+echo "band_code = $&band"
+echo "vctrl_v = $&vctrl"
+echo "probe_f_ghz = $&f_probe"
+echo "sweep_start $&first" > dz_plan.txt
+echo "reference_period $&period" >> dz_plan.txt
+wrdata dz_wave.txt v(vdd) v(strb) v(vco_p)-v(vco_n) v(refp) v(div) v(upd) v(dnd) v(vco_n) v(vcod)
 .endc
 
 .end
