@@ -2,11 +2,22 @@
 * offset.sp  static phase error of pulser, sampler and gm pump
 * ============================================================================
 
-.param hold  = 11.4n
-.param shift = 0
-.param vctl  = 0.9
-.param fvco  = 3.2g
-.param tzc   = {hold + shift*1p}
+* The tank figures of each VCTRL point (amp_p_low, cm_n_mid and so on) come
+* from the bench's VCO run, which measures them on the VCO core first.
+
+.param hold   = 11.4n
+.param shift  = 0
+.param vctl   = 0.9
+.param fvco   = 3.2g
+.param tzc    = {hold + shift*1p}
+.param gain_p = 1
+.param gain_n = 1
+.param amp_p  = {vctl < 0.65 ? amp_p_low : vctl > 1.15 ? amp_p_high : amp_p_mid}
+.param amp_n  = {vctl < 0.65 ? amp_n_low : vctl > 1.15 ? amp_n_high : amp_n_mid}
+.param cm_p   = {vctl < 0.65 ? cm_p_low  : vctl > 1.15 ? cm_p_high  : cm_p_mid}
+.param cm_n   = {vctl < 0.65 ? cm_n_low  : vctl > 1.15 ? cm_n_high  : cm_n_mid}
+.csparam amp_p_mid = {amp_p_mid}
+.csparam amp_n_mid = {amp_n_mid}
 
 * ----------------------------------------------------------------------------
 * Supplies and bias
@@ -14,19 +25,28 @@
 
 vdd     vdd      0        {vdd}
 vsspd   sspd_en  0        {vdd}
-ibgm    vdd      ib_gm    20u
 vctrl   vctrl    0        {vctl}
-vcm     vcm      0        {vdd/2}
+
+* The bias block feeds the pump through an ammeter. Its other outputs go
+* into the receiving diodes of helper_cp and duty_det, as in lock.
+xbias   ib_gm    ib_cp    ib_cmp   vmid     vdd      0        bias
+vmgm    ib_gm    gm_bias  0
+xrxcp   ib_cp    ib_cp    0        0        sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xrxcmp  ib_cmp   ib_cmp   0        0        sky130_fd_pr__nfet_01v8 w=4 l=1        ad=1.16 as=1.16 pd=8.58 ps=8.58
+cw_gm   ib_gm    0        10f
+cw_cp   ib_cp    0        10f
+cw_cmp  ib_cmp   0        10f
+cw_vmid vmid     0        15f
 
 * ----------------------------------------------------------------------------
 * Reference, 200 MHz square through 50 ohm into ref_buf
 * ----------------------------------------------------------------------------
 
 * The reference starts from its mean level, so ref_buf's AC coupling starts
-* in its steady state. It then falls at once and stays low until its first
-* rising edge, because ref_buf's operating point leaves REFB high or low by
-* mismatch, and only a defined low phase gives the same strobe count in
-* every sample.
+* near its steady state (27 mV from it at tt, about a ps of hold delay). It
+* then falls at once and stays low until its first rising edge, because
+* ref_buf's operating point leaves REFB high or low by mismatch, and only a
+* defined low phase gives the same strobe count in every sample.
 vref    ref_src  ref_idle pulse(0 {vdd} 0.6n 100p 100p 2.4n 5n)
 vidle   ref_idle 0        pwl(0 {vdd/2} 50p 0)
 rref    ref_src  ref_in   50
@@ -35,13 +55,15 @@ rref    ref_src  ref_in   50
 * Tank source
 * ----------------------------------------------------------------------------
 
-* Each tank node is a Thevenin model of its half of the tank: 0.5 V peak
-* behind 1 nH, 2.47 pF and 200 ohm in parallel, resonant at fvco with Q = 10.
-* This form starts in the unloaded steady state, so only the sampler's own
-* load has to settle. The phase is set so that the differential voltage would
-* rise through zero at tzc without that load.
-vtank_p tank_p   vcm      sin(0  0.5 {fvco} 0 0 {-360*fvco*tzc})
-vtank_n tank_n   vcm      sin(0 -0.5 {fvco} 0 0 {-360*fvco*tzc})
+* Each tank node is a Thevenin model of its half of the tank behind 1 nH,
+* 2.47 pF and 200 ohm in parallel, resonant at fvco with Q = 10. Its mean and
+* amplitude are those measured on the VCO core at the VCTRL point, and gain_p
+* and gain_n make up for the sampler's load. This form starts in the unloaded
+* steady state, so only the sampler's own load has to settle. The phase is
+* set so that the differential voltage would rise through zero at tzc without
+* that load.
+vtank_p tank_p   0        sin({cm_p}  {amp_p*gain_p} {fvco} 0 0 {-360*fvco*tzc})
+vtank_n tank_n   0        sin({cm_n} {-amp_n*gain_n} {fvco} 0 0 {-360*fvco*tzc})
 ltank_p tank_p   vco_p    1n
 ltank_n tank_n   vco_n    1n
 ctank_p tank_p   vco_p    2.47p
@@ -57,7 +79,7 @@ xbuf    ref_in refb vdd 0 ref_buf
 xdiv    refb clk_logic vdd 0 ref_div2
 xpulser refb strb strbb strbd pump refp vdd 0 pulser
 xsspd   vco_p vco_n strb strbb strbd vs_p vs_n vdd 0 sspd
-xgm     vs_p vs_n pump sspd_en ib_gm vctrl vdd 0 gm_pump
+xgm     vs_p vs_n pump sspd_en gm_bias vctrl vdd 0 gm_pump
 crefp   refp     0        10f
 clogic  clk_logic 0       100f
 cstrbd  strbd    0        4f
@@ -100,6 +122,20 @@ let start = (t_unloaded - t_cross)*1e12
 set start = "$&start"
 alterparam hold = $&t_hold
 
+* The sampler's load takes about 12 % off each tank node's amplitude, so
+* each source is scaled once by the VCO core's swing over the loaded swing
+* before the second strobe.
+meas tran swing_p pp v(vco_p) from=4n to=5.9n
+meas tran swing_n pp v(vco_n) from=4n to=5.9n
+let gain_p = 2*amp_p_mid/swing_p
+let gain_n = 2*amp_n_mid/swing_n
+alterparam gain_p = $&gain_p
+alterparam gain_n = $&gain_n
+let ib_gm_ua = i(vmgm)[0]*1e6
+echo "ib_gm_ua = $&ib_gm_ua"
+echo "tank_gain_p = $&gain_p"
+echo "tank_gain_n = $&gain_n"
+
 * ----------------------------------------------------------------------------
 * Zero-charge search at each VCTRL point
 * ----------------------------------------------------------------------------
@@ -112,9 +148,14 @@ alterparam hold = $&t_hold
 * measured error instead of being simulated. The first point needs one
 * measured slope, and each end of the window starts from the mid-rail shift
 * and slope. Values live in shell variables, since each run opens a new plot.
+*
+* The first slope grows with the tank's swing. It is taken as 2 fC/ps for
+* each volt of differential amplitude, between the 1.9 measured on the ideal
+* 1 V tank and the 2.4 on the VCO core's 1.32 V at tt.
+let slope = 2e-15*(amp_p_mid + amp_n_mid)
 set converged = 1
 set measured  = 0
-set slope     = 1.6e-15
+set slope     = "$&slope"
 foreach point 0.9 0.4 1.4
   alterparam vctl = $point
   set s_b = $start
@@ -246,5 +287,3 @@ if $converged = 0
   quit 1
 end
 .endc
-
-.end
