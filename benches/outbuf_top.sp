@@ -7,7 +7,8 @@
 * ----------------------------------------------------------------------------
 
 vdd     vdd      0        {vdd}
-vcm     vcm      0        {vcm}
+vcm_p   vcm_p    0        {vcm_p}
+vcm_n   vcm_n    0        {vcm_n}
 xbias   ib_gm    ib_cp    ib_cmp   vmid   vdd  0  bias
 
 * The pump mirrors are not in this bench. Their receivers are replaced by a
@@ -22,20 +23,21 @@ rcp     ib_cp    ib_rx    1k
 * ----------------------------------------------------------------------------
 
 * Each tank node is a Norton model of its half of the tank, resonant at fvco
-* with Q = 10, driven in antiphase for the VCO swing of the corner.
-itank_p vcm      vco_p    sin(0  {swing/400} {fvco})
-itank_n vcm      vco_n    sin(0 {-swing/400} {fvco})
+* with Q = 10, driven at the peak swing and mean that the VCO run of the same
+* sample measured on that side.
+itank_p vcm_p    vco_p    sin(0  {swing_p/200} {fvco})
+itank_n vcm_n    vco_n    sin(0 {-swing_n/200} {fvco})
 
 * From tstop on, a whole number of VCO periods, these cancel the drive and
 * the tank rings down as when the VCO stops.
-istop_p vcm      vco_p    sin(0 {-swing/400} {fvco} {tstop})
-istop_n vcm      vco_n    sin(0  {swing/400} {fvco} {tstop})
-ltank_p vco_p    vcm      1n
-ltank_n vco_n    vcm      1n
+istop_p vcm_p    vco_p    sin(0 {-swing_p/200} {fvco} {tstop})
+istop_n vcm_n    vco_n    sin(0  {swing_n/200} {fvco} {tstop})
+ltank_p vco_p    vcm_p    1n
+ltank_n vco_n    vcm_n    1n
 ctank_p vco_p    0        2.47p
 ctank_n vco_n    0        2.47p
-rtank_p vco_p    vcm      200
-rtank_n vco_n    vcm      200
+rtank_p vco_p    vcm_p    200
+rtank_n vco_n    vcm_n    200
 
 * ----------------------------------------------------------------------------
 * Other tank loads
@@ -106,8 +108,3 @@ cw_vmid vmid     0        15f
 .ic v(xdet.ripple)={vavg} v(xdet.average)={vavg}
 +   v(xdet.above)={vdd*above} v(xdet.below)={vdd*(1-above)}
 +   v(xbuf.peak)={vdd/2}
-
-* The operating point of the unparked loop needed half a second of gmin
-* stepping in every run. Newton converges at once from the tap and input
-* voltages of the previous run's operating point, and finds the same point.
-.nodeset v(xbuf.tap)={vtap} v(xbuf.in)={vin}
