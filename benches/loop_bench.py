@@ -32,7 +32,7 @@ PROBE_STOP    = 15e-9
 PROBE_FROM    = 8e-9
 PRESET_SPAN   = 20e-9
 ENABLE_AT     = 60e-9
-SETTLE_STOP   = 200e-9
+SETTLE_STOP   = 120e-9
 RELEASE_SPAN  = 4e-9
 RELEASE_TRIES = 4
 KICK          = 0.02
@@ -81,6 +81,9 @@ VECTORS = {
 SAVES = ".save v(xpll.vco_p) v(xpll.vco_n) v(vctrl) v(xpll.upd) v(xpll.dnd) i(vdd) v(xpll.strb) v(xpll.div) v(xpll.refp)"
 DIVIDER_TRIES = 3
 
+VCO_TOP     = ROOT / "benches/loop_vco.sp"
+VCO_CIRCUIT = (ROOT / "benches/vco_loaded.sp",)
+
 NGSPICE_ERROR = re.compile(r"(?m)^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|"
                            r"Unable to open|no such vector|Too (few|many) parameters")
 
@@ -110,7 +113,8 @@ def progress(text):
 class Runner:
     """Writes and runs the decks of one bench: the circuit files, the parameters, then the top deck."""
 
-    def __init__(self, top=ROOT / "benches/loop_top.sp", circuit=(ROOT / "analog/pll_analog.spice",), settings=None):
+    def __init__(self, top=ROOT / "benches/loop_top.sp", circuit=(ROOT / "analog/pll_analog.spice",), settings=None,
+                 tank=("xpll.vco_p", "xpll.vco_n"), inner="xpll."):
         try:
             self.folder = Path(os.environ["SIGNOFF_DIR"])
             self.header = os.environ["SIGNOFF_HEADER"]
@@ -122,6 +126,8 @@ class Runner:
         self.top = Path(top)
         self.circuit = [Path(path) for path in circuit]
         self.settings = settings or {}
+        self.tank = tank
+        self.inner = inner
         self.guess = {}
         self.guided = False
 
@@ -167,7 +173,7 @@ class Runner:
         found = {}
         for line in tables[-1].split("\n"):
             words = line.split()
-            if len(words) == 2 and words[0].startswith("xpll.") and "#" not in words[0]:
+            if len(words) == 2 and words[0].startswith(self.inner) and "#" not in words[0]:
                 found[words[0]] = float(words[1])
         if not found:
             raise BenchError("the operating point table holds no node of the PLL")
@@ -194,7 +200,23 @@ class Runner:
         The start forces a current through the coil, and with 0.1 V each side the whole deck had no
         operating point at fast at many VCTRL values. The tank swings fully 3 ns after a 20 mV kick.
         """
-        return {"xpll.vco_p": self.vdd / 2 + KICK, "xpll.vco_n": self.vdd / 2 - KICK}
+        return {self.tank[0]: self.vdd / 2 + KICK, self.tank[1]: self.vdd / 2 - KICK}
+
+    def vco_only(self):
+        """A runner of the VCO with its tank loads alone, for the band probe."""
+        # Only the core's nodes are kept, because vco_loaded holds the sampler's strobes and the trim
+        # inputs at sources, whose nodes KLU takes no nodeset for (out of memory in the probe).
+        return Runner(top=VCO_TOP, circuit=VCO_CIRCUIT, settings={"rforce": 100}, tank=("vco_p", "vco_n"),
+                      inner="xpll.xvco.")
+
+    def guide_vco(self, alone):
+        """Takes the VCO core's nodes from the operating point of a VCO-only run as this deck's guess.
+
+        The bank's switch nodes are the ones that the stepping fails on (the note on the fast preset
+        run), so the first run of this deck is guided by them.
+        """
+        self.guess = {node.replace("xpll.xvco.", "xpll.xvco_core.", 1): value for node, value in alone.guess.items()
+                      if node.startswith("xpll.xvco.")}
 
 
 def stop_transient_op(process, name, log, line):
@@ -339,8 +361,8 @@ def probe(runner, name, points):
             for bit, level in band_bits(band).items():
                 control.append(f"alter v{bit} dc = {level * runner.vdd:.6g}")
             control += [f"alter vforce dc = {vctrl + step:.6g}", tran(PROBE_STOP),
-                        f"wrdata {name}_{index}.txt {VECTORS['vdiff']}", "destroy all"]
-        runner.deck(name, {"rforce": 100, "switch_on": 1e12}, runner.kick(), ".save v(xpll.vco_p) v(xpll.vco_n)",
+                        f"wrdata {name}_{index}.txt v({runner.tank[0]})-v({runner.tank[1]})", "destroy all"]
+        runner.deck(name, {"rforce": 100, "switch_on": 1e12}, runner.kick(), ".save " + " ".join(f"v({node})" for node in runner.tank),
                     control)
         return step
 
@@ -356,16 +378,17 @@ def probe(runner, name, points):
 
 
 def choose_band(runner):
-    """Band nearest the target at mid VCTRL, then VCTRL on that band's curve.
+    """Band nearest the target at mid VCTRL, then VCTRL on that band's curve, probed on the VCO alone.
 
     The bank adds a nearly equal capacitance per code, so 1/f^2 is close to linear in the code and
     the two end codes place the band. The chosen band's own curve then confirms it. The probe reads
     the VCO 8 to 15 ns after it starts, some 0.1 % below its settled frequency, which the presets
-    correct.
+    correct. The runner's deck is then guided by the probe's VCO core.
     """
+    alone = runner.vco_only()
     middle = 0.9
     codes = np.array([0, 15])
-    ends, _ = probe(runner, "probe_spread", [(code, middle) for code in codes])
+    ends, _ = probe(alone, "probe_spread", [(code, middle) for code in codes])
     if not ends[1] < ends[0]:
         raise BenchError(f"frequency does not fall with the band code ({ends / 1e9} GHz)")
     share = (F_TARGET ** -2 - ends[0] ** -2) / (ends[1] ** -2 - ends[0] ** -2)
@@ -373,7 +396,8 @@ def choose_band(runner):
     for code, frequency in zip(codes, ends):
         print(f"f_band{code}_ghz = {frequency / 1e9:.5f}")
 
-    hertz, volts = probe(runner, "probe_band", [(band, volt) for volt in (0.6, middle, 1.2)])
+    hertz, volts = probe(alone, "probe_band", [(band, volt) for volt in (0.6, middle, 1.2)])
+    runner.guide_vco(alone)
     for volt, frequency in zip(volts, hertz):
         print(f"f_preset_{volt * 1000:.0f}mv_ghz = {frequency / 1e9:.5f}")
     if not np.all(np.diff(hertz) > 0):
@@ -405,10 +429,13 @@ def release_levels(runner, name, band, vctrl, initial):
 def settled_start(runner, band, vctrl, run):
     """Initial conditions that continue a free run's settled state, with the tank kicked.
 
-    The VCO's AC-coupled nodes settle over about 200 ns once the tank swings, and the frequency
-    moved by 0.25 % while they did. Runs that started from the operating point measured a frequency
-    that was still moving by 40 ppm a nanosecond, and the closed loop chased it for hundreds of ns.
-    Later runs start with these nodes at the means of the long run's last PRESET_SPAN. The kick
+    The VCO's AC-coupled nodes settle once the tank swings, and the frequency moves by 0.25 % while
+    they do. Runs that started from the operating point measured a frequency that was still moving
+    by 40 ppm a nanosecond, and the closed loop chased it for hundreds of ns. With the bank's off bits
+    on their own stiff level the slowest of them, the bank's switch nodes, settle with a time
+    constant of about 14 ns, and every node lay within 1 mV of its final mean from 70 ns on (tt), so
+    the settling run stops at SETTLE_STOP. Later runs start with these nodes at the means of that
+    run's last PRESET_SPAN. The kick
     and the first cycles move them by tens of mV when the start is released, so each start value
     is corrected by what a short run shows, four times (twice left 10 to 22 mV on the varactor
     channels of the two-segment varactor).

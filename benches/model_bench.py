@@ -49,16 +49,23 @@ FIRST_STOP  = STEP_AT + len(LEVELS) * DWELL
 SLIDE       = 50e-12
 SWEEP_START = -250e-12
 SWEEP_REFS  = 21
+TIMING_STOP = 20e-9
 TABLE_BANDS = (0, 3, 11, 15)
-BAND_REF    = 3e-9
 BAND_STOP   = 9e-9
 SETTLED     = 5e-9
 
-HELPER_PULSES = {"up": ((4.5e-9, 8.5e-9), (8.5e-9, 12.5e-9)), "down": ((12.5e-9, 16.5e-9), (16.5e-9, 20.5e-9))}
-HELPER_EXTRA  = 1e-9
-HELPER_SHORT  = 0.64e-9
-FILTER_START  = 1e-9
-FILTER_AMPS   = 50e-6
+# Helper fixture: pairs of REFP and DIV source edges, each (time of the earlier edge, DIV less
+# REFP). The first pair, at the PFD's own lock point, clears its power-up state. The others give a
+# short and a long UPD pulse, then a short and a long DND pulse, each read over its own window.
+HELPER_PAIRS   = ((1e-9, 0.0), (5e-9, 0.7e-9), (9e-9, 1.7e-9), (13e-9, -0.7e-9), (17e-9, -1.7e-9))
+HELPER_PULSES  = {"up": ((4.5e-9, 8.5e-9), (8.5e-9, 12.5e-9)), "down": ((12.5e-9, 16.5e-9), (16.5e-9, 20.5e-9))}
+HELPER_HIGH    = 1.2e-9
+HELPER_EDGE    = 40e-12
+SHORT_WIDTHS   = (0.3e-9, 1.0e-9)
+HELPER_LEVELS  = ("lo", "mid", "hi")
+FILTER_START   = 1e-9
+FILTER_AMPS    = 50e-6
+HELPER_STOP    = 24e-9
 
 PUMP_HELD     = (-1.0, -0.4, -0.15, -0.06, -0.02, 0.02, 0.06, 0.15, 0.4, 1.0)
 PUMP_REF      = 3e-9
@@ -103,22 +110,22 @@ def alter(values):
 SWEEP_VECTORS = ["vdiff", "strb", "pump", "vs_p", "vs_n", "upd", "dnd", "vctrl", "vzero", "iforce", "vdd"]
 SWEEP_PROBES = ("v(xpll.vco_p)-v(xpll.vco_n) v(xpll.strb) v(xpll.pump) v(xpll.vs_p) v(xpll.vs_n) "
                 "v(xpll.upd) v(xpll.dnd) v(vctrl) v(xpll.xloop_filter.zero) i(vforce) v(vdd)")
-FIRST_VECTORS = ["vdiff", "vctrl", "fv", "ihelp_lo", "ihelp_mid", "ihelp_hi"]
-FIRST_PROBES = "v(xpll.vco_p)-v(xpll.vco_n) v(vctrl) v(fv) i(vhv_lo) i(vhv_mid) i(vhv_hi)"
-BAND_VECTORS = ["vdiff", "vctrl"]
-BAND_PROBES = "v(xpll.vco_p)-v(xpll.vco_n) v(vctrl)"
+VCO_VECTORS = ["vdiff", "vctrl", "icore"]
+VCO_PROBES = "v(vco_p)-v(vco_n) v(vctrl) i(vddc)"
+HELPER_VECTORS = ["fv"] + [f"{name}_{level}" for level in HELPER_LEVELS for name in ("ihelp", "upd", "dnd")]
+HELPER_PROBES = "v(fv) " + " ".join(f"i(vhv_{level}) v(hup_{level}) v(hdn_{level})" for level in HELPER_LEVELS)
 PUMP_VECTORS = ["pump", "vs_p", "vs_n", "iout"]
 PUMP_PROBES = "v(pump) v(vs_p) v(vs_n) i(vout)"
 
 
-def control_lines(vdd, bands=TABLE_BANDS):
+def sweep_lines(vdd):
     half = vdd / 2
 
     # The first transient after the operating point starts the divider in another state than every
-    # transient after a reset, so the first one also follows a reset.
-    lines = ["reset", tran(FIRST_STOP), f"wrdata first.txt {FIRST_PROBES}"]
+    # transient after a reset, so the timing run also follows a reset.
+    lines = ["reset", tran(TIMING_STOP)]
 
-    # Divider phase, VCO frequency and tank level at VMID before the VCTRL steps
+    # Divider phase and VCO frequency at VMID
     lines += [
         "meas tran t_a when v(xpll.vco_p)=v(xpll.vco_n) rise=1 td=12n",
         "meas tran t_b when v(xpll.vco_p)=v(xpll.vco_n) rise=17 td=12n",
@@ -144,14 +151,34 @@ def control_lines(vdd, bands=TABLE_BANDS):
     ]
 
     # Dead-zone and sampler sweep from the same start
-    lines += [*alter({"tstep": 1e-6}), "reset",
-              f"tran {MAX_STEP:.3g} $stop_sweep 0 {MAX_STEP:.3g}", f"wrdata sweep.txt {SWEEP_PROBES}",
+    lines += ["reset", f"tran {MAX_STEP:.3g} $stop_sweep 0 {MAX_STEP:.3g}", f"wrdata sweep.txt {SWEEP_PROBES}",
               f'echo "{SWEEP_DONE}"', "destroy all"]
+    return lines
 
-    # Remaining bands at VMID
-    for band in bands:
-        lines += [*alter(band_bits(band) | {"tdref": BAND_REF, "tper": T_REF}), "reset", tran(BAND_STOP),
-                  f"wrdata band{band}.txt {BAND_PROBES}", "destroy all"]
+
+def vco_lines(others, stop, first="first"):
+    """The first band's VCTRL steps (or its VMID run alone, to stop), then every other band at VMID."""
+    lines = ["reset", tran(stop), f"wrdata {first}.txt {VCO_PROBES}", "destroy all"]
+    for band in others:
+        lines += [*alter(band_bits(band)), "reset", tran(BAND_STOP), f"wrdata band{band}.txt {VCO_PROBES}",
+                  "destroy all"]
+    return lines
+
+
+def helper_sources():
+    """REFP and DIV source edges of the helper fixture."""
+    rising = {"href": [], "hdiv": []}
+    for at, lead in HELPER_PAIRS:
+        rising["href"].append(at + max(-lead, 0.0))
+        rising["hdiv"].append(at + max(lead, 0.0))
+    lines = []
+    for name, edges in rising.items():
+        points = [(0.0, 0.0)]
+        for edge in edges:
+            points += [(edge, 0.0), (edge + HELPER_EDGE, 1.0), (edge + HELPER_HIGH, 1.0),
+                       (edge + HELPER_HIGH + HELPER_EDGE, 0.0)]
+        text = " ".join(f"{time:.6g} {{{level:g}*vdd}}" for time, level in points)
+        lines.append(f"v{name} {name} 0 pwl({text})")
     return lines
 
 
@@ -160,27 +187,33 @@ def control_lines(vdd, bands=TABLE_BANDS):
 # The bias takes about 2 us to start from zero, so after that fallback it is still starting, and the
 # pumps measured from it read wrong: at fast, band 7, the helper fixture read no up current. A bank
 # whose on bits' switch nodes were left to the solver made the stepping fail there; with them set
-# near their levels true gmin stepping converged (scratch op runs at fast, band 7). A first run that
-# still falls back is refused. The band table's runs measure the VCO alone and may still fall back.
+# near their levels true gmin stepping converged (scratch op runs at fast, band 7). The whole deck
+# and the helper fixture, which hold the bias, refuse a run that still falls back. The VCO deck has
+# no bias and may fall back.
 OPERATING_POINT = ["optran 1 1 1 1n 20n 0"]
 FALLBACK = "Transient op started"
 SWEEP_DONE = "model_bench sweep done"
 BANK_LEVEL = 0.56
 
 
-def bank_nodesets(band, vdd):
+def bank_nodesets(band, vdd, bank="xpll.xvco_core.xbank"):
     """Nodesets of the bank's switch and bias nodes: VSS for an on bit, the off-bit level otherwise."""
     level = BANK_LEVEL * vdd
-    values = {"xpll.xvco_core.xbank.vmid": level}
+    values = {f"{bank}.vmid": level}
     for bit, on in enumerate(band_bits(band).values()):
         for node in ("sp", "sn", "bias"):
-            values[f"xpll.xvco_core.xbank.{node}{bit}"] = 0.0 if on else level
+            values[f"{bank}.{node}{bit}"] = 0.0 if on else level
     return ".nodeset " + " ".join(f"v({node})={value:.4g}" for node, value in values.items())
 
 
 class Runner:
     """ngspice runs of the block fixtures. A band given here is the only one measured, at every VCTRL
-    level, which is all that a comparison in that band needs."""
+    level, which is all that a comparison in that band needs.
+
+    The band table comes from the VCO with its tank loads alone, the helper pump and filter from a
+    deck of their own, and only the sweep of the sampler, pump and helper PFD on the running VCO
+    from the whole analog deck.
+    """
 
     def __init__(self, band=None):
         self.band = band
@@ -193,35 +226,64 @@ class Runner:
         except KeyError as missing:
             raise BenchError(f"{missing} is not set: run this bench through signoff") from None
 
-    def run(self):
-        levels = {f"vstep{index + 1}": volts for index, volts in enumerate(LEVELS)}
-        settings = band_bits(SWEEP_BAND if self.band is None else self.band) | levels | {
-            "tdref": REF_DELAY, "tper": T_REF, "vmid": VMID, "tstep": STEP_AT, "tdwell": DWELL,
-            "vwin_lo": WINDOW[0], "vwin_hi": WINDOW[1], "tfilt": FILTER_START, "ifilt": FILTER_AMPS}
-        kick = {"xpll.vco_p": self.vdd / 2 + 0.1, "xpll.vco_n": self.vdd / 2 - 0.1}
-        lines = [f"* todsspll model bench blocks at {self.corner}",
+    @property
+    def sweep_band(self):
+        return SWEEP_BAND if self.band is None else self.band
+
+    def deck(self, name, title, settings, includes, extra, control):
+        lines = [f"* todsspll model bench {title} at {self.corner}",
                  f".include {self.header}",
                  f".include {self.netlist}",
-                 f".include {ROOT}/analog/pll_analog.spice",
+                 *(f".include {path}" for path in includes[:-1]),
                  *(f".param {key}={value:.12g}" for key, value in settings.items()),
-                 f".include {ROOT}/benches/model_blocks.sp",
-                 bank_nodesets(SWEEP_BAND if self.band is None else self.band, self.vdd),
-                 ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in kick.items()),
-                 ".control", "set num_threads=1", "option klu", *OPERATING_POINT,
-                 *control_lines(self.vdd, TABLE_BANDS if self.band is None else ()),
-                 "quit", ".endc", ".end"]
-        text = self.ngspice("model_blocks_run", lines)
-        # Only the runs in the fixture's own band, before the band table, use the pumps.
+                 f".include {includes[-1]}",
+                 *extra,
+                 ".control", "set num_threads=1", "option klu", *control, "quit", ".endc", ".end"]
+        return self.ngspice(name, lines)
+
+    def run_vco(self, band, others=(), stop=FIRST_STOP, name="model_vco_run", first="first"):
+        """VCO deck: band's VCTRL steps (or VMID alone up to stop) and the other bands at VMID."""
+        levels = {f"vstep{index + 1}": volts for index, volts in enumerate(LEVELS)}
+        settings = band_bits(band) | levels | {"vmid": VMID, "tstep": STEP_AT, "tdwell": DWELL}
+        kick = {"vco_p": self.vdd / 2 + 0.1, "vco_n": self.vdd / 2 - 0.1}
+        extra = [bank_nodesets(band, self.vdd, "xvl.xvco.xbank"),
+                 ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in kick.items())]
+        self.deck(name, "VCO", settings, [ROOT / "benches/vco_loaded.sp", ROOT / "benches/model_vco.sp"],
+                  extra, [*OPERATING_POINT, *vco_lines(others, stop, first)])
+        return (self.read(f"{first}.txt", VCO_VECTORS),
+                {other: self.read(f"band{other}.txt", VCO_VECTORS) for other in others})
+
+    def run_helper(self):
+        """Helper PFD and pump at each VCTRL level, and the loop filter, into helper.txt."""
+        settings = {"vmid": VMID, "vwin_lo": WINDOW[0], "vwin_hi": WINDOW[1], "tfilt": FILTER_START,
+                    "ifilt": FILTER_AMPS}
+        text = self.deck("model_helper_run", "helper pump and filter", settings,
+                         [ROOT / "benches/helper_edges.sp", ROOT / "benches/model_helper.sp"], helper_sources(),
+                         [*OPERATING_POINT, tran(HELPER_STOP), f"wrdata helper.txt {HELPER_PROBES}"])
+        if FALLBACK in text:
+            raise BenchError("the helper fixture's operating point came only from the 20 ns transient fallback, "
+                             f"where the bias is still starting; see {self.folder / 'model_helper_run.log'}")
+        return self.read("helper.txt", HELPER_VECTORS)
+
+    def run_sweep(self):
+        """Whole deck: the divider's phase at VMID, then the sweep of the sampler and helper PFD."""
+        settings = band_bits(self.sweep_band) | {"tdref": REF_DELAY, "tper": T_REF, "vmid": VMID}
+        kick = {"xpll.vco_p": self.vdd / 2 + 0.1, "xpll.vco_n": self.vdd / 2 - 0.1}
+        extra = [bank_nodesets(self.sweep_band, self.vdd),
+                 ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in kick.items())]
+        text = self.deck("model_blocks_run", "sweep", settings,
+                         [ROOT / "analog/pll_analog.spice", ROOT / "benches/model_blocks.sp"], extra,
+                         [*OPERATING_POINT, *sweep_lines(self.vdd)])
         if SWEEP_DONE not in text:
             raise BenchError(f"the sweep did not end; see {self.folder / 'model_blocks_run.log'}")
-        if FALLBACK in text.split(SWEEP_DONE)[0]:
+        if FALLBACK in text:
             raise BenchError("the operating point came only from the 20 ns transient fallback, where the bias "
                              f"is still starting; see {self.folder / 'model_blocks_run.log'}")
         echoed = {name: float(value) for name, value in ECHO.findall(text)}
         for name in ("f_first", "t_div", "td_sweep", "per_sweep"):
             if name not in echoed or not np.isfinite(echoed[name]):
                 raise BenchError(f"the deck printed no {name}; see {self.folder / 'model_blocks_run.log'}")
-        return echoed
+        return echoed, self.read("sweep.txt", SWEEP_VECTORS)
 
     def run_pump(self, common):
         """Sampler and pump alone, with the tank held at common +- each PUMP_HELD level in turn."""
@@ -233,16 +295,8 @@ class Runner:
                 start = pump_period(index) - PUMP_SETTLE
                 points += [(start, levels[index - 1]), (start + 50e-12, levels[index])]
             sources.append(f"vin_{side} in_{side} 0 pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")")
-        settings = {"tdref": PUMP_REF, "vout": VMID}
-        lines = [f"* todsspll model bench pump at {self.corner}",
-                 f".include {self.header}",
-                 f".include {self.netlist}",
-                 *(f".param {key}={value:.12g}" for key, value in settings.items()),
-                 f".include {ROOT}/benches/model_pump.sp",
-                 *sources,
-                 ".control", "set num_threads=1", "option klu", tran(PUMP_STOP),
-                 f"wrdata pump.txt {PUMP_PROBES}", "quit", ".endc", ".end"]
-        self.ngspice("model_pump_run", lines)
+        self.deck("model_pump_run", "pump", {"tdref": PUMP_REF, "vout": VMID}, [ROOT / "benches/model_pump.sp"],
+                  sources, [tran(PUMP_STOP), f"wrdata pump.txt {PUMP_PROBES}"])
         return self.read("pump.txt", PUMP_VECTORS)
 
     def ngspice(self, name, lines):
@@ -279,18 +333,26 @@ def frequency_in(data, start, stop, name):
     return measure.frequency_from_crossings(rising), float(np.mean(data["vctrl"][inside]))
 
 
-def band_points(runner, first, band=SWEEP_BAND, others=TABLE_BANDS):
+def band_points(first, others, band=SWEEP_BAND):
+    """(band, VCTRL, frequency) from the first run's VMID span and VCTRL steps, then each other band at VMID."""
     windows = [(STEP_AT - VMID_SPAN, STEP_AT)]
     windows += [(STEP_AT + index * DWELL + READ_FROM, STEP_AT + (index + 1) * DWELL) for index in range(len(LEVELS))]
     points = []
     for start, stop in windows:
         hertz, volts = frequency_in(first, start, stop, f"band {band}")
         points.append((band, volts, hertz))
-    for band in others:
-        data = runner.read(f"band{band}.txt", BAND_VECTORS)
-        hertz, volts = frequency_in(data, SETTLED, BAND_STOP, f"band {band}")
-        points.append((band, volts, hertz))
+    for other, data in others.items():
+        hertz, volts = frequency_in(data, SETTLED, BAND_STOP, f"band {other}")
+        points.append((other, volts, hertz))
     return points
+
+
+def core_power(data, vdd, start=STEP_AT - VMID_SPAN, stop=STEP_AT):
+    """The VCO core's supply power (W) over the VMID span of a run."""
+    inside = (data["time"] >= start) & (data["time"] <= stop)
+    if np.count_nonzero(inside) < 10:
+        raise BenchError(f"VCO deck: too few samples between {start * 1e9:.1f} and {stop * 1e9:.1f} ns for the power")
+    return -measure.window_mean(data["time"], data["icore"], start, stop) * vdd
 
 
 # ----------------------------------------------------------------------------
@@ -357,6 +419,23 @@ def sampler_fit(lag, held):
     if gap > 0.4:
         raise BenchError(f"sweep: the lags leave {gap:.2f} of a VCO period uncovered, too much for the sine")
     return float(np.hypot(a, b)), float(np.arctan2(b, a)), float(c), float(np.sign(a))
+
+
+def lock_common(cycles, amplitude):
+    """Median held common mode (V) of the sweep's holds near the zero on the slope where the loop locks.
+
+    The common mode differs by about 80 mV between the two slopes, so a median over both swung by
+    32 mV at tt with one hold moving across the band's edge, and the pump's gain with it by 12 %.
+    The locking slope is the one on which a later VCO gives more charge. The sweep's own pump charge,
+    fitted as a sine of the lag, tells which, though its size and zero are not the still pump's.
+    """
+    lag, held, charge, common = cycles[:, 0], cycles[:, 1], cycles[:, 2], cycles[:, 4]
+    near = np.abs(held) < amplitude / 2
+    _, charge_phase, _, _ = sampler_fit(lag, charge)
+    locking = near & (np.cos(2 * np.pi * lag + charge_phase) > 0)
+    if np.count_nonzero(locking) < 2:
+        raise BenchError(f"sweep: {np.count_nonzero(locking)} holds near the zero on the locking slope, 2 needed")
+    return float(np.median(common[locking]))
 
 
 def pump_cycles(data, vdd):
@@ -446,19 +525,43 @@ def helper_gate(sweep, vdd):
 # Helper pump and filter from the fixtures
 # ----------------------------------------------------------------------------
 
-def helper_currents(first):
-    """Up and down current at each VCTRL level, from the charge of a long less a short pulse."""
-    time = first["time"]
-    currents = {}
-    for level in ("lo", "mid", "hi"):
-        current = first[f"ihelp_{level}"]
-        for side, (short, long) in HELPER_PULSES.items():
-            charges = []
-            for start, stop in (short, long):
+def helper_pulses(data, vdd):
+    """Width (s) at half swing and charge into VCTRL (C) of the helper's short and long pulse on each
+    side at each VCTRL level, as {(side, level): ((short width, charge), (long width, charge))}."""
+    time = data["time"]
+    half = vdd / 2
+    found = {}
+    for level in HELPER_LEVELS:
+        current = data[f"ihelp_{level}"]
+        for side, windows in HELPER_PULSES.items():
+            own, other = ("upd", "dnd") if side == "up" else ("dnd", "upd")
+            pulses = []
+            for start, stop in windows:
+                name = f"helper fixture, {side} at {level} VCTRL, {start * 1e9:.1f} to {stop * 1e9:.1f} ns"
+                rises = waveform.within(waveform.crossings(time, data[f"{own}_{level}"], half, "rise"), start, stop)
+                if rises.size != 1:
+                    raise BenchError(f"{name}: {rises.size} {own.upper()} pulses, want one")
+                if deadzone.pulse_width(time, data[f"{other}_{level}"], half, start, stop) > 0:
+                    raise BenchError(f"{name}: {other.upper()} pulses as well")
+                width = deadzone.pulse_width(time, data[f"{own}_{level}"], half, start, stop)
                 inside = (time >= start) & (time <= stop)
-                charges.append(float(np.trapezoid(current[inside], time[inside])))
-            currents[(side, level)] = (charges[1] - charges[0]) / HELPER_EXTRA
-    for level in ("lo", "mid", "hi"):
+                pulses.append((width, float(np.trapezoid(current[inside], time[inside]))))
+            (short, _), (long, _) = pulses
+            if not SHORT_WIDTHS[0] <= short <= SHORT_WIDTHS[1] or long - short < 0.5e-9:
+                raise BenchError(f"helper fixture, {side} at {level} VCTRL: pulses of {short * 1e12:.0f} and "
+                                 f"{long * 1e12:.0f} ps, want a short one of {SHORT_WIDTHS[0] * 1e12:.0f} to "
+                                 f"{SHORT_WIDTHS[1] * 1e12:.0f} ps and a long one 0.5 ns wider")
+            found[(side, level)] = tuple(pulses)
+    return found
+
+
+def helper_currents(pulses):
+    """Up and down current at each VCTRL level, the long less the short pulse's charge over the width
+    between them. The widths are those of UPD and DND at half swing, as pfd_dz puts them out."""
+    currents = {}
+    for key, ((short, short_charge), (long, long_charge)) in pulses.items():
+        currents[key] = (long_charge - short_charge) / (long - short)
+    for level in HELPER_LEVELS:
         up, down = currents[("up", level)], currents[("down", level)]
         if not (up > 0 > down):
             raise BenchError(f"helper pump at {level} VCTRL: up {up * 1e3:.3f} mA, down {down * 1e3:.3f} mA, "
@@ -466,20 +569,10 @@ def helper_currents(first):
     return currents
 
 
-def helper_lost_widths(first, currents):
-    """Width each pump loses at each VCTRL level, the short pulse's width less its charge over the current.
-
-    The short pulses are HELPER_SHORT wide at half swing.
-    """
-    time = first["time"]
-    lost = {}
-    for level in ("lo", "mid", "hi"):
-        current = first[f"ihelp_{level}"]
-        for side, (short, _) in HELPER_PULSES.items():
-            inside = (time >= short[0]) & (time <= short[1])
-            charge = float(np.trapezoid(current[inside], time[inside]))
-            lost[(side, level)] = HELPER_SHORT - charge / currents[(side, level)]
-    return lost
+def helper_lost_widths(pulses, currents):
+    """Width each pump loses at each VCTRL level: the short pulse's UPD or DND width less its charge
+    over the current. The up pump's stretch after UPD falls makes it negative where it gains."""
+    return {key: short - charge / currents[key] for key, ((short, charge), _) in pulses.items()}
 
 
 def filter_fit(first):
@@ -558,29 +651,30 @@ def lock_sweep(params, constants, band, errors):
 
 
 def measured_params(runner):
-    """Loop parameters from one ngspice run of the block fixtures, with the figures behind them."""
-    echoed = runner.run()
+    """Loop parameters from the block fixtures' ngspice runs, with the figures behind them."""
     vdd = runner.vdd
-    first = runner.read("first.txt", FIRST_VECTORS)
-    sweep = runner.read("sweep.txt", SWEEP_VECTORS)
 
-    # Blocks
-    if runner.band is None:
-        bands = BandTable(band_points(runner, first))
-    else:
-        bands = BandTable(band_points(runner, first, band=runner.band, others=()))
-    r_ohm, c1, c2 = filter_fit(first)
+    # Band table on the VCO deck
+    first, others = runner.run_vco(runner.sweep_band, TABLE_BANDS if runner.band is None else ())
+    bands = BandTable(band_points(first, others, runner.sweep_band))
+
+    # Helper pump through pfd_dz, and the filter
+    fixture = runner.run_helper()
+    r_ohm, c1, c2 = filter_fit(fixture)
+    pulses = helper_pulses(fixture, vdd)
+    currents = helper_currents(pulses)
+    lost = helper_lost_widths(pulses, currents)
+
+    # Sampler, pump and helper PFD on the running VCO
+    echoed, sweep = runner.run_sweep()
     cycles, f_sweep = sweep_cycles(sweep, vdd, c1, c2)
     amplitude, phase, held_offset, _ = sampler_fit(cycles[:, 0], cycles[:, 1])
     dead_zone, offset, least_up, least_down = helper_gate(sweep, vdd)
-    currents = helper_currents(first)
-    lost = helper_lost_widths(first, currents)
 
     # The sweep slides the VCO by 50 ps a period, and the pump's mirrors still carry the previous
     # period's held voltage, which made the pump read four times too weak and its zero 34 ps late at
     # tt. The pump is measured on a still tank instead, at the sweep's common mode near the zero.
-    near_zero = np.abs(cycles[:, 1]) < amplitude / 2
-    common = float(np.median(cycles[near_zero, 4] if np.any(near_zero) else cycles[:, 4]))
+    common = lock_common(cycles, amplitude)
     held, charge = pump_cycles(runner.run_pump(common), vdd).T
     gain, charge_max, zero_v, pump_rms = pump_fit(held, charge)
     zero_lag = detector_zero(amplitude, phase, held_offset, zero_v, gain)
@@ -596,15 +690,20 @@ def measured_params(runner):
         r_ohm=r_ohm, c1_f=c1, c2_f=c2, vmid=VMID, vdd=vdd,
         source=f"model bench at {runner.corner}", corner=runner.corner)
 
-    # Helper current at the preset band's lock point
+    # Helper current and lost width at the preset band's lock point
     band = params.nearest_band() if runner.band is None else runner.band
     vlock = lock_vctrl(params, band)
     levels = [WINDOW[0], VMID, WINDOW[1]]
-    icp_up = float(np.interp(vlock, levels, [currents[("up", level)] for level in ("lo", "mid", "hi")]))
-    icp_down = float(np.interp(vlock, levels, [-currents[("down", level)] for level in ("lo", "mid", "hi")]))
-    lost_up = float(np.interp(vlock, levels, [lost[("up", level)] for level in ("lo", "mid", "hi")]))
-    lost_down = float(np.interp(vlock, levels, [lost[("down", level)] for level in ("lo", "mid", "hi")]))
+    icp_up = float(np.interp(vlock, levels, [currents[("up", level)] for level in HELPER_LEVELS]))
+    icp_down = float(np.interp(vlock, levels, [-currents[("down", level)] for level in HELPER_LEVELS]))
+    lost_up = float(np.interp(vlock, levels, [lost[("up", level)] for level in HELPER_LEVELS]))
+    lost_down = float(np.interp(vlock, levels, [lost[("down", level)] for level in HELPER_LEVELS]))
     params = replace(params, icp_up=icp_up, icp_down=icp_down, lost_up_s=lost_up, lost_down_s=lost_down)
+
+    # VCO core power at the preset band and VMID
+    if band != runner.sweep_band:
+        first, _ = runner.run_vco(band, stop=STEP_AT, name="model_vco_power", first="power")
+    vco_power = core_power(first, vdd)
 
     figures = {"sweep_band_f_vmid_ghz": echoed["f_first"] / 1e9}
     for band_code, volts, hertz in bands.points:
@@ -628,6 +727,9 @@ def measured_params(runner):
         figures[f"icp_{side}_{level}_ma"] = abs(amps) * 1e3
     for (side, level), seconds in sorted(lost.items()):
         figures[f"lost_{side}_{level}_ps"] = seconds * 1e12
+    for (side, level), ((short, _), (long, _)) in sorted(pulses.items()):
+        figures[f"pulse_{side}_{level}_short_ps"] = short * 1e12
+        figures[f"pulse_{side}_{level}_long_ps"] = long * 1e12
     figures |= {
         "icp_ma": min(icp_up, icp_down) * 1e3,
         "lost_up_ps": lost_up * 1e12,
@@ -641,6 +743,7 @@ def measured_params(runner):
         "r_kohm": r_ohm / 1e3,
         "c1_pf": c1 * 1e12,
         "c2_pf": c2 * 1e12,
+        "vco_power_mw": vco_power * 1e3,
     }
     return params, band, vlock, figures
 

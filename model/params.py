@@ -131,7 +131,9 @@ class LoopParams:
     amplitude_v: float           # sampler's held differential amplitude A
     pump_charge_per_volt: float  # gm times pump pulse width, C/V
     pump_charge_max: float       # charge per cycle where the gm pair runs out of tail, C
-    icp_up: float                # helper pump currents, A
+    # The helper's pulse is the UPD or DND width at half swing, as pfd_dz drives the pump. The pump
+    # takes its current from the bias block, and each figure is taken at the lock point's VCTRL.
+    icp_up: float                # helper pump currents, A, from the charge between two pulse widths
     icp_down: float
     dead_zone_s: float           # half-width D of the no-pulse window
     helper_offset_s: float       # helper error o at the sampler's lock point
@@ -142,8 +144,8 @@ class LoopParams:
     vdd: float
     min_pulse_up_s: float = 0.0  # narrower helper pulses never leave the PFD
     min_pulse_down_s: float = 0.0
-    lost_up_s: float = 0.0       # pulse width the helper pump loses while its switch turns on
-    lost_down_s: float = 0.0
+    lost_up_s: float = 0.0       # pulse width less the pump's charge over its current; negative where
+    lost_down_s: float = 0.0     # the up pump's stretch after UPD falls gives more than it loses
     vctrl_min: float = 0.4       # guaranteed VCTRL window
     vctrl_max: float = 1.4
     source: str = "typed-in design values"

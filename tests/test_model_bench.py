@@ -103,41 +103,83 @@ def test_sampler_fit_needs_most_of_a_period():
         bench.sampler_fit(lag, np.sin(2 * np.pi * lag))
 
 
+def test_lock_common_takes_the_slope_where_a_later_vco_gives_more_charge():
+    lag = sweep_lags(count=30, step=1 / 29)
+    held = -1.5 * np.sin(2 * np.pi * lag)
+    charge = 10e-15 * np.sin(2 * np.pi * lag - 0.6)
+    # common mode 1.29 V about lag 0, where held falls and the charge rises, and 1.37 V about lag 0.5
+    common = np.where(np.cos(2 * np.pi * lag) > 0, 1.29, 1.37)
+    cycles = np.column_stack([lag, held, charge, np.zeros_like(lag), common])
+    assert bench.lock_common(cycles, 1.5) == pytest.approx(1.29)
+    assert bench.lock_common(np.column_stack([lag, held, -charge, np.zeros_like(lag), common]), 1.5) == pytest.approx(1.37)
+
+
 # ----------------------------------------------------------------------------
 # Helper pump and filter
 # ----------------------------------------------------------------------------
 
-def helper_waveform(up_amps, down_amps):
+def helper_waveform(up_amps, down_amps, widths=(0.64e-9, 1.64e-9)):
+    """UPD and DND pulses of two widths at half swing, and a pump current 40 ps shorter with injection."""
     time = np.arange(0, 25e-9, 2e-12)
     current = np.zeros_like(time)
-    pulses = [(5e-9, 0.6e-9, up_amps), (9e-9, 1.6e-9, up_amps), (13e-9, 0.6e-9, down_amps), (17e-9, 1.6e-9, down_amps)]
-    for start, width, amps in pulses:
-        current[(time >= start) & (time < start + width)] += amps
+    upd = np.zeros_like(time)
+    dnd = np.zeros_like(time)
+    pulses = [(5e-9, widths[0], up_amps, upd), (9e-9, widths[1], up_amps, upd),
+              (13e-9, widths[0], down_amps, dnd), (17e-9, widths[1], down_amps, dnd)]
+    for start, width, amps, gate in pulses:
+        gate[(time >= start) & (time < start + width)] = 1.8
+        current[(time >= start) & (time < start + width - 40e-12)] += amps
         # switch injection, the same for either width
         current[(time >= start) & (time < start + 20e-12)] += 0.3e-3
     data = {"time": time}
     for level in ("lo", "mid", "hi"):
-        data[f"ihelp_{level}"] = current
+        data |= {f"ihelp_{level}": current, f"upd_{level}": upd, f"dnd_{level}": dnd}
     return data
 
 
 def test_helper_currents_from_two_widths():
-    currents = bench.helper_currents(helper_waveform(0.8e-3, -0.5e-3))
+    pulses = bench.helper_pulses(helper_waveform(0.8e-3, -0.5e-3), 1.8)
+    currents = bench.helper_currents(pulses)
     assert currents[("up", "mid")] == pytest.approx(0.8e-3, rel=0.01)
     assert currents[("down", "hi")] == pytest.approx(-0.5e-3, rel=0.01)
+    assert pulses[("up", "lo")][0][0] == pytest.approx(0.64e-9, abs=3e-12)
 
 
 def test_lost_widths_from_the_short_pulse():
     # 0.6 ns of current and 6 fC of injection against 0.64 ns at half swing, on a 2 ps grid
-    data = helper_waveform(0.8e-3, -0.5e-3)
-    lost = bench.helper_lost_widths(data, bench.helper_currents(data))
+    pulses = bench.helper_pulses(helper_waveform(0.8e-3, -0.5e-3), 1.8)
+    lost = bench.helper_lost_widths(pulses, bench.helper_currents(pulses))
     assert lost[("up", "mid")] == pytest.approx(32.5e-12, abs=5e-12)
     assert lost[("down", "lo")] == pytest.approx(52e-12, abs=5e-12)
 
 
 def test_helper_currents_refuse_swapped_pumps():
     with pytest.raises(bench.BenchError):
-        bench.helper_currents(helper_waveform(-0.8e-3, 0.5e-3))
+        bench.helper_currents(bench.helper_pulses(helper_waveform(-0.8e-3, 0.5e-3), 1.8))
+
+
+def test_helper_pulses_refuse_both_sides_at_once():
+    data = helper_waveform(0.8e-3, -0.5e-3)
+    data["dnd_mid"] = data["dnd_mid"].copy()
+    data["dnd_mid"][(data["time"] >= 5e-9) & (data["time"] < 5.1e-9)] = 1.8
+    with pytest.raises(bench.BenchError):
+        bench.helper_pulses(data, 1.8)
+
+
+def test_helper_pulses_refuse_a_short_pulse_out_of_range():
+    with pytest.raises(bench.BenchError):
+        bench.helper_pulses(helper_waveform(0.8e-3, -0.5e-3, widths=(0.1e-9, 1.1e-9)), 1.8)
+
+
+def test_helper_sources_space_each_pair_by_its_error():
+    lines = bench.helper_sources()
+    edges = {}
+    for line in lines:
+        name, words = line.split()[0], line[line.index("(") + 1:line.rindex(")")].split()
+        times = [float(word) for word in words[0::2]]
+        edges[name] = times[1::4][:len(bench.HELPER_PAIRS)]
+    for index, (_, lead) in enumerate(bench.HELPER_PAIRS):
+        assert edges["vhdiv"][index] - edges["vhref"][index] == pytest.approx(lead, abs=1e-15)
 
 
 def filter_waveform(r_ohm, c1, c2):
