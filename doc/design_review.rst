@@ -10,8 +10,11 @@ second reading added three cases (R and S). Runs of the first loop gave the
 repairs P0 to P6, a reading of the landed netlists gave V1 to V4 (V1 is P6),
 the model bench found H1, and the work on the model and the loop benches
 found H2, L1, B1, O1, C1 and F1. A review of the design at its limits gave
-W1, W3, W8 and W9, which also close C1, and the first sign-off run of those
-fixes gave M1. The table below lists each fault with its
+W1 to W10, which also close C1, and a review of those fixes gave X1 to
+X5. The first sign-off run of the fixes of the VCO and the bias gave M1,
+and moving the benches onto the real VCO and bias gave Y1 and Y2. W5, W6,
+X1, X2, X4 and X5 belong to the loop's redesign for 4 MHz and are not in
+the table yet. The table below lists each fault with its
 failing case, its severity, the fix taken and the test or run that covers it.
 A test that belongs to work not yet built is marked as not yet run. Figures
 come from the schematic, in single-bench `signoff sim` runs at each corner
@@ -313,9 +316,13 @@ those of S1, which come from a hand run of the sampler at tt.
        pfet gated by VCTRL limits the upper channel bias near VCTRL 0 V
        (note on the varactor at the rails). vco_bands walks VCTRL from VDD
        to 0 V in every band and prints the worst device voltage and the
-       least swing over it. The logic's hold of VMID in the failed state
-       belongs to the next piece of work.
-     - vco_bands (rows vco_stress, vco_stress_cold, vco_swing,
+       least swing over it. In every failed state pll_ctrl now holds
+       VCTRL_PRESET high and FLL_EN and SSPD_EN low, and the model's
+       sequencer does the same (note on the failed state's preset).
+     - cocotb cases reference_outside_bands, count_clock_stopped,
+       helper_never_quiet and count_clock_resumed_after_restart check the
+       preset and FLL_EN at CAL_FAIL (run logic/final, passed), and
+       tests/test_model.py the model's sequencer. vco_bands (rows vco_stress, vco_stress_cold, vco_swing,
        vco_swing_cold): worst device voltage 1.827, 1.736, 1.915 and
        1.778 V at tt, slow, fast and slow at -40 °C, least swing 1.175,
        0.830, 1.457 and 0.866 V, met (runs vb/tt_a, vb/slow_a,
@@ -362,8 +369,8 @@ those of S1, which come from a hand run of the sampler at tt.
        current on an n-diffusion resistor summed with a CTAT current from
        a pnp (note on the bias reference). The pump_bias bench drives the
        gm and helper pumps from the bias block. The dz, offset and
-       helper_pump benches still use ideal sources; that belongs to the
-       next piece of work.
+       helper_pump benches now take their currents from the bias block
+       as well (see W4).
      - pump_bias (rows helper_current_min, helper_current_max and their
        cold twins): 0.759 to 0.810, 0.759 to 0.823, 0.778 to 0.840 and
        0.617 to 0.686 mA at tt, slow, fast and slow at -40 °C, met. At the
@@ -386,3 +393,113 @@ those of S1, which come from a hand run of the sampler at tt.
        model_agreement 9.1, 26.1 and 23.2 % at tt, slow and fast, both
        missed at slow (and model_agreement at fast) and on the pending
        list.
+   * - W2
+     - CLK_LOGIC is the reference divided by two, so a reference lost in
+       lock froze pll_ctrl with LOCKED and CLK_READY high while the VCO
+       ran free and the PFD, seeing no REFP, pulled VCTRL down.
+     - major
+     - A reference monitor clocked by CNT_CLK samples a two-bit Gray count
+       of CLK_LOGIC/4 and, after three equal samples, holds the sequencer
+       in reset asynchronously (LOCKED, CLK_READY, FLL_EN and SSPD_EN
+       low, VCTRL_PRESET high) within 23.3 reference periods of the last
+       CLK_LOGIC edge (20 in lock). It sets the sticky REF_LOST bit, and
+       its release is synchronised to CLK_LOGIC, so the sequence restarts
+       from the band search when the reference returns.
+     - cocotb cases reference_stopped_in_lock (hold 89.5 and 87.5 ns
+       after the last CLK_LOGIC edge), reference_returns (relock in band
+       6), reference_gap_in_count_window and
+       reference_lost_count_clock_dead (run logic/final, loop model,
+       passed).
+   * - X3
+     - A monitor that samples a 50 MHz toggle of CLK_LOGIC on CNT_CLK
+       reads it as stopped in every lock, because CNT_CLK is exactly half
+       of CLK_LOGIC at a fixed phase. A single CLK_LOGIC/4 toggle still
+       tripped 17 times in 256 cycles at that ratio with jitter (run
+       logic/probe/one_toggle, on a copy).
+     - major
+     - The two toggles of the Gray count lie a quarter period apart, so
+       one of them changes at every sample from 43 to 57 MHz at any phase
+       (note on the monitor's single toggle).
+     - cocotb cases lock_at_exact_ratio (15 phase and jitter settings, no
+       trip) and search_at_count_clock_ends (43 and 57 MHz, counts within
+       one of the expected, no trip), run logic/final, passed.
+   * - W7
+     - A count window whose CNT_CLK stopped with the gate open left the
+       counter busy, and after RESTART a resumed count read 707 against
+       500.2 and the search ended in band 9 with CAL_FAIL (run
+       logic/probe/no_drain, on a copy). SLIP trips at +62 ps but -106 ps,
+       because the helper's least up and down pulses differ.
+     - minor
+     - A search opens a window only once the counter reports idle, under
+       the watchdog (note on the count after a stopped clock). The SLIP
+       bit's two trip points, +(D - o + p_up) and -(D + o + p_down), are
+       given in the logic's README instead of matching the pulses, which
+       would need a change of the helper PFD.
+     - cocotb case count_clock_resumed_after_restart (run logic/final,
+       passed).
+   * - W4
+     - The dz bench drove the divider from an ideal 0.5 V tank, the
+       offset bench from an ideal tank at VDD/2 with an ideal 20 µA
+       IB_GM, outbuf from a typed swing, and the model bench drove the
+       helper pump from ideal edges, so helper_idle, static_phase_error
+       and the duty rows were signed off on stand-ins.
+     - major
+     - dz drives pulser, div_buf, div16 and pfd_dz from vco_core with its
+       coil, the sampler, gm_pump and out_buf, with IB_CP and IB_GM from
+       the bias block, in the band the search picks (note on the dz bench
+       on the VCO). offset and outbuf measure the tank's amplitude and
+       common mode on the loaded VCO core in the lock band in every
+       sample and drive their blocks at them, offset with IB_GM from the
+       bias block (notes on the offset bench's real drive and on the
+       outbuf drive). The model bench and helper_pump drive helper_cp
+       through pfd_dz from the bias block (note on the helper on the real
+       drive).
+     - dz (rows dead_zone, helper_idle, and the project row
+       helper_idle_mismatch with three samples a corner): idle margin
+       42.5, 49.9 and 17.9 ps at tt, slow and fast, least over the
+       samples 32.7, 36.4 and 14.4 ps (runs dz/fin2_tt, dz/fin2_slow,
+       dz/smp3_*). offset (row static_phase_error): -1.79 to -0.92,
+       -1.42 to -0.10 and +1.22 to +2.01 ps nominal (runs offset/m2_*),
+       -5.09 to -3.69 ps at slow on the stand-in. outbuf (rows
+       duty_trimmed, duty_untrimmed, outbuf_idle): 49.96, 49.88 and
+       50.02 % trimmed (runs outbuf/final_*). The sign-off run's figures
+       are in the README.
+   * - Y1
+     - On the real helper drive pfd_dz's slower edges lengthen every lost
+       width by 7 to 10 ps, and at slow the up pump's loss at the lock
+       point (31.9 ps) exceeded the least UPD pulse that the dead-zone fit
+       gave (30.8 ps), so 155 of 299 model starts stalled and lock_time
+       read 7.5 µs (run model/new_model_slow).
+     - major
+     - The dead-zone fit reads pulses of 80 to 300 ps, since on the real
+       drive pulses under about 100 ps shrink faster than the phase and
+       mismatch adds 30 to 35 ps runts. The least pulse is then 44.9 ps
+       and every start locks. The helper's up-pulse stretch is not yet
+       re-sized for the longer loss.
+     - model bench at slow (row lock_time) 3.07 µs, every start locked
+       (run model/new_model_slow2), still on the pending list as before.
+   * - Y2
+     - On the real drive the helper stays quiet over the fitted dead zone
+       D plus the PFD's narrowest pulse (50 to 100 ps), wider than D. At
+       slow that window's outer half-width plus \|o\| reached 191 and
+       192 ps in two of three mismatch samples, against 156 ps, so the
+       helper could hand over next to the sampler's neighbouring lock
+       point. The rows judge D as the specification defines it.
+     - major
+     - Not mended. The handover sequences on measured gains at every
+       corner come with the loop's redesign for 4 MHz.
+     - dz prints the inner and outer bounds of the quiet window (runs
+       dz/smp3_slow); no row holds them yet.
+   * - W10
+     - The strobe's high time follows gate delay, 239 to 407 ps against
+       312.5 ps; pfd_dz and helper_cp draw 2.25 mW at tt against 0.5 mW
+       budgeted; a 40/60 reference duty moves the REF_IN-to-hold delay.
+     - minor
+     - The spur was run at slow and -40 °C (W8's loop run, -50.6 dBc).
+       The power table is restated from measured blocks (README). The
+       offset bench prints the hold delay at 40, 50 and 60 % duty (note
+       on the reference duty).
+     - helper_pump at tt: pfd_dz 0.12 mW and helper_cp 1.74 mW idle with
+       FLL_EN high (run model/hp_tt2). offset: hold delay 736.0, 755.2 and
+       782.7 ps at 40, 50 and 60 % at tt, 955.1, 977.8 and 1016.2 ps at
+       slow, 559.8, 578.0 and 599.4 ps at fast (runs offset/m2_*).

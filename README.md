@@ -142,15 +142,15 @@ asynchronous reset and a defined value while RST_N is low.
 |---|---|---|---|
 | CLK_LOGIC | in | | logic clock, the reference divided by two (100 MHz) |
 | RST_N | in | async | reset, active low, released through a two-stage synchroniser |
-| CNT_CLK | in | own clock | f_vco/64, clocks the band counter |
+| CNT_CLK | in | own clock | f_vco/64, clocks the band counter and the reference monitor |
 | HELPER_FLAG | in | async | sticky flag of helper pulses wider than the dead zone |
 | DUTY_CMP | in | async | high when the duty cycle of CLK_OUT is above 50 %, for either value of CHOP |
 | ADDR[2:0], WDATA[7:0], WE | in | CLK_LOGIC | register bus |
 | RDATA[7:0] | out | CLK_LOGIC | read data, one cycle after ADDR |
 | BAND[3:0] | out | CLK_LOGIC | bank code; a set bit switches its capacitor in, so frequency falls as the code rises |
 | TRIM[5:0] | out | CLK_LOGIC | duty trim; code 32 is nominal and duty rises with the code |
-| VCTRL_PRESET | out | CLK_LOGIC | holds VCTRL at VMID during start-up and the band search |
-| FLL_EN | out | CLK_LOGIC | enables the helper pump; it stays high in lock, where the helper idles in its dead zone |
+| VCTRL_PRESET | out | CLK_LOGIC | holds VCTRL at VMID during start-up, the band search, every failed state and a lost reference |
+| FLL_EN | out | CLK_LOGIC | enables the helper pump; it stays high in lock, where the helper idles in its dead zone, and low in every failed state |
 | SSPD_EN | out | CLK_LOGIC | enables the sampler's pump (handover) |
 | FLAG_CLR | out | CLK_LOGIC | clears HELPER_FLAG in the first cycle of each lock window |
 | CHOP | out | CLK_LOGIC | swaps the duty detector's inputs and output sense |
@@ -170,9 +170,14 @@ edge with WE high, and reads return one cycle after ADDR.
 | 4 | COUNT_LOW | read | [7:0] of the last window count |
 | 5 | COUNT_HIGH | read | [3:0] count bits [11:8] |
 | 6 | TRIM | read | [5:0] trim code in use |
+| 7 | MONITOR | read, write 1 to clear | [0] REF_LOST, the reference monitor has held the sequencer in reset |
 
-The sequence, the band search, lock detection, the duty SAR and the constants
-are described in `logic/README.md`.
+A reference monitor clocked by CNT_CLK holds the sequencer in reset within
+23.3 reference periods of the last CLK_LOGIC edge (20 in lock), sets REF_LOST,
+and lets the sequence restart from the band search when the reference returns.
+REF_LOST survives the hold and is cleared by writing one or by RST_N. The
+sequence, the band search, lock detection, the reference monitor, the duty SAR
+and the constants are described in `logic/README.md`.
 
 ## 5. Files
 
