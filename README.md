@@ -37,13 +37,15 @@ nets between them.
 ## 2. Results
 
 The figures below come from one `signoff run signoff/todsspll.toml`, run by
-`bash .ci/run` on a clean clone on 2026-12-23 (the second CI run of the work
-on the VCO and the bias at their limits). Every block is simulated from its
+`bash .ci/run` on a clean clone on 2026-12-23 (the CI run of the work on the
+logic and the benches at their limits). Every block is simulated from its
 schematic, since none is drawn yet, with estimated wire loads. Lock time and
 model agreement come from the loop model with gains measured on the
-schematic in the same run. The limits are the specification's, except the
-rows marked as the project's own. Rows that are not met, and parts not built
-yet, are listed in `signoff/pending`.
+schematic in the same run. The dz, offset and outbuf benches drive their
+blocks from the VCO core with its coil and loads and from the bias block.
+The limits are the specification's, except the rows marked as the project's
+own. Rows that are not met, and parts not built yet, are listed in
+`signoff/pending`.
 
 | Row (bench) | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
@@ -54,44 +56,68 @@ yet, are listed in `signoff/pending`.
 | Worst device voltage, VCTRL 0 to VDD (vco_bands, own row) | at most 1.95 V | 1.827 | 1.736 | 1.915 | met; 1.778 at slow, -40 °C |
 | K_vco greatest over least in the window (vco_bands, own row) | at most 2 | 1.53 | 1.64 | 1.47 | met; 2.54 at slow, -40 °C, pending |
 | Least off-bit switch node (vco_bands, own row) | at least 0.1 V | 0.361 | 0.455 | 0.277 | met; 0.412 at slow, -40 °C |
-| VCO drift, 100-150 to 150-200 ns (vco_bands, own row) | at most 0.1 ppm/ns | 0 | 1.2e-11 | 0.046 | met; 1.2e-11 at slow, -40 °C |
+| VCO drift, 100-150 to 150-200 ns (vco_bands, own row) | at most 0.1 ppm/ns | 0.046 | 1.2e-11 | 1.2e-11 | met; 1.2e-11 at slow, -40 °C |
 | Helper pump current from the bias (pump_bias, own rows) | 0.6 to 1.0 mA | 0.759 to 0.810 | 0.759 to 0.823 | 0.778 to 0.840 | met; 0.617 to 0.686 at slow, -40 °C |
-| Static phase error, 20 samples at VCTRL 0.4, 0.9, 1.4 V (offset) | within ±10 ps | -4.24 to +0.59 | -7.24 to -1.75 | +0.53 to +5.91 | met |
-| Dead zone D (dz) | at most 156 ps | 46.5 | 72.4 | 42.6 | met |
-| Helper idle margin (dz) | at least 0 ps | 27.5 | 46.7 | 13.0 | met |
+| Static phase error, 20 samples at VCTRL 0.4, 0.9, 1.4 V (offset) | within ±10 ps | -2.78 to +0.18 | -2.30 to +0.34 | -0.45 to +3.57 | met |
+| Dead zone D (dz) | at most 156 ps | 46.5 | 63.2 | 36.5 | met |
+| Helper idle margin (dz) | at least 0 ps | 42.5 | 49.9 | 17.9 | met |
+| Helper idle margin, 3 samples (dz, own row) | at least 0 ps | 32.7 to 61.6 | 36.4 to 56.1 | 14.4 to 29.5 | met |
 | Reference spur, last 10 locked cycles (loop) | at most -45 dBc | -51.9 | -48.5 | -46.9 | met |
-| Spur of the sampler's tank load, open loop (sampler_load, own row) | at most -45 dBc | -51.7 | -48.5 | -47.2 | met |
-| Duty after trim, 20 samples (outbuf) | 49 to 51 % | 49.87 to 50.17 | 49.73 to 50.28 | 49.94 to 50.25 | met |
-| Duty before trim, 20 samples (outbuf, stretch) | 48 to 52 % | 48.14 to 50.06 | 49.60 to 51.64 | 48.14 to 49.93 | met |
+| Spur of the sampler's tank load, open loop (sampler_load, own row) | at most -45 dBc | -51.7 | -48.5 | -47.3 | met |
+| Duty after trim, 20 samples (outbuf) | 49 to 51 % | 49.95 to 50.21 | 49.81 to 50.05 | 50.01 to 50.31 | met |
+| Duty before trim, 20 samples (outbuf, stretch) | 48 to 52 % | 48.35 to 50.16 | 49.41 to 51.42 | 48.44 to 50.12 | met |
 | CLK_OUT edges with the VCO still (outbuf, own row) | 0 | 0 | 0 | 0 | met |
-| Frequency error in lock (loop) | at most 20 ppm | 3.42 | 1.53 | 4.61 | met |
-| Phase drift in lock (loop) | at most 2 ps | 0.52 | 0.09 | 0.73 | met |
+| Frequency error in lock (loop) | at most 20 ppm | 3.36 | 1.65 | 5.10 | met |
+| Phase drift in lock (loop) | at most 2 ps | 0.52 | 0.12 | 0.84 | met |
 | Helper pulses in the last 40 cycles (loop, own row) | 0 | 0 | 0 | 0 | met |
 | Supply power in lock (loop) | at most 35 mW | 13.31 | | | met at tt, its only corner |
-| Model against transistors on the phase step (loop) | at most 20 % | 9.1 | 26.1 | 23.2 | pending at slow and fast |
-| Lock time, every start locked (model) | at most 3 us | 2.43 | 3.07 | 2.59 | pending at slow |
-| Failed cases of 17 (logic) | 0 | 1 | | | pending |
+| Model against transistors on the phase step (loop) | at most 20 % | 9.2 | 23.0 | 65.4 | pending at slow and fast |
+| Lock time, every start locked (model) | at most 3 us | 2.43 | 3.07 | 2.43 | pending at slow |
+| Failed cases of 24 (logic) | 0 | 1 | | | pending |
 | VCO phase noise, jitter, flow | | | | | not built, pending |
 
-The VCO has a two-segment LVT varactor whose oxide stays within its rating
-for VCTRL from 0 to VDD, a bank whose off bits sit on their own 0.56 VDD
-level, and the bias is a weak-inversion beta multiplier summed with a CTAT
-current (design review cases W1, W3, W8, W9). At slow and -40 °C the lock
-band's K_vco still falls to half its peak at the top of the window; the
-transistor loop there locked all the same (0.66 ppm, 0.10 ps, settled in
-250 ns, -50.6 dBc; `make loop_slow_cold`, crossings note). The model misses
-the transistor loop at slow and fast: at fast it starts from a free VCO
-error read in the 25 ns before the enables that does not show in the
-transistor trajectory, and it has no path for the sampler's load on the
-tank (note on the model bench on the mended VCO). Lock time at slow rose
-to 3.07 us with the band table read 9 ns a level. The logic's failed case
-is a slip that the helper undoes with more charge than the sampler's pump
-can take off the filter within a window (case V3). The model's crossover is
-8.8, 6.1 and 8.9 MHz at tt, slow and fast, against the specification's
-4 MHz (case B1, pending). The loop deck holds 1148 MOSFETs and settled
-within 165 ns at tt, 275 ns at slow and 145 ns at fast; the loop bench with
-its presets and the model comparison took 25 to 27 minutes a corner, and
-the whole CI 266 CPU minutes and 50 minutes on this machine's 8 cores. The
+The model bench measures the helper's dead zone D, its offset o at the
+pump's charge zero and the least up and down pulses p_up and p_down on the
+real drive. They set the SLIP bit's trip points, +(D - o + p_up) for a late
+VCO and -(D + o + p_down) for an early one, as the table below gives them
+from the same run (loop model figures).
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| D (ps) | 40.7 | 47.2 | 38.2 |
+| o (ps) | 8.4 | 3.4 | -22.3 |
+| p_up, p_down (ps) | 75.5, 26.1 | 44.9, 44.0 | 0, 52.0 |
+| SLIP trips at (ps) | +107.8, -75.3 | +88.7, -94.5 | +60.5, -67.9 |
+
+The supply power of the locked loop at tt is split below. The VCO core, the
+helper and the bias are measured apart. The rest (reference path, sampler,
+gm pump, dividers, output buffer and duty detector) is the loop's total less
+those three.
+
+| Block | Power at tt (mW) | Run |
+|---|---|---|
+| VCO core in the lock band at VMID | 6.28 | model bench, CI run above |
+| pfd_dz and helper_cp, idle with FLL_EN high | 1.86 | helper_pump, run model/hp_tt2 of this work |
+| bias | 0.24 | pump_bias, CI run above |
+| rest | 4.93 | loop total 13.31 less the above |
+| whole loop in lock | 13.31 | loop, CI run above |
+
+The helper pump steers its 0.8 mA rather than switching it off, so it idles
+at 1.74 mW, against 0.5 mW that the first power budget gave the helper.
+
+The model misses the transistor loop at slow and fast. At fast the preset's two free runs
+gave a secant gain of 54 MHz/V against 96 from the band probe, which left
+the free VCO 362 ppm off before the enables, and the model started from
+that error overshoots (65.4 %, against 23.2 % in the previous sign-off
+run). The settling run was cut from 200 to 120 ns in this work and the band
+probe moved to a VCO-only deck; which of the two moved the preset at fast
+was not run apart. At slow it
+has no path for the sampler's load on the tank (note on the model bench on
+the mended VCO). The logic's failed case is a slip that the helper undoes
+with more charge than the sampler's pump can take off the filter within a
+window (case V3). The model's crossover is 9.0, 6.6 and 8.5 MHz at tt, slow
+and fast, against the specification's 4 MHz (pending). The transistor loop
+settled within 165 ns at tt, 270 ns at slow and 150 ns at fast. The
 crossings are recorded in `doc/notes/crossings.md`.
 
 ## 3. Use
