@@ -81,3 +81,18 @@ to seven other runs during the new runs: the same 510 ns closed loop took
 16.4 minutes in new_loop_tt1 against 11.4 in base_loop_tt. Scaled by that
 ratio the tt run comes to about 21 minutes. Its closed loop and the model
 comparison are now about 80 % of the bench.
+
+## 4. The preset at fast in the CI run
+
+In the CI run of this work the loop bench at fast still locked (5.10 ppm,
+0.84 ps, settled 150 ns after the enables), but its presets ended farther
+from the target than before. The first free run read 409 ppm, the secant
+gain between the two free runs came out 54 MHz/V against 96 MHz/V from the
+band probe, and the second free run was still 178 ppm off, so the VCO ran
+362 ppm off in the 25 ns before the enables (against about -226 ppm in the
+run before this work). The model comparison starts from that error and
+read 65.4 % against 23.2 % before (row model_agreement, pending). The
+settling run's cut to 120 ns and the probe on the VCO-only deck were not
+run apart at fast, so which of them moved the preset is not known. A fix
+would run the preset at fast with each change alone, and correct VCTRL a
+third time where the secant gain leaves the probe's by more than a third.

@@ -49,3 +49,10 @@ to 5.6 CPU minutes at tt. It was dropped, for three reasons.
   follows the first nanosecond of CLK_OUT after it. With the tap forced to
   its settled mean and the clock rising at 0.5 ns instead of 1 ns, the
   nominal sample at tt moved from code 36 to 37.
+
+The bench was later reworked for the drive measured on the VCO core (note
+on the outbuf drive). Its runs then showed that the guess above did not
+avoid gmin stepping at tt and slow either: 19 of 22 runs a sample still
+stepped. The reworked bench feeds each run's operating point back as
+nodesets, which leaves no stepping at tt and slow and two or three runs at
+fast.
