@@ -12,7 +12,7 @@ the model bench found H1, and the work on the model and the loop benches
 found H2, L1, B1, O1, C1 and F1. A review of the design at its limits gave
 W1 to W10, which also close C1, and a review of those fixes gave X1 to
 X5. The first sign-off run of the fixes of the VCO and the bias gave M1,
-and moving the benches onto the real VCO and bias gave Y1 and Y2. W5, W6,
+and moving the benches onto the real VCO and bias gave Y1 to Y3. W5, W6,
 X1, X2, X4 and X5 belong to the loop's redesign for 4 MHz and are not in
 the table yet. The table below lists each fault with its
 failing case, its severity, the fix taken and the test or run that covers it.
@@ -490,6 +490,15 @@ those of S1, which come from a hand run of the sampler at tt.
        corner come with the loop's redesign for 4 MHz.
      - dz prints the inner and outer bounds of the quiet window (runs
        dz/smp3_slow); no row holds them yet.
+   * - Y3
+     - In the CI run of this work the loop bench's presets at fast gave a
+       secant gain of 54 MHz/V against 96 from the probe and left the free
+       VCO 362 ppm off before the enables, and the model comparison read
+       65.4 % against 23.2 % before.
+     - major
+     - Not mended. The 120 ns settling run and the probe on the VCO-only
+       deck were not run apart at fast (note on the loop bench's presets).
+     - loop bench at fast (row model_agreement), on the pending list.
    * - W10
      - The strobe's high time follows gate delay, 239 to 407 ps against
        312.5 ps; pfd_dz and helper_cp draw 2.25 mW at tt against 0.5 mW
