@@ -18,7 +18,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from measure import deadzone, measure, waveform  # noqa: E402
-from model import linear  # noqa: E402
+from model import linear, sequences  # noqa: E402
 from model.params import BandTable, LoopParams, ParameterError, rtl_constants  # noqa: E402
 from model.sequencer import lock_run  # noqa: E402
 
@@ -600,6 +600,133 @@ def filter_fit(first):
 
 
 # ----------------------------------------------------------------------------
+# Helper flag from its fixture
+# ----------------------------------------------------------------------------
+
+# Each pair of the flag fixture is a helper error, DIV less REFP. The first, at the PFD's own lock
+# point, clears its power-up state. Each side then steps finely across the flag's trip point and
+# on to pulses wide enough for the dead zone's line fit. FLAG_CLR is high between pairs, late enough
+# for slow, where the flag rises 1.2 ns after the source edges (debug run probe_slow of the work on
+# the slip).
+FLAG_FINE    = np.arange(40e-12, 161e-12, 5e-12)
+FLAG_WIDE    = (200e-12, 250e-12, 300e-12)
+FLAG_START   = 10e-9
+FLAG_PERIOD  = 4e-9
+FLAG_HIGH    = 0.8e-9
+FLAG_CLEAR   = (2.4e-9, 3.2e-9)
+FLAG_EDGE    = 100e-12
+FLAG_STEP    = 5e-12
+FLAG_VECTORS = ["upd", "dnd", "flag"]
+FLAG_PROBES  = "v(fup) v(fdn) v(fflag)"
+
+
+def flag_errors():
+    side = np.concatenate([FLAG_FINE, FLAG_WIDE])
+    return np.concatenate([[0.0], side, -side])
+
+
+def flag_sources():
+    """REF, DIV and FLAG_CLR sources of the flag fixture."""
+    rising = {"fref": [], "fdiv": []}
+    clear = [(0.0, 1.0), (FLAG_START - 3e-9, 1.0), (FLAG_START - 3e-9 + FLAG_EDGE, 0.0)]
+    for index, lead in enumerate(flag_errors()):
+        at = FLAG_START + index * FLAG_PERIOD
+        rising["fref"].append(at + max(-lead, 0.0))
+        rising["fdiv"].append(at + max(lead, 0.0))
+        clear += [(at + FLAG_CLEAR[0], 0.0), (at + FLAG_CLEAR[0] + FLAG_EDGE, 1.0),
+                  (at + FLAG_CLEAR[1], 1.0), (at + FLAG_CLEAR[1] + FLAG_EDGE, 0.0)]
+    waves = {}
+    for name, edges in rising.items():
+        points = [(0.0, 0.0)]
+        for edge in edges:
+            points += [(edge, 0.0), (edge + HELPER_EDGE, 1.0), (edge + FLAG_HIGH, 1.0),
+                       (edge + FLAG_HIGH + HELPER_EDGE, 0.0)]
+        waves[name] = points
+    waves["fclr"] = clear
+    return [f"v{name} {name} 0 pwl(" + " ".join(f"{time:.6g} {{{level:g}*vdd}}" for time, level in points) + ")"
+            for name, points in waves.items()]
+
+
+def run_flag(runner):
+    """Flag fixture: each pair's UPD and DND and HELPER_FLAG, into flag.txt.
+
+    The step is held to 5 ps, because at 6 ps the time step collapsed at slow 68.4 ns into the run
+    (run flag_slow of the work on the slip).
+    """
+    stop = FLAG_START + flag_errors().size * FLAG_PERIOD
+    text = runner.deck("model_flag_run", "helper flag", {"vmid": VMID},
+                       [ROOT / "benches/helper_edges.sp", ROOT / "benches/model_flag.sp"], flag_sources(),
+                       [*OPERATING_POINT, f"tran {FLAG_STEP:.3g} {stop:.6g} 0 {FLAG_STEP:.3g}",
+                        f"wrdata flag.txt {FLAG_PROBES}"])
+    if FALLBACK in text:
+        raise BenchError("the flag fixture's operating point came only from the 20 ns transient fallback; "
+                         f"see {runner.folder / 'model_flag_run.log'}")
+    return runner.read("flag.txt", FLAG_VECTORS)
+
+
+def flag_table(data, vdd):
+    """Helper error, UPD and DND width (s) and HELPER_FLAG's verdict of each pair."""
+    time = data["time"]
+    half = vdd / 2
+    rows = []
+    for index, error in enumerate(flag_errors()):
+        at = FLAG_START + index * FLAG_PERIOD
+        start, stop = at - 0.4e-9, at + FLAG_CLEAR[0]
+        if np.interp(start, time, data["flag"]) > half:
+            raise BenchError(f"flag fixture: HELPER_FLAG not cleared before the pair at {at * 1e9:.1f} ns")
+        up = deadzone.pulse_width(time, data["upd"], half, start, stop)
+        down = deadzone.pulse_width(time, data["dnd"], half, start, stop)
+        flagged = float(np.interp(stop - 50e-12, time, data["flag"])) > half
+        rows.append((error, up, down, flagged))
+    return np.array(rows)
+
+
+def flag_margins(table):
+    """Error past the fixture's own dead-zone edge at which HELPER_FLAG sets, UP and DN (s), with the
+    trip points and the least errors that put a pulse on UPD and DND."""
+    found = {}
+    for side, column, other, name in ((1, 1, 2, "up"), (-1, 2, 1, "down")):
+        rows = table[side * table[:, 0] > 0]
+        error, width, flagged = side * rows[:, 0], rows[:, column], rows[:, 3] > 0
+        if np.any(rows[:, other] > 0):
+            raise BenchError(f"flag fixture: the {name} side's pairs pulse the other output")
+        edge, _ = deadzone.edge_of_pulses(error * 1e12, width * 1e12, f"flag fixture {name.upper()}")
+        if flagged.all() or not flagged.any():
+            raise BenchError(f"flag fixture: HELPER_FLAG {'always' if flagged.all() else 'never'} set on the "
+                             f"{name} side")
+        first, last = error[flagged].min(), error[~flagged].max()
+        if last > first:
+            raise BenchError(f"flag fixture: HELPER_FLAG on the {name} side clear at {last * 1e12:.0f} ps, beyond "
+                             f"a set flag at {first * 1e12:.0f} ps")
+        if np.any(width[~flagged] > 0):
+            raise BenchError(f"flag fixture: a {name.upper()} pulse without HELPER_FLAG")
+        trip = (first + last) / 2
+        found[name] = {"margin": trip - edge * 1e-12, "trip": trip, "edge": edge * 1e-12,
+                       "pulse": error[width > 0].min()}
+    return found
+
+
+def helper_flag(runner, params):
+    """Parameters with the flag's margins past D, and the figures behind them."""
+    found = flag_margins(flag_table(run_flag(runner), runner.vdd))
+    up, down = found["up"], found["down"]
+    params = replace(params, flag_margin_up_s=up["margin"], flag_margin_down_s=down["margin"])
+    dead, offset = params.dead_zone_s, params.helper_offset_s
+    figures = {
+        "flag_fixture_dead_zone_ps": (up["edge"] + down["edge"]) / 2 * 1e12,
+        "flag_trip_up_ps": up["trip"] * 1e12,
+        "flag_trip_down_ps": down["trip"] * 1e12,
+        "flag_first_up_pulse_ps": up["pulse"] * 1e12,
+        "flag_first_down_pulse_ps": down["pulse"] * 1e12,
+        "flag_margin_up_ps": up["margin"] * 1e12,
+        "flag_margin_down_ps": down["margin"] * 1e12,
+        "slip_trip_late_ps": (dead - offset + min(up["margin"], params.min_pulse_up_s)) * 1e12,
+        "slip_trip_early_ps": -(dead + offset + min(down["margin"], params.min_pulse_down_s)) * 1e12,
+    }
+    return params, figures
+
+
+# ----------------------------------------------------------------------------
 # Model
 # ----------------------------------------------------------------------------
 
@@ -754,8 +881,10 @@ def main():
         constants = rtl_constants()
     except ParameterError as error:
         raise BenchError(str(error)) from None
-    params, band, vlock, figures = measured_params(Runner())
-    for name, value in figures.items():
+    runner = Runner()
+    params, band, vlock, figures = measured_params(runner)
+    params, flag_figures = helper_flag(runner, params)
+    for name, value in (figures | flag_figures).items():
         print(f"{name} = {value:.5g}" if isinstance(value, float) else f"{name} = {value}")
 
     # Model
@@ -773,6 +902,10 @@ def main():
     print(f"lock_worst_start_phase_ps = {phase * 1e12:.1f}")
     print(f"lock_worst_handover_us = {run.handover_s * 1e6:.3f}")
     print(f"lock_time_us = {worst * 1e6:.3f}")
+
+    # Handover and slips on the sequencer
+    for line in sequences.summary(*sequences.run_sequences(params, constants, band), constants):
+        print(line)
 
 
 if __name__ == "__main__":

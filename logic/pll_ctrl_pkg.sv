@@ -20,7 +20,7 @@ package pll_ctrl_pkg;
   localparam int LOCK_WINDOW_CYCLES = 16;
   localparam int HANDOVER_QUIET_WINDOWS = 2;
   localparam int LOCKED_QUIET_WINDOWS = 4;
-  localparam int LOSS_FLAGGED_WINDOWS = 2;
+  localparam int LOSS_FLAGGED_WINDOWS = 4;
 
   // Duty SAR
   localparam int SAR_BIT_CYCLES = 64;

@@ -18,7 +18,8 @@ class Cycle:
     f_vco_hz: float        # mean VCO frequency over the period
     phase_error_s: float   # VCO zero crossing after the hold instant, wrapped to +-T_vco/2
     helper_error_s: float  # DIV after REFP as the PFD sees it
-    helper_pulse: bool     # UPD or DND wider than the dead zone
+    helper_pulse: bool     # UPD or DND left the PFD
+    helper_flag: bool      # HELPER_FLAG set, by a pulse or a runt
     vctrl_v: float         # at the reference edge, before this period's charge
     sampler_charge_c: float
     helper_charge_c: float
@@ -50,13 +51,24 @@ def pump_charge(params, volts):
 def helper_pulse_width(params, error_s):
     """Signed width of the helper pump pulse left after the dead zone (positive is UP).
 
-    A pulse narrower than the PFD's smallest output never appears, so it neither pumps nor sets the flag.
+    A pulse narrower than the PFD's smallest output never reaches UPD or DND, so it does not pump.
     """
     excess = abs(error_s) - params.dead_zone_s
     smallest = params.min_pulse_up_s if error_s > 0 else params.min_pulse_down_s
     if excess <= 0 or excess < smallest:
         return 0.0
     return math.copysign(excess, error_s)
+
+
+def helper_flagged(params, error_s):
+    """HELPER_FLAG after a period with this error, whether or not a pulse reaches UPD or DND.
+
+    The flag's stretcher takes the lead gates' outputs through inverters of its own, so a runt that
+    never reaches half swing on UPD or DND still sets it. The margins past D come from the flag fixture.
+    """
+    if error_s > 0:
+        return error_s > params.dead_zone_s + params.flag_margin_up_s
+    return -error_s > params.dead_zone_s + params.flag_margin_down_s
 
 
 def helper_charge(params, width_s):
@@ -133,6 +145,7 @@ class Loop:
             self.pfd_slips += step
             helper_error = self.helper_error_s()
         width = helper_pulse_width(params, helper_error)
+        flag = width != 0.0 or helper_flagged(params, helper_error)
 
         # Pump charges at the hold instant
         sampler_q = pump_charge(params, held_voltage(params, self.lag_cycles)) if sspd_en else 0.0
@@ -154,7 +167,7 @@ class Loop:
 
         self.lag_cycles += params.ratio - cycles
         cycle = Cycle(time_s=self.time_s, f_vco_hz=cycles / self.t_ref, phase_error_s=phase_error,
-                      helper_error_s=helper_error, helper_pulse=width != 0.0, vctrl_v=vctrl_edge,
-                      sampler_charge_c=sampler_q, helper_charge_c=helper_q)
+                      helper_error_s=helper_error, helper_pulse=width != 0.0, helper_flag=flag,
+                      vctrl_v=vctrl_edge, sampler_charge_c=sampler_q, helper_charge_c=helper_q)
         self.time_s += self.t_ref
         return cycle

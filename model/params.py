@@ -146,6 +146,8 @@ class LoopParams:
     min_pulse_down_s: float = 0.0
     lost_up_s: float = 0.0       # pulse width less the pump's charge over its current; negative where
     lost_down_s: float = 0.0     # the up pump's stretch after UPD falls gives more than it loses
+    flag_margin_up_s: float = 0.0    # error past the dead zone at which HELPER_FLAG sets, UP and DN
+    flag_margin_down_s: float = 0.0
     vctrl_min: float = 0.4       # guaranteed VCTRL window
     vctrl_max: float = 1.4
     source: str = "typed-in design values"
@@ -174,7 +176,8 @@ def nominal():
     """Typical-corner gains typed in from the design's first-cut targets.
 
     The band table is a 2 nH tank with 26 fF a band step and a varactor of -62 fF/V, which puts band 7.5
-    at 3.2 GHz at VMID with about 34 MHz a band and 80 MHz/V.
+    at 3.2 GHz at VMID with about 34 MHz a band and 80 MHz/V. The flag trips where the least pulse
+    leaves the PFD.
     """
     inductance, centre, step, varactor = 2e-9, 1.2368e-12, 26.3e-15, -61.9e-15
     points = []
@@ -186,7 +189,7 @@ def nominal():
         f_ref=200e6, ratio=16, bands=BandTable(points),
         amplitude_v=0.6, pump_charge_per_volt=0.2e-3 * 0.5e-9, pump_charge_max=30e-6 * 0.5e-9,
         icp_up=0.8e-3, icp_down=0.8e-3, dead_zone_s=80e-12, helper_offset_s=10e-12,
-        min_pulse_up_s=20e-12, min_pulse_down_s=20e-12,
+        min_pulse_up_s=20e-12, min_pulse_down_s=20e-12, flag_margin_up_s=20e-12, flag_margin_down_s=20e-12,
         r_ohm=4e3, c1_f=40e-12, c2_f=2.5e-12, vmid=0.9, vdd=1.8)
 
 
@@ -195,7 +198,8 @@ def typical():
 
     Every value comes from the sign-off run of 2026-12-23 (commit 93aa7bf, schematic) at tt. The
     helper pump's currents are taken at the preset band's lock VCTRL of 1.0015 V, between the bench's
-    VMID and upper-window levels, as the bench itself does.
+    VMID and upper-window levels, as the bench itself does. That run had no flag fixture, so the flag
+    trips at D, earlier than the circuit's.
     """
     # Band table
     points = [

@@ -22,7 +22,7 @@ class LockRun:
     final_phase_s: float
     state: str
     phase_errors: np.ndarray = field(repr=False)
-    helper_pulses: np.ndarray = field(repr=False)
+    helper_flags: np.ndarray = field(repr=False)
 
     @property
     def lock_time_s(self):
@@ -34,8 +34,9 @@ class Sequencer:
 
     HELPER_FLAG is sticky and cleared by FLAG_CLR, passes two synchroniser stages, and is judged one
     logic cycle after each window ends, as in the RTL. LOCKED here is the RTL's entry into the trim
-    state, where LOCKED rises. The failed state holds VCTRL at VMID with the helper off, as the RTL
-    does.
+    state, where LOCKED rises. The trim is taken as done, so CLK_READY follows LOCKED whenever the
+    last window was quiet, and any flagged window in lock sets the sticky SLIP bit. The failed state
+    holds VCTRL at VMID with the helper off, as the RTL does.
     """
 
     def __init__(self, constants):
@@ -61,12 +62,15 @@ class Sequencer:
         self.preset = False
         self.sspd_en = False
         self.locked = False
+        self.clk_ready = False
+        self.last_quiet = False
+        self.slip = False
 
-    def analog(self, helper_pulse):
+    def analog(self, helper_flag):
         """HELPER_FLAG after one reference period."""
         if self.flag_clr:
             self.flag = False
-        elif helper_pulse:
+        elif helper_flag:
             self.flag = True
 
     def clock(self):
@@ -103,6 +107,12 @@ class Sequencer:
         self.locked = self.state == LOCKED
         self.fll_en = self.state != FAILED
         self.preset = self.state == FAILED
+        self.clk_ready = self.state == LOCKED and self.last_quiet
+        self.slip = self.slip or (self.state == LOCKED and flagged_window)
+        if self.window_done:
+            self.last_quiet = not self.window_flagged
+        elif self.state == FAILED:
+            self.last_quiet = False
 
         # Lock windows and the flag synchroniser
         self.window_flagged = self.synchroniser[1]
@@ -125,13 +135,13 @@ def lock_run(params, constants, band=None, start_offset_hz=0.0, start_phase_s=0.
     sequencer = Sequencer(constants)
     t_ref = loop.t_ref
 
-    errors, pulses = [], []
+    errors, flags = [], []
     locked_s = handover_s = np.nan
     for index in range(cycles):
         cycle = loop.step(band, sequencer.fll_en, sequencer.sspd_en, sequencer.preset)
         errors.append(cycle.phase_error_s)
-        pulses.append(cycle.helper_pulse)
-        sequencer.analog(cycle.helper_pulse)
+        flags.append(cycle.helper_flag)
+        sequencer.analog(cycle.helper_flag)
         if index % 2 == 1:
             sequencer.clock()
             now = (index + 1) * t_ref
@@ -149,4 +159,4 @@ def lock_run(params, constants, band=None, start_offset_hz=0.0, start_phase_s=0.
     if outside.size and outside[-1] >= errors.size - TAIL_CYCLES:
         settled_s = np.nan
     return LockRun(locked_s=locked_s, settled_s=settled_s, handover_s=handover_s, final_phase_s=final,
-                   state=sequencer.state, phase_errors=errors, helper_pulses=np.array(pulses))
+                   state=sequencer.state, phase_errors=errors, helper_flags=np.array(flags))

@@ -89,6 +89,27 @@ def test_helper_flag_only_outside_the_dead_zone(params, vlock, lag_s, pulse):
     assert (cycle.helper_charge_c != 0.0) is pulse
 
 
+def test_flag_trips_at_its_margins_past_the_dead_zone(params):
+    from dataclasses import replace
+    edge = replace(params, flag_margin_up_s=0.0, flag_margin_down_s=0.0)
+    pfd = replace(params, flag_margin_up_s=30e-12, flag_margin_down_s=10e-12)
+    dead = params.dead_zone_s
+    assert loop.helper_flagged(edge, dead + 1e-12) and loop.helper_flagged(edge, -dead - 1e-12)
+    assert not loop.helper_flagged(edge, 0.99 * dead) and not loop.helper_flagged(edge, -0.99 * dead)
+    assert not loop.helper_flagged(pfd, dead + 25e-12) and loop.helper_flagged(pfd, dead + 35e-12)
+    assert not loop.helper_flagged(pfd, -dead - 5e-12) and loop.helper_flagged(pfd, -dead - 15e-12)
+
+
+def test_a_runt_sets_the_flag_without_pumping(params, vlock):
+    # o is 10 ps, D 80 ps and the least pulse 20 ps: a lag of 80 ps is 10 ps into the runts
+    from dataclasses import replace
+    pfd = replace(params, flag_margin_up_s=0.0)
+    model = Loop(pfd, BAND, vctrl=vlock, phase_s=80e-12)
+    cycle = model.step(BAND, True, False, False)
+    assert cycle.helper_flag and not cycle.helper_pulse
+    assert cycle.helper_charge_c == 0.0
+
+
 def test_helper_pulls_a_late_vco_up_and_an_early_one_down(params, vlock):
     late = Loop(params, BAND, vctrl=vlock, phase_s=500e-12)
     early = Loop(params, BAND, vctrl=vlock, phase_s=-500e-12)
@@ -239,7 +260,7 @@ def test_lock_follows_the_window_counts(params):
     constants = rtl_constants(CASES / "model_pkg.sv")
     run = lock_run(params, constants, band=BAND, start_offset_hz=10e6, start_phase_s=0.0)
     t_window = constants["LOCK_WINDOW_CYCLES"] * 2 / params.f_ref
-    quiet = np.flatnonzero(run.helper_pulses)[-1] / params.f_ref
+    quiet = np.flatnonzero(run.helper_flags)[-1] / params.f_ref
     assert run.state == "locked"
     assert quiet + 2 * t_window <= run.handover_s <= quiet + 4 * t_window
     assert run.locked_s - run.handover_s == pytest.approx(4 * t_window, abs=2 / params.f_ref)

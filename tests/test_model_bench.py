@@ -182,6 +182,71 @@ def test_helper_sources_space_each_pair_by_its_error():
         assert edges["vhdiv"][index] - edges["vhref"][index] == pytest.approx(lead, abs=1e-15)
 
 
+# ----------------------------------------------------------------------------
+# Helper flag
+# ----------------------------------------------------------------------------
+
+def flag_waveform(edge=40e-12, trip=78e-12, appear=94e-12, swap=False, stuck=False):
+    """UPD and DND of the flag fixture on a 2 ps grid: each pair's pulse grows from its edge but shows
+    only from appear, and HELPER_FLAG sets from trip until FLAG_CLR."""
+    time = np.arange(0, bench.FLAG_START + bench.flag_errors().size * bench.FLAG_PERIOD, 2e-12)
+    upd, dnd, flag = (np.zeros_like(time) for _ in range(3))
+    for index, error in enumerate(bench.flag_errors()):
+        at = bench.FLAG_START + index * bench.FLAG_PERIOD
+        width = 1.04 * (abs(error) - edge)
+        gate = upd if (error > 0) != swap else dnd
+        if abs(error) >= appear:
+            gate[(time >= at + 0.2e-9) & (time < at + 0.2e-9 + width)] = 1.8
+        if abs(error) > trip or stuck:
+            flag[(time >= at + 0.25e-9) & (time < at + bench.FLAG_CLEAR[0] + 20e-12)] = 1.8
+    return {"time": time, "upd": upd, "dnd": dnd, "flag": flag}
+
+
+def test_flag_margins_past_the_fixture_s_edge():
+    found = bench.flag_margins(bench.flag_table(flag_waveform(), 1.8))
+    for side in ("up", "down"):
+        assert found[side]["edge"] == pytest.approx(40e-12, abs=1e-12)
+        assert found[side]["trip"] == pytest.approx(78e-12, abs=2.1e-12)
+        assert found[side]["margin"] == pytest.approx(38e-12, abs=3e-12)
+        assert found[side]["pulse"] == pytest.approx(95e-12, abs=1e-15)
+
+
+def test_flag_table_reads_each_pair():
+    table = bench.flag_table(flag_waveform(), 1.8)
+    assert table.shape == (bench.flag_errors().size, 4)
+    wide = np.flatnonzero(table[:, 0] == 300e-12)[0]
+    assert table[wide, 1] == pytest.approx(1.04 * 260e-12, abs=3e-12) and table[wide, 2] == 0.0
+    assert table[wide, 3] == 1.0 and table[0, 3] == 0.0
+
+
+def test_flag_margins_refuse_a_pulse_without_the_flag():
+    with pytest.raises(bench.BenchError, match="without HELPER_FLAG"):
+        bench.flag_margins(bench.flag_table(flag_waveform(trip=100e-12), 1.8))
+
+
+def test_flag_margins_refuse_swapped_outputs():
+    with pytest.raises(bench.BenchError, match="other output"):
+        bench.flag_margins(bench.flag_table(flag_waveform(swap=True), 1.8))
+
+
+def test_flag_table_refuses_a_flag_that_never_clears():
+    data = flag_waveform(stuck=True)
+    data["flag"][:] = 1.8
+    with pytest.raises(bench.BenchError, match="not cleared"):
+        bench.flag_table(data, 1.8)
+
+
+def test_flag_sources_space_each_pair_by_its_error():
+    lines = bench.flag_sources()
+    edges = {}
+    for line in lines[:2]:
+        name, words = line.split()[0], line[line.index("(") + 1:line.rindex(")")].split()
+        edges[name] = [float(word) for word in words[0::2]][1::4]
+    for index, error in enumerate(bench.flag_errors()):
+        assert edges["vfdiv"][index] - edges["vfref"][index] == pytest.approx(error, abs=1e-15)
+    assert lines[2].startswith("vfclr fclr 0 pwl(")
+
+
 def filter_waveform(r_ohm, c1, c2):
     time = np.arange(0, 23e-9, 5e-12)
     total = c1 + c2

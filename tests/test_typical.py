@@ -59,7 +59,7 @@ def test_model_alone_locks(params):
 def test_helper_idle_at_lock(params):
     loop = settled_loop(params, PRESET_BAND)
     cycles = [loop.step(PRESET_BAND, True, True, False) for _ in range(64)]
-    assert not any(cycle.helper_pulse for cycle in cycles)
+    assert not any(cycle.helper_flag for cycle in cycles)
     assert abs(cycles[-1].phase_error_s) < 1e-12
 
 
@@ -73,7 +73,7 @@ def test_slip_burst_outweighs_the_sampler_pump(params):
     loop = settled_loop(params, PRESET_BAND)
     loop.kick(1 / params.f_target)
     cycles = [loop.step(PRESET_BAND, True, True, False) for _ in range(32)]
-    pulses = np.array([cycle.helper_pulse for cycle in cycles])
+    pulses = np.array([cycle.helper_flag for cycle in cycles])
     burst = sum(cycle.helper_charge_c for cycle in cycles if cycle.helper_charge_c > 0)
     assert pulses[0] and not pulses[-8:].any()
     assert burst > 32 * params.pump_charge_max * 2

@@ -226,7 +226,7 @@ class Analog:
         # Sticky flag, held clear while FLAG_CLR is high
         if flag_clr:
             self.flag = 0
-        elif cycle.helper_pulse or self.flag_stuck or self.forced_pulses:
+        elif cycle.helper_flag or self.flag_stuck or self.forced_pulses:
             self.flag = 1
         self.forced_pulses = max(self.forced_pulses - 1, 0)
         dut.HELPER_FLAG.value = self.flag

@@ -21,6 +21,7 @@ START_WAIT = CONSTANTS["START_WAIT_CYCLES"]
 WINDOW = CONSTANTS["COUNT_WINDOW_CYCLES"]
 TARGET = CONSTANTS["COUNT_TARGET"]
 LOCK_WINDOW = CONSTANTS["LOCK_WINDOW_CYCLES"]
+LOSS_WINDOWS = CONSTANTS["LOSS_FLAGGED_WINDOWS"]
 SAR_BIT = CONSTANTS["SAR_BIT_CYCLES"]
 WATCHDOG = CONSTANTS["WATCHDOG_CYCLES"]
 ACQUIRE_LIMIT = CONSTANTS["ACQUIRE_LIMIT_CYCLES"]
@@ -69,7 +70,7 @@ def model_lock_cycles(loop, band, limit_cycles=ACQUIRE_LIMIT):
     sequencer = Sequencer(CONSTANTS)
     for index in range(2 * limit_cycles):
         cycle = loop.step(band, sequencer.fll_en, sequencer.sspd_en, False)
-        sequencer.analog(cycle.helper_pulse)
+        sequencer.analog(cycle.helper_flag)
         if index % 2 == 1:
             sequencer.clock()
             if sequencer.locked:
@@ -273,7 +274,7 @@ async def handover_lock_cycles(dut):
 
 @cocotb.test()
 async def handover_across_dead_zone(dut):
-    """Handover from helper errors across the dead zone: LOCKED, then no helper pulse for 1 us."""
+    """Handover from helper errors across the dead zone: LOCKED, then HELPER_FLAG clear for 1 us."""
     params = typical()
     band, _ = nearest_band(params, params.f_ref)
     dead_zone = params.dead_zone_s
@@ -292,17 +293,17 @@ async def handover_across_dead_zone(dut):
             continue
         analog.trace.clear()
         samples = await watch(analog, ["LOCKED"], 100)
-        pulses = sum(cycle.helper_pulse for cycle in analog.trace)
+        flags = sum(cycle.helper_flag for cycle in analog.trace)
         first = analog.first_cycle.helper_error_s
         final = analog.trace[-1].phase_error_s
         analog.stop()
 
-        dut._log.info("start %+.2f D (%.1f ps): %d helper pulses in the last 1 us, sampler error "
-                      "%.1f ps", share, first * 1e12, pulses, final * 1e12)
+        dut._log.info("start %+.2f D (%.1f ps): %d flagged periods in the last 1 us, sampler error "
+                      "%.1f ps", share, first * 1e12, flags, final * 1e12)
         if abs(first - share * dead_zone) > 2e-12:
             failures.append(f"start {share:+.2f} D: started at {first * 1e12:.1f} ps")
-        if pulses or min(samples["LOCKED"]) == 0:
-            failures.append(f"start {share:+.2f} D: {pulses} pulses after LOCKED")
+        if flags or min(samples["LOCKED"]) == 0:
+            failures.append(f"start {share:+.2f} D: {flags} flagged periods after LOCKED")
     assert not failures, "; ".join(failures)
 
 
@@ -324,24 +325,28 @@ async def locked_and_ready(dut, seed, **options):
 
 @cocotb.test()
 async def slip_loss_and_relock(dut):
-    """A slip late in a window flags two windows: loss of lock, then relock."""
+    """A slip in each of LOSS_FLAGGED_WINDOWS windows in a row: loss of lock, then relock."""
     analog = await locked_and_ready(dut, seed=61)
     trim = int(dut.TRIM.value)
 
-    # Slip three cycles before the next window starts
-    await RisingEdge(dut.FLAG_CLR)
-    await watch(analog, [], LOCK_WINDOW - 3)
-    analog.loop.kick(1 / 3.2e9)
-
-    samples = await watch(analog, ["LOCKED", "SSPD_EN", "CLK_READY", "TRIM", "CHOP"],
-                          ACQUIRE_LIMIT)
+    # One slip in cycle 2 of each window, so that every window is flagged
+    await FallingEdge(dut.FLAG_CLR)
+    slips = {index * LOCK_WINDOW for index in range(LOSS_WINDOWS)}
+    names = ["LOCKED", "SSPD_EN", "CLK_READY", "TRIM", "CHOP"]
+    samples = {name: [] for name in names}
+    for cycle in range(ACQUIRE_LIMIT):
+        await RisingEdge(dut.CLK_LOGIC)
+        if cycle in slips:
+            analog.loop.kick(1 / 3.2e9)
+        for name in names:
+            samples[name].append(int(getattr(dut, name).value))
     status = await analog.read(ADDR_STATUS)
     analog.stop()
 
     locked = samples["LOCKED"]
     lost = locked.index(0) if 0 in locked else None
     relocked = locked.index(1, lost) if lost is not None and 1 in locked[lost:] else None
-    dut._log.info("LOCKED fell %s and rose %s cycles after the slip, status %s",
+    dut._log.info("LOCKED fell %s and rose %s cycles after the first slip, status %s",
                   lost, relocked, status_text(status))
     assert lost is not None, "LOCKED never fell"
     assert samples["SSPD_EN"][lost + 1] == 0, "SSPD_EN still high after loss of lock"
@@ -351,29 +356,43 @@ async def slip_loss_and_relock(dut):
     assert set(samples["TRIM"]) == {trim} and max(samples["CHOP"]) == 0, "trim moved on relock"
 
 
+# Direction (VCO late is +1) and the cycle of the window, from 0, in which each slip falls
+SLIPS_IN_LOCK = [(1, 2), (-1, 2), (1, 12), (-1, 12)]
+
+
 @cocotb.test()
 async def slip_inside_one_window(dut):
-    """A slip that the helper undoes inside one window sets the slip bit and drops CLK_READY."""
+    """One-period slips each way, early and late in a window, that the loop recovers: SLIP set,
+    CLK_READY low until a quiet window, LOCKED held."""
     analog = await locked_and_ready(dut, seed=62)
+    failures = []
+    for direction, phase in SLIPS_IN_LOCK:
+        # Each slip starts from lock, even after a failed one
+        await until_ready(analog, 2 * ACQUIRE_LIMIT + SAR_CYCLES)
+        await watch(analog, [], 2 * LOCK_WINDOW)
 
-    # Slip as a window opens
-    await FallingEdge(dut.FLAG_CLR)
-    await RisingEdge(dut.CLK_LOGIC)
-    analog.loop.kick(1 / 3.2e9)
+        # FLAG_CLR falls as cycle 1 begins
+        await FallingEdge(dut.FLAG_CLR)
+        await watch(analog, [], phase - 1)
+        analog.loop.kick(direction / 3.2e9)
 
-    samples = await watch(analog, ["LOCKED", "SSPD_EN", "CLK_READY"], 8 * LOCK_WINDOW)
-    status = await analog.read(ADDR_STATUS)
+        samples = await watch(analog, ["LOCKED", "SSPD_EN", "CLK_READY"], 8 * LOCK_WINDOW)
+        status = await analog.read(ADDR_STATUS)
+        ready = samples["CLK_READY"]
+        dut._log.info("slip %+d in cycle %d: CLK_READY low for %d cycles, status %s", direction, phase,
+                      ready.count(0), status_text(status))
+        name = f"slip {direction:+d} in cycle {phase}"
+        if min(samples["LOCKED"]) == 0 or min(samples["SSPD_EN"]) == 0:
+            failures.append(f"{name}: LOCKED or SSPD_EN fell")
+        if 0 not in ready:
+            failures.append(f"{name}: CLK_READY stayed high")
+        if ready[-LOCK_WINDOW:] != [1] * LOCK_WINDOW:
+            failures.append(f"{name}: CLK_READY did not return")
+        if not status & STATUS_SLIP:
+            failures.append(f"{name}: SLIP not set")
+        await analog.write(ADDR_STATUS, STATUS_SLIP)
     analog.stop()
-
-    ready = samples["CLK_READY"]
-    dropped = ready.index(0) if 0 in ready else None
-    dut._log.info("CLK_READY low from %s for %d cycles, status %s", dropped,
-                  ready.count(0), status_text(status))
-    assert min(samples["LOCKED"]) == 1, "LOCKED fell"
-    assert min(samples["SSPD_EN"]) == 1, "SSPD_EN fell"
-    assert dropped is not None, "CLK_READY stayed high"
-    assert ready[-1] == 1, "CLK_READY did not return"
-    assert status & STATUS_SLIP
+    assert not failures, "; ".join(failures)
 
 
 # ----------------------------------------------------------------------------

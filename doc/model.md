@@ -20,12 +20,18 @@ on C2 (VCTRL), and F the band table.
 | Sampler and gm pump | Q_s = q_max tanh(K sin(2πθ) / q_max), with K = gm τ A, when SSPD_EN is high |
 | Helper PFD | h = θ / f_vco + o, less one reference period for each period the PFD has lost |
 | Helper pump | w = |h| - D when that is at least the PFD's least pulse, else zero; Q_h = I_up (w - L_up) or -I_dn (w - L_dn), never of the wrong sign, when FLL_EN is high |
+| Helper flag | set when h > D + m_up or h < -(D + m_dn), or when w > 0 |
 | Filter | V2 += (Q_s + Q_h) / C2, clipped to the rails, then V1 and V2 relax with τ_f = R C1 C2 / (C1 + C2) |
 | VCO | θ += N - ∫ F(band, V2(t)) dt over the period |
 | Preset | V1 = V2 = VMID while VCTRL_PRESET is high |
 
-HELPER_FLAG is set by any period with a helper pulse (w > 0), whether or not
-FLL_EN is high, because the PFD runs in either case. L_up and L_dn are the
+HELPER_FLAG is set whether or not FLL_EN is high, because the PFD runs in
+either case. Its stretcher takes the PFD's lead gates through inverters of its
+own, so it is set by runts that never reach half swing on UPD and DND. It
+therefore trips past the dead zone by the margins m_up and m_dn, which the model
+bench measures on a fixture of its own, and ahead of the first pulse that
+reaches the pump. A period whose error lies between the two sets the flag and
+moves no charge. L_up and L_dn are the
 widths that the helper pump loses while its switch turns on. The lag θ is
 counted from the pump's zero charge point, so o is the helper's error there. The band table is fitted in tank
 capacitance, 1/f² = a0 + a1 band + a2 band² + g(VCTRL), with g a natural
@@ -54,12 +60,15 @@ the loop bench.
 | `Loop.step(band, fll_en, sspd_en, vctrl_preset)` | one reference period, returning a `Cycle` |
 | `Loop.kick(phase_s)` | a phase step (a cycle slip is `kick(T_vco)`) |
 | `sequencer.lock_run(params, constants, ...)` | one acquisition with the sequencer's windows |
+| `sequences.run_sequences(params, constants, band)` | the handovers and the one-period slips each way at eight delays into a lock window, judged on the sequencer's LOCKED, CLK_READY and SLIP |
+| `sequences.summary(handovers, slips, constants)` | the bench's lines: each failed sequence, then failed_sequences and the slip figures |
 | `compare.compare(params, band, path)` | model_error_pct against a loop bench trajectory file |
 | `benches/loop_model.model_error(path, band, start_offset_hz)` | the loop bench's comparison: the gains measured by the model bench's fixtures in the loop's band in the same run, then model_error_pct and the figures behind it; the model starts start_offset_hz (0 by default) from the target |
 
 A `Cycle` holds `time_s`, `f_vco_hz` (mean over the period), `phase_error_s`
 (VCO zero crossing after the hold instant, wrapped to ±T_vco/2),
-`helper_error_s`, `helper_pulse`, `vctrl_v` (at the reference edge) and the two
+`helper_error_s`, `helper_pulse` (UPD or DND left the PFD), `helper_flag`
+(HELPER_FLAG set, by a pulse or a runt), `vctrl_v` (at the reference edge) and the two
 pump charges.
 
 ## 3. Model bench
@@ -77,6 +86,7 @@ the sampling path alone. The runs and what each gives are listed below.
 | Sweep | top level, band 7 at VMID, SSPD_EN high, the reference period set so that the sampler's phase slides by 50 ps a period from 250 ps before DIV | A and the sampler's zero, the held common mode, D, o and the least pulses |
 | Bands | top level, bands 0, 3, 11 and 15 at VMID | the rest of the band table |
 | Pump | ref_buf, pulser, sspd, gm_pump, bias and pfd_dz, the tank held still at the held common mode ±0.02 to ±1.0 V, each level for two reference periods | gm τ, q_max and the pump's zero |
+| Flag | helper_edges and pfd_dz with helper_cp as its load, one pair of edges every 4 ns spaced by a helper error of 40 to 160 ps in 5 ps steps and 200 to 300 ps, each way, FLAG_CLR high between pairs | the flag's trip point and the first pulse on UPD and DND each way, and the margins m_up and m_dn |
 
 Every transient follows a reset, because the first transient after the
 operating point starts the divider in another state. The reference idles at
@@ -116,6 +126,30 @@ across one reference period, because the divider's state at FLL_EN is
 arbitrary. Each case runs 1500 reference periods (7.5 µs), and a
 case that never locks counts as 7.5 µs. Lock time runs from FLL_EN to the
 later of LOCKED and the sampler's error staying within 2 ps of its final value.
+
+The flag run gives, on each side, the least error that sets HELPER_FLAG and
+the least that puts a pulse on UPD or DND at half swing, and fits the
+fixture's own dead-zone edge from its pulse widths as the dz bench does. The
+margins are the trip points less those edges, and the model adds them to the
+sweep's dead zone, which is measured on the real drive. In that run the pump
+is only the PFD's load and takes an ideal unit current. The loop bench's
+comparison needs no flag, because the flag does not move the loop.
+
+The bench then runs the sequences that depend on the gains on the model's
+sequencer, which reads the RTL's constants. The handovers start in the preset
+band with the helper's error at FLL_EN at -0.95, -0.5, 0, 0.5 and 0.95 D,
+once with VCTRL at VMID and once on frequency at the lock VCTRL. Each must
+reach LOCKED within 7.5 µs and see no flagged window in the 1 µs after it.
+The slips start from a run held LOCKED with CLK_READY high, and delay or
+advance the VCO by one period 0, 2, 4 and so on to 14 logic cycles after a
+lock window opens. Each must keep LOCKED for 24 windows, drop CLK_READY, set
+SLIP, and hold CLK_READY high over the last four windows. The flagged windows
+are counted on a twin run whose sequencer never declares a loss of lock, so
+slip_flagged_windows_max, the longest run of them after any slip, is the
+loop's own figure and must stay below LOSS_FLAGGED_WINDOWS.
+slip_first_burst_periods_max is the longest first burst of the helper, and
+slip_peak_error_ps the sampler's largest error past its old lock point after
+that burst.
 
 ## 4. Results
 
@@ -201,9 +235,14 @@ and pass it yet (see the note on the phase step).
 - The band table is fitted from five bands. The VCO frequency still drifts by
   a few MHz during the first 100 ns of a run at the slow corner, so the table
   can be off by that much.
-- The helper's pulse is |h| - D wide, as the dz bench measures it. The flag
-  is taken to fire with the same least pulse as UPD and DND, while the
-  stretcher also catches narrower runts.
+- The helper's pulse is |h| - D wide, as the dz bench measures it, and
+  appears from the least pulse, which the sweep reads in steps of 50 ps. Near
+  the edge the circuit's pulses are narrower than that line, so the band in
+  which the flag is set and no charge moves differs from the flag fixture's:
+  44 ps wide on the up side at tt and missing on the down side in the model,
+  against 17 ps on either side on the fixture (run model_tt2).
+- The model has no leakage or noise to move a helper that has parked inside
+  that band, so an acquisition that ends there stays there.
 - The pump is memoryless in the model. In the transistor loop its mirrors
   lag the held voltage by about a nanosecond, which matters only while the
   phase moves by tens of ps a period.

@@ -120,24 +120,39 @@ holds CLK_READY low until a quiet window. A slip that the helper undoes inside
 one window therefore drops CLK_READY for at least one window without a loss of
 lock.
 
-SLIP marks any helper pulse in lock, so it trips on a phase excursion past the
-dead zone, and the two sides differ. A helper pulse leaves the PFD only when it
-is at least the least pulse of its direction. With D the dead zone, o the
-helper's error at the sampler's lock point, and p_up and p_down the least up
-and down pulses, a step of the VCO's phase (positive when the VCO is late) sets
-SLIP at
+A loss of lock takes LOSS_FLAGGED_WINDOWS flagged windows in a row, four. After
+a one-period slip the helper pulls the VCO back in a burst of up to 22
+reference periods, so a slip late in a window flags two windows. The charge
+that the burst leaves on the filter then carries the sampler past its lock
+point, and where that overshoot passes the flag's trip point on the other side
+the helper fires again at once and a third window is flagged. The count is
+set above the longest run of flagged windows after a slip that the model bench
+prints at each corner (slip_flagged_windows_max), so that a slip that the loop
+recovers keeps LOCKED while CLK_READY stays low. With a count of three the
+fast corner lost 11 to 16 of its 16 slips in every pump variant that the model
+was given, and with four it held them all once the gm pump's charge limit was
+quadrupled (note "The loss-of-lock count after a one-period slip").
+
+SLIP marks any window in lock in which HELPER_FLAG was set. The flag's
+stretcher takes the PFD's lead gates through inverters of its own, so it is
+set by runts that never reach half swing on UPD or DND. It trips past the
+dead zone by a margin on each side, m_up and m_down, which the model bench
+measures on its flag fixture, and 12 to 23 ps of error before a pulse reaches
+the pump (note "The helper's flag trips ahead of the pump, and acquisitions
+park there"). With D the dead zone and o the helper's error at the
+sampler's lock point, a step of the VCO's phase (positive when the VCO is
+late) sets SLIP at
 
 | Side | Trip point |
 |---|---|
-| VCO late (UP) | +(D - o + p_up) |
-| VCO early (DN) | -(D + o + p_down) |
+| VCO late (UP) | +(D - o + m_up) |
+| VCO early (DN) | -(D + o + m_down) |
 
-The model bench prints the four figures at each corner as dead_zone_ps,
-helper_offset_pump_ps, least_up_pulse_ps and least_down_pulse_ps, and their
-values are in the results of the project README. With the typed tt set that
-the logic bench runs (D 60.0 ps, o -2.0 ps, p_up 0, p_down 47.7 ps) the trip
-points are +62.0 and -105.7 ps. Matching the least pulses needs a change of the
-helper PFD.
+A pulse on UPD or DND sets the flag too, so where the model's least pulse of
+a side is below that side's margin the least pulse takes its place. The model
+bench prints the trip points as slip_trip_late_ps and slip_trip_early_ps at
+each corner, with dead_zone_ps, helper_offset_pump_ps, flag_margin_up_ps and
+flag_margin_down_ps.
 
 ### 2.3 Duty calibration
 
@@ -275,7 +290,7 @@ table below lists them.
 | LOCK_WINDOW_CYCLES | 16 | lock-detection window |
 | HANDOVER_QUIET_WINDOWS | 2 | quiet windows before SSPD_EN |
 | LOCKED_QUIET_WINDOWS | 4 | quiet windows after handover before LOCKED |
-| LOSS_FLAGGED_WINDOWS | 2 | flagged windows in a row that are a loss of lock |
+| LOSS_FLAGGED_WINDOWS | 4 | flagged windows in a row that are a loss of lock, above the longest run after a one-period slip |
 | SAR_BIT_CYCLES | 64 | cycles a SAR bit, for the RC average to settle |
 | WATCHDOG_CYCLES | 4096 | bound on a count window |
 | ACQUIRE_LIMIT_CYCLES | 2000 | bound on ACQUIRE and SETTLE |
@@ -318,9 +333,9 @@ The table below lists the cases.
 | search_target_in_upper_half | reference moved so that the target lies in band 3 |
 | reference_outside_bands | 230 MHz reference: CAL_FAIL with COUNT_MISS, band 0, VCTRL_PRESET high and FLL_EN low, never LOCKED |
 | handover_lock_cycles | cycles from FLL_EN to LOCKED against the model's own sequencer from the same loop state |
-| handover_across_dead_zone | helper errors of -0.95 to +0.95 D at FLL_EN: LOCKED, then no helper pulse for 1 µs |
-| slip_loss_and_relock | a cycle slip just before a window boundary: loss of lock, relock, trim kept |
-| slip_inside_one_window | a cycle slip as a window opens: SLIP set, CLK_READY low for a window, LOCKED held |
+| handover_across_dead_zone | helper errors of -0.95 to +0.95 D at FLL_EN: LOCKED, then HELPER_FLAG clear for 1 µs |
+| slip_loss_and_relock | a cycle slip in each of LOSS_FLAGGED_WINDOWS windows in a row: loss of lock, relock, trim kept |
+| slip_inside_one_window | one-period slips each way, in cycles 2 and 12 of a window: SLIP set, CLK_READY low until a quiet window, LOCKED held |
 | count_clock_stopped | CNT_CLK low from reset: CAL_FAIL with STUCK after START_WAIT_CYCLES + WATCHDOG_CYCLES, failed-state pins |
 | duty_sar_recorded | SAR visits, decisions and codes, CHOP low and high, against those recorded from the outbuf bench at tt (`tests/cases/outbuf_sar_decisions.txt`) |
 | duty_trim_at_range_end | duty 10 % above half at nominal trim: TRIM 0, CAL_FAIL with TRIM_FAIL, LOCKED and FLL_EN held, CLK_READY low |
@@ -344,22 +359,28 @@ FLL_EN is high.
 ### 6.1 Results
 
 The harness runs the loop model with `params.typical()`, the design's gains as
-printed by the model bench at tt. The table below gives the result of
+printed by the model bench at tt. That run had no flag fixture, so the set's
+flag trips at D. The table below gives the result of
 `signoff sim signoff/todsspll.toml logic` on Icarus 13 and cocotb 2.1 with that
 set. It takes about 1.5 minutes of wall time. Every figure of the cases comes
 from the model, not from the schematic.
 
 | Case | Result | Cause of the failure |
 |---|---|---|
-| slip_inside_one_window | fail | the helper's burst after the slip leaves more charge than the sampler's tail-limited pump takes off in time, and two more windows are flagged (design note "A one-period slip outlasts the sampler pump's slew") |
+| slip_inside_one_window | fail | with the gm pump of that set, limited to 15.4 fC a period, the sampler overshoots after the helper's burst, and a slip late in a window flags four or five windows in a row, as many as the loss count or more (note "The loss-of-lock count after a one-period slip") |
 | the other 23 cases | pass | |
 
-The logic bench prints failures = 1 and cases = 24 (run logic/final of this
-work), so the row logic_failures stays on the pending list. In that run the
-hold came 89.5 ns after the last CLK_LOGIC rise in reference_stopped_in_lock and
-87.5 ns in reference_returns, each on the fifth CNT_CLK rise. With the
+The logic bench prints failures = 1 and cases = 24 (run logic2 of the work on
+the slip), so the row logic_failures stays on the pending list until
+`params.typical()` is typed in from the 4 MHz pump. In that run the slips
+early in a window each way held LOCKED, and those late in a window lost it.
+With the same set and the pump's gain halved and its limit quadrupled, in a
+copy of the repository, every case passed (run logic_study2). In run logic2
+the hold came 89.5 ns after the last CLK_LOGIC rise in reference_stopped_in_lock
+and 87.5 ns in reference_returns, each on the fifth CNT_CLK rise. With the
 search-direction fault (`tests/faults/logic_search_direction.patch`) applied to
-a copy, the same bench gives failures = 12 (run logic/fault_copy).
+a copy, the same bench gives failures = 12 (run logic2_fault), and 11 on the
+copy with the stronger pump (run logic_study2_fault).
 
 ### 6.2 Synthesis
 
