@@ -54,6 +54,18 @@ TABLE_BANDS = (0, 3, 11, 15)
 BAND_STOP   = 9e-9
 SETTLED     = 5e-9
 
+# The table carries the varactor's curve over from the sweep band and reads every level within
+# 20 ns of the start, before the VCO's AC-coupled nodes settle, and its slope at the lock point read
+# 5 to 16 % under a settled run of the lock band. That band is run again alone, LOCK_SPAN under the
+# table's lock point and then LOCK_SPAN over it, each level read over its last LOCK_READ. After a
+# step the varactor's channels settle with a time constant of about 10 ns from about 0.82 of the
+# settled slope, so LOCK_DWELL is six of them.
+LOCK_SPAN   = 50e-3
+LOCK_SETTLE = 100e-9
+LOCK_DWELL  = 60e-9
+LOCK_READ   = 25e-9
+LOCK_EARLY  = (1e-9, 4e-9)
+
 # Helper fixture: pairs of REFP and DIV source edges, each (time of the earlier edge, DIV less
 # REFP). The first pair, at the PFD's own lock point, clears its power-up state. The others give a
 # short and a long UPD pulse, then a short and a long DND pulse, each read over its own window.
@@ -67,11 +79,15 @@ FILTER_START   = 1e-9
 FILTER_AMPS    = 50e-6
 HELPER_STOP    = 24e-9
 
-PUMP_HELD     = (-1.0, -0.4, -0.15, -0.06, -0.02, 0.02, 0.06, 0.15, 0.4, 1.0)
+# Held levels in the order run, the outer pair last and moved out to the held amplitude
+# (pump_levels). Run first, a level of -1.8 V at fast left the -0.06 V level's charge 2.6 fC high
+# 20 ns later.
+PUMP_HELD     = (-0.4, -0.15, -0.06, -0.02, 0.02, 0.06, 0.15, 0.4, -1.0, 1.0)
 PUMP_REF      = 3e-9
 PUMP_STOP     = PUMP_REF + (2 * len(PUMP_HELD) + 1) * T_REF
 PUMP_SETTLE   = 2e-9
 PUMP_READ     = (0.2e-9, 2.9e-9)
+PUMP_VCTRL    = {"lo": WINDOW[0], "mid": VMID, "hi": WINDOW[1]}
 
 ERROR_STEP_HZ   = 5e6
 ERROR_LEAST_HZ  = 20e6
@@ -245,13 +261,24 @@ class Runner:
         """VCO deck: band's VCTRL steps (or VMID alone up to stop) and the other bands at VMID."""
         levels = {f"vstep{index + 1}": volts for index, volts in enumerate(LEVELS)}
         settings = band_bits(band) | levels | {"vmid": VMID, "tstep": STEP_AT, "tdwell": DWELL}
+        self.vco_deck(name, band, settings, vco_lines(others, stop, first))
+        return (self.read(f"{first}.txt", VCO_VECTORS),
+                {other: self.read(f"band{other}.txt", VCO_VECTORS) for other in others})
+
+    def run_lock(self, band, centre, name="model_vco_lock"):
+        """VCO deck on band alone, LOCK_SPAN under centre until LOCK_SETTLE and LOCK_SPAN over it after."""
+        levels = {f"vstep{index + 1}": centre + LOCK_SPAN for index in range(len(LEVELS))}
+        settings = band_bits(band) | levels | {"vmid": centre - LOCK_SPAN, "tstep": LOCK_SETTLE, "tdwell": LOCK_DWELL}
+        self.vco_deck(name, band, settings, ["reset", tran(LOCK_SETTLE + LOCK_DWELL), f"wrdata {name}.txt {VCO_PROBES}",
+                                             "destroy all"])
+        return self.read(f"{name}.txt", VCO_VECTORS)
+
+    def vco_deck(self, name, band, settings, control):
         kick = {"vco_p": self.vdd / 2 + 0.1, "vco_n": self.vdd / 2 - 0.1}
         extra = [bank_nodesets(band, self.vdd, "xvl.xvco.xbank"),
                  ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in kick.items())]
         self.deck(name, "VCO", settings, [ROOT / "benches/vco_loaded.sp", ROOT / "benches/model_vco.sp"],
-                  extra, [*OPERATING_POINT, *vco_lines(others, stop, first)])
-        return (self.read(f"{first}.txt", VCO_VECTORS),
-                {other: self.read(f"band{other}.txt", VCO_VECTORS) for other in others})
+                  extra, [*OPERATING_POINT, *control])
 
     def run_helper(self):
         """Helper PFD and pump at each VCTRL level, and the loop filter, into helper.txt."""
@@ -285,19 +312,24 @@ class Runner:
                 raise BenchError(f"the deck printed no {name}; see {self.folder / 'model_blocks_run.log'}")
         return echoed, self.read("sweep.txt", SWEEP_VECTORS)
 
-    def run_pump(self, common):
-        """Sampler and pump alone, with the tank held at common +- each PUMP_HELD level in turn."""
+    def run_pump(self, common, amplitude):
+        """Sampler and pump alone, with the tank held at common +- each of pump_levels(amplitude) in turn,
+        once for each PUMP_VCTRL level on the pump's output, as {level: data}."""
         sources = []
         for side, sign in (("p", 1), ("n", -1)):
-            levels = [common + sign * volts / 2 for volts in PUMP_HELD]
+            levels = [common + sign * volts / 2 for volts in pump_levels(amplitude)]
             points = [(0.0, levels[0])]
             for index in range(1, len(levels)):
                 start = pump_period(index) - PUMP_SETTLE
                 points += [(start, levels[index - 1]), (start + 50e-12, levels[index])]
             sources.append(f"vin_{side} in_{side} 0 pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")")
+        control = []
+        for level, volts in PUMP_VCTRL.items():
+            control += [*alter({"vout": volts}), "reset", tran(PUMP_STOP), f"wrdata pump_{level}.txt {PUMP_PROBES}",
+                        "destroy all"]
         self.deck("model_pump_run", "pump", {"tdref": PUMP_REF, "vout": VMID}, [ROOT / "benches/model_pump.sp"],
-                  sources, [tran(PUMP_STOP), f"wrdata pump.txt {PUMP_PROBES}"])
-        return self.read("pump.txt", PUMP_VECTORS)
+                  sources, control)
+        return {level: self.read(f"pump_{level}.txt", PUMP_VECTORS) for level in PUMP_VCTRL}
 
     def ngspice(self, name, lines):
         path = self.folder / f"{name}.sp"
@@ -314,6 +346,16 @@ class Runner:
 
     def read(self, name, vectors):
         return waveform.read_wrdata(self.folder / name, vectors)
+
+
+def pump_levels(amplitude):
+    """PUMP_HELD with its outer pair moved out to the sampler's held amplitude where that is larger.
+
+    A degenerated pair can still be linear at 1 V, so its limit is read at the largest voltage
+    that the sampler holds, as it does after a slip.
+    """
+    reach = max(PUMP_HELD[-1], amplitude)
+    return (*PUMP_HELD[:-2], -reach, reach)
 
 
 def pump_period(index):
@@ -345,6 +387,20 @@ def band_points(first, others, band=SWEEP_BAND):
         hertz, volts = frequency_in(data, SETTLED, BAND_STOP, f"band {other}")
         points.append((other, volts, hertz))
     return points
+
+
+def lock_gain(data, target, name):
+    """Settled slope of the lock run, the slope over LOCK_EARLY after its step, both in Hz/V, the
+    middle of its two VCTRL levels and the VCTRL at which the settled VCO meets target."""
+    low, low_v = frequency_in(data, LOCK_SETTLE - LOCK_READ, LOCK_SETTLE, name)
+    high, high_v = frequency_in(data, LOCK_SETTLE + LOCK_DWELL - LOCK_READ, LOCK_SETTLE + LOCK_DWELL, name)
+    early, early_v = frequency_in(data, LOCK_SETTLE + LOCK_EARLY[0], LOCK_SETTLE + LOCK_EARLY[1], name)
+    if not (high > low and high_v > low_v and early_v > low_v):
+        raise BenchError(f"{name}: {low / 1e9:.5f} GHz at {low_v:.4f} V and {high / 1e9:.5f} GHz at {high_v:.4f} V, "
+                         "want the frequency to rise with VCTRL")
+    slope = (high - low) / (high_v - low_v)
+    return {"slope": slope, "early": (early - low) / (early_v - low_v), "centre": (low_v + high_v) / 2,
+            "vctrl": low_v + (target - low) / slope}
 
 
 def core_power(data, vdd, start=STEP_AT - VMID_SPAN, stop=STEP_AT):
@@ -462,9 +518,12 @@ def pump_cycles(data, vdd):
 
 
 def pump_fit(held, charge):
-    """Charge per pulse against held voltage as q_max tanh(g (held - v0) / q_max), g signed.
+    """Charge per pulse against held voltage as q0 + q_max tanh(g (held - v1) / q_max), returned as
+    the slope at the charge's zero (signed), q_max, that zero and the fit's rms.
 
-    g is the pump's gm times its pulse width and q_max the tail current times that width.
+    The slope is the pump's gm times its pulse width and q_max the tail current times that width.
+    q0 is the zero-input current's charge, which near the window's ends leaves the two limits
+    unequal (18.6 and -14.9 fC at tt with VCTRL at 0.4 V, where a plain tanh missed by 1.5 fC rms).
     """
     held = np.asarray(held, dtype=float)
     femto = np.asarray(charge, dtype=float) * 1e15
@@ -474,16 +533,18 @@ def pump_fit(held, charge):
     slope = float(np.polyfit(held[np.abs(held) < 0.1], femto[np.abs(held) < 0.1], 1)[0])
 
     def residual(x):
-        gain, cap, zero = x
-        return cap * np.tanh(gain * (held - zero) / cap) - femto
+        gain, cap, centre, offset = x
+        return offset + cap * np.tanh(gain * (held - centre) / cap) - femto
 
-    fitted = least_squares(residual, [slope, limit, 0.0],
-                           bounds=([-1e5, 0.3 * limit, -0.2], [1e5, 5 * limit, 0.2]))
-    gain, cap, zero = fitted.x
+    fitted = least_squares(residual, [slope, limit, 0.0, 0.0],
+                           bounds=([-1e5, 0.3 * limit, -0.2, -0.5 * limit], [1e5, 5 * limit, 0.2, 0.5 * limit]))
+    gain, cap, centre, offset = fitted.x
     rms = float(np.sqrt(np.mean(fitted.fun ** 2)))
     if rms > 0.1 * limit:
         raise BenchError(f"pump fixture: the charge misses its tanh fit by {rms:.2f} fC rms")
-    return float(gain) * 1e-15, float(cap) * 1e-15, float(zero), rms * 1e-15
+    share = offset / cap
+    zero = centre - cap / gain * math.atanh(share)
+    return float(gain * (1 - share ** 2)) * 1e-15, float(cap) * 1e-15, float(zero), rms * 1e-15
 
 
 def detector_zero(amplitude, phase, offset, zero_v, gain):
@@ -802,30 +863,52 @@ def measured_params(runner):
     # period's held voltage, which made the pump read four times too weak and its zero 34 ps late at
     # tt. The pump is measured on a still tank instead, at the sweep's common mode near the zero.
     common = lock_common(cycles, amplitude)
-    held, charge = pump_cycles(runner.run_pump(common), vdd).T
-    gain, charge_max, zero_v, pump_rms = pump_fit(held, charge)
+    held_charge = {level: pump_cycles(data, vdd) for level, data in runner.run_pump(common, amplitude).items()}
+    pump = {level: pump_fit(*rows.T) for level, rows in held_charge.items()}
+
+    params = LoopParams(
+        f_ref=F_REF, ratio=RATIO, bands=bands, amplitude_v=amplitude, pump_charge_per_volt=abs(pump["mid"][0]),
+        pump_charge_max=pump["mid"][1], icp_up=currents[("up", "mid")], icp_down=-currents[("down", "mid")],
+        dead_zone_s=dead_zone, helper_offset_s=offset, min_pulse_up_s=least_up, min_pulse_down_s=least_down,
+        r_ohm=r_ohm, c1_f=c1, c2_f=c2, vmid=VMID, vdd=vdd,
+        source=f"model bench at {runner.corner}", corner=runner.corner)
+
+    # Lock band settled on the VCO deck, run again about its own lock point where the table's lies
+    # outside the span
+    band = params.nearest_band() if runner.band is None else runner.band
+    table_vlock = lock_vctrl(params, band)
+    table_kvco = params.kvco(band, table_vlock)
+    lock = lock_gain(runner.run_lock(band, table_vlock), params.f_target, f"lock run on band {band}")
+    lock_runs = 1
+    if abs(lock["vctrl"] - lock["centre"]) > LOCK_SPAN:
+        lock = lock_gain(runner.run_lock(band, lock["vctrl"], "model_vco_lock_again"), params.f_target,
+                         f"second lock run on band {band}")
+        lock_runs = 2
+        if abs(lock["vctrl"] - lock["centre"]) > LOCK_SPAN:
+            raise BenchError(f"band {band}: the settled lock point {lock['vctrl']:.4f} V lies outside the second "
+                             f"lock run's span about {lock['centre']:.4f} V")
+    vlock = lock["vctrl"]
+    params = replace(params, bands=bands.pinned(band, vlock, params.f_target, lock["slope"]))
+
+    # Pump and helper at the lock point's VCTRL
+    def at_lock(values):
+        return float(np.interp(vlock, [WINDOW[0], VMID, WINDOW[1]], values))
+
+    gain = at_lock([pump[level][0] for level in PUMP_VCTRL])
+    charge_max = at_lock([pump[level][1] for level in PUMP_VCTRL])
+    zero_v = at_lock([pump[level][2] for level in PUMP_VCTRL])
     zero_lag = detector_zero(amplitude, phase, held_offset, zero_v, gain)
 
     # The model's lag runs from the pump's charge zero, which lies zero_lag after the sampler's
     # zero, so the helper's error there is the dz bench's offset plus that lag.
     pump_offset = float(deadzone.wrap((offset + zero_lag / f_sweep) * 1e12)) * 1e-12
 
-    params = LoopParams(
-        f_ref=F_REF, ratio=RATIO, bands=bands, amplitude_v=amplitude, pump_charge_per_volt=abs(gain),
-        pump_charge_max=charge_max, icp_up=currents[("up", "mid")], icp_down=-currents[("down", "mid")],
-        dead_zone_s=dead_zone, helper_offset_s=pump_offset, min_pulse_up_s=least_up, min_pulse_down_s=least_down,
-        r_ohm=r_ohm, c1_f=c1, c2_f=c2, vmid=VMID, vdd=vdd,
-        source=f"model bench at {runner.corner}", corner=runner.corner)
-
-    # Helper current and lost width at the preset band's lock point
-    band = params.nearest_band() if runner.band is None else runner.band
-    vlock = lock_vctrl(params, band)
-    levels = [WINDOW[0], VMID, WINDOW[1]]
-    icp_up = float(np.interp(vlock, levels, [currents[("up", level)] for level in HELPER_LEVELS]))
-    icp_down = float(np.interp(vlock, levels, [-currents[("down", level)] for level in HELPER_LEVELS]))
-    lost_up = float(np.interp(vlock, levels, [lost[("up", level)] for level in HELPER_LEVELS]))
-    lost_down = float(np.interp(vlock, levels, [lost[("down", level)] for level in HELPER_LEVELS]))
-    params = replace(params, icp_up=icp_up, icp_down=icp_down, lost_up_s=lost_up, lost_down_s=lost_down)
+    icp_up = at_lock([currents[("up", level)] for level in HELPER_LEVELS])
+    icp_down = at_lock([-currents[("down", level)] for level in HELPER_LEVELS])
+    lost_up = at_lock([lost[("up", level)] for level in HELPER_LEVELS])
+    lost_down = at_lock([lost[("down", level)] for level in HELPER_LEVELS])
+    params = replace(params, pump_charge_per_volt=abs(gain), pump_charge_max=charge_max, helper_offset_s=pump_offset,
+                     icp_up=icp_up, icp_down=icp_down, lost_up_s=lost_up, lost_down_s=lost_down)
 
     # VCO core power at the preset band and VMID
     if band != runner.sweep_band:
@@ -838,15 +921,30 @@ def measured_params(runner):
     figures |= {
         "band_fit_residual_mhz": bands.residual_hz / 1e6,
         "preset_band": band,
+        "lock_vctrl_table_v": table_vlock,
+        "kvco_table_mhz_per_v": table_kvco / 1e6,
+        "lock_runs": lock_runs,
         "lock_vctrl_v": vlock,
+        "kvco_lock_mhz_per_v": lock["slope"] / 1e6,
+        "kvco_lock_early_mhz_per_v": lock["early"] / 1e6,
         "kvco_mhz_per_v": params.kvco(band, vlock) / 1e6,
         "amplitude_v": amplitude,
         "held_common_v": common,
+    }
+    for level, (level_gain, level_max, level_zero, level_rms) in pump.items():
+        figures |= {
+            f"pump_charge_fc_per_mv_{level}": abs(level_gain) * 1e12,
+            f"pump_charge_max_fc_{level}": level_max * 1e15,
+            f"pump_zero_mv_{level}": level_zero * 1e3,
+            f"pump_fit_rms_fc_{level}": level_rms * 1e15,
+            f"pump_charge_reach_fc_{level}": float(np.min(np.abs(held_charge[level][-2:, 1]))) * 1e15,
+        }
+    figures |= {
         "pump_charge_fc_per_mv": abs(gain) * 1e12,
         "detector_gain_fc_per_rad": abs(gain) * amplitude * 1e15,
         "pump_charge_max_fc": charge_max * 1e15,
         "pump_zero_mv": zero_v * 1e3,
-        "pump_fit_rms_fc": pump_rms * 1e15,
+        "pump_fit_rms_fc": max(level[3] for level in pump.values()) * 1e15,
         "detector_zero_ps": zero_lag / f_sweep * 1e12,
         "sweep_charge_max_fc": float(np.max(np.abs(cycles[:, 2]))) * 1e15,
     }

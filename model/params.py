@@ -34,9 +34,14 @@ class BandTable:
     of them and straight beyond the last. The bank adds capacitance by code and the varactor by
     voltage, so two or three measured bands carry the others. The loop's gain is the slope of g at
     the lock point, which chords between levels 0.5 V apart read 20 % low.
+
+    A pin (band, VCTRL, frequency, slope) is a point measured on the band in use: the table is moved
+    and g is scaled about that VCTRL so that the band runs at that frequency with that slope there.
+    A curve carried over from another band and read before the VCO settled came out 5 to 16 % under
+    the band's own settled slope, so away from the pin the table is trusted only for its shape.
     """
 
-    def __init__(self, points):
+    def __init__(self, points, pin=None):
         points = np.array(points, dtype=float)
         if points.ndim != 2 or points.shape[1] != 3 or points.shape[0] < 3:
             raise ParameterError("a band table needs rows of (band, vctrl, frequency), three or more")
@@ -55,8 +60,24 @@ class BandTable:
         solution = np.linalg.lstsq(matrix, 1.0 / hertz ** 2, rcond=None)[0]
         self.band_coefficients = solution[:order + 1]
         self.varactor = np.concatenate([[0.0], solution[order + 1:]])
+        self.offset_hz = 0.0
+        self.pin = None
         self._curve = self._spline(self.varactor)
         self.residual_hz = float(np.max(np.abs(self.frequency(bands, volts) - hertz)))
+        if pin is not None:
+            self._pin(*pin)
+
+    def _pin(self, band, vctrl, hertz, slope):
+        """Scales g about vctrl to the slope, then moves every band so that band meets hertz there."""
+        carried = float(self.kvco(band, vctrl))
+        if not (np.isfinite(slope) and slope > 0 and carried > 0):
+            raise ParameterError(f"band table: a pin slope of {slope / 1e6:.1f} MHz/V against "
+                                 f"{carried / 1e6:.1f} MHz/V carried over cannot be applied")
+        centre = float(self._evaluate(self._curve, np.asarray(vctrl, dtype=float)))
+        self.varactor = centre + slope / carried * (self.varactor - centre)
+        self._curve = self._spline(self.varactor)
+        self.offset_hz = hertz - float(self.frequency(band, vctrl))
+        self.pin = (band, vctrl, hertz, slope)
 
     @staticmethod
     def _levels(volts, merge=0.02):
@@ -107,7 +128,7 @@ class BandTable:
         band = np.asarray(band, dtype=float)
         inverse_square = sum(coefficient * band ** power for power, coefficient in enumerate(self.band_coefficients))
         inverse_square = inverse_square + self._evaluate(self._curve, np.asarray(vctrl, dtype=float))
-        return 1.0 / np.sqrt(inverse_square)
+        return 1.0 / np.sqrt(inverse_square) + self.offset_hz
 
     def kvco(self, band, vctrl, step=1e-3):
         return (self.frequency(band, vctrl + step) - self.frequency(band, vctrl - step)) / (2 * step)
@@ -116,7 +137,14 @@ class BandTable:
         """The same table with every frequency moved by offset_hz."""
         moved = self.points.copy()
         moved[:, 2] += offset_hz
-        return BandTable(moved)
+        if self.pin is None:
+            return BandTable(moved)
+        band, vctrl, hertz, slope = self.pin
+        return BandTable(moved, pin=(band, vctrl, hertz + offset_hz, slope))
+
+    def pinned(self, band, vctrl, hertz, slope):
+        """The same points pinned at (band, vctrl) to a measured frequency and slope."""
+        return BandTable(self.points, pin=(band, vctrl, hertz, slope))
 
 
 # ----------------------------------------------------------------------------

@@ -229,6 +229,31 @@ def test_band_table_reads_the_slope_between_its_levels():
     assert beyond == pytest.approx(0.2 * table.kvco(7, 1.4), rel=0.01)
 
 
+def test_pinned_table_meets_its_point_and_slope():
+    inductance = 2e-9
+
+    def tank(band, volts):
+        return 1 / (2 * np.pi * np.sqrt(inductance * (1.2e-12 + 25e-15 * band - 60e-15 * volts)))
+
+    table = BandTable([(band, volts, tank(band, volts)) for band in (0, 15) for volts in (0.4, 0.9, 1.4)]
+                      + [(6, 0.9, tank(6, 0.9))])
+    pinned = table.pinned(6, 0.95, 3.2e9, 1.2 * table.kvco(6, 0.95))
+    assert pinned.frequency(6, 0.95) == pytest.approx(3.2e9, rel=1e-9)
+    assert pinned.kvco(6, 0.95) == pytest.approx(1.2 * table.kvco(6, 0.95), rel=1e-6)
+    assert pinned.residual_hz == table.residual_hz
+    step = table.frequency(5, 0.95) - table.frequency(6, 0.95)
+    assert pinned.frequency(5, 0.95) - pinned.frequency(6, 0.95) == pytest.approx(step, rel=0.05)
+    moved = pinned.shifted(1e6)
+    assert moved.frequency(6, 0.95) == pytest.approx(3.2e9 + 1e6, rel=1e-9)
+    assert moved.kvco(6, 0.95) == pytest.approx(pinned.kvco(6, 0.95), rel=1e-6)
+
+
+def test_band_table_refuses_a_falling_pin():
+    table = BandTable([(7, volts, 3.1e9 + 8e7 * volts) for volts in (0.4, 0.9, 1.4)])
+    with pytest.raises(ParameterError):
+        table.pinned(7, 0.9, 3.2e9, -1e8)
+
+
 def test_band_table_refuses_too_few_points():
     with pytest.raises(ParameterError):
         BandTable([(0, 0.9, 3.2e9), (1, 0.9, 3.17e9)])

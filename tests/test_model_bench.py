@@ -40,6 +40,24 @@ def test_pump_fit_recovers_its_curve(gain):
     assert rms < 0.05e-15
 
 
+def test_pump_fit_reads_a_pump_with_a_zero_input_current():
+    held = np.array(bench.PUMP_HELD)
+    charge = (1.8 + 16.0 * np.tanh(-85.0 * held / 16.0)) * 1e-15
+    found, cap, zero, rms = bench.pump_fit(held, charge)
+    expected = 16.0 / 85.0 * math.atanh(1.8 / 16.0)
+    assert zero == pytest.approx(expected, abs=1e-4)
+    assert found == pytest.approx(-85e-15 * (1 - (1.8 / 16.0) ** 2), rel=0.01)
+    assert cap == pytest.approx(16e-15, rel=0.01)
+    assert rms < 0.05e-15
+
+
+def test_pump_levels_reach_the_held_amplitude():
+    assert bench.pump_levels(0.8) == bench.PUMP_HELD
+    levels = bench.pump_levels(1.6)
+    assert levels[-2:] == (-1.6, 1.6)
+    assert levels[:-2] == bench.PUMP_HELD[:-2]
+
+
 def test_pump_fit_refuses_a_dead_pump():
     held, _ = pump_points(90.0, 13.0, 0.0)
     with pytest.raises(bench.BenchError):
@@ -291,6 +309,31 @@ def test_frequency_in_a_window():
     assert volts == pytest.approx(0.7)
     with pytest.raises(bench.BenchError):
         bench.frequency_in(data, 5e-9, 5.5e-9, "test")
+
+
+def lock_wave(low_hz, high_hz, early_hz, settle_s=10e-9):
+    """A lock run whose frequency steps from low_hz to early_hz and then settles to high_hz."""
+    time = np.arange(0, bench.LOCK_SETTLE + bench.LOCK_DWELL, 2e-12)
+    after = np.clip(time - bench.LOCK_SETTLE, 0.0, None)
+    hertz = np.where(time < bench.LOCK_SETTLE, low_hz, high_hz - (high_hz - early_hz) * np.exp(-after / settle_s))
+    phase = 2 * np.pi * np.cumsum(hertz) * 2e-12
+    vctrl = np.where(time < bench.LOCK_SETTLE, 0.9 - bench.LOCK_SPAN, 0.9 + bench.LOCK_SPAN)
+    return {"time": time, "vdiff": np.sin(phase), "vctrl": vctrl}
+
+
+def test_lock_gain_reads_the_settled_slope_and_the_lock_point():
+    low, high = 3.195e9, 3.207e9
+    found = bench.lock_gain(lock_wave(low, high, low + 0.8 * (high - low)), 3.2e9, "test")
+    slope = (high - low) / (2 * bench.LOCK_SPAN)
+    assert found["slope"] == pytest.approx(slope, rel=2e-3)
+    assert found["early"] / found["slope"] == pytest.approx(0.85, abs=0.04)
+    assert found["centre"] == pytest.approx(0.9, abs=1e-4)
+    assert found["vctrl"] == pytest.approx(0.9 - bench.LOCK_SPAN + (3.2e9 - low) / slope, abs=1e-4)
+
+
+def test_lock_gain_refuses_a_falling_curve():
+    with pytest.raises(bench.BenchError):
+        bench.lock_gain(lock_wave(3.207e9, 3.195e9, 3.2e9), 3.2e9, "test")
 
 
 class FakeRun:

@@ -36,7 +36,9 @@ widths that the helper pump loses while its switch turns on. The lag θ is
 counted from the pump's zero charge point, so o is the helper's error there. The band table is fitted in tank
 capacitance, 1/f² = a0 + a1 band + a2 band² + g(VCTRL), with g a natural
 cubic spline through the measured VCTRL levels, straight beyond them and
-shared by every band.
+shared by every band. The model bench then pins the table to a settled run of
+the preset band: g is scaled about the lock point to that run's slope, and
+every band is moved so that the preset band meets the target there.
 
 The sequencer (`model/sequencer.py`) follows pll_ctrl from FLL_EN onwards at
 the logic clock: the sticky flag with FLAG_CLR, the two-stage synchroniser,
@@ -73,20 +75,26 @@ pump charges.
 
 ## 3. Model bench
 
-`benches/model_bench.py` measures every gain at the corner in two ngspice
-calls, through the corner's header and netlist, and then runs the model. The
-first deck (`benches/model_blocks.sp`) holds the pll_analog top level with
-VCTRL forced through its test pad and both pumps' enables as listed below,
-and two small fixtures beside it. The second (`benches/model_pump.sp`) holds
-the sampling path alone. The runs and what each gives are listed below.
+`benches/model_bench.py` measures every gain at the corner through the
+corner's header and netlist, each group of figures on the smallest deck that
+holds its blocks, and then runs the model. The runs and what each gives are
+listed below.
 
 | Run | Circuit | Gives |
 |---|---|---|
-| First | top level, band 7, VCTRL at 0.9, 0.4, 0.65, 1.15 and 1.4 V; helper_cp with its own bias at 0.4, 0.9 and 1.4 V under UPD and DND pulses of 0.6 and 1.6 ns; loop_filter under a 50 µA step | band 7's curve, the divider's phase, I_up and I_dn, R, C1 and C2 |
-| Sweep | top level, band 7 at VMID, SSPD_EN high, the reference period set so that the sampler's phase slides by 50 ps a period from 250 ps before DIV | A and the sampler's zero, the held common mode, D, o and the least pulses |
-| Bands | top level, bands 0, 3, 11 and 15 at VMID | the rest of the band table |
-| Pump | ref_buf, pulser, sspd, gm_pump, bias and pfd_dz, the tank held still at the held common mode ±0.02 to ±1.0 V, each level for two reference periods | gm τ, q_max and the pump's zero |
+| VCO | vco_loaded with the loop filter on VCTRL (`benches/model_vco.sp`), band 7 at 0.9 V and then 0.4, 0.65, 1.15 and 1.4 V for 9 ns each; bands 0, 3, 11 and 15 at VMID | the band table |
+| Lock | the same deck on the preset band alone, VCTRL 50 mV under the table's lock point for 100 ns and 50 mV over it for 60 ns | the settled K_vco and lock VCTRL that pin the table, and the slope just after the step |
+| Helper | helper_edges, pfd_dz, bias and helper_cp at 0.4, 0.9 and 1.4 V under UPD and DND pulses of 0.7 and 1.7 ns; loop_filter under a 50 µA step (`benches/model_helper.sp`) | I_up and I_dn, the lost widths, R, C1 and C2 |
+| Sweep | pll_analog, band 7 at VMID, SSPD_EN high, the reference period set so that the sampler's phase slides by 50 ps a period from 250 ps before DIV (`benches/model_blocks.sp`) | A and the sampler's zero, the held common mode, D, o and the least pulses |
+| Pump | ref_buf, pulser, sspd, gm_pump, bias and pfd_dz, the tank held still at the held common mode ±0.02 to ±0.4 V and last at ±A (at least ±1 V), each level for two reference periods, with the pump's output at 0.4, 0.9 and 1.4 V in turn (`benches/model_pump.sp`) | gm τ, q_max and the pump's zero at each VCTRL level |
 | Flag | helper_edges and pfd_dz with helper_cp as its load, one pair of edges every 4 ns spaced by a helper error of 40 to 160 ps in 5 ps steps and 200 to 300 ps, each way, FLAG_CLR high between pairs | the flag's trip point and the first pulse on UPD and DND each way, and the margins m_up and m_dn |
+
+The lock run is read over the last 25 ns of each level, about 80 VCO periods.
+It starts again about its own lock point when the table's lies more than
+50 mV from the settled one. The varactor's channels and their bias settle
+with a time constant of about 10 ns after a VCTRL step, so the slope read
+1 to 4 ns after the step (printed as kvco_lock_early_mhz_per_v) is about 0.82
+to 0.85 of the settled one.
 
 Every transient follows a reset, because the first transient after the
 operating point starts the divider in another state. The reference idles at
@@ -104,7 +112,11 @@ previous period's held voltage: the pump's mirrors settle over about a
 nanosecond and the pulse starts 0.15 ns after the hold. The pump run holds
 each level for two periods and reads the second, at the common mode that the
 sweep's held nodes show near the sampler's zero, and its charge is fitted as
-q_max tanh(gm τ (v - v0) / q_max). The detector's zero lag is where the
+q0 + q_max tanh(g (v - v1) / q_max). The offset q0 is the pump's zero-input
+current, which leaves the two limits unequal near the window's ends; the
+printed gain gm τ is the slope where the charge crosses zero, at v0. The
+gain, limit and zero at the three VCTRL levels are interpolated at the lock
+VCTRL. The detector's zero lag is where the
 sampler's fitted sine meets v0 on the slope along which a late VCO raises
 VCTRL. The helper currents and lost widths are interpolated at the
 preset band's lock VCTRL; a lost width is the short pulse's width less its
@@ -230,11 +242,19 @@ and pass it yet (see the note on the phase step).
 
 ## 5. Limits of the model
 
-- In the model bench the sampler is measured in band 7 and the pump at
-  VCTRL = VMID, while the loop locks at the preset band's own VCTRL.
-- The band table is fitted from five bands. The VCO frequency still drifts by
-  a few MHz during the first 100 ns of a run at the slow corner, so the table
-  can be off by that much.
+- In the model bench the sampler is measured in band 7 at VMID, while the
+  loop locks at the preset band's own VCTRL.
+- The band table is fitted from five bands read within 20 ns of their start.
+  Its curve is trusted only for its shape away from the lock point, where
+  the settled lock run pins it.
+- The VCO is memoryless in the model. In the transistors about a fifth of
+  K_vco follows VCTRL with a lag of 10 to 15 ns (the varactor's channels),
+  which costs the loop 2 to 5° of margin at 4 MHz.
+- The model has no path from the sampler's phase to the VCO frequency. The
+  sampler's switching pulls the tank by an amount that depends on where it
+  samples, -4.3 ppm for each ps of error at slow, and the model misses the
+  transistor loop's phase step by that (note on the cause of the model's
+  miss).
 - The helper's pulse is |h| - D wide, as the dz bench measures it, and
   appears from the least pulse, which the sweep reads in steps of 50 ps. Near
   the edge the circuit's pulses are narrower than that line, so the band in
