@@ -11,11 +11,11 @@
 * zero resistor
 xr    VCTRL  zero   VSS        sky130_fd_pr__res_high_po w=2 l=23.4 $ 4 kOhm, wide for pump current
 
-* C1, 40 pF, bottom plate on VSS
-xc1a  zero   VSS               sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 10 pF quarter of C1
-xc1b  zero   VSS               sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 10 pF quarter of C1
-xc1c  zero   VSS               sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 10 pF quarter of C1
-xc1d  zero   VSS               sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 10 pF quarter of C1
+* C1, 35 pF, bottom plate on VSS
+xc1a  zero   VSS               sky130_fd_pr__cap_mim_m3_1 w=66.5 l=66.5 $ 8.9 pF quarter of C1
+xc1b  zero   VSS               sky130_fd_pr__cap_mim_m3_1 w=66.5 l=66.5 $ 8.9 pF quarter of C1
+xc1c  zero   VSS               sky130_fd_pr__cap_mim_m3_1 w=66.5 l=66.5 $ 8.9 pF quarter of C1
+xc1d  zero   VSS               sky130_fd_pr__cap_mim_m3_1 w=66.5 l=66.5 $ 8.9 pF quarter of C1
 
 * C2, 2.5 pF
 xc2   VCTRL  VSS               sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ 2.5 pF ripple pole
