@@ -224,47 +224,52 @@ def nominal():
 def typical():
     """Typical-corner gains of the design, typed in from the model bench's printed figures at tt.
 
-    Every value comes from the sign-off run of 2026-12-23 (commit 93aa7bf, schematic) at tt. The
-    helper pump's currents are taken at the preset band's lock VCTRL of 1.0015 V, between the bench's
-    VMID and upper-window levels, as the bench itself does. That run had no flag fixture, so the flag
-    trips at D, earlier than the circuit's.
+    Every value comes from the model bench run lead/model_tt of the work on the loop at 4 MHz
+    (commit b23feb6, schematic, 2026-12-23) at tt, with the degenerated gm pump and C1 of 35 pF. The
+    band table is pinned at the settled lock point of band 6, and the pump's and helper's figures are
+    taken at its VCTRL of 0.910 V, as the bench itself does. The flag trips at the margins that the
+    bench's flag fixture measured beyond D.
     """
     # Band table
     points = [
-        (7,  0.414, 3.1146e9),
-        (7,  0.655, 3.1382e9),
-        (7,  0.900, 3.1593e9),
-        (7,  1.142, 3.1795e9),
-        (7,  1.386, 3.1954e9),
-        (0,  0.900, 3.4251e9),
-        (3,  0.900, 3.2909e9),
-        (11, 0.900, 3.0417e9),
-        (15, 0.900, 2.9366e9),
+        (7,  0.412, 3.1239e9),
+        (7,  0.655, 3.1366e9),
+        (7,  0.900, 3.1650e9),
+        (7,  1.143, 3.1859e9),
+        (7,  1.388, 3.2084e9),
+        (0,  0.900, 3.4201e9),
+        (3,  0.900, 3.3017e9),
+        (11, 0.900, 3.0412e9),
+        (15, 0.900, 2.9315e9),
     ]
+    bands = BandTable(points).pinned(6, 0.90992, 3.2e9, 118.37e6)
     return LoopParams(
-        f_ref=200e6, ratio=16, bands=BandTable(points),
+        f_ref=200e6, ratio=16, bands=bands,
 
         # Sampler and gm pump
-        amplitude_v          = 1.5808,
-        pump_charge_per_volt = 0.074567e-12,
-        pump_charge_max      = 15.449e-15,
+        amplitude_v          = 1.6264,
+        pump_charge_per_volt = 0.034742e-12,
+        pump_charge_max      = 40.599e-15,
 
         # Helper PFD and pump
-        icp_up               = 0.78006e-3,
-        icp_down             = 0.82311e-3,
-        dead_zone_s          = 59.983e-12,
-        helper_offset_s      = -1.985e-12,
-        min_pulse_up_s       = 0.0,
-        min_pulse_down_s     = 47.682e-12,
-        lost_up_s            = -2.9369e-12,
-        lost_down_s          = -35.591e-12,
+        icp_up               = 0.79136e-3,
+        icp_down             = 0.82319e-3,
+        dead_zone_s          = 40.756e-12,
+        helper_offset_s      = 9.381e-12,
+        min_pulse_up_s       = 74.875e-12,
+        min_pulse_down_s     = 26.918e-12,
+        lost_up_s            = -9.208e-12,
+        lost_down_s          = -32.798e-12,
+        flag_margin_up_s     = 30.963e-12,
+        flag_margin_down_s   = 33.0e-12,
 
         # Filter
         r_ohm                = 3.9992e3,
-        c1_f                 = 39.372e-12,
+        c1_f                 = 35.541e-12,
         c2_f                 = 2.476e-12,
 
-        vmid=0.9, vdd=1.8, source="model bench at tt, sign-off run of 2026-12-23", corner="tt")
+        vmid=0.9, vdd=1.8, source="model bench at tt, run lead/model_tt of the work on the loop at 4 MHz",
+        corner="tt")
 
 
 # ----------------------------------------------------------------------------
