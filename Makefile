@@ -23,10 +23,11 @@ LOOP_LOG := $(LOOP_RUN)/spec/loop/$(CORNER)/command.log
 all: loop
 
 # signoff sim prints nothing until the bench ends, so the bench's progress
-# lines are followed in its log while the run goes on.
+# lines are followed in its log while the run goes on. LOOP_CLOSED=1 runs the
+# whole transistor loop to lock, where CI runs the specification's two runs.
 loop: venv
 	@rm -f $(LOOP_LOG)
-	@signoff sim $(CONFIG) loop --corner $(CORNER) -j 1 --out $(LOOP_RUN) & run=$$!; \
+	@LOOP_CLOSED=1 signoff sim $(CONFIG) loop --corner $(CORNER) -j 1 --out $(LOOP_RUN) & run=$$!; \
 	tail -n +1 -F --pid=$$run $(LOOP_LOG) 2>/dev/null | grep --line-buffered '^loop_bench:'; \
 	wait $$run
 
@@ -126,4 +127,4 @@ pump_bias_crossings: venv
 
 # The transistor loop at ss, 1.71 V, -40 C, where K_vco spreads the most
 loop_slow_cold: venv
-	signoff sim benches/crossings.toml loop --corner slow_cold -j 1 --out build/sim/loop_slow_cold
+	LOOP_CLOSED=1 signoff sim benches/crossings.toml loop --corner slow_cold -j 1 --out build/sim/loop_slow_cold

@@ -14,7 +14,9 @@ sys.path.insert(0, str(ROOT / "benches"))
 import model_bench  # noqa: E402
 from measure import deadzone, waveform  # noqa: E402
 from model import compare, linear  # noqa: E402
-from model.params import ParameterError  # noqa: E402
+from model.params import BandTable, LoopParams, ParameterError  # noqa: E402
+
+FILTER_FIXTURE = ROOT / "benches/loop_filter_step.sp"
 
 
 class LoopModelError(ValueError):
@@ -58,3 +60,61 @@ def model_error(trajectory_path, band, params=None, start_offset_hz=0.0):
         "model_crossover_mhz":     crossover / 1e6,
         "model_phase_margin_deg":  margin,
     }
+
+
+# ----------------------------------------------------------------------------
+# Phase step in lock
+# ----------------------------------------------------------------------------
+
+def lock_params(band, slope_v, common_v, runner=None):
+    """Loop parameters of the sampler, pump, filter and VCO alone, for a comparison in lock.
+
+    The helper does not act in lock, so its pump is left at zero current. The band table comes
+    from the model bench's VCO deck in band alone, the pump from its still-tank fixture at the
+    held common mode common_v, the filter from its current step, and the sampler's gain slope_v
+    (V per radian about the lock point) from the caller.
+    """
+    runner = runner or model_bench.Runner(band)
+    first, _ = runner.run_vco(band)
+    bands = BandTable(model_bench.band_points(first, {}, band))
+    held, charge = model_bench.pump_cycles(runner.run_pump(common_v), runner.vdd).T
+    gain, charge_max, _, _ = model_bench.pump_fit(held, charge)
+    settings = {"vmid": model_bench.VMID, "tfilt": model_bench.FILTER_START, "ifilt": model_bench.FILTER_AMPS}
+    runner.deck("loop_filter_run", "loop filter", settings, [FILTER_FIXTURE], [],
+                [model_bench.tran(model_bench.HELPER_STOP), "wrdata filter.txt v(fv)"])
+    r_ohm, c1, c2 = model_bench.filter_fit(runner.read("filter.txt", ["fv"]))
+    return LoopParams(
+        f_ref=model_bench.F_REF, ratio=model_bench.RATIO, bands=bands, amplitude_v=slope_v,
+        pump_charge_per_volt=abs(gain), pump_charge_max=charge_max, icp_up=0.0, icp_down=0.0,
+        dead_zone_s=model_bench.T_VCO / 2, helper_offset_s=0.0, r_ohm=r_ohm, c1_f=c1, c2_f=c2,
+        vmid=model_bench.VMID, vdd=runner.vdd, source=f"loop bench at {runner.corner}, in lock", corner=runner.corner)
+
+
+def lock_model_error(trajectory_path, band, vlock, slope_v, common_v, params=None):
+    """model_error_pct of the loop model against a transistor step in lock, with the figures it used."""
+    try:
+        if params is None:
+            params = lock_params(band, slope_v, common_v)
+        error, model, measured = compare.compare_step(params, band, trajectory_path, vlock)
+        crossover, margin = linear.margins(params, band, vlock)
+    except (model_bench.BenchError, waveform.WaveformError, ParameterError, compare.TrajectoryError) as failure:
+        raise LoopModelError(f"model comparison: {failure}") from None
+
+    worst = int(np.argmax(np.abs(model - measured)))
+    return {
+        "model_error_pct":         error,
+        "model_step_ps":           measured[0] * 1e12,
+        "model_cycles":            measured.size,
+        "model_worst_cycle":       worst,
+        "model_final_ps":          model[-1] * 1e12,
+        "model_kvco_mhz_per_v":    params.kvco(band, vlock) / 1e6,
+        "model_amplitude_v":       params.amplitude_v,
+        "model_pump_fc_per_mv":    params.pump_charge_per_volt * 1e12,
+        "model_pump_max_fc":       params.pump_charge_max * 1e15,
+        "model_r_kohm":            params.r_ohm / 1e3,
+        "model_c1_pf":             params.c1_f * 1e12,
+        "model_c2_pf":             params.c2_f * 1e12,
+        "model_crossover_mhz":     crossover / 1e6,
+        "model_phase_margin_deg":  margin,
+    }
+

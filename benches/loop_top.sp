@@ -16,8 +16,18 @@ vdd      vdd     0  {vdd}
 * AC coupled with an 80 ns time constant, and a reference starting from 0 V
 * moved its edges by tens of ps over the first few hundred ns.
 vref     ref_src ref_idle  pulse(0 {vdd} {tdref} 100p 100p 2.4n 5n)
-vidle    ref_idle 0        pwl(0 {vdd/2} {tdref} {vdd/2} {tdref+100p} 0)
+vidle    ref_idle ref_step pwl(0 {vdd/2} {tdref} {vdd/2} {tdref+100p} 0)
 rref     ref_src ref_in    50
+
+* A phase step: from the rising edge that starts at tstep on, every edge
+* comes tstep_by later. The two trapezoids are the differences between the
+* square delayed by tstep_by and the square itself, at its rising and its
+* falling edges, so the edges keep their 100 ps ramps. tstep_by must lie
+* between 0 and 100 ps; the default tstep lies past any run.
+vstep_r  ref_step ref_stepf pulse(0 {-vdd*tstep_by/100p} {tstep} {max(tstep_by, 1f)} {max(tstep_by, 1f)}
++                                 {100p - tstep_by} 5n)
+vstep_f  ref_stepf 0        pulse(0 {vdd*tstep_by/100p} {tstep + 2.5n} {max(tstep_by, 1f)} {max(tstep_by, 1f)}
++                                 {100p - tstep_by} 5n)
 
 * ----------------------------------------------------------------------------
 * Control inputs, held as the logic holds them after handover

@@ -17,8 +17,8 @@ class TrajectoryError(ValueError):
     pass
 
 
-def read_cycles(path):
-    """Reference edges (s), sampler offsets (s) and VCTRL (V), one row a reference period."""
+def read_cycles(path, least=2 * FINAL_CYCLES):
+    """Reference edges (s), sampler offsets (s) and VCTRL (V), one row a reference period, least rows or more."""
     path = Path(path)
     if not path.is_file():
         raise TrajectoryError(f"no trajectory file {path}")
@@ -28,9 +28,9 @@ def read_cycles(path):
             table = np.loadtxt(path, ndmin=2)
     except ValueError as error:
         raise TrajectoryError(f"{path}: unreadable line ({error})") from None
-    if table.shape[1] != 3 or table.shape[0] < 2 * FINAL_CYCLES:
+    if table.shape[1] != 3 or table.shape[0] < least:
         raise TrajectoryError(f"{path}: {table.shape[0]} rows of {table.shape[1]} columns, "
-                              f"want {2 * FINAL_CYCLES} or more rows of 3")
+                              f"want {least} or more rows of 3")
     if not np.all(np.isfinite(table)):
         raise TrajectoryError(f"{path}: nan or inf in the data")
     edges, offsets, vctrl = table.T
@@ -100,3 +100,32 @@ def compare(params, band, path, start_offset_hz=0.0):
     final_vctrl = float(np.mean(vctrl[-FINAL_CYCLES:]))
     model = model_trajectory(params, band, measured[0], offsets.size, final_vctrl, start_offset_hz)
     return model_error_pct(model, offsets, t_vco), model
+
+
+# ----------------------------------------------------------------------------
+# Phase step in lock
+# ----------------------------------------------------------------------------
+
+STEP_LEAST = 5
+
+
+def step_error_pct(model, measured):
+    """Largest difference of two trajectories taken from the lock point, as a share of the measured start."""
+    model, measured = np.asarray(model, dtype=float), np.asarray(measured, dtype=float)
+    if model.shape != measured.shape or model.size < STEP_LEAST:
+        raise TrajectoryError(f"trajectories of {model.size} and {measured.size} cycles cannot be compared")
+    if abs(measured[0]) < 1e-12:
+        raise TrajectoryError(f"the measured start is {measured[0] * 1e12:.3f} ps, too small to compare against")
+    return float(np.max(np.abs(model - measured)) / abs(measured[0]) * 100)
+
+
+def compare_step(params, band, path, vctrl_lock):
+    """The model against a step trajectory in lock (deviations from the lock point), from the same start.
+
+    The loop is in lock when the step comes, so the model starts with both capacitors at vctrl_lock
+    and only its phase off.
+    """
+    _, deviations, _ = read_cycles(path, least=STEP_LEAST)
+    model = model_trajectory(params, band, deviations[0], deviations.size, vctrl_lock)
+    return step_error_pct(model, deviations), model, deviations
+

@@ -113,3 +113,48 @@ def test_failed_measurement_fails(tmp_path, params, monkeypatch):
     path = write_trajectory(tmp_path / "trajectory.txt", params)
     with pytest.raises(loop_model.LoopModelError, match="ngspice failed"):
         loop_model.model_error(path, BAND)
+
+
+# ----------------------------------------------------------------------------
+# Phase step in lock
+# ----------------------------------------------------------------------------
+
+LOCK_STEP = -15e-12
+LOCK_CYCLES = 11
+
+
+def write_step(path, params, cycles=LOCK_CYCLES):
+    """The loop bench's step file from the model itself: deviations from the lock point."""
+    vlock = compare.lock_vctrl(params, BAND)
+    loop = Loop(params, BAND, vctrl=vlock, phase_s=LOCK_STEP)
+    rows = [(30e-9 + index / params.f_ref, loop.step(BAND, True, True, False).phase_error_s, vlock)
+            for index in range(cycles)]
+    np.savetxt(path, np.array(rows), header="reference edge (s), deviation (s), VCTRL (V)")
+    return path, vlock
+
+
+def test_model_agrees_with_its_own_step_in_lock(tmp_path, params):
+    path, vlock = write_step(tmp_path / "step.txt", params)
+    figures = loop_model.lock_model_error(path, BAND, vlock, None, None, params=params)
+    assert figures["model_error_pct"] < 0.1
+    assert figures["model_step_ps"] == pytest.approx(LOCK_STEP * 1e12)
+    assert figures["model_cycles"] == LOCK_CYCLES
+
+
+def test_weaker_pump_shows_in_lock(tmp_path, params):
+    weaker = replace(params, pump_charge_per_volt=params.pump_charge_per_volt / 3,
+                     pump_charge_max=params.pump_charge_max / 3)
+    path, vlock = write_step(tmp_path / "step.txt", weaker)
+    assert loop_model.lock_model_error(path, BAND, vlock, None, None, params=params)["model_error_pct"] > 20
+
+
+def test_step_error_is_a_share_of_the_start():
+    measured = np.array([-15e-12, -10e-12, -6e-12, -3e-12, -1e-12])
+    model = measured + np.array([0, 0, 1.5e-12, 0, 0])
+    assert compare.step_error_pct(model, measured) == pytest.approx(10.0)
+
+
+def test_short_step_fails(tmp_path, params):
+    path, vlock = write_step(tmp_path / "step.txt", params, cycles=3)
+    with pytest.raises(loop_model.LoopModelError):
+        loop_model.lock_model_error(path, BAND, vlock, None, None, params=params)

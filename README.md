@@ -151,9 +151,23 @@ missing.
 In the loop bench no logic acts. Its inputs are held at the values that
 pll_ctrl holds in lock: BAND at the preset band, TRIM at 32, SSPD_EN and
 FLL_EN high, VCTRL_PRESET, FLAG_CLR and CHOP low. The preset band and VCTRL
-come from a band probe and free runs of the same deck at the same corner. The
-loop bench reads the reference spur from its last 10 reference cycles, and
-only where they stayed within 1 ps of the lock point. The sampler_load bench
+come from a band probe and free runs of the same deck at the same corner.
+`make loop` runs the whole transistor loop from the presets until its last
+40 reference cycles have settled (`LOOP_CLOSED=1`), and reads the reference
+spur from its last 10 cycles. CI runs the specification's two runs in its
+place at every corner, because the closed loop took about 26 CPU minutes a
+corner at a 9 MHz crossover and a 4 MHz loop settles about twice as slowly
+(an estimate: the closed loop on the 4 MHz pump has not been timed). They are listed below with the figures that each
+gives.
+
+| Run | Circuit | Figures |
+|---|---|---|
+| settling | behavioural VCO and ÷16 fitted to the band probe, the free runs and the tank's level at the corner; transistor reference path, pulser, sampler, pumps, PFD, filter and bias; from the preset codes and a -45 ps phase error until its last 40 cycles have settled | freq_error_ppm, phase_drift_ps, helper_pulses_lock, and the sampler's lock point and gain |
+| transistor cycles | whole deck from the presets with VCTRL at the lock value: 10 cycles at the settling run's lock point, then 10 after a 15 ps reference phase step | ref_spur_dbc and power_mw, the VCO periods a reference period, the step's correction, and model_error_pct against the model from the same start |
+
+The spur is printed only where the 10 cycles at the lock point stayed within
+1 ps of their mean. The bench fails where a reference period holds other than
+16 VCO periods or the step's correction has the wrong sign. The sampler_load bench
 runs the reference path, the sampler and the VCO with the tank's loads open
 loop, with VCTRL forced and SSPD_EN low, from the same kind of presets, so
 that its spur comes from the sampler's load on the tank alone.
