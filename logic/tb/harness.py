@@ -164,6 +164,8 @@ class Analog:
         self.at(origin + self.t_ref_ps / 2, self.reference_step)
         while True:
             time_ps, _, action = heapq.heappop(self.events)
+            # Edges land on the simulator's 1 ps grid, and the edge times that the
+            # cases compare with are kept on the same grid.
             wait = round(time_ps) - get_sim_time("ps")
             if wait > 0:
                 await Timer(wait, "ps")
@@ -177,7 +179,7 @@ class Analog:
             self.dut.CLK_LOGIC.value = int(level)
             if level:
                 self.logic_cycles += 1
-                self.last_logic_rise_ps = time_ps
+                self.last_logic_rise_ps = round(time_ps)
         self.ref_cycles += 1
         self.at(time_ps + self.t_ref_ps, self.reference_edge)
 
@@ -261,7 +263,7 @@ class Analog:
         self.cnt_level ^= 1
         self.dut.CNT_CLK.value = self.cnt_level
         if self.cnt_level:
-            self.cnt_rises_ps.append(time_ps)
+            self.cnt_rises_ps.append(round(time_ps))
 
     def schedule_locked_count_clock(self, time_ps):
         """CNT_CLK at exactly half of CLK_LOGIC, rising cnt_offset_ps after a CLK_LOGIC rise."""
@@ -277,7 +279,7 @@ class Analog:
 
     def set_count_clock(self, time_ps, level):
         if level and not self.cnt_level:
-            self.cnt_rises_ps.append(time_ps)
+            self.cnt_rises_ps.append(round(time_ps))
         self.cnt_level = level
         self.dut.CNT_CLK.value = level
 
