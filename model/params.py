@@ -225,7 +225,9 @@ def typical():
     """Typical-corner gains of the design, typed in from the model bench's printed figures at tt.
 
     Every value comes from the model bench run lead/model_tt of the work on the loop at 4 MHz
-    (commit b23feb6, schematic, 2026-12-23) at tt, with the degenerated gm pump and C1 of 35 pF. The
+    (commit b23feb6, schematic, 2026-12-23) at tt, with the degenerated gm pump at 20.5 kOhm and C1 of
+    35 pF. The resistor was raised to 25 kOhm after that run, so the set's pump gain is about a fifth
+    above the design's and its crossover 4.9 MHz. The
     band table is pinned at the settled lock point of band 6, and the pump's and helper's figures are
     taken at its VCTRL of 0.910 V, as the bench itself does. The flag trips at the margins that the
     bench's flag fixture measured beyond D.
