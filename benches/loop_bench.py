@@ -1178,8 +1178,10 @@ def two_runs(runner, band, vctrl, kvco, probed, cpu):
     progress(f"model comparison at {runner.corner} on the transistor cycles' step")
     try:
         figures = lock_model_error(cycles["trajectory"], band, cycles["vctrl"], settling["slope"], cycles["common"])
-    except (LoopModelError, ValueError, RuntimeError, OSError) as error:
-        progress(f"model comparison failed: {error}")
+    except Exception as error:  # noqa: BLE001
+        # A failed comparison leaves model_error_pct unprinted, so its row fails while the
+        # transistor figures above still stand.
+        progress(f"model comparison failed: {type(error).__name__}: {error}")
         figures = {}
     if cycles["failures"]:
         figures.pop("model_error_pct", None)

@@ -66,19 +66,30 @@ def model_error(trajectory_path, band, params=None, start_offset_hz=0.0):
 # Phase step in lock
 # ----------------------------------------------------------------------------
 
-def lock_params(band, slope_v, common_v, runner=None):
+def lock_params(band, vlock, slope_v, common_v, runner=None):
     """Loop parameters of the sampler, pump, filter and VCO alone, for a comparison in lock.
 
     The helper does not act in lock, so its pump is left at zero current. The band table comes
-    from the model bench's VCO deck in band alone, the pump from its still-tank fixture at the
-    held common mode common_v, the filter from its current step, and the sampler's gain slope_v
-    (V per radian about the lock point) from the caller.
+    from the model bench's VCO deck in band alone, pinned at its settled lock run, the pump from
+    its still-tank fixture at the held common mode common_v, read at vlock between its VCTRL
+    levels, the filter from its current step, and the sampler's gain slope_v (V per radian about
+    the lock point) from the caller.
     """
     runner = runner or model_bench.Runner(band)
+    target = model_bench.F_REF * model_bench.RATIO
+    lock = model_bench.lock_gain(runner.run_lock(band, vlock), target, f"lock run on band {band}")
+    if abs(lock["vctrl"] - lock["centre"]) > model_bench.LOCK_SPAN:
+        lock = model_bench.lock_gain(runner.run_lock(band, lock["vctrl"], "model_vco_lock_again"), target,
+                                     f"second lock run on band {band}")
     first, _ = runner.run_vco(band)
-    bands = BandTable(model_bench.band_points(first, {}, band))
-    held, charge = model_bench.pump_cycles(runner.run_pump(common_v), runner.vdd).T
-    gain, charge_max, _, _ = model_bench.pump_fit(held, charge)
+    bands = BandTable(model_bench.band_points(first, {}, band)).pinned(band, lock["vctrl"], target, lock["slope"])
+
+    fits = {level: model_bench.pump_fit(*model_bench.pump_cycles(data, runner.vdd).T)
+            for level, data in runner.run_pump(common_v, slope_v).items()}
+    levels = [model_bench.PUMP_VCTRL[level] for level in fits]
+    gain = float(np.interp(vlock, levels, [fit[0] for fit in fits.values()]))
+    charge_max = float(np.interp(vlock, levels, [fit[1] for fit in fits.values()]))
+
     settings = {"vmid": model_bench.VMID, "tfilt": model_bench.FILTER_START, "ifilt": model_bench.FILTER_AMPS}
     runner.deck("loop_filter_run", "loop filter", settings, [FILTER_FIXTURE], [],
                 [model_bench.tran(model_bench.HELPER_STOP), "wrdata filter.txt v(fv)"])
@@ -94,7 +105,7 @@ def lock_model_error(trajectory_path, band, vlock, slope_v, common_v, params=Non
     """model_error_pct of the loop model against a transistor step in lock, with the figures it used."""
     try:
         if params is None:
-            params = lock_params(band, slope_v, common_v)
+            params = lock_params(band, vlock, slope_v, common_v)
         error, model, measured = compare.compare_step(params, band, trajectory_path, vlock)
         crossover, margin = linear.margins(params, band, vlock)
     except (model_bench.BenchError, waveform.WaveformError, ParameterError, compare.TrajectoryError) as failure:

@@ -12,9 +12,9 @@ the model bench found H1, and the work on the model and the loop benches
 found H2, L1, B1, O1, C1 and F1. A review of the design at its limits gave
 W1 to W10, which also close C1, and a review of those fixes gave X1 to
 X5. The first sign-off run of the fixes of the VCO and the bias gave M1,
-and moving the benches onto the real VCO and bias gave Y1 to Y3. W5, W6,
-X1, X2, X4 and X5 belong to the loop's redesign for 4 MHz and are not in
-the table yet. The table below lists each fault with its
+and moving the benches onto the real VCO and bias gave Y1 to Y3. The
+loop's redesign for 4 MHz closed W5, W6, X1, X2, X4 and X5, which stand at
+the end of the table. The table below lists each fault with its
 failing case, its severity, the fix taken and the test or run that covers it.
 A test that belongs to work not yet built is marked as not yet run. Figures
 come from the schematic, in single-bench `signoff sim` runs at each corner
@@ -217,16 +217,14 @@ those of S1, which come from a hand run of the sampler at tt.
        two flagged windows, so LOCKED and CLK_READY stayed high.
      - major
      - Once locked, any flagged window sets the sticky SLIP bit and holds
-       CLK_READY low until a quiet window. The two-window rule decides only
-       the return to acquisition.
-     - cocotb case slip_inside_one_window fails, now on the design's tt
-       gains: the helper's burst after the slip leaves about 1.8 pC on the
-       filter, which the sampler's pump, limited to 15.4 fC a period, takes
-       over 100 periods to remove. The VCO overshoots, the helper fires
-       down in the next two windows and LOCKED falls. In the model alone a
-       gm pump limit twice as high held lock (see the note on the slip and
-       the sampler's slew). The case stays in as a listed miss
-       (logic_failures on the pending list).
+       CLK_READY low until a quiet window. A loss of lock needs four
+       flagged windows in a row (X1), and the gm pump's limit is set apart
+       from its gain (W5).
+     - cocotb cases slip_inside_one_window (four slips, each way early and
+       late in a window) and slip_loss_and_relock pass on the typical set
+       of the 4 MHz pump (run lead/logic2 and the CI run of the 4 MHz
+       work); the model's slips at every corner are row
+       model_failed_sequences.
    * - V4
      - With CNT_CLK stopped the band search waited for ever with CAL_FAIL
        low.
@@ -282,10 +280,9 @@ those of S1, which come from a hand run of the sampler at tt.
      - With the detector gain measured on a still tank the loop's
        crossover is 7.9 MHz at tt, against the specification's 4 MHz.
      - major
-     - Not mended yet. The gm pump's gain or the filter is to be scaled
-       for 4 MHz, which moves lock time, spur and jitter.
-     - model bench's printed crossover; listed as loop_bandwidth on the
-       pending list.
+     - Closed by W5: the degenerated gm pump sets the gain by a resistor.
+     - model bench at every corner (rows crossover_typical, crossover and
+       phase_margin), see W5.
    * - O1
      - The duty trim is not monotonic at its major carry: at slow, sample
        12, code 31 settles at 50.29 % and code 32 at 49.94 %.
@@ -496,9 +493,12 @@ those of S1, which come from a hand run of the sampler at tt.
        VCO 362 ppm off before the enables, and the model comparison read
        65.4 % against 23.2 % before.
      - major
-     - Not mended. The 120 ns settling run and the probe on the VCO-only
-       deck were not run apart at fast (note on the loop bench's presets).
-     - loop bench at fast (row model_agreement), on the pending list.
+     - The secant came from the sampler's pull on the tank, which differs
+       between the two free runs' sampling phases (note on the cause of the
+       model's miss), not from the settling run. Closed by X4: the model is
+       compared on ten transistor cycles from lock, and K_vco comes from a
+       settled lock run.
+     - loop bench at fast (row model_agreement), see X4.
    * - W10
      - The strobe's high time follows gate delay, 239 to 407 ps against
        312.5 ps; pfd_dz and helper_cp draw 2.25 mW at tt against 0.5 mW
@@ -512,3 +512,65 @@ those of S1, which come from a hand run of the sampler at tt.
        FLL_EN high (run model/hp_tt2). offset: hold delay 736.0, 755.2 and
        782.7 ps at 40, 50 and 60 % at tt, 955.1, 977.8 and 1016.2 ps at
        slow, 559.8, 578.0 and 599.4 ps at fast (runs offset/m2_*).
+   * - W5
+     - The bandwidth and the slip pulled against each other: 4 MHz needed
+       about half the detector gain, and the slip about twice the gm
+       pump's 15.4 fC a period.
+     - major
+     - The gm pump is a degenerated pair with a tail on each side and a
+       25 kOhm resistor between the sources, folded into +-80 uA legs, so
+       its limit is set apart from its gain (note on the degenerated
+       pump). C1 is 35.5 pF.
+     - model bench at every corner (rows crossover_typical, crossover,
+       phase_margin and their cold rows): @@XOVER@@.
+   * - W6
+     - The logic's loop ran on a gain set typed in from one earlier run,
+       so a pump change left the logic rows judging the old pump.
+     - major
+     - The model bench runs the handover and one-period slips each way at
+       eight delays into a window on the model's sequencer with the
+       corner's measured gains. params.typical() was retyped from the
+       model bench on the new pump (run lead/model_tt, 20.5 kOhm, before
+       the resistor's last step).
+     - row model_failed_sequences at every corner: @@SEQ@@; logic bench 0
+       of 24 (run lead/logic2, and the CI run).
+   * - X1
+     - A one-period slip still ended in loss of lock, and the model's flag
+       tripped later than the circuit's.
+     - major
+     - LOSS_FLAGGED_WINDOWS is four, set from the bursts after a slip at
+       every corner (note on the loss count). The model's flag trips at
+       the margins beyond D that a fixture of the model bench measures
+       (about 30 ps at every corner), not at D as the review read it.
+     - cocotb slip cases and row model_failed_sequences. The fixture found
+       a band of 12 to 23 ps between the flag and the first pump pulse in
+       which an acquisition can park with the flag set and no charge
+       moving: lock_time reads @@LOCK@@ (note on the flag's margin); not
+       mended, the flag's stretcher in pfd_dz is to follow the pulses.
+   * - X2
+     - A plain rescale of the pump to twice the current at half the gain
+       would cost four times the phase from its zero-input current.
+     - major
+     - The limit comes from the fold's legs, apart from the pair's gain,
+       and the cascoded output mirrors hold the zero-input current over
+       the window.
+     - offset bench, 20 samples at every corner (row static_phase_error):
+       @@OFFSET@@.
+   * - X4
+     - With the two-run scheme a comparison against the settling run would
+       compare the model with an oscillator fitted to the same benches.
+     - major
+     - model_error_pct compares the model with ten transistor cycles after
+       a 15 ps reference step from lock, never with the behavioural run.
+       The model bench pins K_vco at a settled lock run on the band in use.
+       The model's miss at slow and fast comes from the sampler's pull on
+       the tank (about -4.3 ppm a ps at slow and +7.6 at fast), which the
+       model has no path for (note on the cause of the model's miss).
+     - loop bench at every corner (row model_agreement): @@AGREE@@.
+   * - X5
+     - A spur read from cycles that are still correcting.
+     - major
+     - The spur comes from ten transistor cycles at the settling run's
+       lock point, and the bench prints no spur where they moved more than
+       1 ps.
+     - loop bench (row reference_spur): @@SPUR@@.
