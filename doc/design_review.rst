@@ -522,7 +522,9 @@ those of S1, which come from a hand run of the sampler at tt.
        its limit is set apart from its gain (note on the degenerated
        pump). C1 is 35.5 pF.
      - model bench at every corner (rows crossover_typical, crossover,
-       phase_margin and their cold rows): @@XOVER@@.
+       phase_margin and their cold rows): 4.25, 4.32 and 3.78 MHz with 61, 60 and 59 degrees at tt,
+       slow and fast (CI run of the work on the loop at 4 MHz); at slow and
+       -40 °C the first cut crossed at 5.77 MHz, pending.
    * - W6
      - The logic's loop ran on a gain set typed in from one earlier run,
        so a pump change left the logic rows judging the old pump.
@@ -532,7 +534,8 @@ those of S1, which come from a hand run of the sampler at tt.
        corner's measured gains. params.typical() was retyped from the
        model bench on the new pump (run lead/model_tt, 20.5 kOhm, before
        the resistor's last step).
-     - row model_failed_sequences at every corner: @@SEQ@@; logic bench 0
+     - row model_failed_sequences at every corner: 0, 0 and 1 of 26 at tt, slow and
+       fast (CI run; pending at fast); logic bench 0
        of 24 (run lead/logic2, and the CI run).
    * - X1
      - A one-period slip still ended in loss of lock, and the model's flag
@@ -545,7 +548,8 @@ those of S1, which come from a hand run of the sampler at tt.
      - cocotb slip cases and row model_failed_sequences. The fixture found
        a band of 12 to 23 ps between the flag and the first pump pulse in
        which an acquisition can park with the flag set and no charge
-       moving: lock_time reads @@LOCK@@ (note on the flag's margin); not
+       moving: lock_time reads 7.5 µs at every corner, with 13, 33 and 11 starts
+       not locked (CI run; pending) (note on the flag's margin); not
        mended, the flag's stretcher in pfd_dz is to follow the pulses.
    * - X2
      - A plain rescale of the pump to twice the current at half the gain
@@ -555,7 +559,8 @@ those of S1, which come from a hand run of the sampler at tt.
        and the cascoded output mirrors hold the zero-input current over
        the window.
      - offset bench, 20 samples at every corner (row static_phase_error):
-       @@OFFSET@@.
+       -4.14 to +1.70 ps at tt, -5.75 to +3.11 ps at slow and -2.35
+       to +2.95 ps at fast (CI run).
    * - X4
      - With the two-run scheme a comparison against the settling run would
        compare the model with an oscillator fitted to the same benches.
@@ -566,11 +571,14 @@ those of S1, which come from a hand run of the sampler at tt.
        The model's miss at slow and fast comes from the sampler's pull on
        the tank (about -4.3 ppm a ps at slow and +7.6 at fast), which the
        model has no path for (note on the cause of the model's miss).
-     - loop bench at every corner (row model_agreement): @@AGREE@@.
+     - loop bench at every corner (row model_agreement): 12.9 % at tt (the comparison rerun
+       alone on the CI run's transistor cycles, run lead/lp_test2); slow and
+       fast pending.
    * - X5
      - A spur read from cycles that are still correcting.
      - major
      - The spur comes from ten transistor cycles at the settling run's
        lock point, and the bench prints no spur where they moved more than
        1 ps.
-     - loop bench (row reference_spur): @@SPUR@@.
+     - loop bench (row reference_spur): -52.2, -48.9 and -48.1 dBc at tt, slow and
+       fast, the ten cycles within 0.29, 0.36 and 0.71 ps (CI run).

@@ -38,13 +38,15 @@ nets between them.
 
 The figures below come from one `signoff run signoff/todsspll.toml`, run by
 `bash .ci/run` on a clean clone on 2026-12-23 (the CI run of the work on the
-logic and the benches at their limits). Every block is simulated from its
-schematic, since none is drawn yet, with estimated wire loads. Lock time and
-model agreement come from the loop model with gains measured on the
-schematic in the same run. The dz, offset and outbuf benches drive their
-blocks from the VCO core with its coil and loads and from the bias block.
-The limits are the specification's, except the rows marked as the project's
-own. Rows that are not met, and parts not built yet, are listed in
+loop at 4 MHz). Every block is simulated from its schematic, since none is
+drawn yet, with estimated wire loads. Lock time, crossover, margin and the
+sequences come from the loop model with gains measured on the schematic in
+the same run. The dz, offset and outbuf benches drive their blocks from the
+VCO core with its coil and loads and from the bias block. The loop bench's
+frequency error, drift and helper pulses come from its settling run
+(behavioural VCO and dividers), and its spur and power from ten transistor
+cycles. The limits are the specification's, except the rows marked as the
+project's own. Rows that are not met, and parts not built yet, are listed in
 `signoff/pending`.
 
 | Row (bench) | Limit | tt | slow | fast | Status |
@@ -58,36 +60,42 @@ own. Rows that are not met, and parts not built yet, are listed in
 | Least off-bit switch node (vco_bands, own row) | at least 0.1 V | 0.361 | 0.455 | 0.277 | met; 0.412 at slow, -40 °C |
 | VCO drift, 100-150 to 150-200 ns (vco_bands, own row) | at most 0.1 ppm/ns | 0.046 | 1.2e-11 | 1.2e-11 | met; 1.2e-11 at slow, -40 °C |
 | Helper pump current from the bias (pump_bias, own rows) | 0.6 to 1.0 mA | 0.759 to 0.810 | 0.759 to 0.823 | 0.778 to 0.840 | met; 0.617 to 0.686 at slow, -40 °C |
-| Static phase error, 20 samples at VCTRL 0.4, 0.9, 1.4 V (offset) | within ±10 ps | -2.78 to +0.18 | -2.30 to +0.34 | -0.45 to +3.57 | met |
-| Dead zone D (dz) | at most 156 ps | 46.5 | 63.2 | 36.5 | met |
-| Helper idle margin (dz) | at least 0 ps | 42.5 | 49.9 | 17.9 | met |
-| Helper idle margin, 3 samples (dz, own row) | at least 0 ps | 32.7 to 61.6 | 36.4 to 56.1 | 14.4 to 29.5 | met |
-| Reference spur, last 10 locked cycles (loop) | at most -45 dBc | -51.9 | -48.5 | -46.9 | met |
+| Static phase error, 20 samples at VCTRL 0.4, 0.9, 1.4 V (offset) | within ±10 ps | -4.14 to +1.70 | -5.75 to +3.11 | -2.35 to +2.95 | met |
+| Dead zone D (dz) | at most 156 ps | 46.4 | 62.1 | 36.5 | met |
+| Helper idle margin (dz) | at least 0 ps | 42.4 | 49.1 | 17.9 | met |
+| Helper idle margin, 3 samples (dz, own row) | at least 0 ps | 31.1 to 42.4 | 38.9 to 62.6 | 20.4 to 23.1 | met |
+| Reference spur, ten transistor cycles held in lock (loop) | at most -45 dBc | -52.2 | -48.9 | -48.1 | met |
 | Spur of the sampler's tank load, open loop (sampler_load, own row) | at most -45 dBc | -51.7 | -48.5 | -47.3 | met |
 | Duty after trim, 20 samples (outbuf) | 49 to 51 % | 49.95 to 50.21 | 49.81 to 50.05 | 50.01 to 50.31 | met |
 | Duty before trim, 20 samples (outbuf, stretch) | 48 to 52 % | 48.35 to 50.16 | 49.41 to 51.42 | 48.44 to 50.12 | met |
 | CLK_OUT edges with the VCO still (outbuf, own row) | 0 | 0 | 0 | 0 | met |
-| Frequency error in lock (loop) | at most 20 ppm | 3.36 | 1.65 | 5.10 | met |
-| Phase drift in lock (loop) | at most 2 ps | 0.52 | 0.12 | 0.84 | met |
+| Frequency error in lock, settling run (loop) | at most 20 ppm | 4.25 | 5.12 | 0.86 | met |
+| Phase drift in lock, settling run (loop) | at most 2 ps | 0.67 | 0.80 | 0.22 | met |
 | Helper pulses in the last 40 cycles (loop, own row) | 0 | 0 | 0 | 0 | met |
-| Supply power in lock (loop) | at most 35 mW | 13.31 | | | met at tt, its only corner |
-| Model against transistors on the phase step (loop) | at most 20 % | 9.2 | 23.0 | 65.4 | pending at slow and fast |
-| Lock time, every start locked (model) | at most 3 us | 2.43 | 3.07 | 2.43 | pending at slow |
-| Failed cases of 24 (logic) | 0 | 1 | | | pending |
+| Supply power in lock, transistor cycles (loop) | at most 35 mW | 13.77 | | | met at tt, its only corner |
+| Model against transistors on a 15 ps step in lock (loop) | at most 20 % | 12.9 (rerun alone) | | | not read at slow and fast in the CI run, pending |
+| Lock time, every start locked (model) | at most 3 us | 7.5 | 7.5 | 7.5 | pending |
+| Crossover (model, own rows) | 3.2 to 4.8 MHz at tt, 2.8 to 5.2 elsewhere | 4.25 | 4.32 | 3.78 | met |
+| Phase margin (model, own row) | at least 50° | 61.4 | 60.4 | 59.0 | met |
+| Failed handovers and slips of 26 (model, own row) | 0 | 0 | 0 | 1 | pending at fast |
+| Failed cases of 24 (logic) | 0 | 0 | | | met |
 | VCO phase noise, jitter, flow | | | | | not built, pending |
 
 The model bench measures the helper's dead zone D, its offset o at the
 pump's charge zero and the least up and down pulses p_up and p_down on the
-real drive. They set the SLIP bit's trip points, +(D - o + p_up) for a late
-VCO and -(D + o + p_down) for an early one, as the table below gives them
-from the same run (loop model figures).
+real drive, and the flag's trip margins m_up and m_down beyond D on a
+fixture of pfd_dz. The flag sets at the nearer of the least pulse and the
+margin, so the SLIP bit trips at +(D - o + min(p_up, m_up)) for a late VCO
+and -(D + o + min(p_down, m_down)) for an early one, as the table below
+gives them from the same run (loop model figures).
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| D (ps) | 40.7 | 47.2 | 38.2 |
-| o (ps) | 8.4 | 3.4 | -22.3 |
-| p_up, p_down (ps) | 75.5, 26.1 | 44.9, 44.0 | 0, 52.0 |
-| SLIP trips at (ps) | +107.8, -75.3 | +88.7, -94.5 | +60.5, -67.9 |
+| D (ps) | 40.7 | 47.1 | 38.1 |
+| o (ps) | 9.5 | 3.8 | -21.6 |
+| p_up, p_down (ps) | 75.0, 26.8 | 45.2, 43.8 | 0, 51.6 |
+| m_up, m_down (ps) | 31.0, 33.0 | 33.0, 33.5 | 29.3, 27.4 |
+| SLIP trips at (ps) | +62.2, -77.0 | +76.3, -84.4 | +59.7, -44.0 |
 
 The supply power of the locked loop at tt is split below. The VCO core, the
 helper and the bias are measured apart. The rest (reference path, sampler,
@@ -99,26 +107,28 @@ those three.
 | VCO core in the lock band at VMID | 6.28 | model bench, CI run above |
 | pfd_dz and helper_cp, idle with FLL_EN high | 1.86 | helper_pump, run model/hp_tt2 of this work |
 | bias | 0.24 | pump_bias, CI run above |
-| rest | 4.93 | loop total 13.31 less the above |
-| whole loop in lock | 13.31 | loop, CI run above |
+| rest | 5.39 | loop total 13.77 less the above |
+| whole loop in lock | 13.77 | loop, ten transistor cycles in lock, CI run above |
 
 The helper pump steers its 0.8 mA rather than switching it off, so it idles
 at 1.74 mW, against 0.5 mW that the first power budget gave the helper.
 
-The model misses the transistor loop at slow and fast. At fast the preset's two free runs
-gave a secant gain of 54 MHz/V against 96 from the band probe, which left
-the free VCO 362 ppm off before the enables, and the model started from
-that error overshoots (65.4 %, against 23.2 % in the previous sign-off
-run). The settling run was cut from 200 to 120 ns in this work and the band
-probe moved to a VCO-only deck; which of the two moved the preset at fast
-was not run apart. At slow it
-has no path for the sampler's load on the tank (note on the model bench on
-the mended VCO). The logic's failed case is a slip that the helper undoes
-with more charge than the sampler's pump can take off the filter within a
-window (case V3). The model's crossover is 9.0, 6.6 and 8.5 MHz at tt, slow
-and fast, against the specification's 4 MHz (pending). The transistor loop
-settled within 165 ns at tt, 270 ns at slow and 150 ns at fast. The
-crossings are recorded in `doc/notes/crossings.md`.
+The gm pump is a degenerated pair whose gain follows its 25 kOhm source
+resistor, folded into legs of +-80 uA, so its charge limit is set apart from
+its gain (note on the degenerated pump). The model crosses over at 4.25,
+4.32 and 3.78 MHz at tt, slow and fast with 61, 60 and 59 degrees of
+margin, on K_vco read at a settled lock run (118, 130 and 104 MHz/V) and the
+pump read at the lock VCTRL. A loss of lock now needs four flagged windows,
+and the logic bench passes all 24 cases. The model's lock time reads 7.5 us
+at every corner because the helper's flag, measured on its own fixture,
+trips 12 to 23 ps of error before a pulse reaches the pump, so an
+acquisition can stop in that band and never hand over (note on the helper
+flag's margin, pending). The loop bench runs the specification's two runs
+at every corner (section 3). In the CI run of this work it stopped at the
+model comparison, a call to the pump fixture left from before it read three
+VCTRL levels; the comparison was mended and rerun alone on that run's tt
+cycles (12.9 %, run lead/lp_test2), while slow and fast are not yet read.
+The crossings are recorded in `doc/notes/crossings.md`.
 
 ## 3. Use
 

@@ -165,80 +165,49 @@ that burst.
 
 ## 4. Results
 
-The figures below come from `signoff sim signoff/todsspll.toml model --corner
-CORNER -j 1`, one run a corner. The gains are measured on the schematic and
-the lock time is the model's.
+The figures below come from the model bench in the CI run of the work on the
+loop at 4 MHz (`bash .ci/run` on a clean clone, 2026-12-23), one run a
+corner. The gains are measured on the schematic, and the crossover, margin,
+lock time and sequences are the model's.
 
-| Figure | tt (model_tt2) | slow (model_slow3) | fast |
+| Figure | tt | slow | fast |
 |---|---|---|---|
-| preset band, lock VCTRL | 6, 1.03 V | 1, 0.75 V | not measured |
-| K_vco | 79 MHz/V | 91 MHz/V | |
-| held amplitude A | 1.59 V | 1.24 V | |
-| detector gain, charge limit | 36 fC/rad, 12.7 fC | 46 fC/rad, 17.6 fC | |
-| pump zero after the sampler's zero | 34 ps | 18 ps | |
-| helper current, lost width up / down | 0.77 mA, 161 / 15 ps | 0.78 mA, 175 / 45 ps | |
-| D, o (dz definition), o at the pump's zero | 85, 20, 54 ps | 103, 26, 44 ps | |
-| least pulse up / down | 0 / 35 ps | 46 / 74 ps | |
-| R, C1, C2 | 4.0 kΩ, 39.4 pF, 2.48 pF | 4.8 kΩ, 44.0 pF, 2.78 pF | |
-| crossover, phase margin | 2.3 MHz, 59° | 3.7 MHz, 62° | |
-| start errors, cases | ±25 MHz, 253 | ±30 MHz, 299 | |
-| cases not locked in 7.5 µs | 117 | 284 | |
-| lock_time_us | 7.5 (missed) | 7.5 (missed) | |
+| preset band | 6 | 2 | 11 |
+| lock VCTRL (V) | 0.910 | 0.948 | 0.933 |
+| K_vco at the settled lock point (MHz/V) | 118.4 | 129.8 | 104.0 |
+| K_vco 1 to 4 ns after a step (MHz/V) | 97.2 | 108.6 | 85.2 |
+| held amplitude A (V) | 1.637 | 1.301 | 1.847 |
+| pump charge per volt at the lock VCTRL (fC/mV) | 0.0292 | 0.0296 | 0.0297 |
+| pump charge limit (fC) | 45.5 | 116.3 | 31.9 |
+| detector gain (fC/rad) | 47.8 | 38.5 | 54.8 |
+| D (ps) | 40.7 | 47.1 | 38.1 |
+| o at the pump's zero (ps) | 9.5 | 3.8 | -21.6 |
+| flag margin up / down (ps) | 31.0 / 33.0 | 33.0 / 33.5 | 29.3 / 27.4 |
+| crossover (MHz) | 4.25 | 4.32 | 3.78 |
+| phase margin (deg) | 61.4 | 60.4 | 59.0 |
+| starts not locked in 7.5 us | 13 | 33 | 11 |
+| lock_time_us | 7.50 | 7.50 | 7.50 |
+| failed sequences | 0 | 0 | 1 |
+| flagged windows after a slip, most | 3 | 2 | 4 |
 
-At fast the operating point is found only by a 20 ns transient, and the
-circuit is still settling during the sweep: the pump charge misses its fit
-by 3.9 fC rms and the bench stops (run model_fast2). The stalled cases and
-their causes are described in the notes on the helper's offset at the
-pump's zero, its quiet zone at slow and the helper pump's lost width.
+The crossover stays within 3.8 to 4.3 MHz over the corners because the gm
+pump's gain follows its source resistor, while K_vco read at the settled
+lock point spreads from 104 to 130 MHz/V. The model's lock time is 7.5 µs at
+every corner because the helper's flag, as its fixture measures it, trips
+ahead of the first pump pulse, and some acquisitions stop in that band with
+the flag set and no charge moving (note on the helper flag's margin). At
+fast one late slip flags the four windows that declare a loss of lock,
+where the charge limit is least (note on the loss count). The run at slow
+and -40 °C is given in the CI run's report; its first cut crossed at 5.8 MHz
+with band 3 at 184 MHz/V (note on the degenerated pump).
 
-The table above was measured before helper_cp's dump switches were moved onto
-a copy of VCTRL and its switch drivers strengthened. With that change the
-model bench gives a lost width of 37 / 60 / 140 ps up at VCTRL 0.4 / 0.9 /
-1.4 V at tt (run m2_tt) and 67 / 94 / 204 ps at slow (run m2_slow), and the
-down pump loses none. The cases not locked fall to 86 of 253 at tt and stay
-at 286 of 299 at slow, so lock_time is still 7.5 µs at both. The sign-off
-run's figures are given in the README.
-
-With the pump measured on a still tank and the added VCTRL levels (run
-model1_tt, schematic, with the dump follower), tt gives the figures below.
-The crossover is well above the 4 MHz of the plan, because the sweep's
-memory had hidden two thirds of the detector's gain.
-
-| Figure | tt (model1_tt) |
-|---|---|
-| preset band, lock VCTRL, K_vco | 6, 1.00 V, 97 MHz/V |
-| held amplitude A, held common mode | 1.58 V, 1.31 V |
-| detector gain, charge limit | 99 fC/rad, 16.2 fC |
-| pump zero after the sampler's zero | 2.4 ps |
-| D, o (dz definition), o at the pump's zero | 74, 28, 30 ps |
-| lost width up / down at the lock VCTRL | 76 / -35 ps |
-| least pulse up / down | 67 / 43 ps |
-| crossover, phase margin | 6.8 MHz, 60° |
-| cases not locked in 7.5 µs | 1 of 253 |
-| lock_time_us | 7.5 (missed) |
-
-The one case that never locks starts on the target frequency 117 ps late.
-The helper's error is then 147 ps, which leaves an UP pulse of 74 ps after
-the dead zone. That is wider than the least pulse (67 ps), so the flag is set
-in every window, but narrower than the 76 ps that the helper pump loses, so
-no charge moves and the sequencer never hands over.
-
-The loop bench's comparison on the transistor loop's phase step gives the
-figures below (schematic, with the dump follower). The figures of loop1_tt
-and loop2_tt are the loop bench's own, loop2_tt with the final fixtures. The
-other two are the comparison rerun alone on the trajectories of loop1_tt and
-loop1_slow, with the pump's levels out to ±0.3 V at tt and ±1 V at slow.
-
-| Corner | Run | Step | K_vco | Detector gain, limit | Crossover | model_error_pct |
-|---|---|---|---|---|---|---|
-| tt | loop1_tt | -42.6 ps | 88 MHz/V | 117 fC/rad, 15.7 fC | 7.2 MHz | 9.0 % |
-| tt | loop2_tt | -42.6 ps | 88 MHz/V | 127 fC/rad, 15.4 fC | 7.8 MHz | 9.3 % |
-| tt | cmp2_tt | -42.6 ps | 87 MHz/V | 125 fC/rad, 16.7 fC | 7.6 MHz | 7.4 % |
-| slow | cmp3_slow | -51.0 ps | 110 MHz/V | 68 fC/rad, 21.3 fC | 6.1 MHz | 42.4 % (missed) |
-
-At slow the transistor VCO starts 0.57 MHz off the target. The comparison
-takes such an error as start_offset_hz, but the loop bench does not measure
-and pass it yet (see the note on the phase step).
+The loop bench compares the model with ten transistor cycles after a 15 ps
+reference step in lock. On the CI run's tt cycles, rerun alone after the
+comparison's call to the pump fixture was mended, the model missed by
+12.9 % of the step (run lead/lp_test2, with K_vco 110 MHz/V from the lock
+run and 0.0300 fC/mV). Slow and fast were not read in that run. The miss at
+slow follows from the sampler's pull on the tank, which the model does not
+hold (note on the cause of the model's miss).
 
 ## 5. Limits of the model
 
