@@ -23,6 +23,22 @@ class LoopModelError(ValueError):
     pass
 
 
+def gain_figures(params, band, vlock):
+    """The gains that a comparison used, and the loop's crossover and margin on them."""
+    crossover, margin = linear.margins(params, band, vlock)
+    return {
+        "model_kvco_mhz_per_v":    params.kvco(band, vlock) / 1e6,
+        "model_amplitude_v":       params.amplitude_v,
+        "model_pump_fc_per_mv":    params.pump_charge_per_volt * 1e12,
+        "model_pump_max_fc":       params.pump_charge_max * 1e15,
+        "model_r_kohm":            params.r_ohm / 1e3,
+        "model_c1_pf":             params.c1_f * 1e12,
+        "model_c2_pf":             params.c2_f * 1e12,
+        "model_crossover_mhz":     crossover / 1e6,
+        "model_phase_margin_deg":  margin,
+    }
+
+
 def model_error(trajectory_path, band, params=None, start_offset_hz=0.0):
     """model_error_pct of the loop model against a transistor trajectory, with the figures it used.
 
@@ -37,7 +53,6 @@ def model_error(trajectory_path, band, params=None, start_offset_hz=0.0):
         edges, offsets, vctrl = compare.read_cycles(trajectory_path)
         error, model = compare.compare(params, band, trajectory_path, start_offset_hz)
         vlock = float(np.mean(vctrl[-compare.FINAL_CYCLES:]))
-        crossover, margin = linear.margins(params, band, vlock)
     except (model_bench.BenchError, waveform.WaveformError, deadzone.DeadZoneError, ParameterError,
             compare.TrajectoryError) as failure:
         raise LoopModelError(f"model comparison: {failure}") from None
@@ -50,16 +65,7 @@ def model_error(trajectory_path, band, params=None, start_offset_hz=0.0):
         "model_step_ps":           measured[0] * 1e12,
         "model_cycles":            offsets.size,
         "model_worst_cycle":       worst,
-        "model_kvco_mhz_per_v":    params.kvco(band, vlock) / 1e6,
-        "model_amplitude_v":       params.amplitude_v,
-        "model_pump_fc_per_mv":    params.pump_charge_per_volt * 1e12,
-        "model_pump_max_fc":       params.pump_charge_max * 1e15,
-        "model_r_kohm":            params.r_ohm / 1e3,
-        "model_c1_pf":             params.c1_f * 1e12,
-        "model_c2_pf":             params.c2_f * 1e12,
-        "model_crossover_mhz":     crossover / 1e6,
-        "model_phase_margin_deg":  margin,
-    }
+    } | gain_figures(params, band, vlock)
 
 
 # ----------------------------------------------------------------------------
@@ -107,7 +113,6 @@ def lock_model_error(trajectory_path, band, vlock, slope_v, common_v, params=Non
         if params is None:
             params = lock_params(band, vlock, slope_v, common_v)
         error, model, measured = compare.compare_step(params, band, trajectory_path, vlock)
-        crossover, margin = linear.margins(params, band, vlock)
     except (model_bench.BenchError, waveform.WaveformError, ParameterError, compare.TrajectoryError) as failure:
         raise LoopModelError(f"model comparison: {failure}") from None
 
@@ -118,14 +123,5 @@ def lock_model_error(trajectory_path, band, vlock, slope_v, common_v, params=Non
         "model_cycles":            measured.size,
         "model_worst_cycle":       worst,
         "model_final_ps":          model[-1] * 1e12,
-        "model_kvco_mhz_per_v":    params.kvco(band, vlock) / 1e6,
-        "model_amplitude_v":       params.amplitude_v,
-        "model_pump_fc_per_mv":    params.pump_charge_per_volt * 1e12,
-        "model_pump_max_fc":       params.pump_charge_max * 1e15,
-        "model_r_kohm":            params.r_ohm / 1e3,
-        "model_c1_pf":             params.c1_f * 1e12,
-        "model_c2_pf":             params.c2_f * 1e12,
-        "model_crossover_mhz":     crossover / 1e6,
-        "model_phase_margin_deg":  margin,
-    }
+    } | gain_figures(params, band, vlock)
 
