@@ -523,8 +523,8 @@ those of S1, which come from a hand run of the sampler at tt.
        pump). C1 is 35.5 pF.
      - model bench at every corner (rows crossover_typical, crossover,
        phase_margin and their cold rows): 4.25, 4.32 and 3.78 MHz with 61, 60 and 59 degrees at tt,
-       slow and fast (CI run of the work on the loop at 4 MHz); at slow and
-       -40 °C the first cut crossed at 5.77 MHz, pending.
+       slow and fast, and 4.61 MHz with 60.5 degrees at slow and -40 °C (CI
+       run of the work on the loop at 4 MHz).
    * - W6
      - The logic's loop ran on a gain set typed in from one earlier run,
        so a pump change left the logic rows judging the old pump.

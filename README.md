@@ -74,9 +74,9 @@ project's own. Rows that are not met, and parts not built yet, are listed in
 | Helper pulses in the last 40 cycles (loop, own row) | 0 | 0 | 0 | 0 | met |
 | Supply power in lock, transistor cycles (loop) | at most 35 mW | 13.77 | | | met at tt, its only corner |
 | Model against transistors on a 15 ps step in lock (loop) | at most 20 % | 12.9 (rerun alone) | | | not read at slow and fast in the CI run, pending |
-| Lock time, every start locked (model) | at most 3 us | 7.5 | 7.5 | 7.5 | pending |
-| Crossover (model, own rows) | 3.2 to 4.8 MHz at tt, 2.8 to 5.2 elsewhere | 4.25 | 4.32 | 3.78 | met |
-| Phase margin (model, own row) | at least 50° | 61.4 | 60.4 | 59.0 | met |
+| Lock time, every start locked (model) | at most 3 us | 7.5 | 7.5 | 7.5 | pending; 7.5 at slow, -40 °C |
+| Crossover (model, own rows) | 3.2 to 4.8 MHz at tt, 2.8 to 5.2 elsewhere | 4.25 | 4.32 | 3.78 | met; 4.61 at slow, -40 °C |
+| Phase margin (model, own row) | at least 50° | 61.4 | 60.4 | 59.0 | met; 60.5 at slow, -40 °C |
 | Failed handovers and slips of 26 (model, own row) | 0 | 0 | 0 | 1 | pending at fast |
 | Failed cases of 24 (logic) | 0 | 0 | | | met |
 | VCO phase noise, jitter, flow | | | | | not built, pending |
