@@ -122,9 +122,10 @@ def main(argv):
     sys.stdout.reconfigure(line_buffering=True)
     runner = bench.Runner(top=TOP, circuit=(), settings=FORCE)
     bench.progress(f"band probe at {runner.corner}")
-    band, vctrl, kvco = bench.choose_band(runner)
+    band, vctrl, kvco, _ = bench.choose_band(runner)
     bench.progress(f"presets at {runner.corner}: settling run and two free runs")
-    vctrl, shift, initial, _, kvco = bench.preset(runner, band, vctrl, kvco, 0.0)
+    presets = bench.preset(runner, band, vctrl, kvco)
+    vctrl, shift, initial, kvco = presets["vctrl"], presets["shift"](0.0), presets["initial"], presets["kvco"]
     bench.progress(f"measured run at {runner.corner}")
     data, first_edge, vctrl = bench.nudged(runner, lambda volts: measured_run(runner, band, volts, kvco, shift, initial),
                                            vctrl)[0]
