@@ -65,7 +65,7 @@ project's own. Rows that are not met, and parts not built yet, are listed in
 | Helper idle margin (dz) | at least 0 ps | 42.4 | 49.1 | 17.9 | met |
 | Helper idle margin, 3 samples (dz, own row) | at least 0 ps | 31.1 to 42.4 | 38.9 to 62.6 | 20.4 to 23.1 | met |
 | Reference spur, ten transistor cycles held in lock (loop) | at most -45 dBc | -52.2 | -48.9 | -48.1 | met |
-| Spur of the sampler's tank load, open loop (sampler_load, own row) | at most -45 dBc | -51.7 | -48.5 | -47.3 | met |
+| Spur of the sampler's tank load, open loop (sampler_load, own row) | at most -45 dBc | -51.95 (run lead/sl_tt) | -48.5 | -47.3 | met; slow and fast from the previous CI run, since this work's CI run stopped in the bench |
 | Duty after trim, 20 samples (outbuf) | 49 to 51 % | 49.95 to 50.21 | 49.81 to 50.05 | 50.01 to 50.31 | met |
 | Duty before trim, 20 samples (outbuf, stretch) | 48 to 52 % | 48.35 to 50.16 | 49.41 to 51.42 | 48.44 to 50.12 | met |
 | CLK_OUT edges with the VCO still (outbuf, own row) | 0 | 0 | 0 | 0 | met |
@@ -128,6 +128,8 @@ at every corner (section 3). In the CI run of this work it stopped at the
 model comparison, a call to the pump fixture left from before it read three
 VCTRL levels; the comparison was mended and rerun alone on that run's tt
 cycles (12.9 %, run lead/lp_test2), while slow and fast are not yet read.
+The sampler_load bench stopped in the same run on the loop bench's changed
+preset and was rerun alone at tt after the mend.
 The crossings are recorded in `doc/notes/crossings.md`.
 
 ## 3. Use
