@@ -178,6 +178,7 @@ module pll_ctrl
     .windows_on      (windows_on),
     .window_done     (window_done),
     .window_flagged  (window_flagged),
+    .flag            (flag_sync),
     .sar_start       (sar_start),
     .sar_abort       (sar_abort),
     .sar_done        (sar_done),

@@ -21,6 +21,7 @@ module pll_ctrl_seq
   output logic       windows_on,
   input  logic       window_done,
   input  logic       window_flagged,
+  input  logic       flag,
 
   // Duty SAR
   output logic       sar_start,
@@ -72,6 +73,7 @@ module pll_ctrl_seq
   logic [WINDOW_BITS-1:0] flagged_count;
   logic                   last_quiet;
   logic                   trimmed;
+  logic                   forced;
   logic [RETRY_BITS-1:0]  retries;
 
   // --------------------------------------------------------------------------
@@ -84,6 +86,9 @@ module pll_ctrl_seq
   logic settled;
   logic loss;
   logic expired;
+  logic force_handover;
+  logic retry;
+  logic acquire_entry;
   logic in_lock;
 
   always_comb begin
@@ -93,6 +98,8 @@ module pll_ctrl_seq
     settled        = quiet_window && 32'(quiet_count) + 1 >= LOCKED_QUIET_WINDOWS;
     loss           = flagged_window && 32'(flagged_count) + 1 >= LOSS_FLAGGED_WINDOWS;
     expired        = 32'(timer) >= ACQUIRE_LIMIT_CYCLES - 1;
+    force_handover = state == ST_ACQUIRE && expired && !forced;
+    retry          = 32'(retries) < ACQUIRE_RETRIES;
     in_lock        = state == ST_TRIM || state == ST_LOCKED;
   end
 
@@ -114,15 +121,20 @@ module pll_ctrl_seq
         if (search_done)
           state_next = (search_stuck || search_miss) ? ST_FAILED : ST_ACQUIRE;
 
+      // A helper parked with its flag set ahead of its first pump pulse never
+      // gives a quiet window, so the first expiry hands over anyway. LOCKED
+      // still needs quiet windows, which a helper far from lock cannot give.
       ST_ACQUIRE:
-        if (expired)
-          state_next = 32'(retries) < ACQUIRE_RETRIES ? ST_SEARCH : ST_FAILED;
+        if (force_handover)
+          state_next = ST_SETTLE;
+        else if (expired)
+          state_next = retry ? ST_SEARCH : ST_FAILED;
         else if (handover)
           state_next = ST_SETTLE;
 
       ST_SETTLE:
         if (expired)
-          state_next = 32'(retries) < ACQUIRE_RETRIES ? ST_SEARCH : ST_FAILED;
+          state_next = retry ? ST_SEARCH : ST_FAILED;
         else if (loss)
           state_next = ST_ACQUIRE;
         else if (settled)
@@ -146,10 +158,11 @@ module pll_ctrl_seq
       state_next = ST_SEARCH;
   end
 
-  assign search_start = state_next == ST_SEARCH && (state != ST_SEARCH || restart);
-  assign sar_start    = state_next == ST_TRIM && state != ST_TRIM;
-  assign sar_abort    = state == ST_TRIM && state_next != ST_TRIM && !sar_done;
-  assign windows_on   = state == ST_ACQUIRE || state == ST_SETTLE || in_lock;
+  assign search_start  = state_next == ST_SEARCH && (state != ST_SEARCH || restart);
+  assign sar_start     = state_next == ST_TRIM && state != ST_TRIM;
+  assign sar_abort     = state == ST_TRIM && state_next != ST_TRIM && !sar_done;
+  assign windows_on    = state == ST_ACQUIRE || state == ST_SETTLE || in_lock;
+  assign acquire_entry = state_next == ST_ACQUIRE && state != ST_ACQUIRE && state != ST_SETTLE;
 
   // --------------------------------------------------------------------------
   // State, timers and window counts
@@ -163,16 +176,23 @@ module pll_ctrl_seq
       flagged_count <= '0;
       last_quiet    <= 1'b0;
       trimmed       <= 1'b0;
+      forced        <= 1'b0;
       retries       <= '0;
     end else begin
       state <= state_next;
 
       // The acquisition bound runs on across handover and back, so a loop
-      // that keeps losing the sampler still ends in a retry.
-      if (state_next == ST_ACQUIRE && state != ST_ACQUIRE && state != ST_SETTLE)
+      // that keeps losing the sampler still ends in a retry. A forced
+      // handover starts a second bound.
+      if (acquire_entry || force_handover)
         timer <= '0;
       else if (32'(timer) < TIMER_LIMIT)
         timer <= timer + 1'b1;
+
+      if (acquire_entry)
+        forced <= 1'b0;
+      else if (force_handover)
+        forced <= 1'b1;
 
       if (state_next != state || flagged_window)
         quiet_count <= '0;
@@ -184,7 +204,11 @@ module pll_ctrl_seq
       else if (flagged_window && flagged_count != '1)
         flagged_count <= flagged_count + 1'b1;
 
-      if (window_done)
+      // The synchronised flag drops CLK_READY at once. Only a window judged
+      // quiet after it raises it again.
+      if (flag)
+        last_quiet <= 1'b0;
+      else if (window_done)
         last_quiet <= !window_flagged;
       else if (!windows_on)
         last_quiet <= 1'b0;
@@ -254,7 +278,7 @@ module pll_ctrl_seq
       sspd_en      <= state == ST_SETTLE || in_lock;
       locked       <= in_lock;
       cal_fail     <= stuck || acquire_timeout || count_miss || trim_fail;
-      clk_ready    <= state == ST_LOCKED && trimmed && last_quiet;
+      clk_ready    <= state == ST_LOCKED && trimmed && last_quiet && !flag;
     end
   end
 

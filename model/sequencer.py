@@ -8,10 +8,15 @@ import numpy as np
 
 from model.loop import Loop
 
-ACQUIRE, SETTLE, LOCKED, FAILED = "acquire", "settle", "locked", "failed"
+ACQUIRE, SETTLE, LOCKED, SEARCH, FAILED = "acquire", "settle", "locked", "search", "failed"
 
 SETTLE_BAND_S = 2e-12
 TAIL_CYCLES = 200
+
+# A repeated band search: four count windows, each with about eight logic cycles of handshake across
+# the count clock. The RTL took 4125 to 4130 cycles from VMID in the cocotb case helper_never_quiet.
+SEARCH_WINDOWS = 4
+SEARCH_HANDSHAKE_CYCLES = 8
 
 
 @dataclass
@@ -34,9 +39,15 @@ class Sequencer:
 
     HELPER_FLAG is sticky and cleared by FLAG_CLR, passes two synchroniser stages, and is judged one
     logic cycle after each window ends, as in the RTL. LOCKED here is the RTL's entry into the trim
-    state, where LOCKED rises. The trim is taken as done, so CLK_READY follows LOCKED whenever the
-    last window was quiet, and any flagged window in lock sets the sticky SLIP bit. The failed state
-    holds VCTRL at VMID with the helper off, as the RTL does.
+    state, where LOCKED rises, and the trim is taken as done. CLK_READY falls on the edge after the
+    synchronised flag rises in lock and returns after a quiet window, and any flagged window in lock
+    sets the sticky SLIP bit.
+
+    The acquisition timer restarts on each entry into ACQUIRE from outside ACQUIRE and SETTLE. Its
+    first expiry in ACQUIRE hands over and starts a second bound, a later one repeats the band search
+    ACQUIRE_RETRIES times, and the last ends in FAILED with CAL_FAIL. The repeated search holds VCTRL
+    at VMID for search_cycles and returns to the same band. The failed state holds VCTRL at VMID with
+    the helper off, as the RTL does.
     """
 
     def __init__(self, constants):
@@ -45,6 +56,9 @@ class Sequencer:
         self.locked_windows = constants["LOCKED_QUIET_WINDOWS"]
         self.loss_windows = constants["LOSS_FLAGGED_WINDOWS"]
         self.acquire_limit = constants["ACQUIRE_LIMIT_CYCLES"]
+        self.acquire_retries = constants["ACQUIRE_RETRIES"]
+        self.search_cycles = SEARCH_WINDOWS * (constants["COUNT_WINDOW_CYCLES"] + SEARCH_HANDSHAKE_CYCLES)
+        self.timer_limit = max(constants["START_WAIT_CYCLES"], self.acquire_limit)
 
         # State on the first logic edge with FLL_EN high
         self.state = ACQUIRE
@@ -58,6 +72,9 @@ class Sequencer:
         self.quiet = 0
         self.flagged = 0
         self.timer = 1
+        self.forced = False
+        self.retries = 0
+        self.search_left = 0
         self.fll_en = True
         self.preset = False
         self.sspd_en = False
@@ -65,6 +82,15 @@ class Sequencer:
         self.clk_ready = False
         self.last_quiet = False
         self.slip = False
+        self.acquire_timeout = False
+        self.cal_fail = False
+
+    @property
+    def bound_cycles(self):
+        """Logic cycles from FLL_EN after which the sequence has locked or failed: two bounds an
+        acquisition, and a search before each repeat."""
+        return ((self.acquire_retries + 1) * 2 * self.acquire_limit + self.acquire_retries * self.search_cycles
+                + 2 * self.window)
 
     def analog(self, helper_flag):
         """HELPER_FLAG after one reference period."""
@@ -76,22 +102,45 @@ class Sequencer:
     def clock(self):
         """One rising edge of CLK_LOGIC: every register from the values before it."""
         last = self.phase == self.window - 1
+        flag = self.synchroniser[1]
         quiet_window = self.window_done and not self.window_flagged
         flagged_window = self.window_done and self.window_flagged
         handover = quiet_window and self.quiet + 1 >= self.handover_windows
         settled = quiet_window and self.quiet + 1 >= self.locked_windows
         loss = flagged_window and self.flagged + 1 >= self.loss_windows
         expired = self.timer >= self.acquire_limit - 1
+        force = self.state == ACQUIRE and expired and not self.forced
+        retry = SEARCH if self.retries < self.acquire_retries else FAILED
+        windows_on = self.state in (ACQUIRE, SETTLE, LOCKED)
 
         state = self.state
         if state == ACQUIRE:
-            state = FAILED if expired else SETTLE if handover else ACQUIRE
+            state = SETTLE if force else retry if expired else SETTLE if handover else ACQUIRE
         elif state == SETTLE:
-            state = FAILED if expired else ACQUIRE if loss else LOCKED if settled else SETTLE
+            state = retry if expired else ACQUIRE if loss else LOCKED if settled else SETTLE
         elif state == LOCKED and loss:
             state = ACQUIRE
+        elif state == SEARCH and self.search_left <= 1:
+            state = ACQUIRE
 
-        # Window counts
+        # Timers, retries and window counts
+        entry = state == ACQUIRE and self.state not in (ACQUIRE, SETTLE)
+        if entry or force:
+            self.timer = 0
+        elif self.timer < self.timer_limit:
+            self.timer += 1
+        if entry:
+            self.forced = False
+        elif force:
+            self.forced = True
+        if state == LOCKED:
+            self.retries = 0
+        elif expired and self.state in (ACQUIRE, SETTLE) and state == SEARCH:
+            self.retries += 1
+        if state == SEARCH and self.state != SEARCH:
+            self.search_left = self.search_cycles
+        elif self.state == SEARCH:
+            self.search_left -= 1
         if state != self.state or flagged_window:
             self.quiet = 0
         elif quiet_window:
@@ -100,26 +149,36 @@ class Sequencer:
             self.flagged = 0
         elif flagged_window:
             self.flagged += 1
-        self.timer += 1
 
         # Registered outputs follow the state before the edge
         self.sspd_en = self.state in (SETTLE, LOCKED)
         self.locked = self.state == LOCKED
-        self.fll_en = self.state != FAILED
-        self.preset = self.state == FAILED
-        self.clk_ready = self.state == LOCKED and self.last_quiet
+        self.fll_en = windows_on
+        self.preset = self.state in (SEARCH, FAILED)
+        self.clk_ready = self.state == LOCKED and self.last_quiet and not flag
+        self.cal_fail = self.acquire_timeout
         self.slip = self.slip or (self.state == LOCKED and flagged_window)
-        if self.window_done:
+        if state == FAILED and self.state in (ACQUIRE, SETTLE):
+            self.acquire_timeout = True
+        if flag:
+            self.last_quiet = False
+        elif self.window_done:
             self.last_quiet = not self.window_flagged
-        elif self.state == FAILED:
+        elif not windows_on:
             self.last_quiet = False
 
-        # Lock windows and the flag synchroniser
-        self.window_flagged = self.synchroniser[1]
-        self.window_done = self.primed and self.phase == 1
-        self.flag_clr = last
-        self.primed = self.primed or last
-        self.phase = 0 if last else self.phase + 1
+        # Lock windows, stopped and FLAG_CLR held high outside the acquisition, and the flag's
+        # synchroniser
+        if windows_on:
+            self.window_flagged = flag
+            self.window_done = self.primed and self.phase == 1
+            self.flag_clr = last
+            self.primed = self.primed or last
+            self.phase = 0 if last else self.phase + 1
+        else:
+            self.window_flagged = self.window_done = self.primed = False
+            self.flag_clr = True
+            self.phase = 0
         self.synchroniser = [self.flag, self.synchroniser[0]]
         self.state = state
 

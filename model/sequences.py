@@ -1,5 +1,5 @@
 # ============================================================================
-# sequences.py  handover and one-period slips on the model's sequencer
+# sequences.py  handover, parked starts and slips on the model's sequencer
 # ============================================================================
 
 import copy
@@ -25,7 +25,8 @@ READY_WINDOWS   = 4
 
 class Run:
     """The loop model under the model's sequencer, stepped one logic cycle (two reference periods) at
-    a time, with what the sequencer showed after each edge."""
+    a time, with what the sequencer showed after each edge. A repeated band search returns to the
+    same band."""
 
     def __init__(self, params, constants, band, vctrl=None, phase_s=0.0):
         self.loop = Loop(params, band, vctrl=vctrl, phase_s=phase_s)
@@ -66,12 +67,17 @@ class Handover:
     locked_s: float          # FLL_EN to LOCKED, nan if never
     held: bool               # LOCKED to the end of the run
     flagged_after: int       # flagged windows after LOCKED
+    cal_fail: bool = False   # FAILED with CAL_FAIL within the sequencer's bound
+    forced: bool = False     # handed over at the first expiry of the acquisition bound
+    parked: bool = False     # started in the flag's band ahead of the pump
 
     @property
     def passed(self):
-        return np.isfinite(self.locked_s) and self.held and self.flagged_after == 0
+        return np.isfinite(self.locked_s) and self.held and self.flagged_after == 0 and not self.cal_fail
 
     def fault(self):
+        if self.cal_fail:
+            return "CAL_FAIL on a reference inside the bands"
         if not np.isfinite(self.locked_s):
             return "never LOCKED"
         if not self.held:
@@ -123,23 +129,41 @@ class Slip:
 # ----------------------------------------------------------------------------
 
 def handover(params, constants, band, name, vctrl=None, helper_error_s=0.0):
-    """One acquisition from the helper's error at FLL_EN, watched for QUIET_PERIODS after LOCKED."""
+    """One acquisition from the helper's error at FLL_EN, run to LOCKED or CAL_FAIL within the
+    sequencer's whole bound, and watched for QUIET_PERIODS after LOCKED."""
     run = Run(params, constants, band, vctrl=vctrl, phase_s=helper_error_s - params.helper_offset_s)
+    sequencer = run.sequencer
 
     locked_at = None
-    while len(run.cycles) < LOCK_PERIODS:
+    for _ in range(sequencer.bound_cycles):
         run.step()
-        if locked_at is None and run.sequencer.locked:
+        if sequencer.locked:
             locked_at = len(run.outputs)
             break
+        if sequencer.cal_fail:
+            break
     if locked_at is None:
-        return Handover(name, np.nan, False, 0)
+        return Handover(name, np.nan, False, 0, cal_fail=sequencer.cal_fail, forced=sequencer.forced)
 
+    forced = sequencer.forced
     run.run(QUIET_PERIODS // 2)
     after = run.outputs[locked_at:]
     held = all(locked for _, locked, _, _ in after)
     flagged = sum(1 for _, _, _, verdict in after if verdict)
-    return Handover(name, locked_at * 2 / params.f_ref, held, flagged)
+    return Handover(name, locked_at * 2 / params.f_ref, held, flagged, forced=forced)
+
+
+def park_bands(params):
+    """Helper errors (low, high) between which HELPER_FLAG sets and no pulse reaches the pump, on each
+    side where the flag trips ahead of the least pulse. An acquisition that ends there on frequency
+    stays flagged with no charge moving."""
+    bands = []
+    dead_zone = params.dead_zone_s
+    if params.flag_margin_up_s < params.min_pulse_up_s:
+        bands.append((dead_zone + params.flag_margin_up_s, dead_zone + params.min_pulse_up_s))
+    if params.flag_margin_down_s < params.min_pulse_down_s:
+        bands.append((-dead_zone - params.min_pulse_down_s, -dead_zone - params.flag_margin_down_s))
+    return bands
 
 
 def locked_run(params, constants, band):
@@ -203,9 +227,11 @@ def slip_delays(constants):
 
 
 def run_sequences(params, constants, band):
-    """Handovers and one-period slips each way at SLIP_DELAYS delays across a lock window.
+    """Handovers, starts parked in the flag's band ahead of the pump, and one-period slips each way at
+    SLIP_DELAYS delays across a lock window.
 
-    Returns the handovers and the slips. A slip that finds no locked start is a failed slip.
+    Returns the handovers with the parked starts, and the slips. A slip that finds no locked start is a
+    failed slip.
     """
     vlock = lock_vctrl(params, band)
     handovers = []
@@ -215,6 +241,12 @@ def run_sequences(params, constants, band):
                                   helper_error_s=error))
         handovers.append(handover(params, constants, band, f"handover on frequency at {share:+.2f} D",
                                   vctrl=vlock, helper_error_s=error))
+    for low, high in park_bands(params):
+        error = (low + high) / 2
+        case = handover(params, constants, band, f"parked on frequency at {error * 1e12:+.1f} ps",
+                        vctrl=vlock, helper_error_s=error)
+        case.parked = True
+        handovers.append(case)
 
     start = locked_run(params, constants, band)
     slips = []
@@ -234,10 +266,14 @@ def run_sequences(params, constants, band):
 
 def figures(handovers, slips, constants):
     cases = handovers + slips
+    locked = [case.locked_s for case in handovers if np.isfinite(case.locked_s)]
     return {
         "loss_flagged_windows": constants["LOSS_FLAGGED_WINDOWS"],
         "sequences": len(cases),
         "failed_sequences": sum(1 for case in cases if not case.passed),
+        "parked_starts": sum(1 for case in handovers if case.parked),
+        "forced_handovers": sum(1 for case in handovers if case.forced),
+        "sequence_lock_us_max": max(locked) * 1e6 if locked else float("nan"),
         "slip_flagged_windows_max": max(case.flagged_windows_max for case in slips),
         "slip_first_burst_periods_max": max(case.first_burst_periods for case in slips),
         "slip_peak_error_ps": max(case.peak_error_s for case in slips) * 1e12,

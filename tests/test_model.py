@@ -303,7 +303,7 @@ def test_fewer_quiet_windows_lock_sooner(params):
 
 def test_reference_outside_every_band_never_locks(params):
     constants = rtl_constants(CASES / "model_pkg.sv")
-    run = lock_run(params, constants, f_ref=230e6, cycles=4500)
+    run = lock_run(params, constants, f_ref=230e6, cycles=2 * Sequencer(constants).bound_cycles)
     assert run.state == "failed" and math.isnan(run.locked_s)
 
 
@@ -311,7 +311,7 @@ def test_failed_state_presets_vctrl_with_the_helper_off(params):
     constants = rtl_constants(CASES / "model_pkg.sv")
     sequencer = Sequencer(constants)
     loop_model = Loop(params, BAND, vctrl=0.2)
-    for _ in range(2 * constants["ACQUIRE_LIMIT_CYCLES"] + 4):
+    for _ in range(sequencer.bound_cycles):
         cycle = loop_model.step(BAND, sequencer.fll_en, sequencer.sspd_en, sequencer.preset)
         sequencer.analog(True)
         sequencer.clock()

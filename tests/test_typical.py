@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
+from model import sequences
 from model.loop import Loop
 from model.params import nominal, rtl_constants, typical
 from model.sequencer import lock_run
@@ -81,3 +82,26 @@ def test_slip_burst_within_the_loss_count(params):
     window = rtl_constants()["LOCK_WINDOW_CYCLES"] * 2
     assert window * params.pump_charge_max < burst
     assert burst < rtl_constants()["LOSS_FLAGGED_WINDOWS"] * window * params.pump_charge_max
+
+
+# ----------------------------------------------------------------------------
+# Start parked ahead of the pump
+# ----------------------------------------------------------------------------
+
+def test_parked_start_locks_after_the_forced_handover(params):
+    # The flag fixture's margin up is 31 ps and the least pulse up 75 ps, so the band is 44 ps wide
+    (low, high), = sequences.park_bands(params)
+    assert (low - params.dead_zone_s, high - params.dead_zone_s) == pytest.approx((30.963e-12, 74.875e-12))
+
+    vlock = sequences.lock_vctrl(params, PRESET_BAND)
+    error = (low + high) / 2
+    run = sequences.Run(params, rtl_constants(), PRESET_BAND, vctrl=vlock, phase_s=error - params.helper_offset_s)
+    run.run(rtl_constants()["ACQUIRE_LIMIT_CYCLES"] - 4)
+    errors = [cycle.helper_error_s for cycle in run.cycles]
+    assert max(errors) - min(errors) < 0.1e-12
+    assert not any(cycle.helper_pulse for cycle in run.cycles)
+
+    # The sampler starts well inside half a VCO period of its lock point
+    assert 0 < run.cycles[0].phase_error_s < 0.4 / params.f_target
+    case = sequences.handover(params, rtl_constants(), PRESET_BAND, "parked", vctrl=vlock, helper_error_s=error)
+    assert case.passed and case.forced, case.fault()

@@ -14,6 +14,7 @@ from cocotb.utils import get_sim_time
 
 from model.loop import Loop
 from model.params import rtl_constants, typical
+from model.sequencer import ACQUIRE, FAILED, LOCKED, SEARCH, SETTLE, Sequencer
 
 CONSTANTS = rtl_constants("logic/pll_ctrl_pkg.sv")
 
@@ -50,6 +51,12 @@ STATE_SETTLE = 3
 STATE_TRIM = 4
 STATE_LOCKED = 5
 STATE_FAILED = 6
+
+# The model's sequencer lumps the trim into LOCKED and starts at FLL_EN
+MODEL_STATES = {STATE_SEARCH: SEARCH, STATE_ACQUIRE: ACQUIRE, STATE_SETTLE: SETTLE,
+                STATE_TRIM: LOCKED, STATE_LOCKED: LOCKED, STATE_FAILED: FAILED}
+MODEL_PINS = {"FLL_EN": "fll_en", "SSPD_EN": "sspd_en", "VCTRL_PRESET": "preset", "LOCKED": "locked",
+              "FLAG_CLR": "flag_clr", "CAL_FAIL": "cal_fail", "CLK_READY": "clk_ready"}
 
 
 # ----------------------------------------------------------------------------
@@ -92,7 +99,7 @@ class Analog:
 
     def __init__(self, dut, params=None, band=8, f_ref=None, seed=1,
                  duty=None, vco_hz=None, cnt_clk_stopped=False, flag_stuck=False,
-                 start_error_s=None):
+                 start_error_s=None, shadow=False):
         self.dut = dut
         self.params = params or typical()
         self.f_ref = f_ref or self.params.f_ref
@@ -122,6 +129,14 @@ class Analog:
         self.last_errors = []
         self.sequence = 0
         self.task = None
+
+        # The model's sequencer, run beside the RTL from the first FLL_EN on the same flag
+        self.shadow_wanted = shadow
+        self.shadow = None
+        self.shadow_cycles = 0
+        self.shadow_due = False
+        self.shadow_trimmed = False
+        self.shadow_mismatches = []
 
         # Reference and count clock controls for the monitor's cases
         self.reference_stopped = False
@@ -180,6 +195,10 @@ class Analog:
             if level:
                 self.logic_cycles += 1
                 self.last_logic_rise_ps = round(time_ps)
+                if self.shadow is not None:
+                    self.shadow.clock()
+                    self.shadow_cycles += 1
+                    self.shadow_due = True
         self.ref_cycles += 1
         self.at(time_ps + self.t_ref_ps, self.reference_edge)
 
@@ -207,7 +226,13 @@ class Analog:
                 self.loop.kick(self.start_error_s - (2 * last - before))
             self.fll_rise = self.logic_cycles
             self.snapshot = copy.deepcopy(self.loop)
+            if self.shadow_wanted and self.shadow is None:
+                self.shadow = Sequencer(CONSTANTS)
+                self.shadow_due = True
         self.fll_en = fll_en
+        if self.shadow_due:
+            self.compare_shadow()
+            self.shadow_due = False
 
         # With no reference the PFD sees DIV alone and holds DND high, and
         # the sampler's pump gets no PUMP pulse
@@ -226,10 +251,13 @@ class Analog:
             self.trace.append(cycle)
 
         # Sticky flag, held clear while FLAG_CLR is high
+        raised = cycle.helper_flag or self.flag_stuck or self.forced_pulses > 0
         if flag_clr:
             self.flag = 0
-        elif cycle.helper_flag or self.flag_stuck or self.forced_pulses:
+        elif raised:
             self.flag = 1
+        if self.shadow is not None:
+            self.shadow.analog(raised)
         self.forced_pulses = max(self.forced_pulses - 1, 0)
         dut.HELPER_FLAG.value = self.flag
 
@@ -243,6 +271,25 @@ class Analog:
         f_vco = self.vco_hz if self.vco_hz is not None else cycle.f_vco_hz
         self.schedule_count_clock(time_ps, f_vco)
         self.at(time_ps + self.t_ref_ps, self.reference_step)
+
+    def compare_shadow(self):
+        """The RTL's state and pins against the model's sequencer after the same logic edge. CLK_READY
+        is compared from the edge after the trim is done, because the model takes the trim as done."""
+        dut = self.dut
+        shadow = self.shadow
+        differences = []
+        state = int(dut.u_seq.state.value)
+        if MODEL_STATES.get(state) != shadow.state:
+            differences.append(f"state {state} against {shadow.state}")
+        trimmed = self.shadow_trimmed
+        self.shadow_trimmed = bool(int(dut.u_seq.trimmed.value))
+        for pin, name in MODEL_PINS.items():
+            if pin == "CLK_READY" and not trimmed:
+                continue
+            if int(getattr(dut, pin).value) != int(getattr(shadow, name)):
+                differences.append(f"{pin} {int(getattr(dut, pin).value)}")
+        if differences:
+            self.shadow_mismatches.append((self.shadow_cycles, differences))
 
     def schedule_count_clock(self, time_ps, f_vco):
         if self.cnt_clk_stopped:

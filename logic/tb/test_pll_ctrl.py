@@ -8,14 +8,15 @@ from cocotb.utils import get_sim_time
 
 from harness import (ADDR_BAND, ADDR_CONTROL, ADDR_COUNT_HIGH, ADDR_COUNT_LOW, ADDR_MONITOR,
                      ADDR_STATE, ADDR_STATUS, ADDR_TRIM, CNT_DIVIDE, CONSTANTS,
-                     MONITOR_REF_LOST, STATE_FAILED, STATE_LOCKED, STATE_SEARCH, STATE_START,
-                     STATUS_ACQUIRE_TIMEOUT, STATUS_CAL_FAIL, STATUS_CLK_READY,
-                     STATUS_COUNT_MISS, STATUS_LOCKED, STATUS_SLIP, STATUS_STUCK,
+                     MONITOR_REF_LOST, STATE_ACQUIRE, STATE_FAILED, STATE_LOCKED, STATE_SEARCH,
+                     STATE_SETTLE, STATE_START, STATUS_ACQUIRE_TIMEOUT, STATUS_CAL_FAIL,
+                     STATUS_CLK_READY, STATUS_COUNT_MISS, STATUS_LOCKED, STATUS_SLIP, STATUS_STUCK,
                      STATUS_TRIM_FAIL, Analog, LinearDuty, RecordedDuty)
 from decisions import read_decisions
 from model.loop import Loop
 from model.params import typical
 from model.sequencer import Sequencer
+from model.sequences import park_bands
 
 START_WAIT = CONSTANTS["START_WAIT_CYCLES"]
 WINDOW = CONSTANTS["COUNT_WINDOW_CYCLES"]
@@ -30,6 +31,9 @@ HOLD_LIMIT = CONSTANTS["REF_HOLD_LIMIT_CYCLES"]
 
 SEARCH_CYCLES = 5 * (WATCHDOG + 16)
 SAR_CYCLES = 12 * SAR_BIT + 16
+
+# HELPER_FLAG to CLK_READY low: two synchroniser stages and the output flop
+READY_LATENCY_NS = 3 * 2 * 5.0
 
 DECISIONS = "tests/cases/outbuf_sar_decisions.txt"
 
@@ -395,6 +399,85 @@ async def slip_inside_one_window(dut):
     assert not failures, "; ".join(failures)
 
 
+@cocotb.test()
+async def ready_latency_across_window(dut):
+    """A one-period slip each way in every reference period of a lock window: CLK_READY falls within
+    three logic cycles of HELPER_FLAG, without waiting for the window's verdict."""
+    analog = await locked_and_ready(dut, seed=63)
+    failures = []
+    latencies = []
+    for period in range(2 * LOCK_WINDOW):
+        for direction in (1, -1):
+            await until_ready(analog, 2 * ACQUIRE_LIMIT + SAR_CYCLES)
+            await watch(analog, [], 2 * LOCK_WINDOW)
+
+            # FLAG_CLR rises as cycle 0 begins, and each logic cycle holds two reference periods
+            await RisingEdge(dut.FLAG_CLR)
+            await watch(analog, [], period // 2)
+            if period % 2:
+                await Timer(5, "ns")
+            name = f"slip {direction:+d} in period {period}"
+            if not int(dut.CLK_READY.value) or int(dut.HELPER_FLAG.value):
+                failures.append(f"{name}: not ready and quiet before the slip")
+                continue
+            analog.loop.kick(direction / 3.2e9)
+
+            await First(RisingEdge(dut.HELPER_FLAG), Timer(4 * LOCK_WINDOW * 10, "ns"))
+            if not int(dut.HELPER_FLAG.value):
+                failures.append(f"{name}: HELPER_FLAG never rose")
+                continue
+            flag_ps = get_sim_time("ps")
+            if int(dut.CLK_READY.value):
+                await First(FallingEdge(dut.CLK_READY), Timer(LOCK_WINDOW * 10, "ns"))
+            latency = (get_sim_time("ps") - flag_ps) / 1e3
+            latencies.append(latency)
+            if int(dut.CLK_READY.value) or latency > READY_LATENCY_NS:
+                failures.append(f"{name}: CLK_READY low {latency:.1f} ns after HELPER_FLAG")
+    analog.stop()
+
+    dut._log.info("%d slips, HELPER_FLAG to CLK_READY low in %s ns", len(latencies),
+                  " or ".join(f"{value:.1f}" for value in sorted(set(latencies))))
+    assert len(latencies) == 4 * LOCK_WINDOW
+    assert not failures, "; ".join(failures)
+
+
+@cocotb.test()
+async def acquire_timer_after_long_lock(dut):
+    """Loss of lock after a lock longer than ACQUIRE_LIMIT_CYCLES: the RTL and the model's sequencer,
+    on the same HELPER_FLAG, agree cycle by cycle through the loss and the relock."""
+    params = typical()
+    band, _ = nearest_band(params, params.f_ref)
+    analog = await bring_up(dut, params=params, seed=64, shadow=True)
+    await manual_band(analog, band)
+    await until_ready(analog, START_WAIT + ACQUIRE_LIMIT + SAR_CYCLES)
+    await watch(analog, [], ACQUIRE_LIMIT + 4 * LOCK_WINDOW)
+    held = analog.shadow_cycles
+
+    # One slip in cycle 2 of each window, so that every window is flagged
+    await FallingEdge(dut.FLAG_CLR)
+    slips = {index * LOCK_WINDOW for index in range(LOSS_WINDOWS)}
+    states = []
+    for cycle in range(ACQUIRE_LIMIT // 2):
+        await RisingEdge(dut.CLK_LOGIC)
+        if cycle in slips:
+            analog.loop.kick(1 / 3.2e9)
+        states.append(int(dut.u_seq.state.value))
+    status = await analog.read(ADDR_STATUS)
+    analog.stop()
+
+    lost = states.index(STATE_ACQUIRE) if STATE_ACQUIRE in states else None
+    relocked = states.index(STATE_LOCKED, lost) if lost is not None and STATE_LOCKED in states[lost:] \
+        else None
+    dut._log.info("locked %d cycles after FLL_EN, ACQUIRE %s and LOCKED %s cycles after the first "
+                  "slip, %d cycles compared, %d differ, status %s", held, lost, relocked,
+                  analog.shadow_cycles, len(analog.shadow_mismatches), status_text(status))
+    assert held > ACQUIRE_LIMIT
+    assert lost is not None, "no loss of lock"
+    assert relocked is not None, "no relock"
+    assert STATE_FAILED not in states and not status & STATUS_CAL_FAIL
+    assert not analog.shadow_mismatches, f"first differences {analog.shadow_mismatches[:4]}"
+
+
 # ----------------------------------------------------------------------------
 # 7. Stopped count clock
 # ----------------------------------------------------------------------------
@@ -612,16 +695,22 @@ async def reset_mid_sequence(dut):
 
 @cocotb.test()
 async def helper_never_quiet(dut):
-    """HELPER_FLAG stuck high: one retry of the search, then CAL_FAIL with the timeout bit."""
+    """HELPER_FLAG stuck high: a forced handover in each acquisition, one retry of the search, then
+    CAL_FAIL with the timeout bit."""
     analog = await bring_up(dut, flag_stuck=True, seed=111)
-    searches = 0
+    searches = []
+    handovers = 0
     failed_after = None
     state = STATE_START
-    for cycle in range(START_WAIT + 2 * (SEARCH_CYCLES + ACQUIRE_LIMIT)):
+    for cycle in range(START_WAIT + 2 * (SEARCH_CYCLES + 2 * ACQUIRE_LIMIT)):
         await RisingEdge(dut.CLK_LOGIC)
         now = int(dut.u_seq.state.value)
         if now == STATE_SEARCH and state != STATE_SEARCH:
-            searches += 1
+            searches.append(0)
+        if now == STATE_SEARCH:
+            searches[-1] += 1
+        if now == STATE_SETTLE and state != STATE_SETTLE:
+            handovers += 1
         state = now
         if int(dut.CAL_FAIL.value):
             failed_after = cycle
@@ -630,13 +719,53 @@ async def helper_never_quiet(dut):
     status = await analog.read(ADDR_STATUS)
     analog.stop()
 
-    dut._log.info("%d searches, CAL_FAIL after %s cycles, status %s", searches, failed_after,
-                  status_text(status))
+    dut._log.info("searches of %s cycles, %d forced handovers, CAL_FAIL after %s cycles, status %s",
+                  searches, handovers, failed_after, status_text(status))
     assert failed_after is not None
-    assert searches == 2
+    assert len(searches) == 2 and handovers == 2
+    assert abs(failed_after - (START_WAIT + sum(searches) + 4 * ACQUIRE_LIMIT)) <= 8
     assert status & STATUS_ACQUIRE_TIMEOUT and not status & STATUS_LOCKED
     assert state == STATE_FAILED
     assert pins == SAFE_PINS, f"pins in the failed state {pins}"
+
+
+@cocotb.test()
+async def parked_helper_locks(dut):
+    """The helper's error parked on frequency where HELPER_FLAG sets ahead of the pump's first pulse:
+    the first expiry of the acquisition bound hands over, and the loop locks without CAL_FAIL. The
+    model's sequencer follows the RTL cycle by cycle."""
+    base = typical()
+    band, _ = nearest_band(base, base.f_ref)
+    params = base.shifted(base.f_target - float(base.bands.frequency(band, base.vmid)))
+    parks = park_bands(params)
+    assert parks, "the typical set has no band where the flag trips ahead of the pump"
+    low, high = parks[0]
+    error = (low + high) / 2
+
+    analog = await bring_up(dut, params=params, seed=112, start_error_s=error, shadow=True)
+    await analog.wait_for(dut.FLL_EN, 1, START_WAIT + SEARCH_CYCLES)
+    analog.record = True
+    waited = await analog.wait_for(dut.SSPD_EN, 1, 2 * ACQUIRE_LIMIT)
+    parked = [cycle for cycle in analog.trace if cycle.sampler_charge_c == 0.0]
+    await until_ready(analog, 2 * ACQUIRE_LIMIT + SAR_CYCLES)
+    status = await analog.read(ADDR_STATUS)
+    analog.stop()
+
+    pulses = sum(cycle.helper_pulse for cycle in parked)
+    flagged = sum(cycle.helper_flag for cycle in parked)
+    dut._log.info("parked at %.1f ps (band %.1f to %.1f ps), sampler %.1f ps from lock: %d of %d "
+                  "periods flagged, %d pulses, SSPD_EN after %d cycles, band %d, status %s, %d "
+                  "cycles compared, %d differ", parked[0].helper_error_s * 1e12, low * 1e12,
+                  high * 1e12, parked[0].phase_error_s * 1e12, flagged, len(parked), pulses,
+                  waited, int(dut.BAND.value), status_text(status), analog.shadow_cycles,
+                  len(analog.shadow_mismatches))
+    assert int(dut.BAND.value) == band
+    assert low < parked[0].helper_error_s < high
+    assert pulses == 0 and flagged == len(parked), "the helper did not stay parked"
+    assert abs(waited - ACQUIRE_LIMIT) <= 2, "handover not at the bound's first expiry"
+    assert status & (STATUS_LOCKED | STATUS_CLK_READY | STATUS_CAL_FAIL) == \
+        STATUS_LOCKED | STATUS_CLK_READY
+    assert not analog.shadow_mismatches, f"first differences {analog.shadow_mismatches[:4]}"
 
 
 # ----------------------------------------------------------------------------

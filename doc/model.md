@@ -42,7 +42,12 @@ every band is moved so that the preset band meets the target there.
 
 The sequencer (`model/sequencer.py`) follows pll_ctrl from FLL_EN onwards at
 the logic clock: the sticky flag with FLAG_CLR, the two-stage synchroniser,
-the windows and their verdicts, handover, LOCKED and loss of lock. It reads
+the windows and their verdicts, handover, LOCKED, CLK_READY with its drop on
+the synchronised flag, loss of lock, and the acquisition timer, restarted on
+each entry into ACQUIRE as in the RTL. At the first expiry of that timer it
+hands over, at the next it repeats the band search (VCTRL at VMID for four
+count windows, back to the same band), and at the last it fails with
+CAL_FAIL. It takes the trim as done. It reads
 its constants from the RTL package `logic/pll_ctrl_pkg.sv`, so the model and
 the RTL share one source. `model/linear.py` gives the linearised loop for
 python-control, in continuous form for the crossover and margin and in the
@@ -62,8 +67,8 @@ the loop bench.
 | `Loop.step(band, fll_en, sspd_en, vctrl_preset)` | one reference period, returning a `Cycle` |
 | `Loop.kick(phase_s)` | a phase step (a cycle slip is `kick(T_vco)`) |
 | `sequencer.lock_run(params, constants, ...)` | one acquisition with the sequencer's windows |
-| `sequences.run_sequences(params, constants, band)` | the handovers and the one-period slips each way at eight delays into a lock window, judged on the sequencer's LOCKED, CLK_READY and SLIP |
-| `sequences.summary(handovers, slips, constants)` | the bench's lines: each failed sequence, then failed_sequences and the slip figures |
+| `sequences.run_sequences(params, constants, band)` | the handovers, the starts parked where the flag trips ahead of the pump, and the one-period slips each way at eight delays into a lock window, judged on the sequencer's LOCKED, CLK_READY, SLIP and CAL_FAIL |
+| `sequences.summary(handovers, slips, constants)` | the bench's lines: each failed sequence, then failed_sequences, the parked and forced-handover counts, the latest lock and the slip figures |
 | `compare.compare(params, band, path)` | model_error_pct against a loop bench trajectory file |
 | `benches/loop_model.model_error(path, band, start_offset_hz)` | the loop bench's comparison: the gains measured by the model bench's fixtures in the loop's band in the same run, then model_error_pct and the figures behind it; the model starts start_offset_hz (0 by default) from the target |
 
@@ -150,8 +155,17 @@ comparison needs no flag, because the flag does not move the loop.
 The bench then runs the sequences that depend on the gains on the model's
 sequencer, which reads the RTL's constants. The handovers start in the preset
 band with the helper's error at FLL_EN at -0.95, -0.5, 0, 0.5 and 0.95 D,
-once with VCTRL at VMID and once on frequency at the lock VCTRL. Each must
-reach LOCKED within 7.5 µs and see no flagged window in the 1 µs after it.
+once with VCTRL at VMID and once on frequency at the lock VCTRL. Where the
+flag trips ahead of the least pulse on a side (a margin m below the least
+pulse p), one more start sits on frequency with the helper's error halfway
+between D + m and D + p, where the flag is set and no charge moves. Each
+sequence runs until LOCKED or CAL_FAIL, for as long as the sequencer's whole
+bound (two acquisitions of two ACQUIRE_LIMIT_CYCLES each and a search between),
+and must reach LOCKED without CAL_FAIL and see no flagged window in the 1 µs
+after it. CAL_FAIL counts as a failed sequence, because the reference is inside
+the bands. parked_starts counts the parked starts, forced_handovers the
+sequences that handed over only at the first expiry, and sequence_lock_us_max
+is the latest LOCKED among them, which a forced handover puts past 20 µs.
 The slips start from a run held LOCKED with CLK_READY high, and delay or
 advance the VCO by one period 0, 2, 4 and so on to 14 logic cycles after a
 lock window opens. Each must keep LOCKED for 24 windows, drop CLK_READY, set

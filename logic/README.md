@@ -47,7 +47,7 @@ The table below lists the ports of pll_ctrl.
 | CHOP | out | CLK_LOGIC | swaps the duty detector's inputs and output sense |
 | LOCKED | out | CLK_LOGIC | loop locked on the sampler |
 | CAL_FAIL | out | CLK_LOGIC | a calibration step failed, cause in STATUS |
-| CLK_READY | out | CLK_LOGIC | locked, trimmed, and the last window quiet |
+| CLK_READY | out | CLK_LOGIC | locked, trimmed, and quiet since the last window judged quiet; falls within 30 ns of HELPER_FLAG in lock |
 
 Every output is a flop output with an asynchronous reset, and every output has
 a defined value while RST_N is low. The reference monitor's hold resets every
@@ -62,7 +62,7 @@ logic cycle later.
 |---|---|---|---|---|---|---|
 | 0 | START | 1 | 0 | 0 | 0 | START_WAIT_CYCLES have passed |
 | 1 | SEARCH | 1 | 0 | 0 | 0 | the band search is done |
-| 2 | ACQUIRE | 0 | 1 | 0 | 0 | HANDOVER_QUIET_WINDOWS quiet windows in a row |
+| 2 | ACQUIRE | 0 | 1 | 0 | 0 | HANDOVER_QUIET_WINDOWS quiet windows in a row, or the first expiry of the acquisition bound |
 | 3 | SETTLE | 0 | 1 | 1 | 0 | LOCKED_QUIET_WINDOWS quiet windows in a row |
 | 4 | TRIM | 0 | 1 | 1 | 1 | the duty SAR is done |
 | 5 | LOCKED | 0 | 1 | 1 | 1 | loss of lock or restart |
@@ -115,10 +115,18 @@ seen one cycle after FLAG_CLR still holds the whole previous window, and that
 sample is the window's verdict. A helper pulse in the cycle while FLAG_CLR is
 high is lost, as it is in the PFD's own flag flip-flop.
 
-Once LOCKED, every flagged window is a slip. It sets the sticky SLIP bit and
-holds CLK_READY low until a quiet window. A slip that the helper undoes inside
-one window therefore drops CLK_READY for at least one window without a loss of
-lock.
+Once LOCKED, HELPER_FLAG drops CLK_READY at once, without waiting for the
+window's verdict. The synchronised flag clears CLK_READY on the next edge, so
+CLK_READY falls on the third CLK_LOGIC rise after HELPER_FLAG rises: 20 to
+30 ns later, or one cycle more if the first synchroniser stage goes
+metastable. A flag raised while FLAG_CLR is high is lost and drops nothing. The
+window that held the flag is judged flagged, and CLK_READY returns one cycle
+after the verdict of the next window that is judged quiet, with the
+synchronised flag low since. A single flag therefore holds CLK_READY low for
+18 logic cycles when it falls in the last cycle of a window and for 32 when it
+falls in the second. Every flagged window in lock is a slip and sets the
+sticky SLIP bit. A slip that the helper undoes inside one window therefore
+drops CLK_READY for at least one window without a loss of lock.
 
 A loss of lock takes LOSS_FLAGGED_WINDOWS flagged windows in a row, four. After
 a one-period slip the helper pulls the VCO back in a burst of up to 22
@@ -171,9 +179,32 @@ window that has not returned its busy flag WATCHDOG_CYCLES after the gate rose,
 or a counter that stays busy for as long before a window, ends the search with
 CAL_FAIL (STUCK), so a stopped VCO or divider cannot hold the sequencer for
 ever. ACQUIRE and SETTLE together are bounded by
-ACQUIRE_LIMIT_CYCLES from the entry into ACQUIRE. The first expiry repeats the
-band search (ACQUIRE_RETRIES), and the next one ends with CAL_FAIL
-(ACQUIRE_TIMEOUT). The retry count is cleared when LOCKED rises.
+ACQUIRE_LIMIT_CYCLES, counted from each entry into ACQUIRE from another state,
+so a loss of lock after a long lock starts a fresh bound. A return from SETTLE
+to ACQUIRE keeps the count running. The first expiry in ACQUIRE hands over to
+SETTLE and starts a second bound. An expiry after that repeats the band search
+(ACQUIRE_RETRIES), and the next one ends with CAL_FAIL (ACQUIRE_TIMEOUT). A
+helper that never goes quiet therefore reaches CAL_FAIL after two acquisitions
+of two bounds each and one search. The retry count is cleared when LOCKED
+rises.
+
+The forced handover is kept for an acquisition that parks. HELPER_FLAG trips
+12 to 23 ps of helper error before the helper's first pump pulse (note "The
+helper's flag trips ahead of the pump, and acquisitions park there"), and a
+helper that ends its pull-in inside that band keeps every window flagged with
+no charge moving. Without the forced handover it would never hand over, and a
+repeated search from VMID in the same band could park again and end in
+CAL_FAIL on a reference inside the bands. The handover cannot give a false
+lock whatever held the flag. The helper stays on in SETTLE, and LOCKED still
+needs LOCKED_QUIET_WINDOWS quiet windows, which only a VCO within the flag's
+trip points of the right lock point gives. A parked sampler pulls the right way
+as long as it is less than half a VCO period (156 ps) from its lock point.
+With the first pulse at 80 to 125 ps of helper error on the flag fixture and
+the helper offsets o of the table in the project README (-21.6 to +9.5 ps), a
+parked sampler is at most about 129 ps from its lock point, at slow on the
+early side. The cost is lock time. A parked acquisition locks about
+ACQUIRE_LIMIT_CYCLES (20 µs) late, so the lock-time row still needs the flag
+and the pump to see the same pulse.
 
 The failed state holds VCTRL at VMID with FLL_EN and SSPD_EN low. A helper left
 running there would pull VCTRL into a rail at 0.8 mA, where the varactor is
@@ -336,6 +367,8 @@ The table below lists the cases.
 | handover_across_dead_zone | helper errors of -0.95 to +0.95 D at FLL_EN: LOCKED, then HELPER_FLAG clear for 1 µs |
 | slip_loss_and_relock | a cycle slip in each of LOSS_FLAGGED_WINDOWS windows in a row: loss of lock, relock, trim kept |
 | slip_inside_one_window | one-period slips each way, in cycles 2 and 12 of a window: SLIP set, CLK_READY low until a quiet window, LOCKED held |
+| ready_latency_across_window | a one-period slip each way in each of the 32 reference periods of a window: CLK_READY low within 30 ns of HELPER_FLAG |
+| acquire_timer_after_long_lock | a loss of lock after more than ACQUIRE_LIMIT_CYCLES in lock: relock without CAL_FAIL, and the model's sequencer on the same HELPER_FLAG in the same state with the same pins at every cycle from FLL_EN |
 | count_clock_stopped | CNT_CLK low from reset: CAL_FAIL with STUCK after START_WAIT_CYCLES + WATCHDOG_CYCLES, failed-state pins |
 | duty_sar_recorded | SAR visits, decisions and codes, CHOP low and high, against those recorded from the outbuf bench at tt (`tests/cases/outbuf_sar_decisions.txt`) |
 | duty_trim_at_range_end | duty 10 % above half at nominal trim: TRIM 0, CAL_FAIL with TRIM_FAIL, LOCKED and FLL_EN held, CLK_READY low |
@@ -343,6 +376,7 @@ The table below lists the cases.
 | restart_during_search | RESTART in the middle of a count window: every later count within one of the model's |
 | reset_mid_sequence | reset during the search and during the SAR: reset values at once, then CLK_READY |
 | helper_never_quiet | HELPER_FLAG stuck high: one repeated search, then CAL_FAIL with ACQUIRE_TIMEOUT, failed-state pins |
+| parked_helper_locks | after the band search, the helper's error set on frequency in the band where the flag trips ahead of the pump: no pulse and every period flagged until the forced handover at ACQUIRE_LIMIT_CYCLES, then CLK_READY without CAL_FAIL, and the model's sequencer in step at every cycle |
 | count_clock_resumed_after_restart | CNT_CLK stops with a window open (STUCK, failed-state pins), RESTART, CNT_CLK resumes: every count within one of the model's, nearest band |
 | lock_at_exact_ratio | CNT_CLK at exactly half of CLK_LOGIC at twelve phases, and with 3 ps of jitter at three: no trip of the monitor, CLK_READY held |
 | search_at_count_clock_ends | band search with CNT_CLK at 43 and 57 MHz: counts within one of 440.3 and 583.7, no trip, COUNT_MISS with failed-state pins |
@@ -352,38 +386,40 @@ The table below lists the cases.
 | reference_lost_count_clock_dead | CNT_CLK stops during the hold: after the return the hold is dropped, CAL_FAIL with STUCK, REF_LOST set |
 
 The failed-state pins are VCTRL_PRESET high and FLL_EN, SSPD_EN, LOCKED and
-CLK_READY low. With the reference stopped, the harness steps the loop model with
+CLK_READY low. Where the model's sequencer runs beside the RTL, it is started at
+the first FLL_EN and given the same flag each reference period, and its state,
+FLL_EN, SSPD_EN, VCTRL_PRESET, LOCKED, FLAG_CLR, CAL_FAIL and, once the trim is
+done, CLK_READY are compared after every logic edge. The model takes the trim
+as done, so the RTL's TRIM state is compared with its LOCKED. With the reference stopped, the harness steps the loop model with
 the sampler's pump off and the helper's down current on for every period while
 FLL_EN is high.
 
 ### 6.1 Results
 
 The harness runs the loop model with `params.typical()`, the design's gains as
-printed by the model bench at tt. That run had no flag fixture, so the set's
-flag trips at D. The table below gives the result of
-`signoff sim signoff/todsspll.toml logic` on Icarus 13 and cocotb 2.1 with that
-set. It takes about 1.5 minutes of wall time. Every figure of the cases comes
-from the model, not from the schematic.
+printed by the model bench at tt, with the flag's trip margins from its
+fixture. The logic bench (`signoff sim signoff/todsspll.toml logic`, Icarus 13
+and cocotb 2.1) gives failures = 0 and cases = 27 (run logic_final). It takes
+about 2 minutes of wall time, against a bench limit of 10. Every figure of the
+cases comes from the model, not from the schematic.
 
-| Case | Result | Cause of the failure |
-|---|---|---|
-| slip_inside_one_window | fail | with the gm pump of that set, limited to 15.4 fC a period, the sampler overshoots after the helper's burst, and a slip late in a window flags four or five windows in a row, as many as the loss count or more (note "The loss-of-lock count after a one-period slip") |
-| the other 23 cases | pass | |
+The figures of the newer cases in that run are listed below.
 
-The logic bench prints failures = 1 and cases = 24 (run logic2 of the work on
-the slip), so the row logic_failures stays on the pending list until
-`params.typical()` is typed in from the 4 MHz pump. In that run the slips
-early in a window each way held LOCKED, and those late in a window lost it.
-With the same set and the pump's gain halved and its limit quadrupled, in a
-copy of the repository, every case passed (run logic_study2). In run logic2
-the hold came 89.5 ns after the last CLK_LOGIC rise in reference_stopped_in_lock
-and 87.5 ns in reference_returns, each on the fifth CNT_CLK rise. With the
-search-direction fault (`tests/faults/logic_search_direction.patch`) applied to
-a copy, the same bench gives failures = 12 (run logic2_fault), and 11 on the
-copy with the stronger pump (run logic_study2_fault).
+| Case | Figure |
+|---|---|
+| ready_latency_across_window | CLK_READY low 22.5 or 27.5 ns after HELPER_FLAG, 64 slips |
+| acquire_timer_after_long_lock | LOCKED 3029 cycles after FLL_EN, ACQUIRE 66 and LOCKED 242 cycles after the first slip, 4043 cycles compared, none differing |
+| parked_helper_locks | parked at 93.7 ps in the band 71.7 to 115.6 ps, 3998 periods flagged with no pulse, SSPD_EN 2000 cycles after FLL_EN, 2856 cycles compared, none differing |
+| helper_never_quiet | searches of 4129 and 4125 cycles, two forced handovers, CAL_FAIL 18255 cycles after reset |
+| reference_stopped_in_lock | hold 83.7 ns after the last CLK_LOGIC rise, on the fifth CNT_CLK rise |
+| reference_returns | hold 86.9 ns after the last CLK_LOGIC rise, on the fifth CNT_CLK rise |
+
+With the search-direction fault (`tests/faults/logic_search_direction.patch`)
+applied to a copy, the same bench gives failures = 12 of 27 (run
+logic_final_fault).
 
 ### 6.2 Synthesis
 
 `make logic_synth` synthesises pll_ctrl with Yosys on sky130_fd_sc_hd at the
 typical Liberty corner and writes the cell statistics to `build/logic/`. It gives
-980 cells, 207 of them flip-flops, no latch, and 9553 µm² of cell area.
+987 cells, 208 of them flip-flops, no latch, and 9609 µm² of cell area.
