@@ -55,8 +55,13 @@ xrua  up_ref   up_div VSS VSS VDD VDD up_rsn  sky130_fd_sc_hd__nand2_1
 xru1  up_rsn   VSS    VSS VDD VDD up_rs1      sky130_fd_sc_hd__inv_1
 xru2  up_rs1   VSS    VSS VDD VDD up_rst      sky130_fd_sc_hd__inv_1
 
+* UPD leaves through a tapered chain, so that the pump and its copy in the flag see full-swing
+* edges. With the lead gate's own inv_2 on two nand2_4 inputs, pulses up to 120 ps wide at tt
+* stayed runts.
 xlup  up_ref   up_divb VSS VSS VDD VDD lupn   sky130_fd_sc_hd__nand2_2
-xoup  lupn     VSS     VSS VDD VDD UPD        sky130_fd_sc_hd__inv_2
+xou1  lupn     VSS     VSS VDD VDD upo1       sky130_fd_sc_hd__inv_1
+xou2  upo1     VSS     VSS VDD VDD upo2       sky130_fd_sc_hd__inv_2
+xou3  upo2     VSS     VSS VDD VDD UPD        sky130_fd_sc_hd__inv_4
 
 * ----------------------------------------------------------------------------
 * Down detector, early REFP against late DIV
@@ -69,19 +74,38 @@ xrn1  dn_rsn   VSS    VSS VDD VDD dn_rs1      sky130_fd_sc_hd__inv_1
 xrn2  dn_rs1   VSS    VSS VDD VDD dn_rst      sky130_fd_sc_hd__inv_1
 
 xldn  dn_div   dn_refb VSS VSS VDD VDD ldnn   sky130_fd_sc_hd__nand2_2
-xodn  ldnn     VSS     VSS VDD VDD DND        sky130_fd_sc_hd__inv_2
+xod1  ldnn     VSS     VSS VDD VDD dno1       sky130_fd_sc_hd__inv_1
+xod2  dno1     VSS     VSS VDD VDD dno2       sky130_fd_sc_hd__inv_2
+xod3  dno2     VSS     VSS VDD VDD DND        sky130_fd_sc_hd__inv_4
 
 * ----------------------------------------------------------------------------
-* Pulse stretcher and sticky flag
+* Pump copies, stretcher and sticky flag
 * ----------------------------------------------------------------------------
 
-* The stretcher has its own inverters on the lead nodes, so it adds no load to UPD and DND and
-* sees a sharper pulse than the pump does.
-xsup  lupn   VSS VSS VDD VDD sup  sky130_fd_sc_hd__inv_1
-xsdn  ldnn   VSS VSS VDD VDD sdn  sky130_fd_sc_hd__inv_1
-xmsu  st     sup VSS VSS sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58   $ discharges st in a few ps
-xmsd  st     sdn VSS VSS sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58   $ discharges st in a few ps
-xmsp  st     VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ weak, about 1 ns recovery
+* The flag is set from copies of helper_cp's input chains on UPD and DND, in the same cells and
+* with the switch gates as loads, so it sets only for a pulse that opens the pump's switches. Set
+* from the lead gates, it tripped 40 to 55 ps of error before the pump moved any charge at tt. The
+* last stage of each copy carries half a switch gate, which puts the trip 2.5 to 12.5 ps of error
+* after the pump's first charge over the corners and never ahead of it.
+xcun  UPD    VDD VSS VSS VDD VDD cua  sky130_fd_sc_hd__nand2_4                                   $ as the pump's, FLL_EN high
+xcua  cua    VSS VSS VDD VDD cub  sky130_fd_sc_hd__inv_4
+xcst  cust   cub VSS VSS sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58    $ the pump's up stretch
+xcsr  cust   VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.7  l=0.15 ad=0.203  as=0.203  pd=2.0   ps=2.0
+xcus  cust   VSS VSS VDD VDD cusb sky130_fd_sc_hd__inv_4
+xcub  cusb   VSS VSS VDD VDD cupn sky130_fd_sc_hd__inv_8
+xcup  cupn   VSS VSS VDD VDD cupp sky130_fd_sc_hd__inv_8
+xcul1 VDD    cupn VDD VDD sky130_fd_pr__pfet_01v8 w=60  l=0.15 nf=12  ad=8.7   as=10.15 pd=63.48 ps=74.06   $ up switch gate
+xcul2 VDD    cupp VDD VDD sky130_fd_pr__pfet_01v8 w=30  l=0.15 nf=6   ad=4.35  as=5.8   pd=31.74 ps=42.32   $ half the dump switch, sets the trip
+xcdn  DND    VDD VSS VSS VDD VDD cda  sky130_fd_sc_hd__nand2_4                                   $ as the pump's, FLL_EN high
+xcda  cda    VSS VSS VDD VDD cdb  sky130_fd_sc_hd__inv_4
+xcdb  cdb    VSS VSS VDD VDD cdnn sky130_fd_sc_hd__inv_8
+xcdp  cdnn   VSS VSS VDD VDD cdp  sky130_fd_sc_hd__inv_8
+xcdl1 VSS    cdnn VSS VSS sky130_fd_pr__nfet_01v8 w=24  l=0.15 nf=6   ad=3.48  as=4.64  pd=25.74 ps=34.32   $ dump switch gate
+xcdl2 VSS    cdp  VSS VSS sky130_fd_pr__nfet_01v8 w=12  l=0.15 nf=3   ad=1.74  as=2.32  pd=12.87 ps=17.16   $ half the down switch, sets the trip
+
+xmsu  st     cupp VSS VSS sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58    $ discharges st in a few ps
+xmsd  st     cdp  VSS VSS sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58    $ discharges st in a few ps
+xmsp  st     VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42  ps=1.42    $ weak, about 1 ns recovery
 xist  st     VSS VSS VDD VDD stp  sky130_fd_sc_hd__inv_1
 xicl  FLAG_CLR VSS VSS VDD VDD clrb sky130_fd_sc_hd__inv_1
 xflg  stp    VDD clrb VSS VSS VDD VDD HELPER_FLAG sky130_fd_sc_hd__dfrtp_1

@@ -665,24 +665,29 @@ def filter_fit(first):
 # ----------------------------------------------------------------------------
 
 # Each pair of the flag fixture is a helper error, DIV less REFP. The first, at the PFD's own lock
-# point, clears its power-up state. Each side then steps finely across the flag's trip point and
-# on to pulses wide enough for the dead zone's line fit. FLAG_CLR is high between pairs, late enough
-# for slow, where the flag rises 1.2 ns after the source edges (debug run probe_slow of the work on
-# the slip).
-FLAG_FINE    = np.arange(40e-12, 161e-12, 5e-12)
-FLAG_WIDE    = (200e-12, 250e-12, 300e-12)
+# point, clears its power-up state. Each side then steps in 2.5 ps across the pump's first charge and
+# the flag's trip point, which lie between 105 and 190 ps over the corners, and on to pulses wide
+# enough for the dead zone's line fit. FLAG_CLR is high between pairs, late enough for slow, where the
+# flag rises 1.2 ns after the source edges (debug run probe_slow of the work on the slip).
+FLAG_COARSE  = np.arange(40e-12, 91e-12, 10e-12)
+FLAG_FINE    = np.arange(95e-12, 201e-12, 2.5e-12)
+FLAG_WIDE    = (250e-12, 300e-12)
 FLAG_START   = 10e-9
 FLAG_PERIOD  = 4e-9
 FLAG_HIGH    = 0.8e-9
 FLAG_CLEAR   = (2.4e-9, 3.2e-9)
 FLAG_EDGE    = 100e-12
 FLAG_STEP    = 5e-12
-FLAG_VECTORS = ["upd", "dnd", "flag"]
-FLAG_PROBES  = "v(fup) v(fdn) v(fflag)"
+FLAG_VECTORS = ["upd", "dnd", "flag", "pump"]
+FLAG_PROBES  = "v(fup) v(fdn) v(fflag) i(vfv)"
+
+# A pair moves charge when the pump puts more than FLAG_CHARGE into VCTRL, 2.5 ps of its 0.8 mA.
+# Pairs that leave the pump's switches off read under 0.1 fC, and the first pair past them 2 to 30 fC.
+FLAG_CHARGE  = 2e-15
 
 
 def flag_errors():
-    side = np.concatenate([FLAG_FINE, FLAG_WIDE])
+    side = np.concatenate([FLAG_COARSE, FLAG_FINE, FLAG_WIDE])
     return np.concatenate([[0.0], side, -side])
 
 
@@ -704,7 +709,7 @@ def flag_sources():
                        (edge + FLAG_HIGH + HELPER_EDGE, 0.0)]
         waves[name] = points
     waves["fclr"] = clear
-    return [f"v{name} {name} 0 pwl(" + " ".join(f"{time:.6g} {{{level:g}*vdd}}" for time, level in points) + ")"
+    return [f"v{name} {name} 0 pwl(" + " ".join(f"{time:.12g} {{{level:g}*vdd}}" for time, level in points) + ")"
             for name, points in waves.items()]
 
 
@@ -726,7 +731,8 @@ def run_flag(runner):
 
 
 def flag_table(data, vdd):
-    """Helper error, UPD and DND width (s) and HELPER_FLAG's verdict of each pair."""
+    """Helper error, UPD and DND width (s), HELPER_FLAG's verdict and the pump's charge into VCTRL (C)
+    of each pair."""
     time = data["time"]
     half = vdd / 2
     rows = []
@@ -738,32 +744,40 @@ def flag_table(data, vdd):
         up = deadzone.pulse_width(time, data["upd"], half, start, stop)
         down = deadzone.pulse_width(time, data["dnd"], half, start, stop)
         flagged = float(np.interp(stop - 50e-12, time, data["flag"])) > half
-        rows.append((error, up, down, flagged))
+        inside = (time >= start) & (time <= stop)
+        charge = float(np.trapezoid(data["pump"][inside], time[inside]))
+        rows.append((error, up, down, flagged, charge))
     return np.array(rows)
+
+
+def step_point(error, on, what):
+    """Error midway between the last pair with on false and the first with it true (s)."""
+    if on.all() or not on.any():
+        raise BenchError(f"flag fixture: {what} {'at every' if on.all() else 'at no'} pair")
+    first, last = error[on].min(), error[~on].max()
+    if last > first:
+        raise BenchError(f"flag fixture: {what} stops at {last * 1e12:.1f} ps, beyond its start at "
+                         f"{first * 1e12:.1f} ps")
+    return (first + last) / 2
 
 
 def flag_margins(table):
     """Error past the fixture's own dead-zone edge at which HELPER_FLAG sets, UP and DN (s), with the
-    trip points and the least errors that put a pulse on UPD and DND."""
+    trip points, the least errors that put a pulse on UPD and DND, the errors at which the pump's
+    first charge moves, and the gap from the trip point to that charge."""
     found = {}
     for side, column, other, name in ((1, 1, 2, "up"), (-1, 2, 1, "down")):
         rows = table[side * table[:, 0] > 0]
-        error, width, flagged = side * rows[:, 0], rows[:, column], rows[:, 3] > 0
+        error, width, flagged, charge = side * rows[:, 0], rows[:, column], rows[:, 3] > 0, side * rows[:, 4]
         if np.any(rows[:, other] > 0):
             raise BenchError(f"flag fixture: the {name} side's pairs pulse the other output")
+        if np.any(charge < -FLAG_CHARGE):
+            raise BenchError(f"flag fixture: the {name} side's pairs move charge the other way")
         edge, _ = deadzone.edge_of_pulses(error * 1e12, width * 1e12, f"flag fixture {name.upper()}")
-        if flagged.all() or not flagged.any():
-            raise BenchError(f"flag fixture: HELPER_FLAG {'always' if flagged.all() else 'never'} set on the "
-                             f"{name} side")
-        first, last = error[flagged].min(), error[~flagged].max()
-        if last > first:
-            raise BenchError(f"flag fixture: HELPER_FLAG on the {name} side clear at {last * 1e12:.0f} ps, beyond "
-                             f"a set flag at {first * 1e12:.0f} ps")
-        if np.any(width[~flagged] > 0):
-            raise BenchError(f"flag fixture: a {name.upper()} pulse without HELPER_FLAG")
-        trip = (first + last) / 2
+        trip = step_point(error, flagged, f"HELPER_FLAG on the {name} side")
+        first = step_point(error, charge > FLAG_CHARGE, f"the {name} pump's charge")
         found[name] = {"margin": trip - edge * 1e-12, "trip": trip, "edge": edge * 1e-12,
-                       "pulse": error[width > 0].min()}
+                       "pulse": error[width > 0].min(), "charge": first, "gap": first - trip}
     return found
 
 
@@ -779,6 +793,11 @@ def helper_flag(runner, params):
         "flag_trip_down_ps": down["trip"] * 1e12,
         "flag_first_up_pulse_ps": up["pulse"] * 1e12,
         "flag_first_down_pulse_ps": down["pulse"] * 1e12,
+        "flag_first_up_charge_ps": up["charge"] * 1e12,
+        "flag_first_down_charge_ps": down["charge"] * 1e12,
+        "flag_gap_up_ps": up["gap"] * 1e12,
+        "flag_gap_down_ps": down["gap"] * 1e12,
+        "flag_gap_ps": max(up["gap"], down["gap"]) * 1e12,
         "flag_margin_up_ps": up["margin"] * 1e12,
         "flag_margin_down_ps": down["margin"] * 1e12,
         "slip_trip_late_ps": (dead - offset + min(up["margin"], params.min_pulse_up_s)) * 1e12,

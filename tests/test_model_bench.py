@@ -204,42 +204,80 @@ def test_helper_sources_space_each_pair_by_its_error():
 # Helper flag
 # ----------------------------------------------------------------------------
 
-def flag_waveform(edge=40e-12, trip=78e-12, appear=94e-12, swap=False, stuck=False):
-    """UPD and DND of the flag fixture on a 2 ps grid: each pair's pulse grows from its edge but shows
-    only from appear, and HELPER_FLAG sets from trip until FLAG_CLR."""
+def flag_waveform(edge=40e-12, trip=131e-12, appear=100e-12, moves=(126e-12, 126e-12), swap=False,
+                  stuck=False, reverse=False):
+    """UPD, DND, HELPER_FLAG and pump current of the flag fixture on a 2 ps grid: each pair's pulse grows
+    from its edge but shows only from appear, the pump moves 0.8 mA from moves (UP, DN) and HELPER_FLAG
+    sets from trip until FLAG_CLR."""
     time = np.arange(0, bench.FLAG_START + bench.flag_errors().size * bench.FLAG_PERIOD, 2e-12)
-    upd, dnd, flag = (np.zeros_like(time) for _ in range(3))
+    upd, dnd, flag, pump = (np.zeros_like(time) for _ in range(4))
     for index, error in enumerate(bench.flag_errors()):
         at = bench.FLAG_START + index * bench.FLAG_PERIOD
         width = 1.04 * (abs(error) - edge)
         gate = upd if (error > 0) != swap else dnd
         if abs(error) >= appear:
             gate[(time >= at + 0.2e-9) & (time < at + 0.2e-9 + width)] = 1.8
+        if abs(error) > moves[0 if error > 0 else 1]:
+            sign = 1.0 if (error > 0) != reverse else -1.0
+            pump[(time >= at + 0.4e-9) & (time < at + 0.4e-9 + width - 40e-12)] = sign * 0.8e-3
         if abs(error) > trip or stuck:
             flag[(time >= at + 0.25e-9) & (time < at + bench.FLAG_CLEAR[0] + 20e-12)] = 1.8
-    return {"time": time, "upd": upd, "dnd": dnd, "flag": flag}
+    return {"time": time, "upd": upd, "dnd": dnd, "flag": flag, "pump": pump}
 
 
 def test_flag_margins_past_the_fixture_s_edge():
     found = bench.flag_margins(bench.flag_table(flag_waveform(), 1.8))
     for side in ("up", "down"):
-        assert found[side]["edge"] == pytest.approx(40e-12, abs=1e-12)
-        assert found[side]["trip"] == pytest.approx(78e-12, abs=2.1e-12)
-        assert found[side]["margin"] == pytest.approx(38e-12, abs=3e-12)
-        assert found[side]["pulse"] == pytest.approx(95e-12, abs=1e-15)
+        assert found[side]["edge"] == pytest.approx(40e-12, abs=1.5e-12)
+        assert found[side]["trip"] == pytest.approx(131.25e-12, abs=1e-15)
+        assert found[side]["margin"] == pytest.approx(91.25e-12, abs=1.5e-12)
+        assert found[side]["pulse"] == pytest.approx(100e-12, abs=1e-15)
+        assert found[side]["charge"] == pytest.approx(126.25e-12, abs=1e-15)
+        assert found[side]["gap"] == pytest.approx(-5e-12, abs=1e-15)
+
+
+def test_flag_gap_is_positive_where_the_flag_leads_the_charge():
+    found = bench.flag_margins(bench.flag_table(flag_waveform(moves=(141e-12, 136e-12)), 1.8))
+    assert found["up"]["gap"] == pytest.approx(10e-12, abs=1e-15)
+    assert found["down"]["gap"] == pytest.approx(5e-12, abs=1e-15)
+
+
+@pytest.mark.parametrize("moves, worst", [((141e-12, 121e-12), 10.0), ((121e-12, 141e-12), 10.0)])
+def test_flag_gap_takes_the_larger_side_in_both_orders(monkeypatch, moves, worst):
+    data = flag_waveform(moves=moves)
+    runner = type("Runner", (), {"vdd": 1.8})()
+    monkeypatch.setattr(bench, "run_flag", lambda _: data)
+    _, figures = bench.helper_flag(runner, nominal())
+    assert figures["flag_gap_ps"] == pytest.approx(worst, abs=1e-9)
+    assert sorted((figures["flag_gap_up_ps"], figures["flag_gap_down_ps"])) == pytest.approx([-10.0, 10.0])
 
 
 def test_flag_table_reads_each_pair():
     table = bench.flag_table(flag_waveform(), 1.8)
-    assert table.shape == (bench.flag_errors().size, 4)
+    assert table.shape == (bench.flag_errors().size, 5)
     wide = np.flatnonzero(table[:, 0] == 300e-12)[0]
     assert table[wide, 1] == pytest.approx(1.04 * 260e-12, abs=3e-12) and table[wide, 2] == 0.0
     assert table[wide, 3] == 1.0 and table[0, 3] == 0.0
+    assert table[wide, 4] == pytest.approx(0.8e-3 * (1.04 * 260e-12 - 40e-12), abs=2e-15)
+    assert table[-1, 4] == pytest.approx(-0.8e-3 * (1.04 * 260e-12 - 40e-12), abs=2e-15)
 
 
-def test_flag_margins_refuse_a_pulse_without_the_flag():
-    with pytest.raises(bench.BenchError, match="without HELPER_FLAG"):
-        bench.flag_margins(bench.flag_table(flag_waveform(trip=100e-12), 1.8))
+def test_flag_margins_refuse_charge_the_wrong_way():
+    with pytest.raises(bench.BenchError, match="other way"):
+        bench.flag_margins(bench.flag_table(flag_waveform(reverse=True), 1.8))
+
+
+def test_flag_margins_refuse_a_charge_that_stops():
+    data = flag_waveform()
+    at = bench.FLAG_START + np.flatnonzero(bench.flag_errors() == 300e-12)[0] * bench.FLAG_PERIOD
+    data["pump"][(data["time"] > at) & (data["time"] < at + bench.FLAG_CLEAR[0])] = 0.0
+    with pytest.raises(bench.BenchError, match="charge stops"):
+        bench.flag_margins(bench.flag_table(data, 1.8))
+
+
+def test_flag_margins_refuse_a_flag_never_set():
+    with pytest.raises(bench.BenchError, match="at no pair"):
+        bench.flag_margins(bench.flag_table(flag_waveform(trip=400e-12), 1.8))
 
 
 def test_flag_margins_refuse_swapped_outputs():
@@ -251,6 +289,13 @@ def test_flag_table_refuses_a_flag_that_never_clears():
     data = flag_waveform(stuck=True)
     data["flag"][:] = 1.8
     with pytest.raises(bench.BenchError, match="not cleared"):
+        bench.flag_table(data, 1.8)
+
+
+def test_flag_table_refuses_a_missing_pump_current():
+    data = flag_waveform()
+    del data["pump"]
+    with pytest.raises(KeyError):
         bench.flag_table(data, 1.8)
 
 
