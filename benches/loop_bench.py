@@ -1177,7 +1177,7 @@ def two_runs(runner, band, vctrl, kvco, probed, cpu):
 
     progress(f"model comparison at {runner.corner} on the transistor cycles' step")
     try:
-        figures = lock_model_error(cycles["trajectory"], band, cycles["vctrl"], settling["slope"], cycles["common"])
+        figures = lock_model_error(cycles["trajectory"], band)
     except Exception as error:  # noqa: BLE001
         # A failed comparison leaves model_error_pct unprinted, so its row fails while the
         # transistor figures above still stand.

@@ -14,13 +14,16 @@ sys.path.insert(0, str(ROOT / "benches"))
 import model_bench  # noqa: E402
 from measure import deadzone, waveform  # noqa: E402
 from model import compare, linear  # noqa: E402
-from model.params import BandTable, LoopParams, ParameterError  # noqa: E402
-
-FILTER_FIXTURE = ROOT / "benches/loop_filter_step.sp"
+from model.params import ParameterError  # noqa: E402
 
 
 class LoopModelError(ValueError):
     pass
+
+
+# Figures of the model bench's set that the comparison prints beside its own
+SET_FIGURES = ("preset_band", "lock_vctrl_v", "kvco_lock_mhz_per_v", "detector_gain_fc_per_rad", "dead_zone_ps",
+               "helper_offset_pump_ps", "pull_lag_early_ps", "pull_lag_late_ps")
 
 
 def gain_figures(params, band, vlock):
@@ -34,6 +37,10 @@ def gain_figures(params, band, vlock):
         "model_r_kohm":            params.r_ohm / 1e3,
         "model_c1_pf":             params.c1_f * 1e12,
         "model_c2_pf":             params.c2_f * 1e12,
+        "model_pull_ppm_per_ps":   params.pull_per_s / 1e6,
+        "model_kvco_lag_fraction": params.kvco_lag_fraction,
+        "model_kvco_lag_ns":       params.kvco_lag_s * 1e9,
+        "model_pump_memory":       params.pump_memory,
         "model_crossover_mhz":     crossover / 1e6,
         "model_phase_margin_deg":  margin,
     }
@@ -72,48 +79,20 @@ def model_error(trajectory_path, band, params=None, start_offset_hz=0.0):
 # Phase step in lock
 # ----------------------------------------------------------------------------
 
-def lock_params(band, vlock, slope_v, common_v, runner=None):
-    """Loop parameters of the sampler, pump, filter and VCO alone, for a comparison in lock.
+def lock_model_error(trajectory_path, band, params=None, vlock=None):
+    """model_error_pct of the loop model against a transistor step in lock, with the figures it used.
 
-    The helper does not act in lock, so its pump is left at zero current. The band table comes
-    from the model bench's VCO deck in band alone, pinned at its settled lock run, the pump from
-    its still-tank fixture at the held common mode common_v, read at vlock between its VCTRL
-    levels, the filter from its current step, and the sampler's gain slope_v (V per radian about
-    the lock point) from the caller.
+    The gains are the model bench's set at this corner, measured by its own fixtures with band as the
+    lock band, unless params and its lock VCTRL vlock are given. Only the step's start comes from the
+    transistor run: the model sits at its own lock point, with the phase off by the first deviation.
     """
-    runner = runner or model_bench.Runner(band)
-    target = model_bench.F_REF * model_bench.RATIO
-    lock = model_bench.lock_gain(runner.run_lock(band, vlock), target, f"lock run on band {band}")
-    if abs(lock["vctrl"] - lock["centre"]) > model_bench.LOCK_SPAN:
-        lock = model_bench.lock_gain(runner.run_lock(band, lock["vctrl"], "model_vco_lock_again"), target,
-                                     f"second lock run on band {band}")
-    first, _ = runner.run_vco(band)
-    bands = BandTable(model_bench.band_points(first, {}, band)).pinned(band, lock["vctrl"], target, lock["slope"])
-
-    fits = {level: model_bench.pump_fit(*model_bench.pump_cycles(data, runner.vdd).T)
-            for level, data in runner.run_pump(common_v, slope_v).items()}
-    levels = [model_bench.PUMP_VCTRL[level] for level in fits]
-    gain = float(np.interp(vlock, levels, [fit[0] for fit in fits.values()]))
-    charge_max = float(np.interp(vlock, levels, [fit[1] for fit in fits.values()]))
-
-    settings = {"vmid": model_bench.VMID, "tfilt": model_bench.FILTER_START, "ifilt": model_bench.FILTER_AMPS}
-    runner.deck("loop_filter_run", "loop filter", settings, [FILTER_FIXTURE], [],
-                [model_bench.tran(model_bench.HELPER_STOP), "wrdata filter.txt v(fv)"])
-    r_ohm, c1, c2 = model_bench.filter_fit(runner.read("filter.txt", ["fv"]))
-    return LoopParams(
-        f_ref=model_bench.F_REF, ratio=model_bench.RATIO, bands=bands, amplitude_v=slope_v,
-        pump_charge_per_volt=abs(gain), pump_charge_max=charge_max, icp_up=0.0, icp_down=0.0,
-        dead_zone_s=model_bench.T_VCO / 2, helper_offset_s=0.0, r_ohm=r_ohm, c1_f=c1, c2_f=c2,
-        vmid=model_bench.VMID, vdd=runner.vdd, source=f"loop bench at {runner.corner}, in lock", corner=runner.corner)
-
-
-def lock_model_error(trajectory_path, band, vlock, slope_v, common_v, params=None):
-    """model_error_pct of the loop model against a transistor step in lock, with the figures it used."""
+    figures = {}
     try:
         if params is None:
-            params = lock_params(band, vlock, slope_v, common_v)
+            params, _, vlock, figures = model_bench.measured_params(model_bench.Runner(band))
         error, model, measured = compare.compare_step(params, band, trajectory_path, vlock)
-    except (model_bench.BenchError, waveform.WaveformError, ParameterError, compare.TrajectoryError) as failure:
+    except (model_bench.BenchError, waveform.WaveformError, deadzone.DeadZoneError, ParameterError,
+            compare.TrajectoryError) as failure:
         raise LoopModelError(f"model comparison: {failure}") from None
 
     worst = int(np.argmax(np.abs(model - measured)))
@@ -123,5 +102,6 @@ def lock_model_error(trajectory_path, band, vlock, slope_v, common_v, params=Non
         "model_cycles":            measured.size,
         "model_worst_cycle":       worst,
         "model_final_ps":          model[-1] * 1e12,
-    } | gain_figures(params, band, vlock)
+    } | gain_figures(params, band, vlock) | {f"model_{name}": value for name, value in figures.items()
+                                             if name in SET_FIGURES}
 

@@ -89,6 +89,31 @@ PUMP_SETTLE   = 2e-9
 PUMP_READ     = (0.2e-9, 2.9e-9)
 PUMP_VCTRL    = {"lo": WINDOW[0], "mid": VMID, "hi": WINDOW[1]}
 
+# Pull run: the whole deck in the lock band with VCTRL forced at the lock point and the gm pump off.
+# The VCO runs alone until PULL_PAUSE, with the reference idle. The reference then starts so that the
+# hold lags the VCO by the detector's zero less PULL_SPAN / 2, moves PULL_SPAN later in the VCO's
+# phase after PULL_BLOCK periods and back after PULL_BLOCK more. The first PULL_LEAD_IN holds come
+# early, because the first edge rises from the idle level, and are not read. The pull is the
+# frequency's step with the lag, with the VCO's own settling taken out as a straight line in time.
+PULL_PAUSE    = 30e-9
+PULL_FIT      = 6e-9
+PULL_LEAD     = 1e-9
+PULL_SPAN     = 45e-12
+PULL_LEAD_IN  = 1
+PULL_BLOCK    = 2
+PULL_SIDES    = (-0.5, 0.5, -0.5)
+PULL_IDLE     = 1.0
+PULL_PERIODS  = PULL_LEAD_IN + len(PULL_SIDES) * PULL_BLOCK
+PULL_LONGEST  = PULL_PAUSE + PULL_LEAD + T_VCO + (PULL_PERIODS + 1) * T_REF + 2e-9
+
+# The lock run's step is fitted from LOCK_READ before it to its end, with the lagging part's time
+# constant searched over LAG_TAUS.
+LAG_TAUS      = np.geomspace(1e-9, 60e-9, 120)
+LAG_LIMITS    = (-0.1, 0.9)
+
+# Pump memory is read from the steps between PUMP_HELD levels within MEMORY_REACH of zero
+MEMORY_REACH  = 0.45
+
 ERROR_STEP_HZ   = 5e6
 ERROR_LEAST_HZ  = 20e6
 COUNT_DIVIDE    = 4
@@ -132,6 +157,8 @@ HELPER_VECTORS = ["fv"] + [f"{name}_{level}" for level in HELPER_LEVELS for name
 HELPER_PROBES = "v(fv) " + " ".join(f"i(vhv_{level}) v(hup_{level}) v(hdn_{level})" for level in HELPER_LEVELS)
 PUMP_VECTORS = ["pump", "vs_p", "vs_n", "iout"]
 PUMP_PROBES = "v(pump) v(vs_p) v(vs_n) i(vout)"
+PULL_VECTORS = ["vdiff", "strb"]
+PULL_PROBES = "v(xpll.vco_p)-v(xpll.vco_n) v(xpll.strb)"
 
 
 def sweep_lines(vdd):
@@ -233,6 +260,7 @@ class Runner:
 
     def __init__(self, band=None):
         self.band = band
+        self.sweep_band = SWEEP_BAND
         try:
             self.folder = Path(os.environ["SIGNOFF_DIR"])
             self.header = os.environ["SIGNOFF_HEADER"]
@@ -242,20 +270,18 @@ class Runner:
         except KeyError as missing:
             raise BenchError(f"{missing} is not set: run this bench through signoff") from None
 
-    @property
-    def sweep_band(self):
-        return SWEEP_BAND if self.band is None else self.band
+    def lines(self, title, settings, includes, extra, control):
+        return [f"* todsspll model bench {title} at {self.corner}",
+                f".include {self.header}",
+                f".include {self.netlist}",
+                *(f".include {path}" for path in includes[:-1]),
+                *(f".param {key}={value:.12g}" for key, value in settings.items()),
+                f".include {includes[-1]}",
+                *extra,
+                ".control", "set num_threads=1", "option klu", *control, ".endc", ".end"]
 
     def deck(self, name, title, settings, includes, extra, control):
-        lines = [f"* todsspll model bench {title} at {self.corner}",
-                 f".include {self.header}",
-                 f".include {self.netlist}",
-                 *(f".include {path}" for path in includes[:-1]),
-                 *(f".param {key}={value:.12g}" for key, value in settings.items()),
-                 f".include {includes[-1]}",
-                 *extra,
-                 ".control", "set num_threads=1", "option klu", *control, "quit", ".endc", ".end"]
-        return self.ngspice(name, lines)
+        return self.ngspice(name, self.lines(title, settings, includes, extra, [*control, "quit"]))
 
     def run_vco(self, band, others=(), stop=FIRST_STOP, name="model_vco_run", first="first"):
         """VCO deck: band's VCTRL steps (or VMID alone up to stop) and the other bands at VMID."""
@@ -294,7 +320,7 @@ class Runner:
 
     def run_sweep(self):
         """Whole deck: the divider's phase at VMID, then the sweep of the sampler and helper PFD."""
-        settings = band_bits(self.sweep_band) | {"tdref": REF_DELAY, "tper": T_REF, "vmid": VMID}
+        settings = band_bits(self.sweep_band) | {"tdref": REF_DELAY, "tper": T_REF, "vmid": VMID, "sspd_en": 1}
         kick = {"xpll.vco_p": self.vdd / 2 + 0.1, "xpll.vco_n": self.vdd / 2 - 0.1}
         extra = [bank_nodesets(self.sweep_band, self.vdd),
                  ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in kick.items())]
@@ -312,9 +338,9 @@ class Runner:
                 raise BenchError(f"the deck printed no {name}; see {self.folder / 'model_blocks_run.log'}")
         return echoed, self.read("sweep.txt", SWEEP_VECTORS)
 
-    def run_pump(self, common, amplitude):
+    def run_pump(self, common, amplitude, levels=tuple(PUMP_VCTRL)):
         """Sampler and pump alone, with the tank held at common +- each of pump_levels(amplitude) in turn,
-        once for each PUMP_VCTRL level on the pump's output, as {level: data}."""
+        once for each of the PUMP_VCTRL levels named on the pump's output, as {level: data}."""
         sources = []
         for side, sign in (("p", 1), ("n", -1)):
             levels = [common + sign * volts / 2 for volts in pump_levels(amplitude)]
@@ -324,12 +350,46 @@ class Runner:
                 points += [(start, levels[index - 1]), (start + 50e-12, levels[index])]
             sources.append(f"vin_{side} in_{side} 0 pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")")
         control = []
-        for level, volts in PUMP_VCTRL.items():
-            control += [*alter({"vout": volts}), "reset", tran(PUMP_STOP), f"wrdata pump_{level}.txt {PUMP_PROBES}",
-                        "destroy all"]
+        for level in levels:
+            control += [*alter({"vout": PUMP_VCTRL[level]}), "reset", tran(PUMP_STOP),
+                        f"wrdata pump_{level}.txt {PUMP_PROBES}", "destroy all"]
         self.deck("model_pump_run", "pump", {"tdref": PUMP_REF, "vout": VMID}, [ROOT / "benches/model_pump.sp"],
                   sources, control)
-        return {level: self.read(f"pump_{level}.txt", PUMP_VECTORS) for level in PUMP_VCTRL}
+        return {level: self.read(f"pump_{level}.txt", PUMP_VECTORS) for level in levels}
+
+    def run_pull(self, band, vctrl, delay, zero_s, name="model_pull_run"):
+        """Whole deck in band, VCTRL forced at vctrl, SSPD_EN low: the VCO alone until PULL_PAUSE, then the
+        reference placed by pull_reference and moved at each block. Returns the reference's first edge
+        of each block and the run's data."""
+        settings = band_bits(band) | {"tdref": PULL_IDLE, "tper": T_REF, "vmid": vctrl, "sspd_en": 0}
+        kick = {"xpll.vco_p": self.vdd / 2 + 0.1, "xpll.vco_n": self.vdd / 2 - 0.1}
+        extra = [bank_nodesets(band, self.vdd), ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in kick.items())]
+        path = self.folder / f"{name}.sp"
+        path.write_text("\n".join(self.lines("pull", settings, [ROOT / "analog/pll_analog.spice",
+                                                                ROOT / "benches/model_blocks.sp"], extra, [])) + "\n")
+        session = Session(self.folder, name)
+        try:
+            text = session.command(*OPERATING_POINT, f"stop when time > {PULL_PAUSE:.6g}", tran(PULL_LONGEST))
+            if FALLBACK in text:
+                raise BenchError(f"the pull run's operating point came only from the 20 ns transient fallback; "
+                                 f"see {session.log_path}")
+            session.command(f"wrdata {name}_pause.txt {PULL_PROBES}")
+            first = pull_reference(self.read(f"{name}_pause.txt", PULL_VECTORS), delay, zero_s + PULL_SIDES[0] * PULL_SPAN)
+            half = self.vdd / 2
+            session.command(f"alter @vidle[pwl] = [ 0 {half:.6g} {first:.12g} {half:.6g} {first + 100e-12:.12g} 0 ]")
+            edges = pull_edges(first)
+            for index, edge in enumerate(edges):
+                # The hold moves earlier by as much as the lag is to grow. Each move is made while the
+                # reference is low both before and after it.
+                pause = edges[index + 1] - T_REF / 4 if index + 1 < len(edges) else \
+                    first + delay + PULL_PERIODS * T_REF + T_VCO
+                session.command(f"alter @vref[pulse] = [ 0 {self.vdd:.6g} {edge:.12g} 100p 100p "
+                                f"{T_REF / 2 - 100e-12:.6g} {T_REF:.6g} ]",
+                                "delete all", f"stop when time > {pause:.12g}", "resume")
+            session.command(f"wrdata {name}.txt {PULL_PROBES}")
+        finally:
+            session.close()
+        return edges, self.read(f"{name}.txt", PULL_VECTORS)
 
     def ngspice(self, name, lines):
         path = self.folder / f"{name}.sp"
@@ -346,6 +406,55 @@ class Runner:
 
     def read(self, name, vectors):
         return waveform.read_wrdata(self.folder / name, vectors)
+
+
+class Session:
+    """ngspice in pipe mode on a written deck, so that a transient can be paused, read, altered and resumed."""
+
+    def __init__(self, folder, name):
+        self.name = name
+        self.log_path = folder / f"{name}.log"
+        self.log = open(self.log_path, "w")
+        self.process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=folder, text=True, bufsize=1,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        self.count = 0
+
+    def command(self, *lines):
+        self.count += 1
+        marker = f"model_bench_mark_{self.count}"
+        self.process.stdin.write("\n".join([*lines, f"echo {marker}"]) + "\n")
+        self.process.stdin.flush()
+        text = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == marker:
+                self.log.flush()
+                joined = "".join(text)
+                if found := NGSPICE_ERROR.search(joined):
+                    raise BenchError(f"ngspice failed ({found.group(0)}); see {self.log_path}")
+                return joined
+            text.append(line)
+        self.log.flush()
+        raise BenchError(f"ngspice stopped in {self.name} (exit code {self.process.wait()}); see {self.log_path}")
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            except BrokenPipeError:
+                pass
+            self.process.wait()
+        self.log.close()
+
+
+def pump_vctrl(vlock):
+    """The two PUMP_VCTRL levels either side of vlock (the nearest pair beyond the window's ends), which
+    are all that the gains at vlock are interpolated from."""
+    names = sorted(PUMP_VCTRL, key=PUMP_VCTRL.get)
+    volts = [PUMP_VCTRL[name] for name in names]
+    index = int(np.clip(np.searchsorted(volts, vlock), 1, len(names) - 1))
+    return names[index - 1], names[index]
 
 
 def pump_levels(amplitude):
@@ -494,15 +603,15 @@ def lock_common(cycles, amplitude):
     return float(np.median(common[locking]))
 
 
-def pump_cycles(data, vdd):
+def pump_cycles(data, vdd, period=1):
     """Held voltage during the pump pulse (V) and charge into VCTRL (C) in the second period of every
-    PUMP_HELD step."""
+    PUMP_HELD step, or in the first for period 0."""
     time = data["time"]
     rises = waveform.crossings(time, data["pump"], vdd / 2, "rise")
     falls = waveform.crossings(time, data["pump"], vdd / 2, "fall")
     rows = []
     for index, volts in enumerate(PUMP_HELD):
-        edge = pump_period(index) + T_REF
+        edge = pump_period(index) + period * T_REF
         start, stop = edge + PUMP_READ[0], edge + PUMP_READ[1]
         pulse = waveform.within(rises, start, stop)
         ends = falls[falls > pulse[0]] if pulse.size == 1 else np.array([])
@@ -580,6 +689,138 @@ def helper_gate(sweep, vdd):
     least_up = smallest_pulse(slide - (centre + half_width), up)
     least_down = smallest_pulse((centre - half_width) - slide, down)
     return half_width * 1e-12, deadzone.lock_offset(centre) * 1e-12, least_up * 1e-12, least_down * 1e-12
+
+
+# ----------------------------------------------------------------------------
+# Sampler's pull on the tank
+# ----------------------------------------------------------------------------
+
+def hold_delay(sweep, vdd, first_edge, period):
+    """Hold (the strobe's fall) after each reference source edge of the sweep (s), their median."""
+    holds = waveform.crossings(sweep["time"], sweep["strb"], vdd / 2, "fall")
+    holds = holds[holds > first_edge]
+    if holds.size < 5:
+        raise BenchError(f"sweep: {holds.size} holds after the reference starts, 5 needed for its delay")
+    return float(np.median((holds - first_edge) % period))
+
+
+def pull_reference(paused, delay, lag_s):
+    """First reference edge after PULL_PAUSE that makes the hold in the middle of the first block lag the
+    VCO's rising crossing by lag_s, on the VCO's crossings up to the pause carried on at their last
+    frequency."""
+    rising = waveform.crossings(paused["time"], paused["vdiff"], 0.0, "rise")
+    recent = waveform.within(rising, PULL_PAUSE - PULL_FIT, PULL_PAUSE)
+    if recent.size < 6:
+        raise BenchError(f"pull run: {recent.size} VCO crossings in the {PULL_FIT * 1e9:.0f} ns before the pause")
+    hertz = measure.frequency_from_crossings(recent)
+    middle = PULL_LEAD_IN + PULL_BLOCK // 2
+    wanted = PULL_PAUSE + PULL_LEAD + delay + middle * T_REF + lag_s
+    crossing = recent[-1] + round((wanted - recent[-1]) * hertz) / hertz
+    return crossing - lag_s - delay - middle * T_REF
+
+
+def pull_edges(first):
+    """Delay of the reference pulse in each block: the first edge, then each block's own first edge,
+    earlier by its side's share of PULL_SPAN."""
+    return np.array([first] + [first - (side - PULL_SIDES[0]) * PULL_SPAN + (PULL_LEAD_IN + index * PULL_BLOCK) * T_REF
+                               for index, side in enumerate(PULL_SIDES) if index])
+
+
+def pull_periods(data, edges, vdd, centre):
+    """Each reference period of the blocks: its hold (s), the VCO's rising crossing less the hold (s),
+    taking the crossing nearest centre after the hold so that lags about the detector's zero do not
+    wrap, and the VCO's frequency from that hold to the next (Hz)."""
+    holds = waveform.crossings(data["time"], data["strb"], vdd / 2, "fall")
+    holds = holds[holds > edges[0]]
+    rising = waveform.crossings(data["time"], data["vdiff"], 0.0, "rise")
+    if holds.size < PULL_PERIODS + 1:
+        raise BenchError(f"pull run: {holds.size} holds after the reference starts, {PULL_PERIODS + 1} needed")
+    rows = []
+    for start, stop in zip(holds[PULL_LEAD_IN:PULL_PERIODS], holds[PULL_LEAD_IN + 1:PULL_PERIODS + 1]):
+        inside = waveform.within(rising, start, stop)
+        if inside.size < 6:
+            raise BenchError(f"pull run: {inside.size} VCO crossings between holds at {start * 1e9:.2f} ns")
+        nearest = rising[np.argmin(np.abs(rising - (start + centre)))]
+        rows.append((start, nearest - start, measure.frequency_from_crossings(inside)))
+    return np.array(rows)
+
+
+def pull_figures(rows, target):
+    """Sampler's pull (1/s): the frequency's share of target per second of lag, fitted with a straight
+    line in time over every period, and the lags (s) and frequencies (Hz) of the two sides."""
+    time, lag, hertz = rows.T
+    side = np.repeat(PULL_SIDES, PULL_BLOCK)[:lag.size] > 0
+    if side.all() or not side.any() or abs(np.mean(lag[side]) - np.mean(lag[~side])) < PULL_SPAN / 3:
+        raise BenchError(f"pull run: the two sides' lags lie too close for the pull "
+                         f"({np.round(lag * 1e12, 1)} ps)")
+    matrix = np.column_stack([np.ones_like(time), time - time.mean(), lag])
+    solution, *_ = np.linalg.lstsq(matrix, hertz, rcond=None)
+    lags = (float(np.mean(lag[~side])), float(np.mean(lag[side])))
+    levels = (float(np.mean(hertz[~side])), float(np.mean(hertz[side])))
+    return float(solution[2] / target), lags, levels
+
+
+# ----------------------------------------------------------------------------
+# Varactor's lag and the pump's memory
+# ----------------------------------------------------------------------------
+
+def cycle_table(data, start, stop):
+    """Frequency (Hz) and mean VCTRL (V) of each VCO cycle between start and stop, at its middle (s)."""
+    rising = waveform.within(waveform.crossings(data["time"], data["vdiff"], 0.0, "rise"), start, stop)
+    if rising.size < 20:
+        raise BenchError(f"{rising.size} VCO cycles between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
+    time = data["time"]
+    area = np.concatenate([[0.0], np.cumsum(np.diff(time) * (data["vctrl"][1:] + data["vctrl"][:-1]) / 2)])
+    at = np.interp(rising, time, area)
+    return (rising[1:] + rising[:-1]) / 2, 1 / np.diff(rising), np.diff(at) / np.diff(rising)
+
+
+def kvco_lag(data, step_at=None, before=LOCK_READ):
+    """Lagging share of K_vco and its time constant (s) from the lock run's step, with the settled slope
+    (Hz/V) and the fit's rms (Hz).
+
+    Each VCO cycle's frequency is fitted as f0 + K ((1 - share) v + share w), with v the cycle's mean VCTRL
+    and w its first-order lag, from before the step to the end of the run.
+    """
+    step_at = LOCK_SETTLE if step_at is None else step_at
+    middle, hertz, volts = cycle_table(data, step_at - before, data["time"][-1])
+    best = None
+    for tau in LAG_TAUS:
+        late = np.empty_like(volts)
+        late[0] = volts[0]
+        for index in range(1, volts.size):
+            decay = math.exp(-(middle[index] - middle[index - 1]) / tau)
+            late[index] = volts[index] + (late[index - 1] - volts[index]) * decay
+        matrix = np.column_stack([np.ones_like(volts), volts, late - volts])
+        solution, *_ = np.linalg.lstsq(matrix, hertz, rcond=None)
+        rms = float(np.sqrt(np.mean((matrix @ solution - hertz) ** 2)))
+        if best is None or rms < best[0]:
+            best = (rms, tau, solution)
+    rms, tau, (_, slope, lagging) = best
+    if slope <= 0:
+        raise BenchError(f"lock run: the frequency falls with VCTRL ({slope / 1e6:.1f} MHz/V) in the lag fit")
+    share = lagging / slope
+    if not LAG_LIMITS[0] <= share <= LAG_LIMITS[1]:
+        raise BenchError(f"lock run: a lagging share of {share:.2f} of K_vco lies outside {LAG_LIMITS}")
+    return share, tau, slope, rms
+
+
+def pump_memory(first, second, slope):
+    """Share of the previous period's held voltage in the pump's charge.
+
+    first and second are the (held voltage, charge) rows of the first and second period of every
+    PUMP_HELD level, and slope is the charge per volt. The first period's charge less the second's
+    is slope * memory * (previous held less this one), fitted over the steps between levels within
+    MEMORY_REACH of zero, where the pump is linear.
+    """
+    previous = second[:-1, 0]
+    held = first[1:, 0]
+    extra = first[1:, 1] - second[1:, 1]
+    inside = (np.abs(previous) < MEMORY_REACH) & (np.abs(held) < MEMORY_REACH)
+    drive = slope * (previous - held)[inside]
+    if np.count_nonzero(inside) < 3 or not np.any(np.abs(drive) > 0):
+        raise BenchError("pump fixture: too few steps between small levels for the pump's memory")
+    return float(np.sum(drive * extra[inside]) / np.sum(drive ** 2))
 
 
 # ----------------------------------------------------------------------------
@@ -843,8 +1084,28 @@ def measured_params(runner):
     vdd = runner.vdd
 
     # Band table on the VCO deck
-    first, others = runner.run_vco(runner.sweep_band, TABLE_BANDS if runner.band is None else ())
+    first, others = runner.run_vco(runner.sweep_band, TABLE_BANDS)
     bands = BandTable(band_points(first, others, runner.sweep_band))
+
+    # Lock band settled on the VCO deck, run again about its own lock point where the table's lies
+    # outside the span
+    table = LoopParams(f_ref=F_REF, ratio=RATIO, bands=bands, amplitude_v=0.0, pump_charge_per_volt=0.0,
+                       pump_charge_max=1.0, icp_up=0.0, icp_down=0.0, dead_zone_s=0.0, helper_offset_s=0.0,
+                       r_ohm=1.0, c1_f=1.0, c2_f=1.0, vmid=VMID, vdd=vdd)
+    band = table.nearest_band() if runner.band is None else runner.band
+    table_vlock = lock_vctrl(table, band)
+    table_kvco = table.kvco(band, table_vlock)
+    lock_data = runner.run_lock(band, table_vlock)
+    lock = lock_gain(lock_data, table.f_target, f"lock run on band {band}")
+    lock_runs = 1
+    if abs(lock["vctrl"] - lock["centre"]) > LOCK_SPAN:
+        lock_data = runner.run_lock(band, lock["vctrl"], "model_vco_lock_again")
+        lock = lock_gain(lock_data, table.f_target, f"second lock run on band {band}")
+        lock_runs = 2
+        if abs(lock["vctrl"] - lock["centre"]) > LOCK_SPAN:
+            raise BenchError(f"band {band}: the settled lock point {lock['vctrl']:.4f} V lies outside the second "
+                             f"lock run's span about {lock['centre']:.4f} V")
+    vlock = lock["vctrl"]
 
     # Helper pump through pfd_dz, and the filter
     fixture = runner.run_helper()
@@ -861,42 +1122,29 @@ def measured_params(runner):
 
     # The sweep slides the VCO by 50 ps a period, and the pump's mirrors still carry the previous
     # period's held voltage, which made the pump read four times too weak and its zero 34 ps late at
-    # tt. The pump is measured on a still tank instead, at the sweep's common mode near the zero.
+    # tt. The pump is measured on a still tank instead, at the sweep's common mode near the zero, with
+    # its output at the two levels either side of the lock point.
     common = lock_common(cycles, amplitude)
-    held_charge = {level: pump_cycles(data, vdd) for level, data in runner.run_pump(common, amplitude).items()}
+    pump_runs = runner.run_pump(common, amplitude, pump_vctrl(vlock))
+    held_charge = {level: pump_cycles(data, vdd) for level, data in pump_runs.items()}
     pump = {level: pump_fit(*rows.T) for level, rows in held_charge.items()}
+    memory = {level: pump_memory(pump_cycles(data, vdd, period=0), held_charge[level], pump[level][0])
+              for level, data in pump_runs.items()}
 
     params = LoopParams(
-        f_ref=F_REF, ratio=RATIO, bands=bands, amplitude_v=amplitude, pump_charge_per_volt=abs(pump["mid"][0]),
-        pump_charge_max=pump["mid"][1], icp_up=currents[("up", "mid")], icp_down=-currents[("down", "mid")],
+        f_ref=F_REF, ratio=RATIO, bands=bands.pinned(band, vlock, table.f_target, lock["slope"]),
+        amplitude_v=amplitude, pump_charge_per_volt=0.0, pump_charge_max=1.0, icp_up=0.0, icp_down=0.0,
         dead_zone_s=dead_zone, helper_offset_s=offset, min_pulse_up_s=least_up, min_pulse_down_s=least_down,
         r_ohm=r_ohm, c1_f=c1, c2_f=c2, vmid=VMID, vdd=vdd,
         source=f"model bench at {runner.corner}", corner=runner.corner)
 
-    # Lock band settled on the VCO deck, run again about its own lock point where the table's lies
-    # outside the span
-    band = params.nearest_band() if runner.band is None else runner.band
-    table_vlock = lock_vctrl(params, band)
-    table_kvco = params.kvco(band, table_vlock)
-    lock = lock_gain(runner.run_lock(band, table_vlock), params.f_target, f"lock run on band {band}")
-    lock_runs = 1
-    if abs(lock["vctrl"] - lock["centre"]) > LOCK_SPAN:
-        lock = lock_gain(runner.run_lock(band, lock["vctrl"], "model_vco_lock_again"), params.f_target,
-                         f"second lock run on band {band}")
-        lock_runs = 2
-        if abs(lock["vctrl"] - lock["centre"]) > LOCK_SPAN:
-            raise BenchError(f"band {band}: the settled lock point {lock['vctrl']:.4f} V lies outside the second "
-                             f"lock run's span about {lock['centre']:.4f} V")
-    vlock = lock["vctrl"]
-    params = replace(params, bands=bands.pinned(band, vlock, params.f_target, lock["slope"]))
-
     # Pump and helper at the lock point's VCTRL
-    def at_lock(values):
-        return float(np.interp(vlock, [WINDOW[0], VMID, WINDOW[1]], values))
+    def at_lock(values, levels=HELPER_LEVELS):
+        return float(np.interp(vlock, [PUMP_VCTRL[level] for level in levels], values))
 
-    gain = at_lock([pump[level][0] for level in PUMP_VCTRL])
-    charge_max = at_lock([pump[level][1] for level in PUMP_VCTRL])
-    zero_v = at_lock([pump[level][2] for level in PUMP_VCTRL])
+    gain = at_lock([pump[level][0] for level in pump], pump)
+    charge_max = at_lock([pump[level][1] for level in pump], pump)
+    zero_v = at_lock([pump[level][2] for level in pump], pump)
     zero_lag = detector_zero(amplitude, phase, held_offset, zero_v, gain)
 
     # The model's lag runs from the pump's charge zero, which lies zero_lag after the sampler's
@@ -907,13 +1155,26 @@ def measured_params(runner):
     icp_down = at_lock([-currents[("down", level)] for level in HELPER_LEVELS])
     lost_up = at_lock([lost[("up", level)] for level in HELPER_LEVELS])
     lost_down = at_lock([lost[("down", level)] for level in HELPER_LEVELS])
-    params = replace(params, pump_charge_per_volt=abs(gain), pump_charge_max=charge_max, helper_offset_s=pump_offset,
-                     icp_up=icp_up, icp_down=icp_down, lost_up_s=lost_up, lost_down_s=lost_down)
+    pump_share = at_lock([memory[level] for level in pump], pump)
 
-    # VCO core power at the preset band and VMID
-    if band != runner.sweep_band:
-        first, _ = runner.run_vco(band, stop=STEP_AT, name="model_vco_power", first="power")
-    vco_power = core_power(first, vdd)
+    # Varactor's lag from the lock run's step, and the sampler's pull on the whole deck at the lock
+    # point, the reference placed either side of the detector's zero
+    lag_share, lag_tau, lag_slope, lag_rms = kvco_lag(lock_data)
+    delay = hold_delay(sweep, vdd, echoed["td_sweep"], echoed["per_sweep"])
+    zero_s = zero_lag / f_sweep
+    edges, pull_data = runner.run_pull(band, vlock, delay, zero_s)
+    pull, pull_lags_s, pull_hertz = pull_figures(pull_periods(pull_data, edges, vdd, zero_s), params.f_target)
+
+    params = replace(params, pump_charge_per_volt=abs(gain), pump_charge_max=charge_max, helper_offset_s=pump_offset,
+                     icp_up=icp_up, icp_down=icp_down, lost_up_s=lost_up, lost_down_s=lost_down,
+                     pull_per_s=pull, kvco_lag_fraction=lag_share, kvco_lag_s=lag_tau, pump_memory=pump_share)
+
+    # VCO core power at the preset band and VMID, which a comparison in one band does not need
+    vco_power = None
+    if runner.band is None:
+        if band != runner.sweep_band:
+            first, _ = runner.run_vco(band, stop=STEP_AT, name="model_vco_power", first="power")
+        vco_power = core_power(first, vdd)
 
     figures = {"sweep_band_f_vmid_ghz": echoed["f_first"] / 1e9}
     for band_code, volts, hertz in bands.points:
@@ -938,6 +1199,7 @@ def measured_params(runner):
             f"pump_zero_mv_{level}": level_zero * 1e3,
             f"pump_fit_rms_fc_{level}": level_rms * 1e15,
             f"pump_charge_reach_fc_{level}": float(np.min(np.abs(held_charge[level][-2:, 1]))) * 1e15,
+            f"pump_memory_{level}": memory[level],
         }
     figures |= {
         "pump_charge_fc_per_mv": abs(gain) * 1e12,
@@ -947,6 +1209,17 @@ def measured_params(runner):
         "pump_fit_rms_fc": max(level[3] for level in pump.values()) * 1e15,
         "detector_zero_ps": zero_lag / f_sweep * 1e12,
         "sweep_charge_max_fc": float(np.max(np.abs(cycles[:, 2]))) * 1e15,
+        "pump_memory": pump_share,
+        "kvco_lag_fraction": lag_share,
+        "kvco_lag_ns": lag_tau * 1e9,
+        "kvco_lag_slope_mhz_per_v": lag_slope / 1e6,
+        "kvco_lag_fit_rms_khz": lag_rms / 1e3,
+        "hold_delay_ps": delay * 1e12,
+        "pull_lag_early_ps": (pull_lags_s[0] - zero_s) * 1e12,
+        "pull_lag_late_ps": (pull_lags_s[1] - zero_s) * 1e12,
+        "pull_f_early_ppm": (pull_hertz[0] / params.f_target - 1) * 1e6,
+        "pull_f_late_ppm": (pull_hertz[1] / params.f_target - 1) * 1e6,
+        "pull_ppm_per_ps": pull / 1e6,
     }
     for (side, level), amps in sorted(currents.items()):
         figures[f"icp_{side}_{level}_ma"] = abs(amps) * 1e3
@@ -968,8 +1241,9 @@ def measured_params(runner):
         "r_kohm": r_ohm / 1e3,
         "c1_pf": c1 * 1e12,
         "c2_pf": c2 * 1e12,
-        "vco_power_mw": vco_power * 1e3,
     }
+    if vco_power is not None:
+        figures["vco_power_mw"] = vco_power * 1e3
     return params, band, vlock, figures
 
 
@@ -985,7 +1259,11 @@ def main():
     for name, value in (figures | flag_figures).items():
         print(f"{name} = {value:.5g}" if isinstance(value, float) else f"{name} = {value}")
 
-    # Model
+    # Model, with and without the sampler's pull, the varactor's lag and the pump's memory
+    plain = replace(params, pull_per_s=0.0, kvco_lag_fraction=0.0, pump_memory=0.0)
+    crossover, margin = linear.margins(plain, band, vlock)
+    print(f"crossover_plain_mhz = {crossover / 1e6:.3f}")
+    print(f"phase_margin_plain_deg = {margin:.2f}")
     crossover, margin = linear.margins(params, band, vlock)
     print(f"crossover_mhz = {crossover / 1e6:.3f}")
     print(f"phase_margin_deg = {margin:.2f}")

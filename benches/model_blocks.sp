@@ -1,5 +1,5 @@
 * ============================================================================
-* model_blocks.sp  whole analog deck of the model bench's sweep
+* model_blocks.sp  whole analog deck of the sweep and the pull runs
 * ============================================================================
 
 * ----------------------------------------------------------------------------
@@ -37,7 +37,9 @@ rtrim2   0       trim2  1k
 rtrim1   0       trim1  1k
 rtrim0   0       trim0  1k
 
-vsspd_en ssp_src 0  {vdd}
+* SSPD_EN is low in the pull runs, which keep the sampler and its strobes
+* running with the gm pump off.
+vsspd_en ssp_src 0  {sspd_en*vdd}
 rsspd_en ssp_src sspd_en  1k
 rfll_en  0       fll_en        1k
 rpreset  0       vctrl_preset  1k

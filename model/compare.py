@@ -51,7 +51,7 @@ def lock_vctrl(params, band, offset_hz=0.0):
         raise TrajectoryError(f"band {band} of the model does not reach {wanted / 1e9:.4f} GHz") from None
 
 
-def model_trajectory(params, band, phase_start_s, cycles, vctrl_lock, start_offset_hz=0.0):
+def model_trajectory(params, band, phase_start_s, cycles, vctrl_lock, start_offset_hz=0.0, previous_phase_s=None):
     """Sampler error each reference period with SSPD_EN and FLL_EN high from the first.
 
     The band table is moved so that the model locks at vctrl_lock, which takes out the fit's absolute
@@ -62,7 +62,7 @@ def model_trajectory(params, band, phase_start_s, cycles, vctrl_lock, start_offs
     moved = params.f_target - float(params.bands.frequency(band, vctrl_lock))
     params = params.shifted(moved)
     start = lock_vctrl(params, band, start_offset_hz) if start_offset_hz else vctrl_lock
-    loop = Loop(params, band, vctrl=start, phase_s=phase_start_s)
+    loop = Loop(params, band, vctrl=start, phase_s=phase_start_s, previous_phase_s=previous_phase_s)
     return np.array([loop.step(band, True, True, False).phase_error_s for _ in range(cycles)])
 
 
@@ -123,9 +123,9 @@ def compare_step(params, band, path, vctrl_lock):
     """The model against a step trajectory in lock (deviations from the lock point), from the same start.
 
     The loop is in lock when the step comes, so the model starts with both capacitors at vctrl_lock
-    and only its phase off.
+    and only its phase off, and the pump keeps the lock point's held voltage from the period before.
     """
     _, deviations, _ = read_cycles(path, least=STEP_LEAST)
-    model = model_trajectory(params, band, deviations[0], deviations.size, vctrl_lock)
+    model = model_trajectory(params, band, deviations[0], deviations.size, vctrl_lock, previous_phase_s=0.0)
     return step_error_pct(model, deviations), model, deviations
 

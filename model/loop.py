@@ -42,6 +42,28 @@ def held_voltage(params, lag_cycles):
     return params.amplitude_v * math.sin(2 * math.pi * lag_cycles)
 
 
+def pump_drive(params, held, previous):
+    """Held voltage that the pump acts on, with the share of the previous period's that its mirrors keep."""
+    return (1 - params.pump_memory) * held + params.pump_memory * previous
+
+
+def pull_share(params, lag_cycles):
+    """Fractional VCO frequency change from the sampler's pull on the tank at this sampling lag.
+
+    The pull is measured as a slope about the lock point. It is carried as a sine of the lag, which
+    has that slope at the lock point and stays bounded over the whole VCO period.
+    """
+    return params.pull_per_s * math.sin(2 * math.pi * lag_cycles) / (2 * math.pi * params.f_target)
+
+
+def lagged(times, start, final, drive, tau_filter, tau_lag):
+    """First-order lag (tau_lag) of final + drive exp(-t / tau_filter), starting from start."""
+    if abs(tau_filter - tau_lag) < 1e-6 * tau_lag:
+        return final + np.exp(-times / tau_lag) * (start - final + drive * times / tau_lag)
+    share = drive * tau_filter / (tau_filter - tau_lag)
+    return final + share * np.exp(-times / tau_filter) + (start - final - share) * np.exp(-times / tau_lag)
+
+
 def pump_charge(params, volts):
     """Charge per cycle of the gated gm pump, limited by its tail current."""
     limit = params.pump_charge_max
@@ -92,10 +114,12 @@ class Loop:
 
     The pump charges arrive as impulses at the hold instant, and the filter is then solved exactly over
     the period. The VCO's lag behind ratio periods per reference period is kept in VCO cycles and is
-    never wrapped, so it holds the helper's error as well as the sampler's.
+    never wrapped, so it holds the helper's error as well as the sampler's. The lagging part of K_vco
+    follows its own copy of VCTRL, and the pump keeps the previous period's held voltage, which by
+    default is the one of the starting lag (previous_phase_s, in seconds, sets another).
     """
 
-    def __init__(self, params, band, vctrl=None, phase_s=0.0, f_ref=None):
+    def __init__(self, params, band, vctrl=None, phase_s=0.0, f_ref=None, previous_phase_s=None):
         self.params = params
         self.f_ref = f_ref or params.f_ref
         self.t_ref = 1.0 / self.f_ref
@@ -106,6 +130,9 @@ class Loop:
         self.time_s = 0.0
         self.lag_cycles = phase_s * self.frequency(start)
         self.pfd_slips = 0
+        self.v_lagged = start
+        previous = self.lag_cycles if previous_phase_s is None else previous_phase_s * self.frequency(start)
+        self.previous_held = held_voltage(params, previous)
 
         total = params.c1_f + params.c2_f
         self.total_c = total
@@ -148,7 +175,9 @@ class Loop:
         flag = width != 0.0 or helper_flagged(params, helper_error)
 
         # Pump charges at the hold instant
-        sampler_q = pump_charge(params, held_voltage(params, self.lag_cycles)) if sspd_en else 0.0
+        held = held_voltage(params, self.lag_cycles)
+        sampler_q = pump_charge(params, pump_drive(params, held, self.previous_held)) if sspd_en else 0.0
+        self.previous_held = held
         helper_q = helper_charge(params, width) if fll_en else 0.0
 
         if vctrl_preset:
@@ -160,7 +189,15 @@ class Loop:
         final = (params.c1_f * self.v1 + params.c2_f * self.v2) / self.total_c
         times = GAUSS_NODES * self.t_ref
         vctrl = final + (self.v2 - final) * np.exp(-times / self.tau)
-        cycles = self.t_ref * float(np.sum(GAUSS_WEIGHTS * params.bands.frequency(band, vctrl)))
+        hertz = params.bands.frequency(band, vctrl)
+        if params.kvco_lag_fraction and params.kvco_lag_s > 0:
+            late = lagged(times, self.v_lagged, final, self.v2 - final, self.tau, params.kvco_lag_s)
+            hertz = hertz + params.kvco_lag_fraction * (params.bands.frequency(band, late) - hertz)
+            self.v_lagged = float(lagged(self.t_ref, self.v_lagged, final, self.v2 - final, self.tau,
+                                         params.kvco_lag_s))
+        else:
+            self.v_lagged = final + (self.v2 - final) * math.exp(-self.t_ref / self.tau)
+        cycles = self.t_ref * float(np.sum(GAUSS_WEIGHTS * hertz)) * (1 + pull_share(params, self.lag_cycles))
         decay = math.exp(-self.t_ref / self.tau)
         self.v2 = final + (self.v2 - final) * decay
         self.v1 = final - params.c2_f / params.c1_f * (self.v2 - final)

@@ -176,6 +176,13 @@ class LoopParams:
     lost_down_s: float = 0.0     # the up pump's stretch after UPD falls gives more than it loses
     flag_margin_up_s: float = 0.0    # error past the dead zone at which HELPER_FLAG sets, UP and DN
     flag_margin_down_s: float = 0.0
+    # The sampler's switching pulls the tank by an amount that depends on where it samples, the
+    # varactor's channels make part of K_vco follow VCTRL late, and the pump's mirrors carry part of
+    # the previous period's held voltage into this period's charge.
+    pull_per_s: float = 0.0          # fractional VCO frequency per second of sampler lag at the lock point
+    kvco_lag_fraction: float = 0.0   # share of the settled K_vco that follows VCTRL through a lag
+    kvco_lag_s: float = 0.0          # time constant of that lag
+    pump_memory: float = 0.0         # share of the previous period's held voltage in the pump's charge
     vctrl_min: float = 0.4       # guaranteed VCTRL window
     vctrl_max: float = 1.4
     source: str = "typed-in design values"

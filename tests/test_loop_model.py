@@ -126,7 +126,7 @@ LOCK_CYCLES = 11
 def write_step(path, params, cycles=LOCK_CYCLES):
     """The loop bench's step file from the model itself: deviations from the lock point."""
     vlock = compare.lock_vctrl(params, BAND)
-    loop = Loop(params, BAND, vctrl=vlock, phase_s=LOCK_STEP)
+    loop = Loop(params, BAND, vctrl=vlock, phase_s=LOCK_STEP, previous_phase_s=0.0)
     rows = [(30e-9 + index / params.f_ref, loop.step(BAND, True, True, False).phase_error_s, vlock)
             for index in range(cycles)]
     np.savetxt(path, np.array(rows), header="reference edge (s), deviation (s), VCTRL (V)")
@@ -135,7 +135,7 @@ def write_step(path, params, cycles=LOCK_CYCLES):
 
 def test_model_agrees_with_its_own_step_in_lock(tmp_path, params):
     path, vlock = write_step(tmp_path / "step.txt", params)
-    figures = loop_model.lock_model_error(path, BAND, vlock, None, None, params=params)
+    figures = loop_model.lock_model_error(path, BAND, params=params, vlock=vlock)
     assert figures["model_error_pct"] < 0.1
     assert figures["model_step_ps"] == pytest.approx(LOCK_STEP * 1e12)
     assert figures["model_cycles"] == LOCK_CYCLES
@@ -145,7 +145,7 @@ def test_weaker_pump_shows_in_lock(tmp_path, params):
     weaker = replace(params, pump_charge_per_volt=params.pump_charge_per_volt / 3,
                      pump_charge_max=params.pump_charge_max / 3)
     path, vlock = write_step(tmp_path / "step.txt", weaker)
-    assert loop_model.lock_model_error(path, BAND, vlock, None, None, params=params)["model_error_pct"] > 20
+    assert loop_model.lock_model_error(path, BAND, params=params, vlock=vlock)["model_error_pct"] > 20
 
 
 def test_step_error_is_a_share_of_the_start():
@@ -157,4 +157,40 @@ def test_step_error_is_a_share_of_the_start():
 def test_short_step_fails(tmp_path, params):
     path, vlock = write_step(tmp_path / "step.txt", params, cycles=3)
     with pytest.raises(loop_model.LoopModelError):
-        loop_model.lock_model_error(path, BAND, vlock, None, None, params=params)
+        loop_model.lock_model_error(path, BAND, params=params, vlock=vlock)
+
+
+def test_lock_comparison_takes_the_model_bench_set_and_its_lock_point(tmp_path, params, monkeypatch):
+    full = replace(params, pull_per_s=-4.3e6, kvco_lag_fraction=0.22, kvco_lag_s=11e-9, pump_memory=0.45)
+    path, vlock = write_step(tmp_path / "step.txt", full)
+    calls = []
+
+    def measured(runner):
+        calls.append(runner)
+        return full, BAND, vlock, {"preset_band": BAND, "amplitude_v": 0.6}
+
+    monkeypatch.setattr(model_bench, "Runner", lambda band: f"runner in band {band}")
+    monkeypatch.setattr(model_bench, "measured_params", measured)
+    figures = loop_model.lock_model_error(path, BAND)
+    assert calls == [f"runner in band {BAND}"]
+    assert figures["model_error_pct"] < 0.1
+    assert figures["model_pull_ppm_per_ps"] == pytest.approx(-4.3)
+    assert figures["model_pump_memory"] == pytest.approx(0.45)
+    assert figures["model_preset_band"] == BAND
+
+
+def test_lock_comparison_sees_the_missing_lags(tmp_path, params):
+    full = replace(params, pull_per_s=-6e6, kvco_lag_fraction=0.3, kvco_lag_s=15e-9, pump_memory=0.5)
+    path, vlock = write_step(tmp_path / "step.txt", full)
+    assert loop_model.lock_model_error(path, BAND, params=params, vlock=vlock)["model_error_pct"] > 5
+
+
+def test_failed_measurement_in_lock_fails(tmp_path, params, monkeypatch):
+    def broken(runner):
+        raise model_bench.BenchError("ngspice failed")
+
+    monkeypatch.setattr(model_bench, "Runner", lambda band: None)
+    monkeypatch.setattr(model_bench, "measured_params", broken)
+    path, _ = write_step(tmp_path / "step.txt", params)
+    with pytest.raises(loop_model.LoopModelError, match="ngspice failed"):
+        loop_model.lock_model_error(path, BAND)

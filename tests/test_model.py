@@ -38,7 +38,7 @@ def test_small_step_follows_the_sampled_linear_loop(params, vlock):
     lag = np.array([model.step(BAND, False, True, False).phase_error_s for _ in range(200)])
     system = linear.sampled_closed_loop(params, BAND, vlock)
     _, expected = control.initial_response(system, T=np.arange(200) / params.f_ref,
-                                           X0=[0.0, 0.0, start * params.f_target])
+                                           X0=[0.0, 0.0, start * params.f_target, 0.0, start * params.f_target])
     assert np.max(np.abs(lag * params.f_target - expected)) < 0.01 * start * params.f_target
 
 
@@ -55,6 +55,49 @@ def test_doubled_pump_gain_doubles_the_crossover_roughly(params, vlock):
     base, _ = linear.margins(params, BAND, vlock)
     doubled, _ = linear.margins(stronger, BAND, vlock)
     assert 1.6 < doubled / base < 2.4
+
+
+def test_margins_agree_with_python_control_on_the_plain_loop(params, vlock):
+    s = control.tf("s")
+    r, c1, c2 = params.r_ohm, params.c1_f, params.c2_f
+    impedance = (1 + s * r * c1) / (s * (c1 + c2) * (1 + s * r * c1 * c2 / (c1 + c2)))
+    plain = linear.detector_gain(params) * impedance * 2 * math.pi * params.kvco(BAND, vlock) / s
+    _, margin, _, crossover = control.margin(plain)
+    found = linear.margins(params, BAND, vlock)
+    assert found[0] == pytest.approx(crossover / (2 * math.pi), rel=1e-4)
+    assert found[1] == pytest.approx(margin, abs=0.05)
+
+
+@pytest.mark.parametrize("change, lower", [
+    ({"pull_per_s": -4.3e6}, True),
+    ({"pull_per_s": 7.6e6}, False),
+    ({"kvco_lag_fraction": 0.25, "kvco_lag_s": 12e-9}, True),
+    ({"pump_memory": 0.5}, True),
+])
+def test_each_lag_moves_the_margin_its_own_way(params, vlock, change, lower):
+    from dataclasses import replace
+    base = linear.margins(params, BAND, vlock)[1]
+    moved = linear.margins(replace(params, **change), BAND, vlock)[1]
+    assert (moved < base - 2) if lower else (moved > base + 2)
+
+
+@pytest.mark.parametrize("change", [
+    {"pull_per_s": -4.3e6},
+    {"kvco_lag_fraction": 0.25, "kvco_lag_s": 12e-9},
+    {"kvco_lag_fraction": 0.2, "kvco_lag_s": 9.0e-9},
+    {"pump_memory": 0.45},
+    {"pull_per_s": 7.6e6, "kvco_lag_fraction": 0.2, "kvco_lag_s": 15e-9, "pump_memory": 0.3},
+])
+def test_full_model_follows_its_sampled_linear_form(params, vlock, change):
+    from dataclasses import replace
+    full = replace(params, **change)
+    start = 1e-12
+    model = Loop(full, BAND, vctrl=vlock, phase_s=start)
+    lag = np.array([model.step(BAND, False, True, False).phase_error_s for _ in range(200)])
+    system = linear.sampled_closed_loop(full, BAND, vlock)
+    x0 = [0.0, 0.0, start * full.f_target, 0.0, start * full.f_target]
+    _, expected = control.initial_response(system, T=np.arange(200) / full.f_ref, X0=x0)
+    assert np.max(np.abs(lag * full.f_target - expected)) < 0.01 * start * full.f_target
 
 
 # ----------------------------------------------------------------------------
@@ -155,6 +198,44 @@ def test_sampler_locks_to_the_zero_crossing_one_period_away(params, vlock):
         cycle = model.step(BAND, False, True, False)
     assert abs(cycle.phase_error_s) < 0.1e-12
     assert model.lag_cycles == pytest.approx(1.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("pull", [-4.3e6, 7.6e6])
+def test_pull_moves_a_late_free_vco_by_its_slope(params, vlock, pull):
+    from dataclasses import replace
+    pulled = replace(params, pull_per_s=pull)
+    lag = 10e-12
+    free = Loop(params, BAND, vctrl=vlock, phase_s=lag).step(BAND, False, False, False).f_vco_hz
+    moved = Loop(pulled, BAND, vctrl=vlock, phase_s=lag).step(BAND, False, False, False).f_vco_hz
+    assert (moved / free - 1) / lag == pytest.approx(pull, rel=0.01)
+
+
+def test_lagging_kvco_follows_a_vctrl_step_late(params, vlock):
+    from dataclasses import replace
+    share, tau = 0.25, 10e-9
+    late = replace(params, kvco_lag_fraction=share, kvco_lag_s=tau)
+    model = Loop(late, BAND, vctrl=vlock)
+    model.v1 = model.v2 = vlock + 0.1
+    first = model.step(BAND, False, False, False).f_vco_hz
+    settled = float(params.bands.frequency(BAND, vlock + 0.1))
+    before = float(params.bands.frequency(BAND, vlock))
+    period = 1 / params.f_ref
+    mean_lag = tau / period * (1 - math.exp(-period / tau))
+    assert (settled - first) / (settled - before) == pytest.approx(share * mean_lag, rel=0.03)
+    for _ in range(40):
+        last = model.step(BAND, False, False, False).f_vco_hz
+    assert last == pytest.approx(settled, rel=1e-7)
+
+
+def test_pump_keeps_its_share_of_the_last_held_voltage(params, vlock):
+    from dataclasses import replace
+    memory = replace(params, pump_memory=0.4)
+    lag = 20e-12
+    charge = Loop(memory, BAND, vctrl=vlock, phase_s=lag, previous_phase_s=0.0).step(BAND, False, True, False)
+    held = loop.held_voltage(params, lag * params.f_target)
+    assert charge.sampler_charge_c == pytest.approx(loop.pump_charge(params, 0.6 * held), rel=1e-3)
+    again = Loop(memory, BAND, vctrl=vlock, phase_s=lag).step(BAND, False, True, False)
+    assert again.sampler_charge_c == pytest.approx(loop.pump_charge(params, held), rel=1e-3)
 
 
 def test_pump_charge_is_linear_then_limited(params):

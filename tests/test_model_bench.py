@@ -440,3 +440,143 @@ def test_sweep_cycles_reads_lag_held_voltage_and_charge():
     assert rows[:, 0] == pytest.approx(shown, abs=0.01)
     assert rows[:, 1] == pytest.approx(-np.sin(2 * np.pi * shown), abs=0.02)
     assert rows[:, 2] == pytest.approx(charges[2:2 + count], abs=0.3e-15)
+
+
+# ----------------------------------------------------------------------------
+# Varactor's lag, pump memory and the sampler's pull
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("share, settle_s", [(0.2, 10e-9), (0.35, 4e-9)])
+def test_kvco_lag_finds_the_share_and_time_constant(share, settle_s):
+    low, high = 3.195e9, 3.207e9
+    found_share, tau, slope, _ = bench.kvco_lag(lock_wave(low, high, high - share * (high - low), settle_s))
+    assert found_share == pytest.approx(share, abs=0.02)
+    assert tau == pytest.approx(settle_s, rel=0.1)
+    assert slope == pytest.approx((high - low) / (2 * bench.LOCK_SPAN), rel=0.01)
+
+
+def test_kvco_lag_refuses_a_falling_curve():
+    with pytest.raises(bench.BenchError):
+        bench.kvco_lag(lock_wave(3.207e9, 3.195e9, 3.2e9))
+
+
+def memory_rows(memory, slope=-0.03e-12):
+    """First and second period rows of a linear pump that keeps memory of the previous held voltage."""
+    held = np.array(bench.PUMP_HELD)
+    second = np.column_stack([held, slope * held])
+    previous = np.concatenate([[held[0]], held[:-1]])
+    first = np.column_stack([held, slope * ((1 - memory) * held + memory * previous)])
+    return first, second
+
+
+@pytest.mark.parametrize("memory", [0.0, 0.45, -0.2])
+def test_pump_memory_from_the_first_period(memory):
+    first, second = memory_rows(memory)
+    assert bench.pump_memory(first, second, -0.03e-12) == pytest.approx(memory, abs=1e-9)
+
+
+def test_pump_memory_needs_steps_between_small_levels():
+    first, second = memory_rows(0.3)
+    first[:, 0] *= 10
+    second[:, 0] *= 10
+    with pytest.raises(bench.BenchError):
+        bench.pump_memory(first, second, -0.03e-12)
+
+
+def test_pump_cycles_read_the_first_period():
+    held = np.array(bench.PUMP_HELD)
+    charges = -13e-15 * np.tanh(held / 0.15)
+    rows = bench.pump_cycles(pump_wave(charges, held), 1.8, period=0)
+    assert rows[:, 1] == pytest.approx(charges, rel=0.02)
+
+
+def test_hold_delay_after_each_reference_edge():
+    time = np.arange(0, 60e-9, 5e-12)
+    phase = (time - 8e-9 - 1.2e-9) % 4.95e-9
+    strobe = np.where(phase < 0.4e-9, 0.0, 1.8)
+    strobe[time < 8e-9] = 1.8
+    assert bench.hold_delay({"time": time, "strb": strobe}, 1.8, 8e-9, 4.95e-9) == pytest.approx(1.2e-9, abs=10e-12)
+
+
+def paused_vco(hertz=3.1995e9, offset=37e-12):
+    time = np.arange(0, bench.PULL_PAUSE, 2e-12)
+    return {"time": time, "vdiff": np.sin(2 * np.pi * hertz * (time - offset))}
+
+
+@pytest.mark.parametrize("lag", [-60e-12, 20e-12, 150e-12])
+def test_pull_reference_places_the_middle_hold(lag):
+    hertz, delay = 3.1995e9, 1.0e-9
+    first = bench.pull_reference(paused_vco(hertz), delay, lag)
+    hold = first + delay + (bench.PULL_LEAD_IN + bench.PULL_BLOCK // 2) * bench.T_REF
+    crossings = 37e-12 + np.arange(0, 400) / hertz
+    assert first > bench.PULL_PAUSE
+    assert np.min(np.abs(crossings - (hold + lag))) < 0.5e-12
+
+
+def pull_run(pull, drift, zero=40e-12, delay=1.0e-9, f0=3.2e9):
+    """Reference edges and the run of a VCO whose frequency is f0 (1 + drift t + pull lag) from each hold to
+    the next, lag being the crossing after the hold nearest zero less the hold."""
+    first = bench.PULL_PAUSE + bench.PULL_LEAD
+    edges = bench.pull_edges(first)
+    block = np.clip((np.arange(bench.PULL_PERIODS + 1) - bench.PULL_LEAD_IN) // bench.PULL_BLOCK, 0,
+                    len(bench.PULL_SIDES) - 1)
+    shift = (np.array(bench.PULL_SIDES)[block] - bench.PULL_SIDES[0]) * bench.PULL_SPAN
+    holds = first + delay + np.arange(bench.PULL_PERIODS + 1) * bench.T_REF - shift
+
+    # Phase in cycles at each hold, the first placed so that it lags by zero - PULL_SPAN / 2
+    phases = [-(zero + bench.PULL_SIDES[0] * bench.PULL_SPAN) * f0]
+    rates = []
+    for index, hold in enumerate(holds[:-1]):
+        rate = rates[-1] if rates else f0
+        crossing = hold + (round(phases[-1] + zero * rate) - phases[-1]) / rate
+        rates.append(f0 * (1 + drift * (hold - holds[0]) + pull * (crossing - hold)))
+        phases.append(phases[-1] + rates[-1] * (holds[index + 1] - hold))
+    rates.append(rates[-1])
+
+    time = np.arange(holds[0] - 2e-9, holds[-1] + 1e-9, 1e-12)
+    segment = np.clip(np.searchsorted(holds, time, side="right") - 1, 0, holds.size - 1)
+    phase = np.array(phases)[segment] + np.array(rates)[segment] * (time - holds[segment])
+    strobe = np.full_like(time, 1.8)
+    for hold in holds:
+        strobe[(time >= hold) & (time < hold + 0.3e-9)] = 0.0
+    return edges, {"time": time, "vdiff": np.sin(2 * np.pi * phase), "strb": strobe}
+
+
+@pytest.mark.parametrize("pull, drift", [(-4.3e6, 0.0), (7.6e6, 2e3), (0.9e6, -3e3)])
+def test_pull_figures_recover_the_pull(pull, drift):
+    zero = 40e-12
+    edges, data = pull_run(pull, drift, zero)
+    rows = bench.pull_periods(data, edges, 1.8, zero)
+    found, lags, _ = bench.pull_figures(rows, 3.2e9)
+    assert found == pytest.approx(pull, rel=0.03)
+    assert lags[0] - zero == pytest.approx(-bench.PULL_SPAN / 2, abs=8e-12)
+    assert lags[1] - zero == pytest.approx(bench.PULL_SPAN / 2, abs=8e-12)
+
+
+def test_pull_lags_about_a_zero_near_half_a_period_do_not_wrap():
+    zero = 150e-12
+    edges, data = pull_run(-4.3e6, 0.0, zero)
+    rows = bench.pull_periods(data, edges, 1.8, zero)
+    assert np.all(np.abs(rows[:, 1] - zero) < 40e-12)
+    assert bench.pull_figures(rows, 3.2e9)[0] == pytest.approx(-4.3e6, rel=0.03)
+
+
+def test_pull_figures_refuse_one_lag():
+    edges, data = pull_run(1e6, 0.0)
+    rows = bench.pull_periods(data, edges, 1.8, 40e-12)
+    rows[:, 1] = 40e-12
+    with pytest.raises(bench.BenchError):
+        bench.pull_figures(rows, 3.2e9)
+
+
+def test_pull_periods_need_every_hold():
+    edges, data = pull_run(1e6, 0.0)
+    data["strb"][data["time"] > edges[-1]] = 1.8
+    with pytest.raises(bench.BenchError):
+        bench.pull_periods(data, edges, 1.8, 40e-12)
+
+
+@pytest.mark.parametrize("vlock, levels", [(0.79, ("lo", "mid")), (0.95, ("mid", "hi")), (0.3, ("lo", "mid")),
+                                           (1.5, ("mid", "hi"))])
+def test_pump_runs_at_the_levels_either_side_of_the_lock_point(vlock, levels):
+    assert bench.pump_vctrl(vlock) == levels
