@@ -83,13 +83,15 @@ def lock_model_error(trajectory_path, band, params=None, vlock=None):
     """model_error_pct of the loop model against a transistor step in lock, with the figures it used.
 
     The gains are the model bench's set at this corner, measured by its own fixtures with band as the
-    lock band, unless params and its lock VCTRL vlock are given. Only the step's start comes from the
-    transistor run: the model sits at its own lock point, with the phase off by the first deviation.
+    lock band, unless params and its lock VCTRL vlock are given. The helper's currents are left out,
+    because its dead zone keeps it idle in a step from lock, which the comparison checks. Only the
+    step's start comes from the transistor run: the model sits at its own lock point, with the phase
+    off by the first deviation.
     """
     figures = {}
     try:
         if params is None:
-            params, _, vlock, figures = model_bench.measured_params(model_bench.Runner(band))
+            params, _, vlock, figures = model_bench.measured_params(model_bench.Runner(band, lock_only=True))
         error, model, measured = compare.compare_step(params, band, trajectory_path, vlock)
     except (model_bench.BenchError, waveform.WaveformError, deadzone.DeadZoneError, ParameterError,
             compare.TrajectoryError) as failure:

@@ -258,8 +258,9 @@ class Runner:
     from the whole analog deck.
     """
 
-    def __init__(self, band=None):
+    def __init__(self, band=None, lock_only=False):
         self.band = band
+        self.lock_only = lock_only
         self.sweep_band = SWEEP_BAND
         try:
             self.folder = Path(os.environ["SIGNOFF_DIR"])
@@ -318,6 +319,13 @@ class Runner:
                              f"where the bias is still starting; see {self.folder / 'model_helper_run.log'}")
         return self.read("helper.txt", HELPER_VECTORS)
 
+    def run_filter(self):
+        """The loop filter alone under the helper fixture's current step, into filter.txt."""
+        settings = {"vmid": VMID, "tfilt": FILTER_START, "ifilt": FILTER_AMPS}
+        self.deck("model_filter_run", "loop filter", settings, [ROOT / "benches/loop_filter_step.sp"], [],
+                  [tran(HELPER_STOP), "wrdata filter.txt v(fv)"])
+        return self.read("filter.txt", ["fv"])
+
     def run_sweep(self):
         """Whole deck: the divider's phase at VMID, then the sweep of the sampler and helper PFD."""
         settings = band_bits(self.sweep_band) | {"tdref": REF_DELAY, "tper": T_REF, "vmid": VMID, "sspd_en": 1}
@@ -374,7 +382,7 @@ class Runner:
                 raise BenchError(f"the pull run's operating point came only from the 20 ns transient fallback; "
                                  f"see {session.log_path}")
             session.command(f"wrdata {name}_pause.txt {PULL_PROBES}")
-            first = pull_reference(self.read(f"{name}_pause.txt", PULL_VECTORS), delay, zero_s + PULL_SIDES[0] * PULL_SPAN)
+            first = pull_reference(self.read(f"{name}_pause.txt", PULL_VECTORS), delay, zero_s)
             half = self.vdd / 2
             session.command(f"alter @vidle[pwl] = [ 0 {half:.6g} {first:.12g} {half:.6g} {first + 100e-12:.12g} 0 ]")
             edges = pull_edges(first)
@@ -704,19 +712,22 @@ def hold_delay(sweep, vdd, first_edge, period):
     return float(np.median((holds - first_edge) % period))
 
 
-def pull_reference(paused, delay, lag_s):
-    """First reference edge after PULL_PAUSE that makes the hold in the middle of the first block lag the
-    VCO's rising crossing by lag_s, on the VCO's crossings up to the pause carried on at their last
-    frequency."""
+def pull_reference(paused, delay, zero_s):
+    """First reference edge after PULL_PAUSE that makes the first hold of the second block lag the VCO's
+    rising crossing by zero_s plus that block's share of PULL_SPAN, on the VCO's crossings up to the
+    pause carried on at their last frequency. That hold lies in the middle of the read, so a drift of
+    the lag over the read leaves the two sides about equally far from zero_s."""
     rising = waveform.crossings(paused["time"], paused["vdiff"], 0.0, "rise")
     recent = waveform.within(rising, PULL_PAUSE - PULL_FIT, PULL_PAUSE)
     if recent.size < 6:
         raise BenchError(f"pull run: {recent.size} VCO crossings in the {PULL_FIT * 1e9:.0f} ns before the pause")
     hertz = measure.frequency_from_crossings(recent)
-    middle = PULL_LEAD_IN + PULL_BLOCK // 2
-    wanted = PULL_PAUSE + PULL_LEAD + delay + middle * T_REF + lag_s
+    middle = PULL_LEAD_IN + PULL_BLOCK
+    shift = (PULL_SIDES[1] - PULL_SIDES[0]) * PULL_SPAN
+    lag = zero_s + PULL_SIDES[1] * PULL_SPAN
+    wanted = PULL_PAUSE + PULL_LEAD + delay + middle * T_REF - shift + lag
     crossing = recent[-1] + round((wanted - recent[-1]) * hertz) / hertz
-    return crossing - lag_s - delay - middle * T_REF
+    return crossing - lag - delay - middle * T_REF + shift
 
 
 def pull_edges(first):
@@ -1107,12 +1118,19 @@ def measured_params(runner):
                              f"lock run's span about {lock['centre']:.4f} V")
     vlock = lock["vctrl"]
 
-    # Helper pump through pfd_dz, and the filter
-    fixture = runner.run_helper()
-    r_ohm, c1, c2 = filter_fit(fixture)
-    pulses = helper_pulses(fixture, vdd)
-    currents = helper_currents(pulses)
-    lost = helper_lost_widths(pulses, currents)
+    # Helper pump through pfd_dz, and the filter. A comparison in lock runs the filter alone and leaves
+    # the helper's currents at zero, and the comparison refuses a step in which the model's helper fires.
+    if runner.lock_only:
+        r_ohm, c1, c2 = filter_fit(runner.run_filter())
+        pulses, lost = {}, {key: 0.0 for key in (("up", level) for level in HELPER_LEVELS)}
+        lost |= {("down", level): 0.0 for level in HELPER_LEVELS}
+        currents = dict(lost)
+    else:
+        fixture = runner.run_helper()
+        r_ohm, c1, c2 = filter_fit(fixture)
+        pulses = helper_pulses(fixture, vdd)
+        currents = helper_currents(pulses)
+        lost = helper_lost_widths(pulses, currents)
 
     # Sampler, pump and helper PFD on the running VCO
     echoed, sweep = runner.run_sweep()

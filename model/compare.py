@@ -63,7 +63,10 @@ def model_trajectory(params, band, phase_start_s, cycles, vctrl_lock, start_offs
     params = params.shifted(moved)
     start = lock_vctrl(params, band, start_offset_hz) if start_offset_hz else vctrl_lock
     loop = Loop(params, band, vctrl=start, phase_s=phase_start_s, previous_phase_s=previous_phase_s)
-    return np.array([loop.step(band, True, True, False).phase_error_s for _ in range(cycles)])
+    steps = [loop.step(band, True, True, False) for _ in range(cycles)]
+    if not (params.icp_up or params.icp_down) and any(cycle.helper_pulse for cycle in steps):
+        raise TrajectoryError("the model's helper fires, and the gains hold no helper currents")
+    return np.array([cycle.phase_error_s for cycle in steps])
 
 
 def deviation(offsets, t_vco):

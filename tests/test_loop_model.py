@@ -169,10 +169,10 @@ def test_lock_comparison_takes_the_model_bench_set_and_its_lock_point(tmp_path, 
         calls.append(runner)
         return full, BAND, vlock, {"preset_band": BAND, "amplitude_v": 0.6}
 
-    monkeypatch.setattr(model_bench, "Runner", lambda band: f"runner in band {band}")
+    monkeypatch.setattr(model_bench, "Runner", lambda band, lock_only: f"runner in band {band}, {lock_only}")
     monkeypatch.setattr(model_bench, "measured_params", measured)
     figures = loop_model.lock_model_error(path, BAND)
-    assert calls == [f"runner in band {BAND}"]
+    assert calls == [f"runner in band {BAND}, True"]
     assert figures["model_error_pct"] < 0.1
     assert figures["model_pull_ppm_per_ps"] == pytest.approx(-4.3)
     assert figures["model_pump_memory"] == pytest.approx(0.45)
@@ -189,8 +189,17 @@ def test_failed_measurement_in_lock_fails(tmp_path, params, monkeypatch):
     def broken(runner):
         raise model_bench.BenchError("ngspice failed")
 
-    monkeypatch.setattr(model_bench, "Runner", lambda band: None)
+    monkeypatch.setattr(model_bench, "Runner", lambda band, lock_only: None)
     monkeypatch.setattr(model_bench, "measured_params", broken)
     path, _ = write_step(tmp_path / "step.txt", params)
     with pytest.raises(loop_model.LoopModelError, match="ngspice failed"):
         loop_model.lock_model_error(path, BAND)
+
+
+def test_lock_comparison_refuses_a_step_that_fires_a_helper_it_does_not_hold(tmp_path, params):
+    idle = replace(params, icp_up=0.0, icp_down=0.0, dead_zone_s=2e-12, min_pulse_up_s=0.0, min_pulse_down_s=0.0)
+    path, vlock = write_step(tmp_path / "step.txt", params)
+    with pytest.raises(loop_model.LoopModelError, match="helper fires"):
+        loop_model.lock_model_error(path, BAND, params=idle, vlock=vlock)
+    quiet = replace(idle, dead_zone_s=150e-12)
+    assert loop_model.lock_model_error(path, BAND, params=quiet, vlock=vlock)["model_error_pct"] < 0.1

@@ -503,14 +503,15 @@ def paused_vco(hertz=3.1995e9, offset=37e-12):
     return {"time": time, "vdiff": np.sin(2 * np.pi * hertz * (time - offset))}
 
 
-@pytest.mark.parametrize("lag", [-60e-12, 20e-12, 150e-12])
-def test_pull_reference_places_the_middle_hold(lag):
+@pytest.mark.parametrize("zero", [-60e-12, 20e-12, 130e-12])
+def test_pull_reference_places_the_middle_hold(zero):
     hertz, delay = 3.1995e9, 1.0e-9
-    first = bench.pull_reference(paused_vco(hertz), delay, lag)
-    hold = first + delay + (bench.PULL_LEAD_IN + bench.PULL_BLOCK // 2) * bench.T_REF
+    first = bench.pull_reference(paused_vco(hertz), delay, zero)
+    edges = bench.pull_edges(first)
+    hold = edges[1] + delay
+    assert bench.PULL_PAUSE < first < edges[1] - 0.5 * bench.T_REF
     crossings = 37e-12 + np.arange(0, 400) / hertz
-    assert first > bench.PULL_PAUSE
-    assert np.min(np.abs(crossings - (hold + lag))) < 0.5e-12
+    assert np.min(np.abs(crossings - (hold + zero + bench.PULL_SPAN / 2))) < 0.5e-12
 
 
 def pull_run(pull, drift, zero=40e-12, delay=1.0e-9, f0=3.2e9):

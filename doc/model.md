@@ -11,19 +11,33 @@ impulses at the hold instant, and the R-C1 || C2 filter is then solved
 exactly over the period. The VCO phase over the period is integrated from the
 band table at four Gauss points of the filter's exponential.
 
-The equations of one step are listed below. Here θ is the lag in VCO cycles,
-h the helper's error as the PFD sees it, V1 and V2 the voltages on C1 and
-on C2 (VCTRL), and F the band table.
+Three effects measured on the schematic slow the loop beyond the plain
+sampled loop, and the model carries each of them. The sampler's switching
+pulls the tank by an amount that depends on where it samples, a fraction φ of
+K_vco follows VCTRL through a first-order lag (the varactor's channels), and
+the gm pump's mirrors carry a share μ of the previous period's held voltage
+into this period's charge.
+
+The equations of one step are listed below. Here θ is the lag in VCO cycles
+(θ' the previous period's), h the helper's error as the PFD sees it, V1 and
+V2 the voltages on C1 and on C2 (VCTRL), V3 the lagged copy of VCTRL, p the
+pull in fractional frequency per second of lag, and F the band table.
 
 | Block | Equation |
 |---|---|
-| Sampler and gm pump | Q_s = q_max tanh(K sin(2πθ) / q_max), with K = gm τ A, when SSPD_EN is high |
+| Sampler and gm pump | Q_s = q_max tanh(gm τ u / q_max), with u = (1 - μ) A sin(2πθ) + μ A sin(2πθ'), when SSPD_EN is high |
 | Helper PFD | h = θ / f_vco + o, less one reference period for each period the PFD has lost |
 | Helper pump | w = |h| - D when that is at least the PFD's least pulse, else zero; Q_h = I_up (w - L_up) or -I_dn (w - L_dn), never of the wrong sign, when FLL_EN is high |
 | Helper flag | set when h > D + m_up or h < -(D + m_dn), or when w > 0 |
 | Filter | V2 += (Q_s + Q_h) / C2, clipped to the rails, then V1 and V2 relax with τ_f = R C1 C2 / (C1 + C2) |
-| VCO | θ += N - ∫ F(band, V2(t)) dt over the period |
+| VCO | θ += N - (1 + p sin(2πθ) / (2π N f_ref)) ∫ [(1 - φ) F(band, V2(t)) + φ F(band, V3(t))] dt over the period |
+| Varactor's lag | dV3/dt = (V2 - V3) / τ_v |
 | Preset | V1 = V2 = VMID while VCTRL_PRESET is high |
+
+The pull is measured as a slope about the lock point, and the model carries
+it as a sine of the lag, which has that slope there and stays bounded over a
+VCO period. Its value at the lock point is part of the settled frequency that
+the band table is pinned to.
 
 HELPER_FLAG is set whether or not FLL_EN is high, because the PFD runs in
 either case. Its stretcher takes the PFD's lead gates through inverters of its
@@ -44,9 +58,13 @@ The sequencer (`model/sequencer.py`) follows pll_ctrl from FLL_EN onwards at
 the logic clock: the sticky flag with FLAG_CLR, the two-stage synchroniser,
 the windows and their verdicts, handover, LOCKED and loss of lock. It reads
 its constants from the RTL package `logic/pll_ctrl_pkg.sv`, so the model and
-the RTL share one source. `model/linear.py` gives the linearised loop for
-python-control, in continuous form for the crossover and margin and in the
-model's own sampled form for the tests.
+the RTL share one source. `model/linear.py` gives the linearised loop at
+the sampler as a frequency response for the crossover and margin, and in the
+model's own sampled form for the tests. In the response the pump's memory is
+a share μ delayed by one reference period, the varactor's lagging part a
+first-order lag, and the pull a path from the lag to the VCO's frequency
+beside the pump and filter, so the loop gain is
+(K_d M(s) Z(s) K_v(s) + p) / s.
 
 ## 2. Interface
 
@@ -65,7 +83,8 @@ the loop bench.
 | `sequences.run_sequences(params, constants, band)` | the handovers and the one-period slips each way at eight delays into a lock window, judged on the sequencer's LOCKED, CLK_READY and SLIP |
 | `sequences.summary(handovers, slips, constants)` | the bench's lines: each failed sequence, then failed_sequences and the slip figures |
 | `compare.compare(params, band, path)` | model_error_pct against a loop bench trajectory file |
-| `benches/loop_model.model_error(path, band, start_offset_hz)` | the loop bench's comparison: the gains measured by the model bench's fixtures in the loop's band in the same run, then model_error_pct and the figures behind it; the model starts start_offset_hz (0 by default) from the target |
+| `benches/loop_model.lock_model_error(path, band)` | the loop bench's comparison in lock: the model bench's set at the corner, measured by its own fixtures in the same run with the loop's band as the lock band, then model_error_pct and the figures behind it; only the step's start comes from the transistor run |
+| `benches/loop_model.model_error(path, band, start_offset_hz)` | the same against the closed loop's own phase step; the model starts start_offset_hz (0 by default) from the target |
 
 A `Cycle` holds `time_s`, `f_vco_hz` (mean over the period), `phase_error_s`
 (VCO zero crossing after the hold instant, wrapped to ±T_vco/2),
@@ -83,10 +102,11 @@ listed below.
 | Run | Circuit | Gives |
 |---|---|---|
 | VCO | vco_loaded with the loop filter on VCTRL (`benches/model_vco.sp`), band 7 at 0.9 V and then 0.4, 0.65, 1.15 and 1.4 V for 9 ns each; bands 0, 3, 11 and 15 at VMID | the band table |
-| Lock | the same deck on the preset band alone, VCTRL 50 mV under the table's lock point for 100 ns and 50 mV over it for 60 ns | the settled K_vco and lock VCTRL that pin the table, and the slope just after the step |
+| Lock | the same deck on the preset band alone, VCTRL 50 mV under the table's lock point for 100 ns and 50 mV over it for 60 ns | the settled K_vco and lock VCTRL that pin the table, the slope just after the step, and the lagging share φ of K_vco with its time constant τ_v |
 | Helper | helper_edges, pfd_dz, bias and helper_cp at 0.4, 0.9 and 1.4 V under UPD and DND pulses of 0.7 and 1.7 ns; loop_filter under a 50 µA step (`benches/model_helper.sp`) | I_up and I_dn, the lost widths, R, C1 and C2 |
 | Sweep | pll_analog, band 7 at VMID, SSPD_EN high, the reference period set so that the sampler's phase slides by 50 ps a period from 250 ps before DIV (`benches/model_blocks.sp`) | A and the sampler's zero, the held common mode, D, o and the least pulses |
-| Pump | ref_buf, pulser, sspd, gm_pump, bias and pfd_dz, the tank held still at the held common mode ±0.02 to ±0.4 V and last at ±A (at least ±1 V), each level for two reference periods, with the pump's output at 0.4, 0.9 and 1.4 V in turn (`benches/model_pump.sp`) | gm τ, q_max and the pump's zero at each VCTRL level |
+| Pump | ref_buf, pulser, sspd, gm_pump, bias and pfd_dz, the tank held still at the held common mode ±0.02 to ±0.4 V and last at ±A (at least ±1 V), each level for two reference periods, with the pump's output at the two of 0.4, 0.9 and 1.4 V either side of the lock VCTRL in turn (`benches/model_pump.sp`) | gm τ, q_max, the pump's zero and its memory μ at each VCTRL level |
+| Pull | pll_analog in the preset band, VCTRL forced at the lock VCTRL, SSPD_EN and FLL_EN low; the VCO alone for 30 ns, then the reference with the hold 22.5 ps before the detector's zero for two periods, 22.5 ps after it for two and before it again for two (`benches/model_blocks.sp`) | the sampler's pull p |
 | Flag | helper_edges and pfd_dz with helper_cp as its load, one pair of edges every 4 ns spaced by a helper error of 40 to 160 ps in 5 ps steps and 200 to 300 ps, each way, FLAG_CLR high between pairs | the flag's trip point and the first pulse on UPD and DND each way, and the margins m_up and m_dn |
 
 The lock run is read over the last 25 ns of each level, about 80 VCO periods.
@@ -95,6 +115,26 @@ It starts again about its own lock point when the table's lies more than
 with a time constant of about 10 ns after a VCTRL step, so the slope read
 1 to 4 ns after the step (printed as kvco_lock_early_mhz_per_v) is about 0.82
 to 0.85 of the settled one.
+
+The lagging share and its time constant are fitted to the lock run's step.
+Each VCO cycle's frequency, from 25 ns before the step to the end, is taken as
+f0 + K ((1 - φ) v + φ w), where v is the cycle's mean VCTRL and w its
+first-order lag, and τ_v is searched from 1 to 60 ns.
+
+The pump's memory comes from the first period of each level of the pump run,
+which the previous level's held voltage still reaches. Its charge less the
+second period's, over the pump's gain times the step in held voltage, is μ,
+fitted over the steps between levels within ±0.45 V, where the pump is linear.
+
+The pull run stops at 30 ns with the reference idle, reads the VCO's phase
+and frequency, and starts the reference so that the first hold of the second
+block lags the VCO by the detector's zero plus 22.5 ps. The reference then
+moves by 45 ps between blocks, each move made while it is low. The first hold
+after the start comes early, because the first edge rises from the idle
+level, so that period is not read. Each period's frequency, from its hold to
+the next, is fitted as a straight line in time plus p times the period's lag,
+so the VCO's own settling from its cold start drops out. The run needs
+ngspice in pipe mode, where a transient can be paused, altered and resumed.
 
 Every transient follows a reset, because the first transient after the
 operating point starts the divider in another state. The reference idles at
@@ -122,12 +162,16 @@ VCTRL. The helper currents and lost widths are interpolated at the
 preset band's lock VCTRL; a lost width is the short pulse's width less its
 charge over the current.
 
-The loop bench's comparison runs the first run, the sweep and the pump run
-in the transistor loop's own band, with no other band, so its band table is
-that band's curve. The model starts with V1 and V2 at the VCTRL where it
-runs on the target, because the loop bench presets VCTRL so that the free
-VCO does, and one VCTRL sample of the trajectory carries the varactor's
-ripple at the VCO frequency (25 mV peak to peak at tt).
+The loop bench's comparison builds the model bench's own set at the corner
+in its own run, through the same code, with the transistor loop's band as the
+lock band. It leaves out only what the set does not hold, the flag run and
+the VCO's power. In lock the model starts at its own lock point with only its
+phase off by the transistor step's first deviation, and the pump's memory
+holds the lock point's held voltage. Against the closed loop's phase step the
+model starts with V1 and V2 at the VCTRL where it runs on the target, because
+the loop bench presets VCTRL so that the free VCO does, and one VCTRL sample
+of the trajectory carries the varactor's ripple at the VCO frequency (25 mV
+peak to peak at tt).
 
 Lock time is the worst case of a sweep from the preset band (the band nearest
 3.2 GHz at VMID) with VCTRL at VMID. The VCO starts off the target at VMID by
@@ -216,14 +260,17 @@ hold (note on the cause of the model's miss).
 - The band table is fitted from five bands read within 20 ns of their start.
   Its curve is trusted only for its shape away from the lock point, where
   the settled lock run pins it.
-- The VCO is memoryless in the model. In the transistors about a fifth of
-  K_vco follows VCTRL with a lag of 10 to 15 ns (the varactor's channels),
-  which costs the loop 2 to 5° of margin at 4 MHz.
-- The model has no path from the sampler's phase to the VCO frequency. The
-  sampler's switching pulls the tank by an amount that depends on where it
-  samples, -4.3 ppm for each ps of error at slow, and the model misses the
-  transistor loop's phase step by that (note on the cause of the model's
-  miss).
+- The pull is measured about the lock point only, over ±22.5 ps, and carried
+  as a sine of the lag. The transistor pull flattens past about 15 ps at fast
+  (note on the cause of the model's miss), so the model's pull is too strong
+  far from lock, where the helper acts.
+- The pull run starts the VCO cold and reads it from 35 to 65 ns, while its
+  AC-coupled nodes still settle and its frequency still drifts by some
+  hundreds of ppm. The drift is taken out as a straight line in time, and
+  the lag moves by a few ps a period over the read.
+- The varactor's lag is one time constant fitted to one 100 mV step. The
+  pump's memory is one share of the previous period's held voltage, fitted
+  where the pump is linear.
 - The helper's pulse is |h| - D wide, as the dz bench measures it, and
   appears from the least pulse, which the sweep reads in steps of 50 ps. Near
   the edge the circuit's pulses are narrower than that line, so the band in
@@ -232,7 +279,4 @@ hold (note on the cause of the model's miss).
   against 17 ps on either side on the fixture (run model_tt2).
 - The model has no leakage or noise to move a helper that has parked inside
   that band, so an acquisition that ends there stays there.
-- The pump is memoryless in the model. In the transistor loop its mirrors
-  lag the held voltage by about a nanosecond, which matters only while the
-  phase moves by tens of ps a period.
 - The model has no noise, so it gives no jitter figure.
