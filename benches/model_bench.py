@@ -89,21 +89,21 @@ PUMP_SETTLE   = 2e-9
 PUMP_READ     = (0.2e-9, 2.9e-9)
 PUMP_VCTRL    = {"lo": WINDOW[0], "mid": VMID, "hi": WINDOW[1]}
 
-# Pull run: the whole deck in the lock band with VCTRL forced at the lock point and the gm pump off.
-# The VCO runs alone until PULL_PAUSE, with the reference idle. The reference then starts so that the
-# hold lags the VCO by the detector's zero less PULL_SPAN / 2, moves PULL_SPAN later in the VCO's
-# phase after PULL_BLOCK periods and back after PULL_BLOCK more. The first PULL_LEAD_IN holds come
-# early, because the first edge rises from the idle level, and are not read. The pull is the
-# frequency's step with the lag, with the VCO's own settling taken out as a straight line in time.
-PULL_PAUSE    = 30e-9
+# Pull runs: the whole deck in the lock band with VCTRL forced at the lock point and the gm pump off.
+# Each run keeps the VCO alone until PULL_PAUSE, with the reference idle, and then starts the
+# reference so that the middle hold of its read lags the VCO by the detector's zero plus its side's
+# share of PULL_SPAN. The runs are alike up to the pause, so the VCO's own settling from its cold
+# start drops out of their difference. The first PULL_LEAD_IN holds come early, because the first
+# edge rises from the idle level, and are not read.
+PULL_PAUSE    = 25e-9
 PULL_FIT      = 6e-9
 PULL_LEAD     = 1e-9
 PULL_SPAN     = 45e-12
 PULL_LEAD_IN  = 1
-PULL_BLOCK    = 2
-PULL_SIDES    = (-0.5, 0.5, -0.5)
+PULL_READ     = 3
+PULL_SIDES    = (-0.5, 0.5)
 PULL_IDLE     = 1.0
-PULL_PERIODS  = PULL_LEAD_IN + len(PULL_SIDES) * PULL_BLOCK
+PULL_PERIODS  = PULL_LEAD_IN + PULL_READ
 PULL_LONGEST  = PULL_PAUSE + PULL_LEAD + T_VCO + (PULL_PERIODS + 1) * T_REF + 2e-9
 
 # The lock run's step is fitted from LOCK_READ before it to its end, with the lagging part's time
@@ -346,7 +346,7 @@ class Runner:
                 raise BenchError(f"the deck printed no {name}; see {self.folder / 'model_blocks_run.log'}")
         return echoed, self.read("sweep.txt", SWEEP_VECTORS)
 
-    def run_pump(self, common, amplitude, levels=tuple(PUMP_VCTRL)):
+    def run_pump(self, common, amplitude, outputs=tuple(PUMP_VCTRL)):
         """Sampler and pump alone, with the tank held at common +- each of pump_levels(amplitude) in turn,
         once for each of the PUMP_VCTRL levels named on the pump's output, as {level: data}."""
         sources = []
@@ -358,17 +358,16 @@ class Runner:
                 points += [(start, levels[index - 1]), (start + 50e-12, levels[index])]
             sources.append(f"vin_{side} in_{side} 0 pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")")
         control = []
-        for level in levels:
+        for level in outputs:
             control += [*alter({"vout": PUMP_VCTRL[level]}), "reset", tran(PUMP_STOP),
                         f"wrdata pump_{level}.txt {PUMP_PROBES}", "destroy all"]
         self.deck("model_pump_run", "pump", {"tdref": PUMP_REF, "vout": VMID}, [ROOT / "benches/model_pump.sp"],
                   sources, control)
-        return {level: self.read(f"pump_{level}.txt", PUMP_VECTORS) for level in levels}
+        return {level: self.read(f"pump_{level}.txt", PUMP_VECTORS) for level in outputs}
 
-    def run_pull(self, band, vctrl, delay, zero_s, name="model_pull_run"):
+    def run_pull(self, band, vctrl, delay, lag_s, name):
         """Whole deck in band, VCTRL forced at vctrl, SSPD_EN low: the VCO alone until PULL_PAUSE, then the
-        reference placed by pull_reference and moved at each block. Returns the reference's first edge
-        of each block and the run's data."""
+        reference placed by pull_reference. Returns the reference's first edge and the run's data."""
         settings = band_bits(band) | {"tdref": PULL_IDLE, "tper": T_REF, "vmid": vctrl, "sspd_en": 0}
         kick = {"xpll.vco_p": self.vdd / 2 + 0.1, "xpll.vco_n": self.vdd / 2 - 0.1}
         extra = [bank_nodesets(band, self.vdd), ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in kick.items())]
@@ -382,22 +381,17 @@ class Runner:
                 raise BenchError(f"the pull run's operating point came only from the 20 ns transient fallback; "
                                  f"see {session.log_path}")
             session.command(f"wrdata {name}_pause.txt {PULL_PROBES}")
-            first = pull_reference(self.read(f"{name}_pause.txt", PULL_VECTORS), delay, zero_s)
+            first = pull_reference(self.read(f"{name}_pause.txt", PULL_VECTORS), delay, lag_s)
             half = self.vdd / 2
-            session.command(f"alter @vidle[pwl] = [ 0 {half:.6g} {first:.12g} {half:.6g} {first + 100e-12:.12g} 0 ]")
-            edges = pull_edges(first)
-            for index, edge in enumerate(edges):
-                # The hold moves earlier by as much as the lag is to grow. Each move is made while the
-                # reference is low both before and after it.
-                pause = edges[index + 1] - T_REF / 4 if index + 1 < len(edges) else \
-                    first + delay + PULL_PERIODS * T_REF + T_VCO
-                session.command(f"alter @vref[pulse] = [ 0 {self.vdd:.6g} {edge:.12g} 100p 100p "
-                                f"{T_REF / 2 - 100e-12:.6g} {T_REF:.6g} ]",
-                                "delete all", f"stop when time > {pause:.12g}", "resume")
+            stop = first + delay + PULL_PERIODS * T_REF + T_VCO
+            session.command(f"alter @vidle[pwl] = [ 0 {half:.6g} {first:.12g} {half:.6g} {first + 100e-12:.12g} 0 ]",
+                            f"alter @vref[pulse] = [ 0 {self.vdd:.6g} {first:.12g} 100p 100p "
+                            f"{T_REF / 2 - 100e-12:.6g} {T_REF:.6g} ]",
+                            "delete all", f"stop when time > {stop:.12g}", "resume")
             session.command(f"wrdata {name}.txt {PULL_PROBES}")
         finally:
             session.close()
-        return edges, self.read(f"{name}.txt", PULL_VECTORS)
+        return first, self.read(f"{name}.txt", PULL_VECTORS)
 
     def ngspice(self, name, lines):
         path = self.folder / f"{name}.sp"
@@ -712,37 +706,26 @@ def hold_delay(sweep, vdd, first_edge, period):
     return float(np.median((holds - first_edge) % period))
 
 
-def pull_reference(paused, delay, zero_s):
-    """First reference edge after PULL_PAUSE that makes the first hold of the second block lag the VCO's
-    rising crossing by zero_s plus that block's share of PULL_SPAN, on the VCO's crossings up to the
-    pause carried on at their last frequency. That hold lies in the middle of the read, so a drift of
-    the lag over the read leaves the two sides about equally far from zero_s."""
+def pull_reference(paused, delay, lag_s):
+    """First reference edge after PULL_PAUSE that makes the middle hold of the read lag the VCO's rising
+    crossing by lag_s, on the VCO's crossings up to the pause carried on at their last frequency."""
     rising = waveform.crossings(paused["time"], paused["vdiff"], 0.0, "rise")
     recent = waveform.within(rising, PULL_PAUSE - PULL_FIT, PULL_PAUSE)
     if recent.size < 6:
         raise BenchError(f"pull run: {recent.size} VCO crossings in the {PULL_FIT * 1e9:.0f} ns before the pause")
     hertz = measure.frequency_from_crossings(recent)
-    middle = PULL_LEAD_IN + PULL_BLOCK
-    shift = (PULL_SIDES[1] - PULL_SIDES[0]) * PULL_SPAN
-    lag = zero_s + PULL_SIDES[1] * PULL_SPAN
-    wanted = PULL_PAUSE + PULL_LEAD + delay + middle * T_REF - shift + lag
+    middle = PULL_LEAD_IN + PULL_READ // 2
+    wanted = PULL_PAUSE + PULL_LEAD + delay + middle * T_REF + lag_s
     crossing = recent[-1] + round((wanted - recent[-1]) * hertz) / hertz
-    return crossing - lag - delay - middle * T_REF + shift
+    return crossing - lag_s - delay - middle * T_REF
 
 
-def pull_edges(first):
-    """Delay of the reference pulse in each block: the first edge, then each block's own first edge,
-    earlier by its side's share of PULL_SPAN."""
-    return np.array([first] + [first - (side - PULL_SIDES[0]) * PULL_SPAN + (PULL_LEAD_IN + index * PULL_BLOCK) * T_REF
-                               for index, side in enumerate(PULL_SIDES) if index])
-
-
-def pull_periods(data, edges, vdd, centre):
-    """Each reference period of the blocks: its hold (s), the VCO's rising crossing less the hold (s),
-    taking the crossing nearest centre after the hold so that lags about the detector's zero do not
-    wrap, and the VCO's frequency from that hold to the next (Hz)."""
+def pull_periods(first, data, vdd, centre):
+    """Each reference period read: its hold (s), the VCO's rising crossing less the hold (s), taking the
+    crossing nearest centre after the hold so that lags about the detector's zero do not wrap, and the
+    VCO's frequency from that hold to the next (Hz)."""
     holds = waveform.crossings(data["time"], data["strb"], vdd / 2, "fall")
-    holds = holds[holds > edges[0]]
+    holds = holds[holds > first]
     rising = waveform.crossings(data["time"], data["vdiff"], 0.0, "rise")
     if holds.size < PULL_PERIODS + 1:
         raise BenchError(f"pull run: {holds.size} holds after the reference starts, {PULL_PERIODS + 1} needed")
@@ -756,19 +739,16 @@ def pull_periods(data, edges, vdd, centre):
     return np.array(rows)
 
 
-def pull_figures(rows, target):
-    """Sampler's pull (1/s): the frequency's share of target per second of lag, fitted with a straight
-    line in time over every period, and the lags (s) and frequencies (Hz) of the two sides."""
-    time, lag, hertz = rows.T
-    side = np.repeat(PULL_SIDES, PULL_BLOCK)[:lag.size] > 0
-    if side.all() or not side.any() or abs(np.mean(lag[side]) - np.mean(lag[~side])) < PULL_SPAN / 3:
-        raise BenchError(f"pull run: the two sides' lags lie too close for the pull "
-                         f"({np.round(lag * 1e12, 1)} ps)")
-    matrix = np.column_stack([np.ones_like(time), time - time.mean(), lag])
-    solution, *_ = np.linalg.lstsq(matrix, hertz, rcond=None)
-    lags = (float(np.mean(lag[~side])), float(np.mean(lag[side])))
-    levels = (float(np.mean(hertz[~side])), float(np.mean(hertz[side])))
-    return float(solution[2] / target), lags, levels
+def pull_figures(early, late, target):
+    """Sampler's pull (1/s): the late run's frequency less the early one's, period by period, as a share
+    of target per second of the difference in their lags, with each run's mean lag (s) and frequency
+    (Hz). The runs are the pull_periods rows of the two sides."""
+    lags = (float(np.mean(early[:, 1])), float(np.mean(late[:, 1])))
+    levels = (float(np.mean(early[:, 2])), float(np.mean(late[:, 2])))
+    if early.shape != late.shape or lags[1] - lags[0] < PULL_SPAN / 3:
+        raise BenchError(f"pull runs: lags of {lags[0] * 1e12:.1f} and {lags[1] * 1e12:.1f} ps leave too little "
+                         "between the two sides for the pull")
+    return (levels[1] - levels[0]) / target / (lags[1] - lags[0]), lags, levels
 
 
 # ----------------------------------------------------------------------------
@@ -1180,8 +1160,11 @@ def measured_params(runner):
     lag_share, lag_tau, lag_slope, lag_rms = kvco_lag(lock_data)
     delay = hold_delay(sweep, vdd, echoed["td_sweep"], echoed["per_sweep"])
     zero_s = zero_lag / f_sweep
-    edges, pull_data = runner.run_pull(band, vlock, delay, zero_s)
-    pull, pull_lags_s, pull_hertz = pull_figures(pull_periods(pull_data, edges, vdd, zero_s), params.f_target)
+    sides = []
+    for side, name in zip(PULL_SIDES, ("early", "late")):
+        first, data = runner.run_pull(band, vlock, delay, zero_s + side * PULL_SPAN, f"model_pull_{name}")
+        sides.append(pull_periods(first, data, vdd, zero_s))
+    pull, pull_lags_s, pull_hertz = pull_figures(*sides, params.f_target)
 
     params = replace(params, pump_charge_per_volt=abs(gain), pump_charge_max=charge_max, helper_offset_s=pump_offset,
                      icp_up=icp_up, icp_down=icp_down, lost_up_s=lost_up, lost_down_s=lost_down,

@@ -503,78 +503,70 @@ def paused_vco(hertz=3.1995e9, offset=37e-12):
     return {"time": time, "vdiff": np.sin(2 * np.pi * hertz * (time - offset))}
 
 
-@pytest.mark.parametrize("zero", [-60e-12, 20e-12, 130e-12])
-def test_pull_reference_places_the_middle_hold(zero):
+@pytest.mark.parametrize("lag", [-60e-12, 20e-12, 150e-12])
+def test_pull_reference_places_the_middle_hold(lag):
     hertz, delay = 3.1995e9, 1.0e-9
-    first = bench.pull_reference(paused_vco(hertz), delay, zero)
-    edges = bench.pull_edges(first)
-    hold = edges[1] + delay
-    assert bench.PULL_PAUSE < first < edges[1] - 0.5 * bench.T_REF
+    first = bench.pull_reference(paused_vco(hertz), delay, lag)
+    hold = first + delay + (bench.PULL_LEAD_IN + bench.PULL_READ // 2) * bench.T_REF
+    assert bench.PULL_PAUSE < first < bench.PULL_PAUSE + bench.PULL_LEAD + bench.T_VCO
     crossings = 37e-12 + np.arange(0, 400) / hertz
-    assert np.min(np.abs(crossings - (hold + zero + bench.PULL_SPAN / 2))) < 0.5e-12
+    assert np.min(np.abs(crossings - (hold + lag))) < 0.5e-12
 
 
-def pull_run(pull, drift, zero=40e-12, delay=1.0e-9, f0=3.2e9):
-    """Reference edges and the run of a VCO whose frequency is f0 (1 + drift t + pull lag) from each hold to
-    the next, lag being the crossing after the hold nearest zero less the hold."""
-    first = bench.PULL_PAUSE + bench.PULL_LEAD
-    edges = bench.pull_edges(first)
-    block = np.clip((np.arange(bench.PULL_PERIODS + 1) - bench.PULL_LEAD_IN) // bench.PULL_BLOCK, 0,
-                    len(bench.PULL_SIDES) - 1)
-    shift = (np.array(bench.PULL_SIDES)[block] - bench.PULL_SIDES[0]) * bench.PULL_SPAN
-    holds = first + delay + np.arange(bench.PULL_PERIODS + 1) * bench.T_REF - shift
-
-    # Phase in cycles at each hold, the first placed so that it lags by zero - PULL_SPAN / 2
-    phases = [-(zero + bench.PULL_SIDES[0] * bench.PULL_SPAN) * f0]
+def pull_run(pull, side, drift=0.0, zero=40e-12, delay=1.0e-9, f0=3.2e9):
+    """Reference edge and run of one side: a VCO whose frequency is f0 (1 + drift t + pull lag) from each
+    hold to the next, lag being the crossing after the hold nearest zero less the hold. Both sides share
+    the VCO's phase up to their first hold."""
+    first = bench.PULL_PAUSE + bench.PULL_LEAD - side * bench.PULL_SPAN
+    holds = first + delay + np.arange(bench.PULL_PERIODS + 1) * bench.T_REF
+    start = bench.PULL_PAUSE + bench.PULL_LEAD + delay
+    phases = [(holds[0] - start - zero) * f0]
     rates = []
     for index, hold in enumerate(holds[:-1]):
         rate = rates[-1] if rates else f0
         crossing = hold + (round(phases[-1] + zero * rate) - phases[-1]) / rate
-        rates.append(f0 * (1 + drift * (hold - holds[0]) + pull * (crossing - hold)))
+        rates.append(f0 * (1 + drift * (hold - start) + pull * (crossing - hold)))
         phases.append(phases[-1] + rates[-1] * (holds[index + 1] - hold))
     rates.append(rates[-1])
-
     time = np.arange(holds[0] - 2e-9, holds[-1] + 1e-9, 1e-12)
     segment = np.clip(np.searchsorted(holds, time, side="right") - 1, 0, holds.size - 1)
     phase = np.array(phases)[segment] + np.array(rates)[segment] * (time - holds[segment])
     strobe = np.full_like(time, 1.8)
     for hold in holds:
         strobe[(time >= hold) & (time < hold + 0.3e-9)] = 0.0
-    return edges, {"time": time, "vdiff": np.sin(2 * np.pi * phase), "strb": strobe}
+    return first, {"time": time, "vdiff": np.sin(2 * np.pi * phase), "strb": strobe}
 
 
 @pytest.mark.parametrize("pull, drift", [(-4.3e6, 0.0), (7.6e6, 2e3), (0.9e6, -3e3)])
 def test_pull_figures_recover_the_pull(pull, drift):
     zero = 40e-12
-    edges, data = pull_run(pull, drift, zero)
-    rows = bench.pull_periods(data, edges, 1.8, zero)
-    found, lags, _ = bench.pull_figures(rows, 3.2e9)
+    early, late = (bench.pull_periods(*pull_run(pull, side, drift, zero), 1.8, zero) for side in bench.PULL_SIDES)
+    found, lags, _ = bench.pull_figures(early, late, 3.2e9)
     assert found == pytest.approx(pull, rel=0.03)
-    assert lags[0] - zero == pytest.approx(-bench.PULL_SPAN / 2, abs=8e-12)
-    assert lags[1] - zero == pytest.approx(bench.PULL_SPAN / 2, abs=8e-12)
+    assert lags[0] - zero == pytest.approx(-bench.PULL_SPAN / 2, abs=5e-12)
+    assert lags[1] - zero == pytest.approx(bench.PULL_SPAN / 2, abs=5e-12)
 
 
 def test_pull_lags_about_a_zero_near_half_a_period_do_not_wrap():
     zero = 150e-12
-    edges, data = pull_run(-4.3e6, 0.0, zero)
-    rows = bench.pull_periods(data, edges, 1.8, zero)
-    assert np.all(np.abs(rows[:, 1] - zero) < 40e-12)
-    assert bench.pull_figures(rows, 3.2e9)[0] == pytest.approx(-4.3e6, rel=0.03)
+    early, late = (bench.pull_periods(*pull_run(-4.3e6, side, 0.0, zero), 1.8, zero) for side in bench.PULL_SIDES)
+    assert np.all(np.abs(np.concatenate([early[:, 1], late[:, 1]]) - zero) < 40e-12)
+    assert bench.pull_figures(early, late, 3.2e9)[0] == pytest.approx(-4.3e6, rel=0.03)
 
 
-def test_pull_figures_refuse_one_lag():
-    edges, data = pull_run(1e6, 0.0)
-    rows = bench.pull_periods(data, edges, 1.8, 40e-12)
-    rows[:, 1] = 40e-12
+def test_pull_figures_refuse_swapped_or_equal_sides():
+    early, late = (bench.pull_periods(*pull_run(1e6, side), 1.8, 40e-12) for side in bench.PULL_SIDES)
     with pytest.raises(bench.BenchError):
-        bench.pull_figures(rows, 3.2e9)
+        bench.pull_figures(late, early, 3.2e9)
+    with pytest.raises(bench.BenchError):
+        bench.pull_figures(early, early, 3.2e9)
 
 
 def test_pull_periods_need_every_hold():
-    edges, data = pull_run(1e6, 0.0)
-    data["strb"][data["time"] > edges[-1]] = 1.8
+    first, data = pull_run(1e6, 0.5)
+    data["strb"][data["time"] > first + 2 * bench.T_REF] = 1.8
     with pytest.raises(bench.BenchError):
-        bench.pull_periods(data, edges, 1.8, 40e-12)
+        bench.pull_periods(first, data, 1.8, 40e-12)
 
 
 @pytest.mark.parametrize("vlock, levels", [(0.79, ("lo", "mid")), (0.95, ("mid", "hi")), (0.3, ("lo", "mid")),
