@@ -208,7 +208,7 @@ asynchronous reset and a defined value while RST_N is low.
 | CHOP | out | CLK_LOGIC | swaps the duty detector's inputs and output sense |
 | LOCKED | out | CLK_LOGIC | loop locked on the sampler |
 | CAL_FAIL | out | CLK_LOGIC | a calibration step failed, cause in STATUS |
-| CLK_READY | out | CLK_LOGIC | locked and trimmed, last lock window quiet; the converter must wait for it, since LOCKED rises before the trim |
+| CLK_READY | out | CLK_LOGIC | locked and trimmed, quiet since the last window judged quiet; falls on the third CLK_LOGIC rise after HELPER_FLAG in lock (at most 30 ns) and returns after the next quiet window; the converter must wait for it, since LOCKED rises before the trim |
 
 The register map is given below. Writes take effect on the rising CLK_LOGIC
 edge with WE high, and reads return one cycle after ADDR.
