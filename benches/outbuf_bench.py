@@ -27,8 +27,11 @@ MAX_STEP    = T_VCO / 50
 BITS        = 6
 UNTRIMMED   = 32
 
-DUTY_STOP   = 18e-9
-DUTY_FROM   = 13e-9
+# The duty still settles with a time constant of about 3 ns after 11 ns, but
+# reads within 0.05 % of the 13 to 18 ns window over 11 to 16 ns in every
+# sample (tt), against a trim step of 0.16 %.
+DUTY_STOP   = 16e-9
+DUTY_FROM   = 11e-9
 CLOCK_RISE  = 1.0e-9
 DECIDE_READ = 2.5e-9
 DECIDE_STOP = 2.6e-9
@@ -88,6 +91,10 @@ SOURCE_TOLERANCE = 0.005
 SOURCE_TRIES     = 3
 
 MARKER = "outbuf_bench_step_done"
+
+# Runs keep only the vectors that they write. The operating point table that
+# guides the next run lists every node all the same.
+TRIM_VECTORS = ("v(clk_out)", "v(vco_p)", "v(vco_n)", "v(duty_cmp)")
 
 # Nodes held by an initial condition in outbuf_top.sp, left out of the nodesets,
 # and the nodes whose state follows CHOP and the latch's initial condition
@@ -189,7 +196,7 @@ def operating_point(text):
 # Decks
 # ----------------------------------------------------------------------------
 
-def write_deck(path, title, includes, params, nodesets=None):
+def write_deck(path, title, includes, params, nodesets=None, saves=()):
     nodesets = nodesets or {}
     lines = [title,
              *(f".include {include}" for include in includes[:-1]),
@@ -197,6 +204,7 @@ def write_deck(path, title, includes, params, nodesets=None):
              *(f".param {nodesets[node][0]} = {nodesets[node][1]:.9g}" for node in nodesets),
              f".include {includes[-1]}",
              *(f".nodeset v({node})={{{name}}}" for node, (name, _) in nodesets.items()),
+             *([".save " + " ".join(saves)] if saves else []),
              ".option method=trap",
              ".control", "set num_threads=1", ".endc", ".end"]
     path.write_text("\n".join(lines) + "\n")
@@ -322,7 +330,8 @@ class Oscillator:
 def vco_drive(folder, corner, vdd, header, netlist):
     deck = write_deck(folder / "outbuf_vco.sp", f"* todsspll outbuf VCO at {corner}",
                       [header, netlist, ROOT / "benches/vco_loaded.sp", ROOT / "benches/outbuf_vco.sp"],
-                      {"vdd": vdd, "vctrl": VMID, "start_p": vdd / 2, "start_n": vdd / 2} | band_bits(0))
+                      {"vdd": vdd, "vctrl": VMID, "start_p": vdd / 2, "start_n": vdd / 2} | band_bits(0),
+                      saves=("v(vco_p)", "v(vco_n)"))
     session = Session(folder, deck)
     oscillator = Oscillator(session)
     band, vctrl, reading, change = oscillator.lock_point(corner)
@@ -412,7 +421,7 @@ def trim_deck(folder, corner, vdd, header, netlist, drive, nodesets=None):
                "swing_n": drive["swing_n"], "fvco": F_VCO, "tclk": CLOCK_RISE, "chop": 0, "vavg": vdd / 2,
                "above": 0, "tstop": NEVER} | trim_bits(UNTRIMMED))
     return write_deck(folder / "outbuf.sp", f"* todsspll outbuf at {corner}",
-                      [header, netlist, ROOT / "benches/outbuf_top.sp"], params, nodesets)
+                      [header, netlist, ROOT / "benches/outbuf_top.sp"], params, nodesets, TRIM_VECTORS)
 
 
 def guided_session(folder, corner, vdd, header, netlist, source):
