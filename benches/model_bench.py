@@ -900,14 +900,16 @@ def filter_fit(first):
 # point, clears its power-up state. Each side then steps in 2.5 ps across the pump's first charge and
 # the flag's trip point, which lie between 105 and 190 ps over the corners, and on to pulses wide
 # enough for the dead zone's line fit. FLAG_CLR is high between pairs, late enough for slow, where the
-# flag rises 1.2 ns after the source edges (debug run probe_slow of the work on the slip).
+# flag rises 1.2 ns after the source edges (debug run probe_slow of the work on the slip). Its edges
+# sit 1.3 ps off the 5 ps step grid, because on the grid the time step collapsed at the clear edge at
+# 248.4 ns at tt and at slow and -40 C with the flag set from the pump's copies.
 FLAG_COARSE  = np.arange(40e-12, 91e-12, 10e-12)
 FLAG_FINE    = np.arange(95e-12, 201e-12, 2.5e-12)
 FLAG_WIDE    = (250e-12, 300e-12)
 FLAG_START   = 10e-9
 FLAG_PERIOD  = 4e-9
 FLAG_HIGH    = 0.8e-9
-FLAG_CLEAR   = (2.4e-9, 3.2e-9)
+FLAG_CLEAR   = (2.4013e-9, 3.2013e-9)
 FLAG_EDGE    = 100e-12
 FLAG_STEP    = 5e-12
 FLAG_VECTORS = ["upd", "dnd", "flag", "pump"]
