@@ -5,6 +5,7 @@
 
 import os
 import re
+import multiprocessing
 import resource
 import subprocess
 import sys
@@ -16,7 +17,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from measure import measure, waveform  # noqa: E402
-from loop_model import LoopModelError, lock_model_error, model_error  # noqa: E402
+from loop_model import LoopModelError, lock_model_error, lock_set, model_error  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Frequency plan and run lengths
@@ -1144,6 +1145,20 @@ def transistor_cycles(runner, band, presets, lock_error):
 def two_runs(runner, band, vctrl, kvco, probed, cpu):
     """The specification's two runs in place of the closed transistor loop, with the model on the
     transistor cycles' phase step."""
+    pool = multiprocessing.get_context("fork").Pool(1)
+    try:
+        runs_and_comparison(runner, band, vctrl, kvco, probed, cpu, pool)
+    finally:
+        pool.terminate()
+
+
+def runs_and_comparison(runner, band, vctrl, kvco, probed, cpu, pool):
+    """The two runs, and the model on the second's step with the gain set measured in pool."""
+    # The model's gain set needs only the band, so its fixtures run beside the settling run in a
+    # process of their own, which takes them off the bench's critical path.
+    progress(f"model bench's gain set at {runner.corner} on band {band}, beside the runs below")
+    gains = pool.apply_async(lock_set, (band,))
+
     progress(f"presets at {runner.corner}: settling run and two free runs")
     presets = preset(runner, band, vctrl, kvco)
     cpu["presets"] = child_cpu()
@@ -1177,7 +1192,9 @@ def two_runs(runner, band, vctrl, kvco, probed, cpu):
 
     progress(f"model comparison at {runner.corner} on the transistor cycles' step")
     try:
-        figures = lock_model_error(cycles["trajectory"], band)
+        figures = lock_model_error(cycles["trajectory"], band, gains.get())
+        pool.close()
+        pool.join()
     except Exception as error:  # noqa: BLE001
         # A failed comparison leaves model_error_pct unprinted, so its row fails while the
         # transistor figures above still stand.

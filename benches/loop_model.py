@@ -79,19 +79,26 @@ def model_error(trajectory_path, band, params=None, start_offset_hz=0.0):
 # Phase step in lock
 # ----------------------------------------------------------------------------
 
-def lock_model_error(trajectory_path, band, params=None, vlock=None):
+def lock_set(band):
+    """The model bench's gain set at this corner with band as the lock band: its parameters, lock VCTRL
+    and figures. The helper's currents are left out, because its dead zone keeps it idle in a step
+    from lock, which the comparison checks."""
+    try:
+        params, _, vlock, figures = model_bench.measured_params(model_bench.Runner(band, lock_only=True))
+    except (model_bench.BenchError, waveform.WaveformError, deadzone.DeadZoneError, ParameterError) as failure:
+        raise LoopModelError(f"model comparison: {failure}") from None
+    return params, vlock, figures
+
+
+def lock_model_error(trajectory_path, band, gains=None):
     """model_error_pct of the loop model against a transistor step in lock, with the figures it used.
 
-    The gains are the model bench's set at this corner, measured by its own fixtures with band as the
-    lock band, unless params and its lock VCTRL vlock are given. The helper's currents are left out,
-    because its dead zone keeps it idle in a step from lock, which the comparison checks. Only the
-    step's start comes from the transistor run: the model sits at its own lock point, with the phase
-    off by the first deviation.
+    The gains are lock_set's (params, vlock, figures), measured here unless given. Only the step's
+    start comes from the transistor run: the model sits at its own lock point, with the phase off by
+    the first deviation.
     """
-    figures = {}
+    params, vlock, figures = gains or lock_set(band)
     try:
-        if params is None:
-            params, _, vlock, figures = model_bench.measured_params(model_bench.Runner(band, lock_only=True))
         error, model, measured = compare.compare_step(params, band, trajectory_path, vlock)
     except (model_bench.BenchError, waveform.WaveformError, deadzone.DeadZoneError, ParameterError,
             compare.TrajectoryError) as failure:

@@ -135,7 +135,7 @@ def write_step(path, params, cycles=LOCK_CYCLES):
 
 def test_model_agrees_with_its_own_step_in_lock(tmp_path, params):
     path, vlock = write_step(tmp_path / "step.txt", params)
-    figures = loop_model.lock_model_error(path, BAND, params=params, vlock=vlock)
+    figures = loop_model.lock_model_error(path, BAND, (params, vlock, {}))
     assert figures["model_error_pct"] < 0.1
     assert figures["model_step_ps"] == pytest.approx(LOCK_STEP * 1e12)
     assert figures["model_cycles"] == LOCK_CYCLES
@@ -145,7 +145,7 @@ def test_weaker_pump_shows_in_lock(tmp_path, params):
     weaker = replace(params, pump_charge_per_volt=params.pump_charge_per_volt / 3,
                      pump_charge_max=params.pump_charge_max / 3)
     path, vlock = write_step(tmp_path / "step.txt", weaker)
-    assert loop_model.lock_model_error(path, BAND, params=params, vlock=vlock)["model_error_pct"] > 20
+    assert loop_model.lock_model_error(path, BAND, (params, vlock, {}))["model_error_pct"] > 20
 
 
 def test_step_error_is_a_share_of_the_start():
@@ -157,7 +157,7 @@ def test_step_error_is_a_share_of_the_start():
 def test_short_step_fails(tmp_path, params):
     path, vlock = write_step(tmp_path / "step.txt", params, cycles=3)
     with pytest.raises(loop_model.LoopModelError):
-        loop_model.lock_model_error(path, BAND, params=params, vlock=vlock)
+        loop_model.lock_model_error(path, BAND, (params, vlock, {}))
 
 
 def test_lock_comparison_takes_the_model_bench_set_and_its_lock_point(tmp_path, params, monkeypatch):
@@ -182,7 +182,7 @@ def test_lock_comparison_takes_the_model_bench_set_and_its_lock_point(tmp_path, 
 def test_lock_comparison_sees_the_missing_lags(tmp_path, params):
     full = replace(params, pull_per_s=-6e6, kvco_lag_fraction=0.3, kvco_lag_s=15e-9, pump_memory=0.5)
     path, vlock = write_step(tmp_path / "step.txt", full)
-    assert loop_model.lock_model_error(path, BAND, params=params, vlock=vlock)["model_error_pct"] > 5
+    assert loop_model.lock_model_error(path, BAND, (params, vlock, {}))["model_error_pct"] > 5
 
 
 def test_failed_measurement_in_lock_fails(tmp_path, params, monkeypatch):
@@ -200,6 +200,6 @@ def test_lock_comparison_refuses_a_step_that_fires_a_helper_it_does_not_hold(tmp
     idle = replace(params, icp_up=0.0, icp_down=0.0, dead_zone_s=2e-12, min_pulse_up_s=0.0, min_pulse_down_s=0.0)
     path, vlock = write_step(tmp_path / "step.txt", params)
     with pytest.raises(loop_model.LoopModelError, match="helper fires"):
-        loop_model.lock_model_error(path, BAND, params=idle, vlock=vlock)
+        loop_model.lock_model_error(path, BAND, (idle, vlock, {}))
     quiet = replace(idle, dead_zone_s=150e-12)
-    assert loop_model.lock_model_error(path, BAND, params=quiet, vlock=vlock)["model_error_pct"] < 0.1
+    assert loop_model.lock_model_error(path, BAND, (quiet, vlock, {}))["model_error_pct"] < 0.1
