@@ -123,18 +123,21 @@ option klu
 * band_share of its value per code, so one probe band places the others.
 * VCTRL then moves to the lock point along a typical gain. The reference's
 * rising edges fall at 1 ns plus whole periods, so t_check lies in a low half.
+* The tank reaches its full swing and frequency within 2 ns of the kick at
+* every corner, so the probe reads it from then on.
 let f_target   = 3.2e9
 let band_start = 7
 let band_share = 0.0203
 let kvco       = 95e6
 let vmid       = 0.9
 let slide      = 50p
+let jump       = 100p
 let sweep_from = 320p
 let longest    = 24
-let after_up   = 4.6
+let after_up   = 3.6
 let settling   = 1.002
-let t_probe    = 12n
-let t_check    = 20.5n
+let t_probe    = 7.5n
+let t_check    = 15.5n
 
 * ----------------------------------------------------------------------------
 * Probe of the start band at VMID
@@ -144,8 +147,8 @@ stop when time > $&t_probe
 tran 2p 250n 0 6.25p
 let vhalf = v(vdd)[0] / 2
 let high = 2 * vhalf
-meas tran p_a when v(vco_p)=v(vco_n) rise=1 td=6n
-meas tran p_b when v(vco_p)=v(vco_n) rise=17 td=6n
+meas tran p_a when v(vco_p)=v(vco_n) rise=1 td=2n
+meas tran p_b when v(vco_p)=v(vco_n) rise=17 td=2n
 let f_probe = 16 / (p_b - p_a)
 let band = band_start + floor((f_probe ^ 2 / f_target ^ 2 - 1) / band_share + 0.5)
 if band < 0
@@ -176,16 +179,19 @@ alter vforce dc = $&vctrl
 * Band check on the settling VCO
 * ----------------------------------------------------------------------------
 
-* The probe reads the VCO in its first 11 ns, and 8 ns after a band change it
+* The probe reads the VCO in its first 7 ns, and 8 ns after a band change it
 * still runs 0.12 to 0.39 % below its frequency in the sweep (tt to slow),
 * which at slow placed the lock one band low. The band is checked again from
-* the frequency in the chosen band, raised by settling and taken back to VMID.
+* the frequency in the chosen band 1.5 to 6.5 ns after the change, raised by
+* settling and taken back to VMID. Read from 1.5 to 5 ns, it kept slow one
+* band low. A moved band settles 10 ns before the sweep, which sets its
+* period again in its second cycle.
 delete all
 stop when time > $&t_check
 resume
-meas tran c_a when v(vco_p)=v(vco_n) rise=1 td=13.5n
-meas tran c_b when v(vco_p)=v(vco_n) rise=21 td=13.5n
-let f_check = settling * 20 / (c_b - c_a) - kvco * (vctrl - vmid)
+meas tran c_a when v(vco_p)=v(vco_n) rise=1 td=9n
+meas tran c_b when v(vco_p)=v(vco_n) rise=17 td=9n
+let f_check = settling * 16 / (c_b - c_a) - kvco * (vctrl - vmid)
 let moved = floor((f_check ^ 2 / f_target ^ 2 - 1) / band_share + 0.5)
 let t_read = t_check
 if moved ne 0
@@ -212,7 +218,7 @@ if moved ne 0
   alter vband2 dc = $&level2
   alter vband3 dc = $&level3
   alter vforce dc = $&vctrl
-  let t_read = t_check + 15n
+  let t_read = t_check + 10n
   delete all
   stop when time > $&t_read
   resume
@@ -222,15 +228,15 @@ end
 * VCO, divider and reference path before the sweep
 * ----------------------------------------------------------------------------
 
-let t_from = t_read - 7n
+let t_from = t_read - 4n
 let t_edge = t_read - 5.5n
 meas tran s_a when v(vco_p)=v(vco_n) rise=1 td=$&t_from
-meas tran s_b when v(vco_p)=v(vco_n) rise=21 td=$&t_from
+meas tran s_b when v(vco_p)=v(vco_n) rise=12 td=$&t_from
 meas tran t_div when v(div)=$&vhalf rise=1 td=$&t_edge
 meas tran t_refb when v(refb)=$&vhalf rise=1 td=$&t_edge
 meas tran t_refp when v(refp)=$&vhalf rise=1 td=$&t_edge
 meas tran t_refd when v(xpfd.refd)=$&vhalf rise=1 td=$&t_edge
-let f_vco = 20 / (s_b - s_a)
+let f_vco = 11 / (s_b - s_a)
 let t_div16 = 16 / f_vco
 let path = t_refp - t_refb
 let replica = t_refd - t_refp
@@ -267,13 +273,54 @@ let width = period / 2 - 40p
 let t_last = next + longest * period
 alter @vref[pulse] = [ 0 $&high $&next 40p 40p $&width $&period ]
 
-* The sweep ends once the first UPD pulse is followed by four more cycles,
-* which gives the UPD fit its three pulses whatever the dead zone.
+* DND cycles
+* Each cycle is read in its low half, after its DND pulse. The first cycle
+* without one ends the DND side.
+let edge = next
+let seen = 0
+let quiet = 0
+while quiet eq 0
+  let t_look = edge + 0.6 * period
+  if t_look > t_last
+    break
+  end
+  delete all
+  stop when time > $&t_look
+  resume
+  meas tran dn_top max v(dnd) from=$&edge to=$&t_look
+  if dn_top > vhalf
+    let seen = 1
+  else
+    if seen eq 1
+      let quiet = 1
+    end
+  end
+  let edge = edge + period
+end
+
+* Quiet window
+* Past the last DND pulse the window is at least 130 ps deep at every
+* corner, so one cycle slides by jump before the sweep goes on by slide to
+* the first UPD pulse.
+let hop = 16 / f_vco - jump
+let edge = edge - period + hop
+let t_look = edge + 0.6 * hop
+alter @vref[pulse] = [ 0 $&high $&edge 40p 40p $&width $&hop ]
+delete all
+stop when time > $&t_look
+resume
+let edge = edge + period
+alter @vref[pulse] = [ 0 $&high $&edge 40p 40p $&width $&period ]
 delete all
 stop when v(upd) > $&vhalf
 stop when time > $&t_last
 resume
 let t_up = time[length(time) - 1]
+
+* UPD cycles
+* The sweep ends once the first UPD pulse is followed by three more cycles.
+* The first pulse is at least the narrowest that the PFD passes, over 30 ps,
+* so the next three give the UPD fit its three pulses over 80 ps.
 let t_stop = t_up + after_up * period
 if t_stop < t_last
   delete all

@@ -83,6 +83,18 @@ def test_dead_zone_known_answer():
     assert centre == pytest.approx(30.0, abs=0.5)
 
 
+def test_dead_zone_across_one_long_step():
+    # The dz bench slides 50 ps a cycle but 100 ps in one cycle of the quiet window.
+    steps = np.full(16, 50.0)
+    steps[6] = 100.0
+    slide = -300.0 + np.concatenate(([0.0], np.cumsum(steps)))
+    up = np.clip(slide - (30.0 + 76.0), 0, None)
+    down = np.clip((30.0 - 76.0) - slide, 0, None)
+    half_width, centre = deadzone.dead_zone(slide, up, down)
+    assert half_width == pytest.approx(76.0, abs=0.5)
+    assert centre == pytest.approx(30.0, abs=0.5)
+
+
 def test_dead_zone_doubles_with_window():
     narrow, _ = deadzone.dead_zone(*per_cycle(60.0, 0.0))
     wide, _ = deadzone.dead_zone(*per_cycle(120.0, 0.0))
