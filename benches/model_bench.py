@@ -897,15 +897,15 @@ def filter_fit(first):
 # ----------------------------------------------------------------------------
 
 # Each pair of the flag fixture is a helper error, DIV less REFP. The first, at the PFD's own lock
-# point, clears its power-up state. Each side then steps in 2.5 ps across the pump's first charge and
-# the flag's trip point, which lie between 105 and 190 ps over the corners, and on to pulses wide
-# enough for the dead zone's line fit. FLAG_CLR is high between pairs, late enough for slow, where the
-# flag rises 1.2 ns after the source edges (debug run probe_slow of the work on the slip). Its edges
-# sit 1.3 ps off the 5 ps step grid, because on the grid the time step collapsed at the clear edge at
-# 248.4 ns at tt and at slow and -40 C with the flag set from the pump's copies.
-FLAG_COARSE  = np.arange(40e-12, 91e-12, 10e-12)
-FLAG_FINE    = np.arange(95e-12, 201e-12, 2.5e-12)
-FLAG_WIDE    = (250e-12, 300e-12)
+# point, clears its power-up state. A coarse run steps each side in 10 ps out to pulses wide enough
+# for the dead zone's line fit, and a second run steps in 2.5 ps across each place where a pulse,
+# the flag or the pump's charge first shows. One run in 2.5 ps steps over the whole span cost about
+# twice as much. FLAG_CLR is high between pairs, late enough for slow, where the flag rises 1.2 ns
+# after the source edges (debug run probe_slow of the work on the slip). Its edges sit 1.3 ps off
+# the 5 ps step grid, because on the grid the time step collapsed at the clear edge at 248.4 ns at
+# tt and at slow and -40 C with the flag set from the pump's copies.
+FLAG_COARSE  = np.round(np.linspace(40e-12, 300e-12, 27), 15)
+FLAG_FINE    = 2.5e-12
 FLAG_START   = 10e-9
 FLAG_PERIOD  = 4e-9
 FLAG_HIGH    = 0.8e-9
@@ -921,15 +921,33 @@ FLAG_CHARGE  = 2e-15
 
 
 def flag_errors():
-    side = np.concatenate([FLAG_COARSE, FLAG_FINE, FLAG_WIDE])
-    return np.concatenate([[0.0], side, -side])
+    """Errors of the coarse run (s)."""
+    return np.concatenate([[0.0], FLAG_COARSE, -FLAG_COARSE])
 
 
-def flag_sources():
-    """REF, DIV and FLAG_CLR sources of the flag fixture."""
+def fine_errors(table):
+    """Errors of the second run (s): the lock point, then FLAG_FINE steps inside each coarse interval
+    where a pulse, the flag or the pump's charge first shows on either side."""
+    errors = []
+    for side, column in ((1, 1), (-1, 2)):
+        rows = table[side * table[:, 0] > 0]
+        error = side * rows[:, 0]
+        for on in (rows[:, column] > 0, rows[:, 3] > 0, side * rows[:, 4] > FLAG_CHARGE):
+            if on.all() or not on.any():
+                continue
+            first = error[on].min()
+            below = error[error < first]
+            if below.size:
+                errors += [side * value for value in np.arange(below.max() + FLAG_FINE, first - FLAG_FINE / 2,
+                                                               FLAG_FINE)]
+    return np.concatenate([[0.0], np.unique(np.round(np.array(errors, dtype=float), 15))])
+
+
+def flag_sources(errors):
+    """REF, DIV and FLAG_CLR sources of the flag fixture for errors (s)."""
     rising = {"fref": [], "fdiv": []}
     clear = [(0.0, 1.0), (FLAG_START - 3e-9, 1.0), (FLAG_START - 3e-9 + FLAG_EDGE, 0.0)]
-    for index, lead in enumerate(flag_errors()):
+    for index, lead in enumerate(errors):
         at = FLAG_START + index * FLAG_PERIOD
         rising["fref"].append(at + max(-lead, 0.0))
         rising["fdiv"].append(at + max(lead, 0.0))
@@ -947,30 +965,30 @@ def flag_sources():
             for name, points in waves.items()]
 
 
-def run_flag(runner):
-    """Flag fixture: each pair's UPD and DND and HELPER_FLAG, into flag.txt.
+def run_flag(runner, errors, name):
+    """Flag fixture for errors (s): each pair's UPD and DND, HELPER_FLAG and the pump's current.
 
     The step is held to 5 ps, because at 6 ps the time step collapsed at slow 68.4 ns into the run
     (run flag_slow of the work on the slip).
     """
-    stop = FLAG_START + flag_errors().size * FLAG_PERIOD
-    text = runner.deck("model_flag_run", "helper flag", {"vmid": VMID},
-                       [ROOT / "benches/helper_edges.sp", ROOT / "benches/model_flag.sp"], flag_sources(),
+    stop = FLAG_START + errors.size * FLAG_PERIOD
+    text = runner.deck(name, "helper flag", {"vmid": VMID},
+                       [ROOT / "benches/helper_edges.sp", ROOT / "benches/model_flag.sp"], flag_sources(errors),
                        [*OPERATING_POINT, f"tran {FLAG_STEP:.3g} {stop:.6g} 0 {FLAG_STEP:.3g}",
-                        f"wrdata flag.txt {FLAG_PROBES}"])
+                        f"wrdata {name}.txt {FLAG_PROBES}"])
     if FALLBACK in text:
         raise BenchError("the flag fixture's operating point came only from the 20 ns transient fallback; "
-                         f"see {runner.folder / 'model_flag_run.log'}")
-    return runner.read("flag.txt", FLAG_VECTORS)
+                         f"see {runner.folder / (name + '.log')}")
+    return runner.read(f"{name}.txt", FLAG_VECTORS)
 
 
-def flag_table(data, vdd):
+def flag_table(data, vdd, errors):
     """Helper error, UPD and DND width (s), HELPER_FLAG's verdict and the pump's charge into VCTRL (C)
-    of each pair."""
+    of each pair of errors."""
     time = data["time"]
     half = vdd / 2
     rows = []
-    for index, error in enumerate(flag_errors()):
+    for index, error in enumerate(errors):
         at = FLAG_START + index * FLAG_PERIOD
         start, stop = at - 0.4e-9, at + FLAG_CLEAR[0]
         if np.interp(start, time, data["flag"]) > half:
@@ -1017,7 +1035,11 @@ def flag_margins(table):
 
 def helper_flag(runner, params):
     """Parameters with the flag's margins past D, and the figures behind them."""
-    found = flag_margins(flag_table(run_flag(runner), runner.vdd))
+    coarse = flag_table(run_flag(runner, flag_errors(), "model_flag_run"), runner.vdd, flag_errors())
+    errors = fine_errors(coarse)
+    fine = flag_table(run_flag(runner, errors, "model_flag_fine"), runner.vdd, errors)
+    table = np.vstack([coarse, fine[1:]])
+    found = flag_margins(table[np.argsort(table[:, 0], kind="stable")])
     up, down = found["up"], found["down"]
     params = replace(params, flag_margin_up_s=up["margin"], flag_margin_down_s=down["margin"])
     dead, offset = params.dead_zone_s, params.helper_offset_s

@@ -205,13 +205,14 @@ def test_helper_sources_space_each_pair_by_its_error():
 # ----------------------------------------------------------------------------
 
 def flag_waveform(edge=40e-12, trip=131e-12, appear=100e-12, moves=(126e-12, 126e-12), swap=False,
-                  stuck=False, reverse=False):
+                  stuck=False, reverse=False, errors=None):
     """UPD, DND, HELPER_FLAG and pump current of the flag fixture on a 2 ps grid: each pair's pulse grows
     from its edge but shows only from appear, the pump moves 0.8 mA from moves (UP, DN) and HELPER_FLAG
     sets from trip until FLAG_CLR."""
-    time = np.arange(0, bench.FLAG_START + bench.flag_errors().size * bench.FLAG_PERIOD, 2e-12)
+    errors = bench.flag_errors() if errors is None else errors
+    time = np.arange(0, bench.FLAG_START + errors.size * bench.FLAG_PERIOD, 2e-12)
     upd, dnd, flag, pump = (np.zeros_like(time) for _ in range(4))
-    for index, error in enumerate(bench.flag_errors()):
+    for index, error in enumerate(errors):
         at = bench.FLAG_START + index * bench.FLAG_PERIOD
         width = 1.04 * (abs(error) - edge)
         gate = upd if (error > 0) != swap else dnd
@@ -225,8 +226,30 @@ def flag_waveform(edge=40e-12, trip=131e-12, appear=100e-12, moves=(126e-12, 126
     return {"time": time, "upd": upd, "dnd": dnd, "flag": flag, "pump": pump}
 
 
+def flag_runner(monkeypatch, **shape):
+    """A runner whose flag fixture runs give flag_waveform(**shape) for the errors asked, and the
+    errors of each run."""
+    asked = []
+
+    def run(runner, errors, name):
+        asked.append((name, errors))
+        return flag_waveform(errors=errors, **shape)
+
+    monkeypatch.setattr(bench, "run_flag", run)
+    return type("Runner", (), {"vdd": 1.8})(), asked
+
+
+def both_runs(**shape):
+    """The coarse and fine tables together, as helper_flag joins them."""
+    coarse = bench.flag_table(flag_waveform(**shape), 1.8, bench.flag_errors())
+    errors = bench.fine_errors(coarse)
+    fine = bench.flag_table(flag_waveform(errors=errors, **shape), 1.8, errors)
+    table = np.vstack([coarse, fine[1:]])
+    return table[np.argsort(table[:, 0], kind="stable")]
+
+
 def test_flag_margins_past_the_fixture_s_edge():
-    found = bench.flag_margins(bench.flag_table(flag_waveform(), 1.8))
+    found = bench.flag_margins(both_runs())
     for side in ("up", "down"):
         assert found[side]["edge"] == pytest.approx(40e-12, abs=1.5e-12)
         assert found[side]["trip"] == pytest.approx(131.25e-12, abs=1e-15)
@@ -236,24 +259,32 @@ def test_flag_margins_past_the_fixture_s_edge():
         assert found[side]["gap"] == pytest.approx(-5e-12, abs=1e-15)
 
 
+def test_fine_run_steps_across_each_first_showing():
+    coarse = bench.flag_table(flag_waveform(), 1.8, bench.flag_errors())
+    errors = bench.fine_errors(coarse)
+    assert errors[0] == 0.0
+    up = np.round(errors[errors > 0] * 1e12, 6).tolist()
+    assert up == [92.5, 95.0, 97.5, 122.5, 125.0, 127.5, 132.5, 135.0, 137.5]
+    assert np.round(-errors[errors < 0][::-1] * 1e12, 6).tolist() == up
+
+
 def test_flag_gap_is_positive_where_the_flag_leads_the_charge():
-    found = bench.flag_margins(bench.flag_table(flag_waveform(moves=(141e-12, 136e-12)), 1.8))
+    found = bench.flag_margins(both_runs(moves=(141e-12, 136e-12)))
     assert found["up"]["gap"] == pytest.approx(10e-12, abs=1e-15)
     assert found["down"]["gap"] == pytest.approx(5e-12, abs=1e-15)
 
 
 @pytest.mark.parametrize("moves, worst", [((141e-12, 121e-12), 10.0), ((121e-12, 141e-12), 10.0)])
 def test_flag_gap_takes_the_larger_side_in_both_orders(monkeypatch, moves, worst):
-    data = flag_waveform(moves=moves)
-    runner = type("Runner", (), {"vdd": 1.8})()
-    monkeypatch.setattr(bench, "run_flag", lambda _: data)
+    runner, asked = flag_runner(monkeypatch, moves=moves)
     _, figures = bench.helper_flag(runner, nominal())
+    assert [name for name, _ in asked] == ["model_flag_run", "model_flag_fine"]
     assert figures["flag_gap_ps"] == pytest.approx(worst, abs=1e-9)
     assert sorted((figures["flag_gap_up_ps"], figures["flag_gap_down_ps"])) == pytest.approx([-10.0, 10.0])
 
 
 def test_flag_table_reads_each_pair():
-    table = bench.flag_table(flag_waveform(), 1.8)
+    table = bench.flag_table(flag_waveform(), 1.8, bench.flag_errors())
     assert table.shape == (bench.flag_errors().size, 5)
     wide = np.flatnonzero(table[:, 0] == 300e-12)[0]
     assert table[wide, 1] == pytest.approx(1.04 * 260e-12, abs=3e-12) and table[wide, 2] == 0.0
@@ -264,7 +295,7 @@ def test_flag_table_reads_each_pair():
 
 def test_flag_margins_refuse_charge_the_wrong_way():
     with pytest.raises(bench.BenchError, match="other way"):
-        bench.flag_margins(bench.flag_table(flag_waveform(reverse=True), 1.8))
+        bench.flag_margins(both_runs(reverse=True))
 
 
 def test_flag_margins_refuse_a_charge_that_stops():
@@ -272,40 +303,41 @@ def test_flag_margins_refuse_a_charge_that_stops():
     at = bench.FLAG_START + np.flatnonzero(bench.flag_errors() == 300e-12)[0] * bench.FLAG_PERIOD
     data["pump"][(data["time"] > at) & (data["time"] < at + bench.FLAG_CLEAR[0])] = 0.0
     with pytest.raises(bench.BenchError, match="charge stops"):
-        bench.flag_margins(bench.flag_table(data, 1.8))
+        bench.flag_margins(bench.flag_table(data, 1.8, bench.flag_errors()))
 
 
 def test_flag_margins_refuse_a_flag_never_set():
     with pytest.raises(bench.BenchError, match="at no pair"):
-        bench.flag_margins(bench.flag_table(flag_waveform(trip=400e-12), 1.8))
+        bench.flag_margins(both_runs(trip=400e-12))
 
 
 def test_flag_margins_refuse_swapped_outputs():
     with pytest.raises(bench.BenchError, match="other output"):
-        bench.flag_margins(bench.flag_table(flag_waveform(swap=True), 1.8))
+        bench.flag_margins(both_runs(swap=True))
 
 
 def test_flag_table_refuses_a_flag_that_never_clears():
     data = flag_waveform(stuck=True)
     data["flag"][:] = 1.8
     with pytest.raises(bench.BenchError, match="not cleared"):
-        bench.flag_table(data, 1.8)
+        bench.flag_table(data, 1.8, bench.flag_errors())
 
 
 def test_flag_table_refuses_a_missing_pump_current():
     data = flag_waveform()
     del data["pump"]
     with pytest.raises(KeyError):
-        bench.flag_table(data, 1.8)
+        bench.flag_table(data, 1.8, bench.flag_errors())
 
 
 def test_flag_sources_space_each_pair_by_its_error():
-    lines = bench.flag_sources()
+    errors = np.array([0.0, 42.5e-12, -97.5e-12])
+    lines = bench.flag_sources(errors)
     edges = {}
     for line in lines[:2]:
         name, words = line.split()[0], line[line.index("(") + 1:line.rindex(")")].split()
         edges[name] = [float(word) for word in words[0::2]][1::4]
-    for index, error in enumerate(bench.flag_errors()):
+    for index, error in enumerate(errors):
         assert edges["vfdiv"][index] - edges["vfref"][index] == pytest.approx(error, abs=1e-15)
     assert lines[2].startswith("vfclr fclr 0 pwl(")
 
