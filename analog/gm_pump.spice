@@ -34,7 +34,7 @@ xtp   source_p   IB_GM      VSS        VSS        sky130_fd_pr__nfet_01v8      w
 xtn   source_n   IB_GM      VSS        VSS        sky130_fd_pr__nfet_01v8      w=32    l=0.5  nf=8  ad=4.64  as=5.8   pd=34.32 ps=42.9   $ four units, 80 uA
 xin1  drain_p    VS_P       source_p   VSS        sky130_fd_pr__nfet_01v8_lvt  w=2.5   l=0.4        ad=0.725 as=0.725 pd=5.58  ps=5.58   $ 6 fF gate, copied by the sampler's dummies
 xin2  drain_n    VS_N       source_n   VSS        sky130_fd_pr__nfet_01v8_lvt  w=2.5   l=0.4        ad=0.725 as=0.725 pd=5.58  ps=5.58   $ matches xin1
-xrd   source_p   source_n   VSS                   sky130_fd_pr__res_high_po    w=1     l=76                                              $ 25 kOhm, 4 MHz at tt on the settled K_vco
+xrd   source_p   source_n   VSS                   sky130_fd_pr__res_high_po    w=1     l=116                                             $ 38 kOhm, 4.5 MHz at tt with the pull, lag and memory
 
 * ----------------------------------------------------------------------------
 * Fold

@@ -29,18 +29,19 @@ xrdx  rd3    VSS VSS VDD VDD rdx  sky130_fd_sc_hd__inv_1                    $ lo
 * plus the narrowest pulse that a lead gate passes. Gate delays cancel between the pairs.
 * The RC is a long resistor into the next inverter's input alone. The minimum MIM on that node
 * gave a half-width of 118 ps at slow, and with the inv_2 driving it the delay followed the gates.
-* D still grows from fast to slow with the gates, so the inner idle margin binds at fast and the
-* outer one at slow. The resistor's length sets the two about equal, with D near 78 ps at tt.
+* The helper pump passes no pulse narrower than about 60 to 100 ps, so it first moves charge well
+* past D. A 15.5 um resistor that centred D itself put that point past half a VCO period on the
+* early side at slow and -40 C, where the helper then let the sampler pull towards the next edge.
 xre1  refd   VSS VSS VDD VDD re1  sky130_fd_sc_hd__inv_2
 xre2  re1    VSS VSS VDD VDD refe sky130_fd_sc_hd__inv_1
 xrl1  refd   VSS VSS VDD VDD rl1  sky130_fd_sc_hd__inv_2
-xrrl  rl1    rl2 VSS sky130_fd_pr__res_high_po w=0.35 l=15.5                 $ about 15 kOhm, balances the idle margins of fast and slow
+xrrl  rl1    rl2 VSS sky130_fd_pr__res_high_po w=0.35 l=8                   $ about 8 kOhm into one inverter input, D of 43 ps at fast
 xrl3  rl2    VSS VSS VDD VDD refl sky130_fd_sc_hd__inv_1
 
 xde1  DIV    VSS VSS VDD VDD de1  sky130_fd_sc_hd__inv_2
 xde2  de1    VSS VSS VDD VDD dive sky130_fd_sc_hd__inv_1
 xdl1  DIV    VSS VSS VDD VDD dl1  sky130_fd_sc_hd__inv_2
-xrdl  dl1    dl2 VSS sky130_fd_pr__res_high_po w=0.35 l=15.5                 $ matches the REFP resistor
+xrdl  dl1    dl2 VSS sky130_fd_pr__res_high_po w=0.35 l=8                   $ matches the REFP resistor
 xdl3  dl2    VSS VSS VDD VDD divl sky130_fd_sc_hd__inv_1
 
 * ----------------------------------------------------------------------------
