@@ -60,3 +60,17 @@ the enable. It was not taken.
 The spur found in the loop bench's own last 10 cycles equals the spur
 bench's figure to within 0.05 dB at fast and slow, as both read the same
 locked state.
+
+## The comparison's gain set
+
+The comparison in lock now takes the model bench's own gain set at the
+corner, measured by the model bench's fixtures on the loop bench's band
+(design review case Z6). Those fixtures cost about 13 to 14 CPU minutes a
+corner, and run in a process of their own from the band probe on, beside the
+presets, the settling run and the transistor cycles. The bench then took
+38.7, 39.0 and 41.2 CPU minutes and 29.8, 28.8 and 31.0 minutes of wall time
+at tt, slow and fast (runs lead/loop_tt, lead/loop_slow and lead/loop_fast,
+with other runs on the machine), so its time-out went from 60 to 70 minutes
+to keep half in hand. The model bench took 18.8 to 19.7 CPU minutes and up to
+24.4 minutes of wall time a corner in the same set of runs, and its time-out
+went from 30 to 50 minutes.

@@ -75,3 +75,21 @@ cells of the tt and fast runs above, at 15.5 um and at 8 um, and every run
 stopped at 248.4 ns with a time step too small, at 8 um as well, so the
 stop does not come from this change. The flag gap was therefore not measured
 on this change. The model bench was not run.
+
+## 6. Reverted
+
+The 15.5 um resistors were taken back to 8 um. The helper pump passes no
+pulse narrower than about 60 to 100 ps, and the flag now sets only where the
+pump moves charge, so the helper first acts well past D. With D re-centred,
+the model bench put the first charge of the flag fixture at 143.75 and
+158.75 ps of error at tt and 193.75 and 216.25 ps at slow and -40 C, and the
+SLIP bit's early trip at -170.5 ps there, past half a VCO period. The helper
+then stays idle while the sampler pulls towards the next VCO edge, and 60 of
+299 starts at slow and -40 C did not lock in 7.5 us (run lead/model_cold,
+first set, schematic). The row's outer term, 156 ps - D - |o|, reads D where
+the helper should read its first charge, so it did not see this.
+
+The helper's idle margin therefore still rests on D at 8 um, judged on eight
+samples a corner. The outer side that matters is the first charge, which a
+helper pump that passes narrower pulses would bring nearer D; that was not
+tried.
