@@ -30,32 +30,33 @@ xetp  enable_n   VSS        pump_n     VDD        sky130_fd_pr__pfet_01v8      w
 * near 2/R, so it follows the loop filter's R over the resistor corners.
 * The pair runs all the time, and VS_P above VS_N sinks from the output.
 xbd   IB_GM      IB_GM      VSS        VSS        sky130_fd_pr__nfet_01v8      w=8     l=0.5  nf=2  ad=1.16  as=2.32  pd=8.58  ps=17.16  $ 20 uA unit, low vdsat for tail headroom
-xtp   source_p   IB_GM      VSS        VSS        sky130_fd_pr__nfet_01v8      w=32    l=0.5  nf=8  ad=4.64  as=5.8   pd=34.32 ps=42.9   $ four units, 80 uA
-xtn   source_n   IB_GM      VSS        VSS        sky130_fd_pr__nfet_01v8      w=32    l=0.5  nf=8  ad=4.64  as=5.8   pd=34.32 ps=42.9   $ four units, 80 uA
+xtp   source_p   IB_GM      VSS        VSS        sky130_fd_pr__nfet_01v8      w=24    l=0.5  nf=6  ad=3.48  as=4.64  pd=25.74 ps=34.32  $ three units, 60 uA
+xtn   source_n   IB_GM      VSS        VSS        sky130_fd_pr__nfet_01v8      w=24    l=0.5  nf=6  ad=3.48  as=4.64  pd=25.74 ps=34.32  $ three units, 60 uA
 xin1  drain_p    VS_P       source_p   VSS        sky130_fd_pr__nfet_01v8_lvt  w=2.5   l=0.4        ad=0.725 as=0.725 pd=5.58  ps=5.58   $ 6 fF gate, copied by the sampler's dummies
 xin2  drain_n    VS_N       source_n   VSS        sky130_fd_pr__nfet_01v8_lvt  w=2.5   l=0.4        ad=0.725 as=0.725 pd=5.58  ps=5.58   $ matches xin1
-xrd   source_p   source_n   VSS                   sky130_fd_pr__res_high_po    w=1     l=116                                             $ 38 kOhm, 4.5 MHz at tt with the pull, lag and memory
+xrd   source_p   source_n   VSS                   sky130_fd_pr__res_high_po    w=1     l=100                                             $ 33 kOhm, 4.5 MHz at tt with the pull, lag and memory
 
 * ----------------------------------------------------------------------------
 * Fold
 * ----------------------------------------------------------------------------
 
-* The pair's drains fold into pfet sources of eight units, twice the tail,
-* so each leg carries 160 uA less the pair's current and the output spans
-* +-160 uA. The legs were doubled from +-80 uA for the charge limit at fast,
-* where the gated window is shortest, and the source resistor keeps the gain. The folding cascodes hold the drains near VDD - 0.3 V whatever
+* The pair's drains fold into pfet sources of six units, twice the tail,
+* so each leg carries 120 uA less the pair's current and the output spans
+* +-120 uA. The legs grew from +-80 uA for the charge limit at fast, where
+* the gated window is shortest. Legs of +-160 uA put the static phase error
+* at slow past 10 ps at the source resistor that the margin there needs. The folding cascodes hold the drains near VDD - 0.3 V whatever
 * VCTRL is, and the output's pfet can be a standard-threshold device.
 xfgn  fold_bias  IB_GM      VSS        VSS        sky130_fd_pr__nfet_01v8      w=8     l=0.5  nf=2  ad=1.16  as=2.32  pd=8.58  ps=17.16  $ one unit into the fold bias
 xfgd  fold_bias  fold_bias  VDD        VDD        sky130_fd_pr__pfet_01v8      w=8     l=1    nf=2  ad=1.16  as=2.32  pd=8.58  ps=17.16  $ unit diode of the fold sources
-xfsp  drain_p    fold_bias  VDD        VDD        sky130_fd_pr__pfet_01v8      w=64    l=1    nf=16 ad=9.28  as=10.44 pd=68.64 ps=77.22  $ eight units, 160 uA
-xfsn  drain_n    fold_bias  VDD        VDD        sky130_fd_pr__pfet_01v8      w=64    l=1    nf=16 ad=9.28  as=10.44 pd=68.64 ps=77.22  $ eight units, 160 uA
+xfsp  drain_p    fold_bias  VDD        VDD        sky130_fd_pr__pfet_01v8      w=48    l=1    nf=12 ad=6.96  as=8.12  pd=51.48 ps=60.06  $ six units, 120 uA
+xfsn  drain_n    fold_bias  VDD        VDD        sky130_fd_pr__pfet_01v8      w=48    l=1    nf=12 ad=6.96  as=8.12  pd=51.48 ps=60.06  $ six units, 120 uA
 
 * cascode bias, VDD less 0.3 V across xfcr less one cascode Vsg
 xfcn  fold_gate  IB_GM      VSS        VSS        sky130_fd_pr__nfet_01v8      w=8     l=0.5  nf=2  ad=1.16  as=2.32  pd=8.58  ps=17.16  $ one unit
 xfcr  VDD        fold_top   VSS                   sky130_fd_pr__res_high_po    w=1     l=45                                              $ 15 kOhm, sets the fold sources' Vsd
-xfcd  fold_gate  fold_gate  fold_top   VDD        sky130_fd_pr__pfet_01v8_lvt  w=8     l=0.5  nf=2  ad=1.16  as=2.32  pd=8.58  ps=17.16  $ half of xfcp at half its current
-xfcp  leg_p      fold_gate  drain_p    VDD        sky130_fd_pr__pfet_01v8_lvt  w=32    l=0.5  nf=8  ad=4.64  as=5.8   pd=34.32 ps=42.9   $ low threshold leaves the leg diode room
-xfcq  leg_n      fold_gate  drain_n    VDD        sky130_fd_pr__pfet_01v8_lvt  w=32    l=0.5  nf=8  ad=4.64  as=5.8   pd=34.32 ps=42.9   $ matches xfcp
+xfcd  fold_gate  fold_gate  fold_top   VDD        sky130_fd_pr__pfet_01v8_lvt  w=8     l=0.5  nf=2  ad=1.16  as=2.32  pd=8.58  ps=17.16  $ a third of xfcp at a third of its current
+xfcp  leg_p      fold_gate  drain_p    VDD        sky130_fd_pr__pfet_01v8_lvt  w=24    l=0.5  nf=6  ad=3.48  as=4.64  pd=25.74 ps=34.32  $ low threshold leaves the leg diode room
+xfcq  leg_n      fold_gate  drain_n    VDD        sky130_fd_pr__pfet_01v8_lvt  w=24    l=0.5  nf=6  ad=3.48  as=4.64  pd=25.74 ps=34.32  $ matches xfcp
 
 * ----------------------------------------------------------------------------
 * Output mirrors
@@ -69,17 +70,17 @@ xfcq  leg_n      fold_gate  drain_n    VDD        sky130_fd_pr__pfet_01v8_lvt  w
 * drain at mid-window, so that the source current errs equally at the ends.
 xcbs  cascode_n  fold_bias  VDD        VDD        sky130_fd_pr__pfet_01v8      w=8     l=1    nf=2  ad=1.16  as=2.32  pd=8.58  ps=17.16  $ one unit into the cascode bias
 xcbn  cascode_n  cascode_n  VSS        VSS        sky130_fd_pr__nfet_01v8      w=1     l=1          ad=0.29  as=0.29  pd=2.58  ps=2.58   $ narrow, one Vds above the cascodes' Vgs
-xdn   tap_n      leg_n      VSS        VSS        sky130_fd_pr__nfet_01v8      w=16    l=1    nf=4  ad=2.32  as=3.48  pd=17.16 ps=25.74  $ n leg diode, 80 uA
-xdnc  leg_n      cascode_n  tap_n      VSS        sky130_fd_pr__nfet_01v8      w=16    l=0.5  nf=4  ad=2.32  as=3.48  pd=17.16 ps=25.74  $ cascode, matches xsnkc
-xsnk  sink_tap   leg_n      VSS        VSS        sky130_fd_pr__nfet_01v8      w=16    l=1    nf=4  ad=2.32  as=3.48  pd=17.16 ps=25.74  $ copy of xdn, sinks the n leg
-xsnkc out        cascode_n  sink_tap   VSS        sky130_fd_pr__nfet_01v8      w=16    l=0.5  nf=4  ad=2.32  as=3.48  pd=17.16 ps=25.74  $ cascode, output resistance at the low end
-xdp   tap_p      leg_p      VSS        VSS        sky130_fd_pr__nfet_01v8      w=16    l=1    nf=4  ad=2.32  as=3.48  pd=17.16 ps=25.74  $ p leg diode, 80 uA
-xdpc  leg_p      cascode_n  tap_p      VSS        sky130_fd_pr__nfet_01v8      w=16    l=0.5  nf=4  ad=2.32  as=3.48  pd=17.16 ps=25.74  $ cascode, matches xtrnc
-xtrn  turn_tap   leg_p      VSS        VSS        sky130_fd_pr__nfet_01v8      w=16    l=1    nf=4  ad=2.32  as=3.48  pd=17.16 ps=25.74  $ copy of xdp, turns the p leg up
-xtrnc turn       cascode_n  turn_tap   VSS        sky130_fd_pr__nfet_01v8      w=16    l=0.5  nf=4  ad=2.32  as=3.48  pd=17.16 ps=25.74  $ cascode
-xpd   turn_shift turn       VDD        VDD        sky130_fd_pr__pfet_01v8      w=64    l=1    nf=16 ad=9.28  as=10.44 pd=68.64 ps=77.22  $ turn diode, W/L 64 for a low vdsat
-xpds  turn_shift turn       VSS                   sky130_fd_pr__res_high_po    w=1     l=12.5                                            $ 4.2 kOhm, 0.3 V at 72 uA
-xsrc  out        turn       VDD        VDD        sky130_fd_pr__pfet_01v8      w=64    l=1    nf=16 ad=9.28  as=10.44 pd=68.64 ps=77.22  $ copy of xpd, sources the p leg
+xdn   tap_n      leg_n      VSS        VSS        sky130_fd_pr__nfet_01v8      w=12    l=1    nf=3  ad=2.32  as=2.32  pd=17.16 ps=17.16  $ n leg diode, 60 uA
+xdnc  leg_n      cascode_n  tap_n      VSS        sky130_fd_pr__nfet_01v8      w=12    l=0.5  nf=3  ad=2.32  as=2.32  pd=17.16 ps=17.16  $ cascode, matches xsnkc
+xsnk  sink_tap   leg_n      VSS        VSS        sky130_fd_pr__nfet_01v8      w=12    l=1    nf=3  ad=2.32  as=2.32  pd=17.16 ps=17.16  $ copy of xdn, sinks the n leg
+xsnkc out        cascode_n  sink_tap   VSS        sky130_fd_pr__nfet_01v8      w=12    l=0.5  nf=3  ad=2.32  as=2.32  pd=17.16 ps=17.16  $ cascode, output resistance at the low end
+xdp   tap_p      leg_p      VSS        VSS        sky130_fd_pr__nfet_01v8      w=12    l=1    nf=3  ad=2.32  as=2.32  pd=17.16 ps=17.16  $ p leg diode, 60 uA
+xdpc  leg_p      cascode_n  tap_p      VSS        sky130_fd_pr__nfet_01v8      w=12    l=0.5  nf=3  ad=2.32  as=2.32  pd=17.16 ps=17.16  $ cascode, matches xtrnc
+xtrn  turn_tap   leg_p      VSS        VSS        sky130_fd_pr__nfet_01v8      w=12    l=1    nf=3  ad=2.32  as=2.32  pd=17.16 ps=17.16  $ copy of xdp, turns the p leg up
+xtrnc turn       cascode_n  turn_tap   VSS        sky130_fd_pr__nfet_01v8      w=12    l=0.5  nf=3  ad=2.32  as=2.32  pd=17.16 ps=17.16  $ cascode
+xpd   turn_shift turn       VDD        VDD        sky130_fd_pr__pfet_01v8      w=48    l=1    nf=12 ad=6.96  as=8.12  pd=51.48 ps=60.06  $ turn diode, W/L 48 for a low vdsat
+xpds  turn_shift turn       VSS                   sky130_fd_pr__res_high_po    w=1     l=16.7                                            $ 5.6 kOhm, 0.3 V at 54 uA
+xsrc  out        turn       VDD        VDD        sky130_fd_pr__pfet_01v8      w=48    l=1    nf=12 ad=6.96  as=8.12  pd=51.48 ps=60.06  $ copy of xpd, sources the p leg
 
 * ----------------------------------------------------------------------------
 * Output steering
