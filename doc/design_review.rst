@@ -13,8 +13,8 @@ found H2, L1, B1, O1, C1 and F1. A review of the design at its limits gave
 W1 to W10, which also close C1, and a review of those fixes gave X1 to
 X5. The first sign-off run of the fixes of the VCO and the bias gave M1,
 and moving the benches onto the real VCO and bias gave Y1 to Y3. The
-loop's redesign for 4 MHz closed W5, W6, X1, X2, X4 and X5, which stand at
-the end of the table. The table below lists each fault with its
+loop's redesign for 4 MHz closed W5, W6, X1, X2, X4 and X5, and a review of
+that redesign gave Z1 to Z7, which stand at the end of the table. The table below lists each fault with its
 failing case, its severity, the fix taken and the test or run that covers it.
 A test that belongs to work not yet built is marked as not yet run. Figures
 come from the schematic, in single-bench `signoff sim` runs at each corner
@@ -522,9 +522,10 @@ those of S1, which come from a hand run of the sampler at tt.
        its limit is set apart from its gain (note on the degenerated
        pump). C1 is 35.5 pF.
      - model bench at every corner (rows crossover_typical, crossover,
-       phase_margin and their cold rows): 4.25, 4.32 and 3.78 MHz with 61, 60 and 59 degrees at tt,
-       slow and fast, and 4.61 MHz with 60.5 degrees at slow and -40 °C (CI
-       run of the work on the loop at 4 MHz).
+       phase_margin and their cold rows): 3.99, 4.16 and 3.23 MHz with
+       55.2, 51.4 and 54.8 degrees at tt, slow and fast, and 4.25 MHz with
+       52.2 degrees at slow and -40 °C, on the +-120 uA legs and 33 kOhm
+       (CI run of the work on the acquisition, see Z1 and Z3).
    * - W6
      - The logic's loop ran on a gain set typed in from one earlier run,
        so a pump change left the logic rows judging the old pump.
@@ -534,9 +535,9 @@ those of S1, which come from a hand run of the sampler at tt.
        corner's measured gains. params.typical() was retyped from the
        model bench on the new pump (run lead/model_tt, 20.5 kOhm, before
        the resistor's last step).
-     - row model_failed_sequences at every corner: 0, 0 and 1 of 26 at tt, slow and
-       fast (CI run; pending at fast); logic bench 0
-       of 24 (run lead/logic2, and the CI run).
+     - row model_failed_sequences at every corner: 0 of 26 at tt, slow and
+       fast and at slow and -40 °C (CI run of the work on the acquisition);
+       logic bench 0 of 27 (the same CI run).
    * - X1
      - A one-period slip still ended in loss of lock, and the model's flag
        tripped later than the circuit's.
@@ -548,9 +549,9 @@ those of S1, which come from a hand run of the sampler at tt.
      - cocotb slip cases and row model_failed_sequences. The fixture found
        a band of 12 to 23 ps between the flag and the first pump pulse in
        which an acquisition can park with the flag set and no charge
-       moving: lock_time reads 7.5 µs at every corner, with 13, 33 and 11 starts
-       not locked (CI run; pending) (note on the flag's margin); not
-       mended, the flag's stretcher in pfd_dz is to follow the pulses.
+       moving, mended under Z2. lock_time reads 2.27, 2.91 and 2.43 µs at
+       tt, slow and fast with every start locked (CI run of the work on the
+       acquisition).
    * - X2
      - A plain rescale of the pump to twice the current at half the gain
        would cost four times the phase from its zero-input current.
@@ -559,8 +560,9 @@ those of S1, which come from a hand run of the sampler at tt.
        and the cascoded output mirrors hold the zero-input current over
        the window.
      - offset bench, 20 samples at every corner (row static_phase_error):
-       -4.14 to +1.70 ps at tt, -5.75 to +3.11 ps at slow and -2.35
-       to +2.95 ps at fast (CI run).
+       -5.30 to +3.50 ps at tt, -8.62 to +4.84 ps at slow and -3.01 to
+       +4.38 ps at fast on the +-120 uA legs (CI run of the work on the
+       acquisition, see Z3).
    * - X4
      - With the two-run scheme a comparison against the settling run would
        compare the model with an oscillator fitted to the same benches.
@@ -571,14 +573,101 @@ those of S1, which come from a hand run of the sampler at tt.
        The model's miss at slow and fast comes from the sampler's pull on
        the tank (about -4.3 ppm a ps at slow and +7.6 at fast), which the
        model has no path for (note on the cause of the model's miss).
-     - loop bench at every corner (row model_agreement): 12.9 % at tt (the comparison rerun
-       alone on the CI run's transistor cycles, run lead/lp_test2); slow and
-       fast pending.
+     - loop bench at every corner (row model_agreement): 2.4, 25.4 and
+       13.1 % at tt, slow and fast (CI run of the work on the acquisition),
+       pending at slow, see Z1 and Z6.
    * - X5
      - A spur read from cycles that are still correcting.
      - major
      - The spur comes from ten transistor cycles at the settling run's
        lock point, and the bench prints no spur where they moved more than
        1 ps.
-     - loop bench (row reference_spur): -52.2, -48.9 and -48.1 dBc at tt, slow and
-       fast, the ten cycles within 0.29, 0.36 and 0.71 ps (CI run).
+     - loop bench (row reference_spur): -52.4, -49.1 and -48.2 dBc at tt,
+       slow and fast (CI run of the work on the acquisition).
+   * - Z1
+     - The phase margin at slow was read on a model without the sampler's
+       pull, the varactor's lag and the pump's memory, which a sampled-loop
+       script put at about 43 degrees together.
+     - major
+     - The strobe still follows gate delay. The model bench measures the
+       pull that remains on the whole deck (two short free runs from the
+       settled presets with the reference 45 ps apart and the pumps off),
+       the varactor's lagging part at the settled lock run and the pump's
+       memory in its fixture, and the model carries all three. Every model
+       row is judged on that model. The gm pump's source resistor went to
+       33 kOhm for the margin at slow (note on the charge limit at fast).
+     - model bench at every corner and at slow and -40 °C (rows crossover,
+       phase_margin and their cold and typical rows): 3.99, 4.16 and 3.23 MHz with 55.2, 51.4 and 54.8 degrees at tt, slow and fast, and 4.25 MHz with 52.2 degrees at slow and -40 °C, with pulls of +0.04, -3.26 and +1.58 ppm a ps (runs
+       lead/model_*). Loop bench (row model_agreement): 2.4 %
+       at tt and 13.1 % at fast met, 25.4 % at slow missed and pending (CI
+       run of the work on the acquisition).
+   * - Z2
+     - HELPER_FLAG set 12 to 23 ps of error before the helper pump moved
+       charge, so an acquisition could park with the flag set and no
+       charge moving, and a second park ended in CAL_FAIL.
+     - blocking
+     - The flag is set from copies of helper_cp's input chains, so it sets
+       only where the pump's switches open (note on the flag and the pump's
+       cut-off). The model's sequences run past twice
+       ACQUIRE_LIMIT_CYCLES plus a search, include parked starts and count
+       CAL_FAIL as a failure. The sequencer hands over at the first
+       expiry as a backstop (the logic's README).
+     - row flag_gap at every corner: -5, -5 and -2.5 ps at tt, slow and fast and -5 ps at slow and -40 °C (runs lead/model_*). Rows lock_time and lock_time_cold: 2.27, 2.91 and 2.43 µs with every start locked, met; 3.19 µs at slow and -40 °C with every start locked, pending. Logic bench
+       case parked_helper_locks, 0 of 27 failures (run logic_final).
+   * - Z3
+     - The pump window follows gate delay, so the charge limit was least at
+       fast (31.9 fC against about 62 fC needed for a late slip), and one
+       slip at fast ended in a loss of lock.
+     - major
+     - The gm pump's legs went to +-120 uA with a 33 kOhm source resistor.
+       Legs of +-160 uA put the static phase error at slow past 10 ps at
+       the resistor that the margin there needs (note on the charge limit
+       at fast). The window was not re-timed.
+     - row model_failed_sequences: 0 of 26 at every corner and at slow and -40 °C (runs lead/model_*),
+       limit 237, 195 and 76.4 fC at tt, slow and fast. Row static_phase_error, 20 samples a corner: -5.30 to +3.50, -8.62 to +4.84 and -3.01 to +4.38 ps at tt, slow and fast
+       (runs lead/offset_*). pump_bias at the four crossings reads gm pump
+       limits of 55 to 74 µA at full-scale input (crossings note); the model
+       bench was not run at the crossings.
+   * - Z4
+     - CLK_READY fell only at the end of a flagged lock window, up to a
+       whole window after the flag.
+     - major
+     - CLK_READY falls on the third CLK_LOGIC rise after HELPER_FLAG in
+       lock (at most 30 ns) and returns after the next quiet window. The
+       window count still decides a loss of lock.
+     - cocotb case ready_latency_across_window, disturbing the lock at
+       every position in a window (run logic_final).
+   * - Z5
+     - The model's sequencer kept its acquisition timer running where the
+       RTL restarts it.
+     - major
+     - The model's sequencer restarts the timer on each entry to ACQUIRE,
+       as the RTL does.
+     - cocotb case acquire_timer_after_long_lock, the model and the RTL
+       through the same loss of lock after a long lock, state by state
+       (run logic_final).
+   * - Z6
+     - The loop bench's comparison built its own gain set, with the
+       amplitude from the tank's slope, so it judged another model than
+       the one whose rows are signed off.
+     - major
+     - The comparison takes the model bench's set, measured by the model
+       bench's own fixtures on the loop bench's band in a process beside
+       the two runs. Only the step's start comes from the transistor run.
+     - loop bench at every corner: the comparison's crossover and margin
+       equal the model bench's (5.01 MHz and 53.2 degrees at tt on the
+       +-160 uA pump with 25 kOhm, runs lead/loop_tt and lead/model_tt of a
+       first set, no longer kept).
+   * - Z7
+     - The helper's idle margin at fast rested on three samples and a dead
+       zone under the plan's.
+     - major
+     - Eight samples a corner on a shorter dz run. Re-centring D with
+       15.5 um resistors met the row (least margins 55.7, 27.7 and
+       39.3 ps, runs s8_*) but put the helper's first charge past half a
+       VCO period at slow and -40 °C, where 60 starts did not lock, since
+       the helper pump passes no pulse under about 60 to 100 ps. The
+       resistors went back to 8 um (note on the idle margin at fast).
+     - row helper_idle_mismatch, eight samples a corner at 8 um: least
+       margins 35.1, 34.7 and 16.3 ps at tt, slow and fast (CI run of the
+       work on the acquisition).

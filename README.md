@@ -37,8 +37,8 @@ nets between them.
 ## 2. Results
 
 The figures below come from one `signoff run signoff/todsspll.toml`, run by
-`bash .ci/run` on a clean clone on 2026-12-23 (the CI run of the work on the
-loop at 4 MHz). Every block is simulated from its schematic, since none is
+`bash .ci/run` on a clean clone on 2026-12-24 (the CI run of the work on the
+acquisition and the margin). Every block is simulated from its schematic, since none is
 drawn yet, with estimated wire loads. Lock time, crossover, margin and the
 sequences come from the loop model with gains measured on the schematic in
 the same run. The dz, offset and outbuf benches drive their blocks from the
@@ -58,27 +58,28 @@ project's own. Rows that are not met, and parts not built yet, are listed in
 | Worst device voltage, VCTRL 0 to VDD (vco_bands, own row) | at most 1.95 V | 1.827 | 1.736 | 1.915 | met; 1.778 at slow, -40 °C |
 | K_vco greatest over least in the window (vco_bands, own row) | at most 2 | 1.53 | 1.64 | 1.47 | met; 2.54 at slow, -40 °C, pending |
 | Least off-bit switch node (vco_bands, own row) | at least 0.1 V | 0.361 | 0.455 | 0.277 | met; 0.412 at slow, -40 °C |
-| VCO drift, 100-150 to 150-200 ns (vco_bands, own row) | at most 0.1 ppm/ns | 0.046 | 1.2e-11 | 1.2e-11 | met; 1.2e-11 at slow, -40 °C |
+| VCO drift, 100-150 to 150-200 ns (vco_bands, own row) | at most 0.1 ppm/ns | 0.046 | 1.2e-11 | 0.046 | met; 1.2e-11 at slow, -40 °C |
 | Helper pump current from the bias (pump_bias, own rows) | 0.6 to 1.0 mA | 0.759 to 0.810 | 0.759 to 0.823 | 0.778 to 0.840 | met; 0.617 to 0.686 at slow, -40 °C |
-| Static phase error, 20 samples at VCTRL 0.4, 0.9, 1.4 V (offset) | within ±10 ps | -4.14 to +1.70 | -5.75 to +3.11 | -2.35 to +2.95 | met |
-| Dead zone D (dz) | at most 156 ps | 46.4 | 62.1 | 36.5 | met |
-| Helper idle margin (dz) | at least 0 ps | 42.4 | 49.1 | 17.9 | met |
-| Helper idle margin, 3 samples (dz, own row) | at least 0 ps | 31.1 to 42.4 | 38.9 to 62.6 | 20.4 to 23.1 | met |
-| Reference spur, ten transistor cycles held in lock (loop) | at most -45 dBc | -52.2 | -48.9 | -48.1 | met |
-| Spur of the sampler's tank load, open loop (sampler_load, own row) | at most -45 dBc | -51.95 (run lead/sl_tt) | -48.5 | -47.3 | met; slow and fast from the previous CI run, since this work's CI run stopped in the bench |
-| Duty after trim, 20 samples (outbuf) | 49 to 51 % | 49.95 to 50.21 | 49.81 to 50.05 | 50.01 to 50.31 | met |
-| Duty before trim, 20 samples (outbuf, stretch) | 48 to 52 % | 48.35 to 50.16 | 49.41 to 51.42 | 48.44 to 50.12 | met |
+| Static phase error, 20 samples at VCTRL 0.4, 0.9, 1.4 V (offset) | within ±10 ps | -5.30 to +3.50 | -8.62 to +4.84 | -3.01 to +4.38 | met |
+| Dead zone D (dz) | at most 156 ps | 45.0 | 66.9 | 42.2 | met |
+| Helper idle margin (dz) | at least 0 ps | 39.1 | 51.7 | 22.8 | met |
+| Helper idle margin, 8 samples (dz, own row) | at least 0 ps | 35.1 to 50.9 | 34.7 to 70.0 | 16.3 to 31.9 | met |
+| Reference spur, ten transistor cycles held in lock (loop) | at most -45 dBc | -52.4 | -49.1 | -48.2 | met |
+| Spur of the sampler's tank load, open loop (sampler_load, own row) | at most -45 dBc | -52.2 | -48.8 | -47.4 | met |
+| Duty after trim, 20 samples (outbuf) | 49 to 51 % | 49.96 to 50.22 | 49.82 to 50.06 | 49.92 to 50.32 | met |
+| Duty before trim, 20 samples (outbuf, stretch) | 48 to 52 % | 48.37 to 50.18 | 49.41 to 51.43 | 48.46 to 50.14 | met |
 | CLK_OUT edges with the VCO still (outbuf, own row) | 0 | 0 | 0 | 0 | met |
-| Frequency error in lock, settling run (loop) | at most 20 ppm | 4.25 | 5.12 | 0.86 | met |
-| Phase drift in lock, settling run (loop) | at most 2 ps | 0.67 | 0.80 | 0.22 | met |
+| Frequency error in lock, settling run (loop) | at most 20 ppm | 4.01 | 4.90 | 0.007 | met |
+| Phase drift in lock, settling run (loop) | at most 2 ps | 0.64 | 0.76 | 0.09 | met |
 | Helper pulses in the last 40 cycles (loop, own row) | 0 | 0 | 0 | 0 | met |
-| Supply power in lock, transistor cycles (loop) | at most 35 mW | 13.77 | | | met at tt, its only corner |
-| Model against transistors on a 15 ps step in lock (loop) | at most 20 % | 12.9 (rerun alone) | | | not read at slow and fast in the CI run, pending |
-| Lock time, every start locked (model) | at most 3 us | 7.5 | 7.5 | 7.5 | pending; 7.5 at slow, -40 °C |
-| Crossover (model, own rows) | 3.2 to 4.8 MHz at tt, 2.8 to 5.2 elsewhere | 4.25 | 4.32 | 3.78 | met; 4.61 at slow, -40 °C |
-| Phase margin (model, own row) | at least 50° | 61.4 | 60.4 | 59.0 | met; 60.5 at slow, -40 °C |
-| Failed handovers and slips of 26 (model, own row) | 0 | 0 | 0 | 1 | pending at fast |
-| Failed cases of 24 (logic) | 0 | 0 | | | met |
+| Supply power in lock, transistor cycles (loop) | at most 35 mW | 14.31 | | | met at tt, its only corner |
+| Model against transistors on a 15 ps step in lock (loop) | at most 20 % | 2.4 | 25.4 | 13.1 | pending at slow |
+| Lock time, every start locked (model) | at most 3 us | 2.27 | 2.91 | 2.43 | met; 3.19 at slow, -40 °C, pending |
+| Crossover (model, own rows) | 3.2 to 4.8 MHz at tt, 2.8 to 5.2 elsewhere | 3.99 | 4.16 | 3.23 | met; 4.25 at slow, -40 °C |
+| Phase margin with the pull, lag and memory (model, own row) | at least 50° | 55.2 | 51.4 | 54.8 | met; 52.2 at slow, -40 °C |
+| Failed handovers and slips of 26 (model, own row) | 0 | 0 | 0 | 0 | met; 0 at slow, -40 °C |
+| Flag's trip less the pump's first charge (model, own row) | at most 0 ps | -5.0 | -5.0 | -2.5 | met; -5.0 at slow, -40 °C |
+| Failed cases of 27 (logic) | 0 | 0 | | | met |
 | VCO phase noise, jitter, flow | | | | | not built, pending |
 
 The model bench measures the helper's dead zone D, its offset o at the
@@ -87,15 +88,16 @@ real drive, and the flag's trip margins m_up and m_down beyond D on a
 fixture of pfd_dz. The flag sets at the nearer of the least pulse and the
 margin, so the SLIP bit trips at +(D - o + min(p_up, m_up)) for a late VCO
 and -(D + o + min(p_down, m_down)) for an early one, as the table below
-gives them from the same run (loop model figures).
+gives them from the model bench's runs of the work on the acquisition (runs
+lead/model_tt, lead/model_slow and lead/model_fast, loop model figures).
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| D (ps) | 40.7 | 47.1 | 38.1 |
-| o (ps) | 9.5 | 3.8 | -21.6 |
-| p_up, p_down (ps) | 75.0, 26.8 | 45.2, 43.8 | 0, 51.6 |
-| m_up, m_down (ps) | 31.0, 33.0 | 33.0, 33.5 | 29.3, 27.4 |
-| SLIP trips at (ps) | +62.2, -77.0 | +76.3, -84.4 | +59.7, -44.0 |
+| D (ps) | 44.9 | 49.3 | 43.4 |
+| o (ps) | 9.3 | 4.2 | -22.0 |
+| p_up, p_down (ps) | 70.0, 17.6 | 45.5, 43.8 | 0, 44.8 |
+| m_up, m_down (ps) | 78.7, 89.6 | 98.0, 112.6 | 68.1, 76.3 |
+| SLIP trips at (ps) | +105.7, -71.8 | +90.6, -97.3 | +65.4, -66.1 |
 
 The supply power of the locked loop at tt is split below. The VCO core, the
 helper and the bias are measured apart. The rest (reference path, sampler,
@@ -107,29 +109,22 @@ those three.
 | VCO core in the lock band at VMID | 6.28 | model bench, CI run above |
 | pfd_dz and helper_cp, idle with FLL_EN high | 1.86 | helper_pump, run model/hp_tt2 of this work |
 | bias | 0.24 | pump_bias, CI run above |
-| rest | 5.39 | loop total 13.77 less the above |
-| whole loop in lock | 13.77 | loop, ten transistor cycles in lock, CI run above |
+| rest | 5.93 | loop total 14.31 less the above |
+| whole loop in lock | 14.31 | loop, ten transistor cycles in lock, CI run above |
 
 The helper pump steers its 0.8 mA rather than switching it off, so it idles
 at 1.74 mW, against 0.5 mW that the first power budget gave the helper.
 
-The gm pump is a degenerated pair whose gain follows its 25 kOhm source
-resistor, folded into legs of +-80 uA, so its charge limit is set apart from
-its gain (note on the degenerated pump). The model crosses over at 4.25,
-4.32 and 3.78 MHz at tt, slow and fast with 61, 60 and 59 degrees of
-margin, on K_vco read at a settled lock run (118, 130 and 104 MHz/V) and the
-pump read at the lock VCTRL. A loss of lock now needs four flagged windows,
-and the logic bench passes all 24 cases. The model's lock time reads 7.5 us
-at every corner because the helper's flag, measured on its own fixture,
-trips 12 to 23 ps of error before a pulse reaches the pump, so an
-acquisition can stop in that band and never hand over (note on the helper
-flag's margin, pending). The loop bench runs the specification's two runs
-at every corner (section 3). In the CI run of this work it stopped at the
-model comparison, a call to the pump fixture left from before it read three
-VCTRL levels; the comparison was mended and rerun alone on that run's tt
-cycles (12.9 %, run lead/lp_test2), while slow and fast are not yet read.
-The sampler_load bench stopped in the same run on the loop bench's changed
-preset and was rerun alone at tt after the mend.
+The gm pump is a degenerated pair with a 33 kOhm source resistor, folded
+into legs of +-120 uA, so its charge limit is set apart from its gain (notes
+on the degenerated pump and on the charge limit at fast). The model carries
+the sampler's pull on the tank, the varactor's lagging part and the pump's
+memory of the previous period, each measured by the model bench at the
+corner, and the loop bench's comparison uses the same gain set. HELPER_FLAG
+sets from copies of the helper pump's input chains, so a flagged period
+always moves charge and no acquisition parks, and the flag fixture prints the
+gap from the flag's trip point to the pump's first charge. CLK_READY falls
+within 30 ns of the flag in lock. The logic bench passes all 27 cases.
 The crossings are recorded in `doc/notes/crossings.md`.
 
 ## 3. Use

@@ -223,49 +223,47 @@ that burst.
 
 ## 4. Results
 
-The figures below come from the model bench in the CI run of the work on the
-loop at 4 MHz (`bash .ci/run` on a clean clone, 2026-12-23), one run a
-corner. The gains are measured on the schematic, and the crossover, margin,
-lock time and sequences are the model's.
+The figures below come from the model bench at each corner and at slow and
+-40 °C, one `signoff sim` run each (runs lead/model_tt, lead/model_slow,
+lead/model_fast and lead/model_cold of the work on the acquisition, with the
+gm pump's +-120 uA legs and 33 kOhm resistor). The gains are measured on the
+schematic, and the crossover, margin, lock time and sequences are the
+model's, with the sampler's pull, the varactor's lag and the pump's memory.
 
-| Figure | tt | slow | fast |
-|---|---|---|---|
-| preset band | 6 | 2 | 11 |
-| lock VCTRL (V) | 0.910 | 0.948 | 0.933 |
-| K_vco at the settled lock point (MHz/V) | 118.4 | 129.8 | 104.0 |
-| K_vco 1 to 4 ns after a step (MHz/V) | 97.2 | 108.6 | 85.2 |
-| held amplitude A (V) | 1.637 | 1.301 | 1.847 |
-| pump charge per volt at the lock VCTRL (fC/mV) | 0.0292 | 0.0296 | 0.0297 |
-| pump charge limit (fC) | 45.5 | 116.3 | 31.9 |
-| detector gain (fC/rad) | 47.8 | 38.5 | 54.8 |
-| D (ps) | 40.7 | 47.1 | 38.1 |
-| o at the pump's zero (ps) | 9.5 | 3.8 | -21.6 |
-| flag margin up / down (ps) | 31.0 / 33.0 | 33.0 / 33.5 | 29.3 / 27.4 |
-| crossover (MHz) | 4.25 | 4.32 | 3.78 |
-| phase margin (deg) | 61.4 | 60.4 | 59.0 |
-| starts not locked in 7.5 us | 13 | 33 | 11 |
-| lock_time_us | 7.50 | 7.50 | 7.50 |
-| failed sequences | 0 | 0 | 1 |
-| flagged windows after a slip, most | 3 | 2 | 4 |
+| Figure | tt | slow | fast | slow, -40 °C |
+|---|---|---|---|---|
+| preset band | 6 | 2 | 11 | 3 |
+| lock VCTRL (V) | 0.910 | 0.948 | 0.933 | 0.794 |
+| K_vco at the settled lock point (MHz/V) | 118.4 | 129.8 | 104.0 | 144.5 |
+| varactor's lagging share, time constant (ns) | 0.24, 7.9 | 0.21, 10.4 | 0.27, 5.8 | 0.22, 10.7 |
+| held amplitude A (V) | 1.662 | 1.314 | 1.880 | 1.190 |
+| pump charge limit (fC) | 237.0 | 195.3 | 76.4 | 95.0 |
+| pump memory | 0.48 | 0.29 | 0.53 | 0.43 |
+| detector gain (fC/rad) | 44.9 | 41.2 | 42.8 | 39.1 |
+| sampler's pull (ppm/ps) | +0.04 | -3.26 | +1.58 | -1.68 |
+| D (ps) | 44.9 | 49.3 | 43.4 | 55.2 |
+| o at the pump's zero (ps) | 9.3 | 4.2 | -22.0 | -8.8 |
+| flag gap to the pump's first charge (ps) | -5.0 | -5.0 | -2.5 | -5.0 |
+| crossover, without pull, lag and memory (MHz) | 4.02 | 4.58 | 3.07 | 4.51 |
+| crossover (MHz) | 3.99 | 4.16 | 3.23 | 4.25 |
+| phase margin, without pull, lag and memory (deg) | 61.3 | 60.0 | 56.3 | 60.7 |
+| phase margin (deg) | 55.2 | 51.4 | 54.8 | 52.2 |
+| starts not locked in 7.5 us | 0 | 0 | 0 | 0 |
+| lock_time_us | 2.27 | 2.91 | 2.43 | 3.19 |
+| failed sequences of 26 | 0 | 0 | 0 | 0 |
+| flagged windows after a slip, most | 2 | 2 | 3 | 2 |
 
-The crossover stays within 3.8 to 4.3 MHz over the corners because the gm
-pump's gain follows its source resistor, while K_vco read at the settled
-lock point spreads from 104 to 130 MHz/V. The model's lock time is 7.5 µs at
-every corner because the helper's flag, as its fixture measures it, trips
-ahead of the first pump pulse, and some acquisitions stop in that band with
-the flag set and no charge moving (note on the helper flag's margin). At
-fast one late slip flags the four windows that declare a loss of lock,
-where the charge limit is least (note on the loss count). At slow and -40 °C
-the same run locks band 3 at K_vco 144.5 MHz/V and crosses over at
-4.61 MHz with 60.5 degrees, with lock_time 7.5 µs and no failed sequence.
+The pull, the lag and the memory cost 6 to 9 degrees of margin at tt, slow
+and slow and -40 °C. At fast the pull is positive and raises the crossover.
+Every start locks now that the flag sets only where the helper pump moves
+charge. The lock time at slow and -40 °C stays over its 3 us row (pending).
 
 The loop bench compares the model with ten transistor cycles after a 15 ps
-reference step in lock. On the CI run's tt cycles, rerun alone after the
-comparison's call to the pump fixture was mended, the model missed by
-12.9 % of the step (run lead/lp_test2, with K_vco 110 MHz/V from the lock
-run and 0.0300 fC/mV). Slow and fast were not read in that run. The miss at
-slow follows from the sampler's pull on the tank, which the model does not
-hold (note on the cause of the model's miss).
+reference step in lock, on the model bench's own set at the corner. On the
+present pump the model missed by 2.4, 25.4 and 13.1 % of the step at tt,
+slow and fast in the CI run of the work on the acquisition, and by 3.6, 25.3
+and 9.0 % on the +-160 uA pump with the 25 kOhm resistor (runs lead/loop_*). The transistor loop at slow still corrects less of the step
+in ten cycles than the model does.
 
 ## 5. Limits of the model
 
@@ -286,11 +284,9 @@ hold (note on the cause of the model's miss).
   pump's memory is one share of the previous period's held voltage, fitted
   where the pump is linear.
 - The helper's pulse is |h| - D wide, as the dz bench measures it, and
-  appears from the least pulse, which the sweep reads in steps of 50 ps. Near
-  the edge the circuit's pulses are narrower than that line, so the band in
-  which the flag is set and no charge moves differs from the flag fixture's:
-  44 ps wide on the up side at tt and missing on the down side in the model,
-  against 17 ps on either side on the fixture (run model_tt2).
-- The model has no leakage or noise to move a helper that has parked inside
-  that band, so an acquisition that ends there stays there.
+  appears from the least pulse, which the sweep reads in steps of 50 ps. The
+  flag fixture reads the flag's trip point in 2.5 ps steps, and the model
+  sets the flag at that point's margin beyond D.
+- The model has no leakage or noise, so a helper that parks stays parked
+  until the sequencer's timer ends the acquisition.
 - The model has no noise, so it gives no jitter figure.

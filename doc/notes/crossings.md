@@ -149,13 +149,21 @@ configuration).
 | Helper current, least and greatest (mA) | 0.6 to 1.0 | 0.617, 0.686 | 0.901, 1.003 | 0.933, 1.009 | 0.621, 0.673 |
 | Bandgap-style reference, helper current (mA) | | 0.616, 0.686 | 0.895, 0.997 | 0.939, 1.016 | 0.610, 0.661 |
 | First beta multiplier, helper current (mA) | | 0.490, 0.545 | 1.142, 1.266 | 1.218, 1.338 | 0.494, 0.538 |
-| gm pump limit, up and down (µA) | | 21.2, 22.3 | 34.1, 34.9 | 33.6, 34.4 | 22.7, 23.1 |
+| gm pump limit, up and down, +-120 uA legs (µA) | | 55.0, 58.1 | 74.2, 74.1 | 70.0, 71.3 | 61.7, 62.1 |
+| Earlier bare-pair gm pump, limit (µA) | | 21.2, 22.3 | 34.1, 34.9 | 33.6, 34.4 | 22.7, 23.1 |
 | First beta multiplier, gm pump limit (µA) | | 16.9, 17.7 | 42.8, 43.8 | 43.9, 45.3 | 18.1, 18.6 |
 | VMID (V) | | 0.855 | 0.855 | 0.855 | 0.945 |
 | Bias power (mW) | | 0.192 | 0.253 | 0.255 | 0.218 |
 | First beta multiplier, bias power (mW) | | 0.184 | 0.347 | 0.365 | 0.211 |
 | Least output after the 1 µs and 100 µs ramps (µA) | | 16.99, 16.99 | 24.15, 24.15 | 24.49, 24.49 | 16.81, 16.81 |
 | First beta multiplier, same (µA) | | 13.43, 13.43 | 30.76, 30.76 | 32.90, 32.90 | 13.39, 13.39 |
+
+The gm pump's limits come from the same bench on the pump with +-120 uA legs
+and a 33 kOhm source resistor (runs lead/pb_slow_cold, lead/pb_fast_hot_low,
+lead/pb_ss_passives_low and lead/pb_ff_passives_high of the work on the
+acquisition). The bias outputs and the helper currents of those runs equal
+the figures above to the digits given. The model bench was not run at the
+crossings on this pump.
 
 Every output lies within 15 to 26 µA at the crossings, and the bias starts
 on both ramps at each one, also with both pumps disabled as in reset (runs

@@ -10,7 +10,7 @@ the logic reads as a loss of lock (model_failed_sequences 1 of 26).
 
 ## Fix
 
-The legs were doubled to +-160 uA. The tails, fold sources, cascodes, output
+The legs were first doubled to +-160 uA. The tails, fold sources, cascodes, output
 mirrors, turn diode and dump follower each have twice the width at the same
 length. Timing the window from a source that does not follow gate delay was
 not taken, because it would move the strobe and with it the sampler's pull,
@@ -34,10 +34,27 @@ which read the 76 um gain within 1.5 %.
 | 100         | 4.70, 54.8    | 4.95, 49.8      | 3.49, 55.7      | 4.95, 50.9               |
 | 110         | 4.58, 55.3    | 4.80, 50.4      | 3.40, 55.8      | 4.77, 51.6               |
 
-The resistor is now 116 um long (about 38 kOhm), which leaves some margin at
-slow. The lower gain raises the static phase error from the pump's
-zero-input current, which the doubled legs had already raised. The offset
-bench on the doubled legs with the 25 kOhm resistor read -7.85 to +4.97 ps
-at slow and -2.67 to +4.17 ps at fast over 20 samples (runs pump2/offset_slow
-and pump2/offset_fast), against -5.75 to +3.11 and -2.35 to +2.95 ps before.
-The figures with the 38 kOhm resistor are those of the README's results.
+With legs of +-160 uA and a 38 kOhm resistor (116 um) the model met every
+row but lock_time_cold (3.045 us), and the static phase error at slow read
+-10.54 ps in one of its 60 values (runs lead/set2/model_* and
+lead/set2/offset_slow). The pump's zero-input current grows with its legs,
+and the lower gain that the margin at slow needs turns it into more phase
+(design review case X2). The offset bench on +-160 uA legs with 25 kOhm had
+read -7.85 to +4.97 ps at slow (run pump2/offset_slow).
+
+## Final sizing
+
+The legs are now +-120 uA (three-unit tails, six-unit fold sources) with a
+33 kOhm resistor (100 um). The dump follower keeps the doubled size, since it
+carries none of the legs' current. The table gives the model bench and the
+offset bench on it (runs lead/model_* and lead/offset_*, schematic).
+
+| Corner            | Limit (fC) | Detector gain (fC/rad) | Crossover (MHz) | Margin (deg) | Lock time (us) | Static phase error, 20 samples (ps) |
+|-------------------|------------|------------------------|-----------------|--------------|----------------|-------------------------------------|
+| tt                | 237.0      | 44.9                   | 3.99            | 55.2         | 2.27           | -5.30 to +3.50                      |
+| slow              | 195.3      | 41.2                   | 4.16            | 51.4         | 2.91           | -8.62 to +4.84                      |
+| fast              | 76.4       | 42.8                   | 3.23            | 54.8         | 2.43           | -3.01 to +4.38                      |
+| slow at -40 C     | 95.0       | 39.1                   | 4.25            | 52.2         | 3.19           | not run                             |
+
+No handover or slip of the 26 sequences fails at any of the four. The lock
+time at slow and -40 C stays 0.19 us over the row, and is pending.
