@@ -44,7 +44,8 @@ xrd   source_p   source_n   VSS                   sky130_fd_pr__res_high_po    w
 * so each leg carries 120 uA less the pair's current and the output spans
 * +-120 uA. The legs grew from +-80 uA for the charge limit at fast, where
 * the gated window is shortest. Legs of +-160 uA put the static phase error
-* at slow past 10 ps at the source resistor that the margin there needs. The folding cascodes hold the drains near VDD - 0.3 V whatever
+* at slow past 10 ps at the source resistor that the margin there needs.
+* The folding cascodes hold the drains near VDD - 0.3 V whatever
 * VCTRL is, and the output's pfet can be a standard-threshold device.
 xfgn  fold_bias  IB_GM      VSS        VSS        sky130_fd_pr__nfet_01v8      w=8     l=0.5  nf=2  ad=1.16  as=2.32  pd=8.58  ps=17.16  $ one unit into the fold bias
 xfgd  fold_bias  fold_bias  VDD        VDD        sky130_fd_pr__pfet_01v8      w=8     l=1    nf=2  ad=1.16  as=2.32  pd=8.58  ps=17.16  $ unit diode of the fold sources
