@@ -14,7 +14,8 @@ W1 to W10, which also close C1, and a review of those fixes gave X1 to
 X5. The first sign-off run of the fixes of the VCO and the bias gave M1,
 and moving the benches onto the real VCO and bias gave Y1 to Y3. The
 loop's redesign for 4 MHz closed W5, W6, X1, X2, X4 and X5, and a review of
-that redesign gave Z1 to Z7, which stand at the end of the table. The table below lists each fault with its
+that redesign gave Z1 to Z7. Later readings of the helper's charge and of
+the duty trim gave Q1 and Q2, which stand at the end of the table. The table below lists each fault with its
 failing case, its severity, the fix taken and the test or run that covers it.
 A test that belongs to work not yet built is marked as not yet run. Figures
 come from the schematic, in single-bench `signoff sim` runs at each corner
@@ -671,3 +672,9 @@ those of S1, which come from a hand run of the sampler at tt.
      - row helper_idle_mismatch, eight samples a corner at 8 um: least
        margins 35.1, 34.7 and 16.3 ps at tt, slow and fast (CI run of the
        work on the acquisition).
+   * - Q2
+     - A code trimmed at 27 °C and 1.8 V misses 49 to 51 % at 125 °C and
+       1.71 V.
+     - minor
+     - Documented in both READMEs. Writing RESTART trims again.
+     - none, documents only

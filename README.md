@@ -66,7 +66,7 @@ project's own. Rows that are not met, and parts not built yet, are listed in
 | Helper idle margin, 8 samples (dz, own row) | at least 0 ps | 35.1 to 50.9 | 34.7 to 70.0 | 16.3 to 31.9 | met |
 | Reference spur, ten transistor cycles held in lock (loop) | at most -45 dBc | -52.4 | -49.1 | -48.2 | met |
 | Spur of the sampler's tank load, open loop (sampler_load, own row) | at most -45 dBc | -52.2 | -48.8 | -47.4 | met |
-| Duty after trim, 20 samples (outbuf) | 49 to 51 % | 49.96 to 50.22 | 49.82 to 50.06 | 49.92 to 50.32 | met |
+| Duty after trim, 20 samples (outbuf) | 49 to 51 % | 49.96 to 50.22 | 49.82 to 50.06 | 49.92 to 50.32 | met, trimmed at each corner (note below) |
 | Duty before trim, 20 samples (outbuf, stretch) | 48 to 52 % | 48.37 to 50.18 | 49.41 to 51.43 | 48.46 to 50.14 | met |
 | CLK_OUT edges with the VCO still (outbuf, own row) | 0 | 0 | 0 | 0 | met |
 | Frequency error in lock, settling run (loop) | at most 20 ppm | 4.01 | 4.90 | 0.007 | met |
@@ -81,6 +81,11 @@ project's own. Rows that are not met, and parts not built yet, are listed in
 | Flag's trip less the pump's first charge (model, own row) | at most 0 ps | -5.0 | -5.0 | -2.5 | met; -5.0 at slow, -40 °C |
 | Failed cases of 27 (logic) | 0 | 0 | | | met |
 | VCO phase noise, jitter, flow | | | | | not built, pending |
+
+The duty rows are trimmed at each corner. The trim holds at the supply and
+temperature at which the SAR ran, and a relock keeps it. A code trimmed at
+27 °C and 1.8 V fails 49 to 51 % at 125 °C and 1.71 V. Writing RESTART trims
+again, after a new band search and lock.
 
 The model bench measures the helper's dead zone D, its offset o at the
 pump's charge zero and the least up and down pulses p_up and p_down on the

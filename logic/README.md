@@ -172,6 +172,10 @@ or below 50 %). It runs once with CHOP low (code c0) and once with CHOP high
 offset. A final code of 0 or 63 sets CAL_FAIL (TRIM_FAIL) and keeps CLK_READY
 low. CHOP returns low after the SAR.
 
+The trim holds at the supply and temperature at which the SAR ran, and a
+relock keeps it. A code trimmed at 27 °C and 1.8 V fails 49 to 51 % at 125 °C
+and 1.71 V. Writing RESTART trims again, after a new band search and lock.
+
 ### 2.4 Bounds and failures
 
 Every wait in the sequence is bounded by a count of logic cycles. A count
