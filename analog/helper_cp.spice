@@ -20,19 +20,25 @@ xiub  usb    VSS    VSS VDD VDD upn        sky130_fd_sc_hd__inv_8
 xiup  upn    VSS    VSS VDD VDD upp        sky130_fd_sc_hd__inv_8
 xndn  DND    FLL_EN VSS VSS VDD VDD dna    sky130_fd_sc_hd__nand2_4
 xida  dna    VSS    VSS VDD VDD dnb        sky130_fd_sc_hd__inv_4
-xidb  dnb    VSS    VSS VDD VDD dnn        sky130_fd_sc_hd__inv_8
+xids  dst    VSS    VSS VDD VDD dsb        sky130_fd_sc_hd__inv_4
+xidb  dsb    VSS    VSS VDD VDD dnn        sky130_fd_sc_hd__inv_8
 xidn  dnn    VSS    VSS VDD VDD dnp        sky130_fd_sc_hd__inv_8
 xien  FLL_EN VSS    VSS VDD VDD enb        sky130_fd_sc_hd__inv_1
 
 * ----------------------------------------------------------------------------
-* Up pulse stretch
+* Pulse stretch
 * ----------------------------------------------------------------------------
 
 * Every up pulse is held on for a fixed time after UPD falls, to pay for the
 * width that the up source loses while its node settles on the switch's
 * level. The weak pfet's recovery tracks the loss, which is longest at slow.
+* Down pulses get the same stretch, so that a DND pulse as narrow as an UPD
+* pulse reaches its switch. Without it the down side swallowed pulses about
+* 25 ps wider than the up side at slow, and the charge window sat off centre.
 xmst  ust    upb    VSS   VSS sky130_fd_pr__nfet_01v8 w=2    l=0.15       ad=0.58  as=0.58  pd=4.58   ps=4.58    $ pulls ust low in a few ps
 xmsr  ust    VSS    VDD   VDD sky130_fd_pr__pfet_01v8 w=0.7  l=0.15       ad=0.203  as=0.203  pd=2.0  ps=2.0     $ weak, sets the stretch
+xmdt  dst    dnb    VSS   VSS sky130_fd_pr__nfet_01v8 w=2    l=0.15       ad=0.58  as=0.58  pd=4.58   ps=4.58    $ as the up stretch
+xmdr  dst    VSS    VDD   VDD sky130_fd_pr__pfet_01v8 w=0.7  l=0.15       ad=0.203  as=0.203  pd=2.0  ps=2.0
 
 * ----------------------------------------------------------------------------
 * Bias mirrors

@@ -29,19 +29,19 @@ xrdx  rd3    VSS VSS VDD VDD rdx  sky130_fd_sc_hd__inv_1                    $ lo
 * plus the narrowest pulse that a lead gate passes. Gate delays cancel between the pairs.
 * The RC is a long resistor into the next inverter's input alone. The minimum MIM on that node
 * gave a half-width of 118 ps at slow, and with the inv_2 driving it the delay followed the gates.
-* The helper pump passes no pulse narrower than about 60 to 100 ps, so it first moves charge well
-* past D. A 15.5 um resistor that centred D itself put that point past half a VCO period on the
-* early side at slow and -40 C, where the helper then let the sampler pull towards the next edge.
+* The pump's chains swallow UPD and DND pulses up to 60 to 120 ps wide, so the window in which the
+* pump moves no charge is wider than the pulse-free one. The resistor sets that charge window,
+* about +-70 ps at fast and +-100 ps at slow and -40 C.
 xre1  refd   VSS VSS VDD VDD re1  sky130_fd_sc_hd__inv_2
 xre2  re1    VSS VSS VDD VDD refe sky130_fd_sc_hd__inv_1
 xrl1  refd   VSS VSS VDD VDD rl1  sky130_fd_sc_hd__inv_2
-xrrl  rl1    rl2 VSS sky130_fd_pr__res_high_po w=0.35 l=8                   $ about 8 kOhm into one inverter input, D of 43 ps at fast
+xrrl  rl1    rl2 VSS sky130_fd_pr__res_high_po w=0.35 l=15.5                $ about 15 kOhm into one inverter input
 xrl3  rl2    VSS VSS VDD VDD refl sky130_fd_sc_hd__inv_1
 
 xde1  DIV    VSS VSS VDD VDD de1  sky130_fd_sc_hd__inv_2
 xde2  de1    VSS VSS VDD VDD dive sky130_fd_sc_hd__inv_1
 xdl1  DIV    VSS VSS VDD VDD dl1  sky130_fd_sc_hd__inv_2
-xrdl  dl1    dl2 VSS sky130_fd_pr__res_high_po w=0.35 l=8                   $ matches the REFP resistor
+xrdl  dl1    dl2 VSS sky130_fd_pr__res_high_po w=0.35 l=15.5                $ matches the REFP resistor
 xdl3  dl2    VSS VSS VDD VDD divl sky130_fd_sc_hd__inv_1
 
 * ----------------------------------------------------------------------------
@@ -52,8 +52,12 @@ xdl3  dl2    VSS VSS VDD VDD divl sky130_fd_sc_hd__inv_1
 * avoids the lock-up of a PFD with an instant reset. The copies' spread must stay well below the
 * clock-to-output and reset delay, or a late edge that lands inside the reset sets its flop again
 * after the reset and holds the detector in one state.
-xfuu  refl     VDD up_rst VSS VSS VDD VDD up_ref up_refb sky130_fd_sc_hd__dfrbp_1
-xfud  dive     VDD up_rst VSS VSS VDD VDD up_div up_divb sky130_fd_sc_hd__dfrbp_1
+* The flops are dfrbp_2, whose Q_N falls about one stage after its Q rises (about 95 ps at slow).
+* The lead gate takes Q of one flop and Q_N of the other, so every lead pulse starts that much
+* wider and the pulse that reaches the pump's switches grows with the gate delays that swallow
+* it. With dfrbp_1 the charge window was +-162 ps at slow against +-103 ps at fast.
+xfuu  refl     VDD up_rst VSS VSS VDD VDD up_ref up_refb sky130_fd_sc_hd__dfrbp_2
+xfud  dive     VDD up_rst VSS VSS VDD VDD up_div up_divb sky130_fd_sc_hd__dfrbp_2
 xrua  up_ref   up_div VSS VSS VDD VDD up_rsn  sky130_fd_sc_hd__nand2_1
 xru1  up_rsn   VSS    VSS VDD VDD up_rs1      sky130_fd_sc_hd__inv_1
 xru2  up_rs1   VSS    VSS VDD VDD up_rst      sky130_fd_sc_hd__inv_1
@@ -70,8 +74,8 @@ xou3  upo2     VSS     VSS VDD VDD UPD        sky130_fd_sc_hd__inv_4
 * Down detector, early REFP against late DIV
 * ----------------------------------------------------------------------------
 
-xfdu  refe     VDD dn_rst VSS VSS VDD VDD dn_ref dn_refb sky130_fd_sc_hd__dfrbp_1
-xfdd  divl     VDD dn_rst VSS VSS VDD VDD dn_div dn_divb sky130_fd_sc_hd__dfrbp_1
+xfdu  refe     VDD dn_rst VSS VSS VDD VDD dn_ref dn_refb sky130_fd_sc_hd__dfrbp_2
+xfdd  divl     VDD dn_rst VSS VSS VDD VDD dn_div dn_divb sky130_fd_sc_hd__dfrbp_2
 xrna  dn_ref   dn_div VSS VSS VDD VDD dn_rsn  sky130_fd_sc_hd__nand2_1
 xrn1  dn_rsn   VSS    VSS VDD VDD dn_rs1      sky130_fd_sc_hd__inv_1
 xrn2  dn_rs1   VSS    VSS VDD VDD dn_rst      sky130_fd_sc_hd__inv_1
@@ -101,7 +105,10 @@ xcul1 VDD    cupn VDD VDD sky130_fd_pr__pfet_01v8 w=60  l=0.15 nf=12  ad=8.7   a
 xcul2 VDD    cupp VDD VDD sky130_fd_pr__pfet_01v8 w=30  l=0.15 nf=6   ad=4.35  as=5.8   pd=31.74 ps=42.32   $ half the dump switch, sets the trip
 xcdn  DND    VDD VSS VSS VDD VDD cda  sky130_fd_sc_hd__nand2_4                                   $ as the pump's, FLL_EN high
 xcda  cda    VSS VSS VDD VDD cdb  sky130_fd_sc_hd__inv_4
-xcdb  cdb    VSS VSS VDD VDD cdnn sky130_fd_sc_hd__inv_8
+xcdt  cdst   cdb VSS VSS sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58    $ the pump's down stretch
+xcdr  cdst   VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.7  l=0.15 ad=0.203  as=0.203  pd=2.0   ps=2.0
+xcds  cdst   VSS VSS VDD VDD cdsb sky130_fd_sc_hd__inv_4
+xcdb  cdsb   VSS VSS VDD VDD cdnn sky130_fd_sc_hd__inv_8
 xcdp  cdnn   VSS VSS VDD VDD cdp  sky130_fd_sc_hd__inv_8
 xcdl1 VSS    cdnn VSS VSS sky130_fd_pr__nfet_01v8 w=24  l=0.15 nf=6   ad=3.48  as=4.64  pd=25.74 ps=34.32   $ dump switch gate
 xcdl2 VSS    cdp  VSS VSS sky130_fd_pr__nfet_01v8 w=12  l=0.15 nf=3   ad=1.74  as=2.32  pd=12.87 ps=17.16   $ half the down switch, sets the trip

@@ -1041,7 +1041,13 @@ def helper_flag(runner, params):
     table = np.vstack([coarse, fine[1:]])
     found = flag_margins(table[np.argsort(table[:, 0], kind="stable")])
     up, down = found["up"], found["down"]
-    params = replace(params, flag_margin_up_s=up["margin"], flag_margin_down_s=down["margin"])
+
+    # The pump's chains swallow pulses well past the PFD's least one, so the model's helper moves
+    # charge only from the fixture's first charge on, taken past the fixture's own dead-zone edge.
+    charge_up = max(up["charge"] - up["edge"], params.min_pulse_up_s)
+    charge_down = max(down["charge"] - down["edge"], params.min_pulse_down_s)
+    params = replace(params, flag_margin_up_s=up["margin"], flag_margin_down_s=down["margin"],
+                     min_pulse_up_s=charge_up, min_pulse_down_s=charge_down)
     dead, offset = params.dead_zone_s, params.helper_offset_s
     figures = {
         "flag_fixture_dead_zone_ps": (up["edge"] + down["edge"]) / 2 * 1e12,
@@ -1056,8 +1062,12 @@ def helper_flag(runner, params):
         "flag_gap_ps": max(up["gap"], down["gap"]) * 1e12,
         "flag_margin_up_ps": up["margin"] * 1e12,
         "flag_margin_down_ps": down["margin"] * 1e12,
-        "slip_trip_late_ps": (dead - offset + min(up["margin"], params.min_pulse_up_s)) * 1e12,
-        "slip_trip_early_ps": -(dead + offset + min(down["margin"], params.min_pulse_down_s)) * 1e12,
+        "charge_pulse_up_ps": charge_up * 1e12,
+        "charge_pulse_down_ps": charge_down * 1e12,
+        "charge_window_up_ps": (dead - offset + charge_up) * 1e12,
+        "charge_window_down_ps": -(dead + offset + charge_down) * 1e12,
+        "slip_trip_late_ps": (dead - offset + up["margin"]) * 1e12,
+        "slip_trip_early_ps": -(dead + offset + down["margin"]) * 1e12,
     }
     return params, figures
 

@@ -73,7 +73,7 @@ def pump_charge(params, volts):
 def helper_pulse_width(params, error_s):
     """Signed width of the helper pump pulse left after the dead zone (positive is UP).
 
-    A pulse narrower than the PFD's smallest output never reaches UPD or DND, so it does not pump.
+    A pulse narrower than the least one that moves charge through the pump's chains does not pump.
     """
     excess = abs(error_s) - params.dead_zone_s
     smallest = params.min_pulse_up_s if error_s > 0 else params.min_pulse_down_s
@@ -85,8 +85,8 @@ def helper_pulse_width(params, error_s):
 def helper_flagged(params, error_s):
     """HELPER_FLAG after a period with this error, whether or not a pulse reaches UPD or DND.
 
-    The flag's stretcher takes the lead gates' outputs through inverters of its own, so a runt that
-    never reaches half swing on UPD or DND still sets it. The margins past D come from the flag fixture.
+    The flag is set from copies of the pump's input chains, and its margins past D come from the flag
+    fixture.
     """
     if error_s > 0:
         return error_s > params.dead_zone_s + params.flag_margin_up_s

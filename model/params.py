@@ -170,7 +170,7 @@ class LoopParams:
     c2_f: float
     vmid: float
     vdd: float
-    min_pulse_up_s: float = 0.0  # narrower helper pulses never leave the PFD
+    min_pulse_up_s: float = 0.0  # narrower helper pulses move no charge through the pump
     min_pulse_down_s: float = 0.0
     lost_up_s: float = 0.0       # pulse width less the pump's charge over its current; negative where
     lost_down_s: float = 0.0     # the up pump's stretch after UPD falls gives more than it loses

@@ -4,6 +4,7 @@
 
 import math
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -281,6 +282,26 @@ def test_flag_gap_takes_the_larger_side_in_both_orders(monkeypatch, moves, worst
     assert [name for name, _ in asked] == ["model_flag_run", "model_flag_fine"]
     assert figures["flag_gap_ps"] == pytest.approx(worst, abs=1e-9)
     assert sorted((figures["flag_gap_up_ps"], figures["flag_gap_down_ps"])) == pytest.approx([-10.0, 10.0])
+
+
+@pytest.mark.parametrize("moves", [(141e-12, 121e-12), (121e-12, 141e-12)])
+def test_model_helper_moves_charge_from_the_first_charge_in_both_orders(monkeypatch, moves):
+    runner, _ = flag_runner(monkeypatch, moves=moves)
+    params, figures = bench.helper_flag(runner, nominal())
+    # first charge halfway between the 2.5 ps pairs about each move, past the 40 ps edge
+    up, down = (move + 1.25e-12 - 40e-12 for move in moves)
+    assert params.min_pulse_up_s == pytest.approx(up, abs=1.5e-12)
+    assert params.min_pulse_down_s == pytest.approx(down, abs=1.5e-12)
+    assert figures["charge_window_up_ps"] == pytest.approx((80e-12 - 10e-12 + up) * 1e12, abs=1.5)
+    assert figures["charge_window_down_ps"] == pytest.approx(-(80e-12 + 10e-12 + down) * 1e12, abs=1.5)
+    assert figures["slip_trip_late_ps"] == pytest.approx(80 - 10 + 91.25, abs=1.5)
+
+
+def test_model_helper_keeps_the_least_pulse_where_the_charge_comes_first(monkeypatch):
+    runner, _ = flag_runner(monkeypatch, moves=(41e-12, 41e-12), appear=41e-12)
+    params, _ = bench.helper_flag(runner, replace(nominal(), min_pulse_up_s=60e-12, min_pulse_down_s=55e-12))
+    assert params.min_pulse_up_s == pytest.approx(60e-12)
+    assert params.min_pulse_down_s == pytest.approx(55e-12)
 
 
 def test_flag_table_reads_each_pair():
