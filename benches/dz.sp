@@ -66,7 +66,8 @@ xdiv_buf vco_n vcod vdd 0                                  div_buf
 xdiv16   vcod div vdd 0                                    div16
 xcnt     div cnt vdd 0                                     cnt_div4
 xpfd     refp div clr upd dnd flag vdd 0                   pfd_dz
-xhelper  upd dnd fll_en ib_cp vctrl vdd 0                  helper_cp
+xhelper  upd dnd fll_en ib_cp vctrl_cp vdd 0               helper_cp
+vhelper  vctrl_cp vctrl 0
 xout_buf vco_p trim0 trim1 trim2 trim3 trim4 trim5 clk_out vdd 0  out_buf
 
 * ----------------------------------------------------------------------------
@@ -109,7 +110,7 @@ cload    clk_out  0  55f
 + v(xvco.xbank.sp3)={0.56*vdd} v(xvco.xbank.sn3)={0.56*vdd} v(xvco.xbank.bias3)={0.56*vdd}
 + v(xvco.xbank.vmid)={0.56*vdd}
 
-.save v(vdd) v(vco_p) v(vco_n) v(strb) v(refb) v(refp) v(xpfd.refd) v(vcod) v(div) v(upd) v(dnd)
+.save v(vdd) v(vco_p) v(vco_n) v(strb) v(refb) v(refp) v(xpfd.refd) v(vcod) v(div) v(upd) v(dnd) i(vhelper)
 
 .control
 set num_threads=1
@@ -124,17 +125,23 @@ option klu
 * VCTRL then moves to the lock point along a typical gain. The reference's
 * rising edges fall at 1 ns plus whole periods, so t_check lies in a low half.
 * The tank reaches its full swing and frequency within 2 ns of the kick at
-* every corner, so the probe reads it from then on.
+* every corner, so the probe reads it from then on. The search of the charge
+* window (see Sweep) takes coarse steps, halves its brackets to under fine,
+* jumps by jump into the window and stops after longest cycles. Halving an
+* 80 ps bracket four times leaves 5 ps.
 let f_target   = 3.2e9
 let band_start = 7
 let band_share = 0.0203
 let kvco       = 95e6
 let vmid       = 0.9
-let slide      = 50p
-let jump       = 100p
+let coarse     = 80p
+let fine       = 6p
+let jump       = 120p
+let widest     = 130p
 let sweep_from = 320p
+let outward    = 3
 let longest    = 24
-let after_up   = 3.6
+let charge_edge = 4f
 let settling   = 1.002
 let t_probe    = 7.5n
 let t_check    = 15.5n
@@ -245,11 +252,11 @@ let replica = t_refd - t_refp
 * Sweep
 * ----------------------------------------------------------------------------
 
-* The reference now runs slide short of sixteen VCO periods, so DIV drifts
-* later against REFP by slide a cycle. The first cycle of the sweep has DIV
-* sweep_from ahead of the PFD's replica delay, far enough for three DND
-* pulses to fit at the widest dead zone.
-let period = t_div16 - slide
+* The reference now runs coarse short of sixteen VCO periods, so DIV drifts
+* later against REFP by about coarse a cycle. The first cycle of the sweep has
+* DIV sweep_from ahead of the PFD's replica delay, beyond the DND side's edge
+* of the helper's charge window.
+let period = t_div16 - coarse
 let first = t_div - path - replica + sweep_from
 let count = floor((t_read + 0.5n - first) / t_div16) + 1
 let first = first + count * t_div16
@@ -257,9 +264,10 @@ let width = period / 2 - 40p
 alter @vref[pulse] = [ 0 $&high $&first 40p 40p $&width $&period ]
 
 * The VCO is still settling from the band change, and its frequency rose by
-* up to 0.3 % over the sweep at slow. The period is set again in the second
-* cycle's low half from the VCO's frequency over the first cycles.
-let t_fix = first + 1.75 * period
+* up to 0.3 % over the sweep at slow. Sixteen of its periods are read again in
+* the second cycle's low half, where the search below starts.
+let edge = first + period
+let t_fix = edge + 0.7 * period
 let t_from = first + 0.1 * period
 delete all
 stop when time > $&t_fix
@@ -267,73 +275,239 @@ resume
 meas tran w_a when v(vco_p)=v(vco_n) rise=1 td=$&t_from
 meas tran w_b when v(vco_p)=v(vco_n) rise=23 td=$&t_from
 let f_vco = 22 / (w_b - w_a)
-let next = first + 2 * period
-let period = 16 / f_vco - slide
-let width = period / 2 - 40p
-let t_last = next + longest * period
-alter @vref[pulse] = [ 0 $&high $&next 40p 40p $&width $&period ]
+let t16 = 16 / f_vco
 
-* DND cycles
-* Each cycle is read in its low half, after its DND pulse. The first cycle
-* without one ends the DND side.
-let edge = next
-let seen = 0
-let quiet = 0
-while quiet eq 0
-  let t_look = edge + 0.6 * period
-  if t_look > t_last
-    break
+* Search of the charge window
+* Each cycle is read in its low half, after the helper's pulse: the charge
+* that helper_cp moved into VCTRL from 0.35 of sixteen VCO periods before its
+* REFB edge to 0.65 after it, and the helper's error err, DIV's rising edge
+* less REFD's. A cycle moving less than charge_edge either way is quiet. The
+* next REFB edge is then placed so that err moves to the phase's target. The
+* VCO drifts on against t16, so DIV moved by 2 to 9 ps a cycle less than
+* planned at slow (run dzq_try1_slow); the last cycle's shortfall is added to
+* the next step.
+*   1  DND side: coarse steps while the helper pulls down. Where the first
+*      cycle is already quiet, the steps go outward, at most outward of them.
+*   2  DND edge: the innermost charged cycle lo and the outermost quiet cycle
+*      hi bracket the edge, and each cycle halves the bracket until it is
+*      under fine. A charged cycle above hi goes back to 1.
+*   3  Window: a jump past hi, then coarse steps until the helper pulls up.
+*   4  UP edge: the innermost quiet cycle lo and the charged cycle hi, halved
+*      as in 2. The run then goes on to 0.9 of the last period, so that the
+*      post script's window holds the last cycle.
+* No step exceeds widest either way, so that the VCO's phase at the hold
+* moves by under half a period a cycle. A charge of the wrong sign on a side,
+* a failed measure or more than longest cycles ends the sweep there, so the
+* post script finds an edge missing or unresolved and fails.
+let phase = 1
+let cycles = 0
+let out_steps = 0
+let dn_seen = 0
+let quiet_seen = 0
+let quiet_at = 0
+let lo = 0
+let hi = 0
+let dn_hi = 0
+let quiet_up = 0
+let target = 0
+let step = 0
+let err_last = 0
+let shortfall = 0
+let done = 0
+while done eq 0
+  let t_open = edge - 0.35 * t16
+  let t_look = edge + 0.65 * t16
+  if cycles > 0
+    delete all
+    stop when time > $&t_look
+    resume
   end
-  delete all
-  stop when time > $&t_look
-  resume
-  meas tran dn_top max v(dnd) from=$&edge to=$&t_look
-  if dn_top > vhalf
-    let seen = 1
-  else
-    if seen eq 1
-      let quiet = 1
+  let q_cyc = 1
+  let t_rd = 0
+  let t_dv = 0
+  meas tran q_cyc integ i(vhelper) from=$&t_open to=$&t_look
+  meas tran t_rd when v(xpfd.refd)=$&vhalf rise=1 td=$&edge
+  let t_dfrom = t_rd - 0.5 * t16
+  meas tran t_dv when v(div)=$&vhalf rise=1 td=$&t_dfrom
+  let err = t_dv - t_rd
+  if cycles > 0
+    let shortfall = step - (err - err_last)
+  end
+  let err_last = err
+  let cycles = cycles + 1
+  let kind = 0
+  if q_cyc > charge_edge
+    let kind = 1
+  end
+  if q_cyc < -charge_edge
+    let kind = -1
+  end
+  echo "dz_cycle $&cycles phase $&phase err $&err charge $&q_cyc"
+  if abs(q_cyc) > 1e-9
+    echo "dz_sweep: the charge of cycle $&cycles was not measured"
+    let done = 1
+  end
+  if t_rd < edge
+    echo "dz_sweep: no REFD edge in cycle $&cycles"
+    let done = 1
+  end
+  if t_dv < t_dfrom
+    echo "dz_sweep: no DIV edge in cycle $&cycles"
+    let done = 1
+  end
+
+* The phases are taken in reverse, so that a cycle that ends one phase is
+* not read again by the next.
+  if phase eq 4
+    if kind eq -1
+      echo "dz_sweep: DND charge on the UP side at $&err"
+      let done = 1
+    end
+    if kind eq 0
+      if err > lo
+        if err < hi
+          let lo = err
+        end
+      end
+    end
+    if kind eq 1
+      if err < hi
+        let hi = err
+        if err < lo
+          let lo = dn_hi
+        end
+      end
+    end
+    let target = (lo + hi) / 2
+    if hi - lo < fine
+      let phase = 5
     end
   end
-  let edge = edge + period
-end
+  if phase eq 3
+    if kind eq -1
+      echo "dz_sweep: DND charge inside the window at $&err"
+      let done = 1
+    end
+    if kind eq 0
+      let quiet_up = err
+      let target = err + coarse
+    end
+    if kind eq 1
+      let lo = quiet_up
+      if err < quiet_up
+        let lo = dn_hi
+      end
+      let hi = err
+      let target = (lo + hi) / 2
+      let phase = 4
+      if hi - lo < fine
+        let phase = 5
+      end
+    end
+  end
+  if phase eq 2
+    if kind eq 1
+      echo "dz_sweep: UP charge on the DND side at $&err"
+      let done = 1
+    end
+    if kind eq -1
+      if err > lo
+        let lo = err
+      end
+      let target = (lo + hi) / 2
+      if err > hi
+        let target = err + coarse
+        let phase = 1
+      end
+    end
+    if kind eq 0
+      if err > lo
+        if err < hi
+          let hi = err
+        end
+      end
+      let target = (lo + hi) / 2
+    end
+    if phase eq 2
+      if hi - lo < fine
+        let dn_hi = hi
+        let quiet_up = hi
+        let target = hi + jump
+        let phase = 3
+      end
+    end
+  end
+  if phase eq 1
+    if kind eq 1
+      echo "dz_sweep: UP charge on the DND side at $&err"
+      let done = 1
+    end
+    if kind eq -1
+      let lo = err
+      let dn_seen = 1
+      let target = err + coarse
+      if quiet_seen eq 1
+        if quiet_at > err
+          let hi = quiet_at
+          let target = (lo + hi) / 2
+          let phase = 2
+        end
+      end
+    end
+    if kind eq 0
+      let quiet_seen = 1
+      let quiet_at = err
+      if dn_seen eq 1
+        if err > lo
+          let hi = err
+          let target = (lo + hi) / 2
+          let phase = 2
+        end
+      else
+        let out_steps = out_steps + 1
+        let target = err - coarse
+        if out_steps > outward
+          echo "dz_sweep: no DND charge within $&outward outward steps"
+          let done = 1
+        end
+      end
+    end
+  end
 
-* Quiet window
-* Past the last DND pulse the window is at least 130 ps deep at every
-* corner, so one cycle slides by jump before the sweep goes on by slide to
-* the first UPD pulse.
-let hop = 16 / f_vco - jump
-let edge = edge - period + hop
-let t_look = edge + 0.6 * hop
-alter @vref[pulse] = [ 0 $&high $&edge 40p 40p $&width $&hop ]
-delete all
-stop when time > $&t_look
-resume
-let edge = edge + period
-alter @vref[pulse] = [ 0 $&high $&edge 40p 40p $&width $&period ]
-delete all
-stop when v(upd) > $&vhalf
-stop when time > $&t_last
-resume
-let t_up = time[length(time) - 1]
-
-* UPD cycles
-* The sweep ends once the first UPD pulse is followed by three more cycles.
-* The first pulse is at least the narrowest that the PFD passes, over 30 ps,
-* so the next three give the UPD fit its three pulses over 80 ps.
-let t_stop = t_up + after_up * period
-if t_stop < t_last
-  delete all
-  stop when time > $&t_stop
-  resume
+  if cycles > longest - 1
+    echo "dz_sweep: no window found in $&longest cycles"
+    let done = 1
+  end
+  if phase eq 5
+    let t_end = edge + 0.9 * t16
+    delete all
+    stop when time > $&t_end
+    resume
+    let done = 1
+  end
+  if done eq 0
+    let step = target - err + shortfall
+    if step > widest
+      let step = widest
+    end
+    if step < -widest
+      let step = -widest
+    end
+    let edge = edge + t16 - step
+    let period = t16 - step
+    let width = period / 2 - 40p
+    alter @vref[pulse] = [ 0 $&high $&edge 40p 40p $&width $&period ]
+  end
 end
 
 echo "band_code = $&band"
 echo "vctrl_v = $&vctrl"
 echo "probe_f_ghz = $&f_probe"
+* The plan: the sweep's first REFB edge, and the reference period of a cycle
+* with no step, sixteen VCO periods.
 echo "sweep_start $&first" > dz_plan.txt
-echo "reference_period $&period" >> dz_plan.txt
-wrdata dz_wave.txt v(vdd) v(strb) v(vco_p)-v(vco_n) v(refp) v(div) v(upd) v(dnd) v(vco_n) v(vcod)
+echo "reference_period $&t16" >> dz_plan.txt
+wrdata dz_wave.txt v(vdd) v(strb) v(vco_p)-v(vco_n) v(refp) v(div) v(upd) v(dnd) v(vco_n) v(vcod) v(xpfd.refd) i(vhelper)
 .endc
 
 .end

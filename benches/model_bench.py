@@ -683,7 +683,8 @@ def smallest_pulse(predicted, measured):
 
 
 def helper_gate(sweep, vdd):
-    """Dead zone D, lock offset o and the least UP and DN pulse, all in s, by the dz bench's definition."""
+    """Dead zone D, lock offset o and the least UP and DN pulse, all in s, by the PFD pulse fit that the
+    dz bench read before it took the helper pump's charge window."""
     wave = {"time": sweep["time"], "vdd": sweep["vdd"], "strb": sweep["strb"], "vdiff": sweep["vdiff"],
             "upd": sweep["upd"], "dnd": sweep["dnd"]}
     slide, up, down = deadzone.cycle_table(wave)

@@ -15,7 +15,18 @@ F_TARGET  = 3.2e9
 BAND_STEP = 32e6
 WAVE_FILE = "dz_wave.txt"
 PLAN_FILE = "dz_plan.txt"
-WAVE_NAMES = ["vdd", "strb", "vdiff", "refp", "div", "upd", "dnd", "vco_n", "vcod"]
+WAVE_NAMES = ["vdd", "strb", "vdiff", "refp", "div", "upd", "dnd", "vco_n", "vcod", "refd", "ihelper"]
+
+# A cycle in which helper_cp moves less charge than this into or out of VCTRL is quiet.
+CHARGE_EDGE = 4e-15
+# Widest slide between the quiet and the charged cycle that bracket an edge. The deck halves each
+# bracket of helper error to under 6 ps, and the slide moves against the helper error by a few ps
+# from cycle to cycle.
+MAX_BRACKET_PS = 12.0
+MIN_CYCLES = 8
+# The slide and the helper error move together, apart from the VCO's drift against DIV, which was
+# under 10 ps over a sweep at slow. A slide unwrapped across a slipped VCO period moves 312.5 ps off.
+MAX_AXIS_SPREAD_PS = 60.0
 
 # Driven by the VCO core, pulses up to about 100 ps wide shrink faster than the phase, and runts
 # of 30 to 35 ps appear under mismatch. Fitted from 15 ps, repeated runs at slow differed by
@@ -52,13 +63,12 @@ def pulse_width(time, value, level, start, stop):
     return float(np.sum(np.diff(bounds)[high]))
 
 
-def cycle_table(wave, skip=2, start=None, launch=False):
-    """Slide of the VCO phase against the hold instant, and UPD and DND widths, one row a cycle (ps).
+def sweep_holds(wave, skip=2, start=None):
+    """Hold instants of the sweep's cycles (s), the reference period (s) and the VCO's rising
+    differential zero crossings (s).
 
-    The hold instant is the falling edge of STRB. The phase is the VCO's rising differential zero
-    crossing nearest that instant, unwrapped over the sweep. Holds before start are dropped, then
-    skip more. With launch set, each row's phase is taken at the VCO edge that launched that
-    cycle's DIV edge instead (see launch_shift).
+    The hold instant is the falling edge of STRB. Holds before start are dropped, then skip more,
+    then those whose window of a period centred on the hold leaves the waveform.
     """
     time = wave["time"]
     half = float(np.median(wave["vdd"])) / 2
@@ -71,7 +81,19 @@ def cycle_table(wave, skip=2, start=None, launch=False):
     holds = holds[skip:]
     period = np.median(np.diff(holds))
     holds = holds[(holds - period / 2 > time[0]) & (holds + period / 2 < time[-1])]
+    return holds, period, zeros
 
+
+def cycle_table(wave, skip=2, start=None, launch=False):
+    """Slide of the VCO phase against the hold instant, and UPD and DND widths, one row a cycle (ps).
+
+    The phase is the VCO's rising differential zero crossing nearest the hold instant (see
+    sweep_holds), unwrapped over the sweep. With launch set, each row's phase is taken at the VCO
+    edge that launched that cycle's DIV edge instead (see launch_shift).
+    """
+    time = wave["time"]
+    half = float(np.median(wave["vdd"])) / 2
+    holds, period, zeros = sweep_holds(wave, skip, start)
     phase, up, down = [], [], []
     for hold in holds:
         nearest = zeros[np.argmin(np.abs(zeros - hold))]
@@ -82,6 +104,47 @@ def cycle_table(wave, skip=2, start=None, launch=False):
     if launch:
         phase = phase + launch_shift(wave, holds, zeros, period)
     return phase, np.array(up), np.array(down)
+
+
+def integral(time, value, start, stop):
+    """Integral of value from start to stop, by the trapezoid rule on the samples with the ends
+    interpolated."""
+    inside = (time > start) & (time < stop)
+    if np.count_nonzero(inside) < 2:
+        raise DeadZoneError(f"no samples between {start:.4g} s and {stop:.4g} s")
+    t = np.concatenate(([start], time[inside], [stop]))
+    v = np.concatenate(([np.interp(start, time, value)], value[inside], [np.interp(stop, time, value)]))
+    return float(np.trapezoid(v, t))
+
+
+def cycle_charge(wave, skip=2, start=None):
+    """Charge that the helper pump moves into VCTRL in each cycle's window of cycle_table, a
+    reference period centred on the hold (C), positive for UP."""
+    holds, period, _ = sweep_holds(wave, skip, start)
+    return np.array([integral(wave["time"], wave["ihelper"], hold - period / 2, hold + period / 2)
+                     for hold in holds])
+
+
+def helper_error(wave, skip=2, start=None):
+    """DIV's rising edge less the rising edge of pfd_dz's REFD in each cycle of cycle_table (ps).
+
+    Both are read at VDD/2. The REFD edge is the one in the cycle's window, and the DIV edge the one
+    nearest it.
+    """
+    time = wave["time"]
+    half = float(np.median(wave["vdd"])) / 2
+    holds, period, _ = sweep_holds(wave, skip, start)
+    refd = crossings(time, wave["refd"], half, "rise")
+    div = crossings(time, wave["div"], half, "rise")
+    if not div.size:
+        raise DeadZoneError("no DIV edge in the sweep")
+    error = []
+    for hold in holds:
+        inside = refd[(refd > hold - period / 2) & (refd <= hold + period / 2)]
+        if inside.size != 1:
+            raise DeadZoneError(f"{inside.size} REFD edges in the cycle held at {hold * 1e9:.3f} ns, 1 needed")
+        error.append((div[np.argmin(np.abs(div - inside[0]))] - inside[0]) * 1e12)
+    return np.array(error)
 
 
 def launch_shift(wave, holds, zeros, period):
@@ -181,8 +244,11 @@ def read_plan(path):
 
 
 # ----------------------------------------------------------------------------
-# Dead zone
+# PFD pulse fit
 # ----------------------------------------------------------------------------
+
+# The dz bench no longer reads its dead zone from this fit. The model bench reads it on its own sweeps
+# of pfd_dz (benches/model_bench.py, helper_gate and the flag fixture).
 
 def edge_of_pulses(slide, width, name):
     """Slide at which a side's pulse width, fitted as a line, reaches zero."""
@@ -215,7 +281,8 @@ def dead_zone(slide, up, down):
 
 
 def narrowest_pulse(up, down):
-    """Narrowest UPD or DND pulse of the sweep (ps), the shortest that the PFD lets through."""
+    """Narrowest UPD or DND pulse of the sweep (ps). The dz bench steps coarsely past the PFD's own
+    edges, so there it is an upper bound on the least pulse that the PFD lets through."""
     widths = np.concatenate((np.asarray(up, dtype=float), np.asarray(down, dtype=float)))
     passed = widths[widths > 0]
     if passed.size == 0:
@@ -223,20 +290,102 @@ def narrowest_pulse(up, down):
     return float(passed.min())
 
 
-def no_pulse_window(slide, up, down):
-    """Inner and outer bounds of the half-width of the window in which neither side pulses (ps).
+# ----------------------------------------------------------------------------
+# Charge window
+# ----------------------------------------------------------------------------
 
-    The inner bound spans the cycles without a pulse between the last DND pulse and the first UPD
-    pulse, and the outer bound reaches those two pulses. The fitted dead zone leaves out the
-    narrowest pulse that the PFD passes, so the window in which the helper is quiet is wider.
+def edge_share(quiet_charge, charged_charge):
+    """Share of the way from a quiet cycle to the charged cycle next to it at which |charge| reaches
+    CHARGE_EDGE, by linear interpolation in |charge|."""
+    low, high = abs(quiet_charge), abs(charged_charge)
+    if not low < CHARGE_EDGE <= high:
+        raise DeadZoneError(f"charges of {low * 1e15:.2f} and {high * 1e15:.2f} fC do not bracket "
+                            f"{CHARGE_EDGE * 1e15:.0f} fC")
+    return (CHARGE_EDGE - low) / (high - low)
+
+
+def charge_window(slide, charge, error):
+    """Edges of the window in which the helper pump moves no charge, on the slide axis and in helper
+    error (ps).
+
+    slide is the cycle's phase (ps), charge the charge into VCTRL (C, positive for UP) and error the
+    helper's error (ps), one value a cycle in any order. Sorted by slide, the DND side's charged
+    cycles must all lie below the UP side's, with quiet cycles between. Each edge lies between the
+    innermost charged cycle of its side and the quiet cycle next to it, where |charge| crosses
+    CHARGE_EDGE. Returns a dict of down_edge, up_edge, half_width, centre, down_error, up_error,
+    down_bracket and up_bracket.
     """
+    slide, charge, error = (np.asarray(x, dtype=float) for x in (slide, charge, error))
+    if not (slide.ndim == 1 and slide.shape == charge.shape == error.shape):
+        raise DeadZoneError("slide, charge and error need equal lengths")
+    if slide.size < MIN_CYCLES:
+        raise DeadZoneError(f"{slide.size} cycles in the sweep, {MIN_CYCLES} needed")
+    if not np.all(np.isfinite(slide) & np.isfinite(charge) & np.isfinite(error)):
+        raise DeadZoneError("slide, charge and error must be finite")
+    order = np.argsort(slide, kind="stable")
+    slide, charge, error = slide[order], charge[order], error[order]
+    if np.any(np.diff(slide) <= 0):
+        raise DeadZoneError("two cycles share one slide")
+    up = np.flatnonzero(charge >= CHARGE_EDGE)
+    down = np.flatnonzero(charge <= -CHARGE_EDGE)
+    if up.size + down.size == slide.size:
+        raise DeadZoneError("no quiet cycle in the sweep")
+    if not down.size:
+        raise DeadZoneError("no cycle with DND charge in the sweep")
+    if not up.size:
+        raise DeadZoneError("no cycle with UP charge in the sweep")
+    inner_down, inner_up = down[-1], up[0]
+    if inner_down > inner_up:
+        raise DeadZoneError(f"charge of the wrong sign: DND charge at {slide[inner_down]:.1f} ps of slide, "
+                            f"above UP charge at {slide[inner_up]:.1f} ps")
+    if inner_up - inner_down < 2:
+        raise DeadZoneError(f"no quiet cycle between the DND charge at {slide[inner_down]:.1f} ps and the "
+                            f"UP charge at {slide[inner_up]:.1f} ps")
+    window = {}
+    for side, charged, quiet in (("down", inner_down, inner_down + 1), ("up", inner_up, inner_up - 1)):
+        bracket = abs(slide[charged] - slide[quiet])
+        if bracket > MAX_BRACKET_PS:
+            raise DeadZoneError(f"the {side.upper()} edge lies between cycles {bracket:.1f} ps apart, "
+                                f"more than {MAX_BRACKET_PS:.0f} ps")
+        share = edge_share(charge[quiet], charge[charged])
+        window[f"{side}_edge"] = float(slide[quiet] + share * (slide[charged] - slide[quiet]))
+        window[f"{side}_error"] = float(error[quiet] + share * (error[charged] - error[quiet]))
+        window[f"{side}_bracket"] = float(bracket)
+    window["half_width"] = (window["up_edge"] - window["down_edge"]) / 2
+    window["centre"] = (window["up_edge"] + window["down_edge"]) / 2
+    return window
+
+
+def first_pulses(slide, up, down):
+    """Slide of the innermost cycle with a UPD pulse and of the innermost with a DND pulse (ps):
+    the least slide with a UPD pulse and the greatest with a DND pulse."""
     slide, up, down = (np.asarray(x, dtype=float) for x in (slide, up, down))
-    first_up = np.flatnonzero(up > 0)
-    last_down = np.flatnonzero(down > 0)
-    if not first_up.size or not last_down.size or first_up[0] - last_down[-1] < 2:
-        raise DeadZoneError("no cycle without a pulse between the last DND and the first UPD pulse")
-    upper, lower = first_up[0], last_down[-1]
-    return (slide[upper - 1] - slide[lower + 1]) / 2, (slide[upper] - slide[lower]) / 2
+    if not (slide.shape == up.shape == down.shape):
+        raise DeadZoneError("slide, UPD and DND need equal lengths")
+    if not np.any(up > 0):
+        raise DeadZoneError("no UPD pulse in the sweep")
+    if not np.any(down > 0):
+        raise DeadZoneError("no DND pulse in the sweep")
+    first_up, first_down = float(slide[up > 0].min()), float(slide[down > 0].max())
+    if first_down >= first_up:
+        raise DeadZoneError(f"a DND pulse at {first_down:.1f} ps of slide lies above the UPD pulse at "
+                            f"{first_up:.1f} ps")
+    return first_up, first_down
+
+
+def axis_spread(slide, error):
+    """Range over the sweep of the slide less the helper error (ps)."""
+    spread = float(np.ptp(np.asarray(slide, dtype=float) - np.asarray(error, dtype=float)))
+    if not spread <= MAX_AXIS_SPREAD_PS:
+        raise DeadZoneError(f"the slide and the helper error moved {spread:.1f} ps apart over the sweep, more "
+                            f"than {MAX_AXIS_SPREAD_PS:.0f} ps: the slide's unwrap slipped a VCO period")
+    return spread
+
+
+def lock_turns(centre_ps):
+    """Whole VCO periods (ps) to take from the slide axis so that the window centre lies within half a
+    period of the sampler's lock point."""
+    return float(centre_ps - wrap(centre_ps))
 
 
 def lock_offset(centre_ps):
@@ -271,20 +420,53 @@ def main():
     print(f"divider_delay_ps = {divider_delay(wave):.2f}")
 
     # Sweep
-    slide, up, down = cycle_table(wave, skip=1, start=plan["sweep_start"], launch=True)
-    held, _, _ = cycle_table(wave, skip=1, start=plan["sweep_start"])
-    half_width, centre = dead_zone(slide, up, down)
-    offset = lock_offset(centre)
-    print(f"slide_ps = {float(np.median(np.diff(held))):.2f}")
-    print(f"launch_shift_ps = {float(np.median(slide - held)):.2f}")
-    print(f"sweep_cycles = {slide.size}")
-    print(f"dead_zone_ps = {half_width:.2f}")
-    print(f"offset_ps = {offset:.2f}")
-    print(f"idle_margin_ps = {idle_margin(half_width, offset):.2f}")
-    print(f"min_pulse_ps = {narrowest_pulse(up, down):.2f}")
-    inner, outer = no_pulse_window(slide, up, down)
-    print(f"quiet_inner_ps = {inner:.2f}")
-    print(f"quiet_outer_ps = {outer:.2f}")
+    start = plan["sweep_start"]
+    slide, up, down = cycle_table(wave, skip=1, start=start, launch=True)
+    held, _, _ = cycle_table(wave, skip=1, start=start)
+    charge = cycle_charge(wave, skip=1, start=start)
+    error = helper_error(wave, skip=1, start=start)
+    if not slide.size == charge.size == error.size:
+        raise DeadZoneError(f"{slide.size} phases, {charge.size} charges and {error.size} errors in the sweep")
+    try:
+        spread = axis_spread(slide, error)
+        window = charge_window(slide, charge, error)
+    except DeadZoneError:
+        print_cycles(slide, error, up, down, charge)
+        raise
+    turns = lock_turns(window["centre"])
+    print_cycles(slide - turns, error, up, down, charge)
+    first_up, first_down = first_pulses(slide, up, down)
+    half_width = window["half_width"]
+    offset = lock_offset(window["centre"])
+    figures = {
+        "launch_shift_ps": float(np.median(slide - held)),
+        "sweep_cycles": slide.size,
+        "axis_spread_ps": spread,
+        "dead_zone_ps": half_width,
+        "window_centre_ps": window["centre"] - turns,
+        "window_up_edge_ps": window["up_edge"] - turns,
+        "window_down_edge_ps": window["down_edge"] - turns,
+        "edge_bracket_ps": max(window["up_bracket"], window["down_bracket"]),
+        "offset_ps": offset,
+        "idle_margin_ps": idle_margin(half_width, offset),
+        "helper_error_up_edge_ps": window["up_error"],
+        "helper_error_down_edge_ps": window["down_error"],
+        "first_up_pulse_ps": first_up - turns,
+        "first_down_pulse_ps": first_down - turns,
+        "min_pulse_ps": narrowest_pulse(up, down),
+    }
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            raise DeadZoneError(f"{name} is not finite")
+    for name, value in figures.items():
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.2f}")
+
+
+def print_cycles(slide, error, up, down, charge):
+    """The sweep's cycles in time order, to stderr (the post's log), for review."""
+    print("cycle   slide_ps   error_ps     upd_ps     dnd_ps  charge_fC", file=sys.stderr)
+    for index, row in enumerate(zip(slide, error, up, down, charge * 1e15)):
+        print(f"{index:5d} " + " ".join(f"{value:10.2f}" for value in row), file=sys.stderr)
 
 
 if __name__ == "__main__":

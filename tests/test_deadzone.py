@@ -73,6 +73,28 @@ def divider_waves(wave, launch_periods, slide_ps=10.0, t_ref=5e-9):
     return wave
 
 
+def helper_waves(wave, phase, charge_fc, t_ref=5e-9):
+    """REFD 300 ps after each hold, and a helper current that moves charge_fc(phase) in each cycle,
+    as a 200 ps pulse from 0.8 ns after the hold."""
+    time = wave["time"]
+    step = time[1] - time[0]
+    holds = (np.arange(phase.size) + 0.5) * t_ref
+    wave = dict(wave)
+    wave["refd"] = edges(time, holds + 300e-12, 1e-9)
+    current = np.zeros_like(time)
+    for hold, charge in zip(holds, charge_fc(phase) * 1e-15):
+        first = int(round((hold + 0.8e-9) / step))
+        current[first:first + 200] = charge / (200 * step)
+    wave["ihelper"] = current
+    return wave
+
+
+def window_charge(down_zero, up_zero, slope_fc=1.0):
+    """Charge (fC) rising from zero at down_zero and up_zero by slope_fc a ps outward."""
+    return lambda phase: np.where(phase > up_zero, slope_fc * (phase - up_zero),
+                                  np.where(phase < down_zero, -slope_fc * (down_zero - phase), 0.0))
+
+
 # ----------------------------------------------------------------------------
 # Dead zone and offset
 # ----------------------------------------------------------------------------
@@ -125,24 +147,169 @@ def test_narrowest_pulse_in_both_orders():
     assert deadzone.narrowest_pulse([0.0, 0.0, 23.0], [0.0, 41.0, 90.0]) == pytest.approx(23.0)
 
 
-def test_quiet_window_brackets_the_edges():
-    slide, up, down = per_cycle(80.0, 30.0, step=25.0)
-    up = np.where(up < 40.0, 0.0, up)
-    down = np.where(down < 40.0, 0.0, down)
-    inner, outer = deadzone.no_pulse_window(slide, up, down)
-    assert inner <= 80.0 + 40.0 <= outer
-    assert outer - inner == pytest.approx(25.0)
-
-
-def test_quiet_window_needs_a_quiet_cycle():
-    slide = np.arange(10.0)
-    with pytest.raises(deadzone.DeadZoneError, match="no cycle without a pulse"):
-        deadzone.no_pulse_window(slide, np.where(slide > 4, 1.0, 0.0), np.where(slide < 5, 1.0, 0.0))
-
-
 def test_no_pulse_fails():
     with pytest.raises(deadzone.DeadZoneError, match="no UPD or DND"):
         deadzone.narrowest_pulse([0.0, 0.0], [0.0, 0.0])
+
+
+# ----------------------------------------------------------------------------
+# Charge window
+# ----------------------------------------------------------------------------
+
+FC = 1e-15
+
+
+def charge_sweep(down_zero, up_zero, slope_fc=1.2, start=-300.0, step=5.0, cycles=121, shift=-290.0):
+    """Slides on a grid, charges that rise from zero at down_zero and up_zero by slope_fc a ps outward
+    (negative on the DND side), and helper errors of slide + shift."""
+    slide = start + step * np.arange(cycles)
+    charge = np.where(slide > up_zero, slope_fc * (slide - up_zero), 0.0)
+    charge = np.where(slide < down_zero, -slope_fc * (down_zero - slide), charge) * FC
+    return slide, charge, slide + shift
+
+
+def test_charge_window_known_answer():
+    # Zeros on the grid, so the 4 fC crossings lie 4 / 1.2 ps outside them, on the interpolated line.
+    window = deadzone.charge_window(*charge_sweep(-140.0, 110.0))
+    assert window["down_edge"] == pytest.approx(-140.0 - 4 / 1.2, abs=1e-6)
+    assert window["up_edge"] == pytest.approx(110.0 + 4 / 1.2, abs=1e-6)
+    assert window["half_width"] == pytest.approx(125.0 + 4 / 1.2, abs=1e-6)
+    assert window["centre"] == pytest.approx(-15.0, abs=1e-6)
+    assert window["down_error"] == pytest.approx(-140.0 - 4 / 1.2 - 290.0, abs=1e-6)
+    assert window["up_error"] == pytest.approx(110.0 + 4 / 1.2 - 290.0, abs=1e-6)
+
+
+def test_charge_window_in_any_order():
+    slide, charge, error = charge_sweep(-140.0, 110.0)
+    order = np.random.default_rng(3).permutation(slide.size)
+    assert deadzone.charge_window(slide[order], charge[order], error[order]) == pytest.approx(
+        deadzone.charge_window(slide, charge, error))
+
+
+def test_charge_window_interpolates_a_quiet_charge():
+    # 2 fC quiet and 10 fC charged, 5 ps apart: a quarter of the way, 1.25 ps, on both sides.
+    slide = np.array([-30.0, -25.0, -20.0, -10.0, 0.0, 10.0, 20.0, 25.0, 30.0])
+    charge = np.array([-40.0, -10.0, -2.0, 0.0, 0.0, 0.0, 2.0, 10.0, 40.0]) * FC
+    window = deadzone.charge_window(slide, charge, slide)
+    assert window["down_edge"] == pytest.approx(-21.25)
+    assert window["up_edge"] == pytest.approx(21.25)
+    assert window["half_width"] == pytest.approx(21.25)
+    assert window["centre"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_charge_window_of_a_step():
+    # A pump that jumps from nothing to 50 fC: the edge lies 4/50 of the bracket past the quiet cycle.
+    slide = np.array([-60.0, -55.0, -50.0, -20.0, 10.0, 40.0, 70.0, 75.0, 80.0])
+    charge = np.array([-55.0, -50.0, 0.0, 0.0, 0.0, 0.0, 0.0, 50.0, 60.0]) * FC
+    window = deadzone.charge_window(slide, charge, slide)
+    assert window["down_edge"] == pytest.approx(-50.0 - 0.4)
+    assert window["up_edge"] == pytest.approx(70.0 + 0.4)
+    assert window["centre"] == pytest.approx(10.0)
+    assert window["half_width"] == pytest.approx(60.4)
+
+
+def test_charge_window_follows_the_window():
+    narrow = deadzone.charge_window(*charge_sweep(-60.0, 60.0, slope_fc=2.0))["half_width"]
+    wide = deadzone.charge_window(*charge_sweep(-120.0, 120.0, slope_fc=2.0))["half_width"]
+    assert narrow == pytest.approx(62.0)
+    assert wide == pytest.approx(122.0)
+
+
+def test_charge_window_brackets_in_both_orders():
+    # One side bracketed by 5 ps and the other by 8 ps, each way round.
+    slide = np.array([-200.0, -100.0, -95.0, -50.0, 0.0, 50.0, 92.0, 100.0, 200.0])
+    charge = np.array([-80.0, -20.0, 0.0, 0.0, 0.0, 0.0, 0.0, 20.0, 80.0]) * FC
+    window = deadzone.charge_window(slide, charge, slide)
+    assert window["down_bracket"] == pytest.approx(5.0)
+    assert window["up_bracket"] == pytest.approx(8.0)
+    window = deadzone.charge_window(-slide[::-1], -charge[::-1], -slide[::-1])
+    assert window["down_bracket"] == pytest.approx(8.0)
+    assert window["up_bracket"] == pytest.approx(5.0)
+
+
+def test_charge_window_takes_the_innermost_charge():
+    # A DND runt inside the quiet cycles narrows the window to it.
+    slide, charge, error = charge_sweep(-140.0, 110.0)
+    runt = np.flatnonzero(slide == -100.0)[0]
+    charge[runt] = -6 * FC
+    window = deadzone.charge_window(slide, charge, error)
+    assert window["down_edge"] == pytest.approx(-100.0 + 5.0 * 2 / 6)
+
+
+@pytest.mark.parametrize("change, match", [
+    (lambda s, q: (s, np.where(q < 0, 0.0, q)), "no cycle with DND charge"),
+    (lambda s, q: (s, np.where(q > 0, 0.0, q)), "no cycle with UP charge"),
+    (lambda s, q: (s, np.where(q == 0, 5 * FC, q)), "no quiet cycle"),
+    (lambda s, q: (s, np.where(s < -250, -q, q)), "wrong sign"),
+    (lambda s, q: (s, np.where(s > 200, -q, q)), "wrong sign"),
+    (lambda s, q: (s, np.where(q == 0, np.where(s < 0, -5 * FC, 5 * FC), np.where(s > 250, 0.0, q))),
+     "no quiet cycle between"),
+])
+def test_charge_window_garbled_sides_fail(change, match):
+    slide, charge, error = charge_sweep(-140.0, 110.0)
+    slide, charge = change(slide, charge)
+    with pytest.raises(deadzone.DeadZoneError, match=match):
+        deadzone.charge_window(slide, charge, error)
+
+
+def test_charge_window_of_coarse_steps_fails():
+    # 25 ps a cycle leaves the edges unresolved.
+    with pytest.raises(deadzone.DeadZoneError, match="edge lies between cycles 25.0 ps apart"):
+        deadzone.charge_window(*charge_sweep(-140.0, 110.0, step=25.0, cycles=25))
+
+
+def test_charge_window_needs_cycles_and_finite_values():
+    slide, charge, error = charge_sweep(-10.0, 10.0, start=-20.0, cycles=7)
+    with pytest.raises(deadzone.DeadZoneError, match="7 cycles"):
+        deadzone.charge_window(slide, charge, error)
+    slide, charge, error = charge_sweep(-140.0, 110.0)
+    for name in range(3):
+        columns = [slide.copy(), charge.copy(), error.copy()]
+        columns[name][40] = np.nan
+        with pytest.raises(deadzone.DeadZoneError, match="finite"):
+            deadzone.charge_window(*columns)
+    with pytest.raises(deadzone.DeadZoneError, match="equal lengths"):
+        deadzone.charge_window(slide, charge[:-1], error)
+    slide[41] = slide[40]
+    with pytest.raises(deadzone.DeadZoneError, match="share one slide"):
+        deadzone.charge_window(slide, charge, error)
+
+
+def test_edge_share_needs_a_bracket():
+    assert deadzone.edge_share(0.0, -8 * FC) == pytest.approx(0.5)
+    with pytest.raises(deadzone.DeadZoneError, match="do not bracket"):
+        deadzone.edge_share(5 * FC, 9 * FC)
+    with pytest.raises(deadzone.DeadZoneError, match="do not bracket"):
+        deadzone.edge_share(0.0, 3 * FC)
+
+
+def test_lock_turns_bring_the_centre_within_half_a_period():
+    assert deadzone.lock_turns(285.0) == pytest.approx(312.5)
+    assert deadzone.lock_turns(10.0) == pytest.approx(0.0)
+    assert deadzone.lock_turns(-400.0) == pytest.approx(-312.5)
+    assert deadzone.lock_offset(285.0) == pytest.approx(-(285.0 - deadzone.lock_turns(285.0)))
+
+
+def test_axis_spread_catches_a_slipped_period():
+    slide = np.arange(10) * 20.0
+    error = slide - 290.0 + np.array([0, 1, 2, 3, 4, 5, 6, 7, 8, 9.0])
+    assert deadzone.axis_spread(slide, error) == pytest.approx(9.0)
+    assert deadzone.axis_spread(slide[::-1], error[::-1]) == pytest.approx(9.0)
+    slide[6:] -= 312.5
+    with pytest.raises(deadzone.DeadZoneError, match="slipped"):
+        deadzone.axis_spread(slide, error)
+    with pytest.raises(deadzone.DeadZoneError, match="slipped"):
+        deadzone.axis_spread(slide, np.full(10, np.nan))
+
+
+def test_first_pulses_in_both_orders():
+    slide = np.array([-100.0, -50.0, 0.0, 50.0, 100.0])
+    assert deadzone.first_pulses(slide, [0, 0, 0, 40.0, 90.0], [80.0, 30.0, 0, 0, 0]) == (50.0, -50.0)
+    assert deadzone.first_pulses(slide[::-1], [90.0, 40.0, 0, 0, 0], [0, 0, 0, 30.0, 80.0]) == (50.0, -50.0)
+    with pytest.raises(deadzone.DeadZoneError, match="no UPD pulse"):
+        deadzone.first_pulses(slide, np.zeros(5), [80.0, 30.0, 0, 0, 0])
+    with pytest.raises(deadzone.DeadZoneError, match="above the UPD pulse"):
+        deadzone.first_pulses(slide, [0, 0, 0, 40.0, 90.0], [80.0, 30.0, 0, 0, 10.0])
 
 
 # ----------------------------------------------------------------------------
@@ -179,6 +346,74 @@ def test_cycle_table_from_start():
     wave, _ = waveform(90.0, 40.0)
     slide, _, _ = deadzone.cycle_table(wave, skip=0, start=20.1e-9)
     assert slide.size == 70 - 5
+
+
+def test_cycle_charge_known_answer():
+    wave, phase = waveform(90.0, -30.0, cycles=30)
+    charge = window_charge(-120.0, 60.0)
+    wave = helper_waves(wave, phase, charge)
+    measured = deadzone.cycle_charge(wave, skip=1)
+    # The first hold is skipped and the last one's window leaves the waveform.
+    assert measured.size == 28
+    assert measured * 1e15 == pytest.approx(charge(phase[1:29]), abs=0.02)
+    assert np.count_nonzero(measured < -1e-15) == 1 and np.count_nonzero(measured > 1e-15) == 8
+
+
+def test_helper_error_known_answer():
+    wave, phase = waveform(90.0, -30.0, cycles=30)
+    wave = helper_waves(divider_waves(wave, 0), phase, window_charge(-120.0, 60.0))
+    error = deadzone.helper_error(wave, skip=1)
+    # DIV comes 150 ps after the crossing nearest the hold, and REFD 300 ps after the hold. The
+    # waveform's edges fall between samples, which moves them by up to 1 ps.
+    assert error == pytest.approx(phase[1:29] - 150.0, abs=1.01)
+
+
+def test_helper_error_needs_one_refd_edge_a_cycle():
+    wave, phase = waveform(90.0, -30.0, cycles=30)
+    wave = helper_waves(divider_waves(wave, 0), phase, window_charge(-120.0, 60.0))
+    wave["refd"] = np.zeros_like(wave["time"])
+    with pytest.raises(deadzone.DeadZoneError, match="0 REFD edges"):
+        deadzone.helper_error(wave, skip=1)
+
+
+def test_main_prints_the_charge_window(monkeypatch, tmp_path, capsys):
+    # Phases run from -140 ps by 10 ps a cycle, so the zeros at -120 and +60 ps fall on cycles, and the
+    # 4 fC crossings at 1 fC a ps lie at -124 and +64 ps: D 94 ps about -30 ps.
+    wave, phase = waveform(90.0, -30.0, cycles=30)
+    wave = helper_waves(divider_waves(wave, 0), phase, window_charge(-120.0, 60.0))
+    wave["vco_n"] = 1.0 - wave["vdiff"] / 2
+    monkeypatch.setattr(deadzone, "read_wrdata", lambda path, names: wave)
+    (tmp_path / deadzone.PLAN_FILE).write_text("sweep_start 1e-10\nreference_period 5e-9\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    deadzone.main()
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    figures = {name: float(value) for name, value in printed.items()}
+    # The strobe's edge falls between samples, which moves the slides by 0.5 ps either way.
+    assert figures["dead_zone_ps"] == pytest.approx(94.0, abs=0.6)
+    assert figures["window_centre_ps"] == pytest.approx(-30.0, abs=0.6)
+    assert figures["window_up_edge_ps"] == pytest.approx(64.0, abs=0.6)
+    assert figures["window_down_edge_ps"] == pytest.approx(-124.0, abs=0.6)
+    assert figures["offset_ps"] == pytest.approx(30.0, abs=0.6)
+    assert figures["idle_margin_ps"] == pytest.approx(156.25 - 94.0 - 30.0, abs=1.2)
+    assert figures["helper_error_up_edge_ps"] == pytest.approx(64.0 - 150.0, abs=1.1)
+    assert figures["helper_error_down_edge_ps"] == pytest.approx(-124.0 - 150.0, abs=1.1)
+    assert figures["first_up_pulse_ps"] == pytest.approx(70.0, abs=0.6)
+    assert figures["first_down_pulse_ps"] == pytest.approx(-130.0, abs=0.6)
+    assert figures["min_pulse_ps"] == pytest.approx(10.0, abs=1.1)
+    assert figures["edge_bracket_ps"] == pytest.approx(10.0, abs=1.1)
+    assert figures["sweep_cycles"] == 28
+    assert figures["axis_spread_ps"] < 3.0
+
+
+def test_main_without_charge_fails(monkeypatch, tmp_path):
+    wave, phase = waveform(90.0, -30.0, cycles=30)
+    wave = helper_waves(divider_waves(wave, 0), phase, lambda phase: np.zeros_like(phase))
+    wave["vco_n"] = 1.0 - wave["vdiff"] / 2
+    monkeypatch.setattr(deadzone, "read_wrdata", lambda path, names: wave)
+    (tmp_path / deadzone.PLAN_FILE).write_text("sweep_start 1e-10\nreference_period 5e-9\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(deadzone.DeadZoneError, match="no cycle with DND charge"):
+        deadzone.main()
 
 
 def test_divider_delay_known_answer():

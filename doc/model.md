@@ -147,8 +147,11 @@ its mean level until it starts, so ref_buf's AC coupling does not move the
 strobe during the sweep.
 
 The helper's dead zone D and the dz bench's offset are found from the sweep
-by the dz bench's own definition (`measure.deadzone`), at the top level with
-its real loads; the model's o adds the lag of the pump's zero. The pump's
+by the zero of a line fitted to the UPD and DND widths
+(`measure.deadzone.dead_zone`), at the top level with its real loads; the
+model's o adds the lag of the pump's zero. The dz bench read D by that fit
+until it took the half-width of the window in which helper_cp moves no
+charge (note dz_charge_window), so the two D no longer share a definition. The pump's
 charge per period is the charge into the VCTRL force plus what C1 and C2
 gain, taken between VCO crossings a whole number of periods apart so that
 the varactor's current at the VCO frequency cancels. That charge is printed
@@ -190,7 +193,7 @@ later of LOCKED and the sampler's error staying within 2 ps of its final value.
 
 The flag run gives, on each side, the least error that sets HELPER_FLAG and
 the least that puts a pulse on UPD or DND at half swing, and fits the
-fixture's own dead-zone edge from its pulse widths as the dz bench does. The
+fixture's own dead-zone edge from its pulse widths as the dz bench did. The
 margins are the trip points less those edges, and the model adds them to the
 sweep's dead zone, which is measured on the real drive. In that run the pump
 is only the PFD's load and takes an ideal unit current. The loop bench's
@@ -283,7 +286,7 @@ in ten cycles than the model does.
 - The varactor's lag is one time constant fitted to one 100 mV step. The
   pump's memory is one share of the previous period's held voltage, fitted
   where the pump is linear.
-- The helper's pulse is |h| - D wide, as the dz bench measures it, and
+- The helper's pulse is |h| - D wide, with D from the PFD pulse fit, and
   appears from the least pulse, which the sweep reads in steps of 50 ps. The
   flag fixture reads the flag's trip point in 2.5 ps steps, and the model
   sets the flag at that point's margin beyond D.
