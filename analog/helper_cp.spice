@@ -32,9 +32,8 @@ xien  FLL_EN VSS    VSS VDD VDD enb        sky130_fd_sc_hd__inv_1
 * Every up pulse is held on for a fixed time after UPD falls, to pay for the
 * width that the up source loses while its node settles on the switch's
 * level. The weak pfet's recovery tracks the loss, which is longest at slow.
-* Down pulses get the same stretch, so that a DND pulse as narrow as an UPD
-* pulse reaches its switch. Without it the down side swallowed pulses about
-* 25 ps wider than the up side at slow, and the charge window sat off centre.
+* Down pulses get the same stretch, so that the down side passes pulses as
+* narrow as the up side and the charge window stays centred.
 xmst  ust    upb    VSS   VSS sky130_fd_pr__nfet_01v8 w=2    l=0.15       ad=0.58  as=0.58  pd=4.58   ps=4.58    $ pulls ust low in a few ps
 xmsr  ust    VSS    VDD   VDD sky130_fd_pr__pfet_01v8 w=0.7  l=0.15       ad=0.203  as=0.203  pd=2.0  ps=2.0     $ weak, sets the stretch
 xmdt  dst    dnb    VSS   VSS sky130_fd_pr__nfet_01v8 w=2    l=0.15       ad=0.58  as=0.58  pd=4.58   ps=4.58    $ as the up stretch

@@ -31,7 +31,7 @@ xrdx  rd3    VSS VSS VDD VDD rdx  sky130_fd_sc_hd__inv_1                    $ lo
 * gave a half-width of 118 ps at slow, and with the inv_2 driving it the delay followed the gates.
 * The pump's chains swallow UPD and DND pulses up to 60 to 120 ps wide, so the window in which the
 * pump moves no charge is wider than the pulse-free one. The resistor sets that charge window,
-* about +-70 ps at fast and +-100 ps at slow and -40 C.
+* about +-75 ps at fast and +-100 ps at slow.
 xre1  refd   VSS VSS VDD VDD re1  sky130_fd_sc_hd__inv_2
 xre2  re1    VSS VSS VDD VDD refe sky130_fd_sc_hd__inv_1
 xrl1  refd   VSS VSS VDD VDD rl1  sky130_fd_sc_hd__inv_2
@@ -54,8 +54,8 @@ xdl3  dl2    VSS VSS VDD VDD divl sky130_fd_sc_hd__inv_1
 * after the reset and holds the detector in one state.
 * The flops are dfrbp_2, whose Q_N falls about one stage after its Q rises (about 95 ps at slow).
 * The lead gate takes Q of one flop and Q_N of the other, so every lead pulse starts that much
-* wider and the pulse that reaches the pump's switches grows with the gate delays that swallow
-* it. With dfrbp_1 the charge window was +-162 ps at slow against +-103 ps at fast.
+* wider. The lag grows with the gate delays that swallow pulses in the pump's chains, which keeps
+* the charge window's spread over the corners small.
 xfuu  refl     VDD up_rst VSS VSS VDD VDD up_ref up_refb sky130_fd_sc_hd__dfrbp_2
 xfud  dive     VDD up_rst VSS VSS VDD VDD up_div up_divb sky130_fd_sc_hd__dfrbp_2
 xrua  up_ref   up_div VSS VSS VDD VDD up_rsn  sky130_fd_sc_hd__nand2_1

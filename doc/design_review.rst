@@ -672,6 +672,13 @@ those of S1, which come from a hand run of the sampler at tt.
      - row helper_idle_mismatch, eight samples a corner at 8 um: least
        margins 35.1, 34.7 and 16.3 ps at tt, slow and fast (CI run of the
        work on the acquisition).
+   * - Q1
+     - The helper pump swallowed pulses up to 120 ps at slow, so its
+       zero-charge window reached ±164 ps.
+     - major
+     - dfrbp_2 flops, a down stretch and 15.5 um resistors. The dz bench
+       reads the charge window.
+     - rows dead_zone, dead_zone_cold and helper_idle_mismatch
    * - Q2
      - A code trimmed at 27 °C and 1.8 V misses 49 to 51 % at 125 °C and
        1.71 V.

@@ -61,9 +61,9 @@ project's own. Rows that are not met, and parts not built yet, are listed in
 | VCO drift, 100-150 to 150-200 ns (vco_bands, own row) | at most 0.1 ppm/ns | 0.046 | 1.2e-11 | 0.046 | met; 1.2e-11 at slow, -40 °C |
 | Helper pump current from the bias (pump_bias, own rows) | 0.6 to 1.0 mA | 0.759 to 0.810 | 0.759 to 0.823 | 0.778 to 0.840 | met; 0.617 to 0.686 at slow, -40 °C |
 | Static phase error, 20 samples at VCTRL 0.4, 0.9, 1.4 V (offset) | within ±10 ps | -5.30 to +3.50 | -8.62 to +4.84 | -3.01 to +4.38 | met |
-| Dead zone D (dz) | at most 156 ps | 45.0 | 66.9 | 42.2 | met |
-| Helper idle margin (dz) | at least 0 ps | 39.1 | 51.7 | 22.8 | met |
-| Helper idle margin, 8 samples (dz, own row) | at least 0 ps | 35.1 to 50.9 | 34.7 to 70.0 | 16.3 to 31.9 | met |
+| Dead zone D, half-width of the helper pump's zero-charge window (dz) | at most 156 ps | 81.4 | 101.5 | 75.2 | met; 102.9 at slow, -40 °C |
+| Helper idle margin (dz) | at least 0 ps | 71.6 | 44.2 | 58.2 | met |
+| Helper idle margin, 8 samples (dz, own row) | at least 0 ps | 51.4 to 72.5 | 17.4 to 54.4 | 41.9 to 58.3 | met |
 | Reference spur, ten transistor cycles held in lock (loop) | at most -45 dBc | -52.4 | -49.1 | -48.2 | met |
 | Spur of the sampler's tank load, open loop (sampler_load, own row) | at most -45 dBc | -52.2 | -48.8 | -47.4 | met |
 | Duty after trim, 20 samples (outbuf) | 49 to 51 % | 49.96 to 50.22 | 49.82 to 50.06 | 49.92 to 50.32 | met, trimmed at each corner (note below) |
@@ -74,11 +74,11 @@ project's own. Rows that are not met, and parts not built yet, are listed in
 | Helper pulses in the last 40 cycles (loop, own row) | 0 | 0 | 0 | 0 | met |
 | Supply power in lock, transistor cycles (loop) | at most 35 mW | 14.31 | | | met at tt, its only corner |
 | Model against transistors on a 15 ps step in lock (loop) | at most 20 % | 2.4 | 25.4 | 13.1 | pending at slow |
-| Lock time, every start locked (model) | at most 3 us | 2.27 | 2.91 | 2.43 | met; 3.19 at slow, -40 °C, pending |
+| Lock time, every start locked (model) | at most 3 us | 2.27 | 2.75 | 2.27 | met; 2.92 at slow, -40 °C |
 | Crossover (model, own rows) | 3.2 to 4.8 MHz at tt, 2.8 to 5.2 elsewhere | 3.99 | 4.16 | 3.23 | met; 4.25 at slow, -40 °C |
 | Phase margin with the pull, lag and memory (model, own row) | at least 50° | 55.2 | 51.4 | 54.8 | met; 52.2 at slow, -40 °C |
 | Failed handovers and slips of 26 (model, own row) | 0 | 0 | 0 | 0 | met; 0 at slow, -40 °C |
-| Flag's trip less the pump's first charge (model, own row) | at most 0 ps | -5.0 | -5.0 | -2.5 | met; -5.0 at slow, -40 °C |
+| Flag's trip less the pump's first charge (model, own row) | at most 0 ps | -2.5 | -2.5 | 0 | met; 0 at slow, -40 °C |
 | Failed cases of 27 (logic) | 0 | 0 | | | met |
 | VCO phase noise, jitter, flow | | | | | not built, pending |
 
@@ -87,22 +87,41 @@ temperature at which the SAR ran, and a relock keeps it. A code trimmed at
 27 °C and 1.8 V fails 49 to 51 % at 125 °C and 1.71 V. Writing RESTART trims
 again, after a new band search and lock.
 
-The model bench measures the helper's dead zone D, its offset o at the
-pump's charge zero and the least up and down pulses p_up and p_down on the
-real drive, and the flag's trip margins m_up and m_down beyond D on a
-fixture of pfd_dz. The flag sets at the nearer of the least pulse and the
-margin, so the SLIP bit trips at +(D - o + min(p_up, m_up)) for a late VCO
-and -(D + o + min(p_down, m_down)) for an early one, as the table below
-gives them from the model bench's runs of the work on the acquisition (runs
-lead/model_tt, lead/model_slow and lead/model_fast, loop model figures).
+The dz bench reads the helper's dead zone from the charge that helper_cp
+moves into VCTRL in each reference cycle, with pfd_dz and the divider driven
+by the VCO core against a sliding reference. The pump's chains swallow the
+narrowest UPD and DND pulses, so its zero-charge window is wider than the
+PFD's pulse-free one. The window's edges are where the charge of a cycle
+reaches 4 fC. The table below gives the window on the VCO's phase against
+the sampler's hold, where the sampler locks at 0 (runs i27/dz_tt,
+i27/dz_slow, i27/dz_fast and i27/dz_cold of the work on the helper's charge
+window, schematic).
 
-| Figure | tt | slow | fast |
-|---|---|---|---|
-| D (ps) | 44.9 | 49.3 | 43.4 |
-| o (ps) | 9.3 | 4.2 | -22.0 |
-| p_up, p_down (ps) | 70.0, 17.6 | 45.5, 43.8 | 0, 44.8 |
-| m_up, m_down (ps) | 78.7, 89.6 | 98.0, 112.6 | 68.1, 76.3 |
-| SLIP trips at (ps) | +105.7, -71.8 | +90.6, -97.3 | +65.4, -66.1 |
+| Figure (ps) | tt | slow | fast | slow, -40 °C |
+|---|---|---|---|---|
+| Down edge, up edge | -84.7, +78.1 | -112.1, +90.8 | -58.2, +92.2 | -94.8, +110.9 |
+| Half-width D | 81.4 | 101.5 | 75.2 | 102.9 |
+| Sampler's lock point from the centre, o | 3.3 | 10.6 | -17.0 | -8.1 |
+| First DND pulse, first UPD pulse | -83.6, +75.9 | -106.4, +86.0 | -56.3, +81.4 | -79.7, +104.8 |
+
+The model's helper pulse is |h| - D wide, with D fitted to the UPD and DND
+widths of the model bench's sweep and o the helper's error at the pump's
+charge zero. A pulse moves charge only from c_up or c_down beyond D, the
+first charge of the flag fixture (pfd_dz into helper_cp, 2.5 ps steps) less
+that fixture's own D. HELPER_FLAG sets from copies of the pump's input
+chains, at m_up and m_down beyond D, so the SLIP bit trips at +(D - o + m_up)
+for a late VCO and -(D + o + m_down) for an early one. The table below gives
+these figures (model bench, runs i27/model_tt, i27/model_slow, i27/model_fast
+and i27/model_cold of the work on the helper's charge window, schematic).
+
+| Figure (ps) | tt | slow | fast | slow, -40 °C |
+|---|---|---|---|---|
+| D | 10.6 | 16.6 | 10.3 | 17.6 |
+| o | 8.3 | 8.1 | -20.1 | 4.0 |
+| c_up, c_down | 78.2, 75.6 | 91.4, 84.7 | 65.6, 64.0 | 87.5, 85.3 |
+| Model's charge window | +80.4, -94.5 | +99.9, -109.4 | +96.0, -54.2 | +101.2, -106.9 |
+| m_up, m_down | 80.7, 78.1 | 101.4, 87.2 | 70.6, 64.0 | 92.5, 85.3 |
+| SLIP trips at | +82.9, -97.0 | +109.9, -111.9 | +101.0, -54.2 | +106.2, -106.9 |
 
 The supply power of the locked loop at tt is split below. The VCO core, the
 helper and the bias are measured apart. The rest (reference path, sampler,

@@ -27,8 +27,8 @@ pull in fractional frequency per second of lag, and F the band table.
 |---|---|
 | Sampler and gm pump | Q_s = q_max tanh(gm τ u / q_max), with u = (1 - μ) A sin(2πθ) + μ A sin(2πθ'), when SSPD_EN is high |
 | Helper PFD | h = θ / f_vco + o, less one reference period for each period the PFD has lost |
-| Helper pump | w = |h| - D when that is at least the PFD's least pulse, else zero; Q_h = I_up (w - L_up) or -I_dn (w - L_dn), never of the wrong sign, when FLL_EN is high |
-| Helper flag | set when h > D + m_up or h < -(D + m_dn), or when w > 0 |
+| Helper pump | w = |h| - D when that is at least c_up or c_dn, the narrowest pulse that moves charge, else zero; Q_h = I_up (w - L_up) or -I_dn (w - L_dn), never of the wrong sign, when FLL_EN is high |
+| Helper flag | set when h > D + m_up or h < -(D + m_dn) |
 | Filter | V2 += (Q_s + Q_h) / C2, clipped to the rails, then V1 and V2 relax with τ_f = R C1 C2 / (C1 + C2) |
 | VCO | θ += N - (1 + p sin(2πθ) / (2π N f_ref)) ∫ [(1 - φ) F(band, V2(t)) + φ F(band, V3(t))] dt over the period |
 | Varactor's lag | dV3/dt = (V2 - V3) / τ_v |
@@ -40,12 +40,11 @@ VCO period. Its value at the lock point is part of the settled frequency that
 the band table is pinned to.
 
 HELPER_FLAG is set whether or not FLL_EN is high, because the PFD runs in
-either case. Its stretcher takes the PFD's lead gates through inverters of its
-own, so it is set by runts that never reach half swing on UPD and DND. It
-therefore trips past the dead zone by the margins m_up and m_dn, which the model
-bench measures on a fixture of its own, and ahead of the first pulse that
-reaches the pump. A period whose error lies between the two sets the flag and
-moves no charge. L_up and L_dn are the
+either case. It is set from copies of the helper pump's input chains, so it
+trips past the dead zone by the margins m_up and m_dn, at or just past the
+pump's first charge. The pump's chains swallow the narrowest UPD and DND
+pulses, so a pulse moves charge only once it is c_up or c_dn wide. The model
+bench measures m and c on a fixture of its own. L_up and L_dn are the
 widths that the helper pump loses while its switch turns on. The lag θ is
 counted from the pump's zero charge point, so o is the helper's error there. The band table is fitted in tank
 capacitance, 1/f² = a0 + a1 band + a2 band² + g(VCTRL), with g a natural
@@ -146,12 +145,12 @@ operating point starts the divider in another state. The reference idles at
 its mean level until it starts, so ref_buf's AC coupling does not move the
 strobe during the sweep.
 
-The helper's dead zone D and the dz bench's offset are found from the sweep
-by the zero of a line fitted to the UPD and DND widths
-(`measure.deadzone.dead_zone`), at the top level with its real loads; the
-model's o adds the lag of the pump's zero. The dz bench read D by that fit
-until it took the half-width of the window in which helper_cp moves no
-charge (note dz_charge_window), so the two D no longer share a definition. The pump's
+The helper's dead zone D and its offset are found from the sweep by the zero
+of a line fitted to the UPD and DND widths (`measure.deadzone.dead_zone`), at
+the top level with its real loads, and the model's o adds the lag of the
+pump's zero. This D is the PFD's, and the flag fixture's c carries the model
+out to the pump's charge window. The dz bench's D is the half-width of that
+window itself. The pump's
 charge per period is the charge into the VCTRL force plus what C1 and C2
 gain, taken between VCO crossings a whole number of periods apart so that
 the varactor's current at the VCO frequency cancels. That charge is printed
@@ -191,11 +190,13 @@ arbitrary. Each case runs 1500 reference periods (7.5 µs), and a
 case that never locks counts as 7.5 µs. Lock time runs from FLL_EN to the
 later of LOCKED and the sampler's error staying within 2 ps of its final value.
 
-The flag run gives, on each side, the least error that sets HELPER_FLAG and
-the least that puts a pulse on UPD or DND at half swing, and fits the
-fixture's own dead-zone edge from its pulse widths as the dz bench did. The
-margins are the trip points less those edges, and the model adds them to the
-sweep's dead zone, which is measured on the real drive. In that run the pump
+The flag run gives, on each side, the least error that sets HELPER_FLAG, the
+least that puts a pulse on UPD or DND at half swing and the least at which
+the pump moves over 2 fC, and fits the fixture's own dead-zone edge from its
+pulse widths. The margins m are the trip points less that edge, and c the
+first charge less that edge, where that is wider than the sweep's least
+pulse. The model adds both to the sweep's dead zone, which is measured on the
+real drive. In that run the pump
 is only the PFD's load and takes an ideal unit current. The loop bench's
 comparison needs no flag, because the flag does not move the loop.
 
@@ -203,9 +204,9 @@ The bench then runs the sequences that depend on the gains on the model's
 sequencer, which reads the RTL's constants. The handovers start in the preset
 band with the helper's error at FLL_EN at -0.95, -0.5, 0, 0.5 and 0.95 D,
 once with VCTRL at VMID and once on frequency at the lock VCTRL. Where the
-flag trips ahead of the least pulse on a side (a margin m below the least
-pulse p), one more start sits on frequency with the helper's error halfway
-between D + m and D + p, where the flag is set and no charge moves. Each
+flag trips ahead of the first charge on a side (a margin m below c), one
+more start sits on frequency with the helper's error halfway between D + m
+and D + c, where the flag is set and no charge moves. Each
 sequence runs until LOCKED or CAL_FAIL, for as long as the sequencer's whole
 bound (two acquisitions of two ACQUIRE_LIMIT_CYCLES each and a search between),
 and must reach LOCKED without CAL_FAIL and see no flagged window in the 1 µs
@@ -227,9 +228,9 @@ that burst.
 ## 4. Results
 
 The figures below come from the model bench at each corner and at slow and
--40 °C, one `signoff sim` run each (runs lead/model_tt, lead/model_slow,
-lead/model_fast and lead/model_cold of the work on the acquisition, with the
-gm pump's +-120 uA legs and 33 kOhm resistor). The gains are measured on the
+-40 °C, one `signoff sim` run each (runs i27/model_tt, i27/model_slow,
+i27/model_fast and i27/model_cold of the work on the helper's charge window,
+with the gm pump's +-120 uA legs and 33 kOhm resistor). The gains are measured on the
 schematic, and the crossover, margin, lock time and sequences are the
 model's, with the sampler's pull, the varactor's lag and the pump's memory.
 
@@ -240,26 +241,27 @@ model's, with the sampler's pull, the varactor's lag and the pump's memory.
 | K_vco at the settled lock point (MHz/V) | 118.4 | 129.8 | 104.0 | 144.5 |
 | varactor's lagging share, time constant (ns) | 0.24, 7.9 | 0.21, 10.4 | 0.27, 5.8 | 0.22, 10.7 |
 | held amplitude A (V) | 1.662 | 1.314 | 1.880 | 1.190 |
-| pump charge limit (fC) | 237.0 | 195.3 | 76.4 | 95.0 |
+| pump charge limit (fC) | 237.0 | 195.6 | 76.4 | 95.0 |
 | pump memory | 0.48 | 0.29 | 0.53 | 0.43 |
 | detector gain (fC/rad) | 44.9 | 41.2 | 42.8 | 39.1 |
-| sampler's pull (ppm/ps) | +0.04 | -3.26 | +1.58 | -1.68 |
-| D (ps) | 44.9 | 49.3 | 43.4 | 55.2 |
-| o at the pump's zero (ps) | 9.3 | 4.2 | -22.0 | -8.8 |
-| flag gap to the pump's first charge (ps) | -5.0 | -5.0 | -2.5 | -5.0 |
+| sampler's pull (ppm/ps) | +0.05 | -3.24 | +1.58 | -1.67 |
+| D (ps) | 10.6 | 16.6 | 10.3 | 17.6 |
+| o at the pump's zero (ps) | 8.3 | 8.1 | -20.1 | 4.0 |
+| c_up, c_dn (ps) | 78.2, 75.6 | 91.4, 84.7 | 65.6, 64.0 | 87.5, 85.3 |
+| flag gap to the pump's first charge (ps) | -2.5 | -2.5 | 0 | 0 |
 | crossover, without pull, lag and memory (MHz) | 4.02 | 4.58 | 3.07 | 4.51 |
 | crossover (MHz) | 3.99 | 4.16 | 3.23 | 4.25 |
 | phase margin, without pull, lag and memory (deg) | 61.3 | 60.0 | 56.3 | 60.7 |
 | phase margin (deg) | 55.2 | 51.4 | 54.8 | 52.2 |
 | starts not locked in 7.5 us | 0 | 0 | 0 | 0 |
-| lock_time_us | 2.27 | 2.91 | 2.43 | 3.19 |
+| lock_time_us | 2.27 | 2.75 | 2.27 | 2.92 |
 | failed sequences of 26 | 0 | 0 | 0 | 0 |
-| flagged windows after a slip, most | 2 | 2 | 3 | 2 |
+| flagged windows after a slip, most | 2 | 2 | 2 | 2 |
 
 The pull, the lag and the memory cost 6 to 9 degrees of margin at tt, slow
 and slow and -40 °C. At fast the pull is positive and raises the crossover.
-Every start locks now that the flag sets only where the helper pump moves
-charge. The lock time at slow and -40 °C stays over its 3 us row (pending).
+Every start locks at every corner, and the lock time meets its 3 us row at
+slow and -40 °C too.
 
 The loop bench compares the model with ten transistor cycles after a 15 ps
 reference step in lock, on the model bench's own set at the corner. On the
@@ -287,9 +289,9 @@ in ten cycles than the model does.
   pump's memory is one share of the previous period's held voltage, fitted
   where the pump is linear.
 - The helper's pulse is |h| - D wide, with D from the PFD pulse fit, and
-  appears from the least pulse, which the sweep reads in steps of 50 ps. The
-  flag fixture reads the flag's trip point in 2.5 ps steps, and the model
-  sets the flag at that point's margin beyond D.
+  moves charge from c beyond D. The flag fixture reads c and the flag's trip
+  point in 2.5 ps steps on gate-driven edges and an ideal unit current, and
+  the model adds both to the sweep's D.
 - The model has no leakage or noise, so a helper that parks stays parked
   until the sequencer's timer ends the acquisition.
 - The model has no noise, so it gives no jitter figure.

@@ -141,26 +141,24 @@ fast corner lost 11 to 16 of its 16 slips in every pump variant that the model
 was given, and with four it held them all once the gm pump's charge limit was
 quadrupled (note "The loss-of-lock count after a one-period slip").
 
-SLIP marks any window in lock in which HELPER_FLAG was set. The flag's
-stretcher takes the PFD's lead gates through inverters of its own, so it is
-set by runts that never reach half swing on UPD or DND. It trips past the
-dead zone by a margin on each side, m_up and m_down, which the model bench
-measures on its flag fixture, and 12 to 23 ps of error before a pulse reaches
-the pump (note "The helper's flag trips ahead of the pump, and acquisitions
-park there"). With D the dead zone and o the helper's error at the
-sampler's lock point, a step of the VCO's phase (positive when the VCO is
-late) sets SLIP at
+SLIP marks any window in lock in which HELPER_FLAG was set. The flag is set
+from copies of the helper pump's input chains, so it sets only for a pulse
+that moves charge, at or just past the pump's first charge (row flag_gap). It
+trips past the PFD's dead zone by a margin on each side, m_up and m_down,
+which the model bench measures on its flag fixture. With D that dead zone
+and o the helper's error at the sampler's lock point, a step of the VCO's
+phase (positive when the VCO is late) sets SLIP at
 
 | Side | Trip point |
 |---|---|
 | VCO late (UP) | +(D - o + m_up) |
 | VCO early (DN) | -(D + o + m_down) |
 
-A pulse on UPD or DND sets the flag too, so where the model's least pulse of
-a side is below that side's margin the least pulse takes its place. The model
-bench prints the trip points as slip_trip_late_ps and slip_trip_early_ps at
-each corner, with dead_zone_ps, helper_offset_pump_ps, flag_margin_up_ps and
-flag_margin_down_ps.
+The model bench prints the trip points as slip_trip_late_ps and
+slip_trip_early_ps at each corner, with dead_zone_ps, helper_offset_pump_ps,
+flag_margin_up_ps and flag_margin_down_ps, and the README gives them. Both
+lie within half a VCO period of the lock point at every corner, so a
+one-period slip always sets SLIP.
 
 ### 2.3 Duty calibration
 
