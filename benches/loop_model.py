@@ -23,7 +23,8 @@ class LoopModelError(ValueError):
 
 # Figures of the model bench's set that the comparison prints beside its own
 SET_FIGURES = ("preset_band", "lock_vctrl_v", "kvco_lock_mhz_per_v", "detector_gain_fc_per_rad", "dead_zone_ps",
-               "helper_offset_pump_ps", "pull_lag_early_ps", "pull_lag_late_ps")
+               "helper_offset_pump_ps", "charge_window_up_ps", "charge_window_down_ps", "pull_lag_early_ps",
+               "pull_lag_late_ps")
 
 
 def gain_figures(params, band, vlock):
@@ -82,12 +83,16 @@ def model_error(trajectory_path, band, params=None, start_offset_hz=0.0):
 def lock_set(band):
     """The model bench's gain set at this corner with band as the lock band: its parameters, lock VCTRL
     and figures. The helper's currents are left out, because its dead zone keeps it idle in a step
-    from lock, which the comparison checks."""
+    from lock, which the comparison checks. That check needs the pump's charge window, so the flag
+    fixture runs too: the sweep's least pulses alone put the helper's first pulse within 10 ps of the
+    lock point at fast."""
     try:
-        params, _, vlock, figures = model_bench.measured_params(model_bench.Runner(band, lock_only=True))
+        runner = model_bench.Runner(band, lock_only=True)
+        params, _, vlock, figures = model_bench.measured_params(runner)
+        params, flag_figures = model_bench.helper_flag(runner, params)
     except (model_bench.BenchError, waveform.WaveformError, deadzone.DeadZoneError, ParameterError) as failure:
         raise LoopModelError(f"model comparison: {failure}") from None
-    return params, vlock, figures
+    return params, vlock, figures | flag_figures
 
 
 def lock_model_error(trajectory_path, band, gains=None):

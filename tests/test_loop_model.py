@@ -169,11 +169,19 @@ def test_lock_comparison_takes_the_model_bench_set_and_its_lock_point(tmp_path, 
         calls.append(runner)
         return full, BAND, vlock, {"preset_band": BAND, "amplitude_v": 0.6}
 
+    def flag(runner, found):
+        calls.append(runner)
+        return replace(found, min_pulse_up_s=70e-12, min_pulse_down_s=60e-12), {"charge_window_up_ps": 95.0,
+                                                                                "charge_window_down_ps": -85.0}
+
     monkeypatch.setattr(model_bench, "Runner", lambda band, lock_only: f"runner in band {band}, {lock_only}")
     monkeypatch.setattr(model_bench, "measured_params", measured)
+    monkeypatch.setattr(model_bench, "helper_flag", flag)
     figures = loop_model.lock_model_error(path, BAND)
-    assert calls == [f"runner in band {BAND}, True"]
+    assert calls == [f"runner in band {BAND}, True"] * 2
     assert figures["model_error_pct"] < 0.1
+    assert figures["model_charge_window_up_ps"] == pytest.approx(95.0)
+    assert figures["model_charge_window_down_ps"] == pytest.approx(-85.0)
     assert figures["model_pull_ppm_per_ps"] == pytest.approx(-4.3)
     assert figures["model_pump_memory"] == pytest.approx(0.45)
     assert figures["model_preset_band"] == BAND
