@@ -1117,6 +1117,8 @@ def transistor_cycles(runner, band, presets, lock_error):
     print(f"cycles_held_common_v = {common:.4f}")
     pulses, _ = helper_pulses(runner, data, references[0], references[-1])
     print(f"cycles_helper_pulses = {pulses}")
+    if pulses:
+        failures.append(f"the helper pulsed {pulses} times, and the model's comparison leaves it out")
 
     # Step: deviations from the held lock point
     step = slice(HELD_CYCLES + 1, count)

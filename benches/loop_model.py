@@ -2,7 +2,9 @@
 # loop_model.py  loop model against the transistor phase step
 # ============================================================================
 
+import math
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -23,8 +25,7 @@ class LoopModelError(ValueError):
 
 # Figures of the model bench's set that the comparison prints beside its own
 SET_FIGURES = ("preset_band", "lock_vctrl_v", "kvco_lock_mhz_per_v", "detector_gain_fc_per_rad", "dead_zone_ps",
-               "helper_offset_pump_ps", "charge_window_up_ps", "charge_window_down_ps", "pull_lag_early_ps",
-               "pull_lag_late_ps")
+               "helper_offset_pump_ps", "pull_lag_early_ps", "pull_lag_late_ps")
 
 
 def gain_figures(params, band, vlock):
@@ -82,17 +83,15 @@ def model_error(trajectory_path, band, params=None, start_offset_hz=0.0):
 
 def lock_set(band):
     """The model bench's gain set at this corner with band as the lock band: its parameters, lock VCTRL
-    and figures. The helper's currents are left out, because its dead zone keeps it idle in a step
-    from lock, which the comparison checks. That check needs the pump's charge window, so the flag
-    fixture runs too: the sweep's least pulses alone put the helper's first pulse within 10 ps of the
-    lock point at fast."""
+    and figures. The helper is left out, because its dead zone keeps it idle in a step from lock,
+    which the loop bench checks on the transistor cycles' own UPD and DND. The sweep's least pulses
+    put the model's first helper pulse within 10 ps of the lock point at fast, well inside the pump's
+    charge window, and the flag fixture that would place it cost about a third more of this set."""
     try:
-        runner = model_bench.Runner(band, lock_only=True)
-        params, _, vlock, figures = model_bench.measured_params(runner)
-        params, flag_figures = model_bench.helper_flag(runner, params)
+        params, _, vlock, figures = model_bench.measured_params(model_bench.Runner(band, lock_only=True))
     except (model_bench.BenchError, waveform.WaveformError, deadzone.DeadZoneError, ParameterError) as failure:
         raise LoopModelError(f"model comparison: {failure}") from None
-    return params, vlock, figures | flag_figures
+    return replace(params, min_pulse_up_s=math.inf, min_pulse_down_s=math.inf), vlock, figures
 
 
 def lock_model_error(trajectory_path, band, gains=None):

@@ -2,6 +2,7 @@
 # test_loop_model.py  known answers of the model comparison for the loop bench
 # ============================================================================
 
+import math
 import sys
 from dataclasses import replace
 from pathlib import Path
@@ -169,19 +170,11 @@ def test_lock_comparison_takes_the_model_bench_set_and_its_lock_point(tmp_path, 
         calls.append(runner)
         return full, BAND, vlock, {"preset_band": BAND, "amplitude_v": 0.6}
 
-    def flag(runner, found):
-        calls.append(runner)
-        return replace(found, min_pulse_up_s=70e-12, min_pulse_down_s=60e-12), {"charge_window_up_ps": 95.0,
-                                                                                "charge_window_down_ps": -85.0}
-
     monkeypatch.setattr(model_bench, "Runner", lambda band, lock_only: f"runner in band {band}, {lock_only}")
     monkeypatch.setattr(model_bench, "measured_params", measured)
-    monkeypatch.setattr(model_bench, "helper_flag", flag)
     figures = loop_model.lock_model_error(path, BAND)
-    assert calls == [f"runner in band {BAND}, True"] * 2
+    assert calls == [f"runner in band {BAND}, True"]
     assert figures["model_error_pct"] < 0.1
-    assert figures["model_charge_window_up_ps"] == pytest.approx(95.0)
-    assert figures["model_charge_window_down_ps"] == pytest.approx(-85.0)
     assert figures["model_pull_ppm_per_ps"] == pytest.approx(-4.3)
     assert figures["model_pump_memory"] == pytest.approx(0.45)
     assert figures["model_preset_band"] == BAND
@@ -211,3 +204,12 @@ def test_lock_comparison_refuses_a_step_that_fires_a_helper_it_does_not_hold(tmp
         loop_model.lock_model_error(path, BAND, (idle, vlock, {}))
     quiet = replace(idle, dead_zone_s=150e-12)
     assert loop_model.lock_model_error(path, BAND, (quiet, vlock, {}))["model_error_pct"] < 0.1
+
+
+def test_lock_set_leaves_the_helper_out(monkeypatch, params):
+    narrow = replace(params, dead_zone_s=10e-12, min_pulse_up_s=5e-12, min_pulse_down_s=5e-12)
+    monkeypatch.setattr(model_bench, "Runner", lambda band, lock_only: None)
+    monkeypatch.setattr(model_bench, "measured_params", lambda runner: (narrow, BAND, 0.9, {}))
+    found, _, _ = loop_model.lock_set(BAND)
+    assert found.min_pulse_up_s == math.inf and found.min_pulse_down_s == math.inf
+    assert found.dead_zone_s == narrow.dead_zone_s

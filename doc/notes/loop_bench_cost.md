@@ -74,3 +74,15 @@ with other runs on the machine), so its time-out went from 60 to 70 minutes
 to keep half in hand. The model bench took 18.8 to 19.7 CPU minutes and up to
 24.4 minutes of wall time a corner in the same set of runs, and its time-out
 went from 30 to 50 minutes.
+
+## Time-out under the whole sign-off
+
+In the first CI run of the work on the helper's charge window the loop
+bench passed its 70 minutes at all three corners before its model
+comparison and printed nothing. Its settling runs had settled at 587 to
+647 ns, as before, but every bench of the run shared the eight cores with a
+model-bench process run by hand beside it, and the dz bench's heavier
+sweep and its run at slow and -40 °C ran at the same time. The single-bench
+run i27/loop_fast of that work, with seven other runs on the machine, took
+80 CPU minutes and 65 minutes of wall time. The time-out is now 90 minutes.
+
