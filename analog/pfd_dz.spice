@@ -9,9 +9,9 @@
 * ----------------------------------------------------------------------------
 
 * REFP is delayed by gates that track the VCO-to-DIV path (buffer, retimer, output inverter), so
-* the helper's lock offset follows that delay over the corners. The load on rd2 moves the window
-* about 18 ps later at tt. Driven by the VCO core, the helper's offset reads 12 to 34 ps later
-* than with the driven tank of the dz bench, so the window sits between the two.
+* the helper's error where the sampler locks follows that delay over the corners and stays within
+* 20 ps of the charge window's centre (dz bench). The load on rd2 moves REFD about 18 ps later
+* at tt.
 xrd1  REFP   VSS VSS VDD VDD rd1  sky130_fd_sc_hd__inv_1
 xrd2  rd1    VSS VSS VDD VDD rd2  sky130_fd_sc_hd__inv_1
 xrdz  rd2    VSS VSS VDD VDD rdz  sky130_fd_sc_hd__inv_1                    $ load only, about 18 ps at tt

@@ -116,6 +116,7 @@ FREE_LIMIT       = 20e-6
 FREE_TRIES       = 2
 SAMPLER_VECTORS  = {"vs_p": "v(xpll.vs_p)", "vs_n": "v(xpll.vs_n)", "pump": "v(xpll.pump)"}
 TANK_VECTORS     = {"vco_p": "v(xpll.vco_p)", "vco_n": "v(xpll.vco_n)"}
+HELPER_VECTORS   = {"refd": "v(xpll.xpfd_dz.refd)"}
 
 NGSPICE_ERROR = re.compile(r"(?m)^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|"
                            r"Unable to open|no such vector|Too (few|many) parameters")
@@ -955,6 +956,29 @@ def behavioural_check(settings, vctrl, stop):
     return float(np.ptp(residual)), hertz
 
 
+def helper_at_lock(runner, data, start, stop):
+    """Means over the holds in [start, stop] of the helper's error, DIV's rising edge less the
+    rising edge of pfd_dz's REFD that follows the hold, and of the hold's lag, the VCO's rising
+    crossing nearest the hold less the hold (s). The error less the lag is the helper's error where
+    the hold meets the crossing, which the dz bench prints as lock_error_ps."""
+    half = runner.vdd / 2
+    time = data["time"]
+    vco = waveform.crossings(time, data["vdiff"], 0.0, "rise")
+    holds = waveform.within(waveform.crossings(time, data["strb"], half, "fall"), start, stop)
+    refd = waveform.crossings(time, data["refd"], half, "rise")
+    div = waveform.crossings(time, data["div"], half, "rise")
+    errors, lags = [], []
+    for hold in holds:
+        after = refd[(refd > hold) & (refd < hold + T_REF / 2)]
+        if not after.size or not div.size or vco.size < 2:
+            raise BenchError(f"no REFD, DIV or VCO edge about the hold at {hold * 1e9:.2f} ns")
+        errors.append(div[np.argmin(np.abs(div - after[0]))] - after[0])
+        lags.append(vco[np.argmin(np.abs(vco - hold))] - hold)
+    if len(errors) < 5:
+        raise BenchError(f"{len(errors)} holds between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
+    return float(np.mean(errors)), circular_mean(np.array(lags), T_VCO)
+
+
 def held_cycles(runner, data, start, stop):
     """Lag (VCO cycles) of each hold in [start, stop] with its held differential voltage and common
     mode (V), both time means over the pump pulse that follows the hold."""
@@ -1065,7 +1089,7 @@ def transistor_cycles(runner, band, presets, lock_error):
         try:
             (data, log), vctrl = nudged(runner, lambda volts: run_loop(
                 runner, "cycles", params | {"vctrl_force": volts}, initial, first_edge, divider, 0, stop,
-                extra=SAMPLER_VECTORS | TANK_VECTORS, settle=False, before=before), vctrl)
+                extra=SAMPLER_VECTORS | TANK_VECTORS | HELPER_VECTORS, settle=False, before=before), vctrl)
             break
         except DividerStateError as error:
             progress(f"cycles: {error}; the reference moves by as many")
@@ -1101,7 +1125,8 @@ def transistor_cycles(runner, band, presets, lock_error):
     print(f"cycles_vco_periods_max = {periods.max()}")
     print(f"start_vctrl_v = {vctrl:.4f}")
 
-    # Held cycles: spur, and power over both parts
+    # Held cycles: spur, the helper at the lock point, and power over both parts
+    failures = []
     held = slice(0, HELD_CYCLES + 1)
     lock = circular_mean(offsets[held], T_VCO)
     spur_figures(data, vco, references[held], offsets[held], presets["kvco"], prefix="cycles_")
@@ -1115,6 +1140,10 @@ def transistor_cycles(runner, band, presets, lock_error):
     rows = held_cycles(runner, data, references[0], references[HELD_CYCLES])
     common = float(np.median(rows[:, 2]))
     print(f"cycles_held_common_v = {common:.4f}")
+    error, hold_lag = helper_at_lock(runner, data, references[0], references[HELD_CYCLES])
+    print(f"cycles_helper_error_held_ps = {error * 1e12:.2f}")
+    print(f"cycles_hold_lag_ps = {hold_lag * 1e12:.2f}")
+    print(f"cycles_lock_error_ps = {wrap(error - hold_lag) * 1e12:.2f}")
     pulses, _ = helper_pulses(runner, data, references[0], references[-1])
     print(f"cycles_helper_pulses = {pulses}")
     if pulses:
@@ -1134,7 +1163,6 @@ def transistor_cycles(runner, band, presets, lock_error):
     path = runner.folder / "step_trajectory.txt"
     write_trajectory(path, references[step], deviations, vctrl_edges)
 
-    failures = []
     if periods.min() != RATIO or periods.max() != RATIO:
         failures.append(f"{periods.min()} to {periods.max()} VCO periods a reference period, not {RATIO}")
     if np.sign(after - before) != np.sign(deviations[0]) or not 0 < correction < 200:

@@ -15,7 +15,8 @@ X5. The first sign-off run of the fixes of the VCO and the bias gave M1,
 and moving the benches onto the real VCO and bias gave Y1 to Y3. The
 loop's redesign for 4 MHz closed W5, W6, X1, X2, X4 and X5, and a review of
 that redesign gave Z1 to Z7. Later readings of the helper's charge and of
-the duty trim gave Q1 and Q2, which stand at the end of the table. The table below lists each fault with its
+the duty trim gave Q1 and Q2, and a reading of the lock point on pll_analog
+gave Q3; they stand at the end of the table. The table below lists each fault with its
 failing case, its severity, the fix taken and the test or run that covers it.
 A test that belongs to work not yet built is marked as not yet run. Figures
 come from the schematic, in single-bench `signoff sim` runs at each corner
@@ -685,3 +686,11 @@ those of S1, which come from a hand run of the sampler at tt.
      - minor
      - Documented in both READMEs. Writing RESTART trims again.
      - none, documents only
+   * - Q3
+     - A reading of pll_analog put the sampler's lock point 47 to 66 ps
+       of helper error from the dz bench's, so the window's UP edge lay
+       180 ps from it at slow.
+     - none found
+     - Not reproduced: pll_analog and the transistor loop lock where the
+       dz bench reads (note on the lock point read on pll_analog).
+     - dz lock_error_ps; loop cycles_lock_error_ps

@@ -382,6 +382,28 @@ def axis_spread(slide, error):
     return spread
 
 
+def lock_error(error, held):
+    """Helper's error where the hold meets the VCO's rising crossing, which is where the sampler
+    locks (ps).
+
+    error is each cycle's helper error and held its VCO phase at the hold (cycle_table without
+    launch). The two move together, so each cycle gives error less held, taken within half a VCO
+    period of the first cycle's; the median of those is returned, within half a period of zero.
+    """
+    error, held = np.asarray(error, dtype=float), np.asarray(held, dtype=float)
+    if not (error.ndim == 1 and error.shape == held.shape and error.size):
+        raise DeadZoneError("helper errors and hold phases need equal lengths of one or more")
+    if not np.all(np.isfinite(error) & np.isfinite(held)):
+        raise DeadZoneError("helper errors and hold phases must be finite")
+    lag = error - held
+    lag = lag[0] + wrap(lag - lag[0])
+    spread = float(np.ptp(lag))
+    if not spread <= MAX_AXIS_SPREAD_PS:
+        raise DeadZoneError(f"the helper's error less the hold's phase moved {spread:.1f} ps over the sweep, "
+                            f"more than {MAX_AXIS_SPREAD_PS:.0f} ps")
+    return float(wrap(np.median(lag)))
+
+
 def lock_turns(centre_ps):
     """Whole VCO periods (ps) to take from the slide axis so that the window centre lies within half a
     period of the sampler's lock point."""
@@ -438,6 +460,7 @@ def main():
     first_up, first_down = first_pulses(slide, up, down)
     half_width = window["half_width"]
     offset = lock_offset(window["centre"])
+    locked = lock_error(error, held)
     figures = {
         "launch_shift_ps": float(np.median(slide - held)),
         "sweep_cycles": slide.size,
@@ -451,6 +474,9 @@ def main():
         "idle_margin_ps": idle_margin(half_width, offset),
         "helper_error_up_edge_ps": window["up_error"],
         "helper_error_down_edge_ps": window["down_error"],
+        "lock_error_ps": locked,
+        "lock_up_edge_ps": window["up_error"] - locked,
+        "lock_down_edge_ps": window["down_error"] - locked,
         "first_up_pulse_ps": first_up - turns,
         "first_down_pulse_ps": first_down - turns,
         "min_pulse_ps": narrowest_pulse(up, down),

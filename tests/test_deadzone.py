@@ -283,6 +283,29 @@ def test_edge_share_needs_a_bracket():
         deadzone.edge_share(0.0, 3 * FC)
 
 
+def test_lock_error_is_the_error_where_the_hold_meets_the_crossing():
+    held = np.array([-100.0, -50.0, 0.0, 80.0, 150.0])
+    assert deadzone.lock_error(held + 25.0, held) == pytest.approx(25.0)
+    # Errors a whole VCO period apart are one lock point.
+    assert deadzone.lock_error(held + 25.0 + np.array([0.0, 312.5, 0.0, -312.5, 625.0]), held) == pytest.approx(25.0)
+
+
+def test_lock_error_across_half_a_period():
+    held = np.zeros(4)
+    error = np.array([155.0, 157.0, -155.0, 156.0])
+    assert abs(deadzone.lock_error(error, held)) == pytest.approx(156.25, abs=1.0)
+
+
+def test_lock_error_fails_where_error_and_hold_part():
+    held = np.array([0.0, 10.0, 20.0])
+    with pytest.raises(deadzone.DeadZoneError, match="moved"):
+        deadzone.lock_error(np.array([0.0, 10.0, 100.0]), held)
+    with pytest.raises(deadzone.DeadZoneError, match="equal lengths"):
+        deadzone.lock_error(np.zeros(2), np.zeros(3))
+    with pytest.raises(deadzone.DeadZoneError, match="finite"):
+        deadzone.lock_error(np.array([np.nan]), np.zeros(1))
+
+
 def test_lock_turns_bring_the_centre_within_half_a_period():
     assert deadzone.lock_turns(285.0) == pytest.approx(312.5)
     assert deadzone.lock_turns(10.0) == pytest.approx(0.0)
@@ -397,6 +420,11 @@ def test_main_prints_the_charge_window(monkeypatch, tmp_path, capsys):
     assert figures["idle_margin_ps"] == pytest.approx(156.25 - 94.0 - 30.0, abs=1.2)
     assert figures["helper_error_up_edge_ps"] == pytest.approx(64.0 - 150.0, abs=1.1)
     assert figures["helper_error_down_edge_ps"] == pytest.approx(-124.0 - 150.0, abs=1.1)
+    # DIV follows the crossing nearest the hold by 150 ps, so the helper's error at the sampler's lock
+    # point is -150 ps, and the edges lie where the slide axis puts them.
+    assert figures["lock_error_ps"] == pytest.approx(-150.0, abs=1.1)
+    assert figures["lock_up_edge_ps"] == pytest.approx(64.0, abs=1.1)
+    assert figures["lock_down_edge_ps"] == pytest.approx(-124.0, abs=1.1)
     assert figures["first_up_pulse_ps"] == pytest.approx(70.0, abs=0.6)
     assert figures["first_down_pulse_ps"] == pytest.approx(-130.0, abs=0.6)
     assert figures["min_pulse_ps"] == pytest.approx(10.0, abs=1.1)

@@ -103,3 +103,44 @@ def test_held_slope_needs_a_spread_of_lags():
     rows = np.column_stack([np.full(10, 1e-3), np.zeros(10), np.ones(10)])
     with pytest.raises(loop_bench.BenchError):
         loop_bench.held_slope(rows, 0.0)
+
+
+# ----------------------------------------------------------------------------
+# Helper at the lock point
+# ----------------------------------------------------------------------------
+
+def square(time, rises, width):
+    """0 to 1.8 V pulses of width rising at rises, with 10 ps linear edges."""
+    value = np.zeros_like(time)
+    for rise in rises:
+        value = np.maximum(value, np.clip(np.minimum((time - rise) / 10e-12 + 0.5, (rise + width - time) / 10e-12 + 0.5),
+                                          0, 1))
+    return 1.8 * value
+
+
+def test_helper_at_lock_known_answer():
+    # Holds every 5 ns; the VCO crosses 4 ps after each hold, REFD rises 180 ps after it and DIV
+    # 193 ps after it, so the helper's error is 13 ps and its error at the lock point 9 ps.
+    time = np.arange(0, 60e-9, 1e-12)
+    holds = 2e-9 + 5e-9 * np.arange(12)
+    phase = 2 * np.pi * F0 * (time - 4e-12 - holds[0])
+    data = {"time": time, "vdiff": np.sin(phase),
+            "strb": square(time, holds - 1e-9, 1e-9),
+            "refd": square(time, holds + 180e-12, 1e-9),
+            "div": square(time, holds + 193e-12, 1.5e-9)}
+    runner = type("Runner", (), {"vdd": 1.8})()
+    error, lag = loop_bench.helper_at_lock(runner, data, holds[1] - 1e-9, holds[10] + 1e-9)
+    assert error == pytest.approx(13e-12, abs=0.2e-12)
+    assert lag == pytest.approx(4e-12, abs=0.2e-12)
+
+
+def test_helper_at_lock_needs_refd_edges():
+    time = np.arange(0, 40e-9, 1e-12)
+    holds = 2e-9 + 5e-9 * np.arange(7)
+    data = {"time": time, "vdiff": np.sin(2 * np.pi * F0 * time),
+            "strb": square(time, holds - 1e-9, 1e-9),
+            "refd": np.zeros_like(time),
+            "div": square(time, holds + 193e-12, 1.5e-9)}
+    runner = type("Runner", (), {"vdd": 1.8})()
+    with pytest.raises(loop_bench.BenchError, match="no REFD"):
+        loop_bench.helper_at_lock(runner, data, 0.0, 40e-9)

@@ -93,15 +93,19 @@ by the VCO core against a sliding reference. The pump's chains swallow the
 narrowest UPD and DND pulses, so its zero-charge window is wider than the
 PFD's pulse-free one. The window's edges are where the charge of a cycle
 reaches 4 fC. The table below gives the window on the VCO's phase against
-the sampler's hold, where the sampler locks at 0 (runs i27/dz_tt,
-i27/dz_slow, i27/dz_fast and i27/dz_cold of the work on the helper's charge
-window, schematic).
+the sampler's hold, where the sampler locks at 0: the hold meets the VCO's
+rising crossing. The helper's error there (DIV less pfd_dz's REFD) is
+lock_error_ps; the loop bench's transistor cycles print the same figure at
+their own lock as cycles_lock_error_ps, and at tt the two agree to 0.4 ps
+(note on the lock point read on pll_analog). Runs i31/dz_tt, i31/dz_slow
+and i31/dz_fast of the work on the lock point, schematic.
 
 | Figure (ps) | tt | slow | fast | slow, -40 °C |
 |---|---|---|---|---|
 | Down edge, up edge | -84.7, +78.1 | -112.1, +90.8 | -58.2, +92.2 | -94.8, +110.9 |
 | Half-width D | 81.4 | 101.5 | 75.2 | 102.9 |
 | Sampler's lock point from the centre, o | 3.3 | 10.6 | -17.0 | -8.1 |
+| Helper's error at the lock point | 13.5 | 25.1 | -11.7 | 13.2 |
 | First DND pulse, first UPD pulse | -83.6, +75.9 | -106.4, +86.0 | -56.3, +81.4 | -79.7, +104.8 |
 
 The model's helper pulse is |h| - D wide, with D fitted to the UPD and DND
@@ -194,7 +198,7 @@ gives.
 | Run | Circuit | Figures |
 |---|---|---|
 | settling | behavioural VCO and ÷16 fitted to the band probe, the free runs and the tank's level at the corner; transistor reference path, pulser, sampler, pumps, PFD, filter and bias; from the preset codes and a -45 ps phase error until its last 40 cycles have settled | freq_error_ppm, phase_drift_ps, helper_pulses_lock, and the sampler's lock point and gain |
-| transistor cycles | whole deck from the presets with VCTRL at the lock value: 10 cycles at the settling run's lock point, then 10 after a 15 ps reference phase step | ref_spur_dbc and power_mw, the VCO periods a reference period, the step's correction, and model_error_pct against the model from the same start |
+| transistor cycles | whole deck from the presets with VCTRL at the lock value: 10 cycles at the settling run's lock point, then 10 after a 15 ps reference phase step | ref_spur_dbc and power_mw, the VCO periods a reference period, the helper's error at the lock point (cycles_lock_error_ps), the step's correction, and model_error_pct against the model from the same start |
 
 The spur is printed only where the 10 cycles at the lock point stayed within
 1 ps of their mean. The bench fails where a reference period holds other than
