@@ -90,6 +90,9 @@ within 1.5 ps of the dz bench's, so that was not reproduced either.
 ## What stands
 
 - The dz bench prints lock_error_ps and both edges from the lock point.
+- Row helper_idle_cold judges the idle margin at ss, 1.71 V, -40 °C
+  (45.3 ps) on the dz bench's cold run, which row dead_zone_cold already
+  makes.
 - The loop bench's transistor cycles save REFD and print the helper's error
   in the held cycles, the hold's lag and their difference
   (cycles_lock_error_ps), the same figure as the dz bench's, at every corner
