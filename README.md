@@ -62,7 +62,7 @@ project's own. Rows that are not met, and parts not built yet, are listed in
 | Helper pump current from the bias (pump_bias, own rows) | 0.6 to 1.0 mA | 0.759 to 0.810 | 0.759 to 0.823 | 0.778 to 0.840 | met; 0.617 to 0.686 at slow, -40 °C |
 | Static phase error, 20 samples at VCTRL 0.4, 0.9, 1.4 V (offset) | within ±10 ps | -5.30 to +3.50 | -8.62 to +4.84 | -3.01 to +4.38 | met |
 | Dead zone D, half-width of the helper pump's zero-charge window (dz) | at most 156 ps | 81.4 | 101.5 | 75.2 | met; 102.9 at slow, -40 °C |
-| Helper idle margin (dz) | at least 0 ps | 71.6 | 44.2 | 58.2 | met; 45.3 at slow, -40 °C (own row) |
+| Helper idle margin (dz) | at least 0 ps | 71.6 | 44.2 | 58.2 | met; 45.3 at slow, -40 °C (own row; run i31/dz_slow of the work on the lock point, schematic) |
 | Helper idle margin, 8 samples (dz, own row) | at least 0 ps | 51.4 to 72.5 | 17.4 to 54.4 | 41.9 to 58.3 | met |
 | Reference spur, ten transistor cycles held in lock (loop) | at most -45 dBc | -52.4 | -49.1 | -48.2 | met |
 | Spur of the sampler's tank load, open loop (sampler_load, own row) | at most -45 dBc | -52.2 | -48.8 | -47.4 | met |
@@ -96,8 +96,9 @@ reaches 4 fC. The table below gives the window on the VCO's phase against
 the sampler's hold, where the sampler locks at 0: the hold meets the VCO's
 rising crossing. The helper's error there (DIV less pfd_dz's REFD) is
 lock_error_ps; the loop bench's transistor cycles print the same figure at
-their own lock as cycles_lock_error_ps, and at tt the two agree to 0.4 ps
-(note on the lock point read on pll_analog). Runs i31/dz_tt, i31/dz_slow
+their own lock as cycles_lock_error_ps, and in the CI run of the work on
+the lock point the two agreed to 0.4 ps at tt, slow and fast (note on the
+lock point read on pll_analog). Runs i31/dz_tt, i31/dz_slow
 and i31/dz_fast of the work on the lock point, schematic.
 
 | Figure (ps) | tt | slow | fast | slow, -40 °C |

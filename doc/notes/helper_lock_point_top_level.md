@@ -44,6 +44,7 @@ reproduce it, and nothing in the circuit was changed.
 | The same, pll_analog, 35 cycles (run 3) | not run | 25.7 to 27.7 | not run | not run |
 | The same, pll_analog with the dz bench's sweep (run 4) | 13.4 | 25.0 | -11.9 | 13.4 |
 | The same, transistor loop at its lock (run 5) | 13.1 | not run | not run | not run |
+| The same, transistor loop at its lock, REFD saved (CI run of this work) | 13.10 | 24.83 | -11.96 | not run |
 | Reported from the other deck | -33.1 | -39.9 | -48.4 | -62.1 |
 
 The lock point of pll_analog and of the closed loop lies where the dz bench
