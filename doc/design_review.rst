@@ -687,10 +687,9 @@ those of S1, which come from a hand run of the sampler at tt.
      - Documented in both READMEs. Writing RESTART trims again.
      - none, documents only
    * - Q3
-     - A reading of pll_analog put the sampler's lock point 47 to 66 ps
-       of helper error from the dz bench's, so the window's UP edge lay
-       180 ps from it at slow.
-     - none found
-     - Not reproduced: pll_analog and the transistor loop lock where the
-       dz bench reads (note on the lock point read on pll_analog).
-     - dz lock_error_ps; loop cycles_lock_error_ps
+     - With kit cells as drawn, the replica ran 50 to 67 ps long; the
+       charge window reached 177 ps past the lock point at slow.
+     - major
+     - Pending: kit cells as drawn in every bench, replica of own devices
+       (built, not landed).
+     - not yet run in CI; runs i34a/dz_*, i34d/dz_*
