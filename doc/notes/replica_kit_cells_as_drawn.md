@@ -4,7 +4,7 @@ Status: the failure below is in the landed design. The fix was built and
 run on single benches, and is not landed. One whole CI run of it (`bash
 .ci/run` on a clean clone, nothing else running) was still in its sign-off
 phase after 102 minutes, where the landed design's sign-off phase took 80
-minutes and its whole run 102 to 111, so the whole run would have passed
+minutes and its whole run 102 to 111, so the whole run would have run past
 CI's 120 minutes; it was stopped there. What that run had printed is under
 "The partial CI run".
 
@@ -57,7 +57,11 @@ used the same plain cells, which is why they agreed with each other
 3. The dz deck starts the detector's four flops cleared. The first run of
    attempt 2 at fast failed: its operating point converged only by true
    gmin stepping, and the first time step at 20 fs did not converge (runs
-   i34b/dz_fast). The landed circuit also needed gmin stepping there.
+   i34b/dz_fast). The landed circuit also needed gmin stepping there. The
+   start state is not shown to cure that: nodesets on other nodes (the
+   top-level nets, or two of the gm pump's) also let the first step
+   converge, so the failure may be a numerical accident of the gmin-stepped
+   operating point, and the outbuf run that hung at fast may share it.
 
 REFP to REFD was read on a scratch deck (the pulser from a 200 MHz source
 through 50 Ω into pfd_dz and helper_cp, with the dz bench's wire loads), and
