@@ -11,7 +11,7 @@ export TMPDIR := /tmp
 
 PACKAGES := numpy scipy control cocotb pytest klayout matplotlib
 
-.PHONY: all venv loop test pytest signoff vco_bands dz offset sampler_load outbuf model pump_bias sar_decisions clean
+.PHONY: all venv extracted loop test pytest signoff vco_bands dz offset sampler_load outbuf model pump_bias sar_decisions clean
 
 # ----------------------------------------------------------------------------
 # Main job: the transistor loop at one corner
@@ -42,6 +42,14 @@ $(VENV)/.done:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check $(PACKAGES)
 	touch $@
 
+# The kit's standard cells that the blocks instantiate, as drawn: Magic
+# extracts each from the kit's layout into build/extracted, where the dz bench
+# takes them (a few seconds). The other benches take the kit's plain netlists.
+KIT_CELLS := $(sort $(shell grep -ho 'sky130_fd_sc_hd__[a-z0-9_]*' analog/*.spice))
+
+extracted:
+	signoff extract $(CONFIG) $(KIT_CELLS) --to build/extracted --out build/extract
+
 # ----------------------------------------------------------------------------
 # Tests
 # ----------------------------------------------------------------------------
@@ -51,14 +59,17 @@ test: pytest signoff
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: venv
+signoff: venv extracted
 	signoff run $(CONFIG)
 
 # ----------------------------------------------------------------------------
 # Benches, one corner each (CORNER=tt|slow|fast)
 # ----------------------------------------------------------------------------
 
-vco_bands dz offset sampler_load outbuf model pump_bias: venv
+vco_bands offset sampler_load outbuf model pump_bias: venv
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+dz: venv extracted
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # ----------------------------------------------------------------------------
@@ -102,7 +113,7 @@ CROSSINGS := slow_cold fast_hot_low ss_passives_low ff_passives_high
 helper_pump: venv
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-dz_crossings: venv
+dz_crossings: venv extracted
 	for corner in $(CROSSINGS); do \
 		signoff sim benches/crossings.toml dz --corner $$corner -j 1 --out build/sim/dz_$$corner || exit 1; \
 	done

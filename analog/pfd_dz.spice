@@ -8,16 +8,30 @@
 * REFP replica delay
 * ----------------------------------------------------------------------------
 
-* REFP is delayed by gates that track the VCO-to-DIV path (buffer, retimer, output inverter), so
-* the helper's error where the sampler locks follows that delay over the corners and stays within
-* 20 ps of the charge window's centre (dz bench). The load on rd2 moves REFD about 18 ps later
-* at tt.
-xrd1  REFP   VSS VSS VDD VDD rd1  sky130_fd_sc_hd__inv_1
-xrd2  rd1    VSS VSS VDD VDD rd2  sky130_fd_sc_hd__inv_1
-xrdz  rd2    VSS VSS VDD VDD rdz  sky130_fd_sc_hd__inv_1                    $ load only, about 18 ps at tt
-xrd3  rd2    VSS VSS VDD VDD rd3  sky130_fd_sc_hd__inv_1
-xrd4  rd3    VSS VSS VDD VDD refd sky130_fd_sc_hd__inv_1
-xrdx  rd3    VSS VSS VDD VDD rdx  sky130_fd_sc_hd__inv_1                    $ load only, trims the replica by 10 ps
+* REFP is delayed by gates that track the VCO-to-DIV path, so that the helper's error where the
+* sampler locks stays near the charge window's centre over the corners. That path ends in the
+* divider's retimer and output inverter, which are the project's own standard-threshold devices,
+* so the replica is built of the same devices: kit cells, with high-threshold pull-ups, slow down
+* more than that path at ss, 1.71 V, -40 C. Four inverters of inv_1's sizes, with one more of the
+* same on each of the first three outputs and a smaller one on the second as loads, give REFP to
+* REFD 195 ps at tt, 246 ps at slow, 164 ps at fast and 248 ps at ss, 1.71 V, -40 C, with the
+* kit's cells as drawn.
+xrd1n rd1   REFP VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88  $ inv_1 sizes
+xrd1p rd1   REFP VDD VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58  $ standard threshold, as the retimer
+xrz1n rdo1  rd1  VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88  $ load only
+xrz1p rdo1  rd1  VDD VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58  $ load only
+xrd2n rd2   rd1  VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xrd2p rd2   rd1  VDD VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+xrz2n rdo2  rd2  VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88  $ load only
+xrz2p rdo2  rd2  VDD VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58  $ load only
+xrz4n rdo4  rd2  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ load only, trims the
+xrz4p rdo4  rd2  VDD VDD sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88  $ lock point to the centre
+xrd3n rd3   rd2  VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xrd3p rd3   rd2  VDD VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+xrz3n rdo3  rd3  VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88  $ load only
+xrz3p rdo3  rd3  VDD VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58  $ load only
+xrd4n refd  rd3  VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88  $ drives both copies' inv_2
+xrd4p refd  rd3  VDD VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
 
 * ----------------------------------------------------------------------------
 * Early and late copies of both edges

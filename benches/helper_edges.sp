@@ -22,12 +22,22 @@ xdb2  db1     VSS VSS VDD VDD db2  sky130_fd_sc_hd__inv_4
 * Replica of pfd_dz's REFP delay, loads included
 * ----------------------------------------------------------------------------
 
-xrd1  db2  VSS VSS VDD VDD rd1  sky130_fd_sc_hd__inv_1
-xrd2  rd1  VSS VSS VDD VDD rd2  sky130_fd_sc_hd__inv_1
-xrdz  rd2  VSS VSS VDD VDD rdz  sky130_fd_sc_hd__inv_1
-xrd3  rd2  VSS VSS VDD VDD rd3  sky130_fd_sc_hd__inv_1
-xrd4  rd3  VSS VSS VDD VDD DIV  sky130_fd_sc_hd__inv_1
-xrdx  rd3  VSS VSS VDD VDD rdx  sky130_fd_sc_hd__inv_1
+xrd1n rd1 db2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xrd1p rd1 db2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrz1n rdo1 rd1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xrz1p rdo1 rd1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrd2n rd2 rd1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xrd2p rd2 rd1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrz2n rdo2 rd2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xrz2p rdo2 rd2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrz4n rdo4 rd2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrz4p rdo4 rd2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xrd3n rd3 rd2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xrd3p rd3 rd2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrz3n rdo3 rd3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xrz3p rdo3 rd3 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrd4n DIV rd3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xrd4p DIV rd3 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ----------------------------------------------------------------------------
 * Wire loads

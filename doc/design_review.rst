@@ -687,9 +687,8 @@ those of S1, which come from a hand run of the sampler at tt.
      - Documented in both READMEs. Writing RESTART trims again.
      - none, documents only
    * - Q3
-     - With kit cells as drawn, the replica ran 50 to 67 ps long; the
-       charge window reached 177 ps past the lock point at slow.
+     - Kit cells as drawn made the replica 50 to 67 ps slow; the window
+       reached 177 ps past the lock point at slow.
      - major
-     - Pending: kit cells as drawn in every bench, replica of own devices
-       (built, not landed).
-     - not yet run in CI; runs i34a/dz_*, i34d/dz_*
+     - Replica of own devices; dz bench takes drawn kit cells.
+     - faults replica_kit_cells and replica_kit_cells_cold; runs r38a/dz_*

@@ -36,13 +36,18 @@ nets between them.
 
 ## 2. Results
 
-The figures below come from one `signoff run signoff/todsspll.toml`, run by
-`bash .ci/run` on a clean clone on 2026-12-24 (the CI run of the work on the
-acquisition and the margin). Every block is simulated from its schematic, since none is
+The figures below, except the dz bench's rows, come from one `signoff run
+signoff/todsspll.toml`, run by `bash .ci/run` on a clean clone on 2026-12-24
+(the CI run of the work on the acquisition and the margin). Every block is simulated from its schematic, since none is
 drawn yet, with estimated wire loads. Lock time, crossover, margin and the
 sequences come from the loop model with gains measured on the schematic in
 the same run. The dz, offset and outbuf benches drive their blocks from the
-VCO core with its coil and loads and from the bias block. The loop bench's
+VCO core with its coil and loads and from the bias block. The dz bench
+simulates the kit's standard cells inside the blocks as drawn, and its
+rows come from the single-bench runs named in them, made after pfd_dz's
+replica was rebuilt of the project's own devices; the other benches take
+the kit's plain netlists (see below), and their rows come from that CI run,
+before the replica was rebuilt. The loop bench's
 frequency error, drift and helper pulses come from its settling run
 (behavioural VCO and dividers), and its spur and power from ten transistor
 cycles. The limits are the specification's, except the rows marked as the
@@ -61,9 +66,9 @@ project's own. Rows that are not met, and parts not built yet, are listed in
 | VCO drift, 100-150 to 150-200 ns (vco_bands, own row) | at most 0.1 ppm/ns | 0.046 | 1.2e-11 | 0.046 | met; 1.2e-11 at slow, -40 °C |
 | Helper pump current from the bias (pump_bias, own rows) | 0.6 to 1.0 mA | 0.759 to 0.810 | 0.759 to 0.823 | 0.778 to 0.840 | met; 0.617 to 0.686 at slow, -40 °C |
 | Static phase error, 20 samples at VCTRL 0.4, 0.9, 1.4 V (offset) | within ±10 ps | -5.30 to +3.50 | -8.62 to +4.84 | -3.01 to +4.38 | met |
-| Dead zone D, half-width of the helper pump's zero-charge window (dz) | at most 156 ps | 81.4 | 101.5 | 75.2 | met; 102.9 at slow, -40 °C |
-| Helper idle margin (dz) | at least 0 ps | 71.6 | 44.2 | 58.2 | met; 45.3 at slow, -40 °C (own row; run i31/dz_slow of the work on the lock point, schematic) |
-| Helper idle margin, 8 samples (dz, own row) | at least 0 ps | 51.4 to 72.5 | 17.4 to 54.4 | 41.9 to 58.3 | met |
+| Dead zone D, half-width of the helper pump's zero-charge window (dz, kit cells as drawn) | at most 156 ps | 95.5 | 115.7 | 85.6 | met; 113.1 at slow, -40 °C (runs r38a/dz_*) |
+| Helper idle margin (dz, kit cells as drawn) | at least 0 ps | 56.4 | 39.8 | 49.9 | met; 41.3 at slow, -40 °C, own row (runs r38a/dz_*) |
+| Helper idle margin, 8 samples (dz, kit cells as drawn, own row) | at least 0 ps | MMTT | 2.69 to 33.99 in six; no value in two | MMFAST | pending: the divider slips in two samples at slow (runs r38a/dzmm_*) |
 | Reference spur, ten transistor cycles held in lock (loop) | at most -45 dBc | -52.4 | -49.1 | -48.2 | met |
 | Spur of the sampler's tank load, open loop (sampler_load, own row) | at most -45 dBc | -52.2 | -48.8 | -47.4 | met |
 | Duty after trim, 20 samples (outbuf) | 49 to 51 % | 49.96 to 50.22 | 49.82 to 50.06 | 49.92 to 50.32 | met, trimmed at each corner (note below) |
@@ -95,19 +100,22 @@ PFD's pulse-free one. The window's edges are where the charge of a cycle
 reaches 4 fC. The table below gives the window on the VCO's phase against
 the sampler's hold, where the sampler locks at 0: the hold meets the VCO's
 rising crossing. The helper's error there (DIV less pfd_dz's REFD) is
-lock_error_ps; the loop bench's transistor cycles print the same figure at
-their own lock as cycles_lock_error_ps, and in the CI run of the work on
-the lock point the two agreed to 0.4 ps at tt, slow and fast (note on the
-lock point read on pll_analog). Runs i31/dz_tt, i31/dz_slow
-and i31/dz_fast of the work on the lock point, schematic.
+lock_error_ps. The loop bench's transistor cycles print the same figure at
+their own lock as cycles_lock_error_ps, on the kit's plain netlists: 8.15 ps
+at tt (run r38a/loop_tt). pfd_dz's REFP replica is built of the project's
+own devices, as the divider's retimer is, so the lock point stays within
+21 ps of the window's centre at every corner with the kit's cells as drawn
+(note on the replica with the kit's cells as drawn). Runs r38a/dz_tt,
+r38a/dz_slow, r38a/dz_fast and r38a/dz_cold of the work on the replica,
+schematic, kit cells as drawn.
 
 | Figure (ps) | tt | slow | fast | slow, -40 °C |
 |---|---|---|---|---|
-| Down edge, up edge | -84.7, +78.1 | -112.1, +90.8 | -58.2, +92.2 | -94.8, +110.9 |
-| Half-width D | 81.4 | 101.5 | 75.2 | 102.9 |
-| Sampler's lock point from the centre, o | 3.3 | 10.6 | -17.0 | -8.1 |
-| Helper's error at the lock point | 13.5 | 25.1 | -11.7 | 13.2 |
-| First DND pulse, first UPD pulse | -83.6, +75.9 | -106.4, +86.0 | -56.3, +81.4 | -79.7, +104.8 |
+| Down edge, up edge | -91.2, +99.8 | -116.5, +114.9 | -64.9, +106.3 | -111.3, +114.9 |
+| Half-width D | 95.5 | 115.7 | 85.6 | 113.1 |
+| Sampler's lock point from the centre, o | -4.3 | 0.8 | -20.7 | -1.8 |
+| Helper's error at the lock point | 5.9 | 15.2 | -14.5 | 15.9 |
+| First DND pulse, first UPD pulse | -75.7, +88.0 | -96.9, +81.7 | -53.0, +95.5 | -81.7, +87.8 |
 
 The model's helper pulse is |h| - D wide, with D fitted to the UPD and DND
 widths of the model bench's sweep and o the helper's error at the pump's
@@ -116,17 +124,18 @@ first charge of the flag fixture (pfd_dz into helper_cp, 2.5 ps steps) less
 that fixture's own D. HELPER_FLAG sets from copies of the pump's input
 chains, at m_up and m_down beyond D, so the SLIP bit trips at +(D - o + m_up)
 for a late VCO and -(D + o + m_down) for an early one. The table below gives
-these figures (model bench, runs i27/model_tt, i27/model_slow, i27/model_fast
-and i27/model_cold of the work on the helper's charge window, schematic).
+these figures (model bench, runs r38a/model_tt, r38a/model_slow and
+r38a/model_fast of the work on the replica, schematic, the kit's plain
+netlists; the slow, -40 °C column comes from the run at slow).
 
 | Figure (ps) | tt | slow | fast | slow, -40 °C |
 |---|---|---|---|---|
-| D | 10.6 | 16.6 | 10.3 | 17.6 |
-| o | 8.3 | 8.1 | -20.1 | 4.0 |
-| c_up, c_down | 78.2, 75.6 | 91.4, 84.7 | 65.6, 64.0 | 87.5, 85.3 |
-| Model's charge window | +80.4, -94.5 | +99.9, -109.4 | +96.0, -54.2 | +101.2, -106.9 |
-| m_up, m_down | 80.7, 78.1 | 101.4, 87.2 | 70.6, 64.0 | 92.5, 85.3 |
-| SLIP trips at | +82.9, -97.0 | +109.9, -111.9 | +101.0, -54.2 | +106.2, -106.9 |
+| D | 6.3 | 14.5 | 10.9 | 16.9 |
+| o | 9.5 | 6.6 | -20.0 | 11.2 |
+| c_up, c_down | 76.8, 74.3 | 89.9, 84.1 | 67.0, 63.1 | 87.7, 83.1 |
+| Model's charge window | +73.5, -90.1 | +97.8, -105.2 | +98.0, -54.0 | +93.3, -111.2 |
+| m_up, m_down | 81.8, 76.8 | 99.9, 86.6 | 69.5, 65.6 | 90.2, 85.6 |
+| SLIP trips at | +78.5, -92.6 | +107.8, -107.7 | +100.5, -56.5 | +95.8, -113.7 |
 
 The supply power of the locked loop at tt is split below. The VCO core, the
 helper and the bias are measured apart. The rest (reference path, sampler,
@@ -174,6 +183,17 @@ goes). `make logic` runs the cocotb bench of pll_ctrl, `make logic_synth` its
 Yosys synthesis, and `make vco_crossings`, `make dz_crossings`,
 `make offset_crossings`, `make pump_bias_crossings` and `make loop_slow_cold`
 the crossings of `benches/crossings.toml`, which CI does not run.
+
+The dz bench (`benches/dz_bench.py`, which runs the deck `benches/dz.sp`)
+simulates the kit's standard cells inside the blocks as drawn: `make
+extracted`, which `make dz`, `make dz_crossings` and `make signoff` run
+first, has `signoff extract` write Magic's extraction of each kit cell that
+the blocks instantiate into `build/extracted`, with junction areas and
+wiring, and the bench includes those netlists ahead of the blocks. The other
+benches (vco_bands, offset, sampler_load, loop, outbuf, model, helper_pump
+and pump_bias) take the kit's plain netlists, without junction areas or
+wiring; `signoff/pending` lists that as kit_cells_as_drawn. The project's
+own devices carry their junction areas in every bench.
 
 The project needs `signoff`, the sign-off command installed on this machine,
 with ngspice 45 and the SKY130 kit under `$PDK_ROOT`. The last line of

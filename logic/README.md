@@ -201,10 +201,10 @@ lock whatever held the flag. The helper stays on in SETTLE, and LOCKED still
 needs LOCKED_QUIET_WINDOWS quiet windows, which only a VCO within the flag's
 trip points of the right lock point gives. A parked sampler pulls the right way
 as long as it is less than half a VCO period (156 ps) from its lock point.
-With the first pulse at 80 to 125 ps of helper error on the flag fixture and
-the helper offsets o of the table in the project README (-21.6 to +9.5 ps), a
-parked sampler is at most about 129 ps from its lock point, at slow on the
-early side. The cost is lock time. A parked acquisition locks about
+With the pump's first charge at 73.75 to 106.25 ps of helper error on the
+flag fixture and the helper offsets o of the table in the project README
+(-20.0 to +11.2 ps), a parked sampler is at most about 115 ps from its lock
+point, at slow, -40 °C on the early side (model bench, runs r38a/model_*). The cost is lock time. A parked acquisition locks about
 ACQUIRE_LIMIT_CYCLES (20 µs) late, so the lock-time row still needs the flag
 and the pump to see the same pulse.
 

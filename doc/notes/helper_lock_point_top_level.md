@@ -2,9 +2,9 @@
 
 The cause of the difference was found later: the report simulated the
 kit's standard cells as drawn, and every run below took them from the kit's
-plain netlists, as every landed bench still does. The note on the replica
-with the kit's cells as drawn gives the cause and a fix that is not landed
-yet; the figures below are those of the plain cells.
+plain netlists. The note on the replica with the kit's cells as drawn gives
+the cause and the fix; the figures below are those of the plain cells and of
+the earlier replica.
 
 A reading of pll_analog on its own deck reported that the sampler locks at a
 helper error (DIV less pfd_dz's REFD) of -33, -40 and -48 ps at tt, slow and
