@@ -44,10 +44,11 @@ sequences come from the loop model with gains measured on the schematic in
 the same run. The dz, offset and outbuf benches drive their blocks from the
 VCO core with its coil and loads and from the bias block. The dz bench
 simulates the kit's standard cells inside the blocks as drawn, and its
-rows come from the single-bench runs named in them, made after pfd_dz's
-replica was rebuilt of the project's own devices; the other benches take
-the kit's plain netlists (see below), and their rows come from that CI run,
-before the replica was rebuilt. The loop bench's
+rows come from the CI run of the work on the replica (`bash .ci/run` on a
+clean clone on 2026-12-26), after pfd_dz's replica was rebuilt of the
+project's own devices; the other benches take the kit's plain netlists (see
+below), and their rows come from the run of 2026-12-24, before the replica
+was rebuilt. The loop bench's
 frequency error, drift and helper pulses come from its settling run
 (behavioural VCO and dividers), and its spur and power from ten transistor
 cycles. The limits are the specification's, except the rows marked as the
@@ -66,9 +67,9 @@ project's own. Rows that are not met, and parts not built yet, are listed in
 | VCO drift, 100-150 to 150-200 ns (vco_bands, own row) | at most 0.1 ppm/ns | 0.046 | 1.2e-11 | 0.046 | met; 1.2e-11 at slow, -40 °C |
 | Helper pump current from the bias (pump_bias, own rows) | 0.6 to 1.0 mA | 0.759 to 0.810 | 0.759 to 0.823 | 0.778 to 0.840 | met; 0.617 to 0.686 at slow, -40 °C |
 | Static phase error, 20 samples at VCTRL 0.4, 0.9, 1.4 V (offset) | within ±10 ps | -5.30 to +3.50 | -8.62 to +4.84 | -3.01 to +4.38 | met |
-| Dead zone D, half-width of the helper pump's zero-charge window (dz, kit cells as drawn) | at most 156 ps | 95.5 | 115.7 | 85.6 | met; 113.1 at slow, -40 °C (runs r38a/dz_*) |
-| Helper idle margin (dz, kit cells as drawn) | at least 0 ps | 56.4 | 39.8 | 49.9 | met; 41.3 at slow, -40 °C, own row (runs r38a/dz_*) |
-| Helper idle margin, 8 samples (dz, kit cells as drawn, own row) | at least 0 ps | MMTT | 2.69 to 33.99 in six; no value in two | MMFAST | pending: the divider slips in two samples at slow (runs r38a/dzmm_*) |
+| Dead zone D, half-width of the helper pump's zero-charge window (dz, kit cells as drawn) | at most 156 ps | 95.3 | 116.3 | 85.8 | met; 113.1 at slow, -40 °C |
+| Helper idle margin (dz, kit cells as drawn) | at least 0 ps | 55.8 | 39.2 | 50.7 | met; 41.4 at slow, -40 °C (own row) |
+| Helper idle margin, 8 samples (dz, kit cells as drawn, own row) | at least 0 ps | 34.1 to 57.4 | 2.7 to 32.2 in six; no value in two | 41.6 to 70.8 in five; no value in three | not met, pending: the divider slips in two samples at slow, and at fast the operating point fails in two samples and runs to the time limit in one |
 | Reference spur, ten transistor cycles held in lock (loop) | at most -45 dBc | -52.4 | -49.1 | -48.2 | met |
 | Spur of the sampler's tank load, open loop (sampler_load, own row) | at most -45 dBc | -52.2 | -48.8 | -47.4 | met |
 | Duty after trim, 20 samples (outbuf) | 49 to 51 % | 49.96 to 50.22 | 49.82 to 50.06 | 49.92 to 50.32 | met, trimmed at each corner (note below) |
@@ -101,21 +102,21 @@ reaches 4 fC. The table below gives the window on the VCO's phase against
 the sampler's hold, where the sampler locks at 0: the hold meets the VCO's
 rising crossing. The helper's error there (DIV less pfd_dz's REFD) is
 lock_error_ps. The loop bench's transistor cycles print the same figure at
-their own lock as cycles_lock_error_ps, on the kit's plain netlists: 8.15 ps
-at tt (run r38a/loop_tt). pfd_dz's REFP replica is built of the project's
-own devices, as the divider's retimer is, so the lock point stays within
-21 ps of the window's centre at every corner with the kit's cells as drawn
-(note on the replica with the kit's cells as drawn). Runs r38a/dz_tt,
-r38a/dz_slow, r38a/dz_fast and r38a/dz_cold of the work on the replica,
-schematic, kit cells as drawn.
+their own lock as cycles_lock_error_ps, on the kit's plain netlists: 8.15,
+17.55 and -12.16 ps at tt, slow and fast in the CI run of the work on the
+replica. pfd_dz's REFP replica is built of the project's own devices, as the
+divider's retimer is, so the lock point stays within 20 ps of the window's
+centre at every corner with the kit's cells as drawn (note on the replica
+with the kit's cells as drawn). dz bench in the CI run of the work on the
+replica, schematic, kit cells as drawn.
 
 | Figure (ps) | tt | slow | fast | slow, -40 °C |
 |---|---|---|---|---|
-| Down edge, up edge | -91.2, +99.8 | -116.5, +114.9 | -64.9, +106.3 | -111.3, +114.9 |
-| Half-width D | 95.5 | 115.7 | 85.6 | 113.1 |
-| Sampler's lock point from the centre, o | -4.3 | 0.8 | -20.7 | -1.8 |
-| Helper's error at the lock point | 5.9 | 15.2 | -14.5 | 15.9 |
-| First DND pulse, first UPD pulse | -75.7, +88.0 | -96.9, +81.7 | -53.0, +95.5 | -81.7, +87.8 |
+| Down edge, up edge | -90.2, +100.4 | -117.1, +115.4 | -66.1, +105.6 | -111.3, +114.9 |
+| Half-width D | 95.3 | 116.3 | 85.8 | 113.1 |
+| Sampler's lock point from the centre, o | -5.1 | 0.8 | -19.8 | -1.8 |
+| Helper's error at the lock point | 5.9 | 14.9 | -14.5 | 15.9 |
+| First DND pulse, first UPD pulse | -74.8, +89.3 | -92.6, +80.9 | -55.0, +93.5 | -81.7, +87.7 |
 
 The model's helper pulse is |h| - D wide, with D fitted to the UPD and DND
 widths of the model bench's sweep and o the helper's error at the pump's
@@ -126,7 +127,8 @@ chains, at m_up and m_down beyond D, so the SLIP bit trips at +(D - o + m_up)
 for a late VCO and -(D + o + m_down) for an early one. The table below gives
 these figures (model bench, runs r38a/model_tt, r38a/model_slow and
 r38a/model_fast of the work on the replica, schematic, the kit's plain
-netlists; the slow, -40 °C column comes from the run at slow).
+netlists; the slow, -40 °C column comes from the run at slow; the CI run of
+the work on the replica printed the same trip points).
 
 | Figure (ps) | tt | slow | fast | slow, -40 °C |
 |---|---|---|---|---|

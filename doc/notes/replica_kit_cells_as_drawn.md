@@ -78,24 +78,31 @@ Attempt 1 kept the kit cells and would have left the lock point about
 bench. Attempt 3 is the one built (runs i34d/dz_* of the first work on the
 fault, and again, with the dz bench as a command, runs r38a/dz_tt,
 r38a/dz_slow, r38a/dz_fast and r38a/dz_cold, the same figures to 0.01 ps).
+With the operating-point settings below, the CI run of the work on the
+replica gives idle margins of 55.81 / 39.16 / 50.65 / 41.38 ps and the window
+centre from the lock point +5.1 / -0.8 / +19.8 / +1.8 ps.
 
-On the plain netlists the loop bench at tt, with the built replica, reads
-the lock point at a helper error of 8.15 ps (cycles_lock_error_ps, run
-r38a/loop_tt), where the dz bench with the cells as drawn reads 5.90 ps.
+On the plain netlists the loop bench, with the built replica, reads the
+lock point at a helper error of 8.15 / 17.55 / -12.16 ps at tt / slow / fast
+(cycles_lock_error_ps, CI run of the work on the replica), where the dz
+bench with the cells as drawn reads 5.86 / 14.91 / -14.45 ps.
 
 ## Mismatch at slow
 
-helper_idle_mismatch at slow, eight samples with the cells as drawn (run
-r38a/dzmm_slow, schematic): SAMPLES_SLOW. Two samples give no value, and
-the cause is not the replica but the divider:
+helper_idle_mismatch at slow, eight samples with the cells as drawn (CI run
+of the work on the replica, schematic): 2.66, 7.97, 9.76, 11.00, 24.92 and
+32.19 ps in six samples (run r38a/dzmm_slow, before the operating-point
+settings: 2.69 to 33.99 ps). Two samples give no value, and the cause is
+not the replica but the divider:
 
 - In sample 1 the divider's delay, from the VCO's crossing to DIV, wanders
-  from 259 to 366 ps over the sweep (248 to 251 ps, within 1.5 ps, in the
-  nominal run and in samples 2 and 4), so the sweep's bisection never
+  from 259 to 366 ps over the sweep (248 to 252 ps, within 2 ps in each, in
+  the nominal run and in samples 2 and 4), so the sweep's bisection never
   closes on the DND edge and the slide and the helper's error move 105 ps
   apart.
-- In sample 5 DIV moves 381 ps, a VCO period more than the reference step,
-  between the sweep's first two cycles, so UP charge appears where DND
+- In sample 5 the helper's error moves 381 ps between the sweep's first two
+  cycles, about a VCO period more than the planned 80 ps step, so UP charge
+  appears where DND
   charge was expected and the sweep stops after two cycles.
 
 A rerun of both samples that saved the divider's nodes (scratch runs
@@ -123,4 +130,9 @@ fast then failed its first time step at the bias block's PNP (scratch run
 rs_fast). With the shunt, up to 50 iterations a time point (itl4) and the
 bias block's nodes started at their values of the nominal run at fast, the
 nominal run and sample 5 passed their first time steps (scratch runs
-rs5_*). The dz deck carries those three settings.
+rs5_*), and samples 2 and 5 gave 41.62 and 70.84 ps. The dz deck carries
+those three settings. In the CI run of the work on the replica they moved
+the failure to other samples: the operating point of samples 3 and 6 failed
+in every stepping, and sample 4 ran until the bench's 30-minute limit, so
+three of eight samples at fast give no value (the other five 41.62 to
+70.84 ps). The pending row helper_idle_mismatch states them.
