@@ -110,17 +110,18 @@ cload    clk_out  0  55f
 + v(xvco.xbank.sp3)={0.56*vdd} v(xvco.xbank.sn3)={0.56*vdd} v(xvco.xbank.bias3)={0.56*vdd}
 + v(xvco.xbank.vmid)={0.56*vdd}
 
-* The detector's four flops start cleared. Without that start the operating
-* point at fast converged only by gmin stepping and the first time step then
-* failed to converge.
+* The detector's four flops start cleared. In one run at fast without it the
+* first time step after a gmin-stepped operating point failed; nodesets on
+* other nodes also let that step converge, so this start is not shown to be
+* the cure.
 .nodeset v(xpfd.up_ref)=0 v(xpfd.up_div)=0 v(xpfd.dn_ref)=0 v(xpfd.dn_div)=0
 
-* With the kit's cells as drawn, the operating point of two mismatch samples
-* at fast failed in every stepping or ran on until the run's time limit. A
-* 1 TOhm shunt from every node to ground, under 2 pA a node, lets true gmin
-* stepping converge there; the first time step after it converges with the
-* bias block's nodes started at their values at fast and up to 50 iterations
-* a time point.
+* With the kit's cells as drawn, the operating point fails at fast in some
+* mismatch samples. A 1 TOhm shunt from every node to ground (under 2 pA a
+* node), up to 50 iterations a time point and the bias block's nodes started
+* at their values at fast let samples 2 and 5 converge, but samples 3 and 6
+* then fail and sample 4 runs to the bench's limit (CI run of the work on the
+* replica), against samples 5 and 2 without them: a stand-in, not a cure.
 .nodeset v(xbias.casc_g)=1.135 v(xbias.ptat_g)=1.206 v(xbias.nbias)=0.579 v(xbias.drain_b)=0.580
 + v(xbias.node_r)=0.057 v(xbias.emit_a)=0.881 v(xbias.ctat_f)=0.881 v(xbias.ctat_g)=1.180
 + v(xbias.ctat_d)=1.132 v(xbias.ctat_t)=0.259 v(xbias.tail_g)=0.665 v(xbias.kick)=0.013
